@@ -1,0 +1,37 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SETUP := build/.setup
+
+.PHONY: setup lane check test signoff figures clean
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# transistor lane at tt, 14 dB channel
+lane: $(SETUP)
+	$(SIGNOFF) sim signoff/lane.toml lane14 --corner tt
+	mkdir -p build/lane
+	cp build/signoff/lane.sim.lane14/spec/lane14/tt/eye.png build/lane/eye_lane14_tt.png
+	@echo "far-end eye: build/lane/eye_lane14_tt.png"
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(SETUP)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+check: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+figures: $(SETUP)
+	$(PYTHON) -m lowstack.figures channel
+
+clean:
+	rm -rf build
