@@ -1,9 +1,8 @@
 driver de-emphasis bench
 
-.include header.spice
-.include ../../../cells/driver.sp
-.include ../../../cells/tail_dac.sp
-.include ../../../cells/pad.sp
+.include ../cells/driver.sp
+.include ../cells/tail_dac.sp
+.include ../cells/pad.sp
 
 .param code=0
 .param swing=0.55
