@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP := build/.setup
 
-.PHONY: setup lane check test signoff figures clean
+.PHONY: setup lane check test signoff figures clean sweep-post
 
 setup: $(SETUP)
 
@@ -35,3 +35,8 @@ figures: $(SETUP)
 
 clean:
 	rm -rf build
+
+# short post-code sweep of the transistor lane at tt, results in build/sweep
+POST_CODES ?= 4 6 8 10 12
+sweep-post: $(SETUP)
+	$(PYTHON) -m lowstack.sweep lane14 post $(POST_CODES) --workers 4

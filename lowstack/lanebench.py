@@ -1,0 +1,248 @@
+"""Transistor lane bench: PRBS7 from D[7:0] through pads and channel, run by signoff as lane14 and lane4."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lowstack import netcheck
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 400e-12
+PERIOD = 2 * UI
+
+# the plan's lane run length and start-up
+RUN_UI = 236
+CLOCK_START = 0.2e-9
+RESET_RELEASE = 3.0e-9
+
+# clock source: 50 ohm per side, open-circuit 0.6 V to 1.2 V, 10-90 % edge 60 ps
+CLOCK_LOW, CLOCK_HIGH = 0.6, 1.2
+CLOCK_RAMP = 60e-12 / 0.8
+CLOCK_DUTY = 0.45
+
+IREF = 100e-6
+FAR_END_CAP = 200e-15
+WIRE_CK312 = 50e-15
+
+# codes fixed until the logic trains them (chosen by the short sweeps recorded in the README)
+BENCHES = {
+    "lane14": dict(loss_db=14.0, trim=16, post=8),
+    "lane4": dict(loss_db=4.0, trim=16, post=0),
+}
+
+LEAF_LEVELS = ["retimer.sp", "latch_tree.sp", "lane.sp"]
+
+
+def clock_pwl(stop, duty=CLOCK_DUTY):
+    """Piecewise-linear P and N sides, both starting at the mid-level."""
+    middle = (CLOCK_LOW + CLOCK_HIGH) / 2
+    half = CLOCK_RAMP / 2
+    points_p = [(0.0, middle), (CLOCK_START, middle), (CLOCK_START + half, CLOCK_HIGH)]
+    edge = CLOCK_START
+    high = True
+    while edge < stop:
+        edge += (duty if high else 1 - duty) * PERIOD
+        level = CLOCK_LOW if high else CLOCK_HIGH
+        points_p += [(edge - half, CLOCK_HIGH if high else CLOCK_LOW), (edge + half, level)]
+        high = not high
+    points_n = [(time, 2 * middle - value) for time, value in points_p]
+    text = lambda points: " ".join(f"{time:.7e} {value:.4f}" for time, value in points)
+    return text(points_p), text(points_n)
+
+
+def bit_source_cells():
+    """Eight kit flip-flops and gates that load PRBS7 words, y[n] = y[n-7] ^ y[n-6], on the lane's CK312.
+
+    The flip-flops hold the complement, so they reset to zero and the D pins (from Q_N) start at all ones.
+    """
+    xnor_pairs = {0: (1, 2), 1: (2, 3), 2: (3, 4), 3: (4, 5), 4: (5, 6), 5: (6, 7), 7: (1, 3)}
+    lines = ["* bit source"]
+    for bit, (first, second) in xnor_pairs.items():
+        lines.append(f"xg{bit} nx{bit} q{first} q{second} vddb 0 sg13g2_xnor2_1")
+    lines.append("xg6a p12 q1 q2 vddb 0 sg13g2_xor2_1")
+    lines.append("xg6 nx6 p12 q7 vddb 0 sg13g2_xor2_1")
+    for bit in range(8):
+        lines.append(f"xf{bit} q{bit} d{bit} ck312 nx{bit} rst_n vddb 0 sg13g2_dfrbp_1")
+    return "\n".join(lines)
+
+
+def code_sources(name, value, width):
+    return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd * {(value >> bit) & 1}}}" for bit in range(width))
+
+
+def deck(settings, header, netlist, channel_file, channel_name, stop):
+    clock_p, clock_n = clock_pwl(stop)
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEAF_LEVELS)
+    data = " ".join(f"d{bit}" for bit in range(8))
+    trim = " ".join(f"trim{bit}" for bit in range(5))
+    post = " ".join(f"post{bit}" for bit in range(4))
+    return f"""* lane bench, {settings['loss_db']} dB channel, trim {settings['trim']}, post {settings['post']}
+.include {header}
+.include {netlist}
+{levels}
+.include {pdk}
+.include {channel_file}
+
+* supplies
+vdd vdd 0 {{vdd}}
+vmux vdd vddmux 0
+vddb vddb 0 {{vdd}}
+iref vdd iref {IREF}
+
+* clock source
+vckp ckp_source 0 pwl({clock_p})
+vckn ckn_source 0 pwl({clock_n})
+rckp ckp_source ckin_p 50
+rckn ckn_source ckin_n 50
+
+* reset and codes
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
+{code_sources('trim', settings['trim'], 5)}
+{code_sources('post', settings['post'], 4)}
+
+{bit_source_cells()}
+cck312 ck312 0 {WIRE_CK312}
+
+xlane {data} ck312 rst_n {trim} {post} ckin_p ckin_n iref txp txn vdd vddmux 0 lane
+
+* channel and far end
+xchannel txp txn rxp rxn 0 {channel_name}
+cfarp rxp 0 {FAR_END_CAP}
+cfarn rxn 0 {FAR_END_CAP}
+rfarp rxp vdd 50
+rfarn rxn vdd 50
+
+* gear and a 1 Tohm shunt on every node: the transient stalled at clock breakpoints otherwise (timestep too small)
+.options method=gear rshunt=1e12
+.save v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)
+.tran 10p {stop:.4e} 0 10p
+.control
+set wr_singlescale
+option numdgt=12
+run
+wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)
+.endc
+.end
+"""
+
+
+def run_deck(folder, text):
+    (folder / "lane.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    if result.returncode != 0 or failed or not (folder / "lane.dat").is_file():
+        raise RuntimeError("lane simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+
+
+def average(time, value, start):
+    """Time average of a sampled waveform from `start` to its end."""
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise RuntimeError("nothing to average after the start time")
+    return np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def first_rising(time, value, level, after):
+    """Time of the first upward crossing of `level` after `after`, interpolated between samples."""
+    crossings = np.flatnonzero((value[:-1] <= level) & (value[1:] > level) & (time[1:] > after))
+    if not len(crossings):
+        raise RuntimeError("no rising edge after the reset release")
+    index = crossings[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure(folder, bench, settings, vdd):
+    from lowstack.channel import make_channel, pulse_span
+    from lowstack.checker import check_bits
+    from lowstack.eye import eye_opening
+    from lowstack.prbs import prbs7
+    from lowstack.waveform import read_wrdata
+
+    time, values = read_wrdata(folder / "lane.dat", single_scale=True)
+    if values.shape[1] != 8:
+        raise RuntimeError(f"lane.dat holds {values.shape[1]} vectors, 8 expected")
+    rxp, rxn, txp, txn, ck312, supply, mux, reset = values.T
+    far = rxp - rxn
+
+    span = pulse_span(make_channel(settings["loss_db"]))
+    reference = prbs7(RUN_UI)
+    result = check_bits(time, far, UI, CLOCK_START, reference, span)
+    window = reference[result.first_bit:result.first_bit + result.compared - 1]
+    eye = eye_opening(time, far, UI, result.first_sample, window)
+
+    figures = {
+        "errors": result.errors,
+        "bits": result.compared,
+        "eye_width_ui": eye.width_ui,
+        "eye_height_mv": eye.height_mv,
+        "latency_ui": result.latency + result.phase,
+        "first_compared_bit": result.first_bit,
+        "pulse_span_ui": span,
+        "power_mw": -average(time, supply, result.first_sample) * vdd * 1e3,
+        "mux_current_ma": average(time, mux, result.first_sample) * 1e3,
+        "ck312_first_ns": first_rising(time, ck312, vdd / 2, RESET_RELEASE) * 1e9,
+        "launch_swing_mv": (np.percentile(txp - txn, 99) - np.percentile(txp - txn, 1)) * 1e3,
+    }
+    plot_eye(folder / "eye.png", time, far, result, len(window), f"{bench} post {settings['post']}", eye)
+    return figures
+
+
+def plot_eye(path, time, far, result, count, bench, eye):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from lowstack.eye import fold
+
+    x, traces = fold(time, far, UI, result.first_sample + eye.offset_ui * UI, count - 2)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.plot(x, traces.T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("far-end differential voltage (mV)")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    axes.set_title(f"{bench} {corner}, transistor lane (schematic), {count} bits\n"
+                   f"eye {eye.width_ui:.2f} UI, {eye.height_mv:.0f} mV", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def run(bench, header, netlist, folder, vdd, **codes):
+    """Write, run and measure one lane deck; codes (trim, post) override the bench's fixed ones."""
+    settings = dict(BENCHES[bench], **codes)
+    folder = Path(folder)
+    netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEAF_LEVELS])
+
+    from lowstack.channel import write_spice
+    channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
+    stop = CLOCK_START + RUN_UI * UI
+    run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop))
+    return measure(folder, bench, settings, vdd)
+
+
+def main(bench):
+    if bench not in BENCHES:
+        raise SystemExit(f"unknown bench {bench}; one of {', '.join(BENCHES)}")
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff")
+
+    figures = run(bench, header, netlist, folder, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "")

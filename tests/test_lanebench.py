@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from lowstack import lanebench
+from lowstack.prbs import prbs7
+
+
+def test_first_rising_finds_the_crossing_after_reset():
+    time = np.linspace(0, 10e-9, 10001)
+    clock = np.where((time % 4e-9) < 2e-9, 1.2, 0.0)
+    clock[time < 1e-9] = 1.2
+    # high when the window opens, so the first edge is the next upward crossing
+    edge = lanebench.first_rising(time, clock, 0.6, 0.5e-9)
+    assert edge == pytest.approx(4e-9, abs=2e-12)
+    assert lanebench.first_rising(time, clock, 0.6, 4.5e-9) == pytest.approx(8e-9, abs=2e-12)
+
+
+def test_first_rising_ignores_falling_edges_and_fails_without_one():
+    time = np.linspace(0, 1e-9, 101)
+    falling = np.linspace(1.2, 0.0, 101)
+    with pytest.raises(RuntimeError):
+        lanebench.first_rising(time, falling, 0.6, 0.0)
+
+
+def test_average_of_a_known_waveform():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where(time < 2e-9, 1e-3, 3e-3)
+    assert lanebench.average(time, current, 2e-9) == pytest.approx(3e-3, rel=1e-3)
+    assert lanebench.average(time, current, 0.0) == pytest.approx(2e-3, rel=2e-3)
+    with pytest.raises(RuntimeError):
+        lanebench.average(time, current, 5e-9)
+
+
+def crossings(points, level):
+    time = np.array([point[0] for point in points])
+    value = np.array([point[1] for point in points])
+    rising = [time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])
+              for i in range(len(time) - 1) if value[i] < level <= value[i + 1]]
+    falling = [time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])
+               for i in range(len(time) - 1) if value[i] > level >= value[i + 1]]
+    return np.array(rising), np.array(falling), value
+
+
+def parse(text):
+    numbers = [float(word) for word in text.split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_clock_starts_at_mid_level_with_the_set_duty():
+    positive, negative = lanebench.clock_pwl(20e-9, duty=0.45)
+    points_p, points_n = parse(positive), parse(negative)
+    middle = (lanebench.CLOCK_LOW + lanebench.CLOCK_HIGH) / 2
+    assert points_p[0][1] == pytest.approx(middle) and points_n[0][1] == pytest.approx(middle)
+
+    rising, falling, values = crossings(points_p, middle)
+    falling = falling[falling > rising[0]]
+    count = min(len(rising), len(falling))
+    assert count > 10
+    assert np.allclose(falling[:count] - rising[:count], 0.45 * lanebench.PERIOD, atol=0.5e-12)
+    assert np.allclose(np.diff(rising), lanebench.PERIOD, atol=0.5e-12)
+    assert values.max() == pytest.approx(lanebench.CLOCK_HIGH) and values.min() == pytest.approx(lanebench.CLOCK_LOW)
+
+    # n side is the mirror image, so a 55/45 clock is the same source with the duty swapped
+    assert [v for _, v in points_n] == pytest.approx([2 * middle - v for _, v in points_p])
+    rising, falling, _ = crossings(parse(lanebench.clock_pwl(20e-9, duty=0.55)[0]), middle)
+    falling = falling[falling > rising[0]]
+    count = min(len(rising), len(falling))
+    assert np.allclose(falling[:count] - rising[:count], 0.55 * lanebench.PERIOD, atol=0.5e-12)
+
+
+def evaluate_bit_source(words):
+    """Run the gate netlist of the bit source as logic, from the reset state."""
+    gates = {}
+    for line in lanebench.bit_source_cells().splitlines()[1:]:
+        name, output, first, second, *_, cell = line.split()
+        gates[output] = (cell, first, second)
+    state = {f"q{bit}": 0 for bit in range(8)}
+    sent = []
+    for _ in range(words):
+        values = dict(state)
+        pending = [net for net in gates if not net.startswith("q")]
+        for _ in range(len(pending)):
+            for net in pending:
+                cell, first, second = gates[net]
+                if first in values and second in values and net not in values:
+                    if cell == "sg13g2_xor2_1":
+                        values[net] = values[first] ^ values[second]
+                    else:
+                        values[net] = 1 - (values[first] ^ values[second])
+        state = {f"q{bit}": values[f"nx{bit}"] for bit in range(8)}
+        # the lane's D pins are the flip-flops' Q_N outputs
+        sent += [1 - state[f"q{bit}"] for bit in range(8)]
+    return np.array(sent)
+
+
+def test_bit_source_sends_prbs7_with_d0_first():
+    assert np.array_equal(evaluate_bit_source(40), prbs7(320))
+
+
+def test_bit_source_flip_flops_take_the_next_word():
+    lines = [line for line in lanebench.bit_source_cells().splitlines() if "dfrbp" in line]
+    assert len(lines) == 8
+    for bit, line in enumerate(lines):
+        instance, q, d_pin, clock, data, reset, *_ = line.split()
+        assert (q, d_pin, clock, data, reset) == (f"q{bit}", f"d{bit}", "ck312", f"nx{bit}", "rst_n")
