@@ -73,13 +73,23 @@ def code_sources(name, value, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd * {(value >> bit) & 1}}}" for bit in range(width))
 
 
-def deck(settings, header, netlist, channel_file, channel_name, stop):
+# the transient can stall at a clock breakpoint (timestep too small). Both settings below finished
+# a tt deck on which gear alone and trapezoidal alone stalled, and a run that stalls with the
+# first is repeated with the second.
+SOLVERS = [
+    dict(solver=".options method=gear rshunt=1e12", max_step="20p"),
+    dict(solver=".options itl4=100", max_step="10p"),
+]
+
+
+def deck(settings, header, netlist, channel_file, channel_name, stop, solver=SOLVERS[0]):
     clock_p, clock_n = clock_pwl(stop)
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEAF_LEVELS)
     data = " ".join(f"d{bit}" for bit in range(8))
     trim = " ".join(f"trim{bit}" for bit in range(5))
     post = " ".join(f"post{bit}" for bit in range(4))
+    solver, max_step = solver["solver"], solver["max_step"]
     return f"""* lane bench, {settings['loss_db']} dB channel, trim {settings['trim']}, post {settings['post']}
 .include {header}
 .include {netlist}
@@ -116,10 +126,9 @@ cfarn rxn 0 {FAR_END_CAP}
 rfarp rxp vdd 50
 rfarn rxn vdd 50
 
-* gear and a 1 Tohm shunt on every node: the transient stalled at clock breakpoints otherwise (timestep too small)
-.options method=gear rshunt=1e12
+{solver}
 .save v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)
-.tran 10p {stop:.4e} 0 10p
+.tran 10p {stop:.4e} 0 {max_step}
 .control
 set wr_singlescale
 option numdgt=12
@@ -130,13 +139,20 @@ wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)
 """
 
 
+class Stalled(RuntimeError):
+    pass
+
+
 def run_deck(folder, text):
     (folder / "lane.sp").write_text(text)
+    (folder / "lane.dat").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    if any("Timestep too small" in line for line in failed):
+        raise Stalled("lane transient stalled:\n" + "\n".join(failed[:5]))
     if result.returncode != 0 or failed or not (folder / "lane.dat").is_file():
         raise RuntimeError("lane simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
 
@@ -190,6 +206,7 @@ def measure(folder, bench, settings, vdd):
         "mux_current_ma": average(time, mux, result.first_sample) * 1e3,
         "ck312_first_ns": first_rising(time, ck312, vdd / 2, RESET_RELEASE) * 1e9,
         "launch_swing_mv": (np.percentile(txp - txn, 99) - np.percentile(txp - txn, 1)) * 1e3,
+        "solver_retries": settings.get("solver_retries", 0),
     }
     plot_eye(folder / "eye.png", time, far, result, len(window), f"{bench} post {settings['post']}", eye)
     return figures
@@ -224,7 +241,15 @@ def run(bench, header, netlist, folder, vdd, **codes):
     from lowstack.channel import write_spice
     channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
     stop = CLOCK_START + RUN_UI * UI
-    run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop))
+    for attempt, solver in enumerate(SOLVERS):
+        try:
+            run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop, solver))
+            break
+        except Stalled:
+            if attempt == len(SOLVERS) - 1:
+                raise
+            (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
+    settings["solver_retries"] = attempt
     return measure(folder, bench, settings, vdd)
 
 

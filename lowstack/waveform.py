@@ -45,6 +45,12 @@ def read_wrdata(path, single_scale=False):
             raise ValueError(f"{path}: vectors do not share one time axis")
         time, values = scales[:, 0], table[:, 1::2]
 
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
+    # ngspice can accept two steps at one instant near a breakpoint; keep the later one
+    step = np.diff(time)
+    if np.any(step < 0):
         raise ValueError(f"{path}: time axis is not increasing")
+    keep = np.append(step > 0, True)
+    time, values = time[keep], values[keep]
+    if len(time) < 2:
+        raise ValueError(f"{path}: time axis is not increasing (fewer than two distinct points)")
     return time, values

@@ -168,3 +168,9 @@ def test_wrdata_garbled(tmp_path, text, message):
 def test_wrdata_missing(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def test_wrdata_repeated_instant_keeps_the_later_sample(tmp_path):
+    time, values = read_wrdata(write(tmp_path / "repeat.txt", "0 1\n1e-12 2\n1e-12 3\n2e-12 4\n"))
+    assert list(time) == [0, 1e-12, 2e-12]
+    assert list(values[:, 0]) == [1, 3, 4]

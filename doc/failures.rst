@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each entry gives what failed on the way to the first transistor lane, the cause and the fix. All runs are schematic unless stated.
+
+Channel SPICE view 12 % off the FFT on the 4 dB channel
+   The stock SPICE writer of the vector fit puts every state on a 1 F capacitor, so the fastest pole needs a resistor below 1e-12 ohm, which ngspice clamps with only a warning. The project's own writer scales each state by its pole magnitude on a 1/|p| capacitor. The same change cut the channel's run time from 42 s to 1.6 s for 236 UI, because the sparse solver no longer factored a nearly dense matrix.
+
+Channel fit error at low frequency
+   An exact DC sample made the pole relocation ill-conditioned (1.5 to 3 % pulse error), and starting the fit at 10 MHz left the 14 dB DC gain 2.7 % low. The fit now uses a logarithmic grid from 10 kHz evaluated directly from the RLGC model.
+
+Channel response ahead of the delay
+   With the delay taken at 20 GHz, 2.3 % of the 4 dB cursor arrived before it. The delay is now taken at 40 GHz.
+
+Driver main pair without headroom
+   A 72 um main pair, sized for about 110 fF of input capacitance, needed about 0.95 V of gate-source voltage at 16 mA, which left the tail at 0.23 V and gave only 14.3 mA and about 700 mVppd. The pair is now 128 um, which puts the tail at 0.32 V at tt and 0.22 V at ss_cold, at the cost of 187 fF of input capacitance.
+
+Tail DAC current short by 6 %
+   A unit source at 3.08 times the bias diode's width gave 15.1 mA instead of 16 mA, because the 0.5 um source loses current between the diode's 0.47 V and the tail's 0.32 V. The unit is now 3.26 times the diode.
+
+Post pair starving its sources
+   A post pair of 28 to 40 um pulled TAIL_POST to 0.185 V at ss_cold at code 15, and code 15 gave only 7.26 dB at tt. The pair is now 48 um, which puts the post tail level with the main tail at code 15 and gives 7.38 dB.
+
+Clock buffer too weak
+   The first buffer gave 0.40 V per side with 100 ps edges, because the first stage swung only 0.27 V and had been slowed on purpose to gain trim range. The first stage now has a 40 um pair into 300 ohm with no added capacitance, and the second an 80 um pair at 5.5 mA into 100 ohm.
+
+Duty trim undone by the coupling network (open)
+   The trim moves the CK_P duty from 36.7 % to 52.6 %, but each coupling network removes the clock's mean, and with edges of about 90 ps against a 400 ps half period most of the crossing shift goes with it. For a 45/55 input the multiplexer output moves only from 45.0 % to 48.7 %. The fix is to apply the trim after the coupling, as a differential offset between the two gate bias resistors (a probe gave about 0.42 % of duty for each 10 mV). It changes the coupling network's ports and comes with the duty detector.
+
+Multiplexer output edge over 80 ps (open)
+   The multiplexer drives the driver's 187 fF main pair, and its 20-80 % edge is 96 to 102 ps at tt (77 to 80 ps into 100 fF). The load resistors cannot be lowered within the 4 mA budget. The driver pair and the multiplexer load are to be resized together.
+
+Multiplexer current over budget
+   With 28 um clock transistors the multiplexer drew 4.08 mA. They are now 26 um (13 times the replica), giving 3.84 mA.
+
+Failed measures passing silently
+   A measure that failed in a development bench kept its old value. Every measure in the clock and multiplexer benches now starts from a marker, and a failed measure or a bit error ends the run with a non-zero exit code.
+
+First CML latch leaking while holding
+   The first latch (1.1 mA, 4 um input pair, 6 um clock pair, 500 ohm) let its output drift 0.2 V before the clock edge and pushed its tail out of saturation. The lv nmos needs about 0.85 V of gate-source voltage with body effect, so the common node fell to 0.1 to 0.2 V and the clock device that should be off still conducted at a low level of VDD - 0.5 V. The latch now runs at 0.6 mA with 920 ohm loads, 12 um input and hold pairs and a 20 um clock pair, and its common node sits at 0.38 V at tt.
+
+No static converter for the clock
+   A differential pair with a mirror load cannot pull below about 0.75 V when the clock's high level is near VDD. The divider's converter couples the clock through cap_cmim onto inverters that are biased at their threshold by a replica through rppd.
+
+Tree edges too close to the sampling edge
+   The tree's data edges first came 600 ps after the falling clock edge, a margin of 196 ps at tt that shrinks at slow corners, because the divider path is slow (420 ps to CK625 and 358 ps more to CK312). EVEN and ODD are now retimed by flip-flops on CK1250, which puts the margin at 375 ps at tt.
+
+Data-path bench faults
+   Two toggle flip-flops of the test pattern were wired with D = Q, ngspice took ``>`` in ``let`` as output redirection, a parameter in braces was not evaluated in ``.control``, and clock-to-Q was first paired with the wrong edge. The order check caught the first, and the others were found when the figures did not make sense. A hold search whose range never failed stops with an error rather than a pass.
+
+Lane transient stalling at clock breakpoints
+   The first lane runs stopped with "timestep too small" at the start of a clock ramp, 66 to 91 ns into the run, with the trouble reported on the bench flip-flops' supply. At tt, gear integration alone and a 1 Tohm shunt on every node alone each stalled on the deck with post code 8. Gear with the shunt finished that deck but stalled on the deck with post code 4 and at the other corners, and neither an iteration limit of 100 nor a clock from PULSE sources in place of the piecewise-linear one helped it. Gear with the shunt and a 20 ps step limit, and trapezoidal integration with an iteration limit of 100, each finished the post-4 deck. The lane bench now runs with the first and repeats a stalled run with the second, and prints ``solver_retries``. The cause inside ngspice was not found. The shunt draws 1.2 pA a node at VDD. Steps of a few attoseconds also gave two samples at one printed instant, so the deck prints 12 digits and the waveform reader keeps the later of two samples at one instant.
+
+Lane bench reading a header line as data
+   ``set wr_vecnames`` put the vector names in the first line of the waveform file, and the reader, which refuses any non-numeric line, stopped. The lane deck no longer writes the names.
