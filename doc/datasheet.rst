@@ -6,7 +6,7 @@ The lane is a 2.5 Gb/s NRZ CML transmitter from an 8-bit CMOS word at 312.5 MHz 
 Lane
 ----
 
-LANE_TABLE
+The lane's figures (errors, bits, eye, latency, power and the post-code sweep) are given in the results table of the README, each with its run and corner.
 
 Clock path and multiplexer
 --------------------------

@@ -29,7 +29,7 @@ WIRE_CK312 = 50e-15
 
 # codes fixed until the logic trains them (chosen by the short sweeps recorded in the README)
 BENCHES = {
-    "lane14": dict(loss_db=14.0, trim=16, post=8),
+    "lane14": dict(loss_db=14.0, trim=16, post=15),
     "lane4": dict(loss_db=4.0, trim=16, post=0),
 }
 
@@ -223,9 +223,9 @@ def plot_eye(path, time, far, result, count, bench, eye):
     axes.plot(x, traces.T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential voltage (mV)")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    axes.set_title(f"{bench} {corner}, transistor lane (schematic), {count} bits\n"
-                   f"eye {eye.width_ui:.2f} UI, {eye.height_mv:.0f} mV", fontsize=9)
+    corner = os.environ.get("SIGNOFF_CORNER", "corner not set")
+    axes.set_title(f"{bench}, {corner}, transistor lane (schematic), {count} bits\n"
+                   f"eye {eye.width_ui:.2f} UI, {eye.height_mv:.0f} mV, drawn by lowstack/lanebench.py", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)

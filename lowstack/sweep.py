@@ -25,6 +25,7 @@ def one(job):
     header = corners.write_setup(corner, folder)
     netlist = leaf_netlist(folder / "cells.spice")
     os.chdir(folder)
+    os.environ["SIGNOFF_CORNER"] = corner
     try:
         figures = lanebench.run(bench, header, netlist, folder, corners.CORNERS[corner]["vdd"], **{code_name: code})
     except Exception as error:
