@@ -18,7 +18,7 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The figures below come from schematic simulation, since nothing is drawn yet. Each lane figure comes from one run of the lane bench (`lowstack/lanebench.py`) of 236 UI at the corner named. The tt figures are from the runs of `lowstack.sweep` recorded under "Fixed codes", which use the same deck as signoff's lane14 and lane4 benches. CI reruns every row at every corner (`make check`).
+The figures below come from schematic simulation, since nothing is drawn yet. Each lane figure comes from one run of the lane bench (`lowstack/lanebench.py`) of 236 UI at the corner named. The lane14 figures at POST 15 were also given by the CI run at the same commit (the same deck through signoff), and the other codes come from the runs of `lowstack.sweep` recorded under "Fixed codes". CI reruns every row at every corner (`make check`).
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
@@ -34,8 +34,9 @@ The figures below come from schematic simulation, since nothing is drawn yet. Ea
 | Multiplexer current, both cores | 7.43 mA | tt | lane14 |
 | Launch swing, 1st to 99th percentile | 847 mVppd | tt | lane14 |
 | De-emphasis, code 15 / largest step / code 0 | 7.38 dB / 0.70 dB / 0.01 dB | tt | driver |
+| De-emphasis, worst over the four corners | 7.35 dB at code 15 (ss_hot), largest step 0.71 dB (ff_cold), smallest step 0.37 dB (ff_cold), 0.02 dB at code 0 (ss_cold) | all | driver, in the CI run |
 | Lane run cost | about 8 CPU minutes for 236 UI, 2.1 CPU s a simulated UI | tt | lane14 |
-| CI wall time | CI_TIME | | `.ci/run` on 8 cores |
+| CI wall time | 534 s | all | `.ci/run` from a clean clone on 8 cores, at the commit that set POST 15 |
 
 No low error rate is claimed: a lane run compares about 160 bits, and ngspice's devices are silent in transient. The slow corners fail with wrong bits already at the driver output, so the fault lies in the data path or its clocking, which was checked block by block only at tt. The block figures are in `doc/datasheet.rst`.
 
