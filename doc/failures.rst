@@ -54,5 +54,8 @@ Lane transient stalling at clock breakpoints
 Lane bench reading a header line as data
    ``set wr_vecnames`` put the vector names in the first line of the waveform file, and the reader, which refuses any non-numeric line, stopped. The lane deck no longer writes the names.
 
+Lane power counting the far-end termination
+   The far-end resistors first returned to the bench's VDD source, so the printed lane power (43.5 mW at tt) included the share of the driver current that the far end supplies. The far end now has a termination source of its own.
+
 Lane run costing twice the plan's figure (open)
    A 236 UI lane run takes about 8 CPU minutes at tt (2.1 CPU s a simulated UI, about 3 s a compared bit) against the plan's one second a bit. A 10 ns probe gave about 14 s for the operating point, which needs source stepping, and about 4 to 6 CPU s a nanosecond of transient with a 10 to 20 ps step limit. Where the time goes among the blocks was not measured.

@@ -101,6 +101,7 @@ def deck(settings, header, netlist, channel_file, channel_name, stop, solver=SOL
 vdd vdd 0 {{vdd}}
 vmux vdd vddmux 0
 vddb vddb 0 {{vdd}}
+vterm vterm 0 {{vdd}}
 iref vdd iref {IREF}
 
 * clock source
@@ -123,8 +124,8 @@ xlane {data} ck312 rst_n {trim} {post} ckin_p ckin_n iref txp txn vdd vddmux 0 l
 xchannel txp txn rxp rxn 0 {channel_name}
 cfarp rxp 0 {FAR_END_CAP}
 cfarn rxn 0 {FAR_END_CAP}
-rfarp rxp vdd 50
-rfarn rxn vdd 50
+rfarp rxp vterm 50
+rfarn rxn vterm 50
 
 {solver}
 .save v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)

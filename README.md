@@ -116,7 +116,7 @@ TRIM stays at 16, the code with no correction. A sweep of 11 codes on the clock-
 | lane4 | `signoff/lane.toml` | the same through the 4 dB channel with the post tap off, tt |
 | driver | `signoff/lane.toml` | driver, tail DAC and pads into 100 ohm, all 16 post codes, every corner (`benches/driver.sp`, `lowstack/deemphasis.py`) |
 
-The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm to VDD on each side. A run covers 236 UI. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span (cursors above 1 % of the main cursor), and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
+The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm on each side to a termination supply at VDD of its own, so that the lane power counts only the lane's VDD and VDDMUX pins and IREF. A run covers 236 UI. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span (cursors above 1 % of the main cursor), and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
 
 The development benches in `benches/` run one block at one corner and are described in `doc/datasheet.rst`.
 
