@@ -18,25 +18,25 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The figures below come from schematic simulation, since nothing is drawn yet. Each lane figure comes from one run of the lane bench (`lowstack/lanebench.py`) of 236 UI at the corner named. The lane14 figures at POST 15 were also given by the CI run at the same commit (the same deck through signoff), and the other codes come from the runs of `lowstack.sweep` recorded under "Fixed codes". CI reruns every row at every corner (`make check`).
+The figures below come from schematic simulation, since nothing is drawn yet. Each lane figure comes from one run of the lane bench (`lowstack/lanebench.py`) of 236 UI at the corner named. The figures at the lane's own codes come from the last CI run (the same deck through signoff), and the other post codes from the runs of `lowstack.sweep` recorded under "Fixed codes". CI reruns every row at every corner (`make check`).
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
 | PRBS7 errors, 14 dB channel | 0 errors in 164 bits | tt | lane14, post code 15 |
 | Far-end eye, 14 dB channel | 0.80 UI, 158 mV | tt | lane14, post code 15 |
-| PRBS7 errors, 14 dB channel | 0 errors in 164 bits, eye 0.77 UI, 155 mV | ff_cold | lane14, post code 15 |
+| PRBS7 errors, 14 dB channel | 0 errors in 164 bits, eye 0.78 UI, 156 mV | ff_cold | lane14, post code 15 |
 | PRBS7 errors, 14 dB channel | 26 errors in 164 bits (fails) | ss_hot | lane14, post code 15 |
 | PRBS7 errors, 14 dB channel | no alignment with the reference, so no count (fails) | ss_cold | lane14, post code 15 |
 | PRBS7 errors, 4 dB channel | 0 errors in 189 bits | tt | lane4, post code 0 |
 | Far-end eye, 4 dB channel | 0.88 UI, 514 mV | tt | lane4, post code 0 |
 | Latency, clock start to first bit at the far end | 56.4 UI (14 dB), 42.4 UI (4 dB) | tt | lane14, lane4 |
-| Lane supply power | 43.5 mW | tt | lane14 |
-| Multiplexer current, both cores | 7.43 mA | tt | lane14 |
+| Lane supply power (VDD, VDDMUX and IREF) | 34.7 mW | tt | lane14 |
+| Multiplexer current, both cores | 7.43 mA at tt, 5.95 mA at ss_hot (-20 %), 8.71 mA at ff_cold (+17 %) | tt, ss_hot, ff_cold | lane14 |
 | Launch swing, 1st to 99th percentile | 847 mVppd | tt | lane14 |
 | De-emphasis, code 15 / largest step / code 0 | 7.38 dB / 0.70 dB / 0.01 dB | tt | driver |
 | De-emphasis, worst over the four corners | 7.35 dB at code 15 (ss_hot), largest step 0.71 dB (ff_cold), smallest step 0.37 dB (ff_cold), 0.02 dB at code 0 (ss_cold) | all | driver, in the CI run |
 | Lane run cost | about 8 CPU minutes for 236 UI, 2.1 CPU s a simulated UI | tt | lane14 |
-| CI wall time | 534 s | all | `.ci/run` from a clean clone on 8 cores, at the commit that set POST 15 |
+| CI wall time | 524 s | all | `.ci/run` from a clean clone on 8 cores |
 
 No low error rate is claimed: a lane run compares about 160 bits, and ngspice's devices are silent in transient. The slow corners fail with wrong bits already at the driver output, so the fault lies in the data path or its clocking, which was checked block by block only at tt. The block figures are in `doc/datasheet.rst`.
 
@@ -104,7 +104,7 @@ Post-code sweep of the transistor lane on the 14 dB channel at tt, 45/55 clock, 
 | Eye width (UI) | 0.44 | 0.52 | 0.60 | 0.68 | 0.75 | 0.77 | 0.79 | 0.80 |
 | Eye height (mV) | 58 | 78 | 98 | 117 | 136 | 146 | 153 | 158 |
 
-At ff_cold the same sweep gave 0.64 UI and 116 mV at code 10, 0.77 UI and 152 mV at code 14, and 0.77 UI and 155 mV at code 15.
+At ff_cold the same sweep gave 0.64 UI and 116 mV at code 10, 0.77 UI and 152 mV at code 14, and 0.77 UI and 155 mV at code 15. The CI run at code 15, after the far-end termination moved to a source of its own at the same voltage, read 0.78 UI and 156 mV, so differences of about 0.02 UI between runs come from the solver's time steps and not from the design.
 
 TRIM stays at 16, the code with no correction. A sweep of 11 codes on the clock-buffer and multiplexer bench (`benches/clock_mux.sp`, tt, 45/55 clock) moved the CK_P duty from 36.7 % to 52.6 % but the multiplexer output's even UI only from 45.0 % to 48.7 %, because each coupling network takes out the clock's mean and most of the trim with it. The highest codes also cut the clock swing from 0.515 V to 0.435 V a side, below the swing the retiming latches were designed for. The trim is to move behind the coupling network with the duty detector.
 
