@@ -5,6 +5,8 @@ from lowstack import prbs
 from lowstack.checker import check_bits
 from lowstack.waveform import read_wrdata
 
+import waveforms
+
 UI = 400e-12
 CLOCK_START = 2e-9
 LATENCY = 37.3
@@ -12,18 +14,8 @@ SPAN = 16
 JUNK = 45
 
 
-def nrz(levels, start, edge=0.3 * UI, rise_delay=0.0, step=1e-12):
-    """Piecewise-linear NRZ with linear edges centred on the bit boundaries."""
-    corners_time, corners_level = [start], [levels[0]]
-    for n in range(1, len(levels)):
-        if levels[n] != levels[n - 1]:
-            boundary = start + n * UI + (rise_delay if levels[n] > levels[n - 1] else 0.0)
-            corners_time += [boundary - edge / 2, boundary + edge / 2]
-            corners_level += [levels[n - 1], levels[n]]
-    corners_time.append(start + len(levels) * UI)
-    corners_level.append(levels[-1])
-    time = np.arange(start, corners_time[-1], step)
-    return time, np.interp(time, corners_time, corners_level)
+def nrz(levels, start, edge=0.3 * UI, rise_delay=0.0):
+    return waveforms.nrz(levels, start, edge, rise_delay, step=1e-12)
 
 
 def far_end(reference, amplitude=0.1, noise=0.005, flip=(), rise_delay=0.0):

@@ -4,22 +4,14 @@ import pytest
 from lowstack import prbs
 from lowstack.eye import eye_opening, fold, opening
 
+import waveforms
+
 UI = 400e-12
 START = 1e-9
 
 
-def nrz(levels, edge, rise_delay=0.0, step=0.5e-12):
-    """Linear edges centred on the bit boundaries, rising edges late by rise_delay."""
-    corners_time, corners_level = [START], [levels[0]]
-    for n in range(1, len(levels)):
-        if levels[n] != levels[n - 1]:
-            boundary = START + n * UI + (rise_delay if levels[n] > levels[n - 1] else 0.0)
-            corners_time += [boundary - edge / 2, boundary + edge / 2]
-            corners_level += [levels[n - 1], levels[n]]
-    corners_time.append(START + len(levels) * UI)
-    corners_level.append(levels[-1])
-    time = np.arange(START, corners_time[-1], step)
-    return time, np.interp(time, corners_time, corners_level)
+def nrz(levels, edge, rise_delay=0.0):
+    return waveforms.nrz(levels, START, edge, rise_delay, step=0.5e-12)
 
 
 def measure(bits, levels, edge, rise_delay=0.0, skip=4):
@@ -98,21 +90,13 @@ def test_widest_open_run_is_kept(bits, notch):
     assert eye.height_mv == pytest.approx(400, abs=0.5)
 
 
-def test_closed_eye(bits):
+@pytest.mark.parametrize("low_one, expected_height", [(-0.25, -250 + 200), (-0.02, -20 + 200)])
+def test_one_below_zero_closes_the_width(bits, low_one, expected_height):
     levels = 0.2 * (2 * bits - 1.0)
     one = np.flatnonzero(bits[10:] == 1)[3] + 10
-    levels[one] = -0.25
+    levels[one] = low_one
     eye = measure(bits, levels, edge=0.1 * UI)
-    assert eye.height_mv == pytest.approx(-250 + 200, abs=0.5)
-    assert eye.width_ui == 0.0
-
-
-def test_one_below_zero_closes_width_only(bits):
-    levels = 0.2 * (2 * bits - 1.0)
-    one = np.flatnonzero(bits[10:] == 1)[3] + 10
-    levels[one] = -0.02
-    eye = measure(bits, levels, edge=0.1 * UI)
-    assert eye.height_mv == pytest.approx(-20 + 200, abs=0.5)
+    assert eye.height_mv == pytest.approx(expected_height, abs=0.5)
     assert eye.width_ui == 0.0
 
 
