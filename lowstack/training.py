@@ -1,0 +1,358 @@
+"""The RTL's bring-up in Icarus through cocotb, closed around a saved link model."""
+
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Lock, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TOPLEVEL = "lane_logic"
+PERIOD_NS = 3.2
+
+# register map
+CONTROL, STATUS, TRIM, SETTLE, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS = range(9)
+MODES = {"short": 0, "long": 1, "auto": 2}
+CAUSES = {0: "none", 1: "bias wait time-out", 2: "trim at end of range", 3: "detector time-out", 4: "far-end count time-out"}
+STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
+CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
+
+# bench settings: settle 64 cycles (205 ns), far end 1270 bits (10 PRBS7 periods)
+SETTLE_CYCLES = 64
+FAR_END_BITS = 1270
+FAR_END_POLL_NS = 100.0
+FAR_END_SEED = 7
+RESET_CYCLES = 8
+# time-outs: far end 64 x 256 cycles, bias 4 x 256 cycles, detector 64 cycles
+TIMEOUTS = (64 << 24) | (4 << 16) | 64
+
+
+def is_prbs7(bits):
+    """True when a bit list follows y[n] = y[n-7] ^ y[n-6] and is not all zero."""
+    if len(bits) < 14 or not any(bits):
+        return False
+    return all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))
+
+
+def duty_search(decide):
+    """The duty loop rule in Python: decide(code, pattern) gives DCD_OUT.
+
+    Returns (code_55, code_aa, trim, failed).
+    """
+    codes = []
+    for pattern in (0x55, 0xAA):
+        code = 0
+        for bit in range(4, -1, -1):
+            code |= 1 << bit
+            out = decide(code, pattern)
+            up = (not out) if pattern == 0x55 else bool(out)
+            if not up:
+                code &= ~(1 << bit)
+        codes.append(code)
+    failed = any(code in (0, 31) for code in codes)
+    return codes[0], codes[1], (codes[0] + codes[1] + 1) >> 1, failed
+
+
+def preset_rank(counts):
+    """Code with the fewest errors from {code: count} over consecutive codes.
+
+    Ties go to the middle of the longest run of equal counts (the first such run,
+    and the lower middle of an even run).
+    """
+    codes = sorted(counts)
+    best = min(counts.values())
+    runs, start = [], None
+    for code in codes + [None]:
+        if code is not None and counts[code] == best:
+            start = code if start is None else start
+        elif start is not None:
+            runs.append((start, previous))
+            start = None
+        previous = code
+    first, last = max(runs, key=lambda run: (run[1] - run[0], -run[0]))
+    return first + (last - first) // 2
+
+
+class Lane:
+    """Drives the RTL's pins and bus, and plays the duty detector and the far end."""
+
+    def __init__(self, dut, model=None, channel="14db", clock_duty=0.45, bits=FAR_END_BITS, seed=FAR_END_SEED):
+        self.dut = dut
+        self.model = model
+        self.channel = channel
+        self.clock_duty = clock_duty
+        self.bits = bits
+        self.seed = seed
+        self.bus = Lock()
+        self.clock = None
+        self.trace = []
+        self.counts = {}
+        self.problems = []
+        self.stale_writes = 0
+        self.detector_mode = "model"
+        self.replay = []
+        self.far_end_mode = "normal"
+
+    def now_ns(self):
+        return float(cocotb.utils.get_sim_time(unit="ns"))
+
+    def start_clock(self):
+        self.clock = Clock(self.dut.ck312, PERIOD_NS, unit="ns")
+        self.clock.start()
+
+    def stop_clock(self):
+        self.clock.stop()
+        self.dut.ck312.value = 0
+
+    async def reset(self, bias_ready=1):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.word.value = 0
+        dut.dcd_out.value = 0
+        dut.bias_ready.value = bias_ready
+        dut.bus_address.value = 0
+        dut.bus_write.value = 0
+        dut.bus_write_data.value = 0
+        if self.clock is None:
+            self.start_clock()
+        for _ in range(RESET_CYCLES):
+            await RisingEdge(dut.ck312)
+        dut.rst_n.value = 1
+        for _ in range(RESET_CYCLES):
+            await RisingEdge(dut.ck312)
+
+    async def write(self, address, data):
+        async with self.bus:
+            dut = self.dut
+            await RisingEdge(dut.ck312)
+            dut.bus_address.value = address
+            dut.bus_write_data.value = data
+            dut.bus_write.value = 1
+            await RisingEdge(dut.ck312)
+            dut.bus_write.value = 0
+
+    async def read(self, address):
+        async with self.bus:
+            dut = self.dut
+            await RisingEdge(dut.ck312)
+            dut.bus_address.value = address
+            await RisingEdge(dut.ck312)
+            await RisingEdge(dut.ck312)
+            return dut.bus_read_data.value.to_unsigned()
+
+    async def configure(self, settle=SETTLE_CYCLES, timeouts=TIMEOUTS, short=None, long=None):
+        await self.write(SETTLE, settle)
+        await self.write(TIMEOUT, timeouts)
+        if short is not None:
+            await self.write(SHORT, short)
+        if long is not None:
+            await self.write(LONG, long)
+
+    # duty detector
+    async def detector(self):
+        dut = self.dut
+        strobe = 0
+        while True:
+            await RisingEdge(dut.dcd_clk)
+            pattern = dut.d.value.to_unsigned()
+            trim = dut.trim.value.to_unsigned()
+            if pattern not in (0x55, 0xAA):
+                self.problems.append(f"strobe {strobe}: D is {pattern:#04x}, not a training byte")
+            if self.detector_mode == "chatter":
+                for _ in range(200):
+                    dut.dcd_out.value = 1 - int(dut.dcd_out.value)
+                    await Timer(PERIOD_NS, unit="ns")
+                continue
+            if self.detector_mode == "replay":
+                decision = int(self.replay[strobe]) if strobe < len(self.replay) else 0
+            else:
+                decision = int(self.model.detector(trim, self.clock_duty, pattern))
+            self.trace.append(dict(time_ns=self.now_ns(), kind="strobe", trim=trim, pattern=pattern, decision=decision))
+            strobe += 1
+            await Timer(1, unit="ns")
+            dut.dcd_out.value = decision
+
+    # far end: counts at the code in force when it read the candidate number
+    async def far_end(self):
+        dut = self.dut
+        counted = 0
+        while True:
+            await Timer(FAR_END_POLL_NS, unit="ns")
+            value = await self.read(CANDIDATE)
+            number, code = value & 0xFF, (value >> 8) & 0xF
+            if number == counted:
+                continue
+            counted = number
+            if self.far_end_mode == "silent":
+                continue
+
+            bits = []
+            for _ in range(16):
+                await RisingEdge(dut.ck312)
+                byte = dut.d.value.to_unsigned()
+                bits += [(byte >> k) & 1 for k in range(8)]
+            post = dut.post.value.to_unsigned()
+            trim = dut.trim.value.to_unsigned()
+            if post != code:
+                self.problems.append(f"candidate {number}: POST is {post}, register says {code}")
+            if not is_prbs7(bits):
+                self.problems.append(f"candidate {number}: D does not carry PRBS7")
+                count = 0xFFFF
+            else:
+                count = int(self.model.far_end_errors(self.channel, post, trim, self.clock_duty, self.bits, self.seed + post))
+                count = min(count, 0xFFFF)
+            self.counts[post] = count
+            self.trace.append(dict(time_ns=self.now_ns(), kind="candidate", number=number, post=post, errors=count))
+
+            if self.far_end_mode == "stale":
+                # a late count for the previous number, then one with a number never raised
+                await self.write(ERRORS, (((number - 1) & 0xFF) << 24) | 0xFFFF)
+                await self.write(ERRORS, (((number + 7) & 0xFF) << 24) | 0x1234)
+                self.stale_writes += 2
+
+            await Timer(self.bits * 0.4, unit="ns")
+            await self.write(ERRORS, (number << 24) | count)
+
+    async def bring_up(self, mode, limit_cycles=200000):
+        """Starts the sequencer and waits for mission mode or the failure flag."""
+        dut = self.dut
+        start = self.now_ns()
+        await self.write(CONTROL, (1 << 4) | MODES[mode])
+        for _ in range(limit_cycles // 64):
+            for _ in range(64):
+                await RisingEdge(dut.ck312)
+            if int(dut.ready.value) or int(dut.failed.value):
+                break
+        else:
+            raise TimeoutError(f"no mission mode and no failure flag after {limit_cycles} cycles")
+        return await self.result(cycles=round((self.now_ns() - start) / PERIOD_NS))
+
+    async def result(self, cycles=0):
+        status = await self.read(STATUS)
+        trim = await self.read(TRIM)
+        candidate = await self.read(CANDIDATE)
+        errors = await self.read(ERRORS)
+        return {
+            "trim": trim & 0x1F,
+            "code_55": (trim >> 8) & 0x1F,
+            "code_aa": (trim >> 16) & 0x1F,
+            "post": self.dut.post.value.to_unsigned(),
+            "mode": "long" if (status >> 12) & 1 else "short",
+            "state": STATES.get(status & 0x7, "unknown"),
+            "ready": bool((status >> 4) & 1),
+            "failed": bool((status >> 5) & 1),
+            "cause": (status >> 8) & 0xF,
+            "number": candidate & 0xFF,
+            "stale": (errors >> 16) & 0xFF,
+            "cycles": cycles,
+        }
+
+    def start_agents(self):
+        cocotb.start_soon(self.detector())
+        cocotb.start_soon(self.far_end())
+
+
+def load_model(path):
+    from lowstack.link import LinkModel
+
+    return LinkModel.load(path)
+
+
+@cocotb.test()
+async def training(dut):
+    settings = json.loads(os.environ["TRAINING_SETTINGS"])
+    model = load_model(settings["model"])
+    lane = Lane(dut, model, settings["channel"], settings["clock_duty"])
+    await lane.reset()
+    await lane.configure()
+    lane.start_agents()
+    result = await lane.bring_up(settings["mode"])
+    result["problems"] = lane.problems
+    result["trace"] = lane.trace
+    Path(settings["result"]).write_text(json.dumps(result, indent=1))
+    assert not lane.problems, lane.problems
+
+
+# runner
+def build(folder):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(
+        sources=sorted(RTL.glob("*.sv")),
+        hdl_toplevel=TOPLEVEL,
+        build_dir=Path(folder) / "sim_build",
+        build_args=["-g2012"],
+        timescale=("1ns", "1ps"),
+        log_file=Path(folder) / "build.log",
+    )
+    return runner
+
+
+def run(folder, module, extra_env=None, testcase=None, toplevel=TOPLEVEL, runner=None):
+    """Runs a cocotb module on the RTL and returns the path of its results.xml."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = runner or build(folder)
+    results = folder / "results.xml"
+    if results.exists():
+        results.unlink()
+    paths = [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
+    env = {"PYTHONPATH": os.pathsep.join(paths + [str(ROOT)]), **(extra_env or {})}
+    runner.test(
+        test_module=module,
+        hdl_toplevel=toplevel,
+        testcase=testcase,
+        build_dir=folder / "sim_build",
+        test_dir=folder,
+        results_xml=str(results),
+        extra_env=env,
+        seed=1,
+        timescale=("1ns", "1ps"),
+        log_file=folder / "sim.log",
+    )
+    return results
+
+
+def read_results(path):
+    """[(test name, passed)] from a runner's results.xml; raises when the file is missing or unreadable."""
+    tree = ElementTree.parse(path)
+    cases = []
+    for case in tree.getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        skipped = case.find("skipped") is not None
+        cases.append((case.get("name"), not failed and not skipped))
+    if not cases:
+        raise ValueError(f"{path}: no test cases")
+    return cases
+
+
+def train(model_path, mode, clock_duty, folder, channel=None):
+    """Runs the RTL's bring-up around the saved model; channel defaults to 4 dB for short mode, else 14 dB."""
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {', '.join(MODES)}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / "training.json"
+    if result_path.exists():
+        result_path.unlink()
+    settings = dict(
+        model=str(Path(model_path).resolve()),
+        mode=mode,
+        clock_duty=float(clock_duty),
+        channel=channel or CHANNELS[mode],
+        result=str(result_path),
+    )
+    results = run(folder, "lowstack.training", {"TRAINING_SETTINGS": json.dumps(settings)}, testcase="training")
+    cases = read_results(results)
+    if not result_path.exists():
+        raise RuntimeError(f"training wrote no result, see {folder / 'sim.log'}")
+    result = json.loads(result_path.read_text())
+    if not all(passed for _, passed in cases):
+        raise RuntimeError(f"training bench failed: {result.get('problems')}, see {folder / 'sim.log'}")
+    return {key: result[key] for key in ("trim", "post", "mode", "failed", "cause", "cycles")}

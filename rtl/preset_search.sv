@@ -1,0 +1,135 @@
+module preset_search (
+    input  logic        clock,
+    input  logic        reset_n,
+    input  logic        start,
+    input  logic [3:0]  first,
+    input  logic [3:0]  last,
+    input  logic [9:0]  settle,
+    input  logic        tick,
+    input  logic [15:0] limit,
+    input  logic        report,
+    input  logic [7:0]  report_number,
+    input  logic [15:0] report_count,
+    output logic [3:0]  code,
+    output logic [7:0]  number,
+    output logic        done,
+    output logic        timed_out,
+    output logic [3:0]  result,
+    output logic [15:0] best_count,
+    output logic [7:0]  stale
+);
+
+    typedef enum logic [1:0] {IDLE, SETTLE, WAIT} state_t;
+
+    state_t      state;
+    logic [9:0]  counter;
+    logic [15:0] waited;
+    logic        have_best;
+    logic        run_open;
+    logic [3:0]  run_start;
+    logic [4:0]  run_length;
+    logic [3:0]  long_start;
+    logic [4:0]  long_length;
+
+    logic        accept;
+    logic [3:0]  extended_start;
+    logic [4:0]  extended_length;
+    logic [4:0]  middle;
+
+    assign accept = report && (state == WAIT) && (report_number == number);
+    assign extended_start = run_open ? run_start : code;
+    assign extended_length = run_open ? run_length + 5'd1 : 5'd1;
+
+    // ties go to the middle of the longest run, the lower middle for an even run
+    assign middle = {1'b0, long_start} + ((long_length - 5'd1) >> 1);
+    assign result = middle[3:0];
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            state <= IDLE;
+            counter <= 10'd0;
+            waited <= 16'd0;
+            code <= 4'd0;
+            number <= 8'd0;
+            done <= 1'b0;
+            timed_out <= 1'b0;
+            best_count <= 16'd0;
+            stale <= 8'd0;
+            have_best <= 1'b0;
+            run_open <= 1'b0;
+            run_start <= 4'd0;
+            run_length <= 5'd0;
+            long_start <= 4'd0;
+            long_length <= 5'd0;
+        end else begin
+            done <= 1'b0;
+
+            if (report && !accept && stale != 8'hff)
+                stale <= stale + 8'd1;
+
+            case (state)
+                IDLE:
+                    if (start) begin
+                        state <= SETTLE;
+                        code <= first;
+                        counter <= 10'd0;
+                        timed_out <= 1'b0;
+                        have_best <= 1'b0;
+                        run_open <= 1'b0;
+                    end
+
+                // the code and PRBS7 are in force before the number moves
+                SETTLE: begin
+                    counter <= counter + 10'd1;
+                    if (counter >= settle) begin
+                        state <= WAIT;
+                        number <= number + 8'd1;
+                        waited <= 16'd0;
+                    end
+                end
+
+                WAIT:
+                    if (accept) begin
+                        if (!have_best || report_count < best_count) begin
+                            have_best <= 1'b1;
+                            best_count <= report_count;
+                            run_open <= 1'b1;
+                            run_start <= code;
+                            run_length <= 5'd1;
+                            long_start <= code;
+                            long_length <= 5'd1;
+                        end else if (report_count == best_count) begin
+                            run_open <= 1'b1;
+                            run_start <= extended_start;
+                            run_length <= extended_length;
+                            if (extended_length > long_length) begin
+                                long_start <= extended_start;
+                                long_length <= extended_length;
+                            end
+                        end else
+                            run_open <= 1'b0;
+
+                        if (code >= last) begin
+                            state <= IDLE;
+                            done <= 1'b1;
+                        end else begin
+                            state <= SETTLE;
+                            code <= code + 4'd1;
+                            counter <= 10'd0;
+                        end
+                    end else if (tick) begin
+                        waited <= waited + 16'd1;
+                        if (waited >= limit) begin
+                            state <= IDLE;
+                            timed_out <= 1'b1;
+                            done <= 1'b1;
+                        end
+                    end
+
+                default:
+                    state <= IDLE;
+            endcase
+
+        end
+
+endmodule

@@ -1,0 +1,174 @@
+module sequencer (
+    input  logic        clock,
+    input  logic        reset_n,
+    input  logic        start,
+    input  logic [1:0]  mode,
+    input  logic        bias_ready,
+    input  logic [7:0]  bias_limit,
+
+    input  logic        duty_done,
+    input  logic        duty_end_of_range,
+    input  logic        duty_timed_out,
+
+    input  logic        search_done,
+    input  logic        search_timed_out,
+    input  logic [15:0] search_best,
+    input  logic [3:0]  search_code,
+
+    input  logic [3:0]  short_preset,
+    input  logic [3:0]  short_first,
+    input  logic [3:0]  short_last,
+    input  logic [3:0]  long_preset,
+    input  logic [3:0]  long_first,
+    input  logic [3:0]  long_last,
+
+    output logic        tick,
+    output logic        duty_start,
+    output logic        search_start,
+    output logic [3:0]  search_first,
+    output logic [3:0]  search_last,
+    output logic        short_update,
+    output logic        long_update,
+    output logic [3:0]  post,
+    output logic [2:0]  state,
+    output logic        long_mode,
+    output logic        ready,
+    output logic        failed,
+    output logic [3:0]  cause
+);
+
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] BIAS    = 3'd1;
+    localparam logic [2:0] DUTY    = 3'd2;
+    localparam logic [2:0] PRESET  = 3'd3;
+    localparam logic [2:0] MISSION = 3'd4;
+    localparam logic [2:0] FAIL    = 3'd5;
+
+    localparam logic [1:0] MODE_SHORT = 2'd0;
+    localparam logic [1:0] MODE_LONG  = 2'd1;
+
+    localparam logic [3:0] CAUSE_BIAS     = 4'd1;
+    localparam logic [3:0] CAUSE_RANGE    = 4'd2;
+    localparam logic [3:0] CAUSE_DETECTOR = 4'd3;
+    localparam logic [3:0] CAUSE_FAR_END  = 4'd4;
+
+    logic [7:0] prescale;
+    logic [7:0] waited;
+    logic       trial;
+
+    assign ready = (state == MISSION);
+    assign failed = (state == FAIL);
+
+    // time-out tick every 256 cycles
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            prescale <= 8'd0;
+            tick <= 1'b0;
+        end else begin
+            prescale <= prescale + 8'd1;
+            tick <= (prescale == 8'hff);
+        end
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            post <= 4'd0;
+        else if (state == PRESET)
+            post <= search_code;
+        else
+            post <= long_mode ? long_preset : short_preset;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            state <= IDLE;
+            waited <= 8'd0;
+            trial <= 1'b0;
+            long_mode <= 1'b0;
+            cause <= 4'd0;
+            duty_start <= 1'b0;
+            search_start <= 1'b0;
+            search_first <= 4'd0;
+            search_last <= 4'd0;
+            short_update <= 1'b0;
+            long_update <= 1'b0;
+        end else begin
+            duty_start <= 1'b0;
+            search_start <= 1'b0;
+            short_update <= 1'b0;
+            long_update <= 1'b0;
+
+            case (state)
+                IDLE, MISSION, FAIL:
+                    if (start) begin
+                        state <= BIAS;
+                        waited <= 8'd0;
+                        cause <= 4'd0;
+                        trial <= 1'b0;
+                        long_mode <= (mode == MODE_LONG);
+                    end
+
+                BIAS:
+                    if (bias_ready) begin
+                        state <= DUTY;
+                        duty_start <= 1'b1;
+                    end else if (tick) begin
+                        waited <= waited + 8'd1;
+                        if (waited >= bias_limit) begin
+                            state <= FAIL;
+                            cause <= CAUSE_BIAS;
+                        end
+                    end
+
+                DUTY:
+                    if (duty_done) begin
+                        if (duty_timed_out) begin
+                            state <= FAIL;
+                            cause <= CAUSE_DETECTOR;
+                        end else if (duty_end_of_range) begin
+                            state <= FAIL;
+                            cause <= CAUSE_RANGE;
+                        end else begin
+                            state <= PRESET;
+                            search_start <= 1'b1;
+                            if (mode == MODE_SHORT) begin
+                                search_first <= short_first;
+                                search_last <= short_last;
+                            end else if (mode == MODE_LONG) begin
+                                search_first <= long_first;
+                                search_last <= long_last;
+                            end else begin
+                                // auto: one trial at the short preset
+                                trial <= 1'b1;
+                                search_first <= short_preset;
+                                search_last <= short_preset;
+                            end
+                        end
+                    end
+
+                PRESET:
+                    if (search_done) begin
+                        if (search_timed_out) begin
+                            state <= FAIL;
+                            cause <= CAUSE_FAR_END;
+                        end else if (trial) begin
+                            trial <= 1'b0;
+                            if (search_best == 16'd0)
+                                state <= MISSION;
+                            else begin
+                                long_mode <= 1'b1;
+                                search_start <= 1'b1;
+                                search_first <= long_first;
+                                search_last <= long_last;
+                            end
+                        end else begin
+                            state <= MISSION;
+                            short_update <= !long_mode;
+                            long_update <= long_mode;
+                        end
+                    end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+
+endmodule
