@@ -15,7 +15,7 @@ VCKN CKSRC_N 0 dc 0.93 ac -0.5
 RCKP CKSRC_P CK_P 100
 RCKN CKSRC_N CK_N 100
 
-XCOUPLE CK_P CK_N VBCK G_P G_N VDD 0 clock_coupling
+XCOUPLE CK_P CK_N VBCK VBCK G_P G_N VDD 0 clock_coupling
 CGP G_P 0 10f
 CGN G_N 0 10f
 

@@ -3,6 +3,7 @@ clock buffer, coupling and multiplexer with the clock pattern
 .include header.spice
 .include ../cells/bias.sp
 .include ../cells/clock_buffer.sp
+.include ../cells/gate_trim.sp
 .include ../cells/clock_coupling.sp
 .include ../cells/mux_core.sp
 .include ../cells/cml_latch.sp
@@ -34,7 +35,8 @@ VT3 TRIM3 0 {vdd*floor(code/8-2*floor(code/16))}
 VT4 TRIM4 0 {vdd*floor(code/16-2*floor(code/32))}
 
 XBIAS IREF VBN VBCK VDD 0 bias
-XCLOCK CKIN_P CKIN_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN CK_P CK_N VDDBUF 0 clock_buffer
+XCLOCK CKIN_P CKIN_N VBN CK_P CK_N VDDBUF 0 clock_buffer
+XTRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD 0 gate_trim
 
 * other clock loads: the retimer, the divider input (10 fF) and wire (75 fF)
 VEVEN EVEN 0 {vdd}
@@ -46,7 +48,7 @@ CLOADP CK_P 0 85f
 CLOADN CK_N 0 85f
 
 * main multiplexer, clock pattern on its inputs
-XCOUPLE CK_P CK_N VBCK G_P G_N VDD 0 clock_coupling
+XCOUPLE CK_P CK_N VBCK_P VBCK_N G_P G_N VDD 0 clock_coupling
 CGP G_P 0 10f
 CGN G_N 0 10f
 VD0P DSRC0_P 0 {vdd}
@@ -62,7 +64,7 @@ CWOUTP OUT_P 0 15f
 CWOUTN OUT_N 0 15f
 
 * post multiplexer, one UI later
-XCOUPLE2 CK_P CK_N VBCK H_P H_N VDD 0 clock_coupling
+XCOUPLE2 CK_P CK_N VBCK_P VBCK_N H_P H_N VDD 0 clock_coupling
 CHP H_P 0 10f
 CHN H_N 0 10f
 XPOST IN1_P IN1_N IN0_P IN0_N H_P H_N POUT_P POUT_N VDDPOST 0 mux_core

@@ -118,7 +118,8 @@ vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}}
 {bit_source_cells()}
 cck312 ck312 0 {WIRE_CK312}
 
-xlane {data} ck312 rst_n {trim} {post} ckin_p ckin_n iref txp txn vdd vddmux 0 lane
+vdcd_clk dcd_clk 0 0
+xlane {data} ck312 rst_n {trim} {post} dcd_clk ckin_p ckin_n iref txp txn dcd_out vdd vddmux 0 lane
 
 * channel and far end
 xchannel txp txn rxp rxn 0 {channel_name}

@@ -9,8 +9,8 @@ from pathlib import Path
 
 from lowstack import corners, lanebench
 
-CELLS = ["bias", "clock_buffer", "clock_coupling", "mux_core", "divider", "cmos_latch", "cml_latch",
-         "tail_dac", "driver", "pad"]
+CELLS = ["bias", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "divider", "cmos_latch", "cml_latch",
+         "tail_dac", "driver", "pad", "duty_detector"]
 
 
 def leaf_netlist(path):
