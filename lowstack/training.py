@@ -9,6 +9,7 @@ from pathlib import Path
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Lock, RisingEdge, Timer
+from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -96,6 +97,7 @@ class Lane:
         self.stale_writes = 0
         self.detector_mode = "model"
         self.replay = []
+        self.strobes = 0
         self.far_end_mode = "normal"
 
     def now_ns(self):
@@ -156,24 +158,25 @@ class Lane:
     # duty detector
     async def detector(self):
         dut = self.dut
-        strobe = 0
         while True:
             await RisingEdge(dut.dcd_clk)
             pattern = dut.d.value.to_unsigned()
             trim = dut.trim.value.to_unsigned()
             if pattern not in (0x55, 0xAA):
-                self.problems.append(f"strobe {strobe}: D is {pattern:#04x}, not a training byte")
+                self.problems.append(f"strobe {self.strobes}: D is {pattern:#04x}, not a training byte")
             if self.detector_mode == "chatter":
                 for _ in range(200):
                     dut.dcd_out.value = 1 - int(dut.dcd_out.value)
                     await Timer(PERIOD_NS, unit="ns")
                 continue
             if self.detector_mode == "replay":
-                decision = int(self.replay[strobe]) if strobe < len(self.replay) else 0
+                if self.strobes >= len(self.replay):
+                    self.problems.append(f"strobe {self.strobes}: more strobes than replayed decisions")
+                decision = int(self.replay[self.strobes % len(self.replay)])
             else:
                 decision = int(self.model.detector(trim, self.clock_duty, pattern))
             self.trace.append(dict(time_ns=self.now_ns(), kind="strobe", trim=trim, pattern=pattern, decision=decision))
-            strobe += 1
+            self.strobes += 1
             await Timer(1, unit="ns")
             dut.dcd_out.value = decision
 
@@ -185,7 +188,7 @@ class Lane:
             await Timer(FAR_END_POLL_NS, unit="ns")
             value = await self.read(CANDIDATE)
             number, code = value & 0xFF, (value >> 8) & 0xF
-            if number == counted:
+            if number == counted or number == 0:
                 continue
             counted = number
             if self.far_end_mode == "silent":
@@ -279,43 +282,57 @@ async def training(dut):
 
 
 # runner
-def build(folder):
-    from cocotb_tools.runner import get_runner
-
+def build(build_dir):
+    build_dir = Path(build_dir).resolve()
     runner = get_runner("icarus")
     runner.build(
         sources=sorted(RTL.glob("*.sv")),
         hdl_toplevel=TOPLEVEL,
-        build_dir=Path(folder) / "sim_build",
+        build_dir=build_dir,
         build_args=["-g2012"],
+        always=True,
         timescale=("1ns", "1ps"),
-        log_file=Path(folder) / "build.log",
+        log_file=build_dir / "build.log",
     )
     return runner
 
 
-def run(folder, module, extra_env=None, testcase=None, toplevel=TOPLEVEL, runner=None):
-    """Runs a cocotb module on the RTL and returns the path of its results.xml."""
+def run(folder, module, extra_env=None, testcase=None, python_paths=(), build_dir=None):
+    """Runs a cocotb module on the RTL and returns the path of its results.xml.
+
+    Builds into folder/sim_build unless given the folder of an earlier build.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    runner = runner or build(folder)
+    if build_dir is None:
+        build_dir = folder / "sim_build"
+        runner = build(build_dir)
+    else:
+        runner = get_runner("icarus")
+    build_dir = Path(build_dir).resolve()
     results = folder / "results.xml"
     if results.exists():
         results.unlink()
-    paths = [path for path in os.environ.get("PYTHONPATH", "").split(os.pathsep) if path]
-    env = {"PYTHONPATH": os.pathsep.join(paths + [str(ROOT)]), **(extra_env or {})}
-    runner.test(
-        test_module=module,
-        hdl_toplevel=toplevel,
-        testcase=testcase,
-        build_dir=folder / "sim_build",
-        test_dir=folder,
-        results_xml=str(results),
-        extra_env=env,
-        seed=1,
-        timescale=("1ns", "1ps"),
-        log_file=folder / "sim.log",
-    )
+
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    saved = list(sys.path)
+    sys.path += [str(ROOT)] + [str(Path(path).resolve()) for path in python_paths]
+    try:
+        runner.test(
+            test_module=module,
+            hdl_toplevel=TOPLEVEL,
+            hdl_toplevel_lang="verilog",
+            testcase=testcase,
+            build_dir=build_dir,
+            test_dir=folder,
+            results_xml=str(results),
+            extra_env=extra_env or {},
+            seed=1,
+            timescale=("1ns", "1ps"),
+            log_file=folder / "sim.log",
+        )
+    finally:
+        sys.path[:] = saved
     return results
 
 

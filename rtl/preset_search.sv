@@ -83,7 +83,8 @@ module preset_search (
                     counter <= counter + 10'd1;
                     if (counter >= settle) begin
                         state <= WAIT;
-                        number <= number + 8'd1;
+                        // zero is kept for no candidate since reset
+                        number <= (number == 8'hff) ? 8'd1 : number + 8'd1;
                         waited <= 16'd0;
                     end
                 end
