@@ -134,3 +134,136 @@ Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasi
      -
 
 De-emphasis per code at tt, in dB, codes 0 to 15: 0.01, 0.39, 0.77, 1.16, 1.56, 1.97, 2.40, 2.84, 3.31, 3.79, 4.31, 4.84, 5.42, 6.02, 6.68, 7.38.
+
+Registers
+---------
+
+The lane's logic (``rtl/``, top level ``lane_logic``) runs on CK312 and contains the gearbox, a PRBS7 source (x^7 + x^6 + 1), the register block, the bring-up sequencer, the duty loop and the FFE preset search. Its reset input is asserted at once and released on the second CK312 edge after ``rst_n`` rises, so the logic stays in reset until the divider runs. No output of the logic reaches the divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ck312``
+     - in
+     - the lane's CK312
+   * - ``rst_n``
+     - in
+     - reset, asserted low, may be the lane's RST_N
+   * - ``word[31:0]``, ``word_clock``
+     - in, out
+     - mission word and the word clock (CK312 / 4, 78.125 MHz), ``word[7:0]`` sent first
+   * - ``d[7:0]``
+     - out
+     - lane D[7:0], launched on the rising edge of CK312, D[0] first on the line
+   * - ``trim[4:0]``, ``post[3:0]``
+     - out
+     - lane TRIM[4:0] and POST[3:0]
+   * - ``dcd_clk``, ``dcd_out``
+     - out, in
+     - lane DCD_CLK and DCD_OUT
+   * - ``bias_ready``
+     - in
+     - bias settled, synchronised inside
+   * - ``bus_address[3:0]``, ``bus_write``, ``bus_write_data[31:0]``, ``bus_read_data[31:0]``
+     - in, in, in, out
+     - register bus
+   * - ``ready``, ``failed``
+     - out
+     - mission mode, failure flag
+
+The word is taken two CK312 periods after the word clock rises and two before it next rises, so ``word`` is a two-cycle path in both directions. The registers sit on a synchronous bus with a word address. A write takes effect at the CK312 edge that samples ``bus_write`` high, read data appear one edge after the address, and a read has no side effect. Fields not listed read as zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Field
+     - Reset
+     - Description
+   * - 0
+     - CONTROL
+     - rw
+     - [1:0] MODE, [4] START
+     - 0
+     - MODE 0 short, 1 long, 2 or 3 auto. Writing START as 1 runs the bring-up from idle, mission mode or failure. START reads 0.
+   * - 1
+     - STATUS
+     - r
+     - [2:0] STATE, [4] READY, [5] FAILED, [11:8] CAUSE, [12] LONG
+     - 0
+     - STATE 0 idle, 1 bias wait, 2 duty loop, 3 preset search, 4 mission, 5 failure. LONG gives the mode in force.
+   * - 2
+     - TRIM
+     - r
+     - [4:0] CODE, [12:8] CODE_55, [20:16] CODE_AA
+     - 16, 0, 0
+     - TRIM in force, and the results of the searches on 8'h55 and 8'hAA
+   * - 3
+     - SETTLE
+     - rw
+     - [9:0] CYCLES
+     - 64
+     - CK312 cycles between a new trim or post code and its strobe or candidate number
+   * - 4
+     - TIMEOUT
+     - rw
+     - [15:0] FAR_END, [23:16] BIAS, [31:24] DETECTOR
+     - 1024, 16, 64
+     - FAR_END and BIAS in units of 256 CK312 cycles, DETECTOR in CK312 cycles from the strobe
+   * - 5
+     - SHORT
+     - rw
+     - [3:0] PRESET, [11:8] FIRST, [15:12] LAST
+     - 0, 0, 7
+     - short mode's preset and candidate range; the search writes PRESET
+   * - 6
+     - LONG
+     - rw
+     - [3:0] PRESET, [11:8] FIRST, [15:12] LAST
+     - 15, 0, 15
+     - long mode's preset and candidate range; the search writes PRESET
+   * - 7
+     - CANDIDATE
+     - r
+     - [7:0] NUMBER, [11:8] CODE
+     - 0, 0
+     - candidate number and POST in force
+   * - 8
+     - ERRORS
+     - w
+     - [15:0] COUNT, [31:24] NUMBER
+     -
+     - far-end error count and the candidate number it was counted for
+   * - 8
+     - ERRORS
+     - r
+     - [15:0] BEST, [23:16] STALE
+     - 0, 0
+     - fewest errors of the last search, and writes ignored since reset (saturates at 255)
+
+After START the sequencer waits for ``bias_ready``, runs the duty loop, runs the preset search of the selected mode and enters mission mode, where D carries the word and POST holds the preset of the mode in force. D carries 8'h55 and 8'hAA during the duty loop and PRBS7 during the preset search. TRIM is 16 after reset.
+
+The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0. For bit 4 down to 0 the bit is set, SETTLE cycles are waited, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser, the first four samples after the strobe are ignored, and the decision is taken once four samples in a row agree, with DCD_CLK held high until then. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31.
+
+The preset search tries each code from FIRST to LAST of the mode. For each one POST is set and PRBS7 is sent, at least SETTLE cycles (and never fewer than 3) are waited, and only then does NUMBER advance. The far end restarts its count when it reads a new number and writes ERRORS with its count and that number. A write with any other number is ignored and counted in STALE. NUMBER skips 0 when it wraps, so that 0 always means that no candidate has been raised since reset. The code with the fewest errors is kept. Ties go to the middle of the longest run of equal counts, taking the first of equally long runs and the lower middle code of a run of even length. In auto mode the sequencer first tries SHORT.PRESET alone, stays in short mode when it gives no errors and otherwise runs the long mode's search.
+
+A failure stops the sequencer with FAILED asserted and the cause below. TRIM then holds the last code that the duty loop set, which after cause 2 is the average of the two searches, and POST holds the preset of the mode in force.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Raised when
+   * - 1
+     - ``bias_ready`` stays low for BIAS x 256 cycles
+   * - 2
+     - a duty search ends at code 0 or 31
+   * - 3
+     - DCD_OUT does not hold one level for four samples within DETECTOR cycles of the strobe
+   * - 4
+     - no far-end count with the current number arrives within FAR_END x 256 cycles
