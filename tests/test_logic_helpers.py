@@ -1,0 +1,77 @@
+from pathlib import Path
+from xml.etree.ElementTree import ParseError
+
+import pytest
+
+from lowstack import logicbench, prbs, training
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_rank_fewest_errors():
+    assert training.preset_rank({0: 9, 1: 4, 2: 6, 3: 5}) == 1
+    assert training.preset_rank({4: 3, 5: 3, 6: 0, 7: 2}) == 6
+
+
+def test_rank_middle_of_longest_run():
+    counts = {code: 0 if 9 <= code <= 13 else 5 for code in range(16)}
+    assert training.preset_rank(counts) == 11
+
+
+def test_rank_longest_run_in_both_orders():
+    short_first = {0: 0, 1: 0, 2: 3, 3: 0, 4: 0, 5: 0, 6: 0, 7: 3}
+    long_first = {0: 0, 1: 0, 2: 0, 3: 0, 4: 3, 5: 0, 6: 0, 7: 3}
+    assert training.preset_rank(short_first) == 4
+    assert training.preset_rank(long_first) == 1
+
+
+def test_rank_even_run_and_equal_runs():
+    assert training.preset_rank({0: 1, 1: 0, 2: 0, 3: 0, 4: 0, 5: 1}) == 2
+    assert training.preset_rank({0: 0, 1: 0, 2: 2, 3: 0, 4: 0}) == 0
+
+
+def test_rank_without_counts_fails():
+    with pytest.raises(ValueError):
+        training.preset_rank({})
+
+
+def test_prbs7_check():
+    bits = [int(bit) for bit in prbs.prbs7(128)]
+    assert training.is_prbs7(bits)
+    assert training.is_prbs7(bits[37:37 + 40])
+    flipped = list(bits)
+    flipped[50] ^= 1
+    assert not training.is_prbs7(flipped)
+    assert not training.is_prbs7(bits[::-1])
+    assert not training.is_prbs7([0] * 64)
+    assert not training.is_prbs7(bits[:10])
+
+
+def test_byte_swapped_prbs7_fails():
+    bits = [int(bit) for bit in prbs.prbs7(128)]
+    swapped = [bit for start in range(0, 128, 8) for bit in reversed(bits[start:start + 8])]
+    assert not training.is_prbs7(swapped)
+
+
+def test_results_counted():
+    cases = training.read_results(CASES / "logic_results_mixed.xml")
+    assert cases == [
+        ("short_mode_on_4db", True),
+        ("long_mode_on_14db", False),
+        ("bias_wait_times_out", False),
+        ("detector_times_out", False),
+    ]
+
+
+@pytest.mark.parametrize("name, error", [
+    ("logic_results_empty.xml", ValueError),
+    ("logic_results_truncated.xml", ParseError),
+    ("logic_results_missing.xml", FileNotFoundError),
+])
+def test_bad_results_fail(name, error):
+    with pytest.raises(error):
+        training.read_results(CASES / name)
+
+
+def test_reset_test_covers_every_output():
+    assert logicbench.outputs() == ["word_clock", "d", "trim", "post", "dcd_clk", "bus_read_data", "ready", "failed"]
