@@ -208,13 +208,13 @@ The word is taken two CK312 periods after the word clock rises and two before it
      - rw
      - [9:0] CYCLES
      - 64
-     - CK312 cycles between a new trim or post code and its strobe or candidate number
+     - wait after a new trim or post code, before its strobe or candidate number, in CK312 cycles less 2
    * - 4
      - TIMEOUT
      - rw
      - [15:0] FAR_END, [23:16] BIAS, [31:24] DETECTOR
      - 1024, 16, 64
-     - FAR_END and BIAS in units of 256 CK312 cycles, DETECTOR in CK312 cycles from the strobe
+     - FAR_END and BIAS count ticks of a free-running 256-cycle prescaler, DETECTOR counts CK312 cycles from the strobe
    * - 5
      - SHORT
      - rw
@@ -248,9 +248,9 @@ The word is taken two CK312 periods after the word clock rises and two before it
 
 After START the sequencer waits for ``bias_ready``, runs the duty loop, runs the preset search of the selected mode and enters mission mode, where D carries the word and POST holds the preset of the mode in force. D carries 8'h55 and 8'hAA during the duty loop and PRBS7 during the preset search. TRIM is 16 after reset.
 
-The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0. For bit 4 down to 0 the bit is set, SETTLE cycles are waited, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser, the first four samples after the strobe are ignored, and the decision is taken once four samples in a row agree, with DCD_CLK held high until then. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31.
+The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0. For bit 4 down to 0 the bit is set, SETTLE + 2 cycles are waited, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser, the first four samples after the strobe are ignored, and the decision is taken once four samples in a row agree, with DCD_CLK held high until then. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31.
 
-The preset search tries each code from FIRST to LAST of the mode. For each one POST is set and PRBS7 is sent, at least SETTLE cycles (and never fewer than 3) are waited, and only then does NUMBER advance. The far end restarts its count when it reads a new number and writes ERRORS with its count and that number. A write with any other number is ignored and counted in STALE. NUMBER skips 0 when it wraps, so that 0 always means that no candidate has been raised since reset. The code with the fewest errors is kept. Ties go to the middle of the longest run of equal counts, taking the first of equally long runs and the lower middle code of a run of even length. In auto mode the sequencer first tries SHORT.PRESET alone, stays in short mode when it gives no errors and otherwise runs the long mode's search.
+The preset search tries each code from FIRST to LAST of the mode. For each one POST is set and PRBS7 is sent, SETTLE + 2 cycles (and never fewer than 5) are waited, and only then does NUMBER advance. The far end restarts its count when it reads a new number and writes ERRORS with its count and that number. A write with any other number is ignored and counted in STALE. NUMBER skips 0 when it wraps, so that 0 always means that no candidate has been raised since reset. The code with the fewest errors is kept. Ties go to the middle of the longest run of equal counts, taking the first of equally long runs and the lower middle code of a run of even length. In auto mode the sequencer first tries SHORT.PRESET alone, stays in short mode when it gives no errors and otherwise runs the long mode's search.
 
 A failure stops the sequencer with FAILED asserted and the cause below. TRIM then holds the last code that the duty loop set, which after cause 2 is the average of the two searches, and POST holds the preset of the mode in force.
 
@@ -260,10 +260,10 @@ A failure stops the sequencer with FAILED asserted and the cause below. TRIM the
    * - Cause
      - Raised when
    * - 1
-     - ``bias_ready`` stays low for BIAS x 256 cycles
+     - ``bias_ready`` stays low for BIAS + 2 ticks (between (BIAS + 1) x 256 and (BIAS + 2) x 256 cycles)
    * - 2
      - a duty search ends at code 0 or 31
    * - 3
-     - DCD_OUT does not hold one level for four samples within DETECTOR cycles of the strobe
+     - DCD_OUT does not hold one level for four samples within DETECTOR + 2 cycles of the strobe
    * - 4
-     - no far-end count with the current number arrives within FAR_END x 256 cycles
+     - no far-end count with the current number arrives within FAR_END + 2 ticks

@@ -19,11 +19,14 @@ module preset_search (
     output logic [7:0]  stale
 );
 
-    typedef enum logic [1:0] {IDLE, SETTLE, WAIT} state_t;
+    typedef enum logic [1:0] {IDLE, SETTLE, WAIT, RANK} state_t;
 
     state_t      state;
-    logic [9:0]  counter;
-    logic [15:0] waited;
+    logic [10:0] counter;
+    logic [16:0] remaining;
+    logic [15:0] count;
+    logic        fewer;
+    logic        equal;
     logic        have_best;
     logic        run_open;
     logic [3:0]  run_start;
@@ -32,6 +35,7 @@ module preset_search (
     logic [4:0]  long_length;
 
     logic        accept;
+    logic [9:0]  settle_load;
     logic [3:0]  extended_start;
     logic [4:0]  extended_length;
     logic [4:0]  middle;
@@ -40,6 +44,9 @@ module preset_search (
     assign extended_start = run_open ? run_start : code;
     assign extended_length = run_open ? run_length + 5'd1 : 5'd1;
 
+    // never fewer than 3 cycles, so POST and PRBS7 reach the pins before the number moves
+    assign settle_load = (settle < 10'd3) ? 10'd3 : settle;
+
     // ties go to the middle of the longest run, the lower middle for an even run
     assign middle = {1'b0, long_start} + ((long_length - 5'd1) >> 1);
     assign result = middle[3:0];
@@ -47,8 +54,11 @@ module preset_search (
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
-            counter <= 10'd0;
-            waited <= 16'd0;
+            counter <= 11'd0;
+            remaining <= 17'd0;
+            count <= 16'd0;
+            fewer <= 1'b0;
+            equal <= 1'b0;
             code <= 4'd0;
             number <= 8'd0;
             done <= 1'b0;
@@ -72,65 +82,71 @@ module preset_search (
                     if (start) begin
                         state <= SETTLE;
                         code <= first;
-                        counter <= 10'd0;
+                        counter <= {1'b0, settle_load};
                         timed_out <= 1'b0;
                         have_best <= 1'b0;
                         run_open <= 1'b0;
                     end
 
-                // the code and PRBS7 are in force before the number moves
-                SETTLE: begin
-                    counter <= counter + 10'd1;
-                    if (counter >= settle) begin
+                // timers run down past zero, so a single bit ends each wait
+                SETTLE:
+                    if (counter[10]) begin
                         state <= WAIT;
+                        remaining <= {1'b0, limit};
                         // zero is kept for no candidate since reset
                         number <= (number == 8'hff) ? 8'd1 : number + 8'd1;
-                        waited <= 16'd0;
-                    end
-                end
+                    end else
+                        counter <= counter - 11'd1;
 
                 WAIT:
                     if (accept) begin
-                        if (!have_best || report_count < best_count) begin
-                            have_best <= 1'b1;
-                            best_count <= report_count;
-                            run_open <= 1'b1;
-                            run_start <= code;
-                            run_length <= 5'd1;
-                            long_start <= code;
-                            long_length <= 5'd1;
-                        end else if (report_count == best_count) begin
-                            run_open <= 1'b1;
-                            run_start <= extended_start;
-                            run_length <= extended_length;
-                            if (extended_length > long_length) begin
-                                long_start <= extended_start;
-                                long_length <= extended_length;
-                            end
-                        end else
-                            run_open <= 1'b0;
-
-                        if (code >= last) begin
-                            state <= IDLE;
-                            done <= 1'b1;
-                        end else begin
-                            state <= SETTLE;
-                            code <= code + 4'd1;
-                            counter <= 10'd0;
-                        end
+                        state <= RANK;
+                        count <= report_count;
+                        fewer <= !have_best || (report_count < best_count);
+                        equal <= (report_count == best_count);
                     end else if (tick) begin
-                        waited <= waited + 16'd1;
-                        if (waited >= limit) begin
+                        if (remaining[16]) begin
                             state <= IDLE;
                             timed_out <= 1'b1;
                             done <= 1'b1;
-                        end
+                        end else
+                            remaining <= remaining - 17'd1;
                     end
+
+                // compared in WAIT, ranked here to keep the compare off the update
+                RANK: begin
+                    if (fewer) begin
+                        have_best <= 1'b1;
+                        best_count <= count;
+                        run_open <= 1'b1;
+                        run_start <= code;
+                        run_length <= 5'd1;
+                        long_start <= code;
+                        long_length <= 5'd1;
+                    end else if (equal) begin
+                        run_open <= 1'b1;
+                        run_start <= extended_start;
+                        run_length <= extended_length;
+                        if (extended_length > long_length) begin
+                            long_start <= extended_start;
+                            long_length <= extended_length;
+                        end
+                    end else
+                        run_open <= 1'b0;
+
+                    if (code >= last) begin
+                        state <= IDLE;
+                        done <= 1'b1;
+                    end else begin
+                        state <= SETTLE;
+                        code <= code + 4'd1;
+                        counter <= {1'b0, settle_load};
+                    end
+                end
 
                 default:
                     state <= IDLE;
             endcase
-
         end
 
 endmodule

@@ -53,7 +53,7 @@ module sequencer (
     localparam logic [3:0] CAUSE_FAR_END  = 4'd4;
 
     logic [7:0] prescale;
-    logic [7:0] waited;
+    logic [8:0] remaining;
     logic       trial;
 
     assign ready = (state == MISSION);
@@ -80,7 +80,7 @@ module sequencer (
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
-            waited <= 8'd0;
+            remaining <= 9'd0;
             trial <= 1'b0;
             long_mode <= 1'b0;
             cause <= 4'd0;
@@ -100,7 +100,7 @@ module sequencer (
                 IDLE, MISSION, FAIL:
                     if (start) begin
                         state <= BIAS;
-                        waited <= 8'd0;
+                        remaining <= {1'b0, bias_limit};
                         cause <= 4'd0;
                         trial <= 1'b0;
                         long_mode <= (mode == MODE_LONG);
@@ -111,8 +111,8 @@ module sequencer (
                         state <= DUTY;
                         duty_start <= 1'b1;
                     end else if (tick) begin
-                        waited <= waited + 8'd1;
-                        if (waited >= bias_limit) begin
+                        remaining <= remaining - 9'd1;
+                        if (remaining[8]) begin
                             state <= FAIL;
                             cause <= CAUSE_BIAS;
                         end
