@@ -23,13 +23,13 @@ CAUSES = {0: "none", 1: "bias wait time-out", 2: "trim at end of range", 3: "det
 STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
 CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
 
-# bench settings: settle 64 cycles (205 ns), far end 1270 bits (10 PRBS7 periods)
+# bench settings: SETTLE 64, far end 1270 bits (10 PRBS7 periods)
 SETTLE_CYCLES = 64
 FAR_END_BITS = 1270
 FAR_END_POLL_NS = 100.0
 FAR_END_SEED = 7
 RESET_CYCLES = 8
-# time-outs: far end 64 x 256 cycles, bias 4 x 256 cycles, detector 64 cycles
+# time-out fields: FAR_END 64, BIAS 4, DETECTOR 64
 TIMEOUTS = (64 << 24) | (4 << 16) | 64
 
 

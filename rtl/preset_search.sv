@@ -44,7 +44,7 @@ module preset_search (
     assign extended_start = run_open ? run_start : code;
     assign extended_length = run_open ? run_length + 5'd1 : 5'd1;
 
-    // never fewer than 3 cycles, so POST and PRBS7 reach the pins before the number moves
+    // at least 3, so POST and PRBS7 reach the pins before the number moves
     assign settle_load = (settle < 10'd3) ? 10'd3 : settle;
 
     // ties go to the middle of the longest run, the lower middle for an even run

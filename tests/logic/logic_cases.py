@@ -237,7 +237,7 @@ async def divider_stops_ck312_in_reset(dut):
     await Timer(200, unit="ns")
     assert int(dut.ready.value) == 0 and dut.trim.value.to_unsigned() == 16
 
-    # released with CK312 still stopped: the logic must stay in reset
+    # released with CK312 still stopped, so the logic must stay in reset
     dut.rst_n.value = 1
     await Timer(300, unit="ns")
     assert int(dut.reset_n.value) == 0

@@ -7,7 +7,7 @@ from cocotb.triggers import RisingEdge
 
 from lowstack.training import Lane
 
-# settle 4 cycles, far-end wait of one tick, detector 64 cycles
+# short waits (SETTLE 4, FAR_END 0), so that each replay ends soon after its duty loop
 SETTLE = 4
 TIMEOUTS = (64 << 24) | (4 << 16) | 0
 
