@@ -105,11 +105,15 @@ class LinkModel:
             if abs(shape[0]) > 0.05 or abs(shape[-1] - 1) > 0.05:
                 raise ModelError(f"edge shape {name} runs from {shape[0]:.3f} to {shape[-1]:.3f}, not 0 to 1")
         points = np.asarray(self.duty_points, dtype=float)
-        if points.shape != (3, 3) or not np.all(np.isfinite(points)):
-            raise ModelError("duty_points must hold three [trim code, clock duty, even duty] rows")
-        codes, duties = points[:, 0], points[:, 1]
-        if len({(code, duty) for code, duty in zip(codes, duties)}) != 3 or len(set(codes)) < 2 or len(set(duties)) < 2:
-            raise ModelError("duty_points need two trim codes and two clock duties")
+        if points.ndim != 2 or points.shape[1] != 3 or len(points) < 3 or not np.all(np.isfinite(points)):
+            raise ModelError("duty_points must hold at least three [trim code, clock duty, even duty] rows")
+        if len({(code, duty) for code, duty, _ in points}) != len(points):
+            raise ModelError("duty_points repeat a trim code and clock duty")
+        if not np.all((points[:, 2] > 0.3) & (points[:, 2] < 0.7)):
+            raise ModelError("an even duty in duty_points lies outside 0.3 to 0.7")
+        base = points[:, 1] == points[0, 1]
+        if np.count_nonzero(base) < 2 or np.all(base):
+            raise ModelError("duty_points need two trim codes at the first clock duty and a row at another duty")
 
     # construction and storage
 
@@ -156,17 +160,30 @@ class LinkModel:
         return self.main_unit_a * (POST_UNITS - post_code), self.post_unit_a * post_code
 
     def odd_shift(self, trim_code, clock_duty):
-        """Delay (s) of every odd slot's start against its nominal place, linear in trim code and clock duty."""
+        """Delay (s) of every odd slot's start against its nominal place.
+
+        It is piecewise linear in trim code through the rows of duty_points at the first row's
+        clock duty, and linear in clock duty with the mean slope of the other rows.
+        """
         if not (isinstance(trim_code, (int, np.integer)) and 0 <= trim_code <= 31):
             raise ModelError(f"trim code {trim_code!r} is not an integer from 0 to 31")
         if not 0.2 < clock_duty < 0.8:
             raise ModelError(f"clock duty {clock_duty} is outside 0.2 to 0.8")
         points = np.asarray(self.duty_points, dtype=float)
-        skew = self.crossing_skew()
-        shifts = 2 * UI * points[:, 2] - UI - skew
-        matrix = np.column_stack([np.ones(3), points[:, 0] - 16, points[:, 1] - 0.5])
-        coefficients = np.linalg.solve(matrix, shifts)
-        return float(coefficients @ [1, trim_code - 16, clock_duty - 0.5])
+        shifts = 2 * UI * points[:, 2] - UI - self.crossing_skew()
+        base_duty = points[0, 1]
+        base = points[:, 1] == base_duty
+        order = np.argsort(points[base, 0])
+        codes, base_shifts = points[base, 0][order], shifts[base][order]
+
+        def along_code(code):
+            segment = min(max(int(np.searchsorted(codes, code)) - 1, 0), len(codes) - 2)
+            slope = (base_shifts[segment + 1] - base_shifts[segment]) / (codes[segment + 1] - codes[segment])
+            return base_shifts[segment] + slope * (code - codes[segment])
+
+        slopes = [(shift - along_code(code)) / (duty - base_duty)
+                  for (code, duty, _), shift in zip(points[~base], shifts[~base])]
+        return float(along_code(trim_code) + np.mean(slopes) * (clock_duty - base_duty))
 
     def crossing_skew(self):
         """Fall crossing minus rise crossing of the main tap's edges (s)."""
@@ -342,29 +359,50 @@ class LinkModel:
         segment = period[127:381]
         centre = eye_opening(time, voltage, UI, reference + 127 * UI, segment).offset_ui
 
-        rng = np.random.default_rng(seed)
-        index = np.arange(bits) % len(segment)
-        nominal = reference + (127 + index + centre) * UI
-        wanted = segment[index] == 1
-        failed = np.zeros(bits, dtype=bool)
-        for side in (-MARGIN_UI, MARGIN_UI):
-            instants = nominal + side * UI + rng.normal(0.0, RJ_RMS, bits)
-            levels = np.interp(instants, time, voltage)
-            failed |= np.where(wanted, levels < MARGIN_V, levels > -MARGIN_V)
-        return int(np.count_nonzero(failed))
+        return margined_errors(time, voltage, reference + (127 + centre) * UI, segment, bits, seed)
+
+
+def margined_errors(time, voltage, first_centre, segment, bits, seed, rj_rms=RJ_RMS):
+    """Bits of `segment`, repeated to `bits`, that fail the margined slicer.
+
+    Bit n is centred at first_centre + n * UI. A one fails when either sample, 0.25 UI before
+    or after its centre and each moved by its own Gaussian jitter, is below +20 mV, and a
+    zero when either is above -20 mV.
+    """
+    segment = np.asarray(segment)
+    if segment.ndim != 1 or len(segment) == 0 or not np.all((segment == 0) | (segment == 1)):
+        raise ModelError("segment must be a 1-D sequence of 0 and 1")
+    if not (isinstance(bits, (int, np.integer)) and bits > 0):
+        raise ModelError(f"bit count {bits!r} is not a positive integer")
+    last = first_centre + (len(segment) - 1 + MARGIN_UI) * UI + 6 * rj_rms
+    if first_centre - MARGIN_UI * UI - 6 * rj_rms < time[0] or last > time[-1]:
+        raise ModelError("margined samples reach outside the waveform")
+    rng = np.random.default_rng(seed)
+    index = np.arange(bits) % len(segment)
+    nominal = first_centre + index * UI
+    wanted = segment[index] == 1
+    failed = np.zeros(bits, dtype=bool)
+    for side in (-MARGIN_UI, MARGIN_UI):
+        instants = nominal + side * UI + rng.normal(0.0, rj_rms, bits)
+        levels = np.interp(instants, time, voltage)
+        failed |= np.where(wanted, levels < MARGIN_V, levels > -MARGIN_V)
+    return int(np.count_nonzero(failed))
 
 
 def pulse_centre(pulse, step):
-    """Middle of the span where the pulse stays above half its peak, around the peak."""
+    """Middle of the span where the periodic pulse stays above half its peak, around the peak."""
     peak = int(np.argmax(pulse))
     if pulse[peak] <= 0:
         raise ModelError("pulse response has no positive peak")
     above = pulse >= pulse[peak] / 2
+    if above.all():
+        raise ModelError("pulse response never falls below half its peak")
+    points = len(pulse)
     start = peak
-    while start > 0 and above[start - 1]:
+    while above[(start - 1) % points]:
         start -= 1
     stop = peak
-    while stop < len(pulse) - 1 and above[stop + 1]:
+    while above[(stop + 1) % points]:
         stop += 1
     return (start + stop) / 2 * step
 

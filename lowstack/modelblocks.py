@@ -18,7 +18,7 @@ LEVELS = ["retimer.sp"]
 IREF = 100e-6
 CLOCK_DUTY = 0.45
 TRIM_CENTRE = 16
-TRIM_PROBE = 24
+TRIM_PROBES = (0, 31)
 POST_CODE = 15
 POST_UNITS = 52
 
@@ -413,7 +413,7 @@ def simulate(header, netlist, folder, workers=2):
     ports = subckt_ports(netlist)
     decks = {
         "transmitter": transmitter_deck(header, netlist, ports, TRIM_CENTRE, CLOCK_DUTY, True),
-        "trim_probe": transmitter_deck(header, netlist, ports, TRIM_PROBE, CLOCK_DUTY, False),
+        **{f"trim_{code}": transmitter_deck(header, netlist, ports, code, CLOCK_DUTY, False) for code in TRIM_PROBES},
         "clock_probe": transmitter_deck(header, netlist, ports, TRIM_CENTRE, 1 - CLOCK_DUTY, False),
         "clock": clock_deck(header, netlist, ports, CLOCK_DUTY),
         "impedance": impedance_deck(header, netlist, ports),
@@ -428,7 +428,7 @@ def simulate(header, netlist, folder, workers=2):
     settled = CLOCK_START + SETTLE_PERIODS * PERIOD
     window = (settled, settled + DUTY_PERIODS * PERIOD)
     probes = {}
-    for name in ("trim_probe", "clock_probe"):
+    for name in [f"trim_{code}" for code in TRIM_PROBES] + ["clock_probe"]:
         time, values = results[name]
         probes[name] = even_duty(time, values[:, 1] - values[:, 0], *window)
     time, values = results["clock"]
@@ -449,7 +449,7 @@ def simulate(header, netlist, folder, workers=2):
         "output_conductance_s": conductance,
         "output_capacitance_f": capacitance,
         "duty_points": [[TRIM_CENTRE, CLOCK_DUTY, main["even_duty"]],
-                        [TRIM_PROBE, CLOCK_DUTY, probes["trim_probe"]],
+                        *[[code, CLOCK_DUTY, probes[f"trim_{code}"]] for code in TRIM_PROBES],
                         [TRIM_CENTRE, 1 - CLOCK_DUTY, probes["clock_probe"]]],
         "figures": {
             "coupling_loss_db": -20 * float(np.log10(main["gate_swing"] / main["clock_swing"])),
