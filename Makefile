@@ -40,3 +40,8 @@ clean:
 POST_CODES ?= 4 6 8 10 12
 sweep-post: $(SETUP)
 	$(PYTHON) -m lowstack.sweep lane14 post $(POST_CODES) --workers 4
+
+# RTL training trace on the nominal link model, drawn into doc/figures
+.PHONY: figure-training
+figure-training: $(SETUP)
+	$(PYTHON) -m lowstack.training figure
