@@ -167,14 +167,14 @@ The lane's logic (``rtl/``, top level ``lane_logic``) runs on CK312 and contains
    * - ``bias_ready``
      - in
      - bias settled, synchronised inside
-   * - ``bus_address[3:0]``, ``bus_write``, ``bus_write_data[31:0]``, ``bus_read_data[31:0]``
+   * - ``bus_address[3:0]``, ``bus_write``, ``bus_write_data[15:0]``, ``bus_read_data[15:0]``
      - in, in, in, out
      - register bus
    * - ``ready``, ``failed``
      - out
      - mission mode, failure flag
 
-The word is taken two CK312 periods after the word clock rises and two before it next rises, so ``word`` is a two-cycle path in both directions. The registers sit on a synchronous bus with a word address. A write takes effect at the CK312 edge that samples ``bus_write`` high, read data appear one edge after the address, and a read has no side effect. Fields not listed read as zero.
+The word is taken two CK312 periods after the word clock rises and two before it next rises, so ``word`` is a two-cycle path in both directions. The registers are 16 bits wide and sit on a synchronous bus with a word address. A write takes effect at the CK312 edge that samples ``bus_write`` high, read data appear one edge after the address, and a read has no side effect. Fields not listed read as zero.
 
 .. list-table::
    :header-rows: 1
@@ -200,21 +200,21 @@ The word is taken two CK312 periods after the word clock rises and two before it
    * - 2
      - TRIM
      - r
-     - [4:0] CODE, [12:8] CODE_55, [20:16] CODE_AA
+     - [4:0] CODE, [9:5] CODE_55, [14:10] CODE_AA
      - 16, 0, 0
      - TRIM in force, and the results of the searches on 8'h55 and 8'hAA
    * - 3
-     - SETTLE
+     - WAITS
      - rw
-     - [9:0] CYCLES
-     - 64
-     - wait after a new trim or post code, before its strobe or candidate number, in CK312 cycles less 2
+     - [7:0] SETTLE, [15:8] DETECTOR
+     - 64, 64
+     - settling wait before a strobe or a candidate number, and the time-out of a detector decision, in CK312 cycles
    * - 4
      - TIMEOUT
      - rw
-     - [15:0] FAR_END, [23:16] BIAS, [31:24] DETECTOR
-     - 1024, 16, 64
-     - FAR_END and BIAS count ticks of a free-running 256-cycle prescaler, DETECTOR counts CK312 cycles from the strobe
+     - [7:0] FAR_END, [15:8] BIAS
+     - 255, 16
+     - far-end and bias time-outs, in ticks of a free-running 256-cycle prescaler
    * - 5
      - SHORT
      - rw
@@ -236,13 +236,13 @@ The word is taken two CK312 periods after the word clock rises and two before it
    * - 8
      - ERRORS
      - w
-     - [15:0] COUNT, [31:24] NUMBER
+     - [7:0] COUNT, [15:8] NUMBER
      -
-     - far-end error count and the candidate number it was counted for
+     - far-end error count, which the far end saturates at 255, and the candidate number it was counted for
    * - 8
      - ERRORS
      - r
-     - [15:0] BEST, [23:16] STALE
+     - [7:0] BEST, [15:8] STALE
      - 0, 0
      - fewest errors of the last search, and writes ignored since reset (saturates at 255)
 

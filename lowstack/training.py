@@ -17,20 +17,21 @@ TOPLEVEL = "lane_logic"
 PERIOD_NS = 3.2
 
 # register map
-CONTROL, STATUS, TRIM, SETTLE, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS = range(9)
+CONTROL, STATUS, TRIM, WAITS, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS = range(9)
 MODES = {"short": 0, "long": 1, "auto": 2}
 CAUSES = {0: "none", 1: "bias wait time-out", 2: "trim at end of range", 3: "detector time-out", 4: "far-end count time-out"}
 STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
 CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
 
-# bench settings: SETTLE 64, far end 1270 bits (10 PRBS7 periods)
-SETTLE_CYCLES = 64
+# bench settings: SETTLE 64, DETECTOR 64, far end 1270 bits (10 PRBS7 periods)
+WAITS_SETTING = (64 << 8) | 64
 FAR_END_BITS = 1270
 FAR_END_POLL_NS = 100.0
 FAR_END_SEED = 7
 RESET_CYCLES = 8
-# time-out fields: FAR_END 64, BIAS 4, DETECTOR 64
-TIMEOUTS = (64 << 24) | (4 << 16) | 64
+# time-out fields: FAR_END 64, BIAS 4
+TIMEOUTS = (4 << 8) | 64
+COUNT_LIMIT = 0xFF
 
 
 def is_prbs7(bits):
@@ -147,8 +148,8 @@ class Lane:
             await RisingEdge(dut.ck312)
             return dut.bus_read_data.value.to_unsigned()
 
-    async def configure(self, settle=SETTLE_CYCLES, timeouts=TIMEOUTS, short=None, long=None):
-        await self.write(SETTLE, settle)
+    async def configure(self, waits=WAITS_SETTING, timeouts=TIMEOUTS, short=None, long=None):
+        await self.write(WAITS, waits)
         await self.write(TIMEOUT, timeouts)
         if short is not None:
             await self.write(SHORT, short)
@@ -205,21 +206,21 @@ class Lane:
                 self.problems.append(f"candidate {number}: POST is {post}, register says {code}")
             if not is_prbs7(bits):
                 self.problems.append(f"candidate {number}: D does not carry PRBS7")
-                count = 0xFFFF
+                count = COUNT_LIMIT
             else:
                 count = int(self.model.far_end_errors(self.channel, post, trim, self.clock_duty, self.bits, self.seed + post))
-                count = min(count, 0xFFFF)
+                count = min(count, COUNT_LIMIT)
             self.counts[post] = count
             self.trace.append(dict(time_ns=self.now_ns(), kind="candidate", number=number, post=post, errors=count))
 
             if self.far_end_mode == "stale":
                 # a late count for the previous number, then one with a number never raised
-                await self.write(ERRORS, (((number - 1) & 0xFF) << 24) | 0xFFFF)
-                await self.write(ERRORS, (((number + 7) & 0xFF) << 24) | 0x1234)
+                await self.write(ERRORS, (((number - 1) & 0xFF) << 8) | COUNT_LIMIT)
+                await self.write(ERRORS, (((number + 7) & 0xFF) << 8) | 0x12)
                 self.stale_writes += 2
 
             await Timer(self.bits * 0.4, unit="ns")
-            await self.write(ERRORS, (number << 24) | count)
+            await self.write(ERRORS, (number << 8) | count)
 
     async def bring_up(self, mode, limit_cycles=200000):
         """Starts the sequencer and waits for mission mode or the failure flag."""
@@ -242,8 +243,8 @@ class Lane:
         errors = await self.read(ERRORS)
         return {
             "trim": trim & 0x1F,
-            "code_55": (trim >> 8) & 0x1F,
-            "code_aa": (trim >> 16) & 0x1F,
+            "code_55": (trim >> 5) & 0x1F,
+            "code_aa": (trim >> 10) & 0x1F,
             "post": self.dut.post.value.to_unsigned(),
             "mode": "long" if (status >> 12) & 1 else "short",
             "state": STATES.get(status & 0x7, "unknown"),
@@ -251,7 +252,8 @@ class Lane:
             "failed": bool((status >> 5) & 1),
             "cause": (status >> 8) & 0xF,
             "number": candidate & 0xFF,
-            "stale": (errors >> 16) & 0xFF,
+            "best": errors & 0xFF,
+            "stale": (errors >> 8) & 0xFF,
             "cycles": cycles,
         }
 

@@ -2,7 +2,7 @@ module duty_loop (
     input  logic       clock,
     input  logic       reset_n,
     input  logic       start,
-    input  logic [9:0] settle,
+    input  logic [7:0] settle,
     input  logic [7:0] detector_limit,
     input  logic       decision,
     output logic [4:0] trim,
@@ -20,7 +20,7 @@ module duty_loop (
     state_t      state;
     logic [4:0]  code;
     logic [2:0]  bit_index;
-    logic [10:0] timer;
+    logic [8:0]  timer;
     logic [2:0]  guard;
     logic        previous;
     logic        agreed;
@@ -39,7 +39,7 @@ module duty_loop (
             state <= IDLE;
             code <= 5'd16;
             bit_index <= 3'd4;
-            timer <= 11'd0;
+            timer <= 9'd0;
             guard <= 3'd0;
             previous <= 1'b0;
             agreed <= 1'b0;
@@ -71,18 +71,18 @@ module duty_loop (
                 // gate bias and detector settle on the code under trial; the
                 // timer runs down past zero, so its top bit ends the wait
                 SETTLE:
-                    if (timer[10]) begin
+                    if (timer[8]) begin
                         state <= STROBE;
-                        timer <= {3'd0, detector_limit};
+                        timer <= {1'b0, detector_limit};
                         guard <= 3'd4;
                         stable <= 2'd0;
                         dcd_clk <= 1'b1;
                     end else
-                        timer <= timer - 11'd1;
+                        timer <= timer - 9'd1;
 
                 // four samples ignored for the synchroniser, then four that agree
                 STROBE: begin
-                    timer <= timer - 11'd1;
+                    timer <= timer - 9'd1;
                     previous <= decision;
                     if (guard != 3'd0) begin
                         guard <= guard - 3'd1;
@@ -96,7 +96,7 @@ module duty_loop (
                         state <= DECIDE;
                         agreed <= previous;
                         dcd_clk <= 1'b0;
-                    end else if (timer[10]) begin
+                    end else if (timer[8]) begin
                         state <= IDLE;
                         dcd_clk <= 1'b0;
                         detector_timed_out <= 1'b1;

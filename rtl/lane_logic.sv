@@ -14,8 +14,8 @@ module lane_logic (
 
     input  logic [3:0]  bus_address,
     input  logic        bus_write,
-    input  logic [31:0] bus_write_data,
-    output logic [31:0] bus_read_data,
+    input  logic [15:0] bus_write_data,
+    output logic [15:0] bus_read_data,
 
     output logic        ready,
     output logic        failed
@@ -30,15 +30,15 @@ module lane_logic (
 
     logic        start;
     logic [1:0]  mode;
-    logic [9:0]  settle;
-    logic [15:0] far_end_limit;
-    logic [7:0]  bias_limit;
+    logic [7:0]  settle;
     logic [7:0]  detector_limit;
+    logic [7:0]  far_end_limit;
+    logic [7:0]  bias_limit;
     logic [3:0]  short_preset, short_first, short_last;
     logic [3:0]  long_preset, long_first, long_last;
     logic        report;
     logic [7:0]  report_number;
-    logic [15:0] report_count;
+    logic [7:0]  report_count;
 
     logic        tick;
     logic        duty_start, duty_done, end_of_range, detector_timed_out;
@@ -48,7 +48,7 @@ module lane_logic (
     logic        search_start, search_done, search_timed_out;
     logic [3:0]  search_first, search_last, search_code, search_result;
     logic [7:0]  number, stale;
-    logic [15:0] best_count;
+    logic [7:0]  best_count;
 
     logic        short_update, long_update;
     logic [2:0]  state;
@@ -80,15 +80,15 @@ module lane_logic (
         .clock(ck312), .reset_n(reset_n),
         .bus_address(bus_address), .bus_write(bus_write),
         .bus_write_data(bus_write_data), .bus_read_data(bus_read_data),
-        .status({19'd0, long_mode, cause, 2'd0, failed, ready, 1'b0, state}),
-        .trim_status({11'd0, code_aa, 3'd0, code_55, 3'd0, trim}),
-        .candidate_status({20'd0, post, number}),
-        .errors_status({8'd0, stale, best_count}),
+        .status({3'd0, long_mode, cause, 2'd0, failed, ready, 1'b0, state}),
+        .trim_status({1'b0, code_aa, code_55, trim}),
+        .candidate_status({4'd0, post, number}),
+        .errors_status({stale, best_count}),
         .short_update(short_update), .long_update(long_update),
         .found_preset(search_result),
         .start(start), .mode(mode), .settle(settle),
-        .far_end_limit(far_end_limit), .bias_limit(bias_limit),
         .detector_limit(detector_limit),
+        .far_end_limit(far_end_limit), .bias_limit(bias_limit),
         .short_preset(short_preset), .short_first(short_first), .short_last(short_last),
         .long_preset(long_preset), .long_first(long_first), .long_last(long_last),
         .report(report), .report_number(report_number), .report_count(report_count)

@@ -4,27 +4,27 @@ module preset_search (
     input  logic        start,
     input  logic [3:0]  first,
     input  logic [3:0]  last,
-    input  logic [9:0]  settle,
+    input  logic [7:0]  settle,
     input  logic        tick,
-    input  logic [15:0] limit,
+    input  logic [7:0]  limit,
     input  logic        report,
     input  logic [7:0]  report_number,
-    input  logic [15:0] report_count,
+    input  logic [7:0]  report_count,
     output logic [3:0]  code,
     output logic [7:0]  number,
     output logic        done,
     output logic        timed_out,
     output logic [3:0]  result,
-    output logic [15:0] best_count,
+    output logic [7:0]  best_count,
     output logic [7:0]  stale
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, WAIT, RANK} state_t;
 
     state_t      state;
-    logic [10:0] counter;
-    logic [16:0] remaining;
-    logic [15:0] count;
+    logic [8:0]  counter;
+    logic [8:0]  remaining;
+    logic [7:0]  count;
     logic        fewer;
     logic        equal;
     logic        have_best;
@@ -35,7 +35,7 @@ module preset_search (
     logic [4:0]  long_length;
 
     logic        accept;
-    logic [9:0]  settle_load;
+    logic [7:0]  settle_load;
     logic [3:0]  extended_start;
     logic [4:0]  extended_length;
     logic [4:0]  middle;
@@ -45,7 +45,7 @@ module preset_search (
     assign extended_length = run_open ? run_length + 5'd1 : 5'd1;
 
     // at least 3, so POST and PRBS7 reach the pins before the number moves
-    assign settle_load = (settle < 10'd3) ? 10'd3 : settle;
+    assign settle_load = (settle < 8'd3) ? 8'd3 : settle;
 
     // ties go to the middle of the longest run, the lower middle for an even run
     assign middle = {1'b0, long_start} + ((long_length - 5'd1) >> 1);
@@ -54,16 +54,16 @@ module preset_search (
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
-            counter <= 11'd0;
-            remaining <= 17'd0;
-            count <= 16'd0;
+            counter <= 9'd0;
+            remaining <= 9'd0;
+            count <= 8'd0;
             fewer <= 1'b0;
             equal <= 1'b0;
             code <= 4'd0;
             number <= 8'd0;
             done <= 1'b0;
             timed_out <= 1'b0;
-            best_count <= 16'd0;
+            best_count <= 8'd0;
             stale <= 8'd0;
             have_best <= 1'b0;
             run_open <= 1'b0;
@@ -90,13 +90,13 @@ module preset_search (
 
                 // timers run down past zero, so a single bit ends each wait
                 SETTLE:
-                    if (counter[10]) begin
+                    if (counter[8]) begin
                         state <= WAIT;
                         remaining <= {1'b0, limit};
                         // zero is kept for no candidate since reset
                         number <= (number == 8'hff) ? 8'd1 : number + 8'd1;
                     end else
-                        counter <= counter - 11'd1;
+                        counter <= counter - 9'd1;
 
                 WAIT:
                     if (accept) begin
@@ -105,12 +105,12 @@ module preset_search (
                         fewer <= !have_best || (report_count < best_count);
                         equal <= (report_count == best_count);
                     end else if (tick) begin
-                        if (remaining[16]) begin
+                        if (remaining[8]) begin
                             state <= IDLE;
                             timed_out <= 1'b1;
                             done <= 1'b1;
                         end else
-                            remaining <= remaining - 17'd1;
+                            remaining <= remaining - 9'd1;
                     end
 
                 // compared in WAIT, ranked here to keep the compare off the update

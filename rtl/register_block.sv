@@ -4,23 +4,23 @@ module register_block (
 
     input  logic [3:0]  bus_address,
     input  logic        bus_write,
-    input  logic [31:0] bus_write_data,
-    output logic [31:0] bus_read_data,
+    input  logic [15:0] bus_write_data,
+    output logic [15:0] bus_read_data,
 
-    input  logic [31:0] status,
-    input  logic [31:0] trim_status,
-    input  logic [31:0] candidate_status,
-    input  logic [31:0] errors_status,
+    input  logic [15:0] status,
+    input  logic [15:0] trim_status,
+    input  logic [15:0] candidate_status,
+    input  logic [15:0] errors_status,
     input  logic        short_update,
     input  logic        long_update,
     input  logic [3:0]  found_preset,
 
     output logic        start,
     output logic [1:0]  mode,
-    output logic [9:0]  settle,
-    output logic [15:0] far_end_limit,
-    output logic [7:0]  bias_limit,
+    output logic [7:0]  settle,
     output logic [7:0]  detector_limit,
+    output logic [7:0]  far_end_limit,
+    output logic [7:0]  bias_limit,
     output logic [3:0]  short_preset,
     output logic [3:0]  short_first,
     output logic [3:0]  short_last,
@@ -29,13 +29,13 @@ module register_block (
     output logic [3:0]  long_last,
     output logic        report,
     output logic [7:0]  report_number,
-    output logic [15:0] report_count
+    output logic [7:0]  report_count
 );
 
     localparam logic [3:0] CONTROL   = 4'd0;
     localparam logic [3:0] STATUS    = 4'd1;
     localparam logic [3:0] TRIM      = 4'd2;
-    localparam logic [3:0] SETTLE    = 4'd3;
+    localparam logic [3:0] WAITS     = 4'd3;
     localparam logic [3:0] TIMEOUT   = 4'd4;
     localparam logic [3:0] SHORT     = 4'd5;
     localparam logic [3:0] LONG      = 4'd6;
@@ -47,10 +47,10 @@ module register_block (
         if (!reset_n) begin
             start <= 1'b0;
             mode <= 2'd0;
-            settle <= 10'd64;
-            far_end_limit <= 16'd1024;
-            bias_limit <= 8'd16;
+            settle <= 8'd64;
             detector_limit <= 8'd64;
+            far_end_limit <= 8'd255;
+            bias_limit <= 8'd16;
             short_preset <= 4'd0;
             short_first <= 4'd0;
             short_last <= 4'd7;
@@ -59,7 +59,7 @@ module register_block (
             long_last <= 4'd15;
             report <= 1'b0;
             report_number <= 8'd0;
-            report_count <= 16'd0;
+            report_count <= 8'd0;
         end else begin
             start <= bus_write && bus_address == CONTROL && bus_write_data[4];
             report <= bus_write && bus_address == ERRORS;
@@ -67,11 +67,11 @@ module register_block (
             if (bus_write)
                 case (bus_address)
                     CONTROL: mode <= bus_write_data[1:0];
-                    SETTLE:  settle <= bus_write_data[9:0];
-                    TIMEOUT: {detector_limit, bias_limit, far_end_limit} <= bus_write_data;
+                    WAITS:   {detector_limit, settle} <= bus_write_data;
+                    TIMEOUT: {bias_limit, far_end_limit} <= bus_write_data;
                     SHORT:   {short_last, short_first, short_preset} <= {bus_write_data[15:8], bus_write_data[3:0]};
                     LONG:    {long_last, long_first, long_preset} <= {bus_write_data[15:8], bus_write_data[3:0]};
-                    ERRORS:  {report_number, report_count} <= {bus_write_data[31:24], bus_write_data[15:0]};
+                    ERRORS:  {report_number, report_count} <= bus_write_data;
                     default: ;
                 endcase
 
@@ -84,19 +84,19 @@ module register_block (
     // reads, one cycle after the address
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)
-            bus_read_data <= 32'd0;
+            bus_read_data <= 16'd0;
         else
             case (bus_address)
-                CONTROL:   bus_read_data <= {30'd0, mode};
+                CONTROL:   bus_read_data <= {14'd0, mode};
                 STATUS:    bus_read_data <= status;
                 TRIM:      bus_read_data <= trim_status;
-                SETTLE:    bus_read_data <= {22'd0, settle};
-                TIMEOUT:   bus_read_data <= {detector_limit, bias_limit, far_end_limit};
-                SHORT:     bus_read_data <= {16'd0, short_last, short_first, 4'd0, short_preset};
-                LONG:      bus_read_data <= {16'd0, long_last, long_first, 4'd0, long_preset};
+                WAITS:     bus_read_data <= {detector_limit, settle};
+                TIMEOUT:   bus_read_data <= {bias_limit, far_end_limit};
+                SHORT:     bus_read_data <= {short_last, short_first, 4'd0, short_preset};
+                LONG:      bus_read_data <= {long_last, long_first, 4'd0, long_preset};
                 CANDIDATE: bus_read_data <= candidate_status;
                 ERRORS:    bus_read_data <= errors_status;
-                default:   bus_read_data <= 32'd0;
+                default:   bus_read_data <= 16'd0;
             endcase
 
 endmodule

@@ -12,7 +12,7 @@ module sequencer (
 
     input  logic        search_done,
     input  logic        search_timed_out,
-    input  logic [15:0] search_best,
+    input  logic [7:0]  search_best,
     input  logic [3:0]  search_code,
 
     input  logic [3:0]  short_preset,
@@ -151,7 +151,7 @@ module sequencer (
                             cause <= CAUSE_FAR_END;
                         end else if (trial) begin
                             trial <= 1'b0;
-                            if (search_best == 16'd0)
+                            if (search_best == 8'd0)
                                 state <= MISSION;
                             else begin
                                 long_mode <= 1'b1;

@@ -8,6 +8,8 @@ from cocotb.triggers import RisingEdge, Timer
 
 from lowstack import prbs
 from lowstack.training import (
+    CONTROL,
+    ERRORS,
     LONG,
     PERIOD_NS,
     SHORT,
@@ -171,7 +173,7 @@ async def bias_wait_times_out(dut):
     lane = await ready_lane(dut, bias_ready=0)
     result = await lane.bring_up("long")
     assert result["failed"] and result["cause"] == 1, result
-    limit = (TIMEOUTS >> 16) & 0xFF
+    limit = (TIMEOUTS >> 8) & 0xFF
     assert limit * 256 <= result["cycles"] <= (limit + 2) * 256 + 64, result
     assert lane.strobes == 0 and not lane.counts
 
@@ -211,8 +213,8 @@ async def stale_candidate_numbers_ignored(dut):
 
     # a count left over from before training, sent while the duty loop runs
     await Timer(500, unit="ns")
-    await lane.write(8, (0 << 24) | 0xFFFF)
-    await lane.write(8, (1 << 24) | 0xFFFF)
+    await lane.write(ERRORS, (0 << 8) | 0xFF)
+    await lane.write(ERRORS, (1 << 8) | 0xFF)
     lane.stale_writes += 2
 
     result = await lane.bring_up("auto")
@@ -266,7 +268,7 @@ async def prbs7_follows_line_order(dut):
     await lane.reset()
     await lane.configure()
     lane.start_agents()
-    await lane.write(0, (1 << 4) | 1)
+    await lane.write(CONTROL, (1 << 4) | 1)
     while not (lane.strobes >= 10 and dut.d.value.to_unsigned() not in (0x55, 0xAA)):
         await RisingEdge(dut.ck312)
     sent = []

@@ -8,8 +8,8 @@ from cocotb.triggers import RisingEdge
 from lowstack.training import Lane
 
 # short waits (SETTLE 4, FAR_END 0), so that each replay ends soon after its duty loop
-SETTLE = 4
-TIMEOUTS = (64 << 24) | (4 << 16) | 0
+WAITS = (64 << 8) | 4
+TIMEOUTS = (4 << 8) | 0
 
 
 @cocotb.test(timeout_time=5000, timeout_unit="us")
@@ -19,7 +19,7 @@ async def replay_decisions(dut):
     lane.detector_mode = "replay"
     lane.far_end_mode = "silent"
     await lane.reset()
-    await lane.configure(settle=SETTLE, timeouts=TIMEOUTS)
+    await lane.configure(waits=WAITS, timeouts=TIMEOUTS)
     lane.start_agents()
 
     results = []
