@@ -267,3 +267,31 @@ A failure stops the sequencer with FAILED asserted and the cause below. TRIM the
      - DCD_OUT does not hold one level for four samples within DETECTOR + 2 cycles of the strobe
    * - 4
      - no far-end count with the current number arrives within FAR_END + 2 ticks
+
+The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through cocotb around the nominal link model. The bench plays the duty detector, which answers each strobe from the model at the TRIM code in force and the training byte on D, and the far end, which polls CANDIDATE, checks that D carries PRBS7 and that POST matches, and writes back the model's count at the margined slicer over 1270 bits. A training case passes only when its codes equal those that the duty loop rule and the ranking rule give on the same decisions and counts. The reset test runs each output of ``lane_logic`` in a simulation of its own and fails on any x or z bit, with CK312 stopped and then running, in reset and for 64 cycles after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - ``gearbox_sends_byte_zero_first``
+     - ``word[7:0]`` first, then the other bytes in order, and a word clock of 4 CK312 periods
+   * - ``short_mode_on_4db``, ``long_mode_on_14db``
+     - codes against the rules, and on 14 dB no errors at the code kept
+   * - ``auto_mode_stays_short_on_4db``, ``auto_mode_moves_long_on_14db``
+     - one trial at SHORT.PRESET, then short mode on 4 dB and the long search on 14 dB
+   * - ``clock_45_55_raises_trim``, ``clock_55_45_lowers_trim``
+     - a trim above 16 for a 45/55 clock and below 16 for a 55/45 clock
+   * - ``clock_too_skewed_raises_failure``
+     - a 30/70 clock gives cause 2 and no preset search
+   * - ``bias_wait_times_out``, ``detector_times_out``, ``far_end_count_times_out``
+     - causes 1, 3 (a detector output that toggles every cycle) and 4
+   * - ``stale_candidate_numbers_ignored``
+     - counts written during the duty loop, for the previous number and for a number not yet raised are ignored and counted in STALE
+   * - ``divider_stops_ck312_in_reset``
+     - with CK312 stopped in reset and RST_N released, the logic stays in reset until CK312 runs, and then trains again to the same codes
+   * - ``prbs7_follows_line_order``
+     - the PRBS7 bytes equal the lane bench's words, D[0] first
+
+In the run ``signoff sim signoff/lane.toml logic --corner tt`` (model, nominal tt parameters) all 14 cases passed and no output was unknown after reset. A 45/55 clock trained to TRIM 30 (29 on 8'h55, 30 on 8'hAA) and a 55/45 clock to TRIM 2. On the 14 dB channel the far end counted from 177 errors at POST 0 down to 3 at POST 9 and none from 10 to 15, so long mode kept POST 12. On the 4 dB channel every short-mode code gave no errors and short mode kept POST 3. ``doc/figures/training_trace.png`` shows the auto-mode training on the 14 dB channel. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte) and requires equal codes and flags.
