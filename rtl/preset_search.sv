@@ -23,6 +23,7 @@ module preset_search (
 
     state_t      state;
     logic [8:0]  counter;
+    logic [3:0]  last_code;
     logic [8:0]  remaining;
     logic [7:0]  count;
     logic        fewer;
@@ -34,13 +35,17 @@ module preset_search (
     logic [3:0]  long_start;
     logic [4:0]  long_length;
 
+    logic        report_seen;
+    logic        report_match;
+    logic [7:0]  report_value;
     logic        accept;
     logic [7:0]  settle_load;
     logic [3:0]  extended_start;
     logic [4:0]  extended_length;
     logic [4:0]  middle;
 
-    assign accept = report && (state == WAIT) && (report_number == number);
+    // the number is compared a cycle after the write, to keep the compare off the enables
+    assign accept = report_seen && report_match && (state == WAIT);
     assign extended_start = run_open ? run_start : code;
     assign extended_length = run_open ? run_length + 5'd1 : 5'd1;
 
@@ -54,7 +59,11 @@ module preset_search (
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
+            report_seen <= 1'b0;
+            report_match <= 1'b0;
+            report_value <= 8'd0;
             counter <= 9'd0;
+            last_code <= 4'd0;
             remaining <= 9'd0;
             count <= 8'd0;
             fewer <= 1'b0;
@@ -73,8 +82,11 @@ module preset_search (
             long_length <= 5'd0;
         end else begin
             done <= 1'b0;
+            report_seen <= report;
+            report_match <= (report_number == number);
+            report_value <= report_count;
 
-            if (report && !accept && stale != 8'hff)
+            if (report_seen && !accept && stale != 8'hff)
                 stale <= stale + 8'd1;
 
             case (state)
@@ -82,6 +94,7 @@ module preset_search (
                     if (start) begin
                         state <= SETTLE;
                         code <= first;
+                        last_code <= last;
                         counter <= {1'b0, settle_load};
                         timed_out <= 1'b0;
                         have_best <= 1'b0;
@@ -101,9 +114,9 @@ module preset_search (
                 WAIT:
                     if (accept) begin
                         state <= RANK;
-                        count <= report_count;
-                        fewer <= !have_best || (report_count < best_count);
-                        equal <= (report_count == best_count);
+                        count <= report_value;
+                        fewer <= !have_best || (report_value < best_count);
+                        equal <= (report_value == best_count);
                     end else if (tick) begin
                         if (remaining[8]) begin
                             state <= IDLE;
@@ -134,7 +147,7 @@ module preset_search (
                     end else
                         run_open <= 1'b0;
 
-                    if (code >= last) begin
+                    if (code >= last_code) begin
                         state <= IDLE;
                         done <= 1'b1;
                     end else begin

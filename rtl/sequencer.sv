@@ -77,6 +77,22 @@ module sequencer (
         else
             post <= long_mode ? long_preset : short_preset;
 
+    // candidate range, taken by the search as it starts; auto mode tries
+    // the short preset alone, then searches the long range
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            search_first <= 4'd0;
+            search_last <= 4'd0;
+        end else if (state != PRESET) begin
+            if (mode == MODE_SHORT)
+                {search_first, search_last} <= {short_first, short_last};
+            else if (mode == MODE_LONG)
+                {search_first, search_last} <= {long_first, long_last};
+            else
+                {search_first, search_last} <= {short_preset, short_preset};
+        end else
+            {search_first, search_last} <= {long_first, long_last};
+
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
@@ -86,8 +102,6 @@ module sequencer (
             cause <= 4'd0;
             duty_start <= 1'b0;
             search_start <= 1'b0;
-            search_first <= 4'd0;
-            search_last <= 4'd0;
             short_update <= 1'b0;
             long_update <= 1'b0;
         end else begin
@@ -129,18 +143,7 @@ module sequencer (
                         end else begin
                             state <= PRESET;
                             search_start <= 1'b1;
-                            if (mode == MODE_SHORT) begin
-                                search_first <= short_first;
-                                search_last <= short_last;
-                            end else if (mode == MODE_LONG) begin
-                                search_first <= long_first;
-                                search_last <= long_last;
-                            end else begin
-                                // auto: one trial at the short preset
-                                trial <= 1'b1;
-                                search_first <= short_preset;
-                                search_last <= short_preset;
-                            end
+                            trial <= (mode != MODE_SHORT) && (mode != MODE_LONG);
                         end
                     end
 
@@ -156,8 +159,6 @@ module sequencer (
                             else begin
                                 long_mode <= 1'b1;
                                 search_start <= 1'b1;
-                                search_first <= long_first;
-                                search_last <= long_last;
                             end
                         end else begin
                             state <= MISSION;

@@ -132,6 +132,7 @@ async def auto_mode_moves_long_on_14db(dut):
     assert not lane.problems, lane.problems
     assert result["ready"] and result["mode"] == "long", result
     assert lane.counts[0] > 0, lane.counts
+    assert sorted(lane.counts) == list(LONG_RANGE), lane.counts
     assert result["post"] == preset_rank(lane.counts), (result, lane.counts)
     assert lane.counts[result["post"]] == 0, lane.counts
     assert (await lane.read(LONG)) & 0xF == result["post"]
