@@ -64,7 +64,7 @@ Far end counting for a candidate that was never raised
    In the logic bench case that stops CK312 during reset (a development run against a stand-in model), the far end counted and wrote back for candidate number 0, because the number restarts at 0 after reset and the far end took any change of number as a new candidate. Zero now means that no candidate has been raised since reset. The RTL skips 0 when the number wraps, and the far end ignores it.
 
 Preset search and duty loop too slow for CK312 at the slow corner
-   OpenSTA on the first RTL, mapped by Yosys to the kit's 1.08 V, 125 °C cells with a 5 % derate and no placement, gave -1.2 ns from register to register, from a compare against SETTLE into the 16-bit far-end wait counter. After that was mended, a quick OpenROAD placement showed the duty decision feeding every trim register as the worst path. Each wait now loads a timer that runs down past zero and ends on its top bit, and the duty decision and the preset ranking each take a cycle of their own. The same placement of the present RTL, with ideal clocks and 0.8 ns input and output delays, gave -1.21 ns after repair_design (-0.48 ns from register to register) and +0.01 ns after repair_timing. No clock tree or routing was run.
+   OpenSTA on the first RTL, mapped by Yosys to the kit's 1.08 V, 125 °C cells with a 5 % derate and no placement, gave -1.2 ns from register to register, from a compare against SETTLE into the 16-bit far-end wait counter. After that was mended, a quick OpenROAD placement showed the duty decision feeding every trim register as the worst path. Each wait now loads a timer that runs down past zero and ends on its top bit, and the duty decision and the preset ranking each take a cycle of their own. The preset search now also compares the far end's number a cycle after the write. The same placement of the present RTL, with ideal clocks and 0.8 ns input and output delays, gave -0.93 ns after repair_design, on the sequencer's state decode, and 0.00 ns after repair_timing. No clock tree or routing was run.
 
 Trim one step from its end on a 45/55 clock (open)
    With the nominal link model (model, tt) the even UI at the pads moves from 42.6 % at code 0 to 50.3 % at code 31 for a 45/55 clock, so the RTL trains to code 30, and to code 2 for a 55/45 clock. That leaves about 0.26 % of duty to either end, where the plan asks for at least 1 %. The logic bench's 45/55 and 55/45 cases pass because they check the codes against the duty loop rule on the model and not the margin to the ends. The range belongs to the gate trim DAC and is not changed here.
