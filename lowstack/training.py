@@ -19,7 +19,6 @@ PERIOD_NS = 3.2
 # register map
 CONTROL, STATUS, TRIM, WAITS, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS = range(9)
 MODES = {"short": 0, "long": 1, "auto": 2}
-CAUSES = {0: "none", 1: "bias wait time-out", 2: "trim at end of range", 3: "detector time-out", 4: "far-end count time-out"}
 STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
 CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
 
@@ -268,7 +267,7 @@ def load_model(path):
     return LinkModel.load(path)
 
 
-@cocotb.test()
+@cocotb.test(timeout_time=5000, timeout_unit="us")
 async def training(dut):
     settings = json.loads(os.environ["TRAINING_SETTINGS"])
     model = load_model(settings["model"])
