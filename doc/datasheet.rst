@@ -295,3 +295,119 @@ The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through coco
      - the PRBS7 bytes equal the lane bench's words, D[0] first
 
 In the run ``signoff sim signoff/lane.toml logic --corner tt`` (model, nominal tt parameters) all 14 cases passed and no output was unknown after reset. A 45/55 clock trained to TRIM 30 (29 on 8'h55, 30 on 8'hAA) and a 55/45 clock to TRIM 2. On the 14 dB channel the far end counted from 177 errors at POST 0 down to 3 at POST 9 and none from 10 to 15, so long mode kept POST 12. On the 4 dB channel every short-mode code gave no errors and short mode kept POST 3. ``doc/figures/training_trace.png`` shows the auto-mode training on the 14 dB channel. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte) and requires equal codes and flags.
+
+Multiplexer and driver on the 4 dB channel
+------------------------------------------
+
+The muxdrv4 bench (``lowstack/muxdrv4.py``) holds the bias, the clock buffer, the gate trim DAC at code 16, both coupling networks and multiplexers, the replica servo, the retimer, the tail DAC at post code 0, the driver and the pads, with the lane's wire estimates, into the 4 dB channel and a far end of 200 fF and 50 ohm a side to a termination supply of its own. The clock comes from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 50 % duty) started at its mid-level. PRBS7 is split into the latch tree's even and odd streams, which are driven at CMOS levels through 300 ohm with 60 ps edges, so that the retimer delivers the data to both multiplexers as in the lane. The duty detector is not on the pads in this bench.
+
+A run covers 176 UI, and the bit compare starts 40 UI after the clock starts, once the servo has settled. The multiplexer current is that of the main core alone, averaged over the compare window. The edge is the 20-80 % time of the main multiplexer's differential output at the driver's main pair, given as the mean of every full rising and falling transition and as the slowest single one. A run costs 24 to 46 CPU s.
+
+The multiplexer clock bias VBCK comes from the replica servo (``cells/replica_servo.sp``). Two replicas, each an input device with its gate at VDD over a clock device, sit on the main multiplexer's gates at 1/9 of the core, so they see its clock amplitude and bias, and their average current is held to four IREF units. The servo draws 0.8 mA and settles in about 15 ns after the clock starts at tt.
+
+Schematic. The locked corners come from ``signoff sim signoff/lane.toml muxdrv4 --corner C``, the crossed corners from ``python3 -m lowstack.muxdrv4 --corner C --folder F`` with the corners of ``lowstack/corners.py``. Every run compared 136 bits, so no low error rate is claimed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye height (mV)
+     - Eye width (UI)
+     - Errors
+     - Multiplexer current (mA)
+     - Edge rise / fall (ps)
+     - Slowest edge (ps)
+     - Output swing (mVppd)
+     - Lowest clock-device drain (V)
+   * - tt
+     - 525
+     - 0.94
+     - 0
+     - 3.71
+     - 104 / 104
+     - 107
+     - 1070
+     - 0.22
+   * - ss_hot
+     - 474
+     - 0.92
+     - 0
+     - 3.30
+     - 108 / 108
+     - 114
+     - 979
+     - 0.16
+   * - ss_cold
+     - 509
+     - 0.94
+     - 0
+     - 3.31
+     - 106 / 106
+     - 110
+     - 1068
+     - 0.14
+   * - ff_cold
+     - 532
+     - 0.94
+     - 0
+     - 4.09
+     - 103 / 103
+     - 107
+     - 1087
+     - 0.29
+   * - ss_cold_bcs
+     - 439
+     - 0.93
+     - 0
+     - 3.42
+     - 102 / 102
+     - 106
+     - 837
+     - 0.16
+   * - ff_cold_wcs
+     - 593
+     - 0.94
+     - 0
+     - 3.98
+     - 106 / 106
+     - 109
+     - 1365
+     - 0.25
+   * - ff_hot_low
+     - 502
+     - 0.92
+     - 0
+     - 3.73
+     - 104 / 104
+     - 112
+     - 998
+     - 0.23
+   * - sf
+     - 512
+     - 0.93
+     - 0
+     - 3.70
+     - 104 / 104
+     - 107
+     - 1045
+     - 0.20
+   * - fs
+     - 539
+     - 0.94
+     - 0
+     - 3.72
+     - 103 / 103
+     - 106
+     - 1088
+     - 0.24
+   * - tt_hot_low
+     - 464
+     - 0.92
+     - 0
+     - 3.55
+     - 106 / 106
+     - 115
+     - 936
+     - 0.20
+
+The multiplexer current stays within -11 % and +10 % of tt. The output edge is over the 80 ps budget at every corner (see the failures list).

@@ -1,0 +1,347 @@
+"""Multiplexer and driver bench on the 4 dB channel, FFE off, 50 % clock, run by signoff as muxdrv4."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lowstack import netcheck
+from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["bias", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
+LEVELS = ["retimer.sp", "replica_servo.sp"]
+
+RUN_UI = 176
+CLOCK_DUTY = 0.5
+LOSS_DB = 4.0
+TRIM_CODE = 16
+POST_CODE = 0
+IREF = 100e-6
+FAR_END_CAP = 200e-15
+
+# The servo starts from its unclocked operating point and settles about 15 ns after the clock
+# starts, so bits are compared from 40 UI on.
+SETTLE_UI = 40
+
+# EVEN and ODD stand in for the latch tree's CMOS outputs. They change 250 ps after the input
+# clock falls, so the first retiming latch, which closes on that edge, sees about 550 ps of setup.
+DATA_DELAY = CLOCK_DUTY * PERIOD + 250e-12
+DATA_SOURCE_OHM = 300
+
+VECTORS = ["v(rxp)", "v(rxn)", "v(dmain_p)", "v(dmain_n)", "i(vmux)", "i(vpost)", "v(xmux_main.src0)",
+           "v(xmux_main.src1)"]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def data_pwl(bits, vdd):
+    """P side of one stream, one bit a clock period, from t = 0."""
+    half = CLOCK_RAMP / 2
+    points = [(0.0, bits[0] * vdd)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = CLOCK_START + DATA_DELAY + (index - 1) * PERIOD
+            points += [(edge - half, bits[index - 1] * vdd), (edge + half, bits[index] * vdd)]
+    return " ".join(f"{time:.7e} {value:.4f}" for time, value in points)
+
+
+def code_sources(name, value, width):
+    return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd * {(value >> bit) & 1}}}" for bit in range(width))
+
+
+def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver):
+    clock_p, clock_n = clock_pwl(stop, duty=CLOCK_DUTY)
+    even, odd = reference[0::2], reference[1::2]
+    levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEVELS)
+    trim = " ".join(f"trim{bit}" for bit in range(5))
+    post = " ".join(f"post{bit}" for bit in range(4))
+    return f"""* multiplexer and driver bench, {LOSS_DB} dB channel, post {POST_CODE}
+.include {header}
+.include {netlist}
+{levels}
+.include {channel_file}
+
+* supplies
+vdd vdd 0 {{vdd}}
+vmux vddmux 0 {{vdd}}
+vpost vddpost 0 {{vdd}}
+vterm vterm 0 {{vdd}}
+iref vdd iref {IREF}
+
+* clock source
+vckp ckp_source 0 pwl({clock_p})
+vckn ckn_source 0 pwl({clock_n})
+rckp ckp_source ckin_p 50
+rckn ckn_source ckin_n 50
+
+* codes
+{code_sources('trim', TRIM_CODE, 5)}
+{code_sources('post', POST_CODE, 4)}
+
+* prbs7 split into the tree's even and odd streams
+veven even_source 0 pwl({data_pwl(even, vdd)})
+veven_b even_b_source 0 pwl({data_pwl(1 - even, vdd)})
+vodd odd_source 0 pwl({data_pwl(odd, vdd)})
+vodd_b odd_b_source 0 pwl({data_pwl(1 - odd, vdd)})
+reven even_source even {DATA_SOURCE_OHM}
+reven_b even_b_source even_b {DATA_SOURCE_OHM}
+rodd odd_source odd {DATA_SOURCE_OHM}
+rodd_b odd_b_source odd_b {DATA_SOURCE_OHM}
+
+* bias, clock, gate trim and retimer
+* The servo sets VBCK. The bias cell's static replica is left on a node of its own.
+xbias iref vbn vbck_static vdd 0 bias
+xservo gmain_p gmain_n vbn vbck vdd 0 replica_servo
+xclock ckin_p ckin_n vbn ck_p ck_n vdd 0 clock_buffer
+xtrim {trim} vbn vbck vbck_p vbck_n vdd 0 gate_trim
+xretimer even even_b odd odd_b ck_p ck_n vbn main0_p main0_n main1_p main1_n
++ post0_p post0_n post1_p post1_n vdd 0 retimer
+
+* multiplexers, each core on a supply of its own
+xcouple_main ck_p ck_n vbck_p vbck_n gmain_p gmain_n vdd 0 clock_coupling
+xcouple_post ck_p ck_n vbck_p vbck_n gpost_p gpost_n vdd 0 clock_coupling
+xmux_main main0_p main0_n main1_p main1_n gmain_p gmain_n dmain_p dmain_n vddmux 0 mux_core
+xmux_post post0_p post0_n post1_p post1_n gpost_p gpost_n dpost_p dpost_n vddpost 0 mux_core
+
+* driver and pads
+xdac {post} vbn tail_main tail_post vdd 0 tail_dac
+xdriver dmain_p dmain_n dpost_p dpost_n tail_main tail_post txp txn vdd 0 driver
+xpad_p txp vdd 0 pad
+xpad_n txn vdd 0 pad
+
+* divider input and wire estimates, as in the lane
+cdiv_p ck_p 0 10f
+cdiv_n ck_n 0 10f
+cw_ck_p ck_p 0 75f
+cw_ck_n ck_n 0 75f
+cw_main0_p main0_p 0 8f
+cw_main0_n main0_n 0 8f
+cw_main1_p main1_p 0 8f
+cw_main1_n main1_n 0 8f
+cw_post0_p post0_p 0 8f
+cw_post0_n post0_n 0 8f
+cw_post1_p post1_p 0 8f
+cw_post1_n post1_n 0 8f
+cw_vbck vbck 0 10f
+cw_vbck_p vbck_p 0 20f
+cw_vbck_n vbck_n 0 20f
+cw_gmain_p gmain_p 0 10f
+cw_gmain_n gmain_n 0 10f
+cw_gpost_p gpost_p 0 10f
+cw_gpost_n gpost_n 0 10f
+cw_dmain_p dmain_p 0 15f
+cw_dmain_n dmain_n 0 15f
+cw_dpost_p dpost_p 0 15f
+cw_dpost_n dpost_n 0 15f
+cw_tail_main tail_main 0 20f
+cw_tail_post tail_post 0 20f
+cw_txp txp 0 15f
+cw_txn txn 0 15f
+
+* channel and far end
+xchannel txp txn rxp rxn 0 {channel_name}
+cfarp rxp 0 {FAR_END_CAP}
+cfarn rxn 0 {FAR_END_CAP}
+rfarp rxp vterm 50
+rfarn rxn vterm 50
+
+{solver['solver']}
+.save {' '.join(VECTORS)}
+.tran 10p {stop:.4e} 0 {solver['max_step']}
+.control
+set wr_singlescale
+option numdgt=12
+run
+wrdata muxdrv4.dat {' '.join(VECTORS)}
+.endc
+.end
+"""
+
+
+def run_deck(folder, text):
+    (folder / "muxdrv4.sp").write_text(text)
+    (folder / "muxdrv4.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "muxdrv4.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    if any("Timestep too small" in line for line in failed):
+        raise Stalled("muxdrv4 transient stalled:\n" + "\n".join(failed[:5]))
+    if result.returncode != 0 or failed or not (folder / "muxdrv4.dat").is_file():
+        raise RuntimeError("muxdrv4 simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+
+
+def edge_times(time, value, start, fraction=0.2):
+    """20-80 % times of the full rising and falling transitions of a differential signal after `start`.
+
+    The levels are the medians of the samples above and below zero, so the signal must spend
+    most of its time settled. A transition counts only when it passes from below the low
+    threshold to above the high one (or back) without turning.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
+        raise MeasurementError("edge_times needs two 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("waveform is not finite or its time does not increase")
+    keep = time >= start
+    time, value = time[keep], value[keep]
+    if np.count_nonzero(value > 0) < 2 or np.count_nonzero(value < 0) < 2:
+        raise MeasurementError("signal does not swing through zero after the start")
+    high, low = np.median(value[value > 0]), np.median(value[value < 0])
+    lower = low + fraction * (high - low)
+    upper = high - fraction * (high - low)
+
+    # region 0 below the band, 1 inside, 2 above
+    region = np.where(value <= lower, 0, np.where(value >= upper, 2, 1))
+
+    def crossing(index, level):
+        return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+
+    rises, falls = [], []
+    last_out = None
+    for index in range(len(region) - 1):
+        here, there = region[index], region[index + 1]
+        if here == there:
+            continue
+        if here == 0:
+            last_out = (0, crossing(index, lower))
+        elif here == 2:
+            last_out = (2, crossing(index, upper))
+        if there == 2 and last_out is not None and last_out[0] == 0:
+            rises.append(crossing(index, upper) - last_out[1])
+            last_out = None
+        elif there == 0 and last_out is not None and last_out[0] == 2:
+            falls.append(crossing(index, lower) - last_out[1])
+            last_out = None
+        elif there in (0, 2):
+            last_out = None
+    if not rises or not falls:
+        raise MeasurementError("no full rising or falling transition after the start")
+    return np.array(rises), np.array(falls), float(high - low)
+
+
+def edge_figures(time, value, start):
+    """Mean rise and fall, the slowest single edge and the swing of the multiplexer output."""
+    rises, falls, swing = edge_times(time, value, start)
+    return {
+        "mux_rise_ps": float(np.mean(rises)) * 1e12,
+        "mux_fall_ps": float(np.mean(falls)) * 1e12,
+        "mux_edge_ps": float(max(rises.max(), falls.max())) * 1e12,
+        "mux_swing_mvppd": swing * 1e3,
+    }
+
+
+def measure(folder):
+    from lowstack.channel import make_channel, pulse_span
+    from lowstack.checker import check_bits
+    from lowstack.eye import eye_opening
+    from lowstack.prbs import prbs7
+    from lowstack.waveform import read_wrdata
+
+    time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
+    if values.shape[1] != len(VECTORS):
+        raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS)} expected")
+    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1 = values.T
+    far = rxp - rxn
+
+    span = pulse_span(make_channel(LOSS_DB))
+    reference = prbs7(RUN_UI)
+    result = check_bits(time, far, UI, CLOCK_START, reference, span, window_start=SETTLE_UI)
+    window = reference[result.first_bit:result.first_bit + result.compared - 1]
+    eye = eye_opening(time, far, UI, result.first_sample, window)
+
+    start = result.first_sample
+    settled = time >= start
+    figures = {
+        "errors": result.errors,
+        "bits": result.compared,
+        "eye_width_ui": eye.width_ui,
+        "eye_height_mv": eye.height_mv,
+        "latency_ui": result.latency + result.phase,
+        "mux_current_ma": -average(time, mux, start) * 1e3,
+        "post_mux_current_ma": -average(time, post, start) * 1e3,
+    }
+    figures.update(edge_figures(time, dmain_p - dmain_n, start))
+    figures["clock_vds_min_v"] = float(min(source0[settled].min(), source1[settled].min()))
+    return figures
+
+
+def run(header, netlist, folder, vdd):
+    from lowstack.channel import write_spice
+    from lowstack.prbs import prbs7
+
+    folder = Path(folder)
+    netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEVELS])
+    channel_name = write_spice(LOSS_DB, folder / "channel.sp")
+    reference = prbs7(RUN_UI)
+    stop = CLOCK_START + RUN_UI * UI
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for attempt, solver in enumerate(SOLVERS):
+        try:
+            run_deck(folder, deck(header, netlist, folder / "channel.sp", channel_name, reference, vdd, stop, solver))
+            break
+        except Stalled:
+            if attempt == len(SOLVERS) - 1:
+                raise
+            (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = measure(folder)
+    figures["solver_retries"] = attempt
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return figures
+
+
+def leaf_netlist(path):
+    path.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
+def header_vdd(header):
+    """Supply of a corner header, from its .param vdd line."""
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("vdd="):
+            return float(words[1].split("=", 1)[1])
+    raise SystemExit(f"{header}: no .param vdd line")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
+    parser.add_argument("--folder", help="run folder for a run outside signoff")
+    options = parser.parse_args(argv)
+
+    if options.corner:
+        from lowstack import corners
+
+        if not options.folder:
+            raise SystemExit("--corner needs --folder")
+        folder = Path(options.folder).resolve()
+        header = corners.write_setup(options.corner, folder)
+        vdd = header_vdd(header)
+        netlist = leaf_netlist(folder / "cells.spice")
+    else:
+        try:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff, or give --corner")
+
+    figures = run(header, netlist, folder, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from lowstack import muxdrv4, netcheck
+from lowstack.lanebench import CLOCK_START, PERIOD
+from lowstack.prbs import prbs7
+
+
+def trapezoids(levels, rise, fall, ui=400e-12, step=0.5e-12):
+    """NRZ between -0.5 V and +0.5 V with linear edges of the given 0-100 % times."""
+    corners_time, corners_level = [0.0], [levels[0] - 0.5]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            edge = rise if levels[n] > levels[n - 1] else fall
+            corners_time += [n * ui, n * ui + edge]
+            corners_level += [levels[n - 1] - 0.5, levels[n] - 0.5]
+    corners_time.append(len(levels) * ui)
+    corners_level.append(levels[-1] - 0.5)
+    time = np.arange(0.0, corners_time[-1], step)
+    return time, np.interp(time, corners_time, corners_level)
+
+
+PATTERN = [0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0]
+
+
+def test_edges_of_linear_ramps():
+    time, value = trapezoids(PATTERN, rise=100e-12, fall=50e-12)
+    figures = muxdrv4.edge_figures(time, value, 0.0)
+    assert figures["mux_rise_ps"] == pytest.approx(60.0, abs=1.0)
+    assert figures["mux_fall_ps"] == pytest.approx(30.0, abs=1.0)
+    assert figures["mux_edge_ps"] == pytest.approx(60.0, abs=1.0)
+    assert figures["mux_swing_mvppd"] == pytest.approx(1000.0, abs=1.0)
+
+
+def test_slowest_edge_is_taken_in_either_direction():
+    time, value = trapezoids(PATTERN, rise=40e-12, fall=120e-12)
+    figures = muxdrv4.edge_figures(time, value, 0.0)
+    assert figures["mux_rise_ps"] == pytest.approx(24.0, abs=1.0)
+    assert figures["mux_fall_ps"] == pytest.approx(72.0, abs=1.0)
+    assert figures["mux_edge_ps"] == pytest.approx(72.0, abs=1.0)
+
+
+def test_one_slow_edge_sets_the_worst_but_not_the_mean():
+    time, value = trapezoids(PATTERN, rise=50e-12, fall=50e-12)
+    slow = (time > 2 * 400e-12 - 1e-15) & (time < 2 * 400e-12 + 150e-12)
+    value[slow] = -0.5 + (time[slow] - 2 * 400e-12) / 150e-12
+    rises, falls, _ = muxdrv4.edge_times(time, value, 0.0)
+    assert rises.max() == pytest.approx(90e-12, abs=1e-12)
+    assert np.median(rises) == pytest.approx(30e-12, abs=1e-12)
+    assert len(falls) == 4
+
+
+def test_a_turned_back_edge_is_not_counted():
+    time, value = trapezoids(PATTERN, rise=50e-12, fall=50e-12)
+    # a runt that reaches half the swing between two settled lows
+    runt = (time > 200e-12) & (time < 300e-12)
+    value[runt] = -0.5 + 0.5 * np.sin(np.pi * (time[runt] - 200e-12) / 100e-12)
+    rises, falls, _ = muxdrv4.edge_times(time, value, 0.0)
+    assert len(rises) == 4 and len(falls) == 4
+
+
+def test_start_time_drops_earlier_edges():
+    time, value = trapezoids(PATTERN, rise=50e-12, fall=50e-12)
+    rises, falls, _ = muxdrv4.edge_times(time, value, 4 * 400e-12)
+    assert len(rises) == 3 and len(falls) == 4
+
+
+@pytest.mark.parametrize("garble", ["empty", "nan", "backwards", "flat", "no_fall"])
+def test_missing_or_garbled_waveform_fails(garble):
+    time, value = trapezoids(PATTERN, rise=50e-12, fall=50e-12)
+    if garble == "empty":
+        time, value = np.array([]), np.array([])
+    elif garble == "nan":
+        value[100] = np.nan
+    elif garble == "backwards":
+        time = time[::-1].copy()
+    elif garble == "flat":
+        value = np.full_like(value, 0.3)
+    elif garble == "no_fall":
+        time, value = trapezoids([0, 0, 1, 1, 1], rise=50e-12, fall=50e-12)
+    with pytest.raises(muxdrv4.MeasurementError):
+        muxdrv4.edge_figures(time, value, 0.0)
+
+
+def pwl_points(text):
+    numbers = [float(word) for word in text.split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_data_source_carries_the_bits_and_changes_clear_of_the_capture_edge():
+    bits = prbs7(40)[0::2]
+    time, level = pwl_points(muxdrv4.data_pwl(bits, 1.2))
+    assert np.all(np.diff(time) > 0)
+
+    # one bit a period, read in the middle of each period
+    centres = CLOCK_START + muxdrv4.DATA_DELAY + (np.arange(len(bits)) - 0.5) * PERIOD
+    assert np.array_equal(np.interp(centres, time, level) > 0.6, bits.astype(bool))
+
+    # every change lies 250 ps after the input clock falls, half a period from the capture
+    middles = (time[1::2] + time[2::2]) / 2
+    assert len(middles) > 5
+    falls = CLOCK_START + 0.5 * PERIOD + np.arange(len(bits)) * PERIOD
+    for middle in middles:
+        assert np.min(np.abs(middle - 250e-12 - falls)) < 1e-15
+
+
+def test_deck_has_no_behavioural_element(tmp_path):
+    reference = prbs7(muxdrv4.RUN_UI)
+    text = muxdrv4.deck("header.spice", "cells.spice", tmp_path / "channel.sp", "channel4db", reference, 1.2,
+                        CLOCK_START + muxdrv4.RUN_UI * 400e-12, muxdrv4.SOLVERS[0])
+    assert netcheck.find_behavioural(text) == []
+    assert "gate_trim" in text and "clock_coupling" in text and "retimer" in text and "replica_servo" in text
+
+
+def test_supply_is_read_from_the_corner_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.temp 105\n.param vdd=1.14\n")
+    assert muxdrv4.header_vdd(header) == pytest.approx(1.14)
+    header.write_text("* nokit\n.temp 27\n")
+    with pytest.raises(SystemExit):
+        muxdrv4.header_vdd(header)
