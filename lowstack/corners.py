@@ -2,14 +2,49 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
-    "ss_hot": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
-    "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
-    "ff_cold": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
+PASSIVES = ("res", "cap", "hbt")
+
+
+def locked(path=LIMITS):
+    """The locked corners, in the order of the limits file, with typical passives where it names none."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {}
+    for entry in table.get("corner", []):
+        corner = dict(process=entry["process"], vdd=float(entry["vdd"]), temp=float(entry["temp"]))
+        corner.update({name: entry.get(name, "typ") for name in PASSIVES})
+        found[entry["name"]] = corner
+    if not found:
+        raise RuntimeError(f"{path} holds no [[corner]]")
+    return found
+
+
+CORNERS = locked()
+
+# crossings that the supply and temperature ranges allow, run by lowstack.crossed
+# The kit's diode corners are tt, ss and ff only, so sf and fs take dio_tt.
+CROSSED = {
+    "ss_cold_bcs": dict(process="ss", vdd=1.14, temp=-40.0, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_cold_wcs": dict(process="ff", vdd=1.26, temp=-40.0, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low": dict(process="ff", vdd=1.14, temp=105.0, res="typ", cap="typ", hbt="typ"),
+    "sf": dict(process="sf", vdd=1.2, temp=27.0, res="typ", cap="typ", hbt="typ"),
+    "fs": dict(process="fs", vdd=1.2, temp=27.0, res="typ", cap="typ", hbt="typ"),
+    "tt_hot_low": dict(process="tt", vdd=1.14, temp=105.0, res="typ", cap="typ", hbt="typ"),
 }
+
+DIODE = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+
+def corner(name):
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSED:
+        return CROSSED[name]
+    raise KeyError(f"unknown corner {name}; one of {', '.join(list(CORNERS) + list(CROSSED))}")
 
 
 def models_dir():
@@ -17,18 +52,18 @@ def models_dir():
 
 
 def header(name):
-    corner = CORNERS[name]
+    settings = corner(name)
     models = models_dir()
     lines = [
         f"* {name}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['process']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
+        f".lib {models}/cornerMOSlv.lib mos_{settings['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{settings['process']}",
+        f".lib {models}/cornerRES.lib res_{settings['res']}",
+        f".lib {models}/cornerCAP.lib cap_{settings['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{settings['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{DIODE[settings['process']]}",
+        f".temp {settings['temp']:g}",
+        f".param vdd={settings['vdd']:g}",
     ]
     return "\n".join(lines) + "\n"
 
