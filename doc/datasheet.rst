@@ -296,6 +296,99 @@ The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through coco
 
 In the run ``signoff sim signoff/lane.toml logic --corner tt`` (model, nominal tt parameters) all 14 cases passed and no output was unknown after reset. A 45/55 clock trained to TRIM 30 (29 on 8'h55, 30 on 8'hAA) and a 55/45 clock to TRIM 2. On the 14 dB channel the far end counted from 177 errors at POST 0 down to 3 at POST 9 and none from 10 to 15, so long mode kept POST 12. On the 4 dB channel every short-mode code gave no errors and short mode kept POST 3. ``doc/figures/training_trace.png`` shows the auto-mode training on the 14 dB channel. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte) and requires equal codes and flags.
 
+Link model
+----------
+
+The link model (``lowstack/link.py``) is built at each corner from block simulations of the schematic (``lowstack/modelblocks.py``). The main deck holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the tail DAC at POST 15, the driver and the pads, with the retimer as clock load and the lane's wire estimates. The multiplexer inputs come from 150 ohm sources swinging 0.55 V below VDD and change only while their half is deselected, so every output edge is set by the clock. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated, so the current into them is the driver's Norton current. From it the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap. Three shorter runs with the clock pattern on the multiplexer give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock), and the main deck gives it at TRIM 16 (45/55). An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge.
+
+The model sums the edges at each slot start, delays every odd slot by the measured duty error (piecewise linear in TRIM through codes 0, 16 and 31, and linear in clock duty), and passes the current through the driver's output admittance, the channel's RLGC line and the far end (200 fF and 50 ohm a side). Its outputs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Definition
+   * - Time-domain eye
+     - far-end eye of the lane bench's PRBS7 sequence over the same number of compared bits, measured by the lane bench's checker and eye code
+   * - Statistical eye
+     - ISI of random NRZ data summed exactly from the even and odd pulse responses (mean of rising and falling edges), with 2 ps rms random jitter as a Gaussian spread of the sampling phase
+   * - ``tj_eye_width_ui``
+     - width of the bathtub at an estimated BER of 1e-12, threshold at zero, 14 dB channel
+   * - ``dj_4db_ui``
+     - peak-to-peak spread of the zero crossings over two PRBS7 periods, no random jitter, 4 dB channel
+   * - Detector
+     - DCD_OUT from the even share at the zero crossings of the driver current for 8'h55 or 8'hAA, with no offset
+   * - Far-end count
+     - bits of PRBS7 failing a slicer at 0.25 UI either side of the noiseless eye centre with its threshold 20 mV either side of zero, each sample moved by 2 ps rms random jitter from the given seed
+
+Every rate from the model is an estimate that assumes no noise and only the 2 ps rms random jitter. The codes are those that the RTL found on the same model in Icarus (long mode on 14 dB, short mode on 4 dB, 45/55 clock). The figures below come from ``signoff sim signoff/lane.toml model --corner C`` (model, schematic blocks), one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - TRIM found
+     - 30
+     - 30
+     - 31, failure flag (cause 2)
+     - 29
+   * - Even share at TRIM 31, 45/55 clock
+     - 50.3 %
+     - 50.2 %
+     - 49.9 %
+     - 50.4 %
+   * - POST found, 14 dB and 4 dB
+     - 12, 3
+     - 12, 3
+     - none (no preset search)
+     - 12, 3
+   * - Eye width at 1e-12, 14 dB
+     - 0.590 UI
+     - 0.576 UI
+     - not read
+     - 0.593 UI
+   * - Deterministic jitter, 4 dB
+     - 0.036 UI
+     - 0.044 UI
+     - not read
+     - 0.037 UI
+   * - Time-domain eye, 14 dB, 164 bits
+     - 0.78 UI, 163 mV
+     - 0.77 UI, 157 mV
+     - not read
+     - 0.78 UI, 164 mV
+   * - Coupling loss
+     - 0.92 dB
+     - 0.82 dB
+     - 0.86 dB
+     - 1.05 dB
+   * - Edge added by the coupling (gate 20-80 % against the bare clock)
+     - 4.7 ps
+     - 5.4 ps
+     - 5.2 ps
+     - 3.9 ps
+   * - Multiplexer current, both cores
+     - 7.45 mA
+     - 6.08 mA
+     - 6.79 mA
+     - 8.49 mA
+   * - Multiplexer output edge, 20-80 %
+     - 86 ps
+     - 90 ps
+     - 84 ps
+     - 86 ps
+   * - CPU time of the bench (block simulations and training)
+     - 158 s
+     - 135 s
+     - 112 s
+     - 113 s
+
+``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot, drawn by ``python3 -m lowstack.modelbench bathtub --corner ss_hot``.
+
 Multiplexer and driver on the 4 dB channel
 ------------------------------------------
 

@@ -77,3 +77,9 @@ Replica servo slow and loosely tracking
 
 Multiplexer output edge set by the gate clock (open)
    The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
+
+Duty loop failing at ss_cold on a 45/55 clock (open)
+   On the link model at ss_cold (model, schematic blocks, ``signoff sim signoff/lane.toml model --corner ss_cold``) a 45/55 clock leaves an even share of only 49.9 % at TRIM 31, so the 8'h55 search ends at code 31 and the RTL raises the failure flag with cause 2 and runs no preset search. The model bench then prints no eye width and no deterministic jitter at that corner. The range belongs to the gate trim DAC and is not changed here.
+
+Link model trim taken past its probe
+   The first link model measured the even share at TRIM 16 and 24 only and extrapolated in a straight line, while the RTL trained to code 30 on it. The block decks now probe TRIM 0 and 31 as well, so every code lies between measured points, and the cost rose from 90 to about 130 CPU s a corner.

@@ -27,10 +27,10 @@ IREF = 100e-6
 FAR_END_CAP = 200e-15
 WIRE_CK312 = 50e-15
 
-# codes fixed until the logic trains them (chosen by the short sweeps recorded in the README)
+# TRIM and POST come from the RTL's training on the link model of the same corner
 BENCHES = {
-    "lane14": dict(loss_db=14.0, trim=16, post=15),
-    "lane4": dict(loss_db=4.0, trim=16, post=0),
+    "lane14": dict(loss_db=14.0, channel="14db", mode="long"),
+    "lane4": dict(loss_db=4.0, channel="4db", mode="short"),
 }
 
 LEAF_LEVELS = ["retimer.sp", "latch_tree.sp", "lane.sp"]
@@ -234,12 +234,22 @@ def plot_eye(path, time, far, result, count, bench, eye):
     plt.close(figure)
 
 
-def run(bench, header, netlist, folder, vdd, **codes):
-    """Write, run and measure one lane deck; codes (trim, post) override the bench's fixed ones."""
-    settings = dict(BENCHES[bench], **codes)
+def run(bench, header, netlist, folder, vdd, trim=None, post=None):
+    """Model, training and lane at one corner; a code given here replaces the trained one."""
+    from lowstack.link import LinkModel
+    from lowstack.modelbench import train_mode
+
+    settings = dict(BENCHES[bench])
     folder = Path(folder)
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEAF_LEVELS])
 
+    # link model and training
+    model = LinkModel.from_corner(header, netlist, folder / "model")
+    trained = train_mode(model, folder / "model", settings["mode"], CLOCK_DUTY)
+    settings["trim"] = trained["trim"] if trim is None else trim
+    settings["post"] = trained["post"] if post is None else post
+
+    # transistor lane
     from lowstack.channel import write_spice
     channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
     stop = CLOCK_START + RUN_UI * UI
@@ -252,7 +262,24 @@ def run(bench, header, netlist, folder, vdd, **codes):
                 raise
             (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
     settings["solver_retries"] = attempt
-    return measure(folder, bench, settings, vdd)
+    figures = measure(folder, bench, settings, vdd)
+
+    # model against transistors on the same window
+    eye, _ = model.time_eye(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, RUN_UI,
+                            figures["bits"])
+    figures.update({
+        "trim_code": settings["trim"],
+        "post_code": settings["post"],
+        "training_failed": int(trained["failed"]),
+        "model_eye_width_ui": eye.width_ui,
+        "model_eye_height_mv": eye.height_mv,
+        "model_block_cpu_s": model.figures["block_cpu_s"],
+    })
+    if figures["eye_width_ui"] > 0:
+        figures["model_error_pct"] = 100 * abs(eye.width_ui - figures["eye_width_ui"]) / figures["eye_width_ui"]
+    else:
+        print("model_error_pct is not printed: the transistor lane's eye is closed, so the agreement has no base")
+    return figures
 
 
 def main(bench):

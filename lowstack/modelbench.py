@@ -2,76 +2,41 @@
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lowstack import corners, modelblocks
-from lowstack.link import NOMINAL, LinkModel
+from lowstack.link import NOMINAL, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_DUTY = 0.45
-SEARCH_BITS = 2032
-SEARCH_SEED = 1
-POST_CODES = range(16)
 
 # bits the lane bench compares at tt, so that the model's eye covers the same window
 LANE_RUN_UI = 236
 LANE_COMPARED = {"14db": 164, "4db": 189}
 
 
-def duty_search(model, clock_duty):
-    """Successive approximation on DCD_OUT, on 8'h55 then 8'hAA, as the RTL's duty loop does it."""
-    found = {}
-    for pattern in (0x55, 0xAA):
-        code = 0
-        for bit in range(4, -1, -1):
-            code |= 1 << bit
-            high = model.detector(code, clock_duty, pattern)
-            up = not high if pattern == 0x55 else bool(high)
-            if not up:
-                code &= ~(1 << bit)
-        found[pattern] = code
-    trim = (found[0x55] + found[0xAA] + 1) >> 1
-    failed = any(code in (0, 31) for code in found.values())
-    return trim, failed, found
+def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY):
+    """The RTL's bring-up in Icarus on the saved model, in mode "short", "long" or "auto"."""
+    from lowstack import training
 
-
-def preset_search(model, channel, trim, clock_duty, bits=SEARCH_BITS, seed=SEARCH_SEED):
-    """Post code with the fewest margined far-end errors; a tie goes to the middle of the longest run."""
-    counts = [model.far_end_errors(channel, code, trim, clock_duty, bits, seed) for code in POST_CODES]
-    best = min(counts)
-    runs, start = [], None
-    for index, count in enumerate(counts + [None]):
-        if count == best and start is None:
-            start = index
-        elif count != best and start is not None:
-            runs.append((start, index - 1))
-            start = None
-    first, last = max(runs, key=lambda run: run[1] - run[0])
-    return POST_CODES[(first + last) // 2], counts
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "model.json"
+    model.save(path)
+    return training.train(str(path), mode, clock_duty, str(folder / f"train_{mode}"))
 
 
 def train(model, folder, clock_duty=CLOCK_DUTY):
-    """Codes from the RTL's training on the saved model when lowstack.training is present, else from the
-    Python searches above, which follow the same rules."""
-    try:
-        from lowstack import training
-    except ImportError:
-        training = None
-    if training is None:
-        trim, failed, _ = duty_search(model, clock_duty)
-        post14, _ = preset_search(model, "14db", trim, clock_duty)
-        post4, _ = preset_search(model, "4db", trim, clock_duty)
-        return {"trim": trim, "post_14db": post14, "post_4db": post4, "failed": failed, "rtl": False}
-
-    path = Path(folder) / "model.json"
-    model.save(path)
-    long = training.train(str(path), "long", clock_duty, str(Path(folder) / "train_long"))
-    short = training.train(str(path), "short", clock_duty, str(Path(folder) / "train_short"))
+    long = train_mode(model, folder, "long", clock_duty)
+    short = train_mode(model, folder, "short", clock_duty)
     if long["trim"] != short["trim"]:
-        raise RuntimeError(f"the two trainings found trim codes {long['trim']} and {short['trim']}")
+        raise RuntimeError(f"the long and short trainings found trim codes {long['trim']} and {short['trim']}")
     return {"trim": long["trim"], "post_14db": long["post"], "post_4db": short["post"],
-            "failed": long["failed"] or short["failed"], "rtl": True}
+            "failed": long["failed"] or short["failed"]}
 
 
 def figures(model, codes, clock_duty=CLOCK_DUTY):
@@ -89,7 +54,6 @@ def figures(model, codes, clock_duty=CLOCK_DUTY):
         "trim_failed": int(codes["failed"]),
         "post_code_14db": codes["post_14db"],
         "post_code_4db": codes["post_4db"],
-        "codes_from_rtl": int(codes["rtl"]),
         "even_duty_pct": 100 * model.even_duty(trim, clock_duty),
     }
     for name in ("coupling_loss_db", "coupling_edge_ps", "mux_current_ma", "mux_edge_ps", "clock_swing_v",
@@ -102,30 +66,66 @@ def figures(model, codes, clock_duty=CLOCK_DUTY):
     return values
 
 
-def dev_setup(corner, folder):
-    """Corner header, start-up file and leaf netlist for a run outside signoff."""
-    folder = Path(folder)
+def dev_setup(corner, folder, committed=False):
+    """Corner header, start-up file and leaf netlist for a run outside signoff.
+
+    With committed, the cells are read as the last commit holds them rather than from the working tree.
+    """
+    folder = Path(folder).resolve()
     header = corners.write_setup(corner, folder)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     netlist = folder / "cells.spice"
-    cells = [cell for cell in modelblocks.LEAF_CELLS if (ROOT / "cells" / f"{cell}.sp").is_file()]
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells))
+    texts = []
+    for cell in modelblocks.LEAF_CELLS:
+        if committed:
+            shown = subprocess.run(["git", "show", f"HEAD:cells/{cell}.sp"], cwd=ROOT, capture_output=True, text=True)
+            if shown.returncode != 0:
+                raise RuntimeError(f"cells/{cell}.sp is not in the last commit: {shown.stderr.strip()}")
+            texts.append(shown.stdout)
+        else:
+            texts.append((ROOT / "cells" / f"{cell}.sp").read_text())
+    netlist.write_text("\n".join(texts))
     return header, netlist
 
 
 def write_nominal(folder):
-    header, netlist = dev_setup("tt", folder)
+    header, netlist = dev_setup("tt", folder, committed=True)
     model = LinkModel.from_corner(header, netlist, folder)
-    model.source = "generated by python3 -m lowstack.modelbench nominal: block simulations at tt, schematic"
+    model.source = "generated by python3 -m lowstack.modelbench nominal: block simulations at tt of the committed cells, schematic"
     model.save(NOMINAL)
     return model
 
 
+def draw_bathtub(model, codes, path, corner, clock_duty=CLOCK_DUTY):
+    from matplotlib.figure import Figure
+
+    phases, rates = model.bathtub("14db", codes["post_14db"], codes["trim"], clock_duty)
+    width = model.tj_width("14db", codes["post_14db"], codes["trim"], clock_duty)
+    figure = Figure(figsize=(6, 4), dpi=100)
+    axes = figure.subplots()
+    # below about 1e-14 the curve is the spectral method's rounding, so the axis stops there
+    axes.semilogy(phases, np.maximum(rates, 1e-14), color="tab:blue")
+    axes.axhline(TARGET_BER, color="grey", linestyle=":", linewidth=1)
+    axes.set_ylim(1e-14, 1)
+    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_ylabel("estimated bit error ratio")
+    axes.set_title(f"Bathtub, 14 dB channel, {corner}, link model from schematic block simulations\n"
+                   f"2 ps rms random jitter assumed, {clock_duty * 100:.0f}/{100 - clock_duty * 100:.0f} clock, "
+                   f"TRIM {codes['trim']} and POST {codes['post_14db']} from the RTL's training\n"
+                   f"width {width:.3f} UI at 1e-12, drawn by python3 -m lowstack.modelbench bathtub", fontsize=8)
+    axes.grid(True, linewidth=0.5)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    return width
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("action", nargs="?", default="bench", choices=["bench", "nominal"])
+    parser.add_argument("action", nargs="?", default="bench", choices=["bench", "nominal", "bathtub"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--model", help="saved model to draw the bathtub from, in place of the block simulations")
     options = parser.parse_args(argv)
 
     if options.action == "nominal":
@@ -144,12 +144,22 @@ def main(argv):
         except KeyError as missing:
             raise SystemExit(f"{missing} is not set: run this bench through signoff, or give --corner")
 
-    model = LinkModel.from_corner(header, netlist, folder)
-    model.save(Path(folder) / "model.json")
+    if options.model:
+        model = LinkModel.load(options.model)
+    else:
+        model = LinkModel.from_corner(header, netlist, folder)
     codes = train(model, folder)
-    if not codes["rtl"]:
-        print("codes from the Python searches of lowstack/modelbench.py: lowstack.training is not present")
-    for name, value in figures(model, codes).items():
+    if options.action == "bathtub":
+        path = ROOT / "doc" / "figures" / f"bathtub_14db_{model.corner}.png"
+        width = draw_bathtub(model, codes, path, model.corner)
+        print(f"wrote {path} (width {width:.3f} UI at 1e-12)")
+        return
+    values = figures(model, codes)
+    if codes["failed"]:
+        # the rows are read at the codes that the training finds, and a failed training finds none
+        del values["tj_eye_width_ui"], values["dj_4db_ui"]
+        print(f"training failed (trim {codes['trim']}): tj_eye_width_ui and dj_4db_ui are not printed")
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -409,7 +409,7 @@ def output_admittance(frequency, real, imaginary, top=5e9):
 
 def simulate(header, netlist, folder, workers=2):
     """Run the block decks at one corner and return the link model's parameters."""
-    folder = Path(folder)
+    folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     ports = subckt_ports(netlist)
     decks = {
         "transmitter": transmitter_deck(header, netlist, ports, TRIM_CENTRE, CLOCK_DUTY, True),
