@@ -243,8 +243,8 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None):
     folder = Path(folder)
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEAF_LEVELS])
 
-    # link model and training
-    model = LinkModel.from_corner(header, netlist, folder / "model")
+    # link model and training, one simulation at a time beside the lane's own
+    model = LinkModel.from_corner(header, netlist, folder / "model", workers=1)
     trained = train_mode(model, folder / "model", settings["mode"], CLOCK_DUTY)
     settings["trim"] = trained["trim"] if trim is None else trim
     settings["post"] = trained["post"] if post is None else post

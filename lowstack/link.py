@@ -7,7 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from scipy.special import erfc
+from scipy.special import erfcinv
 
 from lowstack import channel as channels
 from lowstack.checker import check_bits
@@ -67,7 +67,6 @@ def line_abcd(frequency, length):
 
 def q_inverse(probability):
     """x such that the Gaussian tail Q(x) equals `probability`."""
-    from scipy.special import erfcinv
     return math.sqrt(2) * erfcinv(2 * probability)
 
 
@@ -147,9 +146,9 @@ class LinkModel:
         return cls.load(NOMINAL)
 
     @classmethod
-    def from_corner(cls, header, netlist, folder):
+    def from_corner(cls, header, netlist, folder, workers=2):
         from lowstack import modelblocks
-        return cls(**modelblocks.simulate(header, netlist, folder))
+        return cls(**modelblocks.simulate(header, netlist, folder, workers))
 
     # transmitter
 

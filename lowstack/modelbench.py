@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, modelblocks
-from lowstack.link import NOMINAL, TARGET_BER, LinkModel
+from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_DUTY = 0.45
@@ -61,7 +61,7 @@ def figures(model, codes, clock_duty=CLOCK_DUTY):
         values[name] = model.figures[name]
     values["output_capacitance_ff"] = model.output_capacitance_f * 1e15
     values["output_resistance_ohm"] = 1 / model.output_conductance_s
-    values["main_tap_ma"] = model.main_unit_a * 52e3
+    values["main_tap_ma"] = model.main_unit_a * POST_UNITS * 1e3
     values["post_unit_ua"] = model.post_unit_a * 1e6
     return values
 

@@ -1,6 +1,5 @@
 """Block simulations that feed the link model: driver current steps, output impedance, duty and clock coupling."""
 
-import re
 import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack.lanebench import CLOCK_START, PERIOD, UI, clock_pwl
+from lowstack.lanebench import CLOCK_START, PERIOD, clock_pwl
 from lowstack.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +37,7 @@ DUTY_PERIODS = 5
 STEP_PERIODS = 4
 MAX_STEP = "5p"
 SAMPLE = 1e-12
+SHAPE_BEFORE = -500e-12
 
 WIRES = {"ck_p": 75, "ck_n": 75, "gmain_p": 10, "gmain_n": 10, "gpost_p": 10, "gpost_n": 10,
          "dmain_p": 15, "dmain_n": 15, "dpost_p": 15, "dpost_n": 15, "tail_main": 20, "tail_post": 20,
@@ -170,12 +170,15 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps):
     periods = SETTLE_PERIODS + DUTY_PERIODS + (5 * STEP_PERIODS if steps else 0)
     stop = CLOCK_START + periods * PERIOD
     high = duty * PERIOD
-    in0_time = lambda period: CLOCK_START + period * PERIOD + high + (PERIOD - high) / 2
-    in1_time = lambda period: CLOCK_START + period * PERIOD + high / 2 + 60e-12
     base = SETTLE_PERIODS + DUTY_PERIODS
 
-    main0, main1, post0, post1 = [], [(CLOCK_START + base * PERIOD - PERIOD + high / 2, 1)] if steps else [], [], []
+    # in0 changes in the middle of the low phase before the step, in1 in the middle of the
+    # high phase that starts it; the 60 ps allows for the buffer's delay
+    in0_time = lambda period: CLOCK_START + period * PERIOD + high + (PERIOD - high) / 2
+    in1_time = lambda period: CLOCK_START + period * PERIOD + high / 2 + 60e-12
+    main0, main1, post0, post1 = [], [], [], []
     if steps:
+        main1.append((in1_time(base - 1), 1))
         fall, rise = base + STEP_PERIODS, base + 2 * STEP_PERIODS
         main0 += [(in0_time(fall - 1), 0), (in0_time(rise - 1), 1)]
         main1 += [(in1_time(fall), 0), (in1_time(rise), 1)]
@@ -339,17 +342,21 @@ def edge_time(time, value, start, stop, low=0.2, high=0.8):
 
 
 def step_shape(time, current, reference, before, after):
-    """Normalised step (0 before, 1 after) around `reference` and its amplitude (A, half the change)."""
+    """Normalised step (0 before, 1 after) around `reference` and its amplitude (A, half the change).
+
+    The first 50 ps set the level before; they sit between two clock edges and ahead of the
+    in0 change, whose feedthrough through the deselected half belongs to the step.
+    """
     start, stop = reference + before, reference + after
     grid = np.arange(start, stop + SAMPLE / 2, SAMPLE)
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise BlockError("step window reaches outside the run")
     values = np.interp(grid, time, current)
-    first = values[:40].mean()
-    last = values[-200:].mean()
+    lead = values[:int(round(50e-12 / SAMPLE))]
+    first, last = lead.mean(), values[-200:].mean()
     if abs(last - first) < 1e-4:
         raise BlockError(f"no current step at {reference * 1e9:.2f} ns")
-    if np.ptp(values[:40]) > 0.02 * abs(last - first):
+    if np.ptp(lead) > 0.02 * abs(last - first):
         raise BlockError(f"current not settled before the step at {reference * 1e9:.2f} ns")
     return (values - first) / (last - first), (last - first) / 2
 
@@ -361,9 +368,9 @@ def transmitter_figures(time, values):
     window = (settled, settled + DUTY_PERIODS * PERIOD)
     base = SETTLE_PERIODS + DUTY_PERIODS
     reference = lambda period: CLOCK_START + period * PERIOD
-    before, after = -300e-12, STEP_PERIODS * PERIOD - 400e-12
+    after = STEP_PERIODS * PERIOD - 400e-12
+    before = SHAPE_BEFORE
 
-    shapes = {}
     main_fall, main_step_fall = step_shape(time, current, reference(base + STEP_PERIODS), before, after)
     main_rise, main_step_rise = step_shape(time, current, reference(base + 2 * STEP_PERIODS), before, after)
     post_fall, post_step_fall = step_shape(time, current, reference(base + 3 * STEP_PERIODS), before, after)
@@ -437,11 +444,10 @@ def simulate(header, netlist, folder, workers=2):
     frequency, values = results["impedance"]
     conductance, capacitance = output_admittance(frequency, values[:, 0], values[:, 1])
 
-    before_shape = -300e-12
     return {
         "corner": Path(header).read_text().splitlines()[0].lstrip("* ").strip() or "unknown",
         "source": "block simulations by lowstack/modelblocks.py",
-        "shape_start": before_shape,
+        "shape_start": SHAPE_BEFORE,
         "shape_step": SAMPLE,
         "shapes": {name: [round(float(value), 6) for value in shape] for name, shape in main["shapes"].items()},
         "main_unit_a": main["main_amplitude"] / (POST_UNITS - POST_CODE),
