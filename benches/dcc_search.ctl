@@ -1,5 +1,5 @@
 * duty loop search: for 8'h55 then 8'hAA, five successive-approximation steps from code 0, most
-* significant bit first. Needs the sources VTRIM0 to VTRIM4, the node DCD_OUT and the vectors vdd,
+* significant bit first. Needs the sources VTRIM0 to VTRIM4, the node DCD_OUT and the vectors trim_level (the supply),
 * first, decision, read and stop (.csparam).
 .control
 let results = vector(2)
@@ -10,7 +10,7 @@ let code = 16
 foreach bit 0 1 2 3
   alter vtrim$bit dc = 0
 end
-alter vtrim4 dc = $&vdd
+alter vtrim4 dc = $&trim_level
 stop when time = $&reading
 tran 2p $&stop 0 10p
 
@@ -23,7 +23,7 @@ foreach pattern 0 1
     * apply the trial code
     foreach level 0 1 2 3 4
       let set = floor(code / 2^$level) - 2 * floor(code / 2^($level + 1))
-      let value = vdd * set
+      let value = trim_level * set
       alter vtrim$level dc = $&value
     end
     if $pattern = 0 and $bit = 4
@@ -34,11 +34,15 @@ foreach pattern 0 1
       resume
     end
 
-    * read the decision
-    let trials[trial] = code
+    * read the decision and the code that the trim inputs really hold
+    let applied = 0
+    foreach level 0 1 2 3 4
+      let applied = applied + 2^$level * (v(trim$level)[length(v(trim$level)) - 1] gt trim_level / 2)
+    end
+    let trials[trial] = applied
     let trial = trial + 1
     let last = length(v(dcd_out)) - 1
-    let high = v(dcd_out)[last] gt vdd / 2
+    let high = v(dcd_out)[last] gt trim_level / 2
     if $pattern = 0
       let up = 1 - high
     else
@@ -61,7 +65,7 @@ if code_55 = 0 or code_55 = 31 or code_aa = 0 or code_aa = 31
 end
 foreach level 0 1 2 3 4
   let set = floor(code / 2^$level) - 2 * floor(code / 2^($level + 1))
-  let value = vdd * set
+  let value = trim_level * set
   alter vtrim$level dc = $&value
 end
 resume

@@ -19,16 +19,18 @@ XN4 T4 NREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=16 ad=0.68p as=0.68p pd=4.68u 
 XN5 T5 NREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ fixed cell on the P side, so that code 16 is balanced
 
 * steering, a set bit sinks from VBCK_N and raises VBCK_P - VBCK_N
+* Switch widths follow the cell weights, so every sink sees the same drain voltage and the step
+* from code 15 to 16 stays one cell.
 XS0N VBCK_N TRIM0 T0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XS0P VBCK_P TRIM0_B T0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS1N VBCK_N TRIM1 T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS1P VBCK_P TRIM1_B T1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS2N VBCK_N TRIM2 T2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS2P VBCK_P TRIM2_B T2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS3N VBCK_N TRIM3 T3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS3P VBCK_P TRIM3_B T3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS4N VBCK_N TRIM4 T4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XS4P VBCK_P TRIM4_B T4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XS1N VBCK_N TRIM1 T1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS1P VBCK_P TRIM1_B T1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS2N VBCK_N TRIM2 T2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS2P VBCK_P TRIM2_B T2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS3N VBCK_N TRIM3 T3 VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XS3P VBCK_P TRIM3_B T3 VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XS4N VBCK_N TRIM4 T4 VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
+XS4P VBCK_P TRIM4_B T4 VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 XS5P VBCK_P VDD T5 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * code complements
@@ -45,8 +47,8 @@ XV4N TRIM4_B TRIM4 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.251
 
 * offset resistors about VBCK
 * Sources and sinks cancel at VBCK, so the replica's operating point does not move with the code.
-XRP VBCK VBCK_P VSS rppd w=1u l=4u b=0 $ about 1 kohm, 6.5 mV of VBCK_P - VBCK_N a code
-XRN VBCK VBCK_N VSS rppd w=1u l=4u b=0
+XRP VBCK VBCK_P VSS rppd w=1u l=3.88u b=0 $ 1.1 kohm, 7.1 mV of VBCK_P - VBCK_N a code
+XRN VBCK VBCK_N VSS rppd w=1u l=3.88u b=0
 XCP VBCK_P VSS cap_cmim w=20u l=20u $ 0.6 pF, takes the in-phase gate current of both networks
 XCN VBCK_N VSS cap_cmim w=20u l=20u
 .ends gate_trim

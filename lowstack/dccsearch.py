@@ -25,11 +25,13 @@ def replay_deck(decisions, vdd=1.2):
                       for bit in range(5))
     return f"""duty loop search on replayed decisions
 .param vdd={vdd}
-.csparam vdd={{vdd}}
+.csparam trim_level={{vdd}}
 .csparam first={FIRST}n
 .csparam decision={DECISION}n
 .csparam read={READ}n
 .csparam stop={stop}n
+vsupply vdd 0 {{vdd}}
+rsupply vdd 0 1k
 {trims}
 vdcd dcd_out 0 pwl({pwl})
 rdcd dcd_out 0 1meg
