@@ -3,13 +3,15 @@ multiplexer with interleaved prbs7 data through the clock path
 .include header.spice
 .include ../cells/bias.sp
 .include ../cells/clock_buffer.sp
+.include ../cells/gate_trim.sp
+.include ../cells/replica_servo.sp
 .include ../cells/clock_coupling.sp
 .include ../cells/mux_core.sp
 .include ../cells/cml_latch.sp
 .include ../cells/retimer.sp
 .include ../cells/driver.sp
 
-.param duty=0.45 period=800p edge=60p code=31
+.param duty=0.45 period=800p edge=60p code=30
 .param high={duty*period}
 
 * supplies, split to read each block current
@@ -33,8 +35,10 @@ VT2 TRIM2 0 {vdd*floor(code/4-2*floor(code/8))}
 VT3 TRIM3 0 {vdd*floor(code/8-2*floor(code/16))}
 VT4 TRIM4 0 {vdd*floor(code/16-2*floor(code/32))}
 
-XBIAS IREF VBN VBCK VDD 0 bias
-XCLOCK CKIN_P CKIN_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN CK_P CK_N VDDBUF 0 clock_buffer
+XBIAS IREF VBN VBCK_STATIC VDD 0 bias
+XSERVO G_P G_N VBN VBCK VDD 0 replica_servo
+XCLOCK CKIN_P CKIN_N VBN CK_P CK_N VDDBUF 0 clock_buffer
+XTRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD 0 gate_trim
 
 * other clock loads: the retimer, the divider input (10 fF) and wire (75 fF)
 VEVEN EVEN 0 {vdd}
@@ -46,7 +50,7 @@ CLOADP CK_P 0 85f
 CLOADN CK_N 0 85f
 
 * main multiplexer
-XCOUPLE CK_P CK_N VBCK G_P G_N VDD 0 clock_coupling
+XCOUPLE CK_P CK_N VBCK_P VBCK_N G_P G_N VDD 0 clock_coupling
 CGP G_P 0 10f
 CGN G_N 0 10f
 .param vhi={vdd} vlo={vdd-0.55}
@@ -68,7 +72,7 @@ CWOUTP OUT_P 0 15f
 CWOUTN OUT_N 0 15f
 
 * post multiplexer, here only a clock and data load
-XCOUPLE2 CK_P CK_N VBCK H_P H_N VDD 0 clock_coupling
+XCOUPLE2 CK_P CK_N VBCK_P VBCK_N H_P H_N VDD 0 clock_coupling
 CHP H_P 0 10f
 CHN H_N 0 10f
 XPOST IN1_P IN1_N IN0_P IN0_N H_P H_N POUT_P POUT_N VDDPOST 0 mux_core

@@ -504,3 +504,5 @@ Schematic. The locked corners come from ``signoff sim signoff/lane.toml muxdrv4 
      - 0.20
 
 The multiplexer current stays within -11 % and +10 % of tt. The output edge is over the 80 ps budget at every corner (see the failures list).
+
+The bench also prints the lowest current of either clock device of the main core over the compare window (``clock_off_ua``), which is the off-state current of the half that is deselected. Runs of ``python3 -m lowstack.muxdrv4 --corner C --folder F --trim T`` (schematic) gave 90 uA at tt and 82 uA at ff_cold at code 16, and 201 uA at code 0 and 192 uA at code 31 at ff_cold, about 5 % of a clock device's on-current. The eye at ff_cold was 490 mV at code 0 and 493 mV at code 31.

@@ -34,7 +34,7 @@ DATA_DELAY = CLOCK_DUTY * PERIOD + 250e-12
 DATA_SOURCE_OHM = 300
 
 VECTORS = ["v(rxp)", "v(rxn)", "v(dmain_p)", "v(dmain_n)", "i(vmux)", "i(vpost)", "v(xmux_main.src0)",
-           "v(xmux_main.src1)"]
+           "v(xmux_main.src1)", "@n.xmux_main.xck0.nsg13_lv_nmos[ids]", "@n.xmux_main.xck1.nsg13_lv_nmos[ids]"]
 
 
 class MeasurementError(Exception):
@@ -56,13 +56,13 @@ def code_sources(name, value, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd * {(value >> bit) & 1}}}" for bit in range(width))
 
 
-def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver):
+def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver, trim_code=TRIM_CODE):
     clock_p, clock_n = clock_pwl(stop, duty=CLOCK_DUTY)
     even, odd = reference[0::2], reference[1::2]
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEVELS)
     trim = " ".join(f"trim{bit}" for bit in range(5))
     post = " ".join(f"post{bit}" for bit in range(4))
-    return f"""* multiplexer and driver bench, {LOSS_DB} dB channel, post {POST_CODE}
+    return f"""* multiplexer and driver bench, {LOSS_DB} dB channel, trim {trim_code}, post {POST_CODE}
 .include {header}
 .include {netlist}
 {levels}
@@ -82,7 +82,7 @@ rckp ckp_source ckin_p 50
 rckn ckn_source ckin_n 50
 
 * codes
-{code_sources('trim', TRIM_CODE, 5)}
+{code_sources('trim', trim_code, 5)}
 {code_sources('post', POST_CODE, 4)}
 
 * prbs7 split into the tree's even and odd streams
@@ -250,7 +250,7 @@ def measure(folder):
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
     if values.shape[1] != len(VECTORS):
         raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS)} expected")
-    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1 = values.T
+    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, clock0, clock1 = values.T
     far = rxp - rxn
 
     span = pulse_span(make_channel(LOSS_DB))
@@ -272,10 +272,11 @@ def measure(folder):
     }
     figures.update(edge_figures(time, dmain_p - dmain_n, start))
     figures["clock_vds_min_v"] = float(min(source0[settled].min(), source1[settled].min()))
+    figures["clock_off_ua"] = float(max(clock0[settled].min(), clock1[settled].min())) * 1e6
     return figures
 
 
-def run(header, netlist, folder, vdd):
+def run(header, netlist, folder, vdd, trim_code=TRIM_CODE):
     from lowstack.channel import write_spice
     from lowstack.prbs import prbs7
 
@@ -287,7 +288,8 @@ def run(header, netlist, folder, vdd):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for attempt, solver in enumerate(SOLVERS):
         try:
-            run_deck(folder, deck(header, netlist, folder / "channel.sp", channel_name, reference, vdd, stop, solver))
+            run_deck(folder, deck(header, netlist, folder / "channel.sp", channel_name, reference, vdd, stop, solver,
+                                  trim_code))
             break
         except Stalled:
             if attempt == len(SOLVERS) - 1:
@@ -318,7 +320,12 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
     parser.add_argument("--folder", help="run folder for a run outside signoff")
+    parser.add_argument("--trim", type=int, default=TRIM_CODE, help="gate trim code for a run outside signoff")
     options = parser.parse_args(argv)
+    if not 0 <= options.trim <= 31:
+        raise SystemExit("--trim must lie between 0 and 31")
+    if options.trim != TRIM_CODE and not options.corner:
+        raise SystemExit("--trim is for runs outside signoff, with --corner")
 
     if options.corner:
         from lowstack import corners
@@ -338,7 +345,7 @@ def main(argv):
         except KeyError as missing:
             raise SystemExit(f"{missing} is not set: run this bench through signoff, or give --corner")
 
-    figures = run(header, netlist, folder, vdd)
+    figures = run(header, netlist, folder, vdd, options.trim)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

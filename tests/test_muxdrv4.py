@@ -119,3 +119,10 @@ def test_supply_is_read_from_the_corner_header(tmp_path):
     header.write_text("* nokit\n.temp 27\n")
     with pytest.raises(SystemExit):
         muxdrv4.header_vdd(header)
+
+
+@pytest.mark.parametrize("arguments", [["--trim", "32", "--corner", "tt"], ["--trim", "-1", "--corner", "tt"], ["--trim", "0"]])
+def test_trim_outside_its_range_or_under_signoff_is_refused(arguments, tmp_path):
+    with pytest.raises(SystemExit):
+        muxdrv4.main(arguments + ["--folder", str(tmp_path)])
+    assert not (tmp_path / "header.spice").exists()
