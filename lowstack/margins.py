@@ -64,17 +64,19 @@ def crossings(time, value, level):
     return times, np.where(above[index + 1], 1, -1)
 
 
-def closing_edges(time, clock, clock_b, level, tolerance=250e-12):
+def closing_edges(time, clock, clock_b, level, tolerance=250e-12, start=None):
     """(early, late, opening) times of a CMOS latch that is open while clock is high.
 
-    Each falling crossing of clock is paired with the nearest rising crossing of clock_b; the latch
-    starts to close at the earlier of the two and is shut at the later one.
+    Each falling crossing of clock from start on is paired with the nearest rising crossing of
+    clock_b; the latch starts to close at the earlier of the two and is shut at the later one.
     """
     times, sign = crossings(time, clock, level)
     times_b, sign_b = crossings(time, clock_b, level)
     falls, rises_b = times[sign < 0], times_b[sign_b > 0]
     if not len(falls) or not len(rises_b):
         raise RuntimeError("latch clock never switches")
+    if start is not None:
+        falls = falls[falls >= start]
     early, late = [], []
     for fall in falls:
         partner = rises_b[np.argmin(np.abs(rises_b - fall))]
@@ -132,7 +134,8 @@ def handoff_margins(handoff, time, signals, vdd, start, stop):
         opening = times[sign > 0]
         level = 0.0
     else:
-        early, late, opening = closing_edges(time, signals[handoff.clock], signals[handoff.clock_b], vdd / 2)
+        early, late, opening = closing_edges(time, signals[handoff.clock], signals[handoff.clock_b], vdd / 2,
+                                             start=start - CK312_PERIOD)
         level = vdd / 2
     results = [latch_margins(time, trace(data), trace(output), early, late, opening, level, start, stop)
                for data, output in handoff.latches]

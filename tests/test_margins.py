@@ -141,3 +141,13 @@ def test_garbled_or_short_waveform_file_fails(tmp_path):
     path.write_text("0 1 2\n1e-12 1 2\n")
     with pytest.raises(RuntimeError):
         margins.load(path, ["a", "b", "c"])
+
+
+def test_a_clock_edge_before_the_window_needs_no_partner():
+    time, clock, clock_b, _, _ = latch_case()
+    # the complement's first closing edge is cut off, as when the waveform is cropped
+    clock_b = np.where(time < 500e-12, clock_b[np.searchsorted(time, 500e-12)], clock_b)
+    with pytest.raises(RuntimeError):
+        margins.closing_edges(time, clock, clock_b, 0.6)
+    early, _, _ = margins.closing_edges(time, clock, clock_b, 0.6, start=1e-9)
+    assert early[0] == pytest.approx(1200e-12, abs=2 * PS)
