@@ -76,7 +76,7 @@ Replica servo slow and loosely tracking
    A first servo with 1/36 replicas and 4.8 pF on VBCK took about 30 ns to settle after the clock started (muxdrv4, tt), because the loop acts through the coupling networks' bias pole near 5 ns and the small replicas gave little transconductance. The replicas are now 1/9 of the core and a 2.8 kohm resistor in series with the filter capacitor puts a zero on that pole, so the current settles in about 15 ns. Replicas of the clock device alone, with their drains at VBCK, gave -15 % at ss_hot and +13 % at ff_cold_wcs, so each replica now stacks an input device with its gate at VDD over the clock device, as in the core (-11 % and +7 % in runs of the same bench).
 
 Multiplexer output edge set by the gate clock (open)
-   The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 72 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
+   The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 73 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
 
 Duty loop failing at ss_cold on a 45/55 clock (open)
    On the link model at ss_cold (model, schematic blocks, ``signoff sim signoff/lane.toml model --corner ss_cold``) a 45/55 clock leaves an even share of only 49.9 % at TRIM 31, so the 8'h55 search ends at code 31 and the RTL raises the failure flag with cause 2 and runs no preset search. The model bench then prints no eye width and no deterministic jitter at that corner. The range belongs to the gate trim DAC and is not changed here.
