@@ -57,8 +57,26 @@ Lane bench reading a header line as data
 Lane power counting the far-end termination
    The far-end resistors first returned to the bench's VDD source, so the printed lane power (43.5 mW at tt) included the share of the driver current that the far end supplies. The far end now has a termination source of its own.
 
-Lane run costing twice the plan's figure (open)
-   A 236 UI lane run takes about 8 CPU minutes at tt (2.1 CPU s a simulated UI, about 3 s a compared bit) against the plan's one second a bit. A 10 ns probe gave about 14 s for the operating point, which needs source stepping, and about 4 to 6 CPU s a nanosecond of transient with a 10 to 20 ps step limit. Where the time goes among the blocks was not measured.
+Lane run costing over the plan's figure (open)
+   A 236 UI lane14 run at tt (schematic, run outside signoff on the netlist of commit fa3605c) took 458 CPU s, 1.94 CPU s a simulated UI, against the plan's one second a bit. The operating point took 39 s of it, because dynamic and true gmin stepping both fail at every locked corner before source stepping converges, and the transient 415 s for 6,420 time points and 25,642 Newton iterations. Matrix load took 86 % of the analysis time. Every transistor is evaluated on every iteration whether it switches or not, at about 11 µs each, so the load divides among the blocks by transistor count.
+
+   ======================================  ===========  =================
+   Block                                   Transistors  Share of the load
+   ======================================  ===========  =================
+   Latch tree                              536          45 %
+   Bit source (8 kit flip-flops, 9 gates)  362          31 %
+   Divider                                 140          12 %
+   Retimer                                 49           4 %
+   Tail DAC                                41           3 %
+   Clock buffer                            33           3 %
+   Multiplexers, driver and bias           21           2 %
+   ======================================  ===========  =================
+
+   The split was checked on 25 ns decks at tt in which one block was replaced for the measurement. With D held by sources in place of the bit source the load fell from 14.4 to 9.6 ms an iteration, and with ideal sources in place of the latch tree to 7.8 ms, against 10.0 and 7.9 ms from the count. Neither the bit source nor the channel (replaced by two 50 ohm resistors) changed the number of time points by more than 1 %. Half of the steps sit at the 20 ps limit and the rest crowd after the clock edges. The CPU time of one deck varied by up to 25 % from run to run on the shared machine, so settings were compared by time points and iterations, which repeat exactly.
+
+   On the same 25 ns deck a 40 ps step limit removed 17 % of the settled time points but needed more iterations a point (6,754 iterations against 6,680). A truncation tolerance (trtol) of 14 and a relative tolerance of 2e-3 saved 2 % and 4 % of the iterations and moved the pad voltage by up to 8 mV. An abstol of 1e-10 with a vntol of 1e-5 saved 1 %, and trapezoidal integration saved 4 % but moved the first far-end crossings by 31 ps. None of these was kept. With gminsteps=0 a run to the first time point took 7 to 13 CPU s instead of 46 to 53 s at the four corners, with the same operating point within 4 µV. KLU in place of the sparse solver cut factor and solve from 1.7 to 0.7 ms an iteration and gave the same waveform at tt. At ss_cold, however, KLU leaves the latch tree's latches that have no reset in the opposite state at time zero (80 nodes a full swing apart). The first bits then differ, and on a 30 ns deck the pads agree within about 7 mV only after 20 ns, before the compare window opens (at about 29 ns at tt).
+
+   The lane bench's first solver setting now adds gminsteps=0 and KLU, and the trapezoidal retry is unchanged. The full lane14 run at tt gave the same 164 bits without error, the same eye (0.8003 UI and 157.7 mV, equal to within 1e-6), the same time points and iterations, and no retry, in 367 CPU s (1.56 CPU s a simulated UI). Also without a retry, lane14 with post code 4 at tt, the deck that first stalled, took 363 CPU s, lane14 at ss_hot 309 CPU s with the 26 errors in 164 bits already recorded, and lane4 at tt 301 CPU s with no error in 189 bits. The muxdrv4 bench, which takes the same settings, gave every figure within 1e-6 of the old setting at all four corners, also without a retry. The rest of the cost is transistor evaluation, so the plan's figure needs fewer transistors in the deck (the latch tree and the bit source hold 76 % of them) or a shorter run, not a solver setting.
 
 Far end counting for a candidate that was never raised
    In the logic bench case that stops CK312 during reset (a development run against a stand-in model), the far end counted and wrote back for candidate number 0, because the number restarts at 0 after reset and the far end took any change of number as a new candidate. Zero now means that no candidate has been raised since reset. The RTL skips 0 when the number wraps, and the far end ignores it.
