@@ -76,7 +76,7 @@ Lane run costing over the plan's figure (open)
 
    On the same 25 ns deck a 40 ps step limit removed 17 % of the settled time points but needed more iterations a point (6,754 iterations against 6,680). A truncation tolerance (trtol) of 14 and a relative tolerance of 2e-3 saved 2 % and 4 % of the iterations and moved the pad voltage by up to 8 mV. An abstol of 1e-10 with a vntol of 1e-5 saved 1 %, and trapezoidal integration saved 4 % but moved the first far-end crossings by 31 ps. None of these was kept. With gminsteps=0 a run to the first time point took 7 to 13 CPU s instead of 46 to 53 s at the four corners, with the same operating point within 4 µV. KLU in place of the sparse solver cut factor and solve from 1.7 to 0.7 ms an iteration and gave the same waveform at tt. At ss_cold, however, KLU leaves the latch tree's latches that have no reset in the opposite state at time zero (80 nodes a full swing apart). The first bits then differ, and on a 30 ns deck the pads agree within about 7 mV only after 20 ns, before the compare window opens (at about 29 ns at tt).
 
-   The lane bench's first solver setting now adds gminsteps=0 and KLU, and the trapezoidal retry is unchanged. The full lane14 run at tt gave the same 164 bits without error, the same eye (0.8003 UI and 157.7 mV, equal to within 1e-6), the same time points and iterations, and no retry, in 367 CPU s (1.56 CPU s a simulated UI). Also without a retry, lane14 with post code 4 at tt, the deck that first stalled, took 363 CPU s, lane14 at ss_hot 309 CPU s with the 26 errors in 164 bits already recorded, and lane4 at tt 301 CPU s with no error in 189 bits. The muxdrv4 bench, which takes the same settings, gave every figure within 1e-6 of the old setting at all four corners, also without a retry. The rest of the cost is transistor evaluation, so the plan's figure needs fewer transistors in the deck (the latch tree and the bit source hold 76 % of them) or a shorter run, not a solver setting.
+   The lane bench's first solver setting now adds gminsteps=0 and KLU, and the trapezoidal retry is unchanged. The full lane14 run at tt gave the same 164 bits without error, the same eye (0.8003 UI and 157.7 mV, equal to within 1e-6), the same time points and iterations, and no retry, in 367 CPU s (1.56 CPU s a simulated UI). Of the 91 s saved, 68 s come from the operating point and from factor and solve, and the rest is the machine's scatter in load time. Also without a retry, lane14 with post code 4 at tt, the deck that first stalled, took 363 CPU s, lane14 at ss_hot 309 CPU s with the 26 errors in 164 bits already recorded, and lane4 at tt 301 CPU s with no error in 189 bits. The muxdrv4 bench, which takes the same settings, gave every figure within 1e-6 of the old setting at all four corners, also without a retry. The rest of the cost is transistor evaluation, so the plan's figure needs fewer transistors in the deck (the latch tree and the bit source hold 76 % of them) or a shorter run, not a solver setting.
 
 Far end counting for a candidate that was never raised
    In the logic bench case that stops CK312 during reset (a development run against a stand-in model), the far end counted and wrote back for candidate number 0, because the number restarts at 0 after reset and the far end took any change of number as a new candidate. Zero now means that no candidate has been raised since reset. The RTL skips 0 when the number wraps, and the far end ignores it.
