@@ -78,7 +78,7 @@ def code_sources(name, value, width):
 # first is repeated with the second.
 # gmin stepping fails at every corner before source stepping converges, so the first setting
 # skips it. Under KLU the latch tree's latches without reset can start in the other state (seen
-# at ss_cold), and the pads then agree within 7 mV only after 20 ns, ahead of the compare window.
+# at ss_cold), and the pads then agree within about 7 mV only after 20 ns, ahead of the compare window.
 SOLVERS = [
     dict(solver=".options method=gear rshunt=1e12 gminsteps=0 klu", max_step="20p"),
     dict(solver=".options itl4=100", max_step="10p"),
