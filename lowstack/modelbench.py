@@ -16,7 +16,7 @@ CLOCK_DUTY = 0.45
 
 # bits the lane bench compares at tt, so that the model's eye covers the same window
 LANE_RUN_UI = 236
-LANE_COMPARED = {"14db": 164, "4db": 189}
+LANE_COMPARED = {"14db": 166, "4db": 191}
 
 
 def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY):
