@@ -18,19 +18,23 @@ duty trim loop on the training byte, detector decisions, even and odd UI at the 
 .param swing=0.55
 
 * decision timing
-* The first strobe waits for the coupling networks and the detector filter to leave the operating
-* point, later ones for one trim step. Each read is taken after the strobe's latch has resolved.
-.param first=56n decision=32n read=1.5n strobe=2n
+* A trial strobes once the filter has followed its code step, so the waits shrink with the step.
+* The first trial of each byte waits longer, from the operating point or from the byte's change.
+.param wait4=56n wait3=52n wait2=41n wait1=29n wait0=20n read=1.5n strobe=2n
+.param search={wait4+wait3+wait2+wait1+wait0+5*read}
 .param settle=20n window=6.4n
-.param flip_aa={first+4*decision+read}
-.param trained_at={first+9*decision+read}
+.param flip_aa={search}
+.param trained_at={2*search}
 .param window_aa={trained_at+settle}
 .param flip_55={window_aa+window}
 .param window_55={flip_55+2n}
 .param stop={window_55+window}
 .csparam trim_level={vdd}
-.csparam first={first}
-.csparam decision={decision}
+.csparam wait4={wait4}
+.csparam wait3={wait3}
+.csparam wait2={wait2}
+.csparam wait1={wait1}
+.csparam wait0={wait0}
 .csparam read={read}
 .csparam stop={stop}
 .csparam window_aa={window_aa}
@@ -61,8 +65,15 @@ RTRIM2 TSRC2 TRIM2 1k
 RTRIM3 TSRC3 TRIM3 1k
 RTRIM4 TSRC4 TRIM4 1k
 
-* detector strobe, CMOS edges
-VSTROBE STROBE_SRC 0 PULSE(0 {vdd} {first} 100p 100p {strobe} {decision})
+* detector strobe, CMOS edges, on the search's schedule
+.param s0={wait4} s1={s0+read+wait3} s2={s1+read+wait2} s3={s2+read+wait1} s4={s3+read+wait0}
+.param s5={s4+read+wait4} s6={s5+read+wait3} s7={s6+read+wait2} s8={s7+read+wait1} s9={s8+read+wait0}
+VSTROBE STROBE_SRC 0 PWL(0 0
++ {s0} 0 {s0+100p} {vdd} {s0+strobe} {vdd} {s0+strobe+100p} 0 {s1} 0 {s1+100p} {vdd} {s1+strobe} {vdd} {s1+strobe+100p} 0
++ {s2} 0 {s2+100p} {vdd} {s2+strobe} {vdd} {s2+strobe+100p} 0 {s3} 0 {s3+100p} {vdd} {s3+strobe} {vdd} {s3+strobe+100p} 0
++ {s4} 0 {s4+100p} {vdd} {s4+strobe} {vdd} {s4+strobe+100p} 0 {s5} 0 {s5+100p} {vdd} {s5+strobe} {vdd} {s5+strobe+100p} 0
++ {s6} 0 {s6+100p} {vdd} {s6+strobe} {vdd} {s6+strobe+100p} 0 {s7} 0 {s7+100p} {vdd} {s7+strobe} {vdd} {s7+strobe+100p} 0
++ {s8} 0 {s8+100p} {vdd} {s8+strobe} {vdd} {s8+strobe+100p} 0 {s9} 0 {s9+100p} {vdd} {s9+strobe} {vdd} {s9+strobe+100p} 0)
 RSTROBE STROBE_SRC DCD_CLK 100
 
 * clock path
@@ -143,11 +154,11 @@ echo failed = $&failed
 echo window_aa = $&window_aa
 echo window_55 = $&window_55
 echo window = $&window
-echo first = $&first
-echo decision = $&decision
 foreach index 0 1 2 3 4 5 6 7 8 9
   let value = trials[$index]
   echo trial$index = $&value
+  let value = strobes[$index]
+  echo strobe$index = $&value
 end
 .endc
 .end

@@ -1,11 +1,13 @@
 * duty loop search: for 8'h55 then 8'hAA, five successive-approximation steps from code 0, most
-* significant bit first. Needs the sources VTRIM0 to VTRIM4, the node DCD_OUT and the vectors trim_level (the supply),
-* first, decision, read and stop (.csparam).
+* significant bit first. Needs the sources VTRIM0 to VTRIM4, the node DCD_OUT and the vectors
+* trim_level (the supply), wait4 to wait0, read and stop (.csparam). The trial of bit b is strobed
+* wait<b> after the previous reading, or after time 0 for the first one, and read at read after it.
 .control
 let results = vector(2)
 let trials = vector(10)
+let strobes = vector(10)
 let trial = 0
-let reading = first + read
+let reading = wait4 + read
 let code = 16
 foreach bit 0 1 2 3
   alter vtrim$bit dc = 0
@@ -29,7 +31,7 @@ foreach pattern 0 1
     if $pattern = 0 and $bit = 4
       * the first trial of 8'h55 runs from the operating point
     else
-      let reading = reading + decision
+      let reading = reading + wait$bit + read
       stop when time = $&reading
       resume
     end
@@ -40,6 +42,7 @@ foreach pattern 0 1
       let applied = applied + 2^$level * (v(trim$level)[length(v(trim$level)) - 1] gt trim_level / 2)
     end
     let trials[trial] = applied
+    let strobes[trial] = reading - read
     let trial = trial + 1
     let last = length(v(dcd_out)) - 1
     let high = v(dcd_out)[last] gt trim_level / 2

@@ -9,25 +9,35 @@ ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "benches" / "dcc_search.ctl"
 DECISIONS = 10
 
-# timing of the replay deck, in ns; the search reads DCD_OUT at first + k * decision + read
-FIRST, DECISION, READ = 10, 10, 2
+# timing of the replay deck, in ns: the wait before each bit's strobe, and the read after it
+WAITS, READ = {4: 12, 3: 10, 2: 8, 1: 6, 0: 5}, 2
+
+
+def strobe_times():
+    """The ten strobes of the search, 8'h55 first, on the same schedule as benches/dcc_search.ctl."""
+    times, reading = [], 0.0
+    for _ in range(2):
+        for bit in (4, 3, 2, 1, 0):
+            times.append(reading + WAITS[bit])
+            reading = times[-1] + READ
+    return times
 
 
 def replay_deck(decisions, vdd=1.2):
     levels = [vdd if decision else 0.0 for decision in decisions]
     points = [(0.0, levels[0])]
-    for index, level in enumerate(levels):
-        change = FIRST + index * DECISION + READ / 2
+    for strobe, level in zip(strobe_times(), levels):
+        change = strobe + READ / 2
         points += [(change - 0.1, points[-1][1]), (change, level)]
     pwl = " ".join(f"{time:.3f}n {level:.3f}" for time, level in points)
-    stop = FIRST + DECISIONS * DECISION + 2 * READ
+    stop = strobe_times()[-1] + 2 * READ
     trims = "\n".join(f"vtrim{bit} tsrc{bit} 0 dc 0\nrtrim{bit} tsrc{bit} trim{bit} 1k\nctrim{bit} trim{bit} 0 10f"
                       for bit in range(5))
+    waits = "\n".join(f".csparam wait{bit}={wait}n" for bit, wait in WAITS.items())
     return f"""duty loop search on replayed decisions
 .param vdd={vdd}
 .csparam trim_level={{vdd}}
-.csparam first={FIRST}n
-.csparam decision={DECISION}n
+{waits}
 .csparam read={READ}n
 .csparam stop={stop}n
 vsupply vdd 0 {{vdd}}

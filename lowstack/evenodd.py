@@ -82,19 +82,20 @@ def average_view(time, value, start, stop, pattern, ui=UI, amplitude=None):
     return sign * 2 * mean / amplitude
 
 
-SETTINGS = ("window_aa", "window_55", "window", "first", "decision", "code_55", "code_aa")
+SETTINGS = ("window_aa", "window_55", "window", "code_55", "code_aa")
 DECISIONS = 10
 
 
 def read_settings(log):
-    """Window times, decision timing, trial codes and search results that benches/dcc.sp printed."""
+    """Window times, trial codes, strobe times and search results that benches/dcc.sp printed."""
     settings = {}
-    for name in SETTINGS + tuple(f"trial{index}" for index in range(DECISIONS)):
+    for name in SETTINGS + tuple(f"{kind}{index}" for kind in ("trial", "strobe") for index in range(DECISIONS)):
         found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
         if len(found) != 1:
             raise RuntimeError(f"run.log holds {len(found)} values of {name}, one expected")
         settings[name] = float(found[0])
     settings["trials"] = [int(round(settings.pop(f"trial{index}"))) for index in range(DECISIONS)]
+    settings["strobes"] = [settings.pop(f"strobe{index}") for index in range(DECISIONS)]
     return settings
 
 
@@ -139,7 +140,7 @@ def figures(time, values, settings, ui=UI):
     crossings, averages, gaps = [], [], []
     for index, code in enumerate(settings["trials"]):
         pattern = 0x55 if index < DECISIONS // 2 else 0xAA
-        strobe = settings["first"] + index * settings["decision"]
+        strobe = settings["strobes"][index]
         start = strobe - settings["window"]
         crossings.append(even_odd(time, tx, start, strobe, pattern, ui))
         averages.append(average_view(time, tx, start, strobe, pattern, ui))

@@ -82,12 +82,11 @@ def share_of(code):
 def dcc_run(trials, trained_shares, order=(0xAA, 0x55), step=1e-12):
     """A dcc bench waveform: ten decision windows at the trial codes, then the two trained windows."""
     first, decision, window = 56e-9, 32e-9, 6.4e-9
-    settings = dict(first=first, decision=decision, window=window, trials=trials,
-                    code_55=26, code_aa=25)
+    settings = dict(window=window, trials=trials, code_55=26, code_aa=25,
+                    strobes=[first + index * decision for index in range(10)])
     segments = []
-    for index, code in enumerate(trials):
+    for index, (code, strobe) in enumerate(zip(trials, settings["strobes"])):
         pattern = 0x55 if index < 5 else 0xAA
-        strobe = first + index * decision
         segments.append((strobe - window - 0.8e-9, strobe + 0.8e-9, share_of(code), pattern))
     start = first + 9 * decision + 20e-9
     for pattern in order:
@@ -133,14 +132,13 @@ def test_dcc_figures_refuse_a_wrong_sign():
 
 
 def test_settings_missing_or_doubled():
-    log = "\n".join(f"{name} = 1" for name in ("window_aa", "window_55", "window", "first", "decision",
-                                                 "code_55", "code_aa"))
-    log += "\n" + "\n".join(f"trial{index} = {16 + index}" for index in range(10))
+    log = "\n".join(f"{name} = 1" for name in ("window_aa", "window_55", "window", "code_55", "code_aa"))
+    log += "\n" + "\n".join(f"trial{index} = {16 + index}\nstrobe{index} = {index}e-8" for index in range(10))
     assert read_settings(log)["trials"] == list(range(16, 26))
     with pytest.raises(RuntimeError):
         read_settings(log.replace("trial9 = 25", ""))
     with pytest.raises(RuntimeError):
-        read_settings(log + "\nfirst = 2")
+        read_settings(log + "\nwindow = 2")
 
 
 def test_case_file():
