@@ -41,6 +41,12 @@ POST_CODES ?= 4 6 8 10 12
 sweep-post: $(SETUP)
 	$(PYTHON) -m lowstack.sweep lane14 post $(POST_CODES) --workers 4
 
+# each block's shortest bench at the crossed corners, results in build/crossed
+CROSSED_WORKERS ?= 4
+.PHONY: crossed
+crossed: $(SETUP)
+	$(PYTHON) -m lowstack.crossed --workers $(CROSSED_WORKERS)
+
 # RTL training trace on the nominal link model, drawn into doc/figures
 .PHONY: figure-training
 figure-training: $(SETUP)

@@ -59,7 +59,92 @@ Schematic, tt, 45/55 input clock, TRIM code 16 unless stated.
 Data path
 ---------
 
-Schematic, tt unless stated.
+The divider converts CK_P and CK_N to the CMOS clock CK1250, divides it to CK625 on the rising edge of CK1250, and divides CK625 to CK312 on its falling edge. The latch tree captures D[7:0] on the rising edge of CK312 behind a slow inverter pair on each input. The 8:4 select passes D0 to D3 while CK312 is high and D4 to D7 while it is low, and the four streams are captured on the falling edge of CK625, which is the edge that makes the next CK312 edge. The 4:2 select passes the first bit of each pair while CK625 is high, and a late latch holds the second bit through CK625 low. Reset-free flip-flops on a locally buffered CK1250 retime EVEN and ODD, and the first CML latches of the retimer sample them on the falling edge of CK_P.
+
+Every handoff is launched and captured on edges of one clock, so a divider delay lies inside a handoff's window and never between its two edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Handoff
+     - Launching edge
+     - Capturing edge
+     - Window
+   * - Word capture (``word``)
+     - CK312 rising, at the RTL flip-flops
+     - next CK312 rising
+     - 3200 ps
+   * - 4:2 capture (``select84``)
+     - CK625 falling, through CK312 and the 8:4 select
+     - next CK625 falling
+     - 1600 ps
+   * - Retiming (``retime``)
+     - CK1250 rising, through CK625 and the 4:2 select
+     - next CK1250 rising, locally buffered
+     - 800 ps
+   * - First CML latch (``cml``)
+     - CK_P falling, through CK1250 and the retiming flip-flops
+     - next CK_P falling
+     - 800 ps
+   * - 4:2 late latch (``late42``)
+     - CK625 falling, at the 4:2 flip-flops
+     - the same CK625 falling
+     - hold only
+
+The margin bench (``lowstack/margins.py``, bench ``margins`` in ``signoff/lane.toml``) runs the divider, the tree and the retimer from a 45/55 clock at the clock buffer's levels through 100 ohm, with PRBS7 words from kit flip-flops on CK312 and 41 fF on each retimer output for the multiplexer inputs and their wire. It simulates 25.6 ns and measures from 9 ns on. Setup is taken from the capturing latch's output crossing half the supply to the first of its two clock pins starting to close the latch, so it includes the latch's own delay, and an output that still moves after the close counts as negative setup. Hold is taken from the later clock pin closing to the first crossing of the latch's input. The CML latch uses zero crossings of the differential signals. A latch whose data does not move in the window is skipped, and a handoff with no measured latch fails the bench. The bench also compares the 40 bits held by the first CML latches with PRBS7 and exits with an error on any wrong bit. Every row below must be at least 150 ps (rows ``margin_setup``, ``margin_hold`` and ``margin_late_hold``).
+
+Margins in ps, schematic, one run of the margin bench through ``signoff sim`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Handoff
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Word capture, setup / hold
+     - 1365 / 371
+     - 1282 / 525
+     - 1281 / 447
+     - 1433 / 269
+   * - 4:2 capture, setup / hold
+     - 651 / 331
+     - 568 / 469
+     - 591 / 457
+     - 687 / 241
+   * - Retiming, setup / hold
+     - 288 / 238
+     - 206 / 332
+     - 224 / 322
+     - 310 / 175
+   * - First CML latch, setup / hold
+     - 293 / 391
+     - 199 / 543
+     - 181 / 567
+     - 302 / 289
+   * - 4:2 late latch, hold
+     - 300
+     - 427
+     - 345
+     - 215
+   * - Bit order, errors in 40 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Divider current
+     - 0.51 mA
+     - 0.47 mA
+     - 0.46 mA
+     - 0.56 mA
+   * - Latch tree current
+     - 0.32 mA
+     - 0.29 mA
+     - 0.29 mA
+     - 0.34 mA
+
+Other data-path figures, schematic, tt unless stated:
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +152,6 @@ Schematic, tt unless stated.
    * - Figure
      - Value
      - Bench
-   * - Divider current
-     - 0.49 mA
-     - ``benches/datapath_full.sp``
-   * - Latch tree current
-     - 0.23 mA
-     - ``benches/datapath_full.sp``
    * - Retimer current (seven latches)
      - 4.01 mA
      - ``benches/datapath_full.sp``
@@ -82,20 +161,17 @@ Schematic, tt unless stated.
    * - CML latch swing a side
      - 0.578 V
      - ``benches/retimer_latch.sp``
-   * - Tree data edge to the first latch's sampling edge
-     - 375 ps
-     - ``benches/datapath_full.sp``
    * - D[7:0] setup to the CK312 rising edge at the pins
-     - 208 to 218 ps
+     - 208 to 218 ps (first tree, without the input delay)
      - ``benches/datapath_setup_hold.sp``
    * - D[7:0] hold after the CK312 rising edge at the pins
-     - about -100 ps (passes at -98 ps, fails at -108 ps)
+     - about -100 ps (first tree, without the input delay)
      - ``benches/datapath_setup_hold.sp``
    * - First CK312 rising edge after the RST_N release
-     - 3.81 ns
+     - 3.81 ns (first tree)
      - ``benches/datapath_full.sp``
 
-D[7:0] is launched by the RTL on a CK312 rising edge and captured by the lane on the next one, so the path has a whole 3.2 ns period less the setup above.
+The rows marked first tree were measured before the tree's clocking was changed and were not run again. ``benches/datapath_full.sp`` was not run on the present tree either. D[7:0] is launched by the RTL on a CK312 rising edge and captured by the lane on the next one, so that path has a whole 3.2 ns period.
 
 Driver
 ------

@@ -101,3 +101,18 @@ Duty loop failing at ss_cold on a 45/55 clock (open)
 
 Link model trim taken past its probe
    The first link model measured the even share at TRIM 16 and 24 only and extrapolated in a straight line, while the RTL trained to code 30 on it. The block decks now probe TRIM 0 and 31 as well, so every code lies between measured points, and the cost rose from 90 to about 130 CPU s a corner.
+
+Latch tree capturing the 8:4 streams half a CK625 period after they move
+   The first tree lost bits at the slow corners (26 errors in 164 bits at ss_hot on the lane). The margin bench on that tree gave -50 to -57 ps of setup at the 4:2 flip-flops at ss_hot and 8 order errors in 40 line bits, with 344 ps at ff_cold (schematic). The 8:4 streams move on CK312 edges, which come 493 ps after the CK625 fall that makes them at ss_hot, and the 4:2 flip-flops took them on the next CK625 rise, only 800 ps after that fall. The 4:2 flip-flops now capture on CK625 falling, the edge that makes the next CK312 edge, so the streams have a whole CK625 period (568 ps of setup at ss_hot and 241 ps of hold at ff_cold in the margin bench).
+
+Retiming window eaten by the divider and a slow master
+   With the 4:2 capture mended, the CK1250 retiming flip-flops kept only 92 ps of setup at ss_hot (margin bench, schematic). The 4:2 select moved 441 to 528 ps after the CK1250 rise that makes CK625, and the minimum-size master with its reset NAND took another 177 to 190 ps. Larger CK625 drivers did not shorten the first part (421 to 440 ps against 402 to 423 ps), because the divider latch then drives a larger first stage, and they were kept for the sharper CK625 edges and the retiming hold at ff_cold. The retiming flip-flops are now reset-free, each half a clocked inverter and an inverter, on a local two-inverter clock buffer, which gives 206 ps of setup at ss_hot, 224 ps at ss_cold and 175 ps of hold at ff_cold.
+
+Hold of the word capture and the late latches at ff_cold
+   The first tree held the word capture by only 114 ps at ff_cold, because the bench flip-flops launch D on the CK312 edge that closes the word masters, and the late latches behind the word flip-flops and the 4:2 flip-flops held by 17 ps and 63 ps, one clock-to-Q each (margin bench, schematic). The 8:4 select now passes the first bit of each pair straight from its flip-flop while CK312 is high, so the word's late latches are gone. Slow inverter pairs (0.5/0.5 um) ahead of the word masters and of the 4:2 late latches give 269 ps and 215 ps at ff_cold.
+
+Margin bench operating point at ss_cold
+   The margin bench's operating point failed at ss_cold on the IREF node with gear integration alone. It now runs with the 1 Tohm shunt on every node, as the lane bench does.
+
+Margin bench pairing a clock edge with one cut off
+   At tt_hot_low the margin bench stopped with a CK625 fall that had no CK625_B rise within 250 ps, 2.6 ns into the run. The waveform had been cropped two CK312 periods ahead of the measured window, and the partner edge lay 33 ps before the crop. Clock edges are now paired only from one CK312 period ahead of the window, and the same run then gave 274 ps of setup and 272 ps of hold.
