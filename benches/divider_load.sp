@@ -44,7 +44,7 @@ XF6 q6 qn6 ck312 0 vdd vdd 0 sg13g2_dfrbp_1
 XF7 q7 qn7 ck312 0 vdd vdd 0 sg13g2_dfrbp_1
 
 .control
-tran 2p 16n
+tran 2p 16n 0 5p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let ck = v(ck_p) - v(ck_n)

@@ -136,6 +136,8 @@ def main():
     parser.add_argument("--corner", action="append", choices=sorted(corners.CROSSED),
                         help="run only these crossed corners (default: all)")
     parser.add_argument("--block", action="append", help="run only these blocks (default: all)")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the rows of build/crossed/results.csv that this run does not repeat")
     options = parser.parse_args()
     if options.workers < 1:
         raise SystemExit("--workers must be at least 1")
@@ -150,22 +152,52 @@ def main():
         rows = list(pool.map(one, jobs))
 
     TOP.mkdir(parents=True, exist_ok=True)
-    with open(TOP / "results.csv", "w", newline="") as handle:
+    kept = read_results(TOP / "results.csv") if options.keep else {}
+    for row in rows:
+        kept[(row["block"], row["corner"])] = row
+    write_results(TOP, [kept[key] for key in sorted(kept, key=order)])
+    print(f"wall time {time.time() - started:.0f} s; results in {TOP / 'results.csv'}")
+    return 0 if all(row["status"] == "ok" for row in rows) else 1
+
+
+def order(key):
+    blocks = [bench.block for bench in BENCHES]
+    names = list(corners.CROSSED)
+    block, corner = key
+    return (names.index(corner) if corner in names else len(names), blocks.index(block) if block in blocks else len(blocks))
+
+
+def read_results(path):
+    """Rows of an earlier results.csv by (block, corner), so that a partial run can add to it."""
+    rows = {}
+    if not Path(path).is_file():
+        return rows
+    with open(path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            row = rows.setdefault((line["block"], line["corner"]), dict(
+                block=line["block"], corner=line["corner"], status=line["status"], figures={},
+                cpu_s=float(line["cpu_s"]), folder=line["folder"]))
+            if line["figure"]:
+                row["figures"][line["figure"]] = float(line["value"])
+    return rows
+
+
+def write_results(top, rows):
+    with open(top / "results.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["block", "corner", "figure", "value", "status", "cpu_s", "folder"])
         for row in rows:
             for name, value in sorted(row["figures"].items()) or [("", "")]:
                 writer.writerow([row["block"], row["corner"], name, value, row["status"], f"{row['cpu_s']:.0f}",
                                  row["folder"]])
+    limits = {bench.block: bench.limits for bench in BENCHES}
     table = ["| Block | Corner | Status | CPU s | Limited figures |", "|---|---|---|---|---|"]
     for row in rows:
-        limited = ", ".join(f"{name} {row['figures'][name]:.4g}" for name in BENCHES[[bench.block for bench in BENCHES].index(row["block"])].limits
+        limited = ", ".join(f"{name} {row['figures'][name]:.4g}" for name in limits.get(row["block"], {})
                             if name in row["figures"])
         table.append(f"| {row['block']} | {row['corner']} | {row['status']} | {row['cpu_s']:.0f} | {limited} |")
-    (TOP / "table.md").write_text("\n".join(table) + "\n")
+    (top / "table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
-    print(f"wall time {time.time() - started:.0f} s; results in {TOP / 'results.csv'}")
-    return 0 if all(row["status"] == "ok" for row in rows) else 1
 
 
 if __name__ == "__main__":

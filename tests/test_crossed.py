@@ -40,3 +40,14 @@ def test_locked_corners_fail_on_a_file_without_corners(tmp_path):
     path.write_text('kind = "models"\n')
     with pytest.raises(RuntimeError):
         corners.locked(path)
+
+
+def test_results_round_trip_keeps_rows_and_figures(tmp_path):
+    rows = [dict(block="divider", corner="sf", status="ok", figures={"divider_current": 5e-4}, cpu_s=12.0, folder="a"),
+            dict(block="driver", corner="fs", status="simulation failed", figures={}, cpu_s=3.0, folder="b")]
+    crossed.write_results(tmp_path, rows)
+    back = crossed.read_results(tmp_path / "results.csv")
+    assert back[("divider", "sf")]["figures"] == {"divider_current": 5e-4}
+    assert back[("driver", "fs")]["status"] == "simulation failed" and back[("driver", "fs")]["figures"] == {}
+    assert "| driver | fs | simulation failed |" in (tmp_path / "table.md").read_text()
+    assert crossed.read_results(tmp_path / "missing.csv") == {}
