@@ -408,62 +408,95 @@ Every rate from the model is an estimate that assumes no noise and only the 2 ps
      - ss_cold
      - ff_cold
    * - TRIM found
-     - 30
-     - 30
-     - 31, failure flag (cause 2)
      - 29
-   * - Even share at TRIM 31, 45/55 clock
-     - 50.3 %
-     - 50.2 %
+     - 30
+     - 30
+     - 29
+   * - Even share of the period at the TRIM found
      - 49.9 %
-     - 50.4 %
+     - 50.1 %
+     - 49.9 %
+     - 50.0 %
    * - POST found, 14 dB and 4 dB
      - 12, 3
      - 12, 3
-     - none (no preset search)
+     - 12, 3
      - 12, 3
    * - Eye width at 1e-12, 14 dB
-     - 0.590 UI
-     - 0.576 UI
-     - not read
-     - 0.593 UI
+     - 0.582 UI
+     - 0.561 UI
+     - 0.572 UI
+     - 0.592 UI
    * - Deterministic jitter, 4 dB
-     - 0.036 UI
-     - 0.044 UI
-     - not read
-     - 0.037 UI
-   * - Time-domain eye, 14 dB, 164 bits
-     - 0.78 UI, 163 mV
-     - 0.77 UI, 157 mV
-     - not read
-     - 0.78 UI, 164 mV
+     - 0.039 UI
+     - 0.046 UI
+     - 0.039 UI
+     - 0.035 UI
+   * - Time-domain eye, 14 dB, 166 bits
+     - 0.80 UI, 162 mV
+     - 0.79 UI, 154 mV
+     - 0.80 UI, 159 mV
+     - 0.80 UI, 164 mV
    * - Coupling loss
      - 0.92 dB
-     - 0.82 dB
+     - 0.81 dB
      - 0.86 dB
      - 1.05 dB
    * - Edge added by the coupling (gate 20-80 % against the bare clock)
-     - 4.7 ps
+     - 4.5 ps
      - 5.4 ps
-     - 5.2 ps
-     - 3.9 ps
+     - 5.1 ps
+     - 3.7 ps
    * - Multiplexer current, both cores
-     - 7.45 mA
-     - 6.08 mA
-     - 6.79 mA
-     - 8.49 mA
+     - 7.17 mA
+     - 5.86 mA
+     - 6.54 mA
+     - 8.21 mA
    * - Multiplexer output edge, 20-80 %
      - 86 ps
-     - 90 ps
-     - 84 ps
+     - 89 ps
+     - 85 ps
      - 86 ps
    * - CPU time of the bench (block simulations and training)
-     - 158 s
-     - 135 s
-     - 112 s
-     - 113 s
+     - 118 s
+     - 153 s
+     - 139 s
+     - 110 s
 
-``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot, drawn by ``python3 -m lowstack.modelbench bathtub --corner ss_hot``.
+The multiplexer current in this bench comes from the static replica in the bias cell, as in the lane. ``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot (TRIM 30, POST 12, 0.561 UI), drawn by ``python3 -m lowstack.modelbench bathtub --corner ss_hot``.
+
+The lane benches build the same model at their corner, train the RTL on it and run the transistor lane at the codes found. The table gives the far-end eye width of both on the lane's own window, from ``signoff sim signoff/lane.toml lane14 --corner C`` (schematic lane against the model, 166 bits each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TRIM, POST
+     - Transistor lane
+     - Model
+     - Difference
+   * - tt
+     - 29, 12
+     - 0.764 UI, 137 mV
+     - 0.796 UI, 162 mV
+     - 4.2 %
+   * - ss_hot
+     - 30, 12
+     - 0.711 UI, 110 mV
+     - 0.791 UI, 154 mV
+     - 11.3 %
+   * - ss_cold
+     - 30, 12
+     - 0.734 UI, 137 mV
+     - 0.801 UI, 159 mV
+     - 9.2 %
+   * - ff_cold
+     - 29, 12
+     - 0.776 UI, 143 mV
+     - 0.797 UI, 164 mV
+     - 2.8 %
+
+The tt row comes from ``make lane`` in a clean clone. Every lane run compared its bits with no error. On the 4 dB channel (``signoff sim signoff/lane.toml lane4 --corner tt``, short mode, TRIM 29, POST 3, 191 bits) the lane gave 0.925 UI and 507 mV and the model 0.966 UI and 572 mV, 4.4 % apart. The model's eye is wider and taller than the lane's at every corner. The height differs by 15 to 40 %, which the width row does not cover.
 
 Multiplexer and driver on the 4 dB channel
 ------------------------------------------

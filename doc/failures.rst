@@ -96,11 +96,14 @@ Replica servo slow and loosely tracking
 Multiplexer output edge set by the gate clock (open)
    The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 73 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
 
-Duty loop failing at ss_cold on a 45/55 clock (open)
-   On the link model at ss_cold (model, schematic blocks, ``signoff sim signoff/lane.toml model --corner ss_cold``) a 45/55 clock leaves an even share of only 49.9 % at TRIM 31, so the 8'h55 search ends at code 31 and the RTL raises the failure flag with cause 2 and runs no preset search. The model bench then prints no eye width and no deterministic jitter at that corner. The range belongs to the gate trim DAC and is not changed here.
+Duty loop failing at ss_cold on a 45/55 clock
+   With the first gate trim DAC, whose steering switches were all 1 um wide, the link model at ss_cold (model, schematic blocks, ``signoff sim signoff/lane.toml model --corner ss_cold``) left an even share of only 49.9 % at TRIM 31 for a 45/55 clock. The 8'h55 search ended at code 31, so the RTL raised the failure flag with cause 2 and ran no preset search. With the switches scaled to their cells the same bench trains to TRIM 30 at ss_cold.
 
 Link model trim taken past its probe
    The first link model measured the even share at TRIM 16 and 24 only and extrapolated in a straight line, while the RTL trained to code 30 on it. The block decks now probe TRIM 0 and 31 as well, so every code lies between measured points, and the cost rose from 90 to about 130 CPU s a corner.
+
+Link model step level taken inside a clock kick
+   The model took the current ahead of each driver step from the first 40 ps of its window, which fell just after a clock edge. The other half of each multiplexer kicks the driver current by about 0.3 mA at every clock edge, so the settling check failed at tt and ss_hot once the trim switches were scaled. The level is now taken over 50 ps between two clock edges and ahead of the in0 change, because the in0 change already moves the current by about 0.2 mA through the deselected half, and that part belongs to the step.
 
 Latch tree capturing the 8:4 streams half a CK625 period after they move
    The first tree lost bits at the slow corners (26 errors in 164 bits at ss_hot on the lane). The margin bench on that tree gave -50 to -57 ps of setup at the 4:2 flip-flops at ss_hot and 8 order errors in 40 line bits, with 344 ps at ff_cold (schematic). The 8:4 streams move on CK312 edges, which come 493 ps after the CK625 fall that makes them at ss_hot, and the 4:2 flip-flops took them on the next CK625 rise, only 800 ps after that fall. The 4:2 flip-flops now capture on CK625 falling, the edge that makes the next CK312 edge, so the streams have a whole CK625 period (568 ps of setup at ss_hot and 241 ps of hold at ff_cold in the margin bench).

@@ -278,11 +278,21 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None):
         "model_eye_height_mv": eye.height_mv,
         "model_block_cpu_s": model.figures["block_cpu_s"],
     })
-    if figures["eye_width_ui"] > 0:
-        figures["model_error_pct"] = 100 * abs(eye.width_ui - figures["eye_width_ui"]) / figures["eye_width_ui"]
-    else:
+    error = model_error_pct(eye.width_ui, figures["eye_width_ui"])
+    if error is None:
         print("model_error_pct is not printed: the transistor lane's eye is closed, so the agreement has no base")
+    else:
+        figures["model_error_pct"] = error
     return figures
+
+
+def model_error_pct(model_width, lane_width):
+    """Model against transistors on eye width, in percent of the transistor figure; None for a closed lane eye."""
+    if not (np.isfinite(model_width) and np.isfinite(lane_width)) or model_width < 0 or lane_width < 0:
+        raise ValueError(f"eye widths {model_width} and {lane_width} must be finite and not negative")
+    if lane_width == 0:
+        return None
+    return 100 * abs(model_width - lane_width) / lane_width
 
 
 def main(bench):

@@ -103,3 +103,17 @@ def test_bit_source_flip_flops_take_the_next_word():
     for bit, line in enumerate(lines):
         instance, q, d_pin, clock, data, reset, *_ = line.split()
         assert (q, d_pin, clock, data, reset) == (f"q{bit}", f"d{bit}", "ck312", f"nx{bit}", "rst_n")
+
+
+def test_model_error_in_either_order():
+    assert lanebench.model_error_pct(0.80, 0.76) == pytest.approx(100 * 0.04 / 0.76)
+    assert lanebench.model_error_pct(0.72, 0.76) == pytest.approx(100 * 0.04 / 0.76)
+    assert lanebench.model_error_pct(0.5, 0.25) == pytest.approx(100.0)
+
+
+def test_model_error_refuses_a_closed_or_garbled_eye():
+    assert lanebench.model_error_pct(0.7, 0.0) is None
+    with pytest.raises(ValueError):
+        lanebench.model_error_pct(float("nan"), 0.7)
+    with pytest.raises(ValueError):
+        lanebench.model_error_pct(0.7, -0.1)
