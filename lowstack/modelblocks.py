@@ -26,8 +26,8 @@ DATA_SWING = 0.55
 DATA_OHM = 150
 DATA_EDGE = 50e-12
 
-# Output held 0.2 V below VDD, the mean pad level with the far end terminated to VDD, so that the
-# held-node current is the driver's Norton current.
+# outputs held 0.2 V below VDD, the mean pad level with the far end terminated to VDD, so that the
+# current into the held nodes is the driver's Norton current
 HOLD_DROP = 0.2
 FAR_OHM = 50.0
 
@@ -172,8 +172,8 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps):
     high = duty * PERIOD
     base = SETTLE_PERIODS + DUTY_PERIODS
 
-    # in0 changes in the middle of the low phase before the step, in1 in the middle of the
-    # high phase that starts it; the 60 ps allows for the buffer's delay
+    # in0 changes in the middle of the low phase before the step and in1 in the middle of the
+    # high phase that starts it, 60 ps late for the buffer's delay
     in0_time = lambda period: CLOCK_START + period * PERIOD + high + (PERIOD - high) / 2
     in1_time = lambda period: CLOCK_START + period * PERIOD + high / 2 + 60e-12
     main0, main1, post0, post1 = [], [], [], []
