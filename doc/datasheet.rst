@@ -496,7 +496,7 @@ The lane benches build the same model at their corner, train the RTL on it and r
      - 0.797 UI, 164 mV
      - 2.8 %
 
-The tt row comes from ``make lane`` in a clean clone. Every lane run compared its bits with no error. On the 4 dB channel (``signoff sim signoff/lane.toml lane4 --corner tt``, short mode, TRIM 29, POST 3, 191 bits) the lane gave 0.925 UI and 507 mV and the model 0.966 UI and 572 mV, 4.4 % apart. The model's eye is wider and taller than the lane's at every corner. The height differs by 15 to 40 %, which the width row does not cover.
+The tt row comes from ``make lane`` in a clean clone. Every lane run compared its bits with no error. On the 4 dB channel (``signoff sim signoff/lane.toml lane4 --corner tt``, short mode, TRIM 29, POST 3, 191 bits) the lane gave 0.925 UI and 507 mV and the model 0.966 UI and 572 mV, 4.4 % apart. The model's eye is wider and taller than the lane's at every corner. The height differs by 15 to 40 %, which the width row does not cover. At tt the 1st and 99th percentiles of the far-end voltage agree within 2 %, while an isolated one or zero is about 17 mV larger in the model, so the difference lies in the edges rather than in the swing. A model run at tt with the multiplexer data changing 150 ps after the deselecting clock edge, as the retimer's last latches change it, gave the same eye (0.80 UI, 162 mV), so the data timing is not the cause. The retimer's own output swing and edges, which the model's sources replace, were not tried.
 
 Multiplexer and driver on the 4 dB channel
 ------------------------------------------
