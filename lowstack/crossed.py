@@ -61,10 +61,11 @@ def localise(text):
 
 
 def figures_from(text):
+    """Figures printed as `name = number`; a bench that sweeps a code prints its first code first, and that one is kept."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
+        if match and match.group(1) not in found:
             try:
                 found[match.group(1)] = float(match.group(2))
             except ValueError:

@@ -4,7 +4,7 @@ from lowstack import corners, crossed
 
 
 def test_figures_are_read_from_name_equals_number_lines():
-    text = "noise\nsetup_min_ps = 212.5\nhold_min_ps = -3e1\nbroken = 1.2.3\ntable 4 5\n"
+    text = "noise\nsetup_min_ps = 212.5\nhold_min_ps = -3e1\nbroken = 1.2.3\ntable 4 5\nsetup_min_ps = 99\n"
     assert crossed.figures_from(text) == {"setup_min_ps": 212.5, "hold_min_ps": -30.0}
 
 
