@@ -17,6 +17,8 @@ from lowstack import corners
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "build" / "crossed"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# ngspice's own error lines, not a figure such as "errors = 0"
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
 
 
 @dataclass
@@ -104,7 +106,7 @@ def one(job):
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                     env=environment)
             log = result.stdout + result.stderr
-            bad = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
+            bad = [line for line in log.splitlines() if ERROR.match(line)]
             if result.returncode != 0 or bad:
                 status = "simulation failed"
             if bench.post and status == "ok":

@@ -51,3 +51,10 @@ def test_results_round_trip_keeps_rows_and_figures(tmp_path):
     assert back[("driver", "fs")]["status"] == "simulation failed" and back[("driver", "fs")]["figures"] == {}
     assert "| driver | fs | simulation failed |" in (tmp_path / "table.md").read_text()
     assert crossed.read_results(tmp_path / "missing.csv") == {}
+
+
+def test_error_lines_are_told_from_an_errors_figure():
+    assert crossed.ERROR.match("Error: no such vector v(x)")
+    assert crossed.ERROR.match("  fatal error in subckt")
+    assert not crossed.ERROR.match("errors = 0.000000e+00")
+    assert not crossed.ERROR.match("order_errors = 0")
