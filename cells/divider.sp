@@ -67,7 +67,7 @@ XD2M d2s_b CK625 CK625_B rst_n_sync d2m d2m_b VDD VSS cmos_latch
 XD2S d2m CK625_B CK625 rst_n_sync d2s d2s_b VDD VSS cmos_latch
 
 * CK312 drivers
-* CK312 also leaves the lane for the data flip-flops, so the final stage is 4x the CK625 one.
+* CK312 also leaves the lane for the data flip-flops, so its final stage is the largest here.
 XP31 c3 d2s VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XN31 c3 d2s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP32 c3_b d2s_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

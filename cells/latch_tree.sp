@@ -3,7 +3,7 @@
 * input delay, slow inverter pairs
 * The bench and RTL flip-flops launch D on the same CK312 edge that closes the word
 * masters, so each bit is delayed here to keep hold margin at the fast corners.
-XPI0A din0_b D0 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPI0A din0_b D0 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long channel for about 150 ps at ff_cold, and a light load on D
 XNI0A din0_b D0 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPI0B din0 din0_b VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNI0B din0 din0_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -111,7 +111,7 @@ XH37S h37m CK625_B CK625 VDD hold37 hold37_b VDD VSS cmos_latch
 * second bit of each pair held through CK625 low
 * The slow inverter pair ahead of each late latch keeps it closed before the new bit
 * arrives, because latch and flip-flop change on the same CK625 edge.
-XPD26A dly26_b hold26 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPD26A dly26_b hold26 VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long channel, as the input delay
 XND26A dly26_b hold26 VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPD26B dly26 dly26_b VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XND26B dly26 dly26_b VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -159,9 +159,9 @@ XNSOBB1 sob_nb late37_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.1
 * retiming clock, buffered locally
 * The buffer pair moves the capture edge later by a gate pair, which the retiming window
 * needs at the slow corners and the fast flip-flops below give back to the retimer.
-XPCR1 ckr_b CK1250 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPCR1 ckr_b CK1250 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ first stage of two, fanout about 3
 XNCR1 ckr_b CK1250 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPCR2 ckr ckr_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPCR2 ckr ckr_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ eight clocked inverters and their keepers
 XNCR2 ckr ckr_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPCB1 ckr_bb CK1250_B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNCB1 ckr_bb CK1250_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -172,13 +172,13 @@ XNCB2 ckrn ckr_bb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.
 * Flip-flops without reset, master and slave each a clocked inverter and an inverter, so
 * the select's bit settles within two gates. Each slave drives the opposite output.
 * master open while ckr is low, slave while it is high
-XPMET1 retm_p even_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPMET1 retm_p even_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x a minimum latch, for setup at the slow corners
 XPMET2 retm_b ckr retm_p VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNMET2 retm_b ckrn retm_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNMET1 retm_n even_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPMET3 retm retm_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPMET3 retm retm_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the slave input and the keeper
 XNMET3 retm retm_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPMET4 retm_kp retm VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPMET4 retm_kp retm VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds the node only
 XPMET5 retm_b ckrn retm_kp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNMET5 retm_b ckr retm_kn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNMET4 retm_kn retm VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
