@@ -90,6 +90,7 @@ end
 alterparam share = 0.5
 alterparam strobe_period = 40n
 reset
+setplot const
 let trial = 0
 let step = 16m
 let reading = 101.5n

@@ -14,8 +14,8 @@ XLIM2N LIM_P LIM1_N LIMSRC VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p 
 XLIMTAIL LIMSRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=3 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 3x unit, 300 uA
 
 * first pole on the second stage's loads
-XRLIMP VDD LIM_P VSS rppd w=1.5u l=7.6u b=0 $ 1.33 kohm, 0.4 V swing
-XRLIMN VDD LIM_N VSS rppd w=1.5u l=7.6u b=0
+XRLIMP VDD LIM_P VSS rppd w=6u l=30.4u b=0 $ 1.33 kohm, 0.4 V swing, wide because its mismatch adds straight to the offset
+XRLIMN VDD LIM_N VSS rppd w=6u l=30.4u b=0
 XCLIM LIM_P LIM_N cap_cmim w=43.2u l=43.2u $ 2.8 pF across, 7.5 ns with the loads
 
 * second pole on the preamplifier gates
@@ -26,13 +26,13 @@ XRFILN LIM_N FIL_N VSS rppd w=0.5u l=10.6u b=0
 XPREP PRE_N FIL_P PRESRC VSS sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u $ 160 um2 a side for 0.44 mV sigma, 1.3 pF of gate
 XPREN PRE_P FIL_N PRESRC VSS sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u
 XPRETAIL PRESRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ unit, 100 uA
-XRPREP VDD PRE_P VSS rppd w=0.5u l=11.6u b=0 $ 6 kohm, 0.3 V drop keeps the pair saturated
-XRPREN VDD PRE_N VSS rppd w=0.5u l=11.6u b=0
+XRPREP VDD PRE_P VSS rppd w=2u l=46.4u b=0 $ 6 kohm, 0.3 V drop keeps the pair saturated, wide for matching
+XRPREN VDD PRE_N VSS rppd w=2u l=46.4u b=0
 
 * strobed latch, reset while DCD_CLK is low
 XSTAIL STAIL DCD_CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSINP SX_N PRE_P STAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 4 um2, 2.8 mV sigma before the preamplifier's gain
-XSINN SX_P PRE_N STAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XSINP SX_N PRE_P STAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ 8 um2, 2 mV sigma before the preamplifier's gain
+XSINN SX_P PRE_N STAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 XSXP SO_N SO_P SX_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSXN SO_P SO_N SX_P VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSPP SO_N SO_P VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
