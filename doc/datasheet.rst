@@ -615,3 +615,279 @@ Schematic. The locked corners come from ``signoff sim signoff/lane.toml muxdrv4 
 The multiplexer current stays within -11 % and +10 % of tt. The output edge is over the 80 ps budget at every corner (see the failures list).
 
 The bench also prints the lowest current of either clock device of the main core over the compare window (``clock_off_ua``), which is the off-state current of the half that is deselected. Runs of ``python3 -m lowstack.muxdrv4 --corner C --folder F --trim T`` (schematic) gave 90 uA at tt and 82 uA at ff_cold at code 16, and 201 uA at code 0 and 192 uA at code 31 at ff_cold, about 5 % of a clock device's on-current. The eye at ff_cold was 490 mV at code 0 and 493 mV at code 31.
+
+Crossed corners
+---------------
+
+``make crossed`` (``lowstack/crossed.py``) runs each block's shortest bench once at every crossing that the supply and temperature ranges allow, outside signoff, with one run folder and one ngspice thread a worker. It writes ``build/crossed/results.csv`` and ``build/crossed/table.md``, and it fails when a run fails or misses one of its limits (handoff margins at least 150 ps and no bit-order error, no bit error in the multiplexer data bench, the de-emphasis rows, CML clock-to-Q at most 100 ps, and the divider and CML latch current budgets). The latch tree's entry is the margin bench, which runs the divider, the tree and the retimer together. The corners are the ones below, and the kit has no sf or fs diode section, so those two use the typical diodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - ss_cold_bcs
+     - ss
+     - 1.14 V
+     - -40 C
+     - best case
+   * - ff_cold_wcs
+     - ff
+     - 1.26 V
+     - -40 C
+     - worst case
+   * - ff_hot_low
+     - ff
+     - 1.14 V
+     - 105 C
+     - typical
+   * - sf
+     - sf
+     - 1.2 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.2 V
+     - 27 C
+     - typical
+   * - tt_hot_low
+     - tt
+     - 1.14 V
+     - 105 C
+     - typical
+
+Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` run with at most two workers at a time, in parts joined with ``--keep``, at the corner named. The clock buffer and multiplexer bench sweeps the trim code, and the figures given are those at TRIM code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - ss_cold_bcs
+     - ff_cold_wcs
+     - ff_hot_low
+     - sf
+     - fs
+     - tt_hot_low
+   * - Worst handoff setup (ps)
+     - ``lowstack/margins.py``
+     - 187
+     - 296
+     - 294
+     - 289
+     - 286
+     - 274
+   * - Worst handoff hold (ps)
+     - ``lowstack/margins.py``
+     - 322
+     - 176
+     - 225
+     - 240
+     - 238
+     - 272
+   * - 4:2 late-latch hold (ps)
+     - ``lowstack/margins.py``
+     - 345
+     - 215
+     - 319
+     - 295
+     - 306
+     - 368
+   * - Bit-order errors in 40 bits
+     - ``lowstack/margins.py``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Divider current (mA)
+     - ``lowstack/margins.py``
+     - 0.47
+     - 0.56
+     - 0.53
+     - 0.51
+     - 0.51
+     - 0.49
+   * - Latch tree current (mA)
+     - ``lowstack/margins.py``
+     - 0.29
+     - 0.34
+     - 0.32
+     - 0.32
+     - 0.32
+     - 0.31
+   * - CK falling to CK1250 rising (ps)
+     - ``benches/divider_load.sp``
+     - 239
+     - 116
+     - 133
+     - 155
+     - 160
+     - 168
+   * - CK falling to the next CK625 edge (ps)
+     - ``benches/divider_load.sp``
+     - 652
+     - 335
+     - 405
+     - 447
+     - 471
+     - 505
+   * - Divider current (mA)
+     - ``benches/divider_load.sp``
+     - 0.46
+     - 0.57
+     - 0.53
+     - 0.52
+     - 0.51
+     - 0.49
+   * - CML latch clock-to-Q, rising (ps)
+     - ``benches/retimer_latch.sp``
+     - 74
+     - 82
+     - 77
+     - 78
+     - 78
+     - 78
+   * - CML latch clock-to-Q, falling (ps)
+     - ``benches/retimer_latch.sp``
+     - 74
+     - 82
+     - 77
+     - 78
+     - 78
+     - 78
+   * - CML latch current (mA)
+     - ``benches/retimer_latch.sp``
+     - 0.53
+     - 0.60
+     - 0.59
+     - 0.57
+     - 0.59
+     - 0.57
+   * - CML latch swing a side (V)
+     - ``benches/retimer_latch.sp``
+     - 0.503
+     - 0.635
+     - 0.568
+     - 0.574
+     - 0.582
+     - 0.560
+   * - Bit errors
+     - ``benches/mux_data.sp``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bits checked
+     - ``benches/mux_data.sp``
+     - 36
+     - 36
+     - 36
+     - 36
+     - 36
+     - 36
+   * - Centre margin (mV)
+     - ``benches/mux_data.sp``
+     - 345
+     - 538
+     - 398
+     - 429
+     - 443
+     - 374
+   * - Output edge 20-80 %, rising (ps)
+     - ``benches/mux_data.sp``
+     - 181
+     - 153
+     - 179
+     - 177
+     - 174
+     - 193
+   * - Multiplexer current (mA)
+     - ``benches/mux_data.sp``
+     - 3.55
+     - 4.13
+     - 3.87
+     - 3.85
+     - 3.86
+     - 3.70
+   * - De-emphasis at code 15 (dB)
+     - ``benches/driver.sp``
+     - 7.37
+     - 7.37
+     - 7.33
+     - 7.38
+     - 7.37
+     - 7.35
+   * - Largest step (dB)
+     - ``benches/driver.sp``
+     - 0.69
+     - 0.70
+     - 0.69
+     - 0.70
+     - 0.70
+     - 0.69
+   * - Smallest step (dB)
+     - ``benches/driver.sp``
+     - 0.38
+     - 0.37
+     - 0.38
+     - 0.38
+     - 0.38
+     - 0.38
+   * - De-emphasis at code 0 (dB)
+     - ``benches/driver.sp``
+     - 0.024
+     - 0.014
+     - 0.004
+     - 0.014
+     - 0.010
+     - 0.006
+   * - Launch swing, code 0 (mVppd)
+     - ``benches/driver.sp``
+     - 705
+     - 886
+     - 820
+     - 791
+     - 822
+     - 789
+   * - CK_P swing a side (V)
+     - ``benches/clock_mux.sp`` (TRIM 16)
+     - 0.455
+     - 0.617
+     - 0.531
+     - 0.528
+     - 0.545
+     - 0.518
+   * - Gate swing a side (V)
+     - ``benches/clock_mux.sp`` (TRIM 16)
+     - 0.401
+     - 0.557
+     - 0.477
+     - 0.473
+     - 0.488
+     - 0.465
+   * - Output edge 20-80 %, rising (ps)
+     - ``benches/clock_mux.sp`` (TRIM 16)
+     - 91
+     - 94
+     - 96
+     - 97
+     - 97
+     - 98
+   * - Multiplexer current (mA)
+     - ``benches/clock_mux.sp`` (TRIM 16)
+     - 3.09
+     - 4.44
+     - 3.42
+     - 3.51
+     - 3.72
+     - 3.15
+
+Every run met its limits. The clock buffer and multiplexer bench has no limit in the runner, and its figures are given as printed.

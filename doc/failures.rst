@@ -119,3 +119,6 @@ Margin bench operating point at ss_cold
 
 Margin bench pairing a clock edge with one cut off
    At tt_hot_low the margin bench stopped with a CK625 fall that had no CK625_B rise within 250 ps, 2.6 ns into the run. The waveform had been cropped two CK312 periods ahead of the measured window, and the partner edge lay 33 ps before the crop. Clock edges are now paired only from one CK312 period ahead of the window, and the same run then gave 274 ps of setup and 272 ps of hold.
+
+Crossed runner reading a figure as an ngspice error
+   The first crossed run marked the multiplexer data bench failed at every crossed corner although it printed 0 bit errors and ngspice ended normally. The runner took any line that starts with "error" for an ngspice error, and the bench prints ``errors = 0``. Only a line whose first word is error or fatal counts now, and the bench was run again at every crossed corner.
