@@ -49,12 +49,174 @@ Schematic, tt, 45/55 input clock, TRIM code 16 unless stated.
    * - Multiplexer output edge 20-80 %, into the driver
      - 96 to 102 ps (over the 80 ps budget)
      - ``benches/clock_mux.sp``
-   * - Duty trim range at CK_P
-     - 36.7 % to 52.6 % (steps 0.41 to 0.64 %)
-     - ``benches/clock_mux.sp``
-   * - Duty trim range at the multiplexer output
-     - 45.0 % to 48.7 %
-     - ``benches/clock_mux.sp``
+
+Duty trim and detector
+----------------------
+
+The duty cycle is trimmed at the multiplexer gates, behind the coupling networks. The gate trim DAC holds VBCK_P and VBCK_N on two 1.1 kohm rppd resistors from VBCK. Sixteen PMOS cells of 3.1 uA feed each side, and 32 NMOS sink cells (binary weights 1 to 16 and one fixed cell on the P side) are steered by TRIM[4:0], a set bit to VBCK_N and a clear bit to VBCK_P. The sources and sinks cancel at VBCK, so the replica's operating point does not move with the code. Code 16 leaves VBCK_P = VBCK_N = VBCK, and each code above 16 raises VBCK_P - VBCK_N by one step, which lengthens the time that the P gates are above the N gates and so the even (in0) UI. The bias resistors of the P gates of both coupling networks return to VBCK_P and those of the N gates to VBCK_N. The clock buffer carries no trim.
+
+The duty detector takes the pads through two limiter stages, so that its average follows the crossing times rather than the unequal even and odd levels. The second stage's tail current is switched into 1.33 kohm loads with 2.8 pF across them (first pole), and 5.5 kohm resistors lead to the gates of a 160 um2 preamplifier pair (second pole). A strobed latch decides on the rising edge of DCD_CLK and resets while DCD_CLK is low. Its outputs pass inverters into a NOR hold latch, which drives DCD_OUT until the next decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Training byte
+     - DCD_OUT high means
+     - Code must
+   * - 8'h55 (every even bit 1)
+     - even UI longer than odd
+     - fall
+   * - 8'hAA (every even bit 0)
+     - odd UI longer than even
+     - rise
+
+The detector figures below come from ``benches/dcc_detector.sp``, run once at each corner without mismatch, which drives the detector alone from a 1010 pad wave (0.8 Vppd about 1.0 V through 25 ohm and 400 fF a side, 40 ps edges). The ripple is the peak-to-peak filter output at an even share of 50 %, the settling time runs from the operating point on a 47 % share to within 0.25 mV of the settled ripple band, and the offset is the filter level at which DCD_OUT changes, found by a successive approximation on a pad offset, less the level for the balanced wave. The input capacitance is that of one pad input at mid-swing, at 1.25 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Duty detector
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Ripple at the filter output
+     - 0.48 mV pp
+     - 0.40 mV pp
+     - 0.38 mV pp
+     - 0.58 mV pp
+   * - Settling time
+     - 54 ns
+     - 65 ns
+     - 62 ns
+     - 48 ns
+   * - Limiter amplitude (differential, either sign)
+     - 400 mV
+     - 427 mV
+     - 402 mV
+     - 374 mV
+   * - Offset at the filter output, nominal
+     - -0.29 mV
+     - -0.25 mV
+     - -0.15 mV
+     - -0.31 mV
+   * - Input capacitance a pad
+     - 10.3 fF
+     - 10.0 fF
+     - 10.9 fF
+     - 10.7 fF
+   * - Supply current
+     - 0.61 mA
+     - 0.59 mA
+     - 0.57 mA
+     - 0.63 mA
+
+The settling time exceeds the plan's 60 ns at ss_hot and ss_cold, and the ripple exceeds 0.5 mV pp at ff_cold, because both filter poles follow the rppd and cap_cmim corners. The nominal offset stays within 0.31 mV.
+
+With the kit's mismatch (detector bench at tt, seeds 1 to 3 of a development header with the mismatch sections) the offset was -5.9, +0.3 and +1.6 mV, of which the level for the balanced wave was +3.6, -0.5 and -2.4 mV. This is far above the 0.6 mV sigma of the plan. A static offset moves the searches on 8'h55 and 8'hAA in opposite directions and leaves their average. Two dcc mismatch samples at tt with the earlier, narrower detector loads showed this: codes 22 and 30 gave 26 and 0.0099 UI on a 45/55 clock, and codes 9 and 2 gave 6 and 0.0061 UI on a 55/45 clock. The offset does bring one search closer to an end of the range, where the loop raises its failure flag.
+
+The trim figures below come from ``lowstack/dutytrim.py`` (schematic, nominal), which runs the dcc bench's circuit on 8'h55 with a 50 % clock, one transient per code from its own operating point, and reads the even UI share at the driver output over six periods after 20 ns. The step of VBCK_P - VBCK_N is the DAC's DC output with the bias cell alone (development deck, operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate trim
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Step of VBCK_P - VBCK_N
+     - 7.15 mV
+     - 7.41 mV
+     - 6.67 mV
+     - 6.93 mV
+   * - Even share at codes 0, 16 and 31
+     - 45.46, 49.99, 54.22 %
+     - 45.27, 49.98, 54.37 %
+     - 45.79, 49.98, 53.90 %
+     - 45.46, 50.00, 54.25 %
+   * - Range below and above code 16
+     - 4.53 %, 4.23 %
+     - 4.71 %, 4.39 %
+     - 4.19 %, 3.92 %
+     - 4.54 %, 4.25 %
+   * - Step, least and largest
+     - 0.273 to 0.293 %
+     - 0.284 to 0.307 %
+     - 0.253 to 0.270 %
+     - 0.275 to 0.291 %
+   * - Supply current
+     - 0.146 mA
+     - 0.140 mA
+     - 0.129 mA
+     - 0.155 mA
+   * - Even and odd levels at the driver output, code 0
+     - 395, 412 mV
+     - 357, 397 mV
+     - 395, 402 mV
+     - 402, 414 mV
+   * - Even and odd levels at the driver output, code 31
+     - 412, 398 mV
+     - 396, 360 mV
+     - 402, 395 mV
+     - 414, 404 mV
+   * - Least current of a multiplexer clock transistor, codes 0 and 31
+     - 22.7, 25.0 uA
+     - 24.4, 26.8 uA
+     - 4.5, 5.2 uA
+     - 24.2, 26.5 uA
+
+The plan asks for at least 4.5 % either side of code 16 at every corner and a step of at most 0.3 % at the corner of highest gain. Neither holds everywhere: the range above code 16 is 3.92 % at ss_cold, and the largest step is 0.307 % at ss_hot. The multiplexer moves by 0.039 to 0.041 % of duty a millivolt at every corner, so the spread comes from the DAC's own step (see Design failures).
+
+The dcc bench (``benches/dcc.sp``, bench ``dcc`` in ``signoff/lane.toml``) runs the clock buffer, bias, gate trim, both coupling networks and multiplexers with the retimer as clock load, the tail DAC at post code 0, the driver, the pads, the detector and a 2 x 50 ohm far end with 200 fF a side. The clock comes through 50 ohm with 60 ps edges and starts at its mid-level, and the multiplexer inputs carry 8'h55 and then 8'hAA as CML levels through 150 ohm. The search in ``benches/dcc_search.ctl`` follows the duty loop rule, strobing DCD_CLK 72, 64, 56, 52 and 48 ns after the previous reading for bits 4 to 0, and ``lowstack/evenodd.py`` reads the result from the waveforms. The row's figure ``even_odd_ui`` is the even-to-odd UI mismatch at the driver output at the trained code, from the crossings of TXP - TXN, averaged over 8'h55 and 8'hAA. The crossing null and the pad-average null are straight-line fits of the crossing mismatch and of the plain average of TXP - TXN over the ten trial codes, and the detector's null lies half a code above the code that both searches end on. One run simulates 634 ns and took 442 to 507 s on one thread.
+
+Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch). The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dcc bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 45/55 clock: trained code
+     - 26
+     - 25
+     - 27
+     - 26
+   * - 45/55 clock: even-to-odd mismatch
+     - 0.0091 UI
+     - 0.0139 UI
+     - 0.0071 UI
+     - 0.0112 UI
+   * - 45/55 clock: crossing, detector and pad-average nulls
+     - 26.8, 26.5, 23.1
+     - 26.1, 25.5, 20.9
+     - 27.6, 27.5, 25.2
+     - 27.0, 26.5, 23.8
+   * - 55/45 clock: trained code
+     - 5
+     - 6
+     - 4
+     - 5
+   * - 55/45 clock: even-to-odd mismatch
+     - 0.0019 UI
+     - 0.0024 UI
+     - 0.0031 UI
+     - 0.0001 UI
+   * - 55/45 clock: crossing, detector and pad-average nulls
+     - 5.1, 5.5, 8.9
+     - 5.8, 6.5, 11.0
+     - 4.3, 4.5, 6.7
+     - 5.0, 5.5, 8.1
+   * - Mismatch a code
+     - 0.0115 UI
+     - 0.0120 UI
+     - 0.0106 UI
+     - 0.0115 UI
+
+Both searches ended on the same code in every run, and no run raised the failure flag. The trained codes lie 4 to 6 codes (1.05 % to 1.8 % of duty) inside the ends. A plain average of the pad voltage would null 2.4 to 5.2 codes short of the crossing null, and the limiter brings the detector to within 0.7 code of it.
 
 Data path
 ---------

@@ -122,3 +122,30 @@ Margin bench pairing a clock edge with one cut off
 
 Crossed runner reading a figure as an ngspice error
    The first crossed run marked the multiplexer data bench failed at every crossed corner although it printed 0 bit errors and ngspice ended normally. The runner took any line that starts with "error" for an ngspice error, and the bench prints ``errors = 0``. Only a line whose first word is error or fatal counts now, and the bench was run again at every crossed corner.
+
+Trim search never moving the trim
+   The first dcc run at tt (45/55 clock) ended at codes 31 and 3 with the failure flag, and VBCK_P - VBCK_N stayed at -2.2 mV throughout. In ``.control`` the name ``vdd`` stood for the supply node's waveform once the transient had run, so every ``alter`` of a trim source received a whole vector and was refused. The search now takes the supply level from ``trim_level`` (``.csparam``), reads the applied code back from the TRIM pins, and the replay deck carries a node named ``vdd`` so that its tests would show the same fault.
+
+Gate trim step of 0.11 % from code 15 to 16
+   At ss_hot with a 50 % clock the step from code 15 to 16 was 0.11 % of duty against about 0.30 % elsewhere (trim sweep, schematic). The 16-cell sink had the same 1 um switch as the one-cell sink, so it sat at a lower drain voltage and gave less than 16 cells of current. The switches now scale with their cells, and the sweep at tt gives steps of 0.27 to 0.29 % over all 32 codes.
+
+Detector filter loaded by the preamplifier gates
+   A 160 um2 preamplifier pair has about 1.35 pF of gate a side. Behind a 20 kohm resistor it added a slow pole, and the filter settled with a 13 to 15 ns tail (detector bench, tt). With the pair ahead of the second pole instead, its 0.34 pF gate-to-drain transcapacitance carried the 1.25 GHz ripple past the filter. The first pole now sits on the limiter loads (2.8 pF across 1.33 kohm), the second is 5.5 kohm into the gates, and the detector settles in 54 ns with 0.48 mV pp of ripple (detector bench, tt).
+
+Hold latch repeating the last decision
+   The detector gave the previous decision again for inputs up to about 1.3 mV at the filter (detector bench variant with a stepped pad offset, tt). The NAND hold latch loaded the two strobed-latch outputs unequally, depending on the state it held. Inverters now sit between the strobed latch and a NOR hold latch, and the detector follows a 0.5 mV input.
+
+One limiter stage passing the swing difference
+   With one limiter stage the detector read 0.04 UI of even-to-odd mismatch that was not at the crossings, for pad levels 10 % apart (detector bench with unequal levels and 100 ps edges, tt). A second stage brings the bench case to 0.009 UI. A development variant with an ideal current source as the first stage's tail gave 0.0036 UI, so most of the rest comes from that tail's node, which is charged to a different level after each unequal pad level. In the dcc bench at tt the detector's null now lies 0.3 code (0.003 UI) below the crossing null for a 45/55 clock and 0.4 code above it for a 55/45 clock.
+
+Gate trim range short of 4.5 % at three corners (open)
+   With all 32 codes swept at a 50 % clock (trim sweep, schematic), the even share moves 4.23 % above code 16 at tt, 3.92 % at ss_cold, 4.39 % at ss_hot and 4.25 % at ff_cold, while the largest step is 0.307 % at ss_hot. The multiplexer's duty gain is nearly the same at every corner (0.039 to 0.041 % a millivolt), but the DAC's step is 6.67 mV at ss_cold and 7.41 mV at ss_hot against 7.15 mV at tt, because its 2 um reference copy of VBN gives 11 % less current at ss_cold and the rppd resistors move by up to 8 %. With 15 codes above 16, 4.5 % of range and a step of at most 0.3 % can both hold only if the step is the same at every corner, so the step was set near 0.3 % at the corner of highest gain and the range falls short. The trained codes of the 45/55 and 55/45 clocks still lie at least 4 codes (1.05 % at ss_cold) inside the ends in the dcc bench without mismatch. A reference current that follows 1/R of rppd, from a voltage that holds over the corners, would remove most of the spread.
+
+dcc decisions taken before the detector had settled
+   With one 32 ns period between strobes, the search at ss_cold (45/55 clock) stopped at code 28, on the wrong side of the crossing null at 27.7, and at tt the detector's reading lagged the crossings by 0.013 UI after a two-code step. The two-pole filter needs about 50 ns to follow a step closely, and the pads themselves take about 10 ns to follow a code. The strobes now come 72, 64, 56, 52 and 48 ns after the previous reading, for bits 4 to 0, which makes the dcc transient 634 ns and a sample about 7.4 CPU minutes (0.70 CPU s a ns at tt).
+
+Detector offset of several millivolts under mismatch (open)
+   In the first mismatch samples of the dcc bench at tt (signoff sim, sample 1 at 45/55 and sample 2 at 55/45), the searches on 8'h55 and 8'hAA ended 8 and 7 codes apart (22 and 30, 9 and 2), which is a detector offset near 9 mV at the filter. The averaged codes still gave 0.0099 and 0.0061 UI. The narrow rppd loads of the second limiter stage (1.5 um) and of the preamplifier (0.5 um) were taken as the main cause, from the kit's mismatch parameters for rppd (1.5 % of sheet resistance and 0.01 um of width); no run separated the contributions. These loads are now 6 um and 2 um wide, and the latch pair is twice as wide. In the detector bench at tt with the kit's mismatch (three seeds of a development header), the offset is still -5.9, +0.3 and +1.6 mV, about half of it in the limiter's level for a balanced wave, so the plan's 0.6 mV sigma is not met. The contributions of the limiter pairs, which turn a threshold offset into a crossing shift, have not been separated.
+
+Detector settling and ripple outside the plan at the corners (open)
+   The detector bench gives 54 ns of settling and 0.48 mV pp of ripple at tt, but 65 ns at ss_hot, 62 ns at ss_cold and 0.58 mV pp at ff_cold. Settling runs from the operating point to within 0.25 mV of the settled ripple band on a 47 % share. Both filter poles follow the rppd and cap_cmim corners, so a single RC choice cannot hold 60 ns at the slow corners and 0.5 mV pp at the fast one. With its waits of 72 to 48 ns the dcc bench still ended within 0.7 code of the crossing null at every corner without mismatch.
