@@ -87,15 +87,6 @@ Preset search and duty loop too slow for CK312 at the slow corner
 Trim one step from its end on a 45/55 clock (open)
    With the nominal link model (model, tt) the even UI at the pads moves from 42.6 % at code 0 to 50.3 % at code 31 for a 45/55 clock, so the RTL trains to code 30, and to code 2 for a 55/45 clock. That leaves about 0.26 % of duty to either end, where the plan asks for at least 1 %. The logic bench's 45/55 and 55/45 cases pass because they check the codes against the duty loop rule on the model and not the margin to the ends. The range belongs to the gate trim DAC and is not changed here.
 
-Multiplexer current following the clock amplitude
-   With VBCK from the static replica in the bias cell, the muxdrv4 bench (schematic) gave 3.59 mA at tt, 2.90 mA at ss_hot (-19 %) and 4.36 mA at ff_cold_wcs (+21 %), outside the +-20 % that the plan allows. The replica sets only the gate bias, while the on-current follows the clock amplitude at the gate, which grows with the clock buffer's rppd loads. VBCK now comes from a servo whose replicas sit on the main multiplexer's gates and whose average current is held to four IREF units. The same bench then gives 3.30 to 4.09 mA against 3.71 mA at tt (-11 % to +10 %) over the locked and crossed corners.
-
-Replica servo slow and loosely tracking
-   A first servo with 1/36 replicas and 4.8 pF on VBCK took about 30 ns to settle after the clock started (muxdrv4, tt), because the loop acts through the coupling networks' bias pole near 5 ns and the small replicas gave little transconductance. The replicas are now 1/9 of the core and a 2.8 kohm resistor in series with the filter capacitor puts a zero on that pole, so the current settles in about 15 ns. Replicas of the clock device alone, with their drains at VBCK, gave -15 % at ss_hot and +13 % at ff_cold_wcs, so each replica now stacks an input device with its gate at VDD over the clock device, as in the core (-11 % and +7 % in runs of the same bench).
-
-Multiplexer output edge set by the gate clock (open)
-   The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 73 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
-
 Duty loop failing at ss_cold on a 45/55 clock
    With the first gate trim DAC, whose steering switches were all 1 um wide, the link model at ss_cold (model, schematic blocks, ``signoff sim signoff/lane.toml model --corner ss_cold``) left an even share of only 49.9 % at TRIM 31 for a 45/55 clock. The 8'h55 search ended at code 31, so the RTL raised the failure flag with cause 2 and ran no preset search. With the switches scaled to their cells the same bench trains to TRIM 30 at ss_cold.
 
@@ -104,6 +95,15 @@ Link model trim taken past its probe
 
 Link model step level taken inside a clock kick
    The model took the current ahead of each driver step from the first 40 ps of its window, which fell just after a clock edge. The other half of each multiplexer kicks the driver current by about 0.3 mA at every clock edge, so the settling check failed at tt and ss_hot once the trim switches were scaled. The level is now taken over 50 ps between two clock edges and ahead of the in0 change, because the in0 change already moves the current by about 0.2 mA through the deselected half, and that part belongs to the step.
+
+Multiplexer current following the clock amplitude
+   With VBCK from the static replica in the bias cell, the muxdrv4 bench (schematic) gave 3.59 mA at tt, 2.90 mA at ss_hot (-19 %) and 4.36 mA at ff_cold_wcs (+21 %), outside the +-20 % that the plan allows. The replica sets only the gate bias, while the on-current follows the clock amplitude at the gate, which grows with the clock buffer's rppd loads. VBCK now comes from a servo whose replicas sit on the main multiplexer's gates and whose average current is held to four IREF units. The same bench then gives 3.30 to 4.09 mA against 3.71 mA at tt (-11 % to +10 %) over the locked and crossed corners.
+
+Replica servo slow and loosely tracking
+   A first servo with 1/36 replicas and 4.8 pF on VBCK took about 30 ns to settle after the clock started (muxdrv4, tt), because the loop acts through the coupling networks' bias pole near 5 ns and the small replicas gave little transconductance. The replicas are now 1/9 of the core and a 2.8 kohm resistor in series with the filter capacitor puts a zero on that pole, so the current settles in about 15 ns. Replicas of the clock device alone, with their drains at VBCK, gave -15 % at ss_hot and +13 % at ff_cold_wcs, so each replica now stacks an input device with its gate at VDD over the clock device, as in the core (-11 % and +7 % in runs of the same bench).
+
+Multiplexer output edge set by the gate clock (open)
+   The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 73 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
 
 Latch tree capturing the 8:4 streams half a CK625 period after they move
    The first tree lost bits at the slow corners (26 errors in 164 bits at ss_hot on the lane). The margin bench on that tree gave -50 to -57 ps of setup at the 4:2 flip-flops at ss_hot and 8 order errors in 40 line bits, with 344 ps at ff_cold (schematic). The 8:4 streams move on CK312 edges, which come 493 ps after the CK625 fall that makes them at ss_hot, and the 4:2 flip-flops took them on the next CK625 rise, only 800 ps after that fall. The 4:2 flip-flops now capture on CK625 falling, the edge that makes the next CK312 edge, so the streams have a whole CK625 period (568 ps of setup at ss_hot and 241 ps of hold at ff_cold in the margin bench).
