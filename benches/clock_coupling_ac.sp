@@ -2,12 +2,14 @@ coupling network response into a biased multiplexer
 
 .include header.spice
 .include ../cells/bias.sp
+.include ../cells/replica_servo.sp
 .include ../cells/clock_coupling.sp
 .include ../cells/mux_core.sp
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 100u
-XBIAS IREF VBN VBCK VDD 0 bias
+XBIAS IREF VBN VDD 0 bias
+XSERVO G_P G_N VBN VBCK VDD 0 replica_servo
 
 * clock buffer output impedance, 100 ohm a side
 VCK CKSRC_P 0 dc 0.93 ac 0.5

@@ -7,6 +7,7 @@
 .include ../cells/cml_latch.sp
 .include ../cells/retimer.sp
 .include ../cells/bias.sp
+.include ../cells/replica_servo.sp
 .include ../cells/clock_coupling.sp
 .include ../cells/mux_core.sp
 .include sg13g2_stdcell.spice
@@ -19,7 +20,8 @@ VDIV vdd vdd_div 0
 VTREE vdd vdd_tree 0
 VRET vdd vdd_ret 0
 IREF vdd iref 100u
-XBIAS iref vbn vbck vdd 0 bias
+XBIAS iref vbn vdd 0 bias
+XSERVO gm_p gm_n vbn vbck vdd 0 replica_servo
 
 * clock at the buffer levels, 60 ps edges through 100 ohm, started at mid-level
 VCKP ckp_src 0 PWL(0 {vmid} 30p {vdd} 370p {vdd} 430p {vlow} 770p {vlow} 830p {vdd} r=30p)
@@ -71,8 +73,8 @@ CWP1P post1_p 0 8f
 CWP1N post1_n 0 8f
 
 * multiplexers as the retimer load, driver input estimate on their outputs
-XCPM ck_p ck_n vbck gm_p gm_n vdd 0 clock_coupling
-XCPP ck_p ck_n vbck gp_p gp_n vdd 0 clock_coupling
+XCPM ck_p ck_n vbck vbck gm_p gm_n vdd 0 clock_coupling
+XCPP ck_p ck_n vbck vbck gp_p gp_n vdd 0 clock_coupling
 XMUXM main0_p main0_n main1_p main1_n gm_p gm_n line_p line_n vdd 0 mux_core
 XMUXP post0_p post0_n post1_p post1_n gp_p gp_n postline_p postline_n vdd 0 mux_core
 CLP line_p 0 100f

@@ -1,6 +1,7 @@
 duty trim loop on the training byte, detector decisions, even and odd UI at the trained code
 
 .include ../cells/bias.sp
+.include ../cells/replica_servo.sp
 .include ../cells/clock_buffer.sp
 .include ../cells/gate_trim.sp
 .include ../cells/clock_coupling.sp
@@ -78,7 +79,8 @@ VSTROBE STROBE_SRC 0 PWL(0 0
 RSTROBE STROBE_SRC DCD_CLK 100
 
 * clock path
-XBIAS IREF VBN VBCK VDD 0 bias
+XBIAS IREF VBN VDD 0 bias
+XSERVO GMAIN_P GMAIN_N VBN VBCK VDD 0 replica_servo
 XCLOCK CKIN_P CKIN_N VBN CK_P CK_N VDD 0 clock_buffer
 XTRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD 0 gate_trim
 CWCKP CK_P 0 75f

@@ -2,7 +2,8 @@
 + DCD_CLK CKIN_P CKIN_N IREF TXP TXN DCD_OUT VDD VDDMUX VSS
 
 * bias and clock
-xbias IREF VBN VBCK VDD VSS bias
+xbias IREF VBN VDD VSS bias
+xservo GMAIN_P GMAIN_N VBN VBCK VDD VSS replica_servo
 xclock CKIN_P CKIN_N VBN CK_P CK_N VDD VSS clock_buffer
 xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD VSS gate_trim
 xdivider CK_P CK_N RST_N CK1250 CK1250_B CK625 CK625_B CK312 CK312_B VDD VSS divider

@@ -11,7 +11,7 @@ from lowstack.lanebench import CLOCK_START, PERIOD, clock_pwl
 from lowstack.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["bias", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
+LEAF_CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
 LEVELS = ["retimer.sp"]
 
 IREF = 100e-6
@@ -154,9 +154,10 @@ def clock_front(ports, trim, duty, stop, coupling=True):
     if coupling:
         main = dict(NETS, G_P="gmain_p", G_N="gmain_n")
         post = dict(NETS, G_P="gpost_p", G_N="gpost_n")
-        lines += ["", "* coupling networks",
+        lines += ["", "* coupling networks and the servo that sets their bias",
                   instance("xcouple_main", "clock_coupling", ports, main),
-                  instance("xcouple_post", "clock_coupling", ports, post)]
+                  instance("xcouple_post", "clock_coupling", ports, post),
+                  instance("xservo", "replica_servo", ports, main)]
     return lines
 
 

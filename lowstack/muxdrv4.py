@@ -13,8 +13,8 @@ from lowstack import netcheck
 from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
-LEVELS = ["retimer.sp", "replica_servo.sp"]
+CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
+LEVELS = ["retimer.sp"]
 
 RUN_UI = 176
 CLOCK_DUTY = 0.5
@@ -96,8 +96,7 @@ rodd odd_source odd {DATA_SOURCE_OHM}
 rodd_b odd_b_source odd_b {DATA_SOURCE_OHM}
 
 * bias, clock, gate trim and retimer
-* The servo sets VBCK. The bias cell's static replica is left on a node of its own.
-xbias iref vbn vbck_static vdd 0 bias
+xbias iref vbn vdd 0 bias
 xservo gmain_p gmain_n vbn vbck vdd 0 replica_servo
 xclock ckin_p ckin_n vbn ck_p ck_n vdd 0 clock_buffer
 xtrim {trim} vbn vbck vbck_p vbck_n vdd 0 gate_trim

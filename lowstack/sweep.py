@@ -9,7 +9,7 @@ from pathlib import Path
 
 from lowstack import corners, lanebench
 
-CELLS = ["bias", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "divider", "cmos_latch", "cml_latch",
+CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "divider", "cmos_latch", "cml_latch",
          "tail_dac", "driver", "pad", "duty_detector"]
 
 
