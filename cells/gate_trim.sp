@@ -47,8 +47,8 @@ XV4N TRIM4_B TRIM4 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.251
 
 * offset resistors about VBCK
 * Sources and sinks cancel at VBCK, so the replica's operating point does not move with the code.
-XRP VBCK VBCK_P VSS rppd w=1u l=3.88u b=0 $ 1.1 kohm, 7.1 mV of VBCK_P - VBCK_N a code
-XRN VBCK VBCK_N VSS rppd w=1u l=3.88u b=0
+XRP VBCK VBCK_P VSS rppd w=1u l=4.9u b=0 $ 1.33 kohm, 8.8 mV of VBCK_P - VBCK_N a code, range for a 45/55 clock at ss_cold
+XRN VBCK VBCK_N VSS rppd w=1u l=4.9u b=0
 XCP VBCK_P VSS cap_cmim w=20u l=20u $ 0.6 pF, takes the in-phase gate current of both networks
 XCN VBCK_N VSS cap_cmim w=20u l=20u
 .ends gate_trim

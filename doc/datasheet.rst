@@ -11,7 +11,7 @@ The lane's figures (errors, bits, eye, latency, power and the post-code sweep) a
 Clock path and multiplexer
 --------------------------
 
-Schematic, tt, 45/55 input clock, TRIM code 16 unless stated.
+Schematic, tt, 45/55 input clock, TRIM code 16, from one run of ``benches/clock_mux.sp`` on the lane's present cells (clock buffer without trim, gate trim DAC, replica servo) unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -20,35 +20,40 @@ Schematic, tt, 45/55 input clock, TRIM code 16 unless stated.
      - Value
      - Bench
    * - Clock buffer current
-     - 7.41 mA
+     - 6.89 mA
      - ``benches/clock_mux.sp``
-   * - Bias current
-     - 0.30 mA
+   * - Bias, replica servo and gate trim current
+     - 1.04 mA
      - ``benches/clock_mux.sp``
    * - CK_P swing a side
-     - 0.515 V
+     - 0.536 V
      - ``benches/clock_mux.sp``
    * - Multiplexer gate swing a side (after coupling)
-     - 0.462 V
+     - 0.475 V
      - ``benches/clock_mux.sp``
    * - Coupling loss, transient and small-signal at 1.25 GHz
-     - 0.95 dB, 0.81 dB
+     - 1.05 dB, 0.91 dB
      - ``benches/clock_mux.sp``, ``benches/clock_coupling_ac.sp``
    * - Coupling high-pass corner
-     - 30.7 MHz
+     - 30.3 MHz
      - ``benches/clock_coupling_ac.sp``
-   * - Edge added by the coupling (20-80 %, gate against CK)
-     - none measurable (gate edge 4 ps faster); the two networks slow CK itself by 9 ps
+   * - CK_P and gate edges, 20-80 %, rising and falling
+     - 93 and 76 ps at CK_P, 88 and 73 ps at the gate
      - ``benches/clock_mux.sp``
    * - Multiplexer current (one core)
-     - 3.84 mA (3.34 mA at ss_cold)
+     - 3.82 mA
      - ``benches/clock_mux.sp``
    * - Multiplexer output swing a side
-     - 0.539 V
+     - 0.547 V
      - ``benches/clock_mux.sp``
    * - Multiplexer output edge 20-80 %, into the driver
-     - 96 to 102 ps (over the 80 ps budget)
+     - 96 ps rising, 102 ps falling (over the 80 ps budget)
      - ``benches/clock_mux.sp``
+   * - Even and odd UI at the multiplexer output, TRIM 16
+     - 373 ps and 427 ps
+     - ``benches/clock_mux.sp``
+
+The coupling network's cost in clock amplitude and edge at every corner is printed by the model bench (``coupling_loss_db`` and ``coupling_edge_ps``, in the link model section below). The multiplexer current over the corners, with VBCK from the replica servo, is given with the muxdrv4 bench in the README.
 
 Duty trim and detector
 ----------------------

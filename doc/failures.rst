@@ -4,7 +4,7 @@ Design failures
 Each entry gives what failed on the way to the first transistor lane, the cause and the fix. All runs are schematic unless stated.
 
 Channel SPICE view 12 % off the FFT on the 4 dB channel
-   The stock SPICE writer of the vector fit puts every state on a 1 F capacitor, so the fastest pole needs a resistor below 1e-12 ohm, which ngspice clamps with only a warning. The project's own writer scales each state by its pole magnitude on a 1/|p| capacitor. The same change cut the channel's run time from 42 s to 1.6 s for 236 UI, because the sparse solver no longer factored a nearly dense matrix.
+   The stock SPICE writer of the vector fit puts every state on a 1 F capacitor, so the fastest pole needs a resistor below 1e-12 ohm, which ngspice clamps with only a warning. The project's own writer scales each state by its pole magnitude on a capacitor of 1/\|p\|. The same change cut the channel's run time from 42 s to 1.6 s for 236 UI, because the sparse solver no longer factored a nearly dense matrix.
 
 Channel fit error at low frequency
    An exact DC sample made the pole relocation ill-conditioned (1.5 to 3 % pulse error), and starting the fit at 10 MHz left the 14 dB DC gain 2.7 % low. The fit now uses a logarithmic grid from 10 kHz evaluated directly from the RLGC model.
@@ -24,11 +24,11 @@ Post pair starving its sources
 Clock buffer too weak
    The first buffer gave 0.40 V per side with 100 ps edges, because the first stage swung only 0.27 V and had been slowed on purpose to gain trim range. The first stage now has a 40 um pair into 300 ohm with no added capacitance, and the second an 80 um pair at 5.5 mA into 100 ohm.
 
-Duty trim undone by the coupling network (open)
-   The trim moves the CK_P duty from 36.7 % to 52.6 %, but each coupling network removes the clock's mean, and with edges of about 90 ps against a 400 ps half period most of the crossing shift goes with it. For a 45/55 input the multiplexer output moves only from 45.0 % to 48.7 %. The fix is to apply the trim after the coupling, as a differential offset between the two gate bias resistors (a probe gave about 0.42 % of duty for each 10 mV). It changes the coupling network's ports and comes with the duty detector.
+Duty trim undone by the coupling network
+   The trim moves the CK_P duty from 36.7 % to 52.6 %, but each coupling network removes the clock's mean, and with edges of about 90 ps against a 400 ps half period most of the crossing shift goes with it. For a 45/55 input the multiplexer output moves only from 45.0 % to 48.7 %. The trim now acts after the coupling, as a differential offset between the two gate bias resistors from the gate trim DAC, and the clock buffer has none (see the duty trim entries below).
 
 Multiplexer output edge over 80 ps (open)
-   The multiplexer drives the driver's 187 fF main pair, and its 20-80 % edge is 96 to 102 ps at tt (77 to 80 ps into 100 fF). The load resistors cannot be lowered within the 4 mA budget. The driver pair and the multiplexer load are to be resized together.
+   The multiplexer drives the driver's 187 fF main pair, and its 20-80 % edge is 96 to 102 ps at tt (77 to 80 ps into 100 fF). The load resistors cannot be lowered within the 4 mA budget. Resizing the driver pair and the multiplexer load together was tried later and did not reach the budget (entry "Multiplexer output edge set by the gate clock" below).
 
 Multiplexer current over budget
    With 28 um clock transistors the multiplexer drew 4.08 mA. They are now 26 um (13 times the replica), giving 3.84 mA.

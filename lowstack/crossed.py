@@ -48,6 +48,13 @@ BENCHES = [
     Bench("driver", deck="benches/driver.sp", post=[sys.executable, "-m", "lowstack.deemphasis", "{folder}"],
           limits={"deemph_max_db": (7, None), "deemph_step_max_db": (None, 1), "deemph_off_db": (None, 0.2),
                   "deemph_step_min_db": (0.1, None)}),
+    Bench("multiplexer and driver, 4 dB", command=[sys.executable, "-m", "lowstack.muxdrv4", "--corner", "{corner}",
+                                                   "--folder", "{folder}"],
+          limits={"eye_height_mv": (200, None), "errors": (None, 0)}),
+    Bench("gate trim", command=[sys.executable, "-m", "lowstack.dutytrim", "--corner", "{corner}", "--codes", "0", "16",
+                                "31", "--folder", "{folder}"],
+          limits={"range_low_pct": (4.5, None), "range_high_pct": (4.5, None)}),
+    Bench("duty detector", deck="benches/dcc_detector.sp", limits={"ripple_mv": (None, 0.5), "settle_ns": (None, 60)}),
 ]
 
 

@@ -117,20 +117,24 @@ def main():
     from lowstack import corners, sweep
 
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(list(corners.CORNERS) + list(corners.CROSSED)))
     parser.add_argument("--duty", type=float, default=0.5)
     parser.add_argument("--codes", type=int, nargs="*", default=list(range(32)))
+    parser.add_argument("--folder", help="run folder (default: build/dev/dcc/trim_CORNER_DUTY)")
     options = parser.parse_args()
-    folder = ROOT / "build" / "dev" / "dcc" / f"trim_{options.corner}_{options.duty}"
+    folder = Path(options.folder or ROOT / "build" / "dev" / "dcc" / f"trim_{options.corner}_{options.duty}").resolve()
     header = corners.write_setup(options.corner, folder)
     netlist = folder / "cells.spice"
     sweep.leaf_netlist(netlist)
-    shares = duty_vs_code(header, netlist, folder, options.codes, options.duty, corners.CORNERS[options.corner]["vdd"])
+    shares = duty_vs_code(header, netlist, folder, options.codes, options.duty, corners.corner(options.corner)["vdd"])
     for code, share in shares.items():
         print(f"code {code:2d}  even share {100 * share:.3f} %")
     if len(shares) == 32:
         for name, value in range_and_step(shares).items():
             print(f"{name} = {value:.4g}")
+    elif {0, 16, 31} <= set(shares):
+        print(f"range_low_pct = {100 * (shares[16] - shares[0]):.4g}")
+        print(f"range_high_pct = {100 * (shares[31] - shares[16]):.4g}")
     for code in (0, 31):
         if code in shares:
             for name, value in end_figures(folder, code).items():
