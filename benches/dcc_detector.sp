@@ -134,6 +134,8 @@ echo detector_ma = $detector_ma
 echo offset_mv = $offset_mv
 
 * pad load at mid-swing, where the limiter pair is balanced
+* the stop conditions of the offset search would stay armed through the .ac run
+delete all
 op
 ac lin 1 1.25g 1.25g
 let input_ff = 1e15 * mag(i(vprobe)) / (2 * pi * frequency * mag(v(detp)))
