@@ -171,11 +171,11 @@ The trim figures below come from ``lowstack/dutytrim.py`` (schematic, nominal), 
      - 4.5, 5.2 uA
      - 24.2, 26.5 uA
 
-The plan asks for at least 4.5 % either side of code 16 at every corner and a step of at most 0.3 % at the corner of highest gain. Neither holds everywhere: the range above code 16 is 3.92 % at ss_cold, and the largest step is 0.307 % at ss_hot. The multiplexer moves by 0.039 to 0.041 % of duty a millivolt at every corner, so the spread comes from the DAC's own step (see Design failures).
+The table above was taken with 1.1 kohm offset resistors. The plan asks for at least 4.5 % either side of code 16 at every corner and a step of at most 0.3 % at the corner of highest gain, and with 1.1 kohm the range above code 16 was 3.92 % at ss_cold while the largest step was 0.307 % at ss_hot. The multiplexer moves by 0.039 to 0.041 % of duty a millivolt at every corner, so the spread comes from the DAC's own step. Once VBCK came from the replica servo, the link model ran a 45/55 clock to the end of the range at ss_cold, so the resistors are now 1.33 kohm (8.8 mV a code), which scales every step and range above by about 1.245. Runs of ``lowstack/dutytrim.py`` on the present cells gave 5.14 % below and 4.81 % above code 16 at ss_cold (codes 0, 16 and 31) and steps of 0.350 % and 0.342 % from code 15 to 17 at ss_hot. The range now holds at ss_cold and the step misses 0.3 % at ss_hot. The other locked corners were not swept again, and the crossed corners are in the crossed-corner table.
 
 The dcc bench (``benches/dcc.sp``, bench ``dcc`` in ``signoff/lane.toml``) runs the clock buffer, bias, gate trim, both coupling networks and multiplexers with the retimer as clock load, the tail DAC at post code 0, the driver, the pads, the detector and a 2 x 50 ohm far end with 200 fF a side. The clock comes through 50 ohm with 60 ps edges and starts at its mid-level, and the multiplexer inputs carry 8'h55 and then 8'hAA as CML levels through 150 ohm. The search in ``benches/dcc_search.ctl`` follows the duty loop rule, strobing DCD_CLK 72, 64, 56, 52 and 48 ns after the previous reading for bits 4 to 0, and ``lowstack/evenodd.py`` reads the result from the waveforms. The row's figure ``even_odd_ui`` is the even-to-odd UI mismatch at the driver output at the trained code, from the crossings of TXP - TXN, averaged over 8'h55 and 8'hAA. The crossing null and the pad-average null are straight-line fits of the crossing mismatch and of the plain average of TXP - TXN over the ten trial codes, and the detector's null lies half a code above the code that both searches end on. One run simulates 634 ns and took 442 to 507 s on one thread.
 
-Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch). The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads.
+Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch), with the static replica and the 1.1 kohm offset resistors. The row's mismatch samples on the present cells are in the README's results. The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads.
 
 .. list-table::
    :header-rows: 1

@@ -149,3 +149,9 @@ Detector offset of several millivolts under mismatch (open)
 
 Detector settling and ripple outside the plan at the corners (open)
    The detector bench gives 54 ns of settling and 0.48 mV pp of ripple at tt, but 65 ns at ss_hot, 62 ns at ss_cold and 0.58 mV pp at ff_cold. Settling runs from the operating point to within 0.25 mV of the settled ripple band on a 47 % share. Both filter poles follow the rppd and cap_cmim corners, so a single RC choice cannot hold 60 ns at the slow corners and 0.5 mV pp at the fast one. With its waits of 72 to 48 ns the dcc bench still ended within 0.7 code of the crossing null at every corner without mismatch.
+
+Duty loop at its end at ss_cold once the servo set VBCK
+   With VBCK from the replica servo in place of the bias cell's static replica, the model bench at ss_cold (``signoff run signoff/lane.toml``, model, schematic blocks) left an even share of only 49.9 % at TRIM 31 for a 45/55 clock, so the RTL ran the 8'h55 search to code 31 and raised cause 2, and lane14 at ss_cold ran at TRIM 31 and POST 15 with the failure flag raised (it still compared 166 bits without error). The gate trim's range above code 16 was already short at ss_cold (3.92 % with 1.1 kohm offset resistors). The resistors are now 1.33 kohm, 8.8 mV a code, which gives 5.14 % below and 4.81 % above code 16 at ss_cold (``lowstack.dutytrim``, codes 0, 16 and 31), and the model bench at ss_cold then trains to TRIM 28 with no flag and 0.571 UI at 1e-12. The largest step grows to 0.35 % at ss_hot (codes 15 to 17), above the plan's 0.3 %.
+
+Link model's trim gain below the dcc bench's at ss_cold (open)
+   Before the servo, on the same cells (static replica, 1.1 kohm offset resistors), the dcc bench trained a 45/55 clock to TRIM 27 at ss_cold on the transistor detector (``signoff sim``, no mismatch), while the link model trained it to TRIM 30 (model bench), three codes apart. The model takes the even share from the zero crossings of the driver current at TRIM 0, 16 and 31 in short block decks and interpolates, and the dcc bench from the crossings of the pad voltage after its search. Where the difference comes from was not found. The lane benches train on the model, so at ss_cold they may run a few codes above the one that the transistor detector would choose.
