@@ -630,7 +630,7 @@ Every rate from the model is an estimate that assumes no noise and only the 2 ps
      - 139 s
      - 110 s
 
-The multiplexer current in this bench comes from the static replica in the bias cell, as in the lane. ``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot (TRIM 30, POST 12, 0.561 UI), drawn by ``python3 -m lowstack.modelbench bathtub --corner ss_hot``.
+The figures in the table above were taken with VBCK from the static replica in the bias cell and 1.1 kohm gate trim resistors. With the replica servo and 1.33 kohm resistors, the CI run recorded in the README gave TRIM 27, 28, 28 and 26 and an eye width at 1e-12 of 0.587, 0.568, 0.571 and 0.590 UI at tt, ss_hot, ss_cold and ff_cold, with POST 12 on 14 dB and POST 3 on 4 dB at every corner. ``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot (TRIM 30, POST 12, 0.561 UI), drawn by ``python3 -m lowstack.modelbench bathtub --corner ss_hot``.
 
 The lane benches build the same model at their corner, train the RTL on it and run the transistor lane at the codes found. The table gives the far-end eye width of both on the lane's own window, from ``signoff sim signoff/lane.toml lane14 --corner C`` (schematic lane against the model, 166 bits each).
 
@@ -663,7 +663,7 @@ The lane benches build the same model at their corner, train the RTL on it and r
      - 0.797 UI, 164 mV
      - 2.8 %
 
-The tt row comes from ``make lane`` in a clean clone. Every lane run compared its bits with no error. On the 4 dB channel (``signoff sim signoff/lane.toml lane4 --corner tt``, short mode, TRIM 29, POST 3, 191 bits) the lane gave 0.925 UI and 507 mV and the model 0.966 UI and 572 mV, 4.4 % apart. The model's eye is wider and taller than the lane's at every corner. The height differs by 15 to 40 %, which the width row does not cover. At tt the 1st and 99th percentiles of the far-end voltage agree within 2 %, while an isolated one or zero is about 17 mV larger in the model, so the difference lies in the edges rather than in the swing. A model run at tt with the multiplexer data changing 150 ps after the deselecting clock edge, as the retimer's last latches change it, gave the same eye (0.80 UI, 162 mV), so the data timing is not the cause. The retimer's own output swing and edges, which the model's sources replace, were not tried.
+These runs had the static replica and the 1.1 kohm gate trim resistors. With the replica servo and 1.33 kohm, the CI run recorded in the README gave 0 errors in 166 bits at every corner and model differences of 4.6, 14.3, 10.5 and 2.0 % at tt, ss_hot, ss_cold and ff_cold. The tt row of the table comes from ``make lane`` in a clean clone. Every lane run compared its bits with no error. On the 4 dB channel (``signoff sim signoff/lane.toml lane4 --corner tt``, short mode, TRIM 29, POST 3, 191 bits) the lane gave 0.925 UI and 507 mV and the model 0.966 UI and 572 mV, 4.4 % apart. The model's eye is wider and taller than the lane's at every corner. The height differs by 15 to 40 %, which the width row does not cover. At tt the 1st and 99th percentiles of the far-end voltage agree within 2 %, while an isolated one or zero is about 17 mV larger in the model, so the difference lies in the edges rather than in the swing. A model run at tt with the multiplexer data changing 150 ps after the deselecting clock edge, as the retimer's last latches change it, gave the same eye (0.80 UI, 162 mV), so the data timing is not the cause. The retimer's own output swing and edges, which the model's sources replace, were not tried.
 
 Multiplexer and driver on the 4 dB channel
 ------------------------------------------
