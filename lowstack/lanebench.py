@@ -148,18 +148,23 @@ class Stalled(RuntimeError):
     pass
 
 
-def run_deck(folder, text):
-    (folder / "lane.sp").write_text(text)
-    (folder / "lane.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True)
+def run_ngspice(folder, name, text, what):
+    """Run NAME.sp in batch, which must write NAME.dat; a stalled transient raises Stalled."""
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
     if any("Timestep too small" in line for line in failed):
-        raise Stalled("lane transient stalled:\n" + "\n".join(failed[:5]))
-    if result.returncode != 0 or failed or not (folder / "lane.dat").is_file():
-        raise RuntimeError("lane simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+        raise Stalled(f"{what} transient stalled:\n" + "\n".join(failed[:5]))
+    if result.returncode != 0 or failed or not (folder / f"{name}.dat").is_file():
+        raise RuntimeError(f"{what} simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+
+
+def run_deck(folder, text):
+    run_ngspice(folder, "lane", text, "lane")
 
 
 def average(time, value, start):

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -265,15 +264,8 @@ wrdata margins.dat {saved}
 
 
 def run_deck(folder, text):
-    (folder / "margins.sp").write_text(text)
-    (folder / "margins.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "margins.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if result.returncode != 0 or failed or not (folder / "margins.dat").is_file():
-        raise RuntimeError("margin simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+    from lowstack.lanebench import run_ngspice
+    run_ngspice(folder, "margins", text, "margin")
 
 
 def measure(time, signals, vdd, handoffs=TREE):

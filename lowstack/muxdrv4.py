@@ -3,14 +3,13 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lowstack import netcheck
-from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl
+from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
@@ -165,17 +164,7 @@ wrdata muxdrv4.dat {' '.join(VECTORS)}
 
 
 def run_deck(folder, text):
-    (folder / "muxdrv4.sp").write_text(text)
-    (folder / "muxdrv4.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "muxdrv4.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if any("Timestep too small" in line for line in failed):
-        raise Stalled("muxdrv4 transient stalled:\n" + "\n".join(failed[:5]))
-    if result.returncode != 0 or failed or not (folder / "muxdrv4.dat").is_file():
-        raise RuntimeError("muxdrv4 simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+    run_ngspice(folder, "muxdrv4", text, "muxdrv4")
 
 
 def edge_times(time, value, start, fraction=0.2):
