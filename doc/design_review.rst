@@ -124,7 +124,7 @@ The first-cut lane was read as a whole, with its netlists, benches, pending list
      - The multiplexer's output edge into the driver is 96 to 102 ps (20-80 %) at tt against an 80 ps budget.
      - minor
      - Not met. The gate clock's own edge is 76 to 82 ps, and smaller driver pairs, lower loads and a faster clock buffer each left the output edge at 87 ps or more. The eye margin at the slow corners is shown instead.
-     - muxdrv4 prints the edge at every corner (103 to 108 ps) with its eye (474 mV at ss_hot against 200 mV). lane14 prints the far-end eye at ss_hot and ss_cold.
+     - muxdrv4 prints the edge at every corner (106 to 113 ps) with its eye (474 mV at ss_hot against 200 mV). lane14 prints the far-end eye at ss_hot and ss_cold.
    * - D5
      - The multiplexer current fell 20 % from tt at ss_hot, and a crossed corner (ff at 1.26 V and -40 C with worst-case passives) raised it by 21 %.
      - minor

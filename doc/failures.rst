@@ -103,7 +103,7 @@ Replica servo slow and loosely tracking
    A first servo with 1/36 replicas and 4.8 pF on VBCK took about 30 ns to settle after the clock started (muxdrv4, tt), because the loop acts through the coupling networks' bias pole near 5 ns and the small replicas gave little transconductance. The replicas are now 1/9 of the core and a 2.8 kohm resistor in series with the filter capacitor puts a zero on that pole, so the current settles in about 15 ns. Replicas of the clock device alone, with their drains at VBCK, gave -15 % at ss_hot and +13 % at ff_cold_wcs, so each replica now stacks an input device with its gate at VDD over the clock device, as in the core (-11 % and +7 % in runs of the same bench).
 
 Multiplexer output edge set by the gate clock (open)
-   The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 103 to 108 ps (mean of every full transition) over the locked corners, against the 80 ps budget. The clock at the multiplexer gates has a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 73 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
+   The muxdrv4 bench measures the main multiplexer's 20-80 % output edge at 106 to 113 ps (mean of every full transition) over the locked corners in the clean-clone CI run on commit 7671e55, against the 80 ps budget (103 to 108 ps in an earlier run with the 1.1 kohm trim resistors). In that earlier run the clock at the multiplexer gates had a 20-80 % edge of 76 to 82 ps itself. Before the servo was added, a 64 um driver main pair gave 87 ps at tt, a 96 um pair 95 ps and 120 ohm multiplexer loads 97 ps, so neither the driver pair nor the load brings the edge within budget, and the driver is left unchanged. A clock buffer output stage of 70 ohm at 7.9 mA, tried on a copy at tt, sharpened the gate edge from 78 to 73 ps but the output edge only from 104 to 99 ps. The eye keeps its margin at the slow corners (474 mV at ss_hot and 509 mV at ss_cold on the 4 dB channel, against 200 mV).
 
 Latch tree capturing the 8:4 streams half a CK625 period after they move
    The first tree lost bits at the slow corners (26 errors in 164 bits at ss_hot on the lane). The margin bench on that tree gave -50 to -57 ps of setup at the 4:2 flip-flops at ss_hot and 8 order errors in 40 line bits, with 344 ps at ff_cold (schematic). The 8:4 streams move on CK312 edges, which come 493 ps after the CK625 fall that makes them at ss_hot, and the 4:2 flip-flops took them on the next CK625 rise, only 800 ps after that fall. The 4:2 flip-flops now capture on CK625 falling, the edge that makes the next CK312 edge, so the streams have a whole CK625 period (568 ps of setup at ss_hot and 241 ps of hold at ff_cold in the margin bench).
@@ -154,4 +154,4 @@ Duty loop at its end at ss_cold once the servo set VBCK
    With VBCK from the replica servo in place of the bias cell's static replica, the model bench at ss_cold (``signoff run signoff/lane.toml``, model, schematic blocks) left an even share of only 49.9 % at TRIM 31 for a 45/55 clock, so the RTL ran the 8'h55 search to code 31 and raised cause 2, and lane14 at ss_cold ran at TRIM 31 and POST 15 with the failure flag raised (it still compared 166 bits without error). The gate trim's range above code 16 was already short at ss_cold (3.92 % with 1.1 kohm offset resistors). The resistors are now 1.33 kohm, 8.8 mV a code, which gives 5.14 % below and 4.81 % above code 16 at ss_cold (``lowstack.dutytrim``, codes 0, 16 and 31), and the model bench at ss_cold then trains to TRIM 28 with no flag and 0.571 UI at 1e-12. The largest step grows to 0.35 % at ss_hot (codes 15 to 17), above the plan's 0.3 %.
 
 Link model's trim gain below the dcc bench's at ss_cold (open)
-   Before the servo, on the same cells (static replica, 1.1 kohm offset resistors), the dcc bench trained a 45/55 clock to TRIM 27 at ss_cold on the transistor detector (``signoff sim``, no mismatch), while the link model trained it to TRIM 30 (model bench), three codes apart. The model takes the even share from the zero crossings of the driver current at TRIM 0, 16 and 31 in short block decks and interpolates, and the dcc bench from the crossings of the pad voltage after its search. Where the difference comes from was not found. The lane benches train on the model, so at ss_cold they may run a few codes above the one that the transistor detector would choose.
+   Before the servo, on the same cells (static replica, 1.1 kohm offset resistors), the dcc bench trained a 45/55 clock to TRIM 27 at ss_cold on the transistor detector (``signoff sim``, no mismatch), while the link model trained it to TRIM 30 (model bench), three codes apart. The model takes the even share from the zero crossings of the driver current at TRIM 0, 16 and 31 in short block decks and interpolates, and the dcc bench from the crossings of the pad voltage after its search. Where the difference comes from was not found. On the present cells (replica servo, 1.33 kohm offset resistors) the gap is the same, with TRIM 25 from the dcc bench (``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45``, schematic, 0.0070 UI at that code) and TRIM 28 from the model in the lane14 run at ss_cold of the clean-clone CI run on commit 7671e55. The lane benches train on the model, so at ss_cold they run about three codes (about 1 % of duty) above the code that the transistor detector chooses.
