@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP := build/.setup
 
-.PHONY: setup lane check test signoff figures clean sweep-post
+.PHONY: setup layout extract lane check test signoff figures clean sweep-post
 
 setup: $(SETUP)
 
@@ -12,11 +12,22 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
+# drawn blocks into build/gds
+KLAYOUT ?= klayout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/mux.py
+
+# extracted netlists of the drawn blocks, fingers merged, into build/merged
+DRAWN := mux_core clock_coupling cml_latch
+extract: $(SETUP) layout
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
+	$(PYTHON) -m lowstack.fingers build/extracted build/merged $(DRAWN)
+
 # transistor lane at tt, 14 dB channel, on the codes that the RTL trains on the link model
 # A missed row that is not the lane's own (the model's agreement, say) is printed by signoff sim
 # but does not fail this target; a simulation error or a bit error does.
 LANE_VALUES := build/signoff/lane.sim.lane14/spec/values.csv
-lane: $(SETUP)
+lane: $(SETUP) extract
 	rm -f $(LANE_VALUES)
 	-$(SIGNOFF) sim signoff/lane.toml lane14 --corner tt
 	@awk -F, '$$2 == "tt" && $$1 == "lane_14db_typical_errors" { errors = $$3 } \
@@ -31,16 +42,17 @@ lane: $(SETUP)
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
+signoff: $(SETUP) extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-check: $(SETUP)
+check: $(SETUP) extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-figures: $(SETUP)
+figures: $(SETUP) layout
 	$(PYTHON) -m lowstack.figures channel
+	$(PYTHON) -m lowstack.figures layout
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Datasheet
 =========
 
-The lane is a 2.5 Gb/s NRZ CML transmitter from an 8-bit CMOS word at 312.5 MHz to a 100 ohm differential pad pair, in IHP SG13G2 from one 1.2 V supply. Every figure below is from a schematic simulation (no layout is drawn yet) and names the bench and corner that produced it. Lane figures come from the lane benches in ``signoff/lane.toml``. Block figures come from the development benches in ``benches/``, which run one block at one corner.
+The lane is a 2.5 Gb/s NRZ CML transmitter from an 8-bit CMOS word at 312.5 MHz to a 100 ohm differential pad pair, in IHP SG13G2 from one 1.2 V supply. Every figure below names the bench and corner that produced it and whether it comes from the link model, from a schematic simulation or from a simulation with the drawn blocks extracted. Lane figures come from the lane benches in ``signoff/lane.toml``. Block figures come from the development benches in ``benches/``, which run one block at one corner.
 
 Lane
 ----
@@ -816,6 +816,96 @@ Schematic. The locked corners come from ``signoff sim signoff/lane.toml muxdrv4 
 The multiplexer current stays within -11 % and +10 % of tt. The output edge is over the 80 ps budget at every corner (see the failures list).
 
 The bench also prints the lowest current of either clock device of the main core over the compare window (``clock_off_ua``), which is the off-state current of the half that is deselected. Runs of ``python3 -m lowstack.muxdrv4 --corner C --folder F --trim T`` (schematic) gave 90 uA at tt and 82 uA at ff_cold at code 16, and 201 uA at code 0 and 192 uA at code 31 at ff_cold, about 5 % of a clock device's on-current. The eye at ff_cold was 490 mV at code 0 and 493 mV at code 31.
+
+Drawn blocks
+------------
+
+The multiplexer core, its clock coupling network and the CML latch (every retiming latch, and so the final one) are drawn by ``layout/mux.py``, one klayout.db script run by ``make layout``, which places the kit's sg13_lv_nmos, rppd, cap_cmim and ptap1 PCells and wires them. It writes ``build/gds/{cell}.gds``. The script refuses to write a cell in which two nets touch on one metal or a port label falls on no wire of its net. ``signoff/mux.toml`` holds the three cells to zero DRC errors in the kit's KLayout deck and to an LVS match, and simulates their extracted netlists (Magic, capacitance only) in one bench of each block's own. In ``signoff/lane.toml`` the same three cells carry their layout, so every lane bench (lane14, lane4, model, muxdrv4, margins, dcc) simulates them extracted. No wire estimate lay inside these cells, so none was removed. Every net between blocks keeps its estimate in ``cells/lane.sp`` and ``cells/retimer.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - mux_core
+     - 19.3 x 32.9
+     - 634
+     - 76.9
+   * - clock_coupling
+     - 43.6 x 46.0
+     - 2006
+     - 33.1
+   * - cml_latch
+     - 22.1 x 32.6
+     - 720
+     - 53.3
+
+The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire capacitances of the cell, and the areas are signoff's ``CELL.area_um2``, both from ``signoff run signoff/mux.toml`` on the present script. ``doc/figures/layout.png`` is drawn from the GDS by ``python3 -m lowstack.figures layout``.
+
+Each transistor is split into units of two fingers as in the schematic's finger width, and every row ends in a dummy unit whose gate, source and drain are tied to VSS. In the multiplexer the clock row is common-centroid (dummy, CK0, CK1, CK1, CK0, dummy) with its gates strapped below to the G_P and G_N buses, and the data row interleaves both halves about the centre line (dummy, IN0P, IN1P, IN0N, IN1N, IN1N, IN0N, IN1P, IN0P, dummy). The two loads are mirrored about the same line. In the latch the clock pair is common-centroid, the track pair and the hold pair are each in the order A, B, B, A, and the six tail units sit in one row between dummies. In the coupling network the N capacitor and resistor mirror the P ones, and each cap_cmim's top plate (TopMetal1) goes to the gate and its Metal5 bottom plate to the clock input. Source and drain bars run on Metal2 across each row, with Metal3 columns between rows. The multiplexer's ground runs on three 1 um Metal3 columns and a 2.1 um Metal2 bus, its supply on a 2.5 um Metal2 bar, and each output on two 1 um Metal3 columns and a 1.2 um Metal2 bar.
+
+Magic extracts every finger as a device of its own and keeps the dummies. Simulated that way, the blocks cost about three times the schematic's CPU time (the model bench's transmitter deck at ss_hot took 155 CPU s, against 47 s with the fingers merged), and the kit's model gives separate fingers more gate capacitance than one device of the same fingers (7.6 fF against 5.6 fF of gate-drain capacitance for 4 fingers of 3 um at tt, 0.9 V on the gate and 0.8 V on the drain, by hand in ngspice). The schematic draws each transistor as one multi-finger device. ``make extract`` therefore runs ``signoff extract`` on ``layout/extract.toml`` and then ``lowstack/fingers.py``, which merges the fingers of each transistor into one device with the summed width, finger count, junction areas and perimeters, drops the dummies and copies every other line, each extracted capacitance included, into ``build/merged``. Both configurations simulate these netlists (``extracted`` in ``signoff/mux.toml`` and ``signoff/lane.toml``), and signoff checks that they match the schematic and hold Magic's capacitance. On Magic's netlist as extracted, the latch's clock-to-Q at ss_hot was 98.7 ps (at most 100 ps), against 84.7 ps on the merged one.
+
+Block rows, ``signoff run signoff/mux.toml`` on the merged extracted netlists, with the schematic's figures from ``signoff sim signoff/mux.toml BENCH --corner C --schematic`` in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+   * - Clock amplitude lost in the coupling at 1.25 GHz (dB)
+     - at most 1.5
+     - 0.90 (0.91)
+     - 0.80 (0.81)
+     - 0.82 (0.84)
+     - 1.02 (1.05)
+     - ``benches/coupling_loss.sp``
+   * - Coupling high-pass corner (MHz)
+     - 20 to 50
+     - 30.3 (30.3)
+     - 25.0 (25.1)
+     - 25.5 (25.5)
+     - 37.1 (37.1)
+     - ``benches/coupling_loss.sp``
+   * - CML latch clock-to-Q, slower edge (ps)
+     - at most 100
+     - 77.9 (83.9)
+     - 84.7 (90.7)
+     - 83.4 (89.9)
+     - 72.2 (78.3)
+     - ``benches/latch_clock_q.sp``
+   * - CML latch supply current (mA)
+     - at most 1.5
+     - 0.576 (0.576)
+     - 0.549 (0.549)
+     - 0.529 (0.528)
+     - 0.605 (0.605)
+     - ``benches/latch_clock_q.sp``
+   * - Multiplexer output swing at the UI centre (mV)
+     - at least 465
+     - 551 (550)
+     - 478 (478)
+     - 550 (549)
+     - 577 (576)
+     - ``benches/mux_swing.sp``
+   * - Multiplexer supply current (mA)
+     - at most 4 at tt
+     - 3.86 (3.85)
+     - 
+     - 
+     - 
+     - ``benches/mux_swing.sp``
+
+The swing limit is what the driver's main pair needs to steer 95 % of its tail at the worst corner (461 mV at ss_hot, DC, driver alone). The block current budgets are set at tt, and the multiplexer's current at the other corners is given with the muxdrv4 bench. The merged latch is faster than its schematic because the drawn drains are shared between fingers, so their junction areas are smaller than the schematic's estimates. Before the changes listed in the failures list, an earlier draw on Magic's netlist gave 100.4 ps at ss_hot, and the same deck with extracted capacitances removed gave 91.5 ps without those of the two outputs, 94.5 ps without those of the track and hold nodes and 87.4 ps without any (ngspice by hand).
+
+The layout fault ``layout_clock_source_open`` (``tests/faults/layout_clock_source_open.patch``, applied by signoff to a copy) stops the Metal3 ground columns of the multiplexer's clock row above the ground bus, so the clock transistors' sources and the row's dummies float. LVS refuses the multiplexer core (7 devices against 6 and 13 nets against 12).
 
 Crossed corners
 ---------------

@@ -89,7 +89,7 @@ Every case below held for the plan as it was written.
      - Drawn cells are extracted on their own, so the nets between blocks (clock trunk, latch-to-latch, multiplexer-to-driver) would lose their wire estimates and the extracted lane would run faster than the real one.
      - serious
      - A net between blocks keeps its estimate in the parent netlist until that net itself is drawn and extracted. Only estimates for wiring inside a drawn cell are removed.
-     - ``cells/lane.sp`` carries the estimates on the nets between blocks. The extracted lane is pending with the layout.
+     - ``cells/lane.sp`` and ``cells/retimer.sp`` carry the estimates on the nets between blocks. No estimate lay inside the drawn multiplexer, coupling network or CML latch, so none was removed when their extracted netlists replaced the schematics in every lane bench.
 
 Review of the first transistor lane
 -----------------------------------

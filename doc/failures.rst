@@ -155,3 +155,15 @@ Duty loop at its end at ss_cold once the servo set VBCK
 
 Link model's trim gain below the dcc bench's at ss_cold (open)
    Before the servo, on the same cells (static replica, 1.1 kohm offset resistors), the dcc bench trained a 45/55 clock to TRIM 27 at ss_cold on the transistor detector (``signoff sim``, no mismatch), while the link model trained it to TRIM 30 (model bench), three codes apart. The model takes the even share from the zero crossings of the driver current at TRIM 0, 16 and 31 in short block decks and interpolates, and the dcc bench from the crossings of the pad voltage after its search. Where the difference comes from was not found. On the present cells (replica servo, 1.33 kohm offset resistors) the gap is the same, with TRIM 25 from the dcc bench (``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45``, schematic, 0.0070 UI at that code) and TRIM 28 from the model in the lane14 run at ss_cold of the clean-clone CI run on commit 7671e55. The lane benches train on the model, so at ss_cold they run about three codes (about 1 % of duty) above the code that the transistor detector chooses.
+
+Drawn latch's clock-to-Q over 100 ps
+   The first extracted cml_latch gave 97 to 114 ps of clock-to-Q at the four corners (``signoff run signoff/mux.toml``, ``benches/latch_clock_q.sp``), against 78 to 91 ps on its schematic. Each row's Metal2 source and drain bars ran the whole row, dummies included, 0.33 um from the next bar, so the two outputs sat beside each other and beside the track and hold nodes, and every contact stripe was widened to 0.29 um over its whole finger. The bars now span only the units that they join, the output bars are 0.9 um from the source bar, the clock row's bars are 1.2 um apart with the common bar between track and hold, the tail has one ground bar, and stripes are widened only under their vias. The output columns are 0.4 um wide and the data buses start at the first data unit. This gave 84 to 98.7 ps on Magic's netlist, and 72 to 84.7 ps once the fingers were merged (next entry).
+
+Unconnected dummies in the first drawn multiplexer
+   The first LVS of mux_core found the dummies' gates and the data row's dummy stripes unconnected, so they were compared as real devices. The clock row's dummy gates stopped 0.2 um into the ground bus, too little for a via, and the side substrate taps ended below the data row's gate straps. The gate stubs now reach 0.6 um into the bus, and the side taps run past the straps.
+
+Via arrays of one net that met
+   Where two overlaps of one net lay side by side (a tap's Metal1 and the bridge over its corner), the script placed two arrays that were closer than the Via1 space. It now keeps a via only where no via of the same layer lies within the space.
+
+Extracted lane stalled or ran out of time
+   With the drawn blocks simulated from Magic's netlist, lane14 at ss_cold failed its operating point under both solver settings of the lane bench and lane14 at ss_hot had not finished after 30 minutes (``signoff sim signoff/lane.toml lane14``). Magic extracts each finger as a device and keeps the dummies, which made the model bench's transmitter deck at ss_hot take 155 CPU s against 47 s, and KLU failed the operating point at ss_cold and at ss_hot and stalled in the transient at ss_hot even with the capacitors of the floating resistor bodies removed. The operating point converged without KLU. The lane benches now simulate the extracted netlists with the fingers merged (``lowstack/fingers.py``), and the lane bench's first solver setting no longer asks for KLU.

@@ -77,10 +77,10 @@ def code_sources(name, value, width):
 # a tt deck on which gear alone and trapezoidal alone stalled, and a run that stalls with the
 # first is repeated with the second.
 # gmin stepping fails at every corner before source stepping converges, so the first setting
-# skips it. Under KLU the latch tree's latches without reset can start in the other state (seen
-# at ss_cold), and the pads then agree within about 7 mV only after 20 ns, ahead of the compare window.
+# skips it. It keeps the default sparse solver: with the drawn blocks extracted, KLU failed the
+# operating point at ss_cold and stalled in the transient at ss_hot.
 SOLVERS = [
-    dict(solver=".options method=gear rshunt=1e12 gminsteps=0 klu", max_step="20p"),
+    dict(solver=".options method=gear rshunt=1e12 gminsteps=0", max_step="20p"),
     dict(solver=".options itl4=100", max_step="10p"),
 ]
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -33,7 +34,19 @@ DATA_DELAY = CLOCK_DUTY * PERIOD + 250e-12
 DATA_SOURCE_OHM = 300
 
 VECTORS = ["v(rxp)", "v(rxn)", "v(dmain_p)", "v(dmain_n)", "i(vmux)", "i(vpost)", "v(xmux_main.src0)",
-           "v(xmux_main.src1)", "@n.xmux_main.xck0.nsg13_lv_nmos[ids]", "@n.xmux_main.xck1.nsg13_lv_nmos[ids]"]
+           "v(xmux_main.src1)"]
+
+# An extracted core has its devices renumbered, so its clock devices can be probed only on the schematic.
+CLOCK_PROBES = ["@n.xmux_main.xck0.nsg13_lv_nmos[ids]", "@n.xmux_main.xck1.nsg13_lv_nmos[ids]"]
+
+
+def clock_probes(netlist):
+    """The clock device probes when the netlist's mux_core has the schematic's XCK0 and XCK1."""
+    body = re.search(r"^\.subckt\s+mux_core\b(.*?)^\.ends", Path(netlist).read_text(), re.I | re.M | re.S)
+    if body is None:
+        raise MeasurementError(f"{netlist} holds no mux_core")
+    names = {line.split()[0].lower() for line in body.group(1).splitlines() if line.strip()}
+    return CLOCK_PROBES if {"xck0", "xck1"} <= names else []
 
 
 class MeasurementError(Exception):
@@ -55,7 +68,8 @@ def code_sources(name, value, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd * {(value >> bit) & 1}}}" for bit in range(width))
 
 
-def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver, trim_code=TRIM_CODE):
+def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver, trim_code=TRIM_CODE,
+         vectors=VECTORS):
     clock_p, clock_n = clock_pwl(stop, duty=CLOCK_DUTY)
     even, odd = reference[0::2], reference[1::2]
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEVELS)
@@ -151,13 +165,13 @@ rfarp rxp vterm 50
 rfarn rxn vterm 50
 
 {solver['solver']}
-.save {' '.join(VECTORS)}
+.save {' '.join(vectors)}
 .tran 10p {stop:.4e} 0 {solver['max_step']}
 .control
 set wr_singlescale
 option numdgt=12
 run
-wrdata muxdrv4.dat {' '.join(VECTORS)}
+wrdata muxdrv4.dat {' '.join(vectors)}
 .endc
 .end
 """
@@ -228,7 +242,7 @@ def edge_figures(time, value, start):
     }
 
 
-def measure(folder):
+def measure(folder, probes=()):
     from lowstack.channel import make_channel, pulse_span
     from lowstack.checker import check_bits
     from lowstack.eye import eye_opening
@@ -236,9 +250,9 @@ def measure(folder):
     from lowstack.waveform import read_wrdata
 
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
-    if values.shape[1] != len(VECTORS):
-        raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS)} expected")
-    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, clock0, clock1 = values.T
+    if values.shape[1] != len(VECTORS) + len(probes):
+        raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS) + len(probes)} expected")
+    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1 = values.T[:len(VECTORS)]
     far = rxp - rxn
 
     span = pulse_span(make_channel(LOSS_DB))
@@ -260,7 +274,9 @@ def measure(folder):
     }
     figures.update(edge_figures(time, dmain_p - dmain_n, start))
     figures["clock_vds_min_v"] = float(min(source0[settled].min(), source1[settled].min()))
-    figures["clock_off_ua"] = float(max(clock0[settled].min(), clock1[settled].min())) * 1e6
+    if probes:
+        clock0, clock1 = values.T[len(VECTORS):]
+        figures["clock_off_ua"] = float(max(clock0[settled].min(), clock1[settled].min())) * 1e6
     return figures
 
 
@@ -273,18 +289,19 @@ def run(header, netlist, folder, vdd, trim_code=TRIM_CODE):
     channel_name = write_spice(LOSS_DB, folder / "channel.sp")
     reference = prbs7(RUN_UI)
     stop = CLOCK_START + RUN_UI * UI
+    probes = clock_probes(netlist)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for attempt, solver in enumerate(SOLVERS):
         try:
             run_deck(folder, deck(header, netlist, folder / "channel.sp", channel_name, reference, vdd, stop, solver,
-                                  trim_code))
+                                  trim_code, VECTORS + probes))
             break
         except Stalled:
             if attempt == len(SOLVERS) - 1:
                 raise
             (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = measure(folder)
+    figures = measure(folder, probes)
     figures["solver_retries"] = attempt
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return figures

@@ -126,3 +126,21 @@ def test_trim_outside_its_range_or_under_signoff_is_refused(arguments, tmp_path)
     with pytest.raises(SystemExit):
         muxdrv4.main(arguments + ["--folder", str(tmp_path)])
     assert not (tmp_path / "header.spice").exists()
+
+
+def test_clock_probes_only_on_the_schematic_core(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt mux_core IN0_P IN0_N IN1_P IN1_N G_P G_N OUT_P OUT_N VDD VSS\n"
+                         "XCK0 SRC0 G_P VSS VSS sg13_lv_nmos w=26u l=0.13u ng=4\n"
+                         "XCK1 SRC1 G_N VSS VSS sg13_lv_nmos w=26u l=0.13u ng=4\n.ends mux_core\n")
+    assert muxdrv4.clock_probes(schematic) == muxdrv4.CLOCK_PROBES
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt mux_core IN0_P IN0_N IN1_P IN1_N G_P G_N OUT_P OUT_N VDD VSS\n"
+                         "X0 src0 G_P VSS VSS sg13_lv_nmos w=6.5u l=0.13u\n"
+                         "Cw0 G_N G_P 1.7e-15\n.ends mux_core\n"
+                         ".subckt other A B\nXCK0 A B B B sg13_lv_nmos w=1u l=0.13u\n.ends other\n")
+    assert muxdrv4.clock_probes(extracted) == []
+    missing = tmp_path / "missing.spice"
+    missing.write_text(".subckt driver A B\n.ends driver\n")
+    with pytest.raises(muxdrv4.MeasurementError):
+        muxdrv4.clock_probes(missing)

@@ -18,7 +18,7 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-Every figure below comes from schematic simulation, since nothing is drawn yet, and from the CI run named in the last row (`signoff run signoff/lane.toml` from a clean clone), one row of the sign-off configuration at each corner. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench now simulates their extracted netlists with each transistor's fingers merged, while the other blocks stay schematic. The table below is still that of the clean-clone CI run on commit 42f9330, before the blocks were drawn, so every figure in it is schematic. It comes from `signoff run signoff/lane.toml`, one row of the sign-off configuration at each corner. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from schematic simulation, since nothing is drawn yet, 
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
 | CI wall time | 1949 s from a clean clone on 8 cores | | | | `.ci/run` |
 
-The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows of the lane hold the extracted lane at the slow corners. The figures above are the schematic lane's, and the extracted lane is still to run (see `signoff/pending`). Block figures and the crossed corners are in `doc/datasheet.rst`.
+The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows of the lane hold the extracted lane at the slow corners. With the drawn blocks extracted, lane14 gave 0 errors in 166 bits, 0.691 UI and 107 mV at ss_hot and 0 errors in 166 bits, 0.732 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic (`signoff sim signoff/lane.toml lane14 --corner C`, one corner at a time, on a draw whose multiplexer output columns and supply bar were then widened from 0.8 um and 1.5 um to 1 um and 2.5 um). Block figures and the crossed corners are in `doc/datasheet.rst`.
 
 ## Commands
 
@@ -56,9 +56,11 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`. |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
 | `make sweep-post` | Runs the lane at tt for several fixed post codes in parallel and writes `build/sweep/*/sweep.csv`. |
-| `make figures` | Redraws the channel-loss figure. |
+| `make layout` | Draws the multiplexer core, the coupling network and the CML latch with `layout/mux.py` into `build/gds/`. |
+| `make extract` | Extracts the drawn blocks with `signoff extract` and merges each transistor's fingers into `build/merged/`, the netlists that every bench simulates. |
+| `make figures` | Redraws the channel-loss figure and the layout figure. |
 
-The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
+The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`, and holds the drawn blocks to DRC, LVS and their own rows in `signoff/mux.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
 
 ## Blocks
 
@@ -68,11 +70,11 @@ The project needs the `signoff` command, which judges the benches at every corne
 | replica servo | `cells/replica_servo.sp` | VBCK for the multiplexer gates, from replicas on the main multiplexer's gates servoed to four IREF units |
 | clock buffer | `cells/clock_buffer.sp` | 2 x 50 ohm termination, two CML stages |
 | gate trim DAC | `cells/gate_trim.sp` | VBCK_P and VBCK_N about VBCK from TRIM[4:0] |
-| coupling network | `cells/clock_coupling.sp` | cap_cmim coupling and rppd bias for one multiplexer, P gate to VBCK_P and N gate to VBCK_N |
-| multiplexer | `cells/mux_core.sp` | low-stack 2:1, data pairs directly on the clock transistors |
+| coupling network | `cells/clock_coupling.sp`, `layout/mux.py` | cap_cmim coupling and rppd bias for one multiplexer, P gate to VBCK_P and N gate to VBCK_N, drawn |
+| multiplexer | `cells/mux_core.sp`, `layout/mux.py` | low-stack 2:1, data pairs directly on the clock transistors, drawn |
 | divider | `cells/divider.sp` | CML-to-CMOS converter, divide by 2 and by 4, reset by RST_N through a synchroniser |
 | latch tree | `cells/latch_tree.sp`, `cells/cmos_latch.sp` | D[7:0] capture on CK312, 8:4 select, 4:2 capture on CK625 falling, retiming on CK1250 |
-| retimer | `cells/retimer.sp`, `cells/cml_latch.sp` | seven CML latches, master-slave and master-slave-master |
+| retimer | `cells/retimer.sp`, `cells/cml_latch.sp`, `layout/mux.py` | seven CML latches, master-slave and master-slave-master, the latch drawn |
 | driver | `cells/driver.sp`, `cells/tail_dac.sp` | main and post pairs on shared 2 x 50 ohm loads, 16 mA steered in units of 16/52 mA |
 | pad | `cells/pad.sp` | kit ESD diodes and pad metal, 200 fF at the pad's mean level |
 | duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, two-pole RC, strobed comparator |
@@ -102,7 +104,7 @@ The logic's own ports and its register map are in `doc/datasheet.rst`.
 
 After START the sequencer waits for the bias, runs the duty loop on the training bytes 8'h55 and 8'hAA, runs the FFE preset search of the selected mode and enters mission mode. The duty loop is a 5-bit successive approximation on DCD_OUT for each byte, and the trained code is the mean of the two, which removes the detector's offset. The preset search sends PRBS7 at each candidate post code and keeps the code with the fewest errors at the far end's margined slicer (0.25 UI and 20 mV either side of the eye centre), which the far end returns through a register together with the candidate number it counted for. Short and long modes hold their own presets, and in auto mode the sequencer moves to long mode when the short preset gives errors. A trim that ends at either end of its range, or a wait that times out, raises the failure flag with a cause code.
 
-In the lane benches the far end and the detector are played by the link model of the corner, built from block simulations of the schematic at that corner. The dcc bench closes the duty loop on the transistor detector instead, with the same search.
+In the lane benches the far end and the detector are played by the link model of the corner, built from block simulations at that corner with the drawn blocks extracted. The dcc bench closes the duty loop on the transistor detector instead, with the same search.
 
 ## Benches
 
@@ -116,14 +118,17 @@ In the lane benches the far end and the detector are played by the link model of
 | dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search on the detector, 45/55 and 55/45 clocks, six mismatch samples each (`benches/dcc.sp`, `lowstack/evenodd.py`) |
 | margins | `signoff/lane.toml` | divider and latch tree with the first CML latches, each handoff's setup and hold margin, every corner (`lowstack/margins.py`) |
 | logic | `signoff/lane.toml` | cocotb cases and the Icarus reset test around the nominal link model (`lowstack/logicbench.py`) |
+| coupling_loss | `signoff/mux.toml` | coupling network into a multiplexer's clock gate, small-signal loss at 1.25 GHz and high-pass corner, every corner (`benches/coupling_loss.sp`) |
+| latch_clock_q | `signoff/mux.toml` | CML latch with CML data and the buffer's clock, loaded by the next latch and a multiplexer input, clock-to-Q and current, every corner (`benches/latch_clock_q.sp`) |
+| mux_swing | `signoff/mux.toml` | coupling network and multiplexer core with clocked data into the driver's input, swing at the UI centre and current, every corner (`benches/mux_swing.sp`) |
 
 The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm on each side to a termination supply at VDD of its own, so that the lane power counts only the lane's VDD and VDDMUX pins and IREF. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span, and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
 
-Three faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`) and the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`).
+Four faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`) and the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`).
 
 ## Documents
 
 - `doc/datasheet.rst` is the reference manual: blocks, registers, training, model and crossed corners.
 - `doc/design_review.rst` holds the review findings and the test or run that covers each.
 - `doc/failures.rst` records the design failures met so far, with cause and fix.
-- `doc/figures/` holds the channel loss, the far-end eye of the transistor lane, the bathtub from the model and the training trace.
+- `doc/figures/` holds the channel loss, the far-end eye of the transistor lane, the bathtub from the model, the training trace and the drawn blocks.
