@@ -139,7 +139,7 @@ RFARN TXN VTERM 50
 XDETECTOR TXP TXN DCD_CLK VBN DCD_OUT VDD 0 duty_detector
 CWDCDOUT DCD_OUT 0 10f
 
-.options method=gear
+.options method=gear rshunt=1e12
 .include dcc_search.ctl
 
 .control

@@ -905,6 +905,26 @@ Block rows, ``signoff run signoff/mux.toml`` on the merged extracted netlists, w
 
 The swing limit is what the driver's main pair needs to steer 95 % of its tail at the worst corner (461 mV at ss_hot, DC, driver alone). The block current budgets are set at tt, and the multiplexer's current at the other corners is given with the muxdrv4 bench. The merged latch is faster than its schematic because the drawn drains are shared between fingers, so their junction areas are smaller than the schematic's estimates. Before the changes listed in the failures list, an earlier draw on Magic's netlist gave 100.4 ps at ss_hot, and the same deck with extracted capacitances removed gave 91.5 ps without those of the two outputs, 94.5 ps without those of the track and hold nodes and 87.4 ps without any (ngspice by hand).
 
+The lane's far-end eye on the 14 dB channel at the slow corners, schematic lane (clean-clone CI run on commit 42f9330) against the lane with the three blocks extracted (clean-clone CI run on commit ebf34e4), 166 bits compared in each run with no error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted
+     - Change
+   * - ss_hot
+     - 0.69 UI, 106 mV
+     - 0.691 UI, 107.2 mV
+     - about +0.001 UI, +1 mV
+   * - ss_cold
+     - 0.72 UI, 133 mV
+     - 0.732 UI, 134.1 mV
+     - about +0.01 UI, +1 mV
+
+The eye grows slightly because the merged devices' shared drains carry less junction capacitance than the schematic's estimates, which outweighs the added wiring. Every bench of ``signoff/lane.toml`` simulates the drawn blocks extracted from commit ebf34e4 on. A table elsewhere in this datasheet that names an earlier run is a schematic figure.
+
 The layout fault ``layout_clock_source_open`` (``tests/faults/layout_clock_source_open.patch``, applied by signoff to a copy) stops the Metal3 ground columns of the multiplexer's clock row above the ground bus, so the clock transistors' sources and the row's dummies float. LVS refuses the multiplexer core (7 devices against 6 and 13 nets against 12).
 
 Crossed corners

@@ -167,3 +167,6 @@ Via arrays of one net that met
 
 Extracted lane stalled or ran out of time
    With the drawn blocks simulated from Magic's netlist, lane14 at ss_cold failed its operating point under both solver settings of the lane bench and lane14 at ss_hot had not finished after 30 minutes (``signoff sim signoff/lane.toml lane14``). Magic extracts each finger as a device and keeps the dummies, which made the model bench's transmitter deck at ss_hot take 155 CPU s against 47 s, and KLU failed the operating point at ss_cold and at ss_hot and stalled in the transient at ss_hot even with the capacitors of the floating resistor bodies removed. The operating point converged without KLU. The lane benches now simulate the extracted netlists with the fingers merged (``lowstack/fingers.py``), and the lane bench's first solver setting no longer asks for KLU.
+
+dcc transient stalled on the extracted blocks
+   In the clean-clone CI run on commit ebf34e4, two of the dcc bench's twelve mismatch samples (55/45 clock, samples 4 and 5 at tt) stopped at 65 ns with a timestep too small, so the row had no value. Both decks ran past the stall with ``rshunt=1e12`` added to the bench's gear option (ngspice by hand on the decks of that run), which is now in ``benches/dcc.sp``.

@@ -18,32 +18,33 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench now simulates their extracted netlists with each transistor's fingers merged, while the other blocks stay schematic. The table below is still that of the clean-clone CI run on commit 42f9330, before the blocks were drawn, so every figure in it is schematic. It comes from `signoff run signoff/lane.toml`, one row of the sign-off configuration at each corner. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI run on commit ebf34e4 (`signoff run signoff/lane.toml`), one row of the sign-off configuration at each corner, except the dcc row, which is from the CI run on commit 42f9330 with every block schematic (on ebf34e4 two of its twelve runs stalled, see `doc/failures.rst`). The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, 14 dB channel, bits compared | 0 in 166 | 0 in 166 | 0 in 166 | 0 in 166 | lane14, transistor lane |
+| PRBS7 errors, 14 dB channel, bits compared | 0 in 166 | 0 in 166 | 0 in 166 | 0 in 166 | lane14, transistor lane, extracted blocks |
 | TRIM and POST from the RTL on the model | 27, 12 | 28, 12 | 28, 12 | 26, 12 | lane14 |
-| Far-end eye, 14 dB channel | 0.76 UI, 136 mV | 0.69 UI, 106 mV | 0.72 UI, 133 mV | 0.78 UI, 145 mV | lane14, transistor lane |
-| Model eye width and its difference from the lane | 0.80 UI, 4.6 % | 0.78 UI, 14.3 % | 0.80 UI, 10.5 % | 0.80 UI, 2.0 % | lane14, model against transistor lane |
-| Latency, clock start to first far-end bit | 54.4 UI | 54.4 UI | 54.4 UI | 54.4 UI | lane14 |
-| Lane supply power (VDD, VDDMUX, IREF) | 36.0 mW | 31.5 mW | 30.6 mW | 40.8 mW | lane14 |
-| Multiplexer current, both cores | 7.41 mA | 6.65 mA | 6.59 mA | 8.17 mA | lane14 |
-| Eye width at an estimated 1e-12, 14 dB | 0.587 UI | 0.568 UI | 0.571 UI | 0.590 UI | model |
-| Deterministic jitter, 4 dB | 0.034 UI | 0.037 UI | 0.037 UI | 0.036 UI | model |
-| Coupling loss and added edge | 0.98 dB, 5.1 ps | 0.87 dB, 6.4 ps | 0.90 dB, 5.8 ps | 1.13 dB, 3.8 ps | model |
-| Far-end eye height, 4 dB, FFE off | 526 mV (0 errors in 136) | 474 mV (0 errors in 136) | 509 mV (0 errors in 136) | 532 mV (0 errors in 136) | muxdrv4 |
-| Multiplexer current, main core | 3.66 mA | 3.26 mA | 3.26 mA | 4.05 mA | muxdrv4 |
-| Multiplexer output edge 20-80 %, mean | 107 ps | 113 ps | 109 ps | 106 ps | muxdrv4 |
-| Worst handoff setup and hold | 288 ps, 238 ps | 199 ps, 332 ps | 181 ps, 322 ps | 302 ps, 175 ps | margins |
-| PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.92 UI and 508 mV, TRIM 27 and POST 3, model 5.2 % wider | | | | lane4, transistor lane |
+| Far-end eye, 14 dB channel | 0.77 UI, 138 mV | 0.69 UI, 107 mV | 0.73 UI, 134 mV | 0.79 UI, 147 mV | lane14, transistor lane, extracted blocks |
+| Model eye width and its difference from the lane | 0.80 UI, 3.6 % | 0.78 UI, 13.4 % | 0.80 UI, 9.6 % | 0.80 UI, 0.6 % | lane14, model against transistor lane |
+| Latency, clock start to first far-end bit | 54.4 UI | 54.5 UI | 54.4 UI | 54.4 UI | lane14 |
+| Lane supply power (VDD, VDDMUX, IREF) | 36.0 mW | 31.6 mW | 30.6 mW | 40.8 mW | lane14 |
+| Multiplexer current, both cores | 7.44 mA | 6.69 mA | 6.65 mA | 8.19 mA | lane14 |
+| Eye width at an estimated 1e-12, 14 dB | 0.587 UI | 0.567 UI | 0.569 UI | 0.590 UI | model |
+| Deterministic jitter, 4 dB | 0.033 UI | 0.036 UI | 0.037 UI | 0.037 UI | model |
+| Coupling loss and added edge | 0.98 dB, 6.2 ps | 0.87 dB, 7.8 ps | 0.88 dB, 6.9 ps | 1.12 dB, 4.6 ps | model |
+| Far-end eye height, 4 dB, FFE off | 527 mV (0 errors in 136) | 477 mV (0 errors in 136) | 510 mV (0 errors in 136) | 534 mV (0 errors in 136) | muxdrv4 |
+| Multiplexer current, main core | 3.69 mA | 3.28 mA | 3.30 mA | 4.06 mA | muxdrv4 |
+| Multiplexer output edge 20-80 %, mean | 100 ps | 104 ps | 101 ps | 100 ps | muxdrv4 |
+| Worst handoff setup and hold | 287 ps, 238 ps | 206 ps, 332 ps | 190 ps, 323 ps | 308 ps, 176 ps | margins |
+| PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.92 UI and 510 mV, TRIM 27 and POST 3, model 4.8 % wider | | | | lane4, transistor lane, extracted blocks |
 | De-emphasis at code 15, largest and smallest step | 7.38 dB, 0.70 dB, 0.38 dB | 7.35 dB, 0.68 dB, 0.39 dB | 7.36 dB, 0.69 dB, 0.38 dB | 7.38 dB, 0.71 dB, 0.37 dB | driver |
 | De-emphasis at code 0 | 0.01 dB | 0.01 dB | 0.02 dB | 0.02 dB | driver |
-| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0164 UI (45/55), 0.0093 UI (55/45), no failure flag | | | | dcc |
+| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0164 UI (45/55), 0.0093 UI (55/45), no failure flag, schematic | | | | dcc, CI run on 42f9330 |
+| Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
-| CI wall time | 1949 s from a clean clone on 8 cores | | | | `.ci/run` |
+| CI wall time | 1810 s from a clean clone on 8 cores (commit 42f9330) | | | | `.ci/run` |
 
-The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows of the lane hold the extracted lane at the slow corners. With the drawn blocks extracted, lane14 gave 0 errors in 166 bits, 0.691 UI and 107 mV at ss_hot and 0 errors in 166 bits, 0.732 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic (`signoff sim signoff/lane.toml lane14 --corner C`, one corner at a time, on a draw whose multiplexer output columns and supply bar were then widened from 0.8 um and 1.5 um to 1 um and 2.5 um). Block figures and the crossed corners are in `doc/datasheet.rst`.
+The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.69 UI and 107 mV at ss_hot and 0.73 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic lane of the CI run on commit 42f9330. Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
 
 ## Commands
 
