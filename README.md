@@ -18,7 +18,7 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI run on commit ebf34e4 (`signoff run signoff/lane.toml`), one row of the sign-off configuration at each corner, except the dcc row, which is from the CI run on commit 42f9330 with every block schematic (on ebf34e4 two of its twelve runs stalled, see `doc/failures.rst`). The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI run on commit 58823a6 (`signoff run signoff/lane.toml`), one row of the sign-off configuration at each corner, and equal those of the run on commit ebf34e4 except the dcc row, two of whose twelve runs stalled on ebf34e4 (see `doc/failures.rst`). signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -39,10 +39,10 @@ The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.
 | PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.92 UI and 510 mV, TRIM 27 and POST 3, model 4.8 % wider | | | | lane4, transistor lane, extracted blocks |
 | De-emphasis at code 15, largest and smallest step | 7.38 dB, 0.70 dB, 0.38 dB | 7.35 dB, 0.68 dB, 0.39 dB | 7.36 dB, 0.69 dB, 0.38 dB | 7.38 dB, 0.71 dB, 0.37 dB | driver |
 | De-emphasis at code 0 | 0.01 dB | 0.01 dB | 0.02 dB | 0.02 dB | driver |
-| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0164 UI (45/55), 0.0093 UI (55/45), no failure flag, schematic | | | | dcc, CI run on 42f9330 |
+| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0100 UI (45/55, codes 24 and 25), 0.0081 UI (55/45, codes 7 and 8), no failure flag | | | | dcc |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
-| CI wall time | 1810 s from a clean clone on 8 cores (commit 42f9330) | | | | `.ci/run` |
+| CI wall time | 2415 s from a clean clone on 8 cores (commit 58823a6), while an OpenROAD run shared the machine; 1810 s on commit 42f9330, before the blocks were drawn | | | | `.ci/run` |
 
 The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.69 UI and 107 mV at ss_hot and 0.73 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic lane of the CI run on commit 42f9330. Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
 
