@@ -72,3 +72,24 @@ crossed: $(SETUP)
 .PHONY: figure-training
 figure-training: $(SETUP)
 	$(PYTHON) -m lowstack.training figure
+
+# lane logic through the stock OpenROAD flow and timed at both corners, work in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
+# lane14 at tt and ss_hot with D[7:0] behind kit delay gates, bracketing the routed logic's
+# earliest and latest D arrival; results in build/arrival
+ARRIVAL_CELLS ?= 0 4
+comma := ,
+empty :=
+space := $(empty) $(empty)
+.PHONY: data-arrival
+data-arrival: $(SETUP) extract
+	-$(SIGNOFF) sim signoff/lane.toml lane14 --corner tt,ss_hot --at delay_cells=$(subst $(space),$(comma),$(strip $(ARRIVAL_CELLS))) -j 4 --out build/arrival
+	@awk -F, '$$1 == "lane_14db_errors" { runs++; if ($$3 + 0 != 0) bad++ } \
+	  $$1 == "lane_14db_bits" && $$3 + 0 < 127 { bad++ } \
+	  END { if (runs != 2 * $(words $(ARRIVAL_CELLS))) { print "data-arrival: " runs + 0 " lane runs gave an error count"; exit 1 } \
+	        if (bad) { print "data-arrival: a run had errors or too few bits"; exit 1 } \
+	        print "data-arrival: " runs " runs without error" }' build/arrival/spec/values.csv
+	@grep -h "d_arrival" build/arrival/spec/lane14/*/command.log

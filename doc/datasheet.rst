@@ -6,7 +6,388 @@ The lane is a 2.5 Gb/s NRZ CML transmitter from an 8-bit CMOS word at 312.5 MHz 
 Lane
 ----
 
-The lane's figures (errors, bits, eye, latency, power and the post-code sweep) are given in the results table of the README, each with its run and corner.
+The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 Gb/s NRZ and drives a 100 ohm differential pad pair. The logic in ``rtl/`` sends the word, trains the duty trim and the FFE preset, and drives TRIM and POST. The lane's figures over the corners (errors, bits, eye, latency, power) are in the results table of the README and in Specification below, each with its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.2 V +-5 %
+   * - VDDMUX
+     - supply
+     - multiplexer cores, 1.2 V, a separate pin so that the multiplexer current can be measured
+   * - IREF
+     - in
+     - 100 uA reference current
+   * - CKIN_P, CKIN_N
+     - in
+     - 1.25 GHz half-rate clock through 50 ohm, 45/55 to 55/45 duty
+   * - D[7:0]
+     - in
+     - CMOS data, captured on the rising edge of CK312, D[0] first on the line
+   * - CK312
+     - out
+     - CMOS clock for the RTL, launching D[7:0] on its rising edge
+   * - RST_N
+     - in
+     - lane reset, asynchronous assertion, released through a two-flop synchroniser on the 1.25 GHz clock
+   * - TRIM[4:0]
+     - in
+     - duty trim at the multiplexer gates, unsigned; 16 gives no offset and a higher code lengthens the even (in0) UI
+   * - POST[3:0]
+     - in
+     - post-cursor code k, de-emphasis 20 log10(1 / (1 - 2k/52))
+   * - DCD_CLK
+     - in
+     - duty detector strobe, a decision on each rising edge
+   * - DCD_OUT
+     - out
+     - high when the limited pad voltage TXP - TXN, averaged by the detector, is above zero at the last DCD_CLK rising edge; with 8'h55 on D it means that the even UI is the longer
+   * - TXP, TXN
+     - out
+     - pads
+
+Specification
+-------------
+
+Every row of the specification that signoff holds, with its figure at each corner from the clean-clone CI run on commit 58823a6 (``signoff run signoff/lane.toml``). Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench (see Logic implementation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - From
+   * - ``lane_14db_typical_errors``
+     - at most 0 errors
+     - 0
+     - 
+     - 
+     - 
+     - extracted
+   * - ``lane_14db_typical_bits``
+     - at least 127 bits
+     - 166
+     - 
+     - 
+     - 
+     - extracted
+   * - ``lane_14db_errors``
+     - at most 0 errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - ``lane_14db_bits``
+     - at least 127 bits
+     - 166
+     - 166
+     - 166
+     - 166
+     - extracted
+   * - ``lane_4db_errors``
+     - at most 0 errors
+     - 0
+     - 
+     - 
+     - 
+     - extracted
+   * - ``lane_4db_bits``
+     - at least 127 bits
+     - 191
+     - 
+     - 
+     - 
+     - extracted
+   * - ``lane_14db_eye_width``
+     - at least 0.5 UI
+     - 
+     - 0.691
+     - 0.732
+     - 
+     - extracted
+   * - ``lane_14db_eye_height``
+     - at least 40 mV
+     - 
+     - 107
+     - 134
+     - 
+     - extracted
+   * - ``muxdrv_4db_eye_height``
+     - at least 200 mV
+     - 527
+     - 477
+     - 510
+     - 534
+     - extracted
+   * - ``driver_deemphasis_range``
+     - at least 7 dB
+     - 7.38
+     - 7.35
+     - 7.36
+     - 7.38
+     - schematic
+   * - ``driver_deemphasis_step``
+     - at most 1 dB
+     - 0.7
+     - 0.676
+     - 0.691
+     - 0.705
+     - schematic
+   * - ``driver_deemphasis_off``
+     - at most 0.2 dB
+     - 0.0125
+     - 0.0081
+     - 0.0242
+     - 0.0176
+     - schematic
+   * - ``driver_deemphasis_monotonic``
+     - at least 0.1 dB
+     - 0.378
+     - 0.389
+     - 0.384
+     - 0.375
+     - schematic
+   * - ``dcc_even_odd_mismatch``
+     - at most 0.03 UI
+     - 0.01, worst of 12 samples
+     - 
+     - 
+     - 
+     - extracted
+   * - ``model_14db_tj_width``
+     - at least 0.3 UI
+     - 
+     - 0.567
+     - 0.569
+     - 
+     - model
+   * - ``model_agreement_14db``
+     - at most 20 %
+     - 3.64
+     - 13.4
+     - 9.56
+     - 0.609
+     - extracted against model
+   * - ``logic_failures``
+     - at most 0 cases
+     - 0
+     - 
+     - 
+     - 
+     - RTL
+   * - ``logic_cases``
+     - at least 8 cases
+     - 14.0
+     - 
+     - 
+     - 
+     - RTL
+   * - ``logic_reset_unknowns``
+     - at most 0 outputs
+     - 0
+     - 
+     - 
+     - 
+     - RTL
+   * - ``flow_route_violations``
+     - at most 0 violations
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - ``flow_slow_setup_slack``
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - ``flow_slow_hold_slack``
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - ``flow_fast_setup_slack``
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - ``flow_fast_hold_slack``
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - ``flow_derate``
+     - at least 5 %
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - ``lane_power``
+     - at most 100 mW, stretch
+     - 36.0
+     - 
+     - 
+     - 
+     - extracted
+   * - ``model_4db_dj``
+     - at most 0.08 UI, stretch
+     - 0.0334
+     - 0.0358
+     - 0.0369
+     - 0.037
+     - model
+   * - ``coupling_clock_loss``
+     - printed (dB), stretch
+     - 0.976
+     - 0.868
+     - 0.884
+     - 1.12
+     - model
+   * - ``coupling_edge_cost``
+     - printed (ps), stretch
+     - 6.16
+     - 7.80
+     - 6.94
+     - 4.57
+     - model
+
+Power and energy
+----------------
+
+At tt the lane draws 30.0 mA from VDD, VDDMUX and IREF, 36.0 mW, which is 14.4 pJ a bit at 2.5 Gb/s (lane14 in the clean-clone CI run on commit 58823a6, extracted). The far end's termination supply is not counted. The driver's 16 mA tail divides between its on-chip loads on VDD and the far-end termination, so only part of it appears in the lane's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current at tt (mA)
+     - Run
+   * - Multiplexer cores, both (VDDMUX)
+     - 7.44
+     - lane14, CI run on 58823a6, extracted
+   * - Clock buffer
+     - 6.89
+     - ``benches/clock_mux.sp``, schematic
+   * - CML latches, seven
+     - 4.03
+     - 7 x 0.576 mA, ``latch_clock_q`` in ``signoff/mux.toml``, extracted
+   * - Bias, replica servo and gate trim DAC
+     - 1.04
+     - ``benches/clock_mux.sp``, schematic
+   * - Divider
+     - 0.51
+     - margins, CI run on 58823a6, schematic
+   * - Latch tree
+     - 0.32
+     - margins, CI run on 58823a6, schematic
+   * - Driver loads, tail DAC and duty detector
+     - 9.8
+     - the rest of the lane's 30.0 mA, not measured on its own
+
+Block budgets
+-------------
+
+The plan's budgets, set at tt unless stated, against the measured figures. Rows that miss are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget
+     - Measured
+     - Run
+   * - Bias and gate trim DAC
+     - at most 1 mA and 0.5 mA
+     - 1.04 mA together with the replica servo (0.8 mA of it)
+     - ``benches/clock_mux.sp``, schematic
+   * - Clock buffer
+     - at most 8 mA
+     - 6.89 mA
+     - ``benches/clock_mux.sp``, schematic
+   * - Gate trim DAC range
+     - at least 4.5 % of duty either side of code 16 at every corner
+     - 4.81 % (above code 16 at ss_cold) the least
+     - ``lowstack.dutytrim``, schematic
+   * - Gate trim DAC step
+     - at most 0.3 % at the corner of highest gain
+     - 0.352 % at tt, missed
+     - ``lowstack.dutytrim``, schematic
+   * - Coupling network
+     - loss at most 1.5 dB, corner 20 to 50 MHz
+     - 0.80 to 1.02 dB, 25.0 to 37.1 MHz
+     - ``coupling_loss``, extracted
+   * - Divider
+     - at most 2 mA
+     - 0.51 mA
+     - margins, schematic
+   * - Latch tree
+     - at most 2 mA
+     - 0.32 mA
+     - margins, schematic
+   * - Retimer
+     - at most 1.5 mA a latch, clock-to-Q at most 100 ps
+     - 0.53 to 0.60 mA, 72.2 to 84.7 ps over the corners
+     - ``latch_clock_q``, extracted
+   * - Multiplexer
+     - at most 4 mA each, 20-80 % edge at most 80 ps
+     - 3.69 mA at tt, edge 100 to 104 ps on average over the corners, edge missed
+     - muxdrv4, extracted
+   * - Driver
+     - 16 mA constant tail, post 0 to 15 units of 16/52 mA
+     - 7.35 to 7.38 dB of de-emphasis at code 15
+     - driver, schematic
+   * - Duty detector
+     - offset sigma at most 0.6 mV, ripple at most 0.5 mV pp, settling in 60 ns
+     - missed, see Duty trim and detector
+     - ``benches/dcc_detector.sp``, schematic
+   * - Lane
+     - at most 60 mA (72 mW), stretch 100 mW
+     - 30.0 mA, 36.0 mW
+     - lane14, extracted
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+     - Made by
+   * - ``doc/figures/channel_loss.png``
+     - insertion loss of both channels
+     - ``python3 -m lowstack.figures channel``, from the channel model
+   * - ``doc/figures/eye_lane14_tt.png``
+     - far-end eye of the transistor lane at tt on the 14 dB channel
+     - ``make lane``, schematic lane of an earlier run (see Link model)
+   * - ``doc/figures/bathtub_14db_ss_hot.png``
+     - bathtub of the 14 dB channel at ss_hot
+     - ``python3 -m lowstack.modelbench bathtub --corner ss_hot``, model
+   * - ``doc/figures/training_trace.png``
+     - the RTL's training on the nominal link model
+     - ``make figure-training``, RTL and model
+   * - ``doc/figures/layout.png``
+     - the three drawn blocks
+     - ``python3 -m lowstack.figures layout``, from the GDS
 
 Clock path and multiplexer
 --------------------------
@@ -572,6 +953,69 @@ The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through coco
      - the PRBS7 bytes equal the lane bench's words, D[0] first
 
 In the run ``signoff sim signoff/lane.toml logic --corner tt`` (model, nominal tt parameters) all 14 cases passed and no output was unknown after reset. A 45/55 clock trained to TRIM 30 (29 on 8'h55, 30 on 8'hAA) and a 55/45 clock to TRIM 2. On the 14 dB channel the far end counted from 177 errors at POST 0 down to 3 at POST 9 and none from 10 to 15, so long mode kept POST 12. On the 4 dB channel every short-mode code gave no errors and short mode kept POST 3. ``doc/figures/training_trace.png`` shows the auto-mode training on the 14 dB channel. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte) and requires equal codes and flags.
+
+Logic implementation
+--------------------
+
+``flow/run.py`` (``make flow``, and the ``flow`` bench of ``signoff/lane.toml``) takes the RTL through the stock OpenROAD flow on the ihp-sg13g2 platform with ``flow/config.mk`` and ``flow/lane_logic.sdc``, repairing the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners together. It then times the routed design with its extracted parasitics one corner at a time, with a 5 % derate (``set_timing_derate -early 0.95`` and ``-late 1.05``, read back from the applied constraints), and reads the routing violations from the detailed router's report. The SDC gives CK312 a 3.2 ns period, treats ``word`` as a two-cycle path, and constrains ``d[7:0]`` to the lane's capture on the next CK312 rising edge with 0.25 ns of setup and a hold of -0.1 ns at the pins (Data path). The asynchronous inputs ``rst_n``, ``bias_ready`` and ``dcd_out`` pass two-flop synchronisers and are not timed.
+
+Routed result of ``nice -n 19 make flow`` (two OpenROAD threads, on the present RTL):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, without fill
+     - 1830
+   * - Cell area, utilisation, die area
+     - 33655 um2, 46 %, 94114 um2
+   * - Routing violations
+     - 0
+   * - Worst setup and hold slack, slow corner, 5 % derate
+     - 0.268 ns (``sequencer`` state to ``ready``), 0.145 ns (``word`` to the gearbox)
+   * - Worst setup and hold slack, fast corner, 5 % derate
+     - 1.609 ns, 0.116 ns
+   * - D[7:0] arrival after the CK312 edge at ``ck312``, slow corner
+     - 1.033 to 1.187 ns
+   * - D[7:0] arrival after the CK312 edge at ``ck312``, fast corner
+     - 0.442 to 0.504 ns
+   * - Flow run time
+     - 491 s summed over the stage logs, 9 min 5 s wall time with a CI run sharing the machine
+
+Routed data arrival
+^^^^^^^^^^^^^^^^^^^
+
+``make data-arrival`` runs lane14 at tt and at ss_hot with each D line behind 0 and 4 kit delay gates (sg13g2_dlygate4sd3_1) after the bench's flip-flops, which brackets the routed logic's D arrival of 0.442 to 1.187 ns from both sides. Each run prints the earliest and latest D0 transition after the lane's CK312 rising edge at its pins. Results of that target on the present tree, extracted, 166 bits compared in each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay gates
+     - D arrival (ns)
+     - Errors
+     - Eye
+   * - tt
+     - 0
+     - 0.171 to 0.188
+     - 0
+     - 0.767 UI, 137.6 mV
+   * - tt
+     - 4
+     - 1.552 to 1.623
+     - 0
+     - 0.767 UI, 137.6 mV
+   * - ss_hot
+     - 0
+     - 0.238 to 0.261
+     - 0
+     - 0.691 UI, 107.2 mV
+   * - ss_hot
+     - 4
+     - 2.161 to 2.284
+     - 0
+     - 0.691 UI, 107.2 mV
 
 Link model
 ----------

@@ -74,7 +74,7 @@ Every case below held for the plan as it was written.
      - D[7:0] had no capture edge or timing budget, and the lane bench clocks its flip-flops directly, so a late RTL clock tree can change D while the tree samples it.
      - serious
      - D[7:0] is captured on the rising edge of CK312 in a full-cycle path from the launching edge. Setup and hold at the lane pins are given in the datasheet.
-     - Setup and hold were measured on the data-path bench. The flow's output constraints and the lane runs at the routed earliest and latest arrivals are pending with the flow.
+     - Setup and hold were measured on the data-path bench. ``flow/lane_logic.sdc`` constrains D[7:0] to the next CK312 rising edge with 0.25 ns of setup and -0.1 ns of hold, the routed logic's D arrives 0.442 to 1.187 ns after CK312 over both corners, and ``make data-arrival`` ran the lane at tt and ss_hot with D arriving earlier and later than that window, without error.
    * - S3
      - Training on one polarity of the clock pattern turns driver offset into a clock skew that the row does not see, adding about 0.005 UI to a budget already at 0.0275 UI.
      - minor

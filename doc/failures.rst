@@ -170,3 +170,6 @@ Extracted lane stalled or ran out of time
 
 dcc transient stalled on the extracted blocks
    In the clean-clone CI run on commit ebf34e4, two of the dcc bench's twelve mismatch samples (55/45 clock, samples 4 and 5 at tt) stopped at 65 ns with a timestep too small, so the row had no value. Both decks ran past the stall with ``rshunt=1e12`` added to the bench's gear option (ngspice by hand on the decks of that run), which is now in ``benches/dcc.sp``.
+
+Derate refused by the flow's SDC reader
+   Synthesis stopped at ``read_sdc`` with STA-0110, because OpenSTA takes the early and late derates of ``set_timing_derate`` in separate commands. The SDC and the timing script now give them in two lines.

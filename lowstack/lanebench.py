@@ -53,10 +53,12 @@ def clock_pwl(stop, duty=CLOCK_DUTY):
     return text(points_p), text(points_n)
 
 
-def bit_source_cells():
+def bit_source_cells(delay_cells=0):
     """Eight kit flip-flops and gates that load PRBS7 words, y[n] = y[n-7] ^ y[n-6], on the lane's CK312.
 
     The flip-flops hold the complement, so they reset to zero and the D pins (from Q_N) start at all ones.
+    With delay_cells, each Q_N reaches its D pin through that many kit delay gates, which stand in for
+    the routed logic's later arrival.
     """
     xnor_pairs = {0: (1, 2), 1: (2, 3), 2: (3, 4), 3: (4, 5), 4: (5, 6), 5: (6, 7), 7: (1, 3)}
     lines = ["* bit source"]
@@ -65,7 +67,11 @@ def bit_source_cells():
     lines.append("xg6a p12 q1 q2 vddb 0 sg13g2_xor2_1")
     lines.append("xg6 nx6 p12 q7 vddb 0 sg13g2_xor2_1")
     for bit in range(8):
-        lines.append(f"xf{bit} q{bit} d{bit} ck312 nx{bit} rst_n vddb 0 sg13g2_dfrbp_1")
+        source = f"d{bit}" if delay_cells == 0 else f"d{bit}_0"
+        lines.append(f"xf{bit} q{bit} {source} ck312 nx{bit} rst_n vddb 0 sg13g2_dfrbp_1")
+        for cell in range(delay_cells):
+            target = f"d{bit}" if cell == delay_cells - 1 else f"d{bit}_{cell + 1}"
+            lines.append(f"xdelay{bit}_{cell} {target} d{bit}_{cell} vddb 0 {DELAY_CELL}")
     return "\n".join(lines)
 
 
@@ -79,6 +85,8 @@ def code_sources(name, value, width):
 # gmin stepping fails at every corner before source stepping converges, so the first setting
 # skips it. It keeps the default sparse solver: with the drawn blocks extracted, KLU failed the
 # operating point at ss_cold and stalled in the transient at ss_hot.
+DELAY_CELL = "sg13g2_dlygate4sd3_1"
+
 SOLVERS = [
     dict(solver=".options method=gear rshunt=1e12 gminsteps=0", max_step="20p"),
     dict(solver=".options itl4=100", max_step="10p"),
@@ -118,7 +126,7 @@ vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}}
 {code_sources('trim', settings['trim'], 5)}
 {code_sources('post', settings['post'], 4)}
 
-{bit_source_cells()}
+{bit_source_cells(settings.get("delay_cells", 0))}
 cck312 ck312 0 {WIRE_CK312}
 
 vdcd_clk dcd_clk 0 0
@@ -132,13 +140,13 @@ rfarp rxp vterm 50
 rfarn rxn vterm 50
 
 {solver}
-.save v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)
+.save v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n) v(d0)
 .tran 10p {stop:.4e} 0 {max_step}
 .control
 set wr_singlescale
 option numdgt=12
 run
-wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n)
+wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n) v(d0)
 .endc
 .end
 """
@@ -185,6 +193,34 @@ def first_rising(time, value, level, after):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossings(time, value, level):
+    """Times at which `value` crosses `level` in either direction, interpolated between samples."""
+    below = value < level
+    index = np.flatnonzero(below[:-1] != below[1:])
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def data_arrival(time, clock, data, level, after):
+    """Earliest and latest delay from a rising clock crossing to the next data crossing, after `after`.
+
+    Each data crossing is taken against the last rising clock crossing before it, so a delay is never
+    longer than a clock period. At least two data crossings are needed.
+    """
+    rising = np.flatnonzero((clock[:-1] <= level) & (clock[1:] > level))
+    fraction = (level - clock[rising]) / (clock[rising + 1] - clock[rising])
+    edges = time[rising] + fraction * (time[rising + 1] - time[rising])
+    edges = edges[edges > after]
+    changes = crossings(time, data, level)
+    if len(edges) < 2:
+        raise RuntimeError("fewer than two clock edges after the reset release")
+    changes = changes[changes > edges[0]]
+    if len(changes) < 2:
+        raise RuntimeError("fewer than two data crossings after the first clock edge")
+    delays = changes - edges[np.searchsorted(edges, changes) - 1]
+    return float(delays.min()), float(delays.max())
+
+
 def measure(folder, bench, settings, vdd):
     from lowstack.channel import make_channel, pulse_span
     from lowstack.checker import check_bits
@@ -193,9 +229,9 @@ def measure(folder, bench, settings, vdd):
     from lowstack.waveform import read_wrdata
 
     time, values = read_wrdata(folder / "lane.dat", single_scale=True)
-    if values.shape[1] != 8:
-        raise RuntimeError(f"lane.dat holds {values.shape[1]} vectors, 8 expected")
-    rxp, rxn, txp, txn, ck312, supply, mux, reset = values.T
+    if values.shape[1] != 9:
+        raise RuntimeError(f"lane.dat holds {values.shape[1]} vectors, 9 expected")
+    rxp, rxn, txp, txn, ck312, supply, mux, reset, data = values.T
     far = rxp - rxn
 
     span = pulse_span(make_channel(settings["loss_db"]))
@@ -217,7 +253,11 @@ def measure(folder, bench, settings, vdd):
         "ck312_first_ns": first_rising(time, ck312, vdd / 2, RESET_RELEASE) * 1e9,
         "launch_swing_mv": (np.percentile(txp - txn, 99) - np.percentile(txp - txn, 1)) * 1e3,
         "solver_retries": settings.get("solver_retries", 0),
+        "delay_cells": settings.get("delay_cells", 0),
     }
+    earliest, latest = data_arrival(time, ck312, data, vdd / 2, RESET_RELEASE)
+    figures["d_arrival_min_ns"] = earliest * 1e9
+    figures["d_arrival_max_ns"] = latest * 1e9
     plot_eye(folder / "eye.png", time, far, result, len(window), f"{bench} post {settings['post']}", eye)
     return figures
 
@@ -234,7 +274,7 @@ def plot_eye(path, time, far, result, count, bench, eye):
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential voltage (mV)")
     corner = os.environ.get("SIGNOFF_CORNER", "corner not set")
-    axes.set_title(f"{bench}, {corner}, transistor lane (schematic), {count} bits\n"
+    axes.set_title(f"{bench}, {corner}, transistor lane, {count} bits\n"
                    f"eye {eye.width_ui:.2f} UI, {eye.height_mv:.0f} mV, drawn by lowstack/lanebench.py", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -242,12 +282,12 @@ def plot_eye(path, time, far, result, count, bench, eye):
     plt.close(figure)
 
 
-def run(bench, header, netlist, folder, vdd, trim=None, post=None):
+def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0):
     """Model, training and lane at one corner; a code given here replaces the trained one."""
     from lowstack.link import LinkModel
     from lowstack.modelbench import train_mode
 
-    settings = dict(BENCHES[bench])
+    settings = dict(BENCHES[bench], delay_cells=delay_cells)
     folder = Path(folder)
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEAF_LEVELS])
 
@@ -300,6 +340,17 @@ def model_error_pct(model_width, lane_width):
     return 100 * abs(model_width - lane_width) / lane_width
 
 
+def delay_count(text):
+    """Delay gates per D line from a parameter that signoff may pass as a float, such as 4.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"delay_cells={text} is not a number")
+    if value < 0 or value != int(value):
+        raise SystemExit(f"delay_cells={text} is not a count of delay gates")
+    return int(value)
+
+
 def main(bench):
     if bench not in BENCHES:
         raise SystemExit(f"unknown bench {bench}; one of {', '.join(BENCHES)}")
@@ -310,8 +361,7 @@ def main(bench):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff")
-
-    figures = run(bench, header, netlist, folder, vdd)
+    figures = run(bench, header, netlist, folder, vdd, delay_cells=delay_count(os.environ.get("SIGNOFF_DELAY_CELLS", "0")))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -117,3 +117,75 @@ def test_model_error_refuses_a_closed_or_garbled_eye():
         lanebench.model_error_pct(float("nan"), 0.7)
     with pytest.raises(ValueError):
         lanebench.model_error_pct(0.7, -0.1)
+
+
+def square(time, period, delay, low=0.0, high=1.2, edge=20e-12):
+    """A clock of the given period, or with a bit pattern one period a bit, as a trapezoid wave."""
+    phase = np.mod(time - delay, period)
+    ramp = np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1)
+    return low + (high - low) * ramp
+
+
+def data_wave(time, period, delays, bits, edge=20e-12):
+    """Bits launched after each clock edge at time n * period with the delay given for that bit."""
+    level = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = index * period + delays[index % len(delays)]
+        level = np.where(time >= start, bit, level)
+    # linear edges of the given width
+    kernel = np.ones(max(1, int(edge / (time[1] - time[0]))))
+    return 1.2 * np.convolve(level, kernel / kernel.sum(), mode="same")
+
+
+def test_data_arrival_finds_the_earliest_and_latest_delay():
+    time = np.arange(0, 40e-9, 1e-12)
+    clock = square(time, 3.2e-9, 0.0)
+    bits = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0]
+    data = data_wave(time, 3.2e-9, [0.5e-9, 1.1e-9], bits)
+    earliest, latest = lanebench.data_arrival(time, clock, data, 0.6, 0.0)
+    # the clock crosses 0.6 V 10 ps into its edge, and the data 10 ps into its own
+    assert earliest == pytest.approx(0.5e-9, abs=15e-12)
+    assert latest == pytest.approx(1.1e-9, abs=15e-12)
+    earliest, latest = lanebench.data_arrival(time, clock, data_wave(time, 3.2e-9, [1.1e-9, 0.5e-9], bits),
+                                              0.6, 0.0)
+    assert (earliest, latest) == pytest.approx((0.5e-9, 1.1e-9), abs=15e-12)
+
+
+def test_data_arrival_takes_the_rising_clock_edge_only():
+    time = np.arange(0, 40e-9, 1e-12)
+    clock = square(time, 3.2e-9, 0.0)
+    # data changing 0.3 ns after the falling edge is 1.9 ns after the rising one
+    data = data_wave(time, 3.2e-9, [1.9e-9], [0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1])
+    earliest, latest = lanebench.data_arrival(time, clock, data, 0.6, 0.0)
+    assert earliest == pytest.approx(1.9e-9, abs=15e-12)
+    assert latest == pytest.approx(1.9e-9, abs=15e-12)
+
+
+def test_data_arrival_refuses_a_quiet_line_or_a_stopped_clock():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 3.2e-9, 0.0)
+    with pytest.raises(RuntimeError):
+        lanebench.data_arrival(time, clock, np.zeros_like(time), 0.6, 0.0)
+    with pytest.raises(RuntimeError):
+        lanebench.data_arrival(time, np.zeros_like(time), data_wave(time, 3.2e-9, [0.5e-9], [0, 1, 0, 1]), 0.6, 0.0)
+
+
+def test_delay_gates_sit_between_each_flip_flop_and_its_pin():
+    text = lanebench.bit_source_cells(3)
+    for bit in range(8):
+        assert f"xf{bit} q{bit} d{bit}_0 ck312" in text
+        assert f"xdelay{bit}_0 d{bit}_1 d{bit}_0 vddb 0 {lanebench.DELAY_CELL}" in text
+        assert f"xdelay{bit}_2 d{bit} d{bit}_2 vddb 0 {lanebench.DELAY_CELL}" in text
+    assert text.count(lanebench.DELAY_CELL) == 24
+    assert lanebench.DELAY_CELL not in lanebench.bit_source_cells()
+
+
+@pytest.mark.parametrize("text, count", [("0", 0), ("4.0", 4), ("12", 12)])
+def test_delay_count_reads_signoffs_parameter(text, count):
+    assert lanebench.delay_count(text) == count
+
+
+@pytest.mark.parametrize("text", ["2.5", "-1", "four", ""])
+def test_delay_count_refuses_anything_but_a_count(text):
+    with pytest.raises(SystemExit):
+        lanebench.delay_count(text)

@@ -59,6 +59,8 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | `make sweep-post` | Runs the lane at tt for several fixed post codes in parallel and writes `build/sweep/*/sweep.csv`. |
 | `make layout` | Draws the multiplexer core, the coupling network and the CML latch with `layout/mux.py` into `build/gds/`. |
 | `make extract` | Extracts the drawn blocks with `signoff extract` and merges each transistor's fingers into `build/merged/`, the netlists that every bench simulates. |
+| `make flow` | Takes the RTL through the stock OpenROAD flow on the ihp-sg13g2 platform and times the routed design at the slow and fast corners with a 5 % derate (`flow/run.py`, work in `build/flow`). |
+| `make data-arrival` | Runs lane14 at tt and ss_hot with D[7:0] behind 0 and 4 kit delay gates, which brackets the routed logic's earliest and latest D arrival (results in `build/arrival`). |
 | `make figures` | Redraws the channel-loss figure and the layout figure. |
 
 The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`, and holds the drawn blocks to DRC, LVS and their own rows in `signoff/mux.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
@@ -119,6 +121,7 @@ In the lane benches the far end and the detector are played by the link model of
 | dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search on the detector, 45/55 and 55/45 clocks, six mismatch samples each (`benches/dcc.sp`, `lowstack/evenodd.py`) |
 | margins | `signoff/lane.toml` | divider and latch tree with the first CML latches, each handoff's setup and hold margin, every corner (`lowstack/margins.py`) |
 | logic | `signoff/lane.toml` | cocotb cases and the Icarus reset test around the nominal link model (`lowstack/logicbench.py`) |
+| flow | `signoff/lane.toml` | the RTL through the stock OpenROAD flow, routing violations and the slack at the slow and fast corners with a 5 % derate, once (`flow/run.py`) |
 | coupling_loss | `signoff/mux.toml` | coupling network into a multiplexer's clock gate, small-signal loss at 1.25 GHz and high-pass corner, every corner (`benches/coupling_loss.sp`) |
 | latch_clock_q | `signoff/mux.toml` | CML latch with CML data and the buffer's clock, loaded by the next latch and a multiplexer input, clock-to-Q and current, every corner (`benches/latch_clock_q.sp`) |
 | mux_swing | `signoff/mux.toml` | coupling network and multiplexer core with clocked data into the driver's input, swing at the UI centre and current, every corner (`benches/mux_swing.sp`) |
