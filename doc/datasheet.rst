@@ -54,7 +54,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
 Specification
 -------------
 
-Every row of the specification that signoff holds, with its figure at each corner from the clean-clone CI run on commit 58823a6 (``signoff run signoff/lane.toml``). Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench (see Logic implementation).
+Every row of the specification that signoff holds, with its figure at each corner from the clean-clone CI runs on commits 58823a6 and c2b76a4 (``signoff run signoff/lane.toml``, the same figures in both, with the flow rows from c2b76a4). Each row is met. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
 
 .. list-table::
    :header-rows: 1
@@ -201,42 +201,42 @@ Every row of the specification that signoff holds, with its figure at each corne
      - RTL
    * - ``flow_route_violations``
      - at most 0 violations
-     - 
+     - 0
      - 
      - 
      - 
      - routed
    * - ``flow_slow_setup_slack``
      - at least 0 ns
-     - 
+     - 0.268
      - 
      - 
      - 
      - routed
    * - ``flow_slow_hold_slack``
      - at least 0 ns
-     - 
+     - 0.145
      - 
      - 
      - 
      - routed
    * - ``flow_fast_setup_slack``
      - at least 0 ns
-     - 
+     - 1.609
      - 
      - 
      - 
      - routed
    * - ``flow_fast_hold_slack``
      - at least 0 ns
-     - 
+     - 0.116
      - 
      - 
      - 
      - routed
    * - ``flow_derate``
      - at least 5 %
-     - 
+     - 5
      - 
      - 
      - 

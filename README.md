@@ -18,7 +18,7 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI run on commit 58823a6 (`signoff run signoff/lane.toml`), one row of the sign-off configuration at each corner, and equal those of the run on commit ebf34e4 except the dcc row, two of whose twelve runs stalled on ebf34e4 (see `doc/failures.rst`). signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI runs on commits 58823a6 and c2b76a4 (`signoff run signoff/lane.toml`, the same figures in both), one row of the sign-off configuration at each corner, with the flow from c2b76a4. signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -42,7 +42,9 @@ The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.
 | Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0100 UI (45/55, codes 24 and 25), 0.0081 UI (55/45, codes 7 and 8), no failure flag | | | | dcc |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
-| CI wall time | 2415 s from a clean clone on 8 cores (commit 58823a6), while an OpenROAD run shared the machine; 1810 s on commit 42f9330, before the blocks were drawn | | | | `.ci/run` |
+| Logic through the stock OpenROAD flow | 1830 cells, 33655 um2, 0 routing violations, setup and hold slack 0.268 and 0.145 ns at the slow corner and 1.609 and 0.116 ns at the fast one with a 5 % derate | | | | flow |
+| Lane with D at the routed logic's arrival | 0 errors in 166 bits at tt and ss_hot with D arriving 0.17 to 0.26 ns and 1.55 to 2.28 ns after CK312, either side of the routed 0.44 to 1.19 ns | | | | `make data-arrival` |
+| CI wall time | 2623 s from a clean clone on 8 cores (commit c2b76a4, with the flow bench), while a release run of `signoff/lane.toml` shared the machine; 2415 s on commit 58823a6 | | | | `.ci/run` |
 
 The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.69 UI and 107 mV at ss_hot and 0.73 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic lane of the CI run on commit 42f9330. Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
 
