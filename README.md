@@ -44,7 +44,9 @@ The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
 | Logic through the stock OpenROAD flow | 1830 cells, 33655 um2, 0 routing violations, setup and hold slack 0.268 and 0.145 ns at the slow corner and 1.609 and 0.116 ns at the fast one with a 5 % derate | | | | flow |
 | Lane with D at the routed logic's arrival | 0 errors in 166 bits at tt and ss_hot with D arriving 0.17 to 0.26 ns and 1.55 to 2.28 ns after CK312, either side of the routed 0.44 to 1.19 ns | | | | `make data-arrival` |
-| CI wall time | 2623 s from a clean clone on 8 cores (commit c2b76a4, with the flow bench), while a release run of `signoff/lane.toml` shared the machine; 2415 s on commit 58823a6 | | | | `.ci/run` |
+| CI wall time | 2270 s from a clean clone on 8 cores (commit 83ab62c, with the flow bench), while a release run of `signoff/lane.toml` shared the machine for most of it; 2623 s on commit c2b76a4 under the same load | | | | `.ci/run` |
+
+Both configurations end in `SIGNOFF PASS` in the CI runs on commits c2b76a4 and 83ab62c, and every row of the specification is met. `signoff/pending` still holds six budgets of the plan (multiplexer edge, trim step, detector, lane and dcc CPU cost, and the model's trim gain at ss_cold), none with the three recorded attempts that would show it out of reach, so no release is cut. `signoff run signoff/mux.toml --release` printed `SIGNOFF PASS mux`. `signoff run signoff/lane.toml --release`, run beside a CI run on the same 8 cores, ended in time-outs of the lane, lane4, margin and dcc benches (15 of 28 rows measured) and was stopped before its faults, so it has no verdict and must be run again on an idle machine.
 
 The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.69 UI and 107 mV at ss_hot and 0.73 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic lane of the CI run on commit 42f9330. Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
 
