@@ -959,7 +959,7 @@ Logic implementation
 
 ``flow/run.py`` (``make flow``, and the ``flow`` bench of ``signoff/lane.toml``) takes the RTL through the stock OpenROAD flow on the ihp-sg13g2 platform with ``flow/config.mk`` and ``flow/lane_logic.sdc``, repairing the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners together. It then times the routed design with its extracted parasitics one corner at a time, with a 5 % derate (``set_timing_derate -early 0.95`` and ``-late 1.05``, read back from the applied constraints), and reads the routing violations from the detailed router's report. The SDC gives CK312 a 3.2 ns period, treats ``word`` as a two-cycle path, and constrains ``d[7:0]`` to the lane's capture on the next CK312 rising edge with 0.25 ns of setup and a hold of -0.1 ns at the pins (Data path). The asynchronous inputs ``rst_n``, ``bias_ready`` and ``dcd_out`` pass two-flop synchronisers and are not timed.
 
-Routed result of ``nice -n 19 make flow`` (two OpenROAD threads, on the present RTL):
+Routed result of the flow bench in the clean-clone CI run on commit c2b76a4 (two OpenROAD threads), which equals that of ``nice -n 19 make flow`` run earlier on the same RTL:
 
 .. list-table::
    :header-rows: 1
@@ -981,12 +981,12 @@ Routed result of ``nice -n 19 make flow`` (two OpenROAD threads, on the present 
    * - D[7:0] arrival after the CK312 edge at ``ck312``, fast corner
      - 0.442 to 0.504 ns
    * - Flow run time
-     - 491 s summed over the stage logs, 9 min 5 s wall time with a CI run sharing the machine
+     - 533 s summed over the stage logs (491 s in the earlier ``make flow``, 9 min 5 s wall time, with a CI run sharing the machine)
 
 Routed data arrival
 ^^^^^^^^^^^^^^^^^^^
 
-``make data-arrival`` runs lane14 at tt and at ss_hot with each D line behind 0 and 4 kit delay gates (sg13g2_dlygate4sd3_1) after the bench's flip-flops, which brackets the routed logic's D arrival of 0.442 to 1.187 ns from both sides. Each run prints the earliest and latest D0 transition after the lane's CK312 rising edge at its pins. Results of that target on the present tree, extracted, 166 bits compared in each run:
+``make data-arrival`` runs lane14 at tt and at ss_hot with each D line behind 0 and 4 kit delay gates (sg13g2_dlygate4sd3_1) after the bench's flip-flops, which brackets the routed logic's D arrival of 0.442 to 1.187 ns from both sides. Each run prints the earliest and latest D0 transition after the lane's CK312 rising edge at its pins. Results of ``signoff sim signoff/lane.toml lane14 --corner tt,ss_hot --at delay_cells=0,4 -j 4 --out build/arrival``, the command that the target runs, on the tree of commit 724f3bc before the target's own check was added, extracted, 166 bits compared in each run:
 
 .. list-table::
    :header-rows: 1

@@ -183,22 +183,30 @@ def average(time, value, start):
     return np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-def first_rising(time, value, level, after):
-    """Time of the first upward crossing of `level` after `after`, interpolated between samples."""
-    crossings = np.flatnonzero((value[:-1] <= level) & (value[1:] > level) & (time[1:] > after))
-    if not len(crossings):
-        raise RuntimeError("no rising edge after the reset release")
-    index = crossings[0]
+def interpolated(time, value, level, index):
+    """Times at which `value` reaches `level` between samples index and index + 1."""
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising(value, level):
+    """Sample indices after which `value` rises through `level`."""
+    return np.flatnonzero((value[:-1] <= level) & (value[1:] > level))
+
+
+def first_rising(time, value, level, after):
+    """Time of the first upward crossing of `level` after `after`, interpolated between samples."""
+    index = rising(value, level)
+    index = index[time[index + 1] > after]
+    if not len(index):
+        raise RuntimeError("no rising edge after the reset release")
+    return interpolated(time, value, level, index[:1])[0]
 
 
 def crossings(time, value, level):
     """Times at which `value` crosses `level` in either direction, interpolated between samples."""
     below = value < level
-    index = np.flatnonzero(below[:-1] != below[1:])
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return interpolated(time, value, level, np.flatnonzero(below[:-1] != below[1:]))
 
 
 def data_arrival(time, clock, data, level, after):
@@ -207,9 +215,7 @@ def data_arrival(time, clock, data, level, after):
     Each data crossing is taken against the last rising clock crossing before it, so a delay is never
     longer than a clock period. At least two data crossings are needed.
     """
-    rising = np.flatnonzero((clock[:-1] <= level) & (clock[1:] > level))
-    fraction = (level - clock[rising]) / (clock[rising + 1] - clock[rising])
-    edges = time[rising] + fraction * (time[rising + 1] - time[rising])
+    edges = interpolated(time, clock, level, rising(clock, level))
     edges = edges[edges > after]
     changes = crossings(time, data, level)
     if len(edges) < 2:
