@@ -13,14 +13,17 @@ XLIM2P LIM_N LIM1_P LIMSRC VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p 
 XLIM2N LIM_P LIM1_N LIMSRC VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XLIMTAIL LIMSRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=3 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 3x unit, 300 uA
 
-* first pole on the second stage's loads
+* three-pole filter
+* Three short poles replace two long ones. For the same settling time they leave far less of the
+* 1.25 GHz ripple, so both hold at every corner.
 XRLIMP VDD LIM_P VSS rppd w=6u l=30.4u b=0 $ 1.33 kohm, 0.4 V swing, wide because its mismatch adds straight to the offset
 XRLIMN VDD LIM_N VSS rppd w=6u l=30.4u b=0
-XCLIM LIM_P LIM_N cap_cmim w=43.2u l=43.2u $ 2.8 pF across, 7.5 ns with the loads
-
-* second pole on the preamplifier gates
-XRFILP LIM_P FIL_P VSS rppd w=0.5u l=10.6u b=0 $ 5.5 kohm
-XRFILN LIM_N FIL_N VSS rppd w=0.5u l=10.6u b=0
+XCLIM LIM_P LIM_N cap_cmim w=25.8u l=25.8u $ 1 pF across, 2.7 ns with the loads
+XRMIDP LIM_P MID_P VSS rppd w=1u l=5.6u b=0 $ 1.5 kohm
+XRMIDN LIM_N MID_N VSS rppd w=1u l=5.6u b=0
+XCMID MID_P MID_N cap_cmim w=15.8u l=15.8u $ 0.375 pF across
+XRFILP MID_P FIL_P VSS rppd w=0.5u l=5.6u b=0 $ 3 kohm into the preamplifier gates
+XRFILN MID_N FIL_N VSS rppd w=0.5u l=5.6u b=0
 
 * preamplifier
 XPREP PRE_N FIL_P PRESRC VSS sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u $ 160 um2 a side for 0.44 mV sigma, 1.3 pF of gate
@@ -29,10 +32,19 @@ XPRETAIL PRESRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8
 XRPREP VDD PRE_P VSS rppd w=2u l=46.4u b=0 $ 6 kohm, 0.3 V drop keeps the pair saturated, wide for matching
 XRPREN VDD PRE_N VSS rppd w=2u l=46.4u b=0
 
+* second gain stage
+* The latch's small pairs have millivolts of offset, and their kickback reached the filter as a 2 mV
+* spike on each strobe. A second stage divides both by its gain of about four.
+XAMPP AMP_N PRE_P AMPSRC VSS sg13_lv_nmos w=40u l=1u ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u $ 40 um2 a side, its offset divided by the first stage's gain
+XAMPN AMP_P PRE_N AMPSRC VSS sg13_lv_nmos w=40u l=1u ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u
+XAMPTAIL AMPSRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ unit, 100 uA
+XRAMPP VDD AMP_P VSS rppd w=2u l=46.4u b=0 $ 6 kohm
+XRAMPN VDD AMP_N VSS rppd w=2u l=46.4u b=0
+
 * strobed latch, reset while DCD_CLK is low
 XSTAIL STAIL DCD_CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSINP SX_N PRE_P STAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ 8 um2, 2 mV sigma before the preamplifier's gain
-XSINN SX_P PRE_N STAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
+XSINP SX_N AMP_P STAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ 8 um2, 2 mV sigma before two stages of gain
+XSINN SX_P AMP_N STAIL VSS sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 XSXP SO_N SO_P SX_N VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSXN SO_P SO_N SX_P VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSPP SO_N SO_P VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -48,7 +60,7 @@ XBPN SET_P SO_P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 XBNP SET_N SO_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XBNN SET_N SO_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* hold latch, DCD_OUT high when PRE_P won
+* hold latch, DCD_OUT high when AMP_P won
 XHP1 HMID SET_P VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XHP2 HOLD HOLD_B HMID VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XHN1 HOLD SET_P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -329,7 +329,7 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - ``lowstack.dutytrim``, schematic
    * - Gate trim DAC step
      - at most 0.3 % at the corner of highest gain
-     - 0.352 % at tt, missed
+     - 0.352 % at tt, missed (out of reach, see ``signoff/pending``)
      - ``lowstack.dutytrim``, schematic
    * - Coupling network
      - loss at most 1.5 dB, corner 20 to 50 MHz
@@ -349,7 +349,7 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - ``latch_clock_q``, extracted
    * - Multiplexer
      - at most 4 mA each, 20-80 % edge at most 80 ps
-     - 3.69 mA at tt, edge 100 to 104 ps on average over the corners, edge missed
+     - 3.69 mA at tt, edge 100.1 ps (rise) and 100.3 ps (fall) at tt, edge missed (out of reach, see ``signoff/pending``)
      - muxdrv4, extracted
    * - Driver
      - 16 mA constant tail, post 0 to 15 units of 16/52 mA
@@ -357,7 +357,7 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - driver, schematic
    * - Duty detector
      - offset sigma at most 0.6 mV, ripple at most 0.5 mV pp, settling in 60 ns
-     - missed, see Duty trim and detector
+     - ripple 0.17 to 0.38 mV pp and settling 40.8 to 49.7 ns at the four corners; offset -4.6 to +2.3 mV in three mismatch samples at tt, missed (out of reach, see ``signoff/pending``)
      - ``benches/dcc_detector.sp``, schematic
    * - Lane
      - at most 60 mA (72 mW), stretch 100 mW
@@ -467,39 +467,39 @@ The detector figures below come from ``benches/dcc_detector.sp``, run once at ea
      - ss_cold
      - ff_cold
    * - Ripple at the filter output
-     - 0.48 mV pp
-     - 0.40 mV pp
+     - 0.26 mV pp
+     - 0.17 mV pp
+     - 0.17 mV pp
      - 0.38 mV pp
-     - 0.58 mV pp
    * - Settling time
-     - 54 ns
-     - 65 ns
-     - 62 ns
-     - 48 ns
+     - 45.6 ns
+     - 49.7 ns
+     - 48.1 ns
+     - 40.8 ns
    * - Limiter amplitude (differential, either sign)
      - 400 mV
      - 427 mV
      - 402 mV
      - 374 mV
    * - Offset at the filter output, nominal
-     - -0.29 mV
-     - -0.25 mV
-     - -0.15 mV
-     - -0.31 mV
+     - 0.03 mV
+     - 0.04 mV
+     - 0.01 mV
+     - 0.03 mV
    * - Input capacitance a pad
      - 10.3 fF
-     - 10.0 fF
+     - 9.9 fF
      - 10.9 fF
      - 10.7 fF
    * - Supply current
-     - 0.61 mA
-     - 0.59 mA
-     - 0.57 mA
-     - 0.63 mA
+     - 0.71 mA
+     - 0.68 mA
+     - 0.66 mA
+     - 0.74 mA
 
-The settling time exceeds the plan's 60 ns at ss_hot and ss_cold, and the ripple exceeds 0.5 mV pp at ff_cold, because both filter poles follow the rppd and cap_cmim corners. The nominal offset stays within 0.31 mV.
+The filter has three poles (1.33 kohm loads with 1 pF across, then 1.5 kohm with 0.375 pF across, then 3 kohm into the preamplifier's gates), and a second gain stage sits between the preamplifier and the strobed latch. The earlier filter had two poles, at 9.4 and 3.5 ns rather than the two 7.5 ns poles intended, because its second resistor loaded the first node. It settled in 65 ns at ss_hot and left 0.58 mV pp at ff_cold. Two poles cannot hold both, because the ripple falls with the square of the time constant while the settling time grows with it. The latch's kickback reached the filter as a 2 mV spike after each strobe. Behind the second stage it is 0.32 mV pp, and it decays before the next strobe. On the dcc bench at tt with the 45/55 clock (``signoff sim signoff/lane.toml dcc --corner tt --samples 0 --at clk_duty=0.45``, extracted) the new detector made the same ten decisions as the earlier one and gave 0.0119 UI of even-to-odd mismatch in both cases.
 
-With the kit's mismatch (detector bench at tt, seeds 1 to 3 of a development header with the mismatch sections) the offset was -5.9, +0.3 and +1.6 mV, of which the level for the balanced wave was +3.6, -0.5 and -2.4 mV. This is far above the 0.6 mV sigma of the plan. A static offset moves the searches on 8'h55 and 8'hAA in opposite directions and leaves their average. Two dcc mismatch samples at tt with the earlier, narrower detector loads showed this: codes 22 and 30 gave 26 and 0.0099 UI on a 45/55 clock, and codes 9 and 2 gave 6 and 0.0061 UI on a 55/45 clock. The offset does bring one search closer to an end of the range, where the loop raises its failure flag.
+With the kit's mismatch (detector bench at tt, samples 1 to 3 of a configuration outside the repository with the kit's mismatch libraries) the offset is -4.6, +0.5 and +2.3 mV, against -5.9, +0.3 and +1.6 mV for the earlier cell. The second gain stage cut the comparator's share of it (the latch's 2 um cross-coupled pairs) from -2.3, -0.2 and -0.8 mV to -1.1, 0.0 and 0.0 mV, and the rest is the limiter's level for the balanced wave (+3.6, -0.5 and -2.4 mV). Runs that gave mismatch to one group of devices at a time put about 1.4 mV rms on each limiter pair at the filter. The first pair (4 um by 0.13 um, about 5.4 mV sigma a device) would need about five times its area to bring the detector to 0.6 mV sigma, and every micron of its width adds 2.8 fF to the pad's 10.3 fF. A longer second pair and a first stage at twice the current were tried and moved the offset by less than 0.1 mV. A static offset moves the searches on 8'h55 and 8'hAA in opposite directions and leaves their average, so the loop's two-byte average is the chopping that removes it. Two dcc mismatch samples at tt with the earlier, narrower detector loads showed this: codes 22 and 30 gave 26 and 0.0099 UI on a 45/55 clock, and codes 9 and 2 gave 6 and 0.0061 UI on a 55/45 clock. The offset does bring one search closer to an end of the range, where the loop raises its failure flag.
 
 The trim figures below come from ``lowstack/dutytrim.py`` (schematic, nominal), which runs the dcc bench's circuit on 8'h55 with a 50 % clock, one transient per code from its own operating point, and reads the even UI share at the driver output over six periods after 20 ns. The step of VBCK_P - VBCK_N is the DAC's DC output with the bias cell alone (development deck, operating point).
 
@@ -590,7 +590,7 @@ The table above was taken with 1.1 kohm offset resistors. The plan asks for at l
 
 The dcc bench (``benches/dcc.sp``, bench ``dcc`` in ``signoff/lane.toml``) runs the clock buffer, bias, gate trim, both coupling networks and multiplexers with the retimer as clock load, the tail DAC at post code 0, the driver, the pads, the detector and a 2 x 50 ohm far end with 200 fF a side. The clock comes through 50 ohm with 60 ps edges and starts at its mid-level, and the multiplexer inputs carry 8'h55 and then 8'hAA as CML levels through 150 ohm. The search in ``benches/dcc_search.ctl`` follows the duty loop rule, strobing DCD_CLK 72, 64, 56, 52 and 48 ns after the previous reading for bits 4 to 0, and ``lowstack/evenodd.py`` reads the result from the waveforms. The row's figure ``even_odd_ui`` is the even-to-odd UI mismatch at the driver output at the trained code, from the crossings of TXP - TXN, averaged over 8'h55 and 8'hAA. The crossing null and the pad-average null are straight-line fits of the crossing mismatch and of the plain average of TXP - TXN over the ten trial codes, and the detector's null lies half a code above the code that both searches end on. One run simulates 634 ns and took 442 to 507 s on one thread, and the deck of sample 1 at 45/55 from the clean-clone CI run on commit 7671e55 took 519 CPU s when run again by hand with three other single-thread runs on the machine.
 
-Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch), with the static replica and the 1.1 kohm offset resistors. The row's mismatch samples on the present cells are in the README's results. The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads. On the present cells (replica servo, 1.33 kohm), ``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45`` trained TRIM 25 on both bytes with 0.0070 UI of even-to-odd mismatch, where the link model trains the same clock to TRIM 28.
+Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch), with the static replica and the 1.1 kohm offset resistors. The row's mismatch samples on the present cells are in the README's results. The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads. On the present cells (replica servo, 1.33 kohm), ``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45`` trained TRIM 25 on both bytes with 0.0070 UI of even-to-odd mismatch. With the drawn blocks extracted the same command trains TRIM 25 with 0.0104 UI and its crossing null at code 25.7, and the link model trains the same clock to TRIM 26 (``signoff sim signoff/lane.toml model --corner ss_cold``). Before its even shares were read after the coupling had settled, the model trained it to TRIM 28.
 
 .. list-table::
    :header-rows: 1
@@ -1020,7 +1020,7 @@ Routed data arrival
 Link model
 ----------
 
-The link model (``lowstack/link.py``) is built at each corner from block simulations of the schematic (``lowstack/modelblocks.py``). The main deck holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the tail DAC at POST 15, the driver and the pads, with the retimer as clock load and the lane's wire estimates. The multiplexer inputs come from 150 ohm sources swinging 0.55 V below VDD and change only while their half is deselected, so every output edge is set by the clock. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated, so the current into them is the driver's Norton current. From it the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap. Three shorter runs with the clock pattern on the multiplexer give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock), and the main deck gives it at TRIM 16 (45/55). An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge.
+The link model (``lowstack/link.py``) is built at each corner from block simulations of the schematic (``lowstack/modelblocks.py``). The main deck holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the tail DAC at POST 15, the driver and the pads, with the retimer as clock load and the lane's wire estimates. The multiplexer inputs come from 150 ohm sources swinging 0.55 V below VDD and change only while their half is deselected, so every output edge is set by the clock. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated, so the current into them is the driver's Norton current. From it the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap. Three shorter runs with the clock pattern on the multiplexer give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock), and the main deck gives it at TRIM 16 (45/55). Each share is read after 32 clock periods (25.6 ns), four of the coupling's time constants at ss_cold, at the crossings of the current at which the main tap is split evenly. That current is the mean of the main deck's levels with the main tap held at one and at zero, so the share follows the pads' zero crossings even where the trim leaves the two halves' swings unequal. An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge.
 
 The model sums the edges at each slot start, delays every odd slot by the measured duty error (piecewise linear in TRIM through codes 0, 16 and 31, and linear in clock duty), and passes the current through the driver's output admittance, the channel's RLGC line and the far end (200 fF and 50 ohm a side). Its outputs are listed below.
 
@@ -1694,29 +1694,29 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 5.58
    * - Detector ripple (mV pp)
      - ``benches/dcc_detector.sp``
-     - 0.55
-     - 0.40
-     - 0.52
-     - 0.48
-     - 0.48
-     - 0.49
+     - 0.36
+     - 0.18
+     - 0.25
+     - 0.26
+     - 0.26
+     - 0.25
    * - Detector settling (ns)
      - ``benches/dcc_detector.sp``
-     - 46
-     - 67
-     - 63
-     - 53
-     - 56
-     - 57
+     - 37.6
+     - 52.9
+     - 51.3
+     - 44.1
+     - 45.7
+     - 46.5
    * - Detector offset, nominal (mV)
      - ``benches/dcc_detector.sp``
-     - -0.25
-     - -0.18
-     - -0.34
-     - -0.28
-     - -0.29
-     - -0.33
+     - 0.03
+     - 0.01
+     - 0.03
+     - 0.03
+     - 0.03
+     - 0.03
 
 The rows above the muxdrv4 rows come from runs made before the gate trim resistors changed, and the clock buffer and multiplexer bench then took VBCK from the static replica in the bias cell, which the replica servo has since replaced. Every one of those runs met its limits. The clock buffer and multiplexer bench has no limit in the runner, and its figures are given as printed.
 
-The muxdrv4, gate trim and detector rows come from later runs of the same runner on the present cells, except that the muxdrv4 runs had the 1.1 kohm trim resistors at code 16, where they carry no offset. At the crossed corners the multiplexer current with the servo stays within -8 % and +8 % of its 3.67 mA at tt. The gate trim holds at least 4.5 % either side of code 16 at every crossed corner, with 4.52 % above code 16 at ss_cold_bcs the least. The detector misses the plan's ripple at ss_cold_bcs (0.55 mV pp) and ff_hot_low (0.52 mV pp) and its settling at ff_cold_wcs (67 ns) and ff_hot_low (63 ns), so the runner marks those three runs as misses. They are listed with the detector's other misses in ``signoff/pending``.
+The muxdrv4, gate trim and detector rows come from later runs of the same runner on the present cells, except that the muxdrv4 runs had the 1.1 kohm trim resistors at code 16, where they carry no offset. At the crossed corners the multiplexer current with the servo stays within -8 % and +8 % of its 3.67 mA at tt. The gate trim holds at least 4.5 % either side of code 16 at every crossed corner, with 4.52 % above code 16 at ss_cold_bcs the least. The detector rows come from ``python3 -m lowstack.crossed --block "duty detector"`` on the three-pole detector with its second gain stage (schematic), which meets the plan's ripple and settling at every crossed corner. The earlier two-pole detector missed the ripple at ss_cold_bcs (0.55 mV pp) and ff_hot_low (0.52 mV pp) and the settling at ff_cold_wcs (67 ns) and ff_hot_low (63 ns).

@@ -153,8 +153,8 @@ Detector settling and ripple outside the plan at the corners (open)
 Duty loop at its end at ss_cold once the servo set VBCK
    With VBCK from the replica servo in place of the bias cell's static replica, the model bench at ss_cold (``signoff run signoff/lane.toml``, model, schematic blocks) left an even share of only 49.9 % at TRIM 31 for a 45/55 clock, so the RTL ran the 8'h55 search to code 31 and raised cause 2, and lane14 at ss_cold ran at TRIM 31 and POST 15 with the failure flag raised (it still compared 166 bits without error). The gate trim's range above code 16 was already short at ss_cold (3.92 % with 1.1 kohm offset resistors). The resistors are now 1.33 kohm, 8.8 mV a code, which gives 5.14 % below and 4.81 % above code 16 at ss_cold (``lowstack.dutytrim``, codes 0, 16 and 31), and the model bench at ss_cold then trains to TRIM 28 with no flag and 0.571 UI at 1e-12. The largest step grows to 0.35 % at ss_hot (codes 15 to 17), above the plan's 0.3 %.
 
-Link model's trim gain below the dcc bench's at ss_cold (open)
-   Before the servo, on the same cells (static replica, 1.1 kohm offset resistors), the dcc bench trained a 45/55 clock to TRIM 27 at ss_cold on the transistor detector (``signoff sim``, no mismatch), while the link model trained it to TRIM 30 (model bench), three codes apart. The model takes the even share from the zero crossings of the driver current at TRIM 0, 16 and 31 in short block decks and interpolates, and the dcc bench from the crossings of the pad voltage after its search. Where the difference comes from was not found. On the present cells (replica servo, 1.33 kohm offset resistors) the gap is the same, with TRIM 25 from the dcc bench (``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45``, schematic, 0.0070 UI at that code) and TRIM 28 from the model in the lane14 run at ss_cold of the clean-clone CI run on commit 7671e55. The lane benches train on the model, so at ss_cold they run about three codes (about 1 % of duty) above the code that the transistor detector chooses.
+Link model's trim gain below the dcc bench's at ss_cold
+   The link model trained a 45/55 clock to TRIM 28 at ss_cold (lane14 in the clean-clone CI run on commit 7671e55), while the dcc bench on the transistor detector trained it to TRIM 25 (``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45``, schematic). Before the replica servo the two were TRIM 30 and 27. The model's even shares were read too early and at the wrong level. Its block decks read them 18 clock periods (14.4 ns) after the clock started, a little over two of the coupling's 6.4 ns time constants at ss_cold, and at the midpoint of the output current's 5th and 95th percentiles. With the trim offset the two halves' swings differ, so that midpoint is not the current at which the main tap is split evenly. On the decks of the CI run on commit 83ab62c at ss_cold, reading after 40 periods moved the share at TRIM 31 from 50.66 % to 51.12 %, and taking the crossings at the balanced current of the main deck moved it to 51.43 %, against 51.62 % on the dcc bench's circuit (``python3 -m lowstack.dutytrim --corner ss_cold --duty 0.45 --codes 16 25 28 31``, which gave 46.70 % at TRIM 16 and the crossings balanced near TRIM 26.3). The model now reads the shares after 32 periods at the balanced current, and the model bench at ss_cold trains the same clock to TRIM 26 (``signoff sim signoff/lane.toml model --corner ss_cold``), while the dcc bench on the same cells with the drawn blocks extracted trains TRIM 25 with its crossing null at 25.7 (the dcc command above). Its block decks now cost 165 CPU s at ss_cold, where the lane14 run at tt before the change reported 103 s (both on a shared machine).
 
 Drawn latch's clock-to-Q over 100 ps
    The first extracted cml_latch gave 97 to 114 ps of clock-to-Q at the four corners (``signoff run signoff/mux.toml``, ``benches/latch_clock_q.sp``), against 78 to 91 ps on its schematic. Each row's Metal2 source and drain bars ran the whole row, dummies included, 0.33 um from the next bar, so the two outputs sat beside each other and beside the track and hold nodes, and every contact stripe was widened to 0.29 um over its whole finger. The bars now span only the units that they join, the output bars are 0.9 um from the source bar, the clock row's bars are 1.2 um apart with the common bar between track and hold, the tail has one ground bar, and stripes are widened only under their vias. The output columns are 0.4 um wide and the data buses start at the first data unit. This gave 84 to 98.7 ps on Magic's netlist, and 72 to 84.7 ps once the fingers were merged (next entry).
@@ -173,3 +173,18 @@ dcc transient stalled on the extracted blocks
 
 Derate refused by the flow's SDC reader
    Synthesis stopped at ``read_sdc`` with STA-0110, because OpenSTA takes the early and late derates of ``set_timing_derate`` in separate commands. The SDC and the timing script now give them in two lines.
+
+Multiplexer edge over 80 ps
+   The muxdrv4 bench gives a 20-80 % edge of 100.1 ps (rise) and 100.3 ps (fall) at tt at the main multiplexer's output into the driver, on the extracted multiplexer and coupling network (``signoff sim signoff/lane.toml muxdrv4 --corner tt``). With the clock nets saved, the clock buffer's output edge is 76 ps and the gate's after the coupling 75 to 76 ps, so the coupling costs amplitude (0.9 dB) but almost no edge, and the multiplexer and its load add the rest. A fit over three gate edges gives an output edge of about the root sum of squares of 0.95 times the gate edge and 70 ps, where 70 ps is the output pole of 150 ohm against about 340 fF, 187 fF of it the driver's main pair. Four changes were tried at tt. A second-stage pair of 50 um at 6.2 mA into 89 ohm, with the first stage at 1.8 mA into 264 ohm, gave 94.7 ps with the clock buffer at 7.49 mA, at the cost of 5 % of clock swing. A main pair of 96 um and post pair of 36 um in the driver gave 92.2 ps, and both together 86.8 ps, but the narrower pair lowers the tail node and the tail at code 0 fell from 14.91 to 14.03 mA at ss_hot. Only a 64 um main pair with the faster clock met 80 ps (78.2 ps at tt, 82.7 ps at ss_hot), and it cost the tail 1.3 mA at tt and 2.9 mA at ss_hot. None was kept. Within the 8 mA clock budget the gate edge reaches only 64 to 66 ps, while 80 ps at the output needs about 41 ps with the present load, and the load cannot fall because the multiplexer's swing (478 mV at ss_hot against 465 mV) and current (3.86 mA against 4 mA) are at their limits. The eye keeps its margin instead (muxdrv4 477 mV at ss_hot against 200 mV).
+
+Lane run over one CPU second a UI
+   On the extracted blocks, the lane14 deck at tt took 361.8 CPU s for 236.5 UI, 1.53 CPU s a UI (the deck of ``signoff sim signoff/lane.toml lane14 --corner tt``, rerun by hand beside six other single-thread jobs). Besides the solver settings above, a bit source of XSPICE flip-flops and gates with analog bridges (50 ps edges, with 16 fF for the kit flip-flops' clock pins) was tried in place of the kit cells on a copy of that deck. It compared the same 166 bits without error (eye 0.765 UI, 140.0 mV), but the digital events and bridge ramps nearly doubled the time points (11,827 against 6,405) and the run took 536 CPU s, so it was not kept. The rest is transistor evaluation on every iteration, most of it in the latch tree.
+
+dcc sample over five CPU minutes
+   The dcc deck at tt with the 45/55 clock (``signoff sim signoff/lane.toml dcc --corner tt --samples 0 --at clk_duty=0.45``, extracted blocks) took 469.7 CPU s, 7.8 minutes, for its 634 ns, rerun by hand. On copies of the deck, a 20 ps step limit with gminsteps=0 took 295 CPU s and made the same decisions (TRIM 24 on both bytes), but the coarser points moved even_odd_ui from 0.0119 to 0.0075 UI, so the crossings are no longer measured to the row's resolution. A truncation tolerance of 1 with the same limit took 498 CPU s and gave 0.0109 UI, and gminsteps=0 alone took 458 CPU s with the same figures to the last digit. None was kept. The transient's length is set by the strobe schedule, which follows the detector's settling.
+
+Gate trim step over 0.3 %
+   The range above code 16 is the sum of 15 steps, so 4.5 % at the corner of least gain and a largest step of 0.3 % at the corner of highest gain hold together only if every step is 0.3 % at every corner. With the present DAC the mean step above code 16 is 0.353, 0.357, 0.321 and 0.358 % at tt, ss_hot, ss_cold and ff_cold (``python3 -m lowstack.dutytrim``, schematic, full sweeps at tt and ss_cold), because the offset resistors move by -11 to +11 % over the corners while the cell current moves by -15 to +10 %, and the two cancel at ss_hot and ff_cold but not at ss_cold. The multiplexer also stretches the end steps to about 1.05 times the mean, so no linear DAC gets below about 0.31 % over all codes. Two further DACs were tried, each with the cell current set by a five-transistor loop that holds VBCK across an rppd reference resistor, so that the step is VBCK times a ratio of rppd resistors. With 35.6 kohm the steps were 0.28 to 0.29 % but the range above code 16 only 4.24 to 4.41 %. With 33.4 kohm the range held at every locked corner (4.51 % at tt the least) and the largest step was 0.308 % at codes 15 to 17 and 0.333 % over all codes (ss_hot), against 0.352 % and 0.371 % (tt) now. That DAC was not kept, because its range fell to 3.79 % at ff_cold_wcs, 4.22 % at ff_hot_low and 4.24 % at fs, where the present one holds 4.5 %. The gate clock swing is the clock buffer's IREF tail times rppd loads, so the offset must scale with IREF times rppd, which the present DAC does and a ratio of resistors does not.
+
+Detector filter slow at ss and rippling at ff_cold
+   The detector's two-pole filter settled in 65 ns at ss_hot and 62 ns at ss_cold and left 0.58 mV pp at ff_cold (``benches/dcc_detector.sp``), against 60 ns and 0.5 mV pp, and at the crossed corners it missed at ss_cold_bcs, ff_cold_wcs and ff_hot_low. Its 5.5 kohm second resistor loaded the first node, so the intended pair of 7.5 ns poles was really 9.4 and 3.5 ns, and with two poles the ripple falls with the square of the time constant while the settling time grows with it. The filter now has three shorter poles (1 pF across the limiter loads, then 1.5 kohm with 0.375 pF across, then 3 kohm into the preamplifier's gates), which give 0.17 to 0.38 mV pp and 40.8 to 49.7 ns at the locked corners and hold at every crossed corner. A second gain stage (40 um by 1 um pairs, gain 4.2, 0.1 mA) now sits ahead of the strobed latch, because the latch's 2 um cross-coupled pairs reached the filter almost undivided through the preamplifier's gain of 4.45 and kicked it by 2 mV at every strobe. The kick is now 0.32 mV pp and the latch's part of the offset fell from -2.3 to -1.1 mV in the worst of three mismatch samples at tt. The rest of the offset is the limiter's (-4.6 to +2.3 mV in all), whose first pair would need about five times its area, at 2.8 fF of pad load a micron of width. A first stage at twice the current, a longer second pair and a wider first pair each moved it by less than 0.1 mV.

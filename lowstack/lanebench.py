@@ -1,6 +1,7 @@
 """Transistor lane bench: PRBS7 from D[7:0] through pads and channel, run by signoff as lane14 and lane4."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -307,6 +308,7 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     from lowstack.channel import write_spice
     channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
     stop = CLOCK_START + RUN_UI * UI
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for attempt, solver in enumerate(SOLVERS):
         try:
             run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop, solver))
@@ -316,7 +318,10 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
                 raise
             (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
     settings["solver_retries"] = attempt
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(folder, bench, settings, vdd)
+    lane_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    figures.update(lane_cpu_s=lane_cpu, lane_cpu_s_per_ui=lane_cpu / RUN_UI)
 
     # model against transistors on the same window
     eye, _ = model.time_eye(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, RUN_UI,

@@ -32,7 +32,10 @@ HOLD_DROP = 0.2
 FAR_OHM = 50.0
 
 # transient schedule in clock periods
-SETTLE_PERIODS = 18
+# The duty is read after 32 periods (25.6 ns), four of the coupling's 6.4 ns time constants at
+# ss_cold. After 18 periods the even share at TRIM 31 still lacked 0.5 % of duty there.
+SETTLE_PERIODS = 32
+BARE_CLOCK_PERIODS = 9
 DUTY_PERIODS = 5
 STEP_PERIODS = 4
 MAX_STEP = "5p"
@@ -239,7 +242,7 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps):
 
 def clock_deck(header, netlist, ports, duty):
     """Clock buffer with its retimer and divider load but no coupling networks."""
-    stop = CLOCK_START + (SETTLE_PERIODS // 2 + DUTY_PERIODS) * PERIOD
+    stop = CLOCK_START + (BARE_CLOCK_PERIODS + DUTY_PERIODS) * PERIOD
     lines = [f"* clock buffer without coupling, clock duty {duty}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}" for name in LEVELS] + [""]
     lines += clock_front(ports, TRIM_CENTRE, duty, stop, coupling=False)
@@ -309,12 +312,17 @@ def crossings(time, value, level, rising):
     return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def even_duty(time, current, start, stop):
-    """Share of a clock period for which the clock pattern (in0 one, in1 zero) holds the output high."""
+def even_duty(time, current, start, stop, balanced):
+    """Share of a clock period for which the clock pattern (in0 one, in1 zero) holds the output high.
+
+    The output crosses `balanced`, the current at which the main tap is split evenly, so the share
+    is that of the pads' zero crossings even when a trim offset leaves the two halves' swings unequal.
+    """
     t, i = levels(time, current, start, stop)
-    middle = (np.percentile(i, 95) + np.percentile(i, 5)) / 2
-    rises = crossings(t, i, middle, True)
-    falls = crossings(t, i, middle, False)
+    if not np.percentile(i, 5) < balanced < np.percentile(i, 95):
+        raise BlockError(f"balanced level {balanced:.4g} A lies outside the output's swing")
+    rises = crossings(t, i, balanced, True)
+    falls = crossings(t, i, balanced, False)
     if len(rises) < 3 or len(falls) < 2:
         raise BlockError("too few output crossings to measure the duty")
     highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
@@ -382,6 +390,13 @@ def transmitter_figures(time, values):
     main = (main_step_rise - main_step_fall) / 2
     post = (post_step_rise - post_step_fall) / 2
 
+    # main held at one, then at zero, over the two periods before each of its steps
+    def held(period):
+        t, i = levels(time, current, reference(period - 2), reference(period))
+        return np.trapezoid(i, t) / (t[-1] - t[0])
+
+    balanced = (held(base + STEP_PERIODS) + held(base + 2 * STEP_PERIODS)) / 2
+
     gate_edge, gate_swing = edge_time(time, gate_p, *window)
     clock_edge, clock_swing = edge_time(time, ck_p, *window)
     mux_edge, _ = edge_time(time, mux_p - mux_n, *window)
@@ -390,7 +405,8 @@ def transmitter_figures(time, values):
         "shapes": shapes,
         "main_amplitude": main,
         "post_amplitude": post,
-        "even_duty": even_duty(time, current, *window),
+        "balanced_current": balanced,
+        "even_duty": even_duty(time, current, *window, balanced),
         "gate_edge": gate_edge,
         "gate_swing": gate_swing,
         "clock_edge_coupled": clock_edge,
@@ -438,9 +454,9 @@ def simulate(header, netlist, folder, workers=2):
     probes = {}
     for name in [f"trim_{code}" for code in TRIM_PROBES] + ["clock_probe"]:
         time, values = results[name]
-        probes[name] = even_duty(time, values[:, 1] - values[:, 0], *window)
+        probes[name] = even_duty(time, values[:, 1] - values[:, 0], *window, main["balanced_current"])
     time, values = results["clock"]
-    clock_window = (CLOCK_START + SETTLE_PERIODS // 2 * PERIOD, time[-1])
+    clock_window = (CLOCK_START + BARE_CLOCK_PERIODS * PERIOD, time[-1])
     bare_edge, bare_swing = edge_time(time, values[:, 0], *clock_window)
     frequency, values = results["impedance"]
     conductance, capacitance = output_admittance(frequency, values[:, 0], values[:, 1])
