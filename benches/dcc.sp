@@ -89,10 +89,16 @@ CWVBCKP VBCK_P 0 20f
 CWVBCKN VBCK_N 0 20f
 
 * retimer and divider input as the other clock loads
-VEVEN EVEN 0 {vdd}
-VEVENB EVEN_B 0 0
-VODD ODD 0 0
-VODDB ODD_B 0 {vdd}
+* Each static input comes through 1 kohm, as the trim inputs do. Fed straight from its source, the
+* latch's gate current stalled the transient at 65 ns in two mismatch samples (timestep too small).
+VEVEN EVEN_SRC 0 {vdd}
+VEVENB EVEN_B_SRC 0 0
+VODD ODD_SRC 0 0
+VODDB ODD_B_SRC 0 {vdd}
+REVEN EVEN_SRC EVEN 1k
+REVENB EVEN_B_SRC EVEN_B 1k
+RODD ODD_SRC ODD 1k
+RODDB ODD_B_SRC ODD_B 1k
 XRETIMER EVEN EVEN_B ODD ODD_B CK_P CK_N VBN RM0_P RM0_N RM1_P RM1_N RP0_P RP0_N RP1_P RP1_N VDD 0 retimer
 CDIVP CK_P 0 10f
 CDIVN CK_N 0 10f

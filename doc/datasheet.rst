@@ -54,7 +54,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
 Specification
 -------------
 
-Every row of the specification that signoff holds, with its figure at each corner from the clean-clone CI runs on commits 58823a6 and c2b76a4 (``signoff run signoff/lane.toml``, the same figures in both, with the flow rows from c2b76a4). Each row is met. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
+Every row of the specification that signoff holds, with its figure at each corner from the release run on commit 93221ef (``signoff run signoff/lane.toml --release``) on an otherwise idle machine. That run lost one dcc sample to a stalled transient, and the dcc row comes from the release run after the fix (see Duty trim and detector). Each row is met. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
 
 .. list-table::
    :header-rows: 1
@@ -111,15 +111,15 @@ Every row of the specification that signoff holds, with its figure at each corne
    * - ``lane_14db_eye_width``
      - at least 0.5 UI
      - 
-     - 0.691
-     - 0.732
+     - 0.748
+     - 0.754
      - 
      - extracted
    * - ``lane_14db_eye_height``
      - at least 40 mV
      - 
-     - 107
-     - 134
+     - 122
+     - 140
      - 
      - extracted
    * - ``muxdrv_4db_eye_height``
@@ -168,15 +168,15 @@ Every row of the specification that signoff holds, with its figure at each corne
      - at least 0.3 UI
      - 
      - 0.567
-     - 0.569
+     - 0.578
      - 
      - model
    * - ``model_agreement_14db``
      - at most 20 %
-     - 3.64
-     - 13.4
-     - 9.56
-     - 0.609
+     - 0.159
+     - 5.33
+     - 6.63
+     - 0.817
      - extracted against model
    * - ``logic_failures``
      - at most 0 cases
@@ -187,7 +187,7 @@ Every row of the specification that signoff holds, with its figure at each corne
      - RTL
    * - ``logic_cases``
      - at least 8 cases
-     - 14.0
+     - 14
      - 
      - 
      - 
@@ -222,7 +222,7 @@ Every row of the specification that signoff holds, with its figure at each corne
      - routed
    * - ``flow_fast_setup_slack``
      - at least 0 ns
-     - 1.609
+     - 1.61
      - 
      - 
      - 
@@ -243,31 +243,31 @@ Every row of the specification that signoff holds, with its figure at each corne
      - routed
    * - ``lane_power``
      - at most 100 mW, stretch
-     - 36.0
+     - 36.1
      - 
      - 
      - 
      - extracted
    * - ``model_4db_dj``
      - at most 0.08 UI, stretch
-     - 0.0334
-     - 0.0358
-     - 0.0369
-     - 0.037
+     - 0.0364
+     - 0.0382
+     - 0.0372
+     - 0.0361
      - model
    * - ``coupling_clock_loss``
      - printed (dB), stretch
-     - 0.976
-     - 0.868
-     - 0.884
-     - 1.12
+     - 0.978
+     - 0.87
+     - 0.893
+     - 1.11
      - model
    * - ``coupling_edge_cost``
      - printed (ps), stretch
-     - 6.16
-     - 7.80
-     - 6.94
-     - 4.57
+     - 6.4
+     - 7.92
+     - 7.13
+     - 4.95
      - model
 
 Power and energy
@@ -378,10 +378,10 @@ Figures
      - ``python3 -m lowstack.figures channel``, from the channel model
    * - ``doc/figures/eye_lane14_tt.png``
      - far-end eye of the transistor lane at tt on the 14 dB channel
-     - ``make lane``, schematic lane of an earlier run (see Link model)
+     - lane14 at tt in the release run of ``signoff/lane.toml`` on commit 93221ef, drawn by ``lowstack/lanebench.py``, extracted blocks
    * - ``doc/figures/bathtub_14db_ss_hot.png``
      - bathtub of the 14 dB channel at ss_hot
-     - ``python3 -m lowstack.modelbench bathtub --corner ss_hot``, model
+     - ``python3 -m lowstack.modelbench bathtub --corner ss_hot --model M``, where M is the link model that the release run on commit 93221ef built at ss_hot from the extracted blocks, model
    * - ``doc/figures/training_trace.png``
      - the RTL's training on the nominal link model
      - ``make figure-training``, RTL and model
@@ -590,7 +590,7 @@ The table above was taken with 1.1 kohm offset resistors. The plan asks for at l
 
 The dcc bench (``benches/dcc.sp``, bench ``dcc`` in ``signoff/lane.toml``) runs the clock buffer, bias, gate trim, both coupling networks and multiplexers with the retimer as clock load, the tail DAC at post code 0, the driver, the pads, the detector and a 2 x 50 ohm far end with 200 fF a side. The clock comes through 50 ohm with 60 ps edges and starts at its mid-level, and the multiplexer inputs carry 8'h55 and then 8'hAA as CML levels through 150 ohm. The search in ``benches/dcc_search.ctl`` follows the duty loop rule, strobing DCD_CLK 72, 64, 56, 52 and 48 ns after the previous reading for bits 4 to 0, and ``lowstack/evenodd.py`` reads the result from the waveforms. The row's figure ``even_odd_ui`` is the even-to-odd UI mismatch at the driver output at the trained code, from the crossings of TXP - TXN, averaged over 8'h55 and 8'hAA. The crossing null and the pad-average null are straight-line fits of the crossing mismatch and of the plain average of TXP - TXN over the ten trial codes, and the detector's null lies half a code above the code that both searches end on. One run simulates 634 ns and took 442 to 507 s on one thread, and the deck of sample 1 at 45/55 from the clean-clone CI run on commit 7671e55 took 519 CPU s when run again by hand with three other single-thread runs on the machine.
 
-Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch), with the static replica and the 1.1 kohm offset resistors. The row's mismatch samples on the present cells are in the README's results. The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads. On the present cells (replica servo, 1.33 kohm), ``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45`` trained TRIM 25 on both bytes with 0.0070 UI of even-to-odd mismatch. With the drawn blocks extracted the same command trains TRIM 25 with 0.0104 UI and its crossing null at code 25.7, and the link model trains the same clock to TRIM 26 (``signoff sim signoff/lane.toml model --corner ss_cold``). Before its even shares were read after the coupling had settled, the model trained it to TRIM 28.
+Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch), with the static replica and the 1.1 kohm offset resistors. The row's mismatch samples on the present cells are in the README's results. The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads. On the present cells (replica servo, 1.33 kohm), ``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45`` trained TRIM 25 on both bytes with 0.0070 UI of even-to-odd mismatch. With the drawn blocks extracted and the earlier two-pole detector, the same command trains TRIM 25 with 0.0104 UI and its crossing null at code 25.7, and the link model trains the same clock to TRIM 26 (``signoff sim signoff/lane.toml model --corner ss_cold``). Before its even shares were read after the coupling had settled, the model trained it to TRIM 28. The retimer's static inputs come through 1 kohm each, because fed straight from their sources they stalled one mismatch sample at 65 ns (timestep too small).
 
 .. list-table::
    :header-rows: 1

@@ -23,20 +23,21 @@ The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
 | PRBS7 errors, 14 dB channel, bits compared | 0 in 166 | 0 in 166 | 0 in 166 | 0 in 166 | lane14, transistor lane, extracted blocks |
-| TRIM and POST from the RTL on the model | 27, 12 | 28, 12 | 28, 12 | 26, 12 | lane14 |
-| Far-end eye, 14 dB channel | 0.77 UI, 138 mV | 0.69 UI, 107 mV | 0.73 UI, 134 mV | 0.79 UI, 147 mV | lane14, transistor lane, extracted blocks |
-| Model eye width and its difference from the lane | 0.80 UI, 3.6 % | 0.78 UI, 13.4 % | 0.80 UI, 9.6 % | 0.80 UI, 0.6 % | lane14, model against transistor lane |
-| Latency, clock start to first far-end bit | 54.4 UI | 54.5 UI | 54.4 UI | 54.4 UI | lane14 |
-| Lane supply power (VDD, VDDMUX, IREF) | 36.0 mW | 31.6 mW | 30.6 mW | 40.8 mW | lane14 |
+| TRIM and POST from the RTL on the model | 25, 12 | 25, 12 | 26, 12 | 25, 12 | lane14 |
+| Far-end eye, 14 dB channel | 0.79 UI, 145 mV | 0.75 UI, 122 mV | 0.75 UI, 140 mV | 0.80 UI, 150 mV | lane14, transistor lane, extracted blocks |
+| Model eye width and its difference from the lane | 0.80 UI, 0.2 % | 0.79 UI, 5.3 % | 0.80 UI, 6.6 % | 0.80 UI, 0.8 % | lane14, model against transistor lane |
+| Latency, clock start to first far-end bit | 54.4 UI | 54.4 UI | 54.4 UI | 54.4 UI | lane14 |
+| Lane supply power (VDD, VDDMUX, IREF) | 36.1 mW | 31.7 mW | 30.7 mW | 40.9 mW | lane14 |
 | Multiplexer current, both cores | 7.44 mA | 6.69 mA | 6.65 mA | 8.19 mA | lane14 |
-| Eye width at an estimated 1e-12, 14 dB | 0.587 UI | 0.567 UI | 0.569 UI | 0.590 UI | model |
-| Deterministic jitter, 4 dB | 0.033 UI | 0.036 UI | 0.037 UI | 0.037 UI | model |
-| Coupling loss and added edge | 0.98 dB, 6.2 ps | 0.87 dB, 7.8 ps | 0.88 dB, 6.9 ps | 1.12 dB, 4.6 ps | model |
+| Eye width at an estimated 1e-12, 14 dB | 0.583 UI | 0.567 UI | 0.578 UI | 0.591 UI | model |
+| Deterministic jitter, 4 dB | 0.036 UI | 0.038 UI | 0.037 UI | 0.036 UI | model |
+| Coupling loss and added edge | 0.98 dB, 6.4 ps | 0.87 dB, 7.9 ps | 0.89 dB, 7.1 ps | 1.11 dB, 4.9 ps | model |
 | Far-end eye height, 4 dB, FFE off | 527 mV (0 errors in 136) | 477 mV (0 errors in 136) | 510 mV (0 errors in 136) | 534 mV (0 errors in 136) | muxdrv4 |
 | Multiplexer current, main core | 3.69 mA | 3.28 mA | 3.30 mA | 4.06 mA | muxdrv4 |
 | Multiplexer output edge 20-80 %, mean | 100 ps | 104 ps | 101 ps | 100 ps | muxdrv4 |
+| Lane CPU time a simulated UI, eight runs sharing the machine | 1.85 CPU s | 1.74 CPU s | 1.91 CPU s | 2.18 CPU s | lane14 |
 | Worst handoff setup and hold | 287 ps, 238 ps | 206 ps, 332 ps | 190 ps, 323 ps | 308 ps, 176 ps | margins |
-| PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.92 UI and 510 mV, TRIM 27 and POST 3, model 4.8 % wider | | | | lane4, transistor lane, extracted blocks |
+| PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.94 UI and 521 mV, TRIM 25 and POST 3, model 3.0 % wider | | | | lane4, transistor lane, extracted blocks |
 | De-emphasis at code 15, largest and smallest step | 7.38 dB, 0.70 dB, 0.38 dB | 7.35 dB, 0.68 dB, 0.39 dB | 7.36 dB, 0.69 dB, 0.38 dB | 7.38 dB, 0.71 dB, 0.37 dB | driver |
 | De-emphasis at code 0 | 0.01 dB | 0.01 dB | 0.02 dB | 0.02 dB | driver |
 | Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0100 UI (45/55, codes 24 and 25), 0.0081 UI (55/45, codes 7 and 8), no failure flag | | | | dcc |
