@@ -20,7 +20,7 @@ duty trim loop on the training byte, detector decisions, even and odd UI at the 
 
 * decision timing
 * A trial strobes once the gate bias and the detector filter have followed its code step. The
-* two-pole filter leaves a fixed fraction of each step, so the coarse bits wait longest, and the
+* filter leaves a fixed fraction of each step, so the coarse bits wait longest, and the
 * first trial of each byte starts from the operating point or from the byte's change.
 .param wait4=72n wait3=64n wait2=56n wait1=52n wait0=48n read=1.5n strobe=2n
 .param search={wait4+wait3+wait2+wait1+wait0+5*read}

@@ -54,7 +54,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
 Specification
 -------------
 
-Every row of the specification that signoff holds, with its figure at each corner from the release run on commit 93221ef (``signoff run signoff/lane.toml --release``) on an otherwise idle machine. That run lost one dcc sample to a stalled transient, and the dcc row comes from the release run after the fix (see Duty trim and detector). Each row is met. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
+Every row of the specification that signoff holds, with its figure at each corner from the release run on commit edb8bde (``signoff run signoff/lane.toml --release``, SIGNOFF PASS) on an otherwise idle machine. The release run on commit 93221ef gave the same figure for every other row and lost one dcc sample to a stalled transient (see Duty trim and detector). Each row is met. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ Every row of the specification that signoff holds, with its figure at each corne
      - schematic
    * - ``dcc_even_odd_mismatch``
      - at most 0.03 UI
-     - 0.01, worst of 12 samples
+     - 0.0197, worst of 12 samples
      - 
      - 
      - 
@@ -273,7 +273,7 @@ Every row of the specification that signoff holds, with its figure at each corne
 Power and energy
 ----------------
 
-At tt the lane draws 30.0 mA from VDD, VDDMUX and IREF, 36.0 mW, which is 14.4 pJ a bit at 2.5 Gb/s (lane14 in the clean-clone CI run on commit 58823a6, extracted). The far end's termination supply is not counted. The driver's 16 mA tail divides between its on-chip loads on VDD and the far-end termination, so only part of it appears in the lane's figure.
+At tt the lane draws 30.1 mA from VDD, VDDMUX and IREF, 36.1 mW, which is 14.5 pJ a bit at 2.5 Gb/s (lane14 in the release run on commit edb8bde, extracted). The far end's termination supply is not counted. The driver's 16 mA tail divides between its on-chip loads on VDD and the far-end termination, so only part of it appears in the lane's figure.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +300,8 @@ At tt the lane draws 30.0 mA from VDD, VDDMUX and IREF, 36.0 mW, which is 14.4 p
      - 0.32
      - margins, CI run on 58823a6, schematic
    * - Driver loads, tail DAC and duty detector
-     - 9.8
-     - the rest of the lane's 30.0 mA, not measured on its own
+     - 9.9
+     - the rest of the lane's 30.1 mA, not measured on its own
 
 Block budgets
 -------------
@@ -361,7 +361,7 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - ``benches/dcc_detector.sp``, schematic
    * - Lane
      - at most 60 mA (72 mW), stretch 100 mW
-     - 30.0 mA, 36.0 mW
+     - 30.1 mA, 36.1 mW
      - lane14, extracted
 
 Figures
@@ -441,7 +441,7 @@ Duty trim and detector
 
 The duty cycle is trimmed at the multiplexer gates, behind the coupling networks. The gate trim DAC holds VBCK_P and VBCK_N on two 1.1 kohm rppd resistors from VBCK. Sixteen PMOS cells of 3.1 uA feed each side, and 32 NMOS sink cells (binary weights 1 to 16 and one fixed cell on the P side) are steered by TRIM[4:0], a set bit to VBCK_N and a clear bit to VBCK_P. The sources and sinks cancel at VBCK, so the replica's operating point does not move with the code. Code 16 leaves VBCK_P = VBCK_N = VBCK, and each code above 16 raises VBCK_P - VBCK_N by one step, which lengthens the time that the P gates are above the N gates and so the even (in0) UI. The bias resistors of the P gates of both coupling networks return to VBCK_P and those of the N gates to VBCK_N. The clock buffer carries no trim.
 
-The duty detector takes the pads through two limiter stages, so that its average follows the crossing times rather than the unequal even and odd levels. The second stage's tail current is switched into 1.33 kohm loads with 2.8 pF across them (first pole), and 5.5 kohm resistors lead to the gates of a 160 um2 preamplifier pair (second pole). A strobed latch decides on the rising edge of DCD_CLK and resets while DCD_CLK is low. Its outputs pass inverters into a NOR hold latch, which drives DCD_OUT until the next decision.
+The duty detector takes the pads through two limiter stages, so that its average follows the crossing times rather than the unequal even and odd levels. The second stage's tail current is switched into 1.33 kohm loads with 1 pF across them (first pole), 1.5 kohm resistors with 0.375 pF across lead to the second pole, and 3 kohm resistors lead to the gates of a 160 um2 preamplifier pair (third pole). A second gain stage of 40 um2 pairs follows the preamplifier, and a strobed latch behind it decides on the rising edge of DCD_CLK and resets while DCD_CLK is low. Its outputs pass inverters into a NOR hold latch, which drives DCD_OUT until the next decision.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI runs on commits 58823a6 and c2b76a4 (`signoff run signoff/lane.toml`, the same figures in both), one row of the sign-off configuration at each corner, with the flow from c2b76a4. signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the release run on commit edb8bde (`signoff run signoff/lane.toml --release`, on an otherwise idle machine), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -40,16 +40,16 @@ The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.
 | PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.94 UI and 521 mV, TRIM 25 and POST 3, model 3.0 % wider | | | | lane4, transistor lane, extracted blocks |
 | De-emphasis at code 15, largest and smallest step | 7.38 dB, 0.70 dB, 0.38 dB | 7.35 dB, 0.68 dB, 0.39 dB | 7.36 dB, 0.69 dB, 0.38 dB | 7.38 dB, 0.71 dB, 0.37 dB | driver |
 | De-emphasis at code 0 | 0.01 dB | 0.01 dB | 0.02 dB | 0.02 dB | driver |
-| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0100 UI (45/55, codes 24 and 25), 0.0081 UI (55/45, codes 7 and 8), no failure flag | | | | dcc |
+| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0197 UI (45/55, searches ending at 23 and 25, code 24), 0.0118 UI (55/45, searches ending at 9 and 6, code 8), no failure flag | | | | dcc |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
 | Logic through the stock OpenROAD flow | 1830 cells, 33655 um2, 0 routing violations, setup and hold slack 0.268 and 0.145 ns at the slow corner and 1.609 and 0.116 ns at the fast one with a 5 % derate | | | | flow |
 | Lane with D at the routed logic's arrival | 0 errors in 166 bits at tt and ss_hot with D arriving 0.17 to 0.26 ns and 1.55 to 2.28 ns after CK312, either side of the routed 0.44 to 1.19 ns | | | | `make data-arrival` |
 | CI wall time | 2270 s from a clean clone on 8 cores (commit 83ab62c, with the flow bench), while a release run of `signoff/lane.toml` shared the machine for most of it; 2623 s on commit c2b76a4 under the same load | | | | `.ci/run` |
 
-Both configurations end in `SIGNOFF PASS` in the CI runs on commits c2b76a4 and 83ab62c, and every row of the specification is met. `signoff/pending` still holds six budgets of the plan (multiplexer edge, trim step, detector, lane and dcc CPU cost, and the model's trim gain at ss_cold), none with the three recorded attempts that would show it out of reach, so no release is cut. `signoff run signoff/mux.toml --release` printed `SIGNOFF PASS mux`. `signoff run signoff/lane.toml --release`, run beside a CI run on the same 8 cores, ended in time-outs of the lane, lane4, margin and dcc benches (15 of 28 rows measured) and was stopped before its faults, so it has no verdict and must be run again on an idle machine.
+`signoff run signoff/lane.toml --release` on commit edb8bde printed `SIGNOFF PASS lane` (28 of 28 specification rows, 3 of 3 faults, 29 minutes on 8 cores), and `signoff run signoff/mux.toml --release` printed `SIGNOFF PASS mux` on the same drawn blocks. The release run on commit 93221ef had failed on the dcc row, whose 55/45 sample 3 stalled at 65 ns. The retimer's static inputs in the dcc bench now come through 1 kohm, which fixed it. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge (100 ps against 80 ps), the gate trim's step (0.352 % against 0.3 %), the detector's offset (about 3.6 mV sigma against 0.6 mV), and the CPU cost of a lane run (1.53 CPU s a UI against 1) and of a dcc sample (7.8 CPU minutes against 5). No row of the specification rests on them.
 
-The lane power at tt is 36.0 mW, 14.4 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.69 UI and 107 mV at ss_hot and 0.73 UI and 134 mV at ss_cold, against 0.69 UI and 106 mV and 0.72 UI and 133 mV on the schematic lane of the CI run on commit 42f9330. Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
+The lane power at tt is 36.1 mW, 14.5 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.75 UI and 122 mV at ss_hot and 0.75 UI and 140 mV at ss_cold. Before the link model read its even shares after the coupling had settled, the lanes trained about two codes above the crossing null that the dcc bench finds at tt and ss_cold and gave 0.69 UI and 107 mV and 0.73 UI and 134 mV there (CI run on commit 83ab62c). Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
 
 ## Commands
 
@@ -85,7 +85,7 @@ The project needs the `signoff` command, which judges the benches at every corne
 | retimer | `cells/retimer.sp`, `cells/cml_latch.sp`, `layout/mux.py` | seven CML latches, master-slave and master-slave-master, the latch drawn |
 | driver | `cells/driver.sp`, `cells/tail_dac.sp` | main and post pairs on shared 2 x 50 ohm loads, 16 mA steered in units of 16/52 mA |
 | pad | `cells/pad.sp` | kit ESD diodes and pad metal, 200 fF at the pad's mean level |
-| duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, two-pole RC, strobed comparator |
+| duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, three-pole RC, two gain stages and a strobed comparator |
 | lane | `cells/lane.sp` | the blocks above with estimated wire capacitance on every net between blocks |
 | logic | `rtl/` | gearbox, PRBS7 source, registers, bring-up sequencer, duty loop and FFE preset search, in SystemVerilog |
 
