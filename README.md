@@ -45,9 +45,9 @@ The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.
 | Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
 | Logic through the stock OpenROAD flow | 1830 cells, 33655 um2, 0 routing violations, setup and hold slack 0.268 and 0.145 ns at the slow corner and 1.609 and 0.116 ns at the fast one with a 5 % derate | | | | flow |
 | Lane with D at the routed logic's arrival | 0 errors in 166 bits at tt and ss_hot with D arriving 0.17 to 0.26 ns and 1.55 to 2.28 ns after CK312, either side of the routed 0.44 to 1.19 ns | | | | `make data-arrival` |
-| CI wall time | 2270 s from a clean clone on 8 cores (commit 83ab62c, with the flow bench), while a release run of `signoff/lane.toml` shared the machine for most of it; 2623 s on commit c2b76a4 under the same load | | | | `.ci/run` |
+| CI wall time | 1854 s from a clean clone on 8 cores with nothing else running (commit a181283), `SIGNOFF PASS` on lane and mux, pytest 248 passed | | | | `.ci/run` |
 
-`signoff run signoff/lane.toml --release` on commit edb8bde printed `SIGNOFF PASS lane` (28 of 28 specification rows, 3 of 3 faults, 29 minutes on 8 cores), and `signoff run signoff/mux.toml --release` printed `SIGNOFF PASS mux` on the same drawn blocks. The release run on commit 93221ef had failed on the dcc row, whose 55/45 sample 3 stalled at 65 ns. The retimer's static inputs in the dcc bench now come through 1 kohm, which fixed it. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge (100 ps against 80 ps), the gate trim's step (0.352 % against 0.3 %), the detector's offset (about 3.6 mV sigma against 0.6 mV), and the CPU cost of a lane run (1.53 CPU s a UI against 1) and of a dcc sample (7.8 CPU minutes against 5). No row of the specification rests on them.
+`signoff run signoff/lane.toml --release` on commit edb8bde printed `SIGNOFF PASS lane` (28 of 28 specification rows, 3 of 3 faults, 29 minutes on 8 cores), and the clean-clone CI run on commit a181283 gave the same figure for every row, and `signoff run signoff/mux.toml --release` printed `SIGNOFF PASS mux` on the same drawn blocks. The release run on commit 93221ef had failed on the dcc row, whose 55/45 sample 3 stalled at 65 ns. The retimer's static inputs in the dcc bench now come through 1 kohm, which fixed it. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge (100 ps against 80 ps), the gate trim's step (0.352 % against 0.3 %), the detector's offset (about 3.6 mV sigma against 0.6 mV), and the CPU cost of a lane run (1.53 CPU s a UI against 1) and of a dcc sample (7.8 CPU minutes against 5). No row of the specification rests on them.
 
 The lane power at tt is 36.1 mW, 14.5 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.75 UI and 122 mV at ss_hot and 0.75 UI and 140 mV at ss_cold. Before the link model read its even shares after the coupling had settled, the lanes trained about two codes above the crossing null that the dcc bench finds at tt and ss_cold and gave 0.69 UI and 107 mV and 0.73 UI and 134 mV there (CI run on commit 83ab62c). Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
 
