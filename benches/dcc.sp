@@ -89,8 +89,8 @@ CWVBCKP VBCK_P 0 20f
 CWVBCKN VBCK_N 0 20f
 
 * retimer and divider input as the other clock loads
-* Each static input comes through 1 kohm, as the trim inputs do. Fed straight from its source, the
-* latch's gate current stalled the transient at 65 ns in two mismatch samples (timestep too small).
+* Each static input comes through 1 kohm, as the trim inputs do. Fed straight from their sources, these
+* inputs were where a mismatch sample stalled at 65 ns (timestep too small).
 VEVEN EVEN_SRC 0 {vdd}
 VEVENB EVEN_B_SRC 0 0
 VODD ODD_SRC 0 0

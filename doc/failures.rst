@@ -190,4 +190,4 @@ Detector filter slow at ss and rippling at ff_cold
    The detector's two-pole filter settled in 65 ns at ss_hot and 62 ns at ss_cold and left 0.58 mV pp at ff_cold (``benches/dcc_detector.sp``), against 60 ns and 0.5 mV pp, and at the crossed corners it missed at ss_cold_bcs, ff_cold_wcs and ff_hot_low. Its 5.5 kohm second resistor loaded the first node, so the intended pair of 7.5 ns poles was really 9.4 and 3.5 ns, and with two poles the ripple falls with the square of the time constant while the settling time grows with it. The filter now has three shorter poles (1 pF across the limiter loads, then 1.5 kohm with 0.375 pF across, then 3 kohm into the preamplifier's gates), which give 0.17 to 0.38 mV pp and 40.8 to 49.7 ns at the locked corners and hold at every crossed corner. A second gain stage (40 um by 1 um pairs, gain 4.2, 0.1 mA) now sits ahead of the strobed latch, because the latch's 2 um cross-coupled pairs reached the filter almost undivided through the preamplifier's gain of 4.45 and kicked it by 2 mV at every strobe. The kick is now 0.32 mV pp and the latch's part of the offset fell from -2.3 to -1.1 mV in the worst of three mismatch samples at tt. The rest of the offset is the limiter's (-4.6 to +2.3 mV in all), whose first pair would need about five times its area, at 2.8 fF of pad load a micron of width. A first stage at twice the current, a longer second pair and a wider first pair each moved it by less than 0.1 mV.
 
 dcc transient stalled again with the three-pole detector
-   In the release run of ``signoff/lane.toml`` on commit 93221ef, the dcc bench's 55/45 sample 3 at tt stopped at 65.2 ns with a timestep too small at the branch of the retimer's static input source ODD_B, so the row had no value and the run failed. Adding itl4=100 to the gear setting stalled at the same point. The trapezoidal rule with itl4=100 ran that sample but stalled 45/55 sample 2 at 65.1 ns, at the source of ODD. Each of the retimer's four static inputs now comes through 1 kohm, as the trim inputs do, with the gear setting unchanged. Samples 1 to 3 at both clocks then ran (``signoff sim signoff/lane.toml dcc --corner tt --samples 3 --at clk_duty=C``), and the three 45/55 samples gave the release run's codes and mismatch within 0.0001 UI.
+   In the release run of ``signoff/lane.toml`` on commit 93221ef, the dcc bench's 55/45 sample 3 at tt stopped at 65.2 ns with a timestep too small at the branch of the retimer's static input source ODD_B, so the row had no value and the run failed. Adding itl4=100 to the gear setting stalled at the same point. The trapezoidal rule with itl4=100 ran that sample but stalled 45/55 sample 2 at 65.1 ns, at the source of ODD. Each of the retimer's four static inputs now comes through 1 kohm, as the trim inputs do, with the gear setting unchanged. Samples 1 to 3 at both clocks then ran (``signoff sim signoff/lane.toml dcc --corner tt --samples 3 --at clk_duty=C``), and the three 45/55 samples gave the release run's codes and mismatch within 0.0001 UI. The release run on commit edb8bde then ran all twelve samples.
