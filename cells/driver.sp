@@ -9,7 +9,7 @@ XMP OUT_N MAIN_P TAIL_MAIN VSS sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.32p as=25
 XMN OUT_P MAIN_N TAIL_MAIN VSS sg13_lv_nmos w=128u l=0.13u ng=32 ad=24.32p as=25.52p pd=140.2u ps=148.8u  $ tail 50 mV above vdsat at ss_cold
 
 * post pair, crossed to subtract
-XPP OUT_P POSTIN_P TAIL_POST VSS sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u  $ post tail level with main tail at code 15
-XPN OUT_N POSTIN_N TAIL_POST VSS sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u  $ post tail level with main tail at code 15
+XPP OUT_P POSTIN_P TAIL_POST VSS sg13_lv_nmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  $ 6.2 mA at code 31, tail above vdsat at ss_cold
+XPN OUT_N POSTIN_N TAIL_POST VSS sg13_lv_nmos w=64u l=0.13u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u  $ 6.2 mA at code 31, tail above vdsat at ss_cold
 
 .ends driver

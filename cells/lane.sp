@@ -1,8 +1,8 @@
-.subckt lane D0 D1 D2 D3 D4 D5 D6 D7 CK312 RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 POST0 POST1 POST2 POST3
-+ DCD_CLK CKIN_P CKIN_N IREF TXP TXN DCD_OUT VDD VDDMUX VSS
+.subckt lane D0 D1 D2 D3 D4 D5 D6 D7 CK312 RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 POST0 POST1 POST2 POST3 POST4
++ SWING DCD_EN DCD_CLK CKIN_P CKIN_N IREF TXP TXN DCD_OUT VDD VDDMUX VSS
 
 * bias and clock
-xbias IREF VBN VDD VSS bias
+xbias IREF VBN VBT VDD VSS bias
 xservo GMAIN_P GMAIN_N VBN VBCK VDD VSS replica_servo
 xclock CKIN_P CKIN_N VBN CK_P CK_N VDD VSS clock_buffer
 xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD VSS gate_trim
@@ -20,7 +20,7 @@ xmux_main MAIN0_P MAIN0_N MAIN1_P MAIN1_N GMAIN_P GMAIN_N DMAIN_P DMAIN_N VDDMUX
 xmux_post POST0_P POST0_N POST1_P POST1_N GPOST_P GPOST_N DPOST_P DPOST_N VDDMUX VSS mux_core
 
 * driver and pads
-xdac POST0 POST1 POST2 POST3 VBN TAIL_MAIN TAIL_POST VDD VSS tail_dac
+xdac POST0 POST1 POST2 POST3 POST4 SWING VBT TAIL_MAIN TAIL_POST VDD VSS tail_dac
 xdriver DMAIN_P DMAIN_N DPOST_P DPOST_N TAIL_MAIN TAIL_POST TXP TXN VDD VSS driver
 xpad_p TXP VDD VSS pad
 xpad_n TXN VDD VSS pad
@@ -63,6 +63,7 @@ cw_dpost_p DPOST_P VSS 15f
 cw_dpost_n DPOST_N VSS 15f
 cw_tail_main TAIL_MAIN VSS 20f
 cw_tail_post TAIL_POST VSS 20f
+cw_vbt VBT VSS 15f
 cw_txp TXP VSS 15f
 cw_txn TXN VSS 15f
 cw_dcd_clk DCD_CLK VSS 10f
