@@ -1,10 +1,12 @@
 driver de-emphasis bench
 
+.include ../cells/bias.sp
 .include ../cells/driver.sp
 .include ../cells/tail_dac.sp
 .include ../cells/pad.sp
 
 .param code=0
+.param swing_code=0
 .param swing=0.55
 .param vhi={vdd}
 .param vlo={vdd-swing}
@@ -15,15 +17,17 @@ VDRV vdd_drv 0 {vdd}
 VTAIL dac_vss 0 0
 VTERM vterm 0 {vdd}
 
-* tail reference, the unit diode at 100 uA
-IREF vdd vbn 100u
-XREF vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* reference
+IREF vdd iref 100u
+XBIAS iref vbn vbt vdd 0 bias
 
-* post code
+* post code and swing
 VPOST0 post0 0 {vdd*(code-2*floor(code/2))}
 VPOST1 post1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VPOST2 post2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VPOST3 post3 0 {vdd*floor(code/8)}
+VPOST3 post3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VPOST4 post4 0 {vdd*floor(code/16)}
+VSWING swing 0 {vdd*swing_code}
 
 * main data, 000000001111111101010000000010111111110100000011 at 400 ps
 VMAINP main_src_p 0 pwl(
@@ -58,7 +62,7 @@ RPOSTP post_src_p postin_p 170
 RPOSTN post_src_n postin_n 170
 
 * device under test
-XDAC post0 post1 post2 post3 vbn tail_main tail_post vdd dac_vss tail_dac
+XDAC post0 post1 post2 post3 post4 swing vbt tail_main tail_post vdd dac_vss tail_dac
 XDRV main_p main_n postin_p postin_n tail_main tail_post txp txn vdd_drv 0 driver
 XPADP txp vdd 0 pad
 XPADN txn vdd 0 pad
@@ -73,13 +77,28 @@ CFARN txn 0 200f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* static headroom of the tails at codes 0 and 31, one input pair fully on
+* Both tails use the same half unit on VBT, so one saturation voltage serves both.
+op
+let tail_main_static_margin_mv = 1e3 * (v(tail_main) - @n.xdac.xfixa.nsg13_lv_nmos[vdss])
+echo tail_main_static_margin_mv = $&tail_main_static_margin_mv
+alterparam code = 31
+reset
+op
+let tail_post_static_margin_mv = 1e3 * (v(tail_post) - @n.xdac.xfixa.nsg13_lv_nmos[vdss])
+echo tail_post_static_margin_mv = $&tail_post_static_margin_mv
+setplot const
+let source_vdsat = @n.xdac.xfixa.nsg13_lv_nmos[vdss]
+echo source_vdsat_v = $&source_vdsat
+
 let tail_main_min = 10
 let tail_post_min = 10
 let index = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
-  tran 1p 19.2n 0 5p
+  tran 1p 19.2n 0 10p
   let out = v(txp) - v(txn)
   wrdata driver_post{$code}.txt out
 
@@ -110,8 +129,23 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   let index = index + 1
 end
+let tail_main_dip_margin_mv = 1e3 * (tail_main_min - source_vdsat)
+let tail_post_dip_margin_mv = 1e3 * (tail_post_min - source_vdsat)
 echo tail_main_min_v = $&tail_main_min
 echo tail_post_min_v = $&tail_post_min
+echo tail_main_dip_margin_mv = $&tail_main_dip_margin_mv
+echo tail_post_dip_margin_mv = $&tail_post_dip_margin_mv
+
+* half swing, FFE off
+alterparam code = 0
+alterparam swing_code = 1
+reset
+tran 1p 19.2n 0 10p
+let out = v(txp) - v(txn)
+wrdata driver_half.txt out
+meas tran tail_avg avg i(vtail) from=1n to=19.2n
+let tail_half_ma = 1e3 * tail_avg
+echo tail_ma_half_swing = $&tail_half_ma
 .endc
 
 .end

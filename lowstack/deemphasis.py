@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 UI = 400e-12
-CODES = range(16)
+CODES = range(32)
 LONG_RUN_UI = 4
 WINDOW_UI = 0.2
 
@@ -19,6 +19,10 @@ class MeasurementError(Exception):
 
 def waveform_path(folder, code):
     return Path(folder) / f"driver_post{code}.txt"
+
+
+def half_swing_path(folder):
+    return Path(folder) / "driver_half.txt"
 
 
 def read_waveform(path):
@@ -112,6 +116,11 @@ def measure(folder):
         settled.append(level)
     figures = summarize(values)
     figures["launch_swing_mvppd"] = 2e3 * settled[0]
+
+    off_db, half = deemphasis_db(*read_waveform(half_swing_path(folder)))
+    figures["launch_swing_half_mvppd"] = 2e3 * half
+    figures["half_swing_ratio"] = half / settled[0]
+    figures["deemph_off_half_swing_db"] = abs(off_db)
     for code, db in zip(CODES, values):
         figures[f"deemph_post{code}_db"] = db
     return figures

@@ -10,6 +10,7 @@ PATTERN = "000000001111111101010000000010111111110100000011"
 STEP = 1e-12
 SAMPLES_PER_UI = 400
 EDGE_SAMPLES = 60
+UNITS = 80
 
 
 def nrz(bits, shift=0):
@@ -26,13 +27,13 @@ def nrz(bits, shift=0):
 def waveform(code, amplitude=0.4, tap_shift=SAMPLES_PER_UI):
     main = nrz(PATTERN)
     tap = nrz(PATTERN, shift=tap_shift)
-    value = amplitude * ((52 - code) * main - code * tap) / 52
+    value = amplitude * ((UNITS - code) * main - code * tap) / UNITS
     time = np.arange(len(value)) * STEP
     return time, value
 
 
 def expected_db(code):
-    return 20 * math.log10(1 / (1 - 2 * code / 52))
+    return 20 * math.log10(1 / (1 - 2 * code / UNITS))
 
 
 def write(path, time, value):
@@ -41,23 +42,35 @@ def write(path, time, value):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_codes(folder, transform=lambda code: waveform(code)):
+def write_codes(folder, transform=lambda code: waveform(code), half_amplitude=0.2):
     for code in deemphasis.CODES:
         write(deemphasis.waveform_path(folder, code), *transform(code))
+    write(deemphasis.half_swing_path(folder), *waveform(0, amplitude=half_amplitude))
+
+
+def printed_figures(folder, capsys):
+    assert deemphasis.main(["deemphasis", str(folder)]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 # known answers
 
-@pytest.mark.parametrize("code", [0, 1, 7, 13, 15])
+@pytest.mark.parametrize("code", [0, 1, 7, 13, 20, 31])
 def test_post_cursor_known_answer(code):
     db, settled = deemphasis.deemphasis_db(*waveform(code))
     assert db == pytest.approx(expected_db(code), abs=1e-3)
-    assert settled == pytest.approx(0.4 * (52 - 2 * code) / 52, rel=1e-4)
+    assert settled == pytest.approx(0.4 * (UNITS - 2 * code) / UNITS, rel=1e-4)
 
 
-def test_code_13_is_6_db():
-    db, _ = deemphasis.deemphasis_db(*waveform(13))
+def test_code_20_is_6_db():
+    db, _ = deemphasis.deemphasis_db(*waveform(20))
     assert db == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_code_31_is_12_96_db():
+    db, _ = deemphasis.deemphasis_db(*waveform(31))
+    assert db == pytest.approx(12.96, abs=0.01)
 
 
 def test_inverted_output_gives_same_answer():
@@ -108,14 +121,40 @@ def test_off_reads_magnitude():
 
 def test_folder_of_ideal_codes(tmp_path, capsys):
     write_codes(tmp_path)
-    assert deemphasis.main(["deemphasis", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["deemph_max_db"]) == pytest.approx(expected_db(15), abs=1e-3)
-    assert float(printed["deemph_step_max_db"]) == pytest.approx(
-        expected_db(15) - expected_db(14), abs=1e-3)
-    assert float(printed["deemph_step_min_db"]) == pytest.approx(expected_db(1), abs=1e-3)
-    assert float(printed["deemph_off_db"]) == pytest.approx(0.0, abs=1e-3)
-    assert float(printed["launch_swing_mvppd"]) == pytest.approx(800.0, abs=0.1)
+    printed = printed_figures(tmp_path, capsys)
+    assert printed["deemph_max_db"] == pytest.approx(expected_db(31), abs=1e-3)
+    assert printed["deemph_step_max_db"] == pytest.approx(expected_db(31) - expected_db(30), abs=1e-3)
+    assert printed["deemph_step_min_db"] == pytest.approx(expected_db(1), abs=1e-3)
+    assert printed["deemph_off_db"] == pytest.approx(0.0, abs=1e-3)
+    assert printed["launch_swing_mvppd"] == pytest.approx(800.0, abs=0.1)
+    assert printed["launch_swing_half_mvppd"] == pytest.approx(400.0, abs=0.1)
+    assert printed["half_swing_ratio"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_launch_swing_is_read_at_code_0(tmp_path, capsys):
+    write_codes(tmp_path, transform=lambda code: waveform(code, amplitude=0.3 if code == 0 else 0.5))
+    printed = printed_figures(tmp_path, capsys)
+    assert printed["launch_swing_mvppd"] == pytest.approx(600.0, abs=0.1)
+    assert printed["half_swing_ratio"] == pytest.approx(0.2 / 0.3, abs=1e-4)
+
+
+def test_half_swing_larger_than_full_reads_above_one(tmp_path, capsys):
+    write_codes(tmp_path, half_amplitude=0.5)
+    printed = printed_figures(tmp_path, capsys)
+    assert printed["launch_swing_half_mvppd"] == pytest.approx(1000.0, abs=0.1)
+    assert printed["half_swing_ratio"] == pytest.approx(1.25, abs=1e-4)
+
+
+def test_missing_half_swing_fails(tmp_path):
+    write_codes(tmp_path)
+    deemphasis.half_swing_path(tmp_path).unlink()
+    assert deemphasis.main(["deemphasis", str(tmp_path)]) != 0
+
+
+def test_missing_top_code_fails(tmp_path):
+    write_codes(tmp_path)
+    deemphasis.waveform_path(tmp_path, 31).unlink()
+    assert deemphasis.main(["deemphasis", str(tmp_path)]) != 0
 
 
 # bad input
