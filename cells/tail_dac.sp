@@ -16,7 +16,8 @@ XINVNS SWING_B SWING VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p 
 
 * code gate lines
 * Each binary cell has a source on either tail and switches their gates between VBT and VSS,
-* so no switch sits in series with the 16 mA.
+* so no switch sits in series with the 16 mA. The switches of the 8 and 16 unit cells are
+* wider so that every gate line settles in about the same few ns after a code step.
 XSMN0 VBT POST0_B GATE_MAIN0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, no dc current
 XSMP0 VBT POST0 GATE_MAIN0 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, no dc current
 XSMD0 GATE_MAIN0 POST0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, no dc current
@@ -35,25 +36,25 @@ XSMD2 GATE_MAIN2 POST2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 XSPN2 VBT POST2 GATE_POST2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSPP2 VBT POST2_B GATE_POST2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSPD2 GATE_POST2 POST2_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSMN3 VBT POST3_B GATE_MAIN3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSMP3 VBT POST3 GATE_MAIN3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSMD3 GATE_MAIN3 POST3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSPN3 VBT POST3 GATE_POST3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSPP3 VBT POST3_B GATE_POST3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSPD3 GATE_POST3 POST3_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSMN4 VBT POST4_B GATE_MAIN4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSMP4 VBT POST4 GATE_MAIN4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSMD4 GATE_MAIN4 POST4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSPN4 VBT POST4 GATE_POST4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSPP4 VBT POST4_B GATE_POST4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XSPD4 GATE_POST4 POST4_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSMN3 VBT POST3_B GATE_MAIN3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSMP3 VBT POST3 GATE_MAIN3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSMD3 GATE_MAIN3 POST3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSPN3 VBT POST3 GATE_POST3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSPP3 VBT POST3_B GATE_POST3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSPD3 GATE_POST3 POST3_B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSMN4 VBT POST4_B GATE_MAIN4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSMP4 VBT POST4 GATE_MAIN4 VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSMD4 GATE_MAIN4 POST4 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSPN4 VBT POST4 GATE_POST4 VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSPP4 VBT POST4_B GATE_POST4 VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSPD4 GATE_POST4 POST4_B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * swing gate lines
 * Every source is split into two equal halves. The second half takes its gate from the first
 * half's line through a gate passed while SWING is low, and is pulled to VSS while it is high.
-XSFN VBT SWING_B GATE_FIXB VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, no dc current
-XSFP VBT SWING GATE_FIXB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, no dc current
-XSFD GATE_FIXB SWING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static, no dc current
+XSFN VBT SWING_B GATE_FIXB VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ 49 half units behind it
+XSFP VBT SWING GATE_FIXB VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ static, no dc current
+XSFD GATE_FIXB SWING VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ static, no dc current
 XHMN0 GATE_MAIN0 SWING_B GATE_MAINB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHMP0 GATE_MAIN0 SWING GATE_MAINB0 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHMD0 GATE_MAINB0 SWING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -78,12 +79,12 @@ XHMD3 GATE_MAINB3 SWING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p
 XHPN3 GATE_POST3 SWING_B GATE_POSTB3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHPP3 GATE_POST3 SWING GATE_POSTB3 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHPD3 GATE_POSTB3 SWING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XHMN4 GATE_MAIN4 SWING_B GATE_MAINB4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XHMP4 GATE_MAIN4 SWING GATE_MAINB4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XHMD4 GATE_MAINB4 SWING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XHPN4 GATE_POST4 SWING_B GATE_POSTB4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XHPP4 GATE_POST4 SWING GATE_POSTB4 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XHPD4 GATE_POSTB4 SWING VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XHMN4 GATE_MAIN4 SWING_B GATE_MAINB4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XHMP4 GATE_MAIN4 SWING GATE_MAINB4 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XHMD4 GATE_MAINB4 SWING VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XHPN4 GATE_POST4 SWING_B GATE_POSTB4 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XHPP4 GATE_POST4 SWING GATE_POSTB4 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XHPD4 GATE_POSTB4 SWING VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * current sources, in half units of 8 mA/80
 * The half unit is the shape of the VBT reference device, which runs four of them.
