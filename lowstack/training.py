@@ -21,6 +21,8 @@ CONTROL, STATUS, TRIM, WAITS, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS = range(9)
 MODES = {"short": 0, "long": 1, "auto": 2}
 STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
 CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
+CAUSES = {0: "none", 1: "bias", 2: "range", 3: "detector", 4: "far end", 5: "check", 6: "saturated"}
+RANGE_FAILURE, CHECK_FAILURE = 2, 5
 
 # bench settings: SETTLE 64, DETECTOR 64, far end 1270 bits (10 PRBS7 periods)
 WAITS_SETTING = (64 << 8) | 64
@@ -31,6 +33,8 @@ RESET_CYCLES = 8
 # time-out fields: FAR_END 64, BIAS 4
 TIMEOUTS = (4 << 8) | 64
 COUNT_LIMIT = 0xFF
+# cycles for which a timed copy of a count holds the bus ahead of its edge
+COPY_HOLD = 8
 
 
 def is_prbs7(bits):
@@ -40,23 +44,44 @@ def is_prbs7(bits):
     return all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))
 
 
-def duty_search(decide):
-    """The duty loop rule in Python: decide(code, pattern) gives DCD_OUT.
+def duty_training(decide):
+    """The duty loop rule in Python: decide(code, pattern) gives DCD_OUT, called in strobe order.
 
-    Returns (code_55, code_aa, trim, failed).
+    Each byte's search result c inside the range is asked again at c - 1, where
+    the detector must ask for a higher code, and at c + 1, where it must ask for
+    a lower one. Returns a dict of code_55, code_aa, trim, cause and strobes.
     """
-    codes = []
+    codes, strobes, checked = [], [], True
     for pattern in (0x55, 0xAA):
+
+        def higher(code):
+            out = decide(code, pattern)
+            strobes.append((code, pattern))
+            return (not out) if pattern == 0x55 else bool(out)
+
         code = 0
         for bit in range(4, -1, -1):
             code |= 1 << bit
-            out = decide(code, pattern)
-            up = (not out) if pattern == 0x55 else bool(out)
-            if not up:
+            if not higher(code):
                 code &= ~(1 << bit)
         codes.append(code)
-    failed = any(code in (0, 31) for code in codes)
-    return codes[0], codes[1], (codes[0] + codes[1] + 1) >> 1, failed
+        if code not in (0, 31):
+            below, above = higher(code - 1), higher(code + 1)
+            checked = checked and below and not above
+
+    if any(code in (0, 31) for code in codes):
+        cause = RANGE_FAILURE
+    elif not checked:
+        cause = CHECK_FAILURE
+    else:
+        cause = 0
+    return dict(code_55=codes[0], code_aa=codes[1], trim=(codes[0] + codes[1] + 1) >> 1, cause=cause, strobes=strobes)
+
+
+def duty_search(decide):
+    """duty_training() as (code_55, code_aa, trim, failed)."""
+    result = duty_training(decide)
+    return result["code_55"], result["code_aa"], result["trim"], result["cause"] != 0
 
 
 def preset_rank(counts):
@@ -93,12 +118,16 @@ class Lane:
         self.clock = None
         self.trace = []
         self.counts = {}
+        self.half_counts = {}
         self.problems = []
         self.stale_writes = 0
         self.detector_mode = "model"
         self.replay = []
+        self.last_decision = 0
         self.strobes = 0
         self.far_end_mode = "normal"
+        self.script = None
+        self.copy_delay = 0
 
     def now_ns(self):
         return float(cocotb.utils.get_sim_time(unit="ns"))
@@ -130,13 +159,17 @@ class Lane:
 
     async def write(self, address, data):
         async with self.bus:
-            dut = self.dut
-            await RisingEdge(dut.ck312)
-            dut.bus_address.value = address
-            dut.bus_write_data.value = data
-            dut.bus_write.value = 1
-            await RisingEdge(dut.ck312)
-            dut.bus_write.value = 0
+            await self.bus_cycle(address, data)
+
+    async def bus_cycle(self, address, data):
+        """One write with the bus held; returns at the edge that takes it."""
+        dut = self.dut
+        await RisingEdge(dut.ck312)
+        dut.bus_address.value = address
+        dut.bus_write_data.value = data
+        dut.bus_write.value = 1
+        await RisingEdge(dut.ck312)
+        dut.bus_write.value = 0
 
     async def read(self, address):
         async with self.bus:
@@ -164,12 +197,16 @@ class Lane:
             trim = dut.trim.value.to_unsigned()
             if pattern not in (0x55, 0xAA):
                 self.problems.append(f"strobe {self.strobes}: D is {pattern:#04x}, not a training byte")
+            if int(dut.dcd_en.value) != 1 or int(dut.swing.value) != 0:
+                self.problems.append(f"strobe {self.strobes}: DCD_EN {dut.dcd_en.value}, SWING {dut.swing.value}")
             if self.detector_mode == "chatter":
                 for _ in range(200):
                     dut.dcd_out.value = 1 - int(dut.dcd_out.value)
                     await Timer(PERIOD_NS, unit="ns")
                 continue
-            if self.detector_mode == "replay":
+            if self.detector_mode == "alternate":
+                decision = 1 - self.last_decision
+            elif self.detector_mode == "replay":
                 if self.strobes >= len(self.replay):
                     self.problems.append(f"strobe {self.strobes}: more strobes than replayed decisions")
                 decision = int(self.replay[self.strobes % len(self.replay)])
@@ -177,17 +214,21 @@ class Lane:
                 decision = int(self.model.detector(trim, self.clock_duty, pattern))
             self.trace.append(dict(time_ns=self.now_ns(), kind="strobe", trim=trim, pattern=pattern, decision=decision))
             self.strobes += 1
+            self.last_decision = decision
             await Timer(1, unit="ns")
             dut.dcd_out.value = decision
 
-    # far end: counts at the code in force when it read the candidate number
+    # far end: counts at the code and swing in force when it read the candidate
+    # number; NUMBER 0 means no candidate since reset, so it forgets its last one
     async def far_end(self):
         dut = self.dut
         counted = 0
         while True:
             await Timer(FAR_END_POLL_NS, unit="ns")
             value = await self.read(CANDIDATE)
-            number, code = value & 0xFF, (value >> 8) & 0xF
+            number, code, swing = value & 0xFF, (value >> 8) & 0x1F, (value >> 13) & 1
+            if number == 0:
+                counted = 0
             if number == counted or number == 0:
                 continue
             counted = number
@@ -201,16 +242,23 @@ class Lane:
                 bits += [(byte >> k) & 1 for k in range(8)]
             post = dut.post.value.to_unsigned()
             trim = dut.trim.value.to_unsigned()
-            if post != code:
-                self.problems.append(f"candidate {number}: POST is {post}, register says {code}")
+            driven = int(dut.swing.value)
+            if (post, driven) != (code, swing):
+                self.problems.append(f"candidate {number}: POST {post} and SWING {driven}, register says {code} and {swing}")
             if not is_prbs7(bits):
                 self.problems.append(f"candidate {number}: D does not carry PRBS7")
                 count = COUNT_LIMIT
+            elif self.far_end_mode == "saturated":
+                count = COUNT_LIMIT
+            elif self.script is not None:
+                count = self.script[post]
             else:
-                count = int(self.model.far_end_errors(self.channel, post, trim, self.clock_duty, self.bits, self.seed + post))
+                count = int(self.model.far_end_errors(self.channel, post, trim, self.clock_duty, self.bits,
+                                                      self.seed + post, swing=driven))
                 count = min(count, COUNT_LIMIT)
-            self.counts[post] = count
-            self.trace.append(dict(time_ns=self.now_ns(), kind="candidate", number=number, post=post, errors=count))
+            (self.half_counts if driven else self.counts)[post] = count
+            self.trace.append(dict(time_ns=self.now_ns(), kind="candidate", number=number, post=post, swing=driven,
+                                   errors=count))
 
             if self.far_end_mode == "stale":
                 # a late count for the previous number, then one with a number never raised
@@ -220,6 +268,23 @@ class Lane:
 
             await Timer(self.bits * 0.4, unit="ns")
             await self.write(ERRORS, (number << 8) | count)
+            if self.far_end_mode == "duplicate":
+                cocotb.start_soon(self.copy(number, count, self.now_ns() + self.copy_delay * PERIOD_NS))
+
+    async def copy(self, number, count, taken_ns):
+        """The same count again, taken by the edge at taken_ns.
+
+        The bus is held from a few cycles ahead, so that a poll cannot move the
+        copy off its edge.
+        """
+        await Timer(taken_ns - self.now_ns() - COPY_HOLD * PERIOD_NS, unit="ns", round_mode="round")
+        async with self.bus:
+            while self.now_ns() < taken_ns - 2.5 * PERIOD_NS:
+                await RisingEdge(self.dut.ck312)
+            await self.bus_cycle(ERRORS, (number << 8) | count)
+        if abs(self.now_ns() - taken_ns) > 0.1:
+            self.problems.append(f"copy of count {number} taken at {self.now_ns():.1f} ns, not {taken_ns:.1f} ns")
+        self.stale_writes += 1
 
     async def bring_up(self, mode, limit_cycles=200000):
         """Starts the sequencer and waits for mission mode or the failure flag."""
@@ -245,7 +310,12 @@ class Lane:
             "code_55": (trim >> 5) & 0x1F,
             "code_aa": (trim >> 10) & 0x1F,
             "post": self.dut.post.value.to_unsigned(),
+            "swing": int(self.dut.swing.value),
+            "dcd_en": int(self.dut.dcd_en.value),
             "mode": "long" if (status >> 12) & 1 else "short",
+            "mode_in_force": (status >> 6) & 0x3,
+            "status_swing": (status >> 13) & 1,
+            "status_dcd_en": (status >> 14) & 1,
             "state": STATES.get(status & 0x7, "unknown"),
             "ready": bool((status >> 4) & 1),
             "failed": bool((status >> 5) & 1),
@@ -378,9 +448,12 @@ def run_training(model_path, mode, clock_duty, folder, channel=None):
 
 
 def train(model_path, mode, clock_duty, folder, channel=None):
-    """Runs the RTL's bring-up around the saved model; channel defaults to 4 dB for short mode, else 14 dB."""
+    """Runs the RTL's bring-up around the saved model; channel defaults to 4 dB for short mode, else 14 dB.
+
+    swing is the SWING level held in mission mode (1 for half swing).
+    """
     result = run_training(model_path, mode, clock_duty, folder, channel)
-    return {key: result[key] for key in ("trim", "post", "mode", "failed", "cause", "cycles")}
+    return {key: result[key] for key in ("trim", "post", "swing", "mode", "failed", "cause", "cycles")}
 
 
 def trace_figure(result, path):

@@ -10,14 +10,17 @@ module duty_loop (
     output logic       pattern_aa,
     output logic       done,
     output logic       end_of_range,
+    output logic       check_failed,
     output logic       detector_timed_out,
     output logic [4:0] code_55,
     output logic [4:0] code_aa
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, STROBE, DECIDE} state_t;
+    typedef enum logic [1:0] {SEARCH, BELOW, ABOVE} step_t;
 
     state_t      state;
+    step_t       step;
     logic [4:0]  code;
     logic [2:0]  bit_index;
     logic [8:0]  timer;
@@ -28,15 +31,22 @@ module duty_loop (
 
     logic        up;
     logic [4:0]  kept;
+    logic        at_end;
+    logic        byte_done;
+    logic [4:0]  result_aa;
     logic [5:0]  sum;
 
     assign up = pattern_aa ? agreed : !agreed;
     assign kept = up ? code : (code & ~(5'd1 << bit_index));
-    assign sum = {1'b0, code_55} + {1'b0, kept} + 6'd1;
+    assign at_end = (kept == 5'd0) || (kept == 5'd31);
+    assign byte_done = (step == SEARCH) ? (bit_index == 3'd0 && at_end) : (step == ABOVE);
+    assign result_aa = (step == SEARCH) ? kept : code;
+    assign sum = {1'b0, code_55} + {1'b0, result_aa} + 6'd1;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
+            step <= SEARCH;
             code <= 5'd16;
             bit_index <= 3'd4;
             timer <= 9'd0;
@@ -49,6 +59,7 @@ module duty_loop (
             pattern_aa <= 1'b0;
             done <= 1'b0;
             end_of_range <= 1'b0;
+            check_failed <= 1'b0;
             detector_timed_out <= 1'b0;
             code_55 <= 5'd0;
             code_aa <= 5'd0;
@@ -59,12 +70,14 @@ module duty_loop (
                 IDLE:
                     if (start) begin
                         state <= SETTLE;
+                        step <= SEARCH;
                         code <= 5'd16;
                         trim <= 5'd16;
                         bit_index <= 3'd4;
                         timer <= {1'b0, settle};
                         pattern_aa <= 1'b0;
                         end_of_range <= 1'b0;
+                        check_failed <= 1'b0;
                         detector_timed_out <= 1'b0;
                     end
 
@@ -104,27 +117,52 @@ module duty_loop (
                     end
                 end
 
+                // a result inside the range is asked again one code below, where
+                // the detector must ask for a higher code, and one code above,
+                // where it must ask for a lower one
                 DECIDE: begin
                     timer <= {1'b0, settle};
-                    if (bit_index != 3'd0) begin
-                        state <= SETTLE;
-                        bit_index <= bit_index - 3'd1;
-                        code <= kept | (5'd1 << (bit_index - 3'd1));
-                        trim <= kept | (5'd1 << (bit_index - 3'd1));
-                    end else if (!pattern_aa) begin
-                        state <= SETTLE;
-                        code_55 <= kept;
-                        pattern_aa <= 1'b1;
+                    state <= SETTLE;
+                    case (step)
+                        SEARCH:
+                            if (bit_index != 3'd0) begin
+                                bit_index <= bit_index - 3'd1;
+                                code <= kept | (5'd1 << (bit_index - 3'd1));
+                                trim <= kept | (5'd1 << (bit_index - 3'd1));
+                            end else begin
+                                code <= kept;
+                                trim <= kept - 5'd1;
+                                step <= BELOW;
+                                if (pattern_aa)
+                                    code_aa <= kept;
+                                else
+                                    code_55 <= kept;
+                                if (at_end)
+                                    end_of_range <= 1'b1;
+                            end
+
+                        BELOW: begin
+                            step <= ABOVE;
+                            trim <= code + 5'd1;
+                            if (!up)
+                                check_failed <= 1'b1;
+                        end
+
+                        default:
+                            if (up)
+                                check_failed <= 1'b1;
+                    endcase
+
+                    if (byte_done && !pattern_aa) begin
+                        step <= SEARCH;
                         bit_index <= 3'd4;
                         code <= 5'd16;
                         trim <= 5'd16;
-                    end else begin
+                        pattern_aa <= 1'b1;
+                    end else if (byte_done) begin
                         state <= IDLE;
-                        code_aa <= kept;
                         trim <= sum[5:1];
                         done <= 1'b1;
-                        end_of_range <= (code_55 == 5'd0) || (code_55 == 5'd31)
-                                     || (kept == 5'd0) || (kept == 5'd31);
                     end
                 end
 

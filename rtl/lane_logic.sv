@@ -7,7 +7,9 @@ module lane_logic (
     output logic [7:0]  d,
 
     output logic [4:0]  trim,
-    output logic [3:0]  post,
+    output logic [4:0]  post,
+    output logic        swing,
+    output logic        dcd_en,
     output logic        dcd_clk,
     input  logic        dcd_out,
     input  logic        bias_ready,
@@ -34,24 +36,25 @@ module lane_logic (
     logic [7:0]  detector_limit;
     logic [7:0]  far_end_limit;
     logic [7:0]  bias_limit;
-    logic [3:0]  short_preset, short_first, short_last;
-    logic [3:0]  long_preset, long_first, long_last;
+    logic [4:0]  short_preset, short_first, short_last;
+    logic [4:0]  long_first, long_last;
     logic        report;
     logic [7:0]  report_number;
     logic [7:0]  report_count;
 
     logic        tick;
-    logic        duty_start, duty_done, end_of_range, detector_timed_out;
+    logic        duty_start, duty_done, end_of_range, check_failed, detector_timed_out;
     logic        pattern_aa;
     logic [4:0]  code_55, code_aa;
 
     logic        search_start, search_done, search_timed_out;
-    logic [3:0]  search_first, search_last, search_code, search_result;
+    logic [4:0]  search_first, search_last, search_code, search_result;
     logic [7:0]  number, stale;
     logic [7:0]  best_count;
 
     logic        short_update, long_update;
     logic [2:0]  state;
+    logic [1:0]  mode_in_force;
     logic        long_mode;
     logic [3:0]  cause;
 
@@ -80,9 +83,9 @@ module lane_logic (
         .clock(ck312), .reset_n(reset_n),
         .bus_address(bus_address), .bus_write(bus_write),
         .bus_write_data(bus_write_data), .bus_read_data(bus_read_data),
-        .status({3'd0, long_mode, cause, 2'd0, failed, ready, 1'b0, state}),
+        .status({1'b0, dcd_en, swing, long_mode, cause, mode_in_force, failed, ready, 1'b0, state}),
         .trim_status({1'b0, code_aa, code_55, trim}),
-        .candidate_status({4'd0, post, number}),
+        .candidate_status({2'd0, swing, post, number}),
         .errors_status({stale, best_count}),
         .short_update(short_update), .long_update(long_update),
         .found_preset(search_result),
@@ -90,7 +93,7 @@ module lane_logic (
         .detector_limit(detector_limit),
         .far_end_limit(far_end_limit), .bias_limit(bias_limit),
         .short_preset(short_preset), .short_first(short_first), .short_last(short_last),
-        .long_preset(long_preset), .long_first(long_first), .long_last(long_last),
+        .long_first(long_first), .long_last(long_last),
         .report(report), .report_number(report_number), .report_count(report_count)
     );
 
@@ -99,7 +102,7 @@ module lane_logic (
         .settle(settle), .detector_limit(detector_limit), .decision(decision),
         .trim(trim), .dcd_clk(dcd_clk), .pattern_aa(pattern_aa),
         .done(duty_done), .end_of_range(end_of_range),
-        .detector_timed_out(detector_timed_out),
+        .check_failed(check_failed), .detector_timed_out(detector_timed_out),
         .code_55(code_55), .code_aa(code_aa)
     );
 
@@ -117,15 +120,16 @@ module lane_logic (
         .clock(ck312), .reset_n(reset_n), .start(start), .mode(mode),
         .bias_ready(bias_ok), .bias_limit(bias_limit),
         .duty_done(duty_done), .duty_end_of_range(end_of_range),
-        .duty_timed_out(detector_timed_out),
+        .duty_check_failed(check_failed), .duty_timed_out(detector_timed_out),
         .search_done(search_done), .search_timed_out(search_timed_out),
-        .search_best(best_count), .search_code(search_code),
+        .search_best(best_count), .search_code(search_code), .search_result(search_result),
         .short_preset(short_preset), .short_first(short_first), .short_last(short_last),
-        .long_preset(long_preset), .long_first(long_first), .long_last(long_last),
+        .long_first(long_first), .long_last(long_last),
         .tick(tick), .duty_start(duty_start), .search_start(search_start),
         .search_first(search_first), .search_last(search_last),
         .short_update(short_update), .long_update(long_update),
-        .post(post), .state(state), .long_mode(long_mode),
+        .post(post), .swing(swing), .dcd_en(dcd_en), .state(state),
+        .mode_in_force(mode_in_force), .long_mode(long_mode),
         .ready(ready), .failed(failed), .cause(cause)
     );
 

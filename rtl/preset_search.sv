@@ -2,19 +2,19 @@ module preset_search (
     input  logic        clock,
     input  logic        reset_n,
     input  logic        start,
-    input  logic [3:0]  first,
-    input  logic [3:0]  last,
+    input  logic [4:0]  first,
+    input  logic [4:0]  last,
     input  logic [7:0]  settle,
     input  logic        tick,
     input  logic [7:0]  limit,
     input  logic        report,
     input  logic [7:0]  report_number,
     input  logic [7:0]  report_count,
-    output logic [3:0]  code,
+    output logic [4:0]  code,
     output logic [7:0]  number,
     output logic        done,
     output logic        timed_out,
-    output logic [3:0]  result,
+    output logic [4:0]  result,
     output logic [7:0]  best_count,
     output logic [7:0]  stale
 );
@@ -23,38 +23,36 @@ module preset_search (
 
     state_t      state;
     logic [8:0]  counter;
-    logic [3:0]  last_code;
+    logic [4:0]  last_code;
     logic [8:0]  remaining;
     logic [7:0]  count;
     logic        fewer;
     logic        equal;
     logic        have_best;
     logic        run_open;
-    logic [3:0]  run_start;
-    logic [4:0]  run_length;
-    logic [3:0]  long_start;
-    logic [4:0]  long_length;
+    logic [4:0]  run_start;
+    logic [5:0]  run_length;
+    logic [4:0]  long_start;
+    logic [5:0]  long_length;
 
     logic        report_seen;
     logic        report_match;
     logic [7:0]  report_value;
     logic        accept;
-    logic [7:0]  settle_load;
-    logic [3:0]  extended_start;
-    logic [4:0]  extended_length;
-    logic [4:0]  middle;
+    logic [4:0]  extended_start;
+    logic [5:0]  extended_length;
+    logic [5:0]  middle;
 
-    // the number is compared a cycle after the write, to keep the compare off the enables
+    // the number is compared a cycle after the write, to keep the compare off
+    // the enables. The compare also requires WAIT, so a write that lands on
+    // the edge that raises the number is never taken for the new candidate.
     assign accept = report_seen && report_match && (state == WAIT);
     assign extended_start = run_open ? run_start : code;
-    assign extended_length = run_open ? run_length + 5'd1 : 5'd1;
-
-    // at least 3, so POST and PRBS7 reach the pins before the number moves
-    assign settle_load = (settle < 8'd3) ? 8'd3 : settle;
+    assign extended_length = run_open ? run_length + 6'd1 : 6'd1;
 
     // ties go to the middle of the longest run, the lower middle for an even run
-    assign middle = {1'b0, long_start} + ((long_length - 5'd1) >> 1);
-    assign result = middle[3:0];
+    assign middle = {1'b0, long_start} + ((long_length - 6'd1) >> 1);
+    assign result = middle[4:0];
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -63,12 +61,12 @@ module preset_search (
             report_match <= 1'b0;
             report_value <= 8'd0;
             counter <= 9'd0;
-            last_code <= 4'd0;
+            last_code <= 5'd0;
             remaining <= 9'd0;
             count <= 8'd0;
             fewer <= 1'b0;
             equal <= 1'b0;
-            code <= 4'd0;
+            code <= 5'd0;
             number <= 8'd0;
             done <= 1'b0;
             timed_out <= 1'b0;
@@ -76,14 +74,14 @@ module preset_search (
             stale <= 8'd0;
             have_best <= 1'b0;
             run_open <= 1'b0;
-            run_start <= 4'd0;
-            run_length <= 5'd0;
-            long_start <= 4'd0;
-            long_length <= 5'd0;
+            run_start <= 5'd0;
+            run_length <= 6'd0;
+            long_start <= 5'd0;
+            long_length <= 6'd0;
         end else begin
             done <= 1'b0;
             report_seen <= report;
-            report_match <= (report_number == number);
+            report_match <= (report_number == number) && (state == WAIT);
             report_value <= report_count;
 
             if (report_seen && !accept && stale != 8'hff)
@@ -95,7 +93,7 @@ module preset_search (
                         state <= SETTLE;
                         code <= first;
                         last_code <= last;
-                        counter <= {1'b0, settle_load};
+                        counter <= {1'b0, settle};
                         timed_out <= 1'b0;
                         have_best <= 1'b0;
                         run_open <= 1'b0;
@@ -133,9 +131,9 @@ module preset_search (
                         best_count <= count;
                         run_open <= 1'b1;
                         run_start <= code;
-                        run_length <= 5'd1;
+                        run_length <= 6'd1;
                         long_start <= code;
-                        long_length <= 5'd1;
+                        long_length <= 6'd1;
                     end else if (equal) begin
                         run_open <= 1'b1;
                         run_start <= extended_start;
@@ -152,8 +150,8 @@ module preset_search (
                         done <= 1'b1;
                     end else begin
                         state <= SETTLE;
-                        code <= code + 4'd1;
-                        counter <= {1'b0, settle_load};
+                        code <= code + 5'd1;
+                        counter <= {1'b0, settle};
                     end
                 end
 

@@ -13,7 +13,7 @@ module register_block (
     input  logic [15:0] errors_status,
     input  logic        short_update,
     input  logic        long_update,
-    input  logic [3:0]  found_preset,
+    input  logic [4:0]  found_preset,
 
     output logic        start,
     output logic [1:0]  mode,
@@ -21,12 +21,11 @@ module register_block (
     output logic [7:0]  detector_limit,
     output logic [7:0]  far_end_limit,
     output logic [7:0]  bias_limit,
-    output logic [3:0]  short_preset,
-    output logic [3:0]  short_first,
-    output logic [3:0]  short_last,
-    output logic [3:0]  long_preset,
-    output logic [3:0]  long_first,
-    output logic [3:0]  long_last,
+    output logic [4:0]  short_preset,
+    output logic [4:0]  short_first,
+    output logic [4:0]  short_last,
+    output logic [4:0]  long_first,
+    output logic [4:0]  long_last,
     output logic        report,
     output logic [7:0]  report_number,
     output logic [7:0]  report_count
@@ -42,6 +41,15 @@ module register_block (
     localparam logic [3:0] CANDIDATE = 4'd7;
     localparam logic [3:0] ERRORS    = 4'd8;
 
+    // a POST or SWING step takes about 130 ns to settle at the pads, so
+    // SETTLE never holds less than 48 cycles
+    localparam logic [7:0] SETTLE_FLOOR = 8'd48;
+
+    logic [4:0] long_preset;
+    logic [7:0] written_settle;
+
+    assign written_settle = bus_write_data[7:0];
+
     // writes
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -51,12 +59,12 @@ module register_block (
             detector_limit <= 8'd64;
             far_end_limit <= 8'd255;
             bias_limit <= 8'd16;
-            short_preset <= 4'd0;
-            short_first <= 4'd0;
-            short_last <= 4'd7;
-            long_preset <= 4'd15;
-            long_first <= 4'd0;
-            long_last <= 4'd15;
+            short_preset <= 5'd0;
+            short_first <= 5'd0;
+            short_last <= 5'd7;
+            long_preset <= 5'd0;
+            long_first <= 5'd0;
+            long_last <= 5'd31;
             report <= 1'b0;
             report_number <= 8'd0;
             report_count <= 8'd0;
@@ -67,10 +75,13 @@ module register_block (
             if (bus_write)
                 case (bus_address)
                     CONTROL: mode <= bus_write_data[1:0];
-                    WAITS:   {detector_limit, settle} <= bus_write_data;
+                    WAITS: begin
+                        detector_limit <= bus_write_data[15:8];
+                        settle <= (written_settle < SETTLE_FLOOR) ? SETTLE_FLOOR : written_settle;
+                    end
                     TIMEOUT: {bias_limit, far_end_limit} <= bus_write_data;
-                    SHORT:   {short_last, short_first, short_preset} <= {bus_write_data[15:8], bus_write_data[3:0]};
-                    LONG:    {long_last, long_first, long_preset} <= {bus_write_data[15:8], bus_write_data[3:0]};
+                    SHORT:   {short_last, short_first, short_preset} <= bus_write_data[14:0];
+                    LONG:    {long_last, long_first, long_preset} <= bus_write_data[14:0];
                     ERRORS:  {report_number, report_count} <= bus_write_data;
                     default: ;
                 endcase
@@ -92,8 +103,8 @@ module register_block (
                 TRIM:      bus_read_data <= trim_status;
                 WAITS:     bus_read_data <= {detector_limit, settle};
                 TIMEOUT:   bus_read_data <= {bias_limit, far_end_limit};
-                SHORT:     bus_read_data <= {short_last, short_first, 4'd0, short_preset};
-                LONG:      bus_read_data <= {long_last, long_first, 4'd0, long_preset};
+                SHORT:     bus_read_data <= {1'b0, short_last, short_first, short_preset};
+                LONG:      bus_read_data <= {1'b0, long_last, long_first, long_preset};
                 CANDIDATE: bus_read_data <= candidate_status;
                 ERRORS:    bus_read_data <= errors_status;
                 default:   bus_read_data <= 16'd0;

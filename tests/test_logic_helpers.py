@@ -74,4 +74,62 @@ def test_bad_results_fail(name, error):
 
 
 def test_reset_test_covers_every_output():
-    assert logicbench.outputs() == ["word_clock", "d", "trim", "post", "dcd_clk", "bus_read_data", "ready", "failed"]
+    assert logicbench.outputs() == ["word_clock", "d", "trim", "post", "swing", "dcd_en", "dcd_clk", "bus_read_data",
+                                    "ready", "failed"]
+
+
+def test_tally_counts_misses_apart():
+    cases = [("a", True), ("b", False), ("c", False), ("d", True)]
+    assert logicbench.tally(cases, {"c": "known", "d": "known"}) == (["b"], ["c"], ["d"])
+    assert logicbench.tally(cases, {}) == (["b", "c"], [], [])
+
+
+def test_tally_refuses_a_listed_case_not_run():
+    with pytest.raises(RuntimeError):
+        logicbench.tally([("a", True)], {"b": "known"})
+
+
+def monotone(threshold_55, threshold_aa):
+    """DCD_OUT of a detector balanced between threshold - 1 and threshold on each byte."""
+    return lambda code, pattern: int(code >= threshold_55) if pattern == 0x55 else int(code < threshold_aa)
+
+
+def test_duty_check_passes_a_monotone_detector():
+    result = training.duty_training(monotone(21, 14))
+    assert (result["code_55"], result["code_aa"], result["trim"], result["cause"]) == (20, 13, 17, 0)
+    assert result["strobes"][5:7] == [(19, 0x55), (21, 0x55)]
+    assert result["strobes"][12:] == [(12, 0xAA), (14, 0xAA)]
+
+
+def test_duty_check_fails_each_wrong_answer():
+    for index in (5, 6, 12, 13):
+        answers = []
+
+        def decide(code, pattern, index=index):
+            out = monotone(21, 14)(code, pattern)
+            answers.append(out)
+            return 1 - out if len(answers) - 1 == index else out
+
+        assert training.duty_training(decide)["cause"] == training.CHECK_FAILURE, index
+
+
+def test_duty_check_on_alternating_detector():
+    def alternating(first):
+        state = [1 - first]
+
+        def decide(code, pattern):
+            state[0] = 1 - state[0]
+            return state[0]
+        return decide
+
+    assert training.duty_training(alternating(0))["cause"] == training.CHECK_FAILURE
+    caught = training.duty_training(alternating(1))
+    assert (caught["trim"], caught["cause"]) == (10, 0)
+
+
+def test_duty_check_skipped_at_range_ends():
+    result = training.duty_training(lambda code, pattern: 0)
+    assert (result["code_55"], result["code_aa"], result["cause"]) == (31, 0, training.RANGE_FAILURE)
+    assert len(result["strobes"]) == 10
+    one_end = training.duty_training(monotone(32, 14))
+    assert (one_end["code_55"], one_end["cause"], len(one_end["strobes"])) == (31, training.RANGE_FAILURE, 12)

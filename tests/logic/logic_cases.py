@@ -9,11 +9,16 @@ from cocotb.triggers import RisingEdge, Timer
 from lowstack import prbs
 from lowstack.training import (
     CONTROL,
+    COUNT_LIMIT,
     ERRORS,
     LONG,
+    MODES,
     PERIOD_NS,
     SHORT,
+    STATUS,
     TIMEOUTS,
+    WAITS,
+    WAITS_SETTING,
     Lane,
     duty_search,
     load_model,
@@ -22,10 +27,50 @@ from lowstack.training import (
 
 CASE_TIMEOUT_US = 2000
 SHORT_RANGE = range(0, 8)
-LONG_RANGE = range(0, 16)
+LONG_RANGE = range(0, 32)
 SKEWED_DUTY = 0.30
+SETTLE = WAITS_SETTING & 0xFF
+SETTLE_FLOOR = 48
 
 _models = {}
+
+
+class Watch:
+    """Samples the lane's controls on every CK312 edge and keeps each change with its cycle."""
+
+    NAMES = ("ready", "failed", "post", "swing", "dcd_en")
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.samples = []
+        self.running = True
+        cocotb.start_soon(self.run())
+
+    def read(self):
+        signals = {name: getattr(self.dut, name) for name in self.NAMES}
+        signals.update(number=self.dut.preset_search.number, state=self.dut.state)
+        values = {}
+        for name, signal in signals.items():
+            value = signal.value
+            values[name] = value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+        return values
+
+    async def run(self):
+        while self.running:
+            await RisingEdge(self.dut.ck312)
+            await Timer(1, unit="ns")
+            self.samples.append(self.read())
+
+    def stop(self):
+        self.running = False
+
+    def changes(self, name):
+        found, previous = [], None
+        for cycle, sample in enumerate(self.samples):
+            if previous is not None and sample[name] != previous:
+                found.append((cycle, sample[name]))
+            previous = sample[name]
+        return found
 
 
 def model():
@@ -62,9 +107,10 @@ def check_trained(lane, result, mode, codes):
     code_55, code_aa, trim, failed = expected_duty(lane)
     assert not failed
     assert (result["code_55"], result["code_aa"], result["trim"]) == (code_55, code_aa, trim), result
-    counts = {code: lane.counts[code] for code in codes}
-    assert sorted(lane.counts) == list(codes), lane.counts
-    assert result["post"] == preset_rank(counts), (result, counts)
+    searched, other = (lane.half_counts, lane.counts) if mode == "short" else (lane.counts, lane.half_counts)
+    assert result["swing"] == int(mode == "short"), result
+    assert sorted(searched) == list(codes) and not other, (lane.counts, lane.half_counts)
+    assert result["post"] == preset_rank(searched), (result, searched)
 
 
 # gearbox and word clock
@@ -119,24 +165,46 @@ async def auto_mode_stays_short_on_4db(dut):
     result = await lane.bring_up("auto")
     save_trace("auto_mode_on_4db", lane, result)
     assert not lane.problems, lane.problems
-    assert result["ready"] and result["mode"] == "short", result
-    assert list(lane.counts) == [0] and lane.counts[0] == 0, lane.counts
+    assert result["ready"] and result["mode"] == "short" and result["swing"] == 1, result
+    assert lane.half_counts == {0: 0} and not lane.counts, (lane.counts, lane.half_counts)
     assert result["post"] == 0, result
+
+
+# review finding M2: the trial of SHORT.PRESET runs at half swing, where the
+# margined far end saturates on the 14 dB and 20 dB channels
+async def auto_mode_moves_long(dut, channel):
+    lane = await ready_lane(dut, channel)
+    watch = Watch(dut)
+    result = await lane.bring_up("auto")
+    watch.stop()
+    save_trace(f"auto_mode_on_{channel}", lane, result)
+    assert not lane.problems, lane.problems
+    assert list(lane.half_counts) == [0] and lane.half_counts[0] > 0, lane.half_counts
+    assert result["ready"] and not result["failed"] and result["mode"] == "long", result
+    assert result["swing"] == 0 and result["status_swing"] == 0, result
+    assert sorted(lane.counts) == list(LONG_RANGE), lane.counts
+    assert result["post"] == preset_rank(lane.counts), (result, lane.counts)
+    assert lane.counts[result["post"]] == 0, lane.counts
+    assert (await lane.read(LONG)) & 0x1F == result["post"]
+    assert (await lane.read(SHORT)) & 0x1F == 0
+
+    # swing steps: up for the trial, down for the long search, and each first
+    # candidate after a step waits at least SETTLE
+    steps = watch.changes("swing")
+    assert [level for _, level in steps] == [1, 0], steps
+    for cycle, _ in steps:
+        raised = [later for later, _ in watch.changes("number") if later > cycle]
+        assert raised and raised[0] - cycle >= max(SETTLE, SETTLE_FLOOR), (steps, watch.changes("number"))
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
 async def auto_mode_moves_long_on_14db(dut):
-    lane = await ready_lane(dut, "14db")
-    result = await lane.bring_up("auto")
-    save_trace("auto_mode_on_14db", lane, result)
-    assert not lane.problems, lane.problems
-    assert result["ready"] and result["mode"] == "long", result
-    assert lane.counts[0] > 0, lane.counts
-    assert sorted(lane.counts) == list(LONG_RANGE), lane.counts
-    assert result["post"] == preset_rank(lane.counts), (result, lane.counts)
-    assert lane.counts[result["post"]] == 0, lane.counts
-    assert (await lane.read(LONG)) & 0xF == result["post"]
-    assert (await lane.read(SHORT)) & 0xF == 0
+    await auto_mode_moves_long(dut, "14db")
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def auto_mode_moves_long_on_20db(dut):
+    await auto_mode_moves_long(dut, "20db")
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -224,6 +292,175 @@ async def stale_candidate_numbers_ignored(dut):
     assert result["ready"] and result["mode"] == "long", result
     assert result["stale"] == lane.stale_writes, result
     assert result["post"] == preset_rank({code: count for code, count in lane.counts.items()}), result
+
+
+# review finding L1: MODE written during training waits for the next START
+async def write_when(lane, ready, address, data):
+    while not ready():
+        await RisingEdge(lane.dut.ck312)
+    await lane.write(address, data)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def mode_written_long_in_short_duty_loop(dut):
+    lane = await ready_lane(dut, "4db")
+    cocotb.start_soon(write_when(lane, lambda: lane.strobes >= 3, CONTROL, MODES["long"]))
+    result = await lane.bring_up("short")
+    check_trained(lane, result, "short", SHORT_RANGE)
+    assert (await lane.read(CONTROL)) == MODES["long"]
+    assert result["mode_in_force"] == MODES["short"], result
+    assert (await lane.read(SHORT)) & 0x1F == result["post"]
+    assert (await lane.read(LONG)) & 0x1F == 0
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def mode_written_auto_in_long_search(dut):
+    lane = await ready_lane(dut, "4db")
+    cocotb.start_soon(write_when(lane, lambda: len(lane.counts) >= 1, CONTROL, MODES["auto"]))
+    result = await lane.bring_up("long")
+    check_trained(lane, result, "long", LONG_RANGE)
+    assert (await lane.read(CONTROL)) == MODES["auto"]
+    assert result["mode_in_force"] == MODES["long"], result
+    assert lane.counts[result["post"]] == min(lane.counts.values()), lane.counts
+    assert (await lane.read(LONG)) & 0x1F == result["post"]
+
+
+# review finding L2: every count written twice, the copy some cycles later,
+# swept across the edge that raises the next number
+DUPLICATED = {0: 9, 1: 0, 2: 30, 3: 30}
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def duplicate_counts_over_delay_sweep(dut):
+    lane = await ready_lane(dut, "14db", long=(3 << 10) | (0 << 5))
+    lane.far_end_mode = "duplicate"
+    lane.script = DUPLICATED
+    for delay in range(SETTLE - 2, SETTLE + 11):
+        lane.copy_delay = delay
+        lane.counts = {}
+        stale = lane.stale_writes
+        result = await lane.bring_up("long")
+        assert not lane.problems, lane.problems
+        assert result["ready"] and lane.counts == DUPLICATED, (delay, result, lane.counts)
+        assert (result["post"], result["best"]) == (1, 0), (delay, result)
+
+        # the last copy lands after the search, and every copy is counted stale
+        for _ in range(delay + 16):
+            await RisingEdge(dut.ck312)
+        assert lane.stale_writes - stale == len(DUPLICATED), (delay, lane.stale_writes)
+
+
+# review finding L3: a detector that answers the opposite of its last decision
+async def alternating_detector(dut, first):
+    lane = Lane(dut, model(), "14db", 0.45)
+    lane.detector_mode = "alternate"
+    lane.last_decision = 1 - first
+    await lane.reset()
+    await lane.configure()
+    lane.start_agents()
+    result = await lane.bring_up("long")
+    save_trace(f"alternating_detector_{first}", lane, result)
+    assert not lane.problems, lane.problems
+    assert result["failed"] and not result["ready"] and result["cause"] == 5, result
+    assert not lane.counts and not lane.half_counts
+    assert result["dcd_en"] == 0, result
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def alternating_detector_first_answer_low(dut):
+    await alternating_detector(dut, 0)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def alternating_detector_first_answer_high(dut):
+    await alternating_detector(dut, 1)
+
+
+# review finding L4: a lane reset and a second training, with the far end
+# left running
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def reset_and_retrain_in_auto_mode(dut):
+    lane = await ready_lane(dut, "4db")
+    first = await lane.bring_up("auto")
+    assert first["ready"], first
+
+    dut.rst_n.value = 0
+    for _ in range(8):
+        await RisingEdge(dut.ck312)
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await RisingEdge(dut.ck312)
+    await lane.configure()
+    second = await lane.bring_up("auto")
+    assert not lane.problems, lane.problems
+    assert second["ready"] and not second["failed"], second
+    assert (second["mode"], second["post"], second["swing"]) == (first["mode"], first["post"], first["swing"]), second
+    numbers = [entry["number"] for entry in lane.trace if entry["kind"] == "candidate"]
+    assert numbers == [1, 1], numbers
+
+
+# review finding L5: a far end that counts 255 at every code
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def saturated_far_end_fails_long_mode(dut):
+    lane = await ready_lane(dut, "14db")
+    lane.far_end_mode = "saturated"
+    result = await lane.bring_up("long")
+    assert not lane.problems, lane.problems
+    assert result["failed"] and not result["ready"] and result["cause"] == 6, result
+    assert sorted(lane.counts) == list(LONG_RANGE), lane.counts
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def saturated_far_end_fails_auto_mode(dut):
+    lane = await ready_lane(dut, "14db")
+    lane.far_end_mode = "saturated"
+    result = await lane.bring_up("auto")
+    assert not lane.problems, lane.problems
+    assert result["failed"] and not result["ready"] and result["cause"] == 6, result
+    assert lane.half_counts == {0: COUNT_LIMIT}, lane.half_counts
+    assert sorted(lane.counts) == list(LONG_RANGE), lane.counts
+
+
+# review finding L6: POST from the first cycle of READY
+async def post_from_first_ready_cycle(dut, channel, mode, codes):
+    lane = await ready_lane(dut, channel)
+    watch = Watch(dut)
+    result = await lane.bring_up(mode)
+    for _ in range(64):
+        await RisingEdge(dut.ck312)
+    watch.stop()
+    check_trained(lane, result, mode, codes)
+    first = next(cycle for cycle, sample in enumerate(watch.samples) if sample["ready"])
+    after = [sample["post"] for sample in watch.samples[first:]]
+    assert len(after) >= 64 and set(after) == {result["post"]}, after[:8]
+    assert all(sample["dcd_en"] == (sample["state"] == 2) for sample in watch.samples)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def post_holds_from_ready_in_short_mode(dut):
+    await post_from_first_ready_cycle(dut, "4db", "short", SHORT_RANGE)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def post_holds_from_ready_in_long_mode(dut):
+    await post_from_first_ready_cycle(dut, "14db", "long", LONG_RANGE)
+
+
+# review finding A1: SETTLE has a floor, and a preset write in mission mode
+# does not reach POST
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def settle_floor_and_mission_preset_write(dut):
+    lane = await ready_lane(dut, "4db")
+    await lane.write(WAITS, (64 << 8) | 5)
+    assert (await lane.read(WAITS)) == (64 << 8) | SETTLE_FLOOR
+    result = await lane.bring_up("short")
+    check_trained(lane, result, "short", SHORT_RANGE)
+    await lane.write(SHORT, (7 << 10) | (result["post"] ^ 1))
+    for _ in range(16):
+        await RisingEdge(dut.ck312)
+    assert dut.post.value.to_unsigned() == result["post"]
+    assert int(dut.swing.value) == 1
+    assert (await lane.read(STATUS)) & 0x10
 
 
 # divider held by RST_N (review finding R1)

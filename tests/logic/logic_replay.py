@@ -7,8 +7,8 @@ from cocotb.triggers import RisingEdge
 
 from lowstack.training import Lane
 
-# short waits (SETTLE 4, FAR_END 0), so that each replay ends soon after its duty loop
-WAITS = (64 << 8) | 4
+# short waits (SETTLE at its floor of 48, FAR_END 0), so that each replay ends soon after its duty loop
+WAITS = (64 << 8) | 48
 TIMEOUTS = (4 << 8) | 0
 
 
@@ -27,9 +27,9 @@ async def replay_decisions(dut):
         lane.replay = decisions
         lane.strobes = 0
         result = await lane.bring_up("long")
-        assert result["failed"] and result["cause"] in (2, 4), result
+        assert result["failed"] and result["cause"] in (2, 4, 5), result
         assert lane.strobes == len(decisions), (lane.strobes, decisions)
-        results.append([result["code_55"], result["code_aa"], result["trim"], result["cause"] == 2])
+        results.append([result["code_55"], result["code_aa"], result["trim"], result["cause"] in (2, 5)])
         await RisingEdge(dut.ck312)
 
     Path(os.environ["REPLAY_RESULT"]).write_text(json.dumps(results))
