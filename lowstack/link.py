@@ -18,8 +18,9 @@ FORMAT = "lowstack link model 1"
 NOMINAL = Path(__file__).with_name("nominal_tt.json")
 
 UI = 400e-12
-POST_UNITS = 52
-CHANNELS = {"4db": 4.0, "14db": 14.0}
+POST_UNITS = 80
+POST_CODES = 32
+CHANNELS = {"4db": 4.0, "14db": 14.0, "20db": 20.0}
 FAR_OHM = 50.0
 FAR_CAP = 200e-15
 
@@ -38,7 +39,7 @@ TRAINING = {0x55: 1, 0xAA: 0}
 SHAPES = ("main_rise", "main_fall", "post_rise", "post_fall")
 FIELDS = {
     "corner": str, "source": str, "shape_start": float, "shape_step": float, "shapes": dict,
-    "main_unit_a": float, "post_unit_a": float, "output_conductance_s": float, "output_capacitance_f": float,
+    "main_unit_a": float, "post_unit_a": float, "swing_ratio": float, "output_conductance_s": float, "output_capacitance_f": float,
     "duty_points": list, "figures": dict,
 }
 
@@ -87,7 +88,7 @@ class LinkModel:
         self._cache = {}
 
     def _check(self):
-        numbers = [self.shape_start, self.shape_step, self.main_unit_a, self.post_unit_a,
+        numbers = [self.shape_start, self.shape_step, self.main_unit_a, self.post_unit_a, self.swing_ratio,
                    self.output_conductance_s, self.output_capacitance_f]
         if not all(math.isfinite(value) for value in numbers):
             raise ModelError("link model holds a value that is not finite")
@@ -95,6 +96,8 @@ class LinkModel:
             raise ModelError("shape step, output conductance and capacitance must be positive")
         if self.main_unit_a <= 0:
             raise ModelError(f"main tap unit current {self.main_unit_a} A: the main tap must drive a one positive")
+        if not 0 < self.swing_ratio <= 1:
+            raise ModelError(f"swing ratio {self.swing_ratio} lies outside (0, 1]")
         if set(self.shapes) != set(SHAPES):
             raise ModelError(f"edge shapes {sorted(self.shapes)}, expected {list(SHAPES)}")
         for name, shape in self.shapes.items():
@@ -152,11 +155,17 @@ class LinkModel:
 
     # transmitter
 
-    def currents(self, post_code):
-        """Main and post tap current amplitudes (A) at a post code; the post one is signed."""
-        if not (isinstance(post_code, (int, np.integer)) and 0 <= post_code <= 15):
-            raise ModelError(f"post code {post_code!r} is not an integer from 0 to 15")
-        return self.main_unit_a * (POST_UNITS - post_code), self.post_unit_a * post_code
+    def currents(self, post_code, swing=0):
+        """Main and post tap current amplitudes (A) at a post code; the post one is signed.
+
+        swing=1 is the half swing, where every unit carries swing_ratio of its full current.
+        """
+        if not (isinstance(post_code, (int, np.integer)) and 0 <= post_code < POST_CODES):
+            raise ModelError(f"post code {post_code!r} is not an integer from 0 to {POST_CODES - 1}")
+        if not (isinstance(swing, (int, np.integer)) and swing in (0, 1)):
+            raise ModelError(f"swing {swing!r} is not 0 or 1")
+        scale = self.swing_ratio if swing else 1.0
+        return scale * self.main_unit_a * (POST_UNITS - post_code), scale * self.post_unit_a * post_code
 
     def odd_shift(self, trim_code, clock_duty):
         """Delay (s) of every odd slot's start against its nominal place.
@@ -269,9 +278,9 @@ class LinkModel:
         voltage = np.fft.irfft(np.fft.rfft(current) * self.transfer(channel, frequency), n=len(current))
         return step * np.arange(len(current)), voltage
 
-    def line_events(self, bits, post_code, first_slot):
+    def line_events(self, bits, post_code, first_slot, swing=0):
         """Events of a bit sequence sent from `first_slot` after ones, and back to ones after it."""
-        main, post = self.currents(post_code)
+        main, post = self.currents(post_code, swing)
         sequence = np.concatenate([[1, 1], np.asarray(bits, dtype=int), [1, 1]])
         events = []
         for index in range(2, len(sequence)):
@@ -284,24 +293,24 @@ class LinkModel:
                 events.append((slot, 2 * post * change, "post_rise" if change > 0 else "post_fall"))
         return events, main + post
 
-    def waveform(self, channel, bits, post_code, trim_code, clock_duty):
+    def waveform(self, channel, bits, post_code, trim_code, clock_duty, swing=0):
         """Far-end differential voltage for `bits` sent after LEAD_UI ones (bit 0 in an even slot)."""
-        key = ("waveform", channel, tuple(int(bit) for bit in bits), post_code, trim_code, clock_duty)
+        key = ("waveform", channel, tuple(int(bit) for bit in bits), post_code, trim_code, clock_duty, swing)
         if key not in self._cache:
             slots = 1 << math.ceil(math.log2(LEAD_UI + len(bits) + TAIL_UI))
-            events, ones = self.line_events(bits, post_code, LEAD_UI)
+            events, ones = self.line_events(bits, post_code, LEAD_UI, swing)
             current = self.current(events, slots, trim_code, clock_duty, start=ones)
             self._cache[key] = self.far_end(channel, current)
         return self._cache[key]
 
-    def pulses(self, channel, post_code, trim_code, clock_duty, samples_per_ui=STAT_SAMPLES_PER_UI):
+    def pulses(self, channel, post_code, trim_code, clock_duty, samples_per_ui=STAT_SAMPLES_PER_UI, swing=0):
         """Far-end response to a single one on a zero line, for a bit in an even and in an odd slot.
 
         Each row is referred to its own slot's start, over PULSE_PERIOD_UI.
         """
-        key = ("pulses", channel, post_code, trim_code, clock_duty, samples_per_ui)
+        key = ("pulses", channel, post_code, trim_code, clock_duty, samples_per_ui, swing)
         if key not in self._cache:
-            main, post = self.currents(post_code)
+            main, post = self.currents(post_code, swing)
             rows = []
             for parity in (0, 1):
                 slot = 8 + parity
@@ -316,30 +325,30 @@ class LinkModel:
 
     # figures
 
-    def bathtub(self, channel, post_code, trim_code, clock_duty, rj_rms=RJ_RMS, threshold=0.0):
-        pulses = self.pulses(channel, post_code, trim_code, clock_duty)
+    def bathtub(self, channel, post_code, trim_code, clock_duty, rj_rms=RJ_RMS, threshold=0.0, swing=0):
+        pulses = self.pulses(channel, post_code, trim_code, clock_duty, swing=swing)
         return statistical_eye(pulses, STAT_SAMPLES_PER_UI, rj_rms / UI, threshold)
 
-    def tj_width(self, channel, post_code, trim_code, clock_duty, rj_rms=RJ_RMS, ber=TARGET_BER):
-        phases, rates = self.bathtub(channel, post_code, trim_code, clock_duty, rj_rms)
+    def tj_width(self, channel, post_code, trim_code, clock_duty, rj_rms=RJ_RMS, ber=TARGET_BER, swing=0):
+        phases, rates = self.bathtub(channel, post_code, trim_code, clock_duty, rj_rms, swing=swing)
         return bathtub_width(phases, rates, ber)
 
-    def dj(self, channel, post_code, trim_code, clock_duty):
+    def dj(self, channel, post_code, trim_code, clock_duty, swing=0):
         """Peak-to-peak spread (UI) of the zero crossings over two periods of PRBS7, no random jitter."""
         bits = np.tile(prbs7(127), 4)
-        time, voltage = self.waveform(channel, bits, post_code, trim_code, clock_duty)
-        reference = self.sampling_reference(channel, post_code, trim_code, clock_duty)
+        time, voltage = self.waveform(channel, bits, post_code, trim_code, clock_duty, swing)
+        reference = self.sampling_reference(channel, post_code, trim_code, clock_duty, swing)
         return crossing_spread(time, voltage, bits, LEAD_UI * UI + reference, range(127, 381))
 
-    def sampling_reference(self, channel, post_code, trim_code, clock_duty):
+    def sampling_reference(self, channel, post_code, trim_code, clock_duty, swing=0):
         """Middle of the main lobe of the mean pulse (s after its slot start), where the far end samples first."""
-        pulse = self.pulses(channel, post_code, trim_code, clock_duty).mean(axis=0)
+        pulse = self.pulses(channel, post_code, trim_code, clock_duty, swing=swing).mean(axis=0)
         return pulse_centre(pulse, UI / STAT_SAMPLES_PER_UI)
 
-    def time_eye(self, channel, post_code, trim_code, clock_duty, run_bits, count):
+    def time_eye(self, channel, post_code, trim_code, clock_duty, run_bits, count, swing=0):
         """Eye of the lane's own sequence, measured as the lane bench measures its far end."""
         bits = prbs7(run_bits)
-        time, voltage = self.waveform(channel, bits, post_code, trim_code, clock_duty)
+        time, voltage = self.waveform(channel, bits, post_code, trim_code, clock_duty, swing)
         start = (LEAD_UI - 4) * UI
         span = channels.pulse_span(channels.make_channel(CHANNELS[channel]))
         result = check_bits(time, voltage, UI, start, bits, span, min_bits=min(count, 127))
@@ -347,14 +356,14 @@ class LinkModel:
         return eye_opening(time, voltage, UI, result.first_sample, window), result
 
     def far_end_errors(self, channel: str, post_code: int, trim_code: int, clock_duty: float, bits: int,
-                       seed: int) -> int:
+                       seed: int, swing: int = 0) -> int:
         """Bits failing the margined slicer: a one must be above +20 mV and a zero below -20 mV
         at 0.25 UI either side of the eye centre, each instant moved by 2 ps rms random jitter."""
         if not (isinstance(bits, (int, np.integer)) and bits > 0):
             raise ModelError(f"bit count {bits!r} is not a positive integer")
         period = np.tile(prbs7(127), 4)
-        time, voltage = self.waveform(channel, period, post_code, trim_code, clock_duty)
-        reference = LEAD_UI * UI + self.sampling_reference(channel, post_code, trim_code, clock_duty)
+        time, voltage = self.waveform(channel, period, post_code, trim_code, clock_duty, swing)
+        reference = LEAD_UI * UI + self.sampling_reference(channel, post_code, trim_code, clock_duty, swing)
         segment = period[127:381]
         centre = eye_opening(time, voltage, UI, reference + 127 * UI, segment).offset_ui
 

@@ -210,6 +210,36 @@ def test_post_tap_opens_the_14db_eye(nominal):
     assert nominal.far_end_errors("14db", 12, 16, 0.45, 2000, 1) < nominal.far_end_errors("14db", 2, 16, 0.45, 2000, 1)
 
 
+def test_tap_currents_over_the_whole_code_range(nominal):
+    main, post = nominal.currents(0)
+    assert main == pytest.approx(link.POST_UNITS * nominal.main_unit_a) and post == 0.0
+    main, post = nominal.currents(31)
+    assert main == pytest.approx(49 * nominal.main_unit_a)
+    assert post == pytest.approx(31 * nominal.post_unit_a)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.4])
+def test_half_swing_scales_both_taps(nominal, ratio):
+    data = nominal.to_dict()
+    data["swing_ratio"] = ratio
+    model = LinkModel.from_dict(data)
+    full, half = model.currents(20), model.currents(20, swing=1)
+    assert half[0] == pytest.approx(ratio * full[0]) and half[1] == pytest.approx(ratio * full[1])
+    assert model.currents(20, swing=0) == full
+
+    # the far end scales with the taps, and the cached full-swing pulse is not reused
+    pulses = model.pulses("14db", 20, 16, 0.45)
+    assert np.allclose(model.pulses("14db", 20, 16, 0.45, swing=1), ratio * pulses, atol=1e-9)
+
+
+def test_half_swing_halves_the_20db_eye_height(nominal):
+    full, _ = nominal.time_eye("20db", 29, 16, 0.45, 300, 127)
+    half, _ = nominal.time_eye("20db", 29, 16, 0.45, 300, 127, swing=1)
+    assert full.width_ui > 0.3 and half.width_ui == pytest.approx(full.width_ui, abs=0.01)
+    assert half.height_mv == pytest.approx(nominal.swing_ratio * full.height_mv, rel=0.01)
+    assert nominal.far_end_errors("20db", 29, 16, 0.45, 2000, 1, swing=1) > nominal.far_end_errors("20db", 29, 16, 0.45, 2000, 1)
+
+
 def test_save_and_load_round_trip(nominal, tmp_path):
     path = tmp_path / "model.json"
     nominal.save(path)
@@ -235,6 +265,9 @@ def garbled(nominal, tmp_path, change):
     lambda data: data.update(main_unit_a=-data["main_unit_a"]),
     lambda data: data.update(duty_points=data["duty_points"][:2]),
     lambda data: data.update(output_conductance_s="0.02"),
+    lambda data: data.pop("swing_ratio"),
+    lambda data: data.update(swing_ratio=0.0),
+    lambda data: data.update(swing_ratio=1.5),
 ])
 def test_garbled_model_fails(nominal, tmp_path, change):
     with pytest.raises(ModelError):
@@ -257,7 +290,11 @@ def test_bad_arguments_fail(nominal):
     with pytest.raises(ModelError):
         nominal.far_end_errors("7db", 4, 16, 0.45, 100, 1)
     with pytest.raises(ModelError):
-        nominal.far_end_errors("14db", 16, 16, 0.45, 100, 1)
+        nominal.far_end_errors("14db", 32, 16, 0.45, 100, 1)
+    with pytest.raises(ModelError):
+        nominal.far_end_errors("14db", 4, 16, 0.45, 100, 1, swing=2)
+    with pytest.raises(ModelError):
+        nominal.currents(4, swing=0.5)
     with pytest.raises(ModelError):
         nominal.far_end_errors("14db", 4, 16, 0.45, 0, 1)
 
