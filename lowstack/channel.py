@@ -26,7 +26,7 @@ DS_UPPER = 12
 
 FREQUENCY_STEP = 10e6
 FREQUENCY_STOP = 40e9
-LOSSES_DB = (4.0, 14.0)
+LOSSES_DB = (4.0, 14.0, 20.0)
 
 
 def permittivity(frequency):
@@ -121,7 +121,7 @@ class Channel:
 
 
 def make_channel(loss):
-    """One side of the 4 dB or 14 dB channel as a scikit-rf network from DC to 40 GHz.
+    """One side of the 4 dB, 14 dB or 20 dB channel as a scikit-rf network from DC to 40 GHz.
 
     The differential line is two uncoupled, identical 50 ohm lines, so its
     differential loss equals the loss of one side. Pads and the far-end
@@ -270,7 +270,7 @@ def fitted_subckt(fitter, name):
 
 
 def write_spice(loss, path, name=None):
-    """Write `.subckt NAME INP INN OUTP OUTN REF` for the 4 dB or 14 dB channel.
+    """Write `.subckt NAME INP INN OUTP OUTN REF` for the 4 dB, 14 dB or 20 dB channel.
 
     REF is the reference of all four single-ended ports. Returns the subcircuit name.
     """

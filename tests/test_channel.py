@@ -3,10 +3,10 @@ import pytest
 
 from lowstack import channel
 
-LOSSES = [4.0, 14.0]
+LOSSES = [4.0, 14.0, 20.0]
 
 
-@pytest.fixture(scope="module", params=LOSSES, ids=["4db", "14db"])
+@pytest.fixture(scope="module", params=LOSSES, ids=["4db", "14db", "20db"])
 def line(request):
     return channel.make_channel(request.param)
 
@@ -46,7 +46,7 @@ def test_nothing_before_the_delay(line):
 
 def test_pulse_span(line):
     # the lane's compare window starts this many UI after the first bit
-    expected = {4.0: 5, 14.0: 16}[line.loss]
+    expected = {4.0: 5, 14.0: 16, 20.0: 26}[line.loss]
     assert channel.pulse_span(line) == expected
     assert channel.pulse_span(line, fraction=0.005) > expected
 
