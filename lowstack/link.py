@@ -26,9 +26,9 @@ FAR_CAP = 200e-15
 
 SAMPLES_PER_UI = 128
 STAT_SAMPLES_PER_UI = 256
-PULSE_PERIOD_UI = 128
+PULSE_PERIOD_UI = 1024
 LEAD_UI = 16
-TAIL_UI = 64
+TAIL_UI = 1024
 
 RJ_RMS = 2e-12
 TARGET_BER = 1e-12
@@ -274,8 +274,10 @@ class LinkModel:
 
     def far_end(self, channel, current, samples_per_ui=SAMPLES_PER_UI):
         step = UI / samples_per_ui
-        frequency = np.fft.rfftfreq(len(current), step)
-        voltage = np.fft.irfft(np.fft.rfft(current) * self.transfer(channel, frequency), n=len(current))
+        key = ("transfer", channel, len(current), samples_per_ui)
+        if key not in self._cache:
+            self._cache[key] = self.transfer(channel, np.fft.rfftfreq(len(current), step))
+        voltage = np.fft.irfft(np.fft.rfft(current) * self._cache[key], n=len(current))
         return step * np.arange(len(current)), voltage
 
     def line_events(self, bits, post_code, first_slot, swing=0):
@@ -311,16 +313,28 @@ class LinkModel:
         key = ("pulses", channel, post_code, trim_code, clock_duty, samples_per_ui, swing)
         if key not in self._cache:
             main, post = self.currents(post_code, swing)
-            rows = []
-            for parity in (0, 1):
-                slot = 8 + parity
-                events = [(slot, main, "main_mean"), (slot + 1, -main, "main_mean")]
-                if post:
-                    events += [(slot + 1, post, "post_mean"), (slot + 2, -post, "post_mean")]
-                current = self.current(events, PULSE_PERIOD_UI, trim_code, clock_duty, samples_per_ui)
-                _, voltage = self.far_end(channel, current, samples_per_ui)
-                rows.append(np.roll(voltage, -slot * samples_per_ui))
-            self._cache[key] = np.array(rows)
+            main_rows, post_rows = self._unit_pulses(channel, trim_code, clock_duty, samples_per_ui)
+            self._cache[key] = main * main_rows + post * post_rows
+        return self._cache[key]
+
+    def _unit_pulses(self, channel, trim_code, clock_duty, samples_per_ui):
+        """Far-end pulses of one ampere on the main tap and on the post tap, even and odd rows.
+
+        The pulses are linear in the tap currents, so a post code costs only their sum.
+        """
+        key = ("unit pulses", channel, trim_code, clock_duty, samples_per_ui)
+        if key not in self._cache:
+            taps = []
+            for shape, delay in (("main_mean", 0), ("post_mean", 1)):
+                rows = []
+                for parity in (0, 1):
+                    slot = 8 + parity
+                    events = [(slot + delay, 1.0, shape), (slot + delay + 1, -1.0, shape)]
+                    current = self.current(events, PULSE_PERIOD_UI, trim_code, clock_duty, samples_per_ui)
+                    _, voltage = self.far_end(channel, current, samples_per_ui)
+                    rows.append(np.roll(voltage, -slot * samples_per_ui))
+                taps.append(np.array(rows))
+            self._cache[key] = tuple(taps)
         return self._cache[key]
 
     # figures
@@ -452,6 +466,7 @@ def statistical_eye(pulses, samples_per_ui, rj_ui, threshold=0.0, span_ui=0.75, 
 
         # exact ISI distribution on a voltage grid, as the product of each cursor's two-point spectrum
         shifts = np.round(cursors / bin_volts).astype(int)
+        shifts = shifts[np.any(shifts != 0, axis=1)]
         reach = int(np.abs(shifts).sum(axis=0).max()) + 2
         bins = 1 << math.ceil(math.log2(2 * reach + 2))
         frequency = np.arange(bins // 2 + 1) / bins

@@ -5,6 +5,7 @@ import pytest
 
 from lowstack import link
 from lowstack.link import UI, LinkModel, ModelError
+from lowstack.prbs import prbs7
 
 SAMPLES = 256
 SLOTS = 16
@@ -238,6 +239,25 @@ def test_half_swing_halves_the_20db_eye_height(nominal):
     assert full.width_ui > 0.3 and half.width_ui == pytest.approx(full.width_ui, abs=0.01)
     assert half.height_mv == pytest.approx(nominal.swing_ratio * full.height_mv, rel=0.01)
     assert nominal.far_end_errors("20db", 29, 16, 0.45, 2000, 1, swing=1) > nominal.far_end_errors("20db", 29, 16, 0.45, 2000, 1)
+
+
+def test_pulse_period_holds_the_20db_tail(nominal, monkeypatch):
+    # a tail folded back into every bit closes the eye, so a short period must read narrower
+    width = nominal.tj_width("20db", 29, 16, 0.45)
+    for period, low, high in ((2 * link.PULSE_PERIOD_UI, width - 0.005, width + 0.005), (128, 0.0, width - 0.02)):
+        monkeypatch.setattr(link, "PULSE_PERIOD_UI", period)
+        model = LinkModel.from_dict(nominal.to_dict())
+        assert low < model.tj_width("20db", 29, 16, 0.45) < high, period
+
+
+def test_waveform_tail_is_settled(nominal):
+    bits = prbs7(236)
+    time, voltage = nominal.waveform("14db", bits, 20, 16, 0.45)
+    events, ones = nominal.line_events(bits, 20, link.LEAD_UI)
+    current = nominal.current(events, 8192, 16, 0.45, start=ones)
+    _, settled = nominal.far_end("14db", current)
+    window = (time > link.LEAD_UI * UI) & (time < (link.LEAD_UI + 236) * UI)
+    assert np.abs(voltage[window] - settled[:len(voltage)][window]).max() < 0.5e-3
 
 
 def test_save_and_load_round_trip(nominal, tmp_path):
