@@ -10,12 +10,7 @@ from lowstack import training
 CASES = training.ROOT / "tests" / "logic"
 
 # cases that fail on the present RTL, kept in and printed, and left out of the failure count
-MISSES = {
-    "alternating_detector_first_answer_high": (
-        "the duty loop check asks at c - 1 and then at c + 1, and a detector that alternates from a first "
-        "answer of 1 gives exactly the two answers wanted on each byte, so it trains to TRIM 10 with no flag"
-    ),
-}
+MISSES = {}
 
 
 def outputs():

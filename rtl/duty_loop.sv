@@ -17,7 +17,7 @@ module duty_loop (
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, STROBE, DECIDE} state_t;
-    typedef enum logic [1:0] {SEARCH, BELOW, ABOVE} step_t;
+    typedef enum logic [1:0] {SEARCH, BELOW, AGAIN, ABOVE} step_t;
 
     state_t      state;
     step_t       step;
@@ -117,9 +117,10 @@ module duty_loop (
                     end
                 end
 
-                // a result inside the range is asked again one code below, where
-                // the detector must ask for a higher code, and one code above,
-                // where it must ask for a lower one
+                // a result inside the range is asked again twice one code below,
+                // where the detector must ask for a higher code, and once one code
+                // above, where it must ask for a lower one. Two strobes in a row
+                // with the same wanted answer catch a detector that alternates.
                 DECIDE: begin
                     timer <= {1'b0, settle};
                     state <= SETTLE;
@@ -142,6 +143,12 @@ module duty_loop (
                             end
 
                         BELOW: begin
+                            step <= AGAIN;
+                            if (!up)
+                                check_failed <= 1'b1;
+                        end
+
+                        AGAIN: begin
                             step <= ABOVE;
                             trim <= code + 5'd1;
                             if (!up)

@@ -97,12 +97,12 @@ def monotone(threshold_55, threshold_aa):
 def test_duty_check_passes_a_monotone_detector():
     result = training.duty_training(monotone(21, 14))
     assert (result["code_55"], result["code_aa"], result["trim"], result["cause"]) == (20, 13, 17, 0)
-    assert result["strobes"][5:7] == [(19, 0x55), (21, 0x55)]
-    assert result["strobes"][12:] == [(12, 0xAA), (14, 0xAA)]
+    assert result["strobes"][5:8] == [(19, 0x55), (19, 0x55), (21, 0x55)]
+    assert result["strobes"][13:] == [(12, 0xAA), (12, 0xAA), (14, 0xAA)]
 
 
 def test_duty_check_fails_each_wrong_answer():
-    for index in (5, 6, 12, 13):
+    for index in (5, 6, 7, 13, 14, 15):
         answers = []
 
         def decide(code, pattern, index=index):
@@ -123,8 +123,7 @@ def test_duty_check_on_alternating_detector():
         return decide
 
     assert training.duty_training(alternating(0))["cause"] == training.CHECK_FAILURE
-    caught = training.duty_training(alternating(1))
-    assert (caught["trim"], caught["cause"]) == (10, 0)
+    assert training.duty_training(alternating(1))["cause"] == training.CHECK_FAILURE
 
 
 def test_duty_check_skipped_at_range_ends():
@@ -132,4 +131,4 @@ def test_duty_check_skipped_at_range_ends():
     assert (result["code_55"], result["code_aa"], result["cause"]) == (31, 0, training.RANGE_FAILURE)
     assert len(result["strobes"]) == 10
     one_end = training.duty_training(monotone(32, 14))
-    assert (one_end["code_55"], one_end["cause"], len(one_end["strobes"])) == (31, training.RANGE_FAILURE, 12)
+    assert (one_end["code_55"], one_end["cause"], len(one_end["strobes"])) == (31, training.RANGE_FAILURE, 13)
