@@ -9,6 +9,7 @@ from lowstack.prbs import prbs7
 
 SAMPLES = 256
 SLOTS = 16
+RJ_UI = link.RJ_RMS / UI
 
 
 def rectangles(even_span, odd_span, level=1.0):
@@ -324,3 +325,87 @@ def test_transfer_at_dc(nominal):
     series = link.channels.DC_RESISTANCE * length
     expected = 1 / (nominal.output_conductance_s * (1 + series / link.FAR_OHM) + 1 / link.FAR_OHM)
     assert nominal.transfer("14db", np.array([0.0]))[0].real == pytest.approx(expected, rel=1e-6)
+
+
+# statistical eye of a waveform
+
+def known_pulses(odd_delay=0.03, slots=64):
+    """Smooth pulse with a decaying tail; odd bits arrive `odd_delay` UI late."""
+    t = np.arange(slots * SAMPLES) / SAMPLES
+    rows = []
+    for delay in (0.0, odd_delay):
+        x = t - 8 - delay
+        lobe = 0.08 * np.exp(-0.5 * (x / 0.45) ** 2)
+        tail = 0.012 * np.exp(-np.clip(x - 0.5, 0, None) / 4) * (1 - np.exp(-np.clip(x, 0, None) / 0.5))
+        rows.append(lobe + tail)
+    return np.array(rows)
+
+
+def superposed(pulses, bits, lead=200, level=1):
+    """Far-end waveform of `bits` after `lead` bits at `level`, bit 0 in an even slot."""
+    sequence = np.concatenate([np.full(lead, level), bits])
+    symbols = 2.0 * sequence - 1
+    length = (len(sequence) + pulses.shape[1] // SAMPLES) * SAMPLES
+    voltage = np.zeros(length)
+    for index, symbol in enumerate(symbols):
+        voltage[index * SAMPLES:index * SAMPLES + pulses.shape[1]] += symbol * pulses[(index - lead) % 2]
+    centre = link.pulse_centre(pulses.mean(axis=0), 1.0 / SAMPLES)
+    return np.arange(length) * UI / SAMPLES, voltage, (lead + centre) * UI
+
+
+@pytest.fixture(scope="module")
+def known_waveform():
+    pulses = known_pulses()
+    bits = prbs7(236)
+    time, voltage, first_centre = superposed(pulses, bits)
+    return pulses, bits, time, voltage, first_centre
+
+
+@pytest.mark.parametrize("rj_rms", [2e-12, 4e-12])
+def test_waveform_width_matches_the_model_path(known_waveform, rj_rms):
+    pulses, bits, time, voltage, first_centre = known_waveform
+    expected = width(pulses, rj_rms / UI)
+    assert link.waveform_tj_width(time, voltage, bits, first_centre, rj_rms=rj_rms) == pytest.approx(expected, abs=0.005)
+
+
+def test_waveform_width_follows_jitter_and_duty(known_waveform):
+    _, bits, time, voltage, first_centre = known_waveform
+    base = link.waveform_tj_width(time, voltage, bits, first_centre)
+    assert 0.03 < base - link.waveform_tj_width(time, voltage, bits, first_centre, rj_rms=4e-12) < 0.07
+    pulses = known_pulses(odd_delay=0.2)
+    time, voltage, first_centre = superposed(pulses, bits, level=0)
+    distorted = link.waveform_tj_width(time, voltage, bits, first_centre)
+    assert distorted == pytest.approx(width(pulses, RJ_UI), abs=0.005)
+    assert base - distorted > 0.03
+
+
+@pytest.mark.parametrize("garble", ["inverted", "late", "short", "nan", "not bits", "one value"])
+def test_waveform_width_refuses_garbled_input(known_waveform, garble):
+    _, bits, time, voltage, first_centre = known_waveform
+    if garble == "inverted":
+        bits = 1 - bits
+    elif garble == "late":
+        first_centre += 3 * UI
+    elif garble == "short":
+        keep = time < first_centre + 120 * UI
+        time, voltage = time[keep], voltage[keep]
+    elif garble == "nan":
+        voltage = voltage.copy()
+        voltage[5000] = np.nan
+    elif garble == "not bits":
+        bits = bits * 2
+    elif garble == "one value":
+        bits = np.ones_like(bits)
+    with pytest.raises(ModelError):
+        link.waveform_tj_width(time, voltage, bits, first_centre)
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: the model's unequal rise and fall edges are a product of "
+                   "neighbouring bits, which PRBS7 repeats as one of its own shifts, so the least squares puts "
+                   "them on a cursor")
+def test_waveform_width_of_the_model_waveform(nominal):
+    bits = prbs7(300)
+    time, voltage = nominal.waveform("14db", bits, 20, 16, 0.45)
+    first_centre = link.LEAD_UI * UI + nominal.sampling_reference("14db", 20, 16, 0.45)
+    expected = nominal.tj_width("14db", 20, 16, 0.45)
+    assert link.waveform_tj_width(time, voltage, bits, first_centre) == pytest.approx(expected, abs=0.02)
