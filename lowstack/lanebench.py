@@ -9,20 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import netcheck
+from lowstack.benchcommon import (CLOCK_DUTY, CLOCK_HIGH, CLOCK_LOW, CLOCK_RAMP, CLOCK_START, PERIOD,
+                                  RESET_RELEASE, UI, clock_pwl, train_mode)
 
 ROOT = Path(__file__).resolve().parent.parent
-UI = 400e-12
-PERIOD = 2 * UI
 
-# the plan's lane run length and start-up
+# the plan's lane run length
 RUN_UI = 236
-CLOCK_START = 0.2e-9
-RESET_RELEASE = 3.0e-9
-
-# clock source: 50 ohm per side, open-circuit 0.6 V to 1.2 V, 10-90 % edge 60 ps
-CLOCK_LOW, CLOCK_HIGH = 0.6, 1.2
-CLOCK_RAMP = 60e-12 / 0.8
-CLOCK_DUTY = 0.45
 
 IREF = 100e-6
 FAR_END_CAP = 200e-15
@@ -35,23 +28,6 @@ BENCHES = {
 }
 
 LEAF_LEVELS = ["retimer.sp", "latch_tree.sp", "lane.sp"]
-
-
-def clock_pwl(stop, duty=CLOCK_DUTY):
-    """Piecewise-linear P and N sides, both starting at the mid-level."""
-    middle = (CLOCK_LOW + CLOCK_HIGH) / 2
-    half = CLOCK_RAMP / 2
-    points_p = [(0.0, middle), (CLOCK_START, middle), (CLOCK_START + half, CLOCK_HIGH)]
-    edge = CLOCK_START
-    high = True
-    while edge < stop:
-        edge += (duty if high else 1 - duty) * PERIOD
-        level = CLOCK_LOW if high else CLOCK_HIGH
-        points_p += [(edge - half, CLOCK_HIGH if high else CLOCK_LOW), (edge + half, level)]
-        high = not high
-    points_n = [(time, 2 * middle - value) for time, value in points_p]
-    text = lambda points: " ".join(f"{time:.7e} {value:.4f}" for time, value in points)
-    return text(points_p), text(points_n)
 
 
 def bit_source_cells(delay_cells=0):
@@ -292,7 +268,6 @@ def plot_eye(path, time, far, result, count, bench, eye):
 def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0):
     """Model, training and lane at one corner; a code given here replaces the trained one."""
     from lowstack.link import LinkModel
-    from lowstack.modelbench import train_mode
 
     settings = dict(BENCHES[bench], delay_cells=delay_cells)
     folder = Path(folder)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, modelblocks
+from lowstack.benchcommon import train_mode
 from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,17 +18,6 @@ CLOCK_DUTY = 0.45
 # bits the lane bench compares at tt, so that the model's eye covers the same window
 LANE_RUN_UI = 236
 LANE_COMPARED = {"14db": 166, "4db": 191}
-
-
-def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY):
-    """The RTL's bring-up in Icarus on the saved model, in mode "short", "long" or "auto"."""
-    from lowstack import training
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "model.json"
-    model.save(path)
-    return training.train(str(path), mode, clock_duty, str(folder / f"train_{mode}"))
 
 
 def train(model, folder, clock_duty=CLOCK_DUTY):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack.lanebench import CLOCK_START, PERIOD, clock_pwl
+from lowstack.benchcommon import CLOCK_START, PERIOD, clock_pwl
 from lowstack.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
