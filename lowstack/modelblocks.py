@@ -1,13 +1,14 @@
-"""Block simulations that feed the link model: driver current steps, output impedance, duty and clock coupling."""
+"""Block simulations that feed the link model: duty against trim, tap current steps, output impedance and clock coupling."""
 
-import resource
 import subprocess
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from lowstack.benchcommon import CLOCK_START, PERIOD, clock_pwl
+from lowstack.benchcommon import CLOCK_RAMP, CLOCK_START, PERIOD, child_cpu_s, clock_pwl, progress
+from lowstack.link import POST_UNITS
 from lowstack.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,13 +19,20 @@ IREF = 100e-6
 CLOCK_DUTY = 0.45
 TRIM_CENTRE = 16
 TRIM_PROBES = (0, 31)
-POST_CODE = 15
-POST_UNITS = 52
+SHAPE_POST_CODE = 24
+SHAPE_DECKS_MAX = 2
 
-# mux data sources, as the retimer's last latch: 0.55 V below VDD through 150 ohm
+# EVEN and ODD stand in for the latch tree's CMOS outputs, as in muxdrv4: they change 250 ps
+# after the input clock falls, so the first retiming latch sees about 550 ps of setup
+DATA_DELAY = 250e-12
+DATA_SOURCE_OHM = 300
+
+# a pair presented to the retimer in clock period n reaches the main multiplexer's even slot
+# at the clock's rising edge that starts period n + 2, and the post multiplexer one UI later
+RETIMER_LATENCY = 2
+
+# the driver's unused pair inputs, held as a multiplexer output would hold them
 DATA_SWING = 0.55
-DATA_OHM = 150
-DATA_EDGE = 50e-12
 
 # outputs held 0.2 V below VDD, the mean pad level with the far end terminated to VDD, so that the
 # current into the held nodes is the driver's Norton current
@@ -42,13 +50,15 @@ MAX_STEP = "5p"
 SAMPLE = 1e-12
 SHAPE_BEFORE = -500e-12
 
-WIRES = {"ck_p": 75, "ck_n": 75, "gmain_p": 10, "gmain_n": 10, "gpost_p": 10, "gpost_n": 10,
-         "dmain_p": 15, "dmain_n": 15, "dpost_p": 15, "dpost_n": 15, "tail_main": 20, "tail_post": 20,
-         "txp": 15, "txn": 15}
+WIRES = {"ck_p": 75, "ck_n": 75, "vbck": 10, "vbck_p": 20, "vbck_n": 20, "gmain_p": 10, "gmain_n": 10,
+         "gpost_p": 10, "gpost_n": 10, "main0_p": 8, "main0_n": 8, "main1_p": 8, "main1_n": 8, "post0_p": 8,
+         "post0_n": 8, "post1_p": 8, "post1_n": 8, "dmain_p": 15, "dmain_n": 15, "dpost_p": 15, "dpost_n": 15,
+         "tail_main": 20, "tail_post": 20, "txp_main": 15, "txn_main": 15, "txp_post": 15, "txn_post": 15}
 
-NETS = {"CKIN_P": "ckin_p", "CKIN_N": "ckin_n", "VBN": "vbn", "VBCK": "vbck", "VBCK_P": "vbck_p",
+NETS = {"CKIN_P": "ckin_p", "CKIN_N": "ckin_n", "VBN": "vbn", "VBT": "vbt", "VBCK": "vbck", "VBCK_P": "vbck_p",
         "VBCK_N": "vbck_n", "CK_P": "ck_p", "CK_N": "ck_n", "IREF": "iref", "VDD": "vdd", "VSS": "0",
-        **{f"TRIM{bit}": f"trim{bit}" for bit in range(5)}, **{f"POST{bit}": f"post{bit}" for bit in range(4)}}
+        "SWING": "swing", **{f"TRIM{bit}": f"trim{bit}" for bit in range(5)},
+        **{f"POST{bit}": f"post{bit}" for bit in range(5)}}
 
 
 class BlockError(RuntimeError):
@@ -103,25 +113,54 @@ def code_sources(name, value, width):
     return "\n".join(f"v{name}{bit} {name}{bit} 0 {{vdd * {(value >> bit) & 1}}}" for bit in range(width))
 
 
-def data_pwl(changes, start_level):
-    """Single-ended P-side level from (time, bit) changes, 1 at VDD and 0 at VDD - DATA_SWING."""
-    level = lambda bit: f"{{vdd - {DATA_SWING * (1 - bit)}}}"
-    points = [f"0 {level(start_level)}"]
-    previous = start_level
-    for time, bit in changes:
-        points += [f"{time - DATA_EDGE / 2:.5e} {level(previous)}", f"{time + DATA_EDGE / 2:.5e} {level(bit)}"]
-        previous = bit
+def data_pairs(steps):
+    """(even, odd) bits presented to the retimer in each clock period, and the step references.
+
+    The clock pattern (even one, odd zero) runs while the clock settles and the duty is read.
+    With steps, the data then steps at an even slot each way, which moves the main tap at the
+    even slot's start, and at an odd slot each way, which moves the post tap at the next even
+    slot's start. The references are the clock periods whose rising edge starts each step.
+    """
+    pairs = [(1, 0)] * (SETTLE_PERIODS + DUTY_PERIODS)
+    if not steps:
+        return pairs, {}
+    held = lambda bit: [(bit, bit)] * STEP_PERIODS
+    pairs += held(1)
+    main_fall = len(pairs)
+    pairs += held(0)
+    main_rise = len(pairs)
+    pairs += held(1)
+    post_fall = len(pairs)
+    pairs += [(1, 0)] + held(0)[1:]
+    post_rise = len(pairs)
+    pairs += [(0, 1)] + held(1)[1:] + [(1, 1)] * (RETIMER_LATENCY + 1)
+    references = {"main_fall": main_fall + RETIMER_LATENCY, "main_rise": main_rise + RETIMER_LATENCY,
+                  "post_fall": post_fall + RETIMER_LATENCY + 1, "post_rise": post_rise + RETIMER_LATENCY + 1}
+    return pairs, references
+
+
+def stream_pwl(bits, duty):
+    """CMOS level of one retimer input, one bit a clock period, changing DATA_DELAY after the clock falls."""
+    half = CLOCK_RAMP / 2
+    level = lambda bit: f"{{vdd * {bit}}}"
+    points = [f"0 {level(bits[0])}"]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edge = CLOCK_START + index * PERIOD + duty * PERIOD + DATA_DELAY
+            points += [f"{edge - half:.5e} {level(bits[index - 1])}", f"{edge + half:.5e} {level(bits[index])}"]
     return " ".join(points)
 
 
-def clock_front(ports, trim, duty, stop, coupling=True):
-    """Bias, clock source, buffer, optional gate trim, retimer clock load and coupling networks."""
+def clock_front(ports, trim, duty, stop, pairs, coupling=True):
+    """Bias, clock source, buffer, gate trim, the retimer with its data sources and the coupling networks."""
     clock_p, clock_n = clock_pwl(stop, duty)
+    even = [pair[0] for pair in pairs]
+    odd = [pair[1] for pair in pairs]
     lines = [
         "* supplies",
         "vdd vdd 0 {vdd}",
         "vmux vddmux 0 {vdd}",
-        "vload vddload 0 {vdd}",
+        "vretimer vddretimer 0 {vdd}",
         f"iref vdd iref {IREF}",
         "",
         "* clock source",
@@ -142,15 +181,21 @@ def clock_front(ports, trim, duty, stop, coupling=True):
     elif coupling and "VBCK_P" in ports.get("clock_coupling", []):
         raise BlockError("clock_coupling takes VBCK_P and VBCK_N but the netlist has no gate_trim")
 
-    # retimer with static data, as the clock's load
     lines += [
         "",
-        "* retimer as clock load",
-        "vevp evp 0 {vdd}",
-        "vevn evn 0 0",
-        "vodp odp 0 0",
-        "vodn odn 0 {vdd}",
-        "xretimer evp evn odp odn ck_p ck_n vbn rm0p rm0n rm1p rm1n rp0p rp0n rp1p rp1n vddload 0 retimer",
+        "* retimer inputs as the latch tree's outputs",
+        f"veven even_source 0 pwl({stream_pwl(even, duty)})",
+        f"veven_b even_b_source 0 pwl({stream_pwl([1 - bit for bit in even], duty)})",
+        f"vodd odd_source 0 pwl({stream_pwl(odd, duty)})",
+        f"vodd_b odd_b_source 0 pwl({stream_pwl([1 - bit for bit in odd], duty)})",
+        f"reven even_source even {DATA_SOURCE_OHM}",
+        f"reven_b even_b_source even_b {DATA_SOURCE_OHM}",
+        f"rodd odd_source odd {DATA_SOURCE_OHM}",
+        f"rodd_b odd_b_source odd_b {DATA_SOURCE_OHM}",
+        "",
+        "* retimer, on a supply of its own so that i(vmux) is the multiplexers' alone",
+        "xretimer even even_b odd odd_b ck_p ck_n vbn main0_p main0_n main1_p main1_n",
+        "+ post0_p post0_n post1_p post1_n vddretimer 0 retimer",
         "cdiv_p ck_p 0 10f",
         "cdiv_n ck_n 0 10f",
     ]
@@ -164,67 +209,54 @@ def clock_front(ports, trim, duty, stop, coupling=True):
     return lines
 
 
-def transmitter_deck(header, netlist, ports, trim, duty, steps):
-    """Clock front, both multiplexers, tail DAC, driver and pads with the outputs held.
+def transmitter_deck(header, netlist, ports, trim, duty, steps, post_code=SHAPE_POST_CODE):
+    """Clock front, retimer, both multiplexers and the taps, each tap in a driver of its own.
 
-    The multiplexer inputs carry the clock pattern (in0 one, in1 zero) while the clock settles.
-    With steps, the main tap then falls and rises, and after it the post tap, each change made
-    while its half is deselected, so that every output edge is set by the clock.
+    The main multiplexer drives the main pair of one driver and the post multiplexer the post
+    pair of a second one, each pair's other input held, so that each tap's Norton current is
+    read apart at its held outputs while the retimer drives both multiplexers as in the lane.
+    A second tail DAC feeds the two held pairs.
     """
-    periods = SETTLE_PERIODS + DUTY_PERIODS + (5 * STEP_PERIODS if steps else 0)
-    stop = CLOCK_START + periods * PERIOD
-    high = duty * PERIOD
-    base = SETTLE_PERIODS + DUTY_PERIODS
-
-    # in0 changes in the middle of the low phase before the step and in1 in the middle of the
-    # high phase that starts it, 60 ps late for the buffer's delay
-    in0_time = lambda period: CLOCK_START + period * PERIOD + high + (PERIOD - high) / 2
-    in1_time = lambda period: CLOCK_START + period * PERIOD + high / 2 + 60e-12
-    main0, main1, post0, post1 = [], [], [], []
-    if steps:
-        main1.append((in1_time(base - 1), 1))
-        fall, rise = base + STEP_PERIODS, base + 2 * STEP_PERIODS
-        main0 += [(in0_time(fall - 1), 0), (in0_time(rise - 1), 1)]
-        main1 += [(in1_time(fall), 0), (in1_time(rise), 1)]
-        fall, rise = base + 3 * STEP_PERIODS, base + 4 * STEP_PERIODS
-        post0 += [(in0_time(fall - 1), 0), (in0_time(rise - 1), 1)]
-        post1 += [(in1_time(fall), 0), (in1_time(rise), 1)]
-
-    def pair(name, node, changes, start):
-        p = data_pwl(changes, start)
-        n = data_pwl([(time, 1 - bit) for time, bit in changes], 1 - start)
-        return [f"v{name}p {name}p_source 0 pwl({p})", f"v{name}n {name}n_source 0 pwl({n})",
-                f"r{name}p {name}p_source {node}_p {DATA_OHM}", f"r{name}n {name}n_source {node}_n {DATA_OHM}"]
+    pairs, _ = data_pairs(steps)
+    stop = CLOCK_START + len(pairs) * PERIOD
 
     nets = dict(NETS)
-    lines = [f"* transmitter blocks, trim {trim}, clock duty {duty}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'cells' / name}" for name in LEVELS] + [""]
-    lines += clock_front(ports, trim, duty, stop)
-    lines += ["", "* multiplexer data"]
-    lines += pair("m0", "main0", main0, 1) + pair("m1", "main1", main1, 0)
-    lines += pair("p0", "post0", post0, 1) + pair("p1", "post1", post1, 1)
     mux_main = dict(nets, IN0_P="main0_p", IN0_N="main0_n", IN1_P="main1_p", IN1_N="main1_n", G_P="gmain_p",
                     G_N="gmain_n", OUT_P="dmain_p", OUT_N="dmain_n", VDD="vddmux")
     mux_post = dict(nets, IN0_P="post0_p", IN0_N="post0_n", IN1_P="post1_p", IN1_N="post1_n", G_P="gpost_p",
                     G_N="gpost_n", OUT_P="dpost_p", OUT_N="dpost_n", VDD="vddmux")
-    driver = dict(nets, MAIN_P="dmain_p", MAIN_N="dmain_n", POSTIN_P="dpost_p", POSTIN_N="dpost_n",
-                  TAIL_MAIN="tail_main", TAIL_POST="tail_post", OUT_P="txp", OUT_N="txn")
+    driver_main = dict(nets, MAIN_P="dmain_p", MAIN_N="dmain_n", POSTIN_P="held_p", POSTIN_N="held_n",
+                       TAIL_MAIN="tail_main", TAIL_POST="tail_held_post", OUT_P="txp_main", OUT_N="txn_main")
+    driver_post = dict(nets, MAIN_P="held_p", MAIN_N="held_n", POSTIN_P="dpost_p", POSTIN_N="dpost_n",
+                       TAIL_MAIN="tail_held_main", TAIL_POST="tail_post", OUT_P="txp_post", OUT_N="txn_post")
+    lines = [f"* transmitter blocks, trim {trim}, clock duty {duty}, post {post_code}",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'cells' / name}" for name in LEVELS] + [""]
+    lines += clock_front(ports, trim, duty, stop, pairs)
     lines += [
         "", "* multiplexers",
         instance("xmux_main", "mux_core", ports, mux_main),
         instance("xmux_post", "mux_core", ports, mux_post),
-        "", "* driver and pads",
-        code_sources("post", POST_CODE, 4),
+        "", "* tail DACs at full swing",
+        code_sources("post", post_code, 5),
+        "vswing swing 0 0",
         instance("xdac", "tail_dac", ports, dict(nets, TAIL_MAIN="tail_main", TAIL_POST="tail_post")),
-        instance("xdriver", "driver", ports, driver),
-        instance("xpad_p", "pad", ports, dict(nets, PAD="txp")),
-        instance("xpad_n", "pad", ports, dict(nets, PAD="txn")),
+        instance("xdac_held", "tail_dac", ports, dict(nets, TAIL_MAIN="tail_held_main", TAIL_POST="tail_held_post")),
+        "", "* drivers and pads, one a tap",
+        f"vheld_p held_p 0 {{vdd}}",
+        f"vheld_n held_n 0 {{vdd - {DATA_SWING}}}",
+        instance("xdriver_main", "driver", ports, driver_main),
+        instance("xdriver_post", "driver", ports, driver_post),
+        *[instance(f"xpad_{net}", "pad", ports, dict(nets, PAD=net))
+          for net in ("txp_main", "txn_main", "txp_post", "txn_post")],
         "", "* wire estimates, as in the lane",
         *[f"cw_{net} {net} 0 {value}f" for net, value in WIRES.items()],
         "", "* outputs held at the mean pad level",
         f"vhold hold 0 {{vdd - {HOLD_DROP}}}",
-        "vholdp hold txp 0",
-        "vholdn hold txn 0",
+        "vholdp_main hold txp_main 0",
+        "vholdn_main hold txn_main 0",
+        "vholdp_post hold txp_post 0",
+        "vholdn_post hold txn_post 0",
         "",
         ".options method=gear",
         f".tran {SAMPLE:g} {stop:.5e} 0 {MAX_STEP}",
@@ -233,7 +265,8 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps):
         "option numdgt=12",
         "run",
         "linearize",
-        "wrdata blocks.dat i(vholdp) i(vholdn) v(ck_p) v(ck_n) v(gmain_p) v(gmain_n) i(vmux) v(dmain_p) v(dmain_n)",
+        "wrdata blocks.dat i(vholdp_main) i(vholdn_main) i(vholdp_post) i(vholdn_post) v(ck_p) v(ck_n) "
+        "v(gmain_p) v(gmain_n) i(vmux) v(dmain_p) v(dmain_n)",
         ".endc",
         ".end",
     ]
@@ -242,10 +275,11 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps):
 
 def clock_deck(header, netlist, ports, duty):
     """Clock buffer with its retimer and divider load but no coupling networks."""
-    stop = CLOCK_START + (BARE_CLOCK_PERIODS + DUTY_PERIODS) * PERIOD
+    pairs = [(1, 0)] * (BARE_CLOCK_PERIODS + DUTY_PERIODS)
+    stop = CLOCK_START + len(pairs) * PERIOD
     lines = [f"* clock buffer without coupling, clock duty {duty}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}" for name in LEVELS] + [""]
-    lines += clock_front(ports, TRIM_CENTRE, duty, stop, coupling=False)
+    lines += clock_front(ports, TRIM_CENTRE, duty, stop, pairs, coupling=False)
     lines += ["", *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("ck_p", "ck_n")], "",
               ".options method=gear",
               f".tran {SAMPLE:g} {stop:.5e} 0 {MAX_STEP}",
@@ -254,23 +288,32 @@ def clock_deck(header, netlist, ports, duty):
     return "\n".join(lines) + "\n"
 
 
-def impedance_deck(header, netlist, ports):
-    """Driver, tail DAC and pads at a static data state, far end 50 ohm to VDD, .ac into the pads."""
+def output_stage(ports, post_code, swing):
+    """Bias, tail DAC, driver and pads with static data, main one."""
     nets = dict(NETS)
     driver = dict(nets, MAIN_P="dmain_p", MAIN_N="dmain_n", POSTIN_P="dpost_p", POSTIN_N="dpost_n",
                   TAIL_MAIN="tail_main", TAIL_POST="tail_post", OUT_P="txp", OUT_N="txn")
-    lines = [
-        "* driver output impedance", f".include {header}", f".include {netlist}", "",
+    return [
         "vdd vdd 0 {vdd}", f"iref vdd iref {IREF}",
         instance("xbias", "bias", ports, NETS),
-        code_sources("post", POST_CODE, 4),
-        f"vmp dmain_p 0 {{vdd}}", f"vmn dmain_n 0 {{vdd - {DATA_SWING}}}",
-        f"vpp dpost_p 0 {{vdd}}", f"vpn dpost_n 0 {{vdd - {DATA_SWING}}}",
+        code_sources("post", post_code, 5),
+        f"vswing swing 0 {{vdd * {swing}}}",
+        "vmp dmain_p 0 {vdd}", f"vmn dmain_n 0 {{vdd - {DATA_SWING}}}",
+        "vpp dpost_p 0 {vdd}", f"vpn dpost_n 0 {{vdd - {DATA_SWING}}}",
         instance("xdac", "tail_dac", ports, dict(nets, TAIL_MAIN="tail_main", TAIL_POST="tail_post")),
         instance("xdriver", "driver", ports, driver),
         instance("xpad_p", "pad", ports, dict(nets, PAD="txp")),
         instance("xpad_n", "pad", ports, dict(nets, PAD="txn")),
-        *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("txp", "txn", "tail_main", "tail_post")],
+        *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("tail_main", "tail_post")],
+        *[f"cw_{net} {net} 0 {WIRES['txp_main']}f" for net in ("txp", "txn")],
+    ]
+
+
+def impedance_deck(header, netlist, ports):
+    """Driver, tail DAC and pads at a static data state, far end 50 ohm to VDD, .ac into the pads."""
+    lines = [
+        "* driver output impedance", f".include {header}", f".include {netlist}", "",
+        *output_stage(ports, SHAPE_POST_CODE, 0),
         f"rfarp txp vdd {FAR_OHM}", f"rfarn txn vdd {FAR_OHM}",
         "iac txn txp dc 0 ac 1",
         ".control",
@@ -278,6 +321,26 @@ def impedance_deck(header, netlist, ports):
         "set wr_singlescale",
         "option numdgt=12",
         "wrdata blocks.dat real(v(txp)-v(txn)) imag(v(txp)-v(txn))",
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def swing_deck(header, netlist, ports):
+    """Output stage at post code 0, outputs held, SWING swept from low to high: the tap current at each."""
+    lines = [
+        "* tail current at full and half swing", f".include {header}", f".include {netlist}", "",
+        *output_stage(ports, 0, 0),
+        f"vhold hold 0 {{vdd - {HOLD_DROP}}}",
+        "vholdp hold txp 0",
+        "vholdn hold txn 0",
+        ".control",
+        "op",
+        "let level = v(vdd)",
+        "dc vswing 0 $&level $&level",
+        "set wr_singlescale",
+        "option numdgt=12",
+        "wrdata blocks.dat i(vholdp) i(vholdn)",
         ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -370,41 +433,31 @@ def step_shape(time, current, reference, before, after):
     return (values - first) / (last - first), (last - first) / 2
 
 
-def transmitter_figures(time, values):
-    hold_p, hold_n, ck_p, ck_n, gate_p, gate_n, mux, mux_p, mux_n = values.T
+def plateau_middle(time, current, start, stop):
+    """Middle of the two settled levels of a square wave: the median above its mid-range and the median below."""
+    t, i = levels(time, current, start, stop)
+    middle = (i.max() + i.min()) / 2
+    upper, lower = i[i > middle], i[i <= middle]
+    if len(upper) < 5 or len(lower) < 5 or i.max() - i.min() < 1e-4:
+        raise BlockError("no square wave to take the plateaus of")
+    return float((np.median(upper) + np.median(lower)) / 2)
+
+
+def duty_figures(time, values):
+    """Even share, edges, swings and supply current over the clock pattern's window."""
+    hold_p, hold_n, _, _, ck_p, ck_n, gate_p, gate_n, mux, mux_p, mux_n = values.T
     current = hold_n - hold_p
     settled = CLOCK_START + SETTLE_PERIODS * PERIOD
     window = (settled, settled + DUTY_PERIODS * PERIOD)
-    base = SETTLE_PERIODS + DUTY_PERIODS
-    reference = lambda period: CLOCK_START + period * PERIOD
-    after = STEP_PERIODS * PERIOD - 400e-12
-    before = SHAPE_BEFORE
 
-    main_fall, main_step_fall = step_shape(time, current, reference(base + STEP_PERIODS), before, after)
-    main_rise, main_step_rise = step_shape(time, current, reference(base + 2 * STEP_PERIODS), before, after)
-    post_fall, post_step_fall = step_shape(time, current, reference(base + 3 * STEP_PERIODS), before, after)
-    post_rise, post_step_rise = step_shape(time, current, reference(base + 4 * STEP_PERIODS), before, after)
-    shapes = {"main_rise": main_rise, "main_fall": main_fall, "post_rise": post_rise, "post_fall": post_fall}
-
-    # a data one on a tap moves the current by twice its amplitude
-    main = (main_step_rise - main_step_fall) / 2
-    post = (post_step_rise - post_step_fall) / 2
-
-    # main held at one, then at zero, over the two periods before each of its steps
-    def held(period):
-        t, i = levels(time, current, reference(period - 2), reference(period))
-        return np.trapezoid(i, t) / (t[-1] - t[0])
-
-    balanced = (held(base + STEP_PERIODS) + held(base + 2 * STEP_PERIODS)) / 2
-
+    # the level at which the main tap is split evenly: the mean of its one and zero plateaus, so that
+    # the share is that of the pads' zero crossings even when a trim offset leaves the swings unequal
+    balanced = plateau_middle(time, current, *window)
     gate_edge, gate_swing = edge_time(time, gate_p, *window)
     clock_edge, clock_swing = edge_time(time, ck_p, *window)
     mux_edge, _ = edge_time(time, mux_p - mux_n, *window)
     t, supply = levels(time, mux, *window)
     return {
-        "shapes": shapes,
-        "main_amplitude": main,
-        "post_amplitude": post,
         "balanced_current": balanced,
         "even_duty": even_duty(time, current, *window, balanced),
         "gate_edge": gate_edge,
@@ -413,6 +466,25 @@ def transmitter_figures(time, values):
         "clock_swing": clock_swing,
         "mux_edge": mux_edge,
         "mux_current": -float(np.trapezoid(supply, t) / (t[-1] - t[0])),
+    }
+
+
+def shape_figures(time, values):
+    """Each tap's normalised steps and its amplitude from the step deck."""
+    main_current = values[:, 1] - values[:, 0]
+    post_current = values[:, 3] - values[:, 2]
+    _, references = data_pairs(True)
+    after = STEP_PERIODS * PERIOD - 400e-12
+    shapes, amplitudes = {}, {}
+    for name, period in references.items():
+        current = main_current if name.startswith("main") else post_current
+        shapes[name], amplitudes[name] = step_shape(time, current, CLOCK_START + period * PERIOD, SHAPE_BEFORE, after)
+
+    # a data one on a tap moves the current by twice its amplitude
+    return {
+        "shapes": shapes,
+        "main_amplitude": (amplitudes["main_rise"] - amplitudes["main_fall"]) / 2,
+        "post_amplitude": (amplitudes["post_rise"] - amplitudes["post_fall"]) / 2,
     }
 
 
@@ -431,60 +503,131 @@ def output_admittance(frequency, real, imaginary, top=5e9):
     return conductance, capacitance
 
 
+def swing_ratio(levels_swept, hold_p, hold_n):
+    """Tap current at SWING high over that at SWING low, from the two points of the sweep."""
+    levels_swept, hold_p, hold_n = (np.asarray(value, dtype=float) for value in (levels_swept, hold_p, hold_n))
+    if levels_swept.shape != (2,) or hold_p.shape != (2,) or hold_n.shape != (2,):
+        raise BlockError("the swing sweep must hold exactly two points")
+    if not levels_swept[1] > levels_swept[0]:
+        raise BlockError("the swing sweep must run from SWING low to SWING high")
+    current = hold_n - hold_p
+    if not np.all(np.isfinite(current)) or current[0] <= 0:
+        raise BlockError(f"tap current {current[0]:.4g} A at full swing is not a positive figure")
+    ratio = float(current[1] / current[0])
+    if not 0 < ratio <= 1:
+        raise BlockError(f"half-swing current ratio {ratio:.4g} lies outside (0, 1]")
+    return ratio
+
+
+def trim_search(decide):
+    """The RTL's trim from a DCD_OUT function decide(code, pattern), by the training's own rule."""
+    from lowstack.training import duty_search
+
+    return duty_search(decide)[2]
+
+
+def provisional_trim(points, clock_duty):
+    """Trim from the duty points alone, with the edges' crossing skew taken as zero."""
+    rows = sorted((code, even) for code, duty, even in points if duty == clock_duty)
+    codes, shares = zip(*rows)
+    share = lambda code: float(np.interp(code, codes, shares))
+    return trim_search(lambda code, pattern: int(share(code) > 0.5) if pattern == 0x55 else int(share(code) < 0.5))
+
+
+def run_decks(folder, decks, workers):
+    """Run decks in parallel, with a line on stderr as each finishes."""
+    begun = clock.monotonic()
+
+    def one(name, text):
+        result = run_deck(folder / name, text)
+        progress(f"block simulation {name} finished after {clock.monotonic() - begun:.0f} s")
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {name: pool.submit(one, name, text) for name, text in decks.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
 def simulate(header, netlist, folder, workers=2):
-    """Run the block decks at one corner and return the link model's parameters."""
+    """Run the block decks at one corner and return the link model's parameters.
+
+    The duty points come first, the trim that the training's rule finds on them next, and the
+    taps' steps last, at that trim. The steps' crossing skew moves the trim that the training
+    finds on the whole model, so the step deck is run again at that trim when it differs.
+    """
+    from lowstack.link import LinkModel
+
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     ports = subckt_ports(netlist)
-    decks = {
-        "transmitter": transmitter_deck(header, netlist, ports, TRIM_CENTRE, CLOCK_DUTY, True),
-        **{f"trim_{code}": transmitter_deck(header, netlist, ports, code, CLOCK_DUTY, False) for code in TRIM_PROBES},
-        "clock_probe": transmitter_deck(header, netlist, ports, TRIM_CENTRE, 1 - CLOCK_DUTY, False),
-        "clock": clock_deck(header, netlist, ports, CLOCK_DUTY),
-        "impedance": impedance_deck(header, netlist, ports),
-    }
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {name: pool.submit(run_deck, folder / name, text) for name, text in decks.items()}
-        results = {name: job.result() for name, job in jobs.items()}
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_s()
 
-    main = transmitter_figures(*results["transmitter"])
-    settled = CLOCK_START + SETTLE_PERIODS * PERIOD
-    window = (settled, settled + DUTY_PERIODS * PERIOD)
-    probes = {}
-    for name in [f"trim_{code}" for code in TRIM_PROBES] + ["clock_probe"]:
-        time, values = results[name]
-        probes[name] = even_duty(time, values[:, 1] - values[:, 0], *window, main["balanced_current"])
+    # duty against trim, bare clock, output impedance and swing
+    probes = {f"duty_trim{code}": (code, CLOCK_DUTY) for code in (TRIM_CENTRE, *TRIM_PROBES)}
+    probes[f"duty_trim{TRIM_CENTRE}_clock{round(100 * (1 - CLOCK_DUTY))}"] = (TRIM_CENTRE, 1 - CLOCK_DUTY)
+    decks = {name: transmitter_deck(header, netlist, ports, code, duty, False) for name, (code, duty) in probes.items()}
+    decks["clock"] = clock_deck(header, netlist, ports, CLOCK_DUTY)
+    decks["impedance"] = impedance_deck(header, netlist, ports)
+    decks["swing"] = swing_deck(header, netlist, ports)
+    progress(f"block simulations: {len(decks)} decks at {header.read_text().splitlines()[0].lstrip('* ')}, "
+             f"{workers} at a time")
+    results = run_decks(folder, decks, workers)
+
+    duty = {name: duty_figures(*results[name]) for name in probes}
+    points = [[code, clock_duty, duty[name]["even_duty"]] for name, (code, clock_duty) in probes.items()]
     time, values = results["clock"]
-    clock_window = (CLOCK_START + BARE_CLOCK_PERIODS * PERIOD, time[-1])
-    bare_edge, bare_swing = edge_time(time, values[:, 0], *clock_window)
+    bare_edge, bare_swing = edge_time(time, values[:, 0], CLOCK_START + BARE_CLOCK_PERIODS * PERIOD, time[-1])
     frequency, values = results["impedance"]
     conductance, capacitance = output_admittance(frequency, values[:, 0], values[:, 1])
+    levels_swept, values = results["swing"]
+    ratio = swing_ratio(levels_swept, values[:, 0], values[:, 1])
 
-    return {
-        "corner": Path(header).read_text().splitlines()[0].lstrip("* ").strip() or "unknown",
-        "source": "block simulations by lowstack/modelblocks.py",
-        "shape_start": SHAPE_BEFORE,
-        "shape_step": SAMPLE,
-        "shapes": {name: [round(float(value), 6) for value in shape] for name, shape in main["shapes"].items()},
-        "main_unit_a": main["main_amplitude"] / (POST_UNITS - POST_CODE),
-        "post_unit_a": main["post_amplitude"] / POST_CODE,
-        "output_conductance_s": conductance,
-        "output_capacitance_f": capacitance,
-        "duty_points": [[TRIM_CENTRE, CLOCK_DUTY, main["even_duty"]],
-                        *[[code, CLOCK_DUTY, probes[f"trim_{code}"]] for code in TRIM_PROBES],
-                        [TRIM_CENTRE, 1 - CLOCK_DUTY, probes["clock_probe"]]],
-        "figures": {
-            "coupling_loss_db": -20 * float(np.log10(main["gate_swing"] / main["clock_swing"])),
-            "coupling_edge_ps": (main["gate_edge"] - bare_edge) * 1e12,
-            "clock_swing_v": main["clock_swing"],
-            "clock_swing_bare_v": bare_swing,
-            "gate_swing_v": main["gate_swing"],
-            "gate_edge_ps": main["gate_edge"] * 1e12,
-            "clock_edge_coupled_ps": main["clock_edge_coupled"] * 1e12,
-            "clock_edge_bare_ps": bare_edge * 1e12,
-            "mux_edge_ps": main["mux_edge"] * 1e12,
-            "mux_current_ma": main["mux_current"] * 1e3,
-            "block_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
-        },
+    # steps at the trim that the training's rule finds
+    trims = [provisional_trim(points, CLOCK_DUTY)]
+    while True:
+        trim = trims[-1]
+        progress(f"block simulation: tap steps at trim {trim}")
+        name = f"steps_trim{trim}"
+        time, values = run_decks(folder, {name: transmitter_deck(header, netlist, ports, trim, CLOCK_DUTY, True)},
+                                 1)[name]
+        steps = shape_figures(time, values)
+        at_trim = duty_figures(time, values)
+        parameters = {
+            "corner": header.read_text().splitlines()[0].lstrip("* ").strip() or "unknown",
+            "source": "block simulations by lowstack/modelblocks.py",
+            "shape_start": SHAPE_BEFORE,
+            "shape_step": SAMPLE,
+            "shapes": {name: [round(float(value), 6) for value in shape] for name, shape in steps["shapes"].items()},
+            "main_unit_a": steps["main_amplitude"] / (POST_UNITS - SHAPE_POST_CODE),
+            "post_unit_a": steps["post_amplitude"] / SHAPE_POST_CODE,
+            "swing_ratio": ratio,
+            "output_conductance_s": conductance,
+            "output_capacitance_f": capacitance,
+            "duty_points": points,
+        }
+        model = LinkModel(**parameters, figures={})
+        found = trim_search(lambda code, pattern: model.detector(code, CLOCK_DUTY, pattern))
+        progress(f"block simulation: the training's rule finds trim {found} on the model with steps at trim {trim}")
+        if found == trim or len(trims) == SHAPE_DECKS_MAX:
+            break
+        trims.append(found)
+
+    main = at_trim
+    parameters["figures"] = {
+        "coupling_loss_db": -20 * float(np.log10(main["gate_swing"] / main["clock_swing"])),
+        "coupling_edge_ps": (main["gate_edge"] - bare_edge) * 1e12,
+        "clock_swing_v": main["clock_swing"],
+        "clock_swing_bare_v": bare_swing,
+        "gate_swing_v": main["gate_swing"],
+        "gate_edge_ps": main["gate_edge"] * 1e12,
+        "clock_edge_coupled_ps": main["clock_edge_coupled"] * 1e12,
+        "clock_edge_bare_ps": bare_edge * 1e12,
+        "mux_edge_ps": main["mux_edge"] * 1e12,
+        "mux_current_ma": main["mux_current"] * 1e3,
+        "shape_trim_code": trims[-1],
+        "shape_trim_found_code": found,
+        "shape_decks": len(trims),
+        "shape_post_code": SHAPE_POST_CODE,
+        "swing_ratio": ratio,
+        "block_cpu_s": child_cpu_s() - before,
     }
+    return parameters

@@ -1,7 +1,12 @@
+import re
+
 import numpy as np
 import pytest
 
-from lowstack.modelblocks import BlockError, even_duty
+from lowstack.benchcommon import CLOCK_START
+from lowstack.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
+                                  data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
+                                  stream_pwl, swing_ratio)
 
 PERIOD = 800e-12
 EDGE = 40e-12
@@ -49,3 +54,106 @@ def test_flat_or_short_input_fails():
         even_duty(time, np.zeros_like(time), PERIOD, 7 * PERIOD, 0.0)
     with pytest.raises(BlockError):
         even_duty(time[:5], current[:5], 0, PERIOD, -2e-3)
+
+
+def test_plateau_middle_of_unequal_levels():
+    time, current = square(0.46, 10e-3, -14e-3)
+    assert plateau_middle(time, current, PERIOD, 7 * PERIOD) == pytest.approx(-2e-3, abs=1e-5)
+    time, current = square(0.54, 14e-3, -10e-3)
+    assert plateau_middle(time, current, PERIOD, 7 * PERIOD) == pytest.approx(2e-3, abs=1e-5)
+
+
+def test_plateau_middle_refuses_a_flat_line():
+    time, _ = square(0.46, 10e-3, -14e-3)
+    with pytest.raises(BlockError):
+        plateau_middle(time, np.full_like(time, 3e-3), PERIOD, 7 * PERIOD)
+
+
+def test_swing_ratio_of_a_known_sweep():
+    # 16 mA at full swing and 8.4 mA at half swing, the held sides carrying the difference
+    assert swing_ratio([0.0, 1.2], [-4e-3, -2e-3], [12e-3, 6.4e-3]) == pytest.approx(8.4 / 16)
+
+
+@pytest.mark.parametrize("levels, hold_p, hold_n", [
+    ([1.2, 0.0], [-2e-3, -4e-3], [6.4e-3, 12e-3]),      # sweep the wrong way round
+    ([0.0, 1.2], [-2e-3, -4e-3], [6.4e-3, 12e-3]),      # half-swing current above the full one
+    ([0.0, 1.2], [4e-3, 2e-3], [-12e-3, -6.4e-3]),      # tap current of the wrong sign
+    ([0.0], [-4e-3], [12e-3]),                          # one point
+    ([0.0, 1.2], [-4e-3, np.nan], [12e-3, 6.4e-3]),     # garbled
+])
+def test_swing_ratio_refuses_a_wrong_sweep(levels, hold_p, hold_n):
+    with pytest.raises(BlockError):
+        swing_ratio(levels, hold_p, hold_n)
+
+
+def test_step_references_follow_the_retimer():
+    pairs, references = data_pairs(True)
+    latency = RETIMER_LATENCY
+    # the data before and after each step, read at the pair that reaches the tap at the reference
+    main = {name: period - latency for name, period in references.items() if name.startswith("main")}
+    assert pairs[main["main_fall"] - 1] == (1, 1) and pairs[main["main_fall"]] == (0, 0)
+    assert pairs[main["main_rise"] - 1] == (0, 0) and pairs[main["main_rise"]] == (1, 1)
+    # the post tap carries the odd bit of the pair before, in the even slot
+    post = {name: period - latency - 1 for name, period in references.items() if name.startswith("post")}
+    assert pairs[post["post_fall"] - 1][1] == 1 and pairs[post["post_fall"]] == (1, 0)
+    assert pairs[post["post_rise"] - 1][1] == 0 and pairs[post["post_rise"]] == (0, 1)
+    assert sorted(references.values()) == [references[name] for name in ("main_fall", "main_rise", "post_fall",
+                                                                       "post_rise")]
+    assert all(later - earlier == STEP_PERIODS + (name == "post_fall")
+               for (name, later), earlier in zip(list(references.items())[1:], list(references.values())[:-1]))
+    assert len(pairs) >= references["post_rise"] - latency - 1 + STEP_PERIODS
+    assert data_pairs(False) == ([(1, 0)] * len(data_pairs(False)[0]), {})
+
+
+def test_stream_changes_after_the_clock_falls():
+    points = re.findall(r"(\S+) \{vdd \* (\d)\}", stream_pwl([1, 1, 0, 0, 1], 0.45))
+    times = [float(time) for time, _ in points]
+    assert [level for _, level in points] == ["1", "1", "0", "0", "1"]
+    fall = CLOCK_START + 2 * PERIOD + 0.45 * PERIOD + DATA_DELAY
+    rise = CLOCK_START + 4 * PERIOD + 0.45 * PERIOD + DATA_DELAY
+    assert times[0] == 0
+    assert (times[1] + times[2]) / 2 == pytest.approx(fall, abs=1e-15)
+    assert (times[3] + times[4]) / 2 == pytest.approx(rise, abs=1e-15)
+
+
+def test_provisional_trim_at_the_half_crossing():
+    # even share 0.43 at code 0, 0.47 at 16 and 0.51 at 31: 0.5 is crossed at 16 + 3/4 * 15 = 27.25
+    points = [[16, 0.45, 0.47], [0, 0.45, 0.43], [31, 0.45, 0.51], [16, 0.55, 0.55]]
+    assert provisional_trim(points, 0.45) in (27, 28)
+    # the search takes a higher code to lengthen the even UI, so a duty that falls with the code
+    # runs it to the end of its range
+    points = [[16, 0.45, 0.47], [0, 0.45, 0.51], [31, 0.45, 0.43], [16, 0.55, 0.55]]
+    assert provisional_trim(points, 0.45) == 31
+
+
+def synthetic_steps(main_amplitude, post_amplitude, edge=40e-12, delay=80e-12):
+    """Held currents of the step deck with linear edges `delay` after each reference."""
+    _, references = data_pairs(True)
+    time = np.arange(0, CLOCK_START + (references["post_rise"] + STEP_PERIODS + 1) * PERIOD, SAMPLE)
+    main = np.full_like(time, main_amplitude)
+    post = np.full_like(time, -post_amplitude)
+    ramp = lambda at: np.clip((time - at - delay) / edge + 0.5, 0, 1)
+    reference = lambda name: CLOCK_START + references[name] * PERIOD
+    main += -2 * main_amplitude * ramp(reference("main_fall")) + 2 * main_amplitude * ramp(reference("main_rise"))
+    post += 2 * post_amplitude * ramp(reference("post_fall")) - 2 * post_amplitude * ramp(reference("post_rise"))
+    values = np.zeros((len(time), 11))
+    values[:, 1], values[:, 3] = main, post
+    return time, values
+
+
+def test_shape_figures_take_each_tap_at_its_reference():
+    time, values = synthetic_steps(14e-3, 4e-3)
+    found = shape_figures(time, values)
+    assert found["main_amplitude"] == pytest.approx(14e-3, rel=1e-3)
+    assert found["post_amplitude"] == pytest.approx(-4e-3, rel=1e-3)
+    for name, shape in found["shapes"].items():
+        shape = np.asarray(shape)
+        middle = SHAPE_BEFORE + np.flatnonzero(shape >= 0.5)[0] * SAMPLE
+        assert middle == pytest.approx(80e-12, abs=2e-12), name
+        assert shape[0] == pytest.approx(0, abs=1e-6) and shape[-1] == pytest.approx(1, abs=1e-6)
+
+
+def test_shape_figures_refuse_a_step_a_period_early():
+    time, values = synthetic_steps(14e-3, 4e-3, delay=80e-12 - PERIOD)
+    with pytest.raises(BlockError):
+        shape_figures(time, values)
