@@ -26,17 +26,24 @@ extract: $(SETUP) layout
 # transistor lane at tt, 14 dB channel, on the codes that the RTL trains on the link model
 # A missed row that is not the lane's own (the model's agreement, say) is printed by signoff sim
 # but does not fail this target; a simulation error or a bit error does.
-LANE_VALUES := build/signoff/lane.sim.lane14/spec/values.csv
+# signoff keeps a command bench's output in its log until the run ends, so the bench's progress
+# lines are followed from that log while it runs.
+LANE_RUN := build/signoff/lane.sim.lane14
+LANE_VALUES := $(LANE_RUN)/spec/values.csv
+LANE_LOG := $(LANE_RUN)/spec/lane14/tt/command.log
 lane: $(SETUP) extract
-	rm -f $(LANE_VALUES)
-	-$(SIGNOFF) sim signoff/lane.toml lane14 --corner tt
+	rm -rf $(LANE_RUN)
+	@echo "lane: lane14 at tt, about 10 CPU minutes: block simulations, training in Icarus, then the transistor lane"
+	@$(SIGNOFF) sim signoff/lane.toml lane14 --corner tt & sim=$$!; \
+	  tail -n +1 -F --pid=$$sim $(LANE_LOG) 2>/dev/null | grep --line-buffered -v ' = '; \
+	  wait $$sim || true
 	@awk -F, '$$2 == "tt" && $$1 == "lane_14db_typical_errors" { errors = $$3 } \
 	  $$2 == "tt" && $$1 == "lane_14db_typical_bits" { bits = $$3 } \
 	  END { if (errors == "" || bits == "") { print "lane: no error count or bit count in $(LANE_VALUES)"; exit 1 } \
-	        if (errors + 0 != 0 || bits + 0 < 127) { print "lane: " errors " errors in " bits " bits"; exit 1 } \
-	        print "lane: " errors " errors in " bits " bits" }' $(LANE_VALUES)
+	        printf "lane: %d errors in %d bits\n", errors, bits; \
+	        if (errors + 0 != 0 || bits + 0 < 127) exit 1 }' $(LANE_VALUES)
 	mkdir -p build/lane
-	cp build/signoff/lane.sim.lane14/spec/lane14/tt/eye.png build/lane/eye_lane14_tt.png
+	cp $(LANE_RUN)/spec/lane14/tt/eye.png build/lane/eye_lane14_tt.png
 	@echo "far-end eye: build/lane/eye_lane14_tt.png"
 
 test: $(SETUP)

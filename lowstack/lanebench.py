@@ -1,16 +1,17 @@
-"""Transistor lane bench: PRBS7 from D[7:0] through pads and channel, run by signoff as lane14 and lane4."""
+"""Transistor lane bench: PRBS7 from D[7:0] through pads and channel, run by signoff as lane14, lane4 and lane20."""
 
 import os
-import resource
+import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
-from lowstack import netcheck
+from lowstack import modelblocks, netcheck
 from lowstack.benchcommon import (CLOCK_DUTY, CLOCK_HIGH, CLOCK_LOW, CLOCK_RAMP, CLOCK_START, PERIOD,
-                                  RESET_RELEASE, UI, clock_pwl, train_mode)
+                                  RESET_RELEASE, UI, child_cpu_s, clock_pwl, progress, train_mode)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,11 +22,15 @@ IREF = 100e-6
 FAR_END_CAP = 200e-15
 WIRE_CK312 = 50e-15
 
-# TRIM and POST come from the RTL's training on the link model of the same corner
+# TRIM, POST and SWING come from the RTL's training on the link model of the same corner
 BENCHES = {
     "lane14": dict(loss_db=14.0, channel="14db", mode="long"),
     "lane4": dict(loss_db=4.0, channel="4db", mode="short"),
+    "lane20": dict(loss_db=20.0, channel="20db", mode="long"),
 }
+
+# a progress line each time the transient passes another tenth of its run
+PROGRESS_STEPS = 10
 
 LEAF_LEVELS = ["retimer.sp", "latch_tree.sp", "lane.sp"]
 
@@ -70,15 +75,24 @@ SOLVERS = [
 ]
 
 
+def lane_nets():
+    nets = {"CK312": "ck312", "RST_N": "rst_n", "SWING": "swing", "DCD_EN": "dcd_en", "DCD_CLK": "dcd_clk",
+            "CKIN_P": "ckin_p", "CKIN_N": "ckin_n", "IREF": "iref", "TXP": "txp", "TXN": "txn",
+            "DCD_OUT": "dcd_out", "VDD": "vdd", "VDDMUX": "vddmux", "VSS": "0"}
+    nets.update({f"D{bit}": f"d{bit}" for bit in range(8)})
+    nets.update({f"TRIM{bit}": f"trim{bit}" for bit in range(5)})
+    nets.update({f"POST{bit}": f"post{bit}" for bit in range(5)})
+    return nets
+
+
 def deck(settings, header, netlist, channel_file, channel_name, stop, solver=SOLVERS[0]):
     clock_p, clock_n = clock_pwl(stop)
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEAF_LEVELS)
-    data = " ".join(f"d{bit}" for bit in range(8))
-    trim = " ".join(f"trim{bit}" for bit in range(5))
-    post = " ".join(f"post{bit}" for bit in range(4))
+    ports = modelblocks.subckt_ports(ROOT / "cells" / "lane.sp")
+    lane = modelblocks.instance("xlane", "lane", ports, lane_nets())
     solver, max_step = solver["solver"], solver["max_step"]
-    return f"""* lane bench, {settings['loss_db']} dB channel, trim {settings['trim']}, post {settings['post']}
+    return f"""* lane bench, {settings['loss_db']} dB channel, trim {settings['trim']}, post {settings['post']}, swing {settings['swing']}
 .include {header}
 .include {netlist}
 {levels}
@@ -98,16 +112,18 @@ vckn ckn_source 0 pwl({clock_n})
 rckp ckp_source ckin_p 50
 rckn ckn_source ckin_n 50
 
-* reset and codes
+* reset, codes and mission-mode controls
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
 {code_sources('trim', settings['trim'], 5)}
-{code_sources('post', settings['post'], 4)}
+{code_sources('post', settings['post'], 5)}
+vswing swing 0 {{vdd * {settings['swing']}}}
+vdcd_en dcd_en 0 0
+vdcd_clk dcd_clk 0 0
 
 {bit_source_cells(settings.get("delay_cells", 0))}
 cck312 ck312 0 {WIRE_CK312}
 
-vdcd_clk dcd_clk 0 0
-xlane {data} ck312 rst_n {trim} {post} dcd_clk ckin_p ckin_n iref txp txn dcd_out vdd vddmux 0 lane
+{lane}
 
 * channel and far end
 xchannel txp txn rxp rxn 0 {channel_name}
@@ -133,23 +149,47 @@ class Stalled(RuntimeError):
     pass
 
 
-def run_ngspice(folder, name, text, what):
-    """Run NAME.sp in batch, which must write NAME.dat; a stalled transient raises Stalled."""
+REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def transient_reached(text):
+    """Latest simulated time in ngspice's batch progress ('Reference value : t'), or None."""
+    found = REFERENCE.findall(text)
+    return float(found[-1]) if found else None
+
+
+def run_ngspice(folder, name, text, what, stop=None):
+    """Run NAME.sp in batch, which must write NAME.dat; a stalled transient raises Stalled.
+
+    With stop, the transient's progress goes to stderr each time it passes another tenth of the run.
+    """
     (folder / f"{name}.sp").write_text(text)
     (folder / f"{name}.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    begun = clock.monotonic()
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    chunks, shown, tail = [], 0, b""
+    while chunk := process.stdout.read1(65536):
+        chunks.append(chunk)
+        reached = transient_reached(tail + chunk) if stop else None
+        tail = chunk[-64:]
+        if reached is not None and reached >= (shown + 1) * stop / PROGRESS_STEPS:
+            shown = int(reached / stop * PROGRESS_STEPS)
+            progress(f"{what} transient: {reached / UI:.0f} of {stop / UI:.0f} UI simulated after "
+                     f"{(clock.monotonic() - begun) / 60:.1f} minutes")
+    process.wait()
+    log = b"".join(chunks).decode(errors="replace")
     (folder / "ngspice.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
     if any("Timestep too small" in line for line in failed):
         raise Stalled(f"{what} transient stalled:\n" + "\n".join(failed[:5]))
-    if result.returncode != 0 or failed or not (folder / f"{name}.dat").is_file():
+    if process.returncode != 0 or failed or not (folder / f"{name}.dat").is_file():
         raise RuntimeError(f"{what} simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
 
 
-def run_deck(folder, text):
-    run_ngspice(folder, "lane", text, "lane")
+def run_deck(folder, text, stop=None):
+    run_ngspice(folder, "lane", text, "lane", stop)
 
 
 def average(time, value, start):
@@ -242,7 +282,7 @@ def measure(folder, bench, settings, vdd):
     figures["d_arrival_min_ns"] = earliest * 1e9
     figures["d_arrival_max_ns"] = latest * 1e9
     plot_eye(folder / "eye.png", time, far, result, len(window), f"{bench} post {settings['post']}", eye)
-    return figures
+    return figures, dict(time=time, voltage=far, result=result, bits=reference)
 
 
 def plot_eye(path, time, far, result, count, bench, eye):
@@ -267,6 +307,7 @@ def plot_eye(path, time, far, result, count, bench, eye):
 
 def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0):
     """Model, training and lane at one corner; a code given here replaces the trained one."""
+    from lowstack.channel import write_spice
     from lowstack.link import LinkModel
 
     settings = dict(BENCHES[bench], delay_cells=delay_cells)
@@ -274,56 +315,68 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEAF_LEVELS])
 
     # link model and training, one simulation at a time beside the lane's own
+    progress(f"{bench}: block simulations for the link model")
     model = LinkModel.from_corner(header, netlist, folder / "model", workers=1)
-    trained = train_mode(model, folder / "model", settings["mode"], CLOCK_DUTY)
+    progress(f"{bench}: block simulations took {model.figures['block_cpu_s']:.0f} CPU s")
+    trained = train_mode(model, folder / "model", settings["mode"], CLOCK_DUTY, settings["channel"])
     settings["trim"] = trained["trim"] if trim is None else trim
     settings["post"] = trained["post"] if post is None else post
+    settings["swing"] = trained["swing"]
 
     # transistor lane
-    from lowstack.channel import write_spice
     channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
     stop = CLOCK_START + RUN_UI * UI
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu_s()
     for attempt, solver in enumerate(SOLVERS):
+        progress(f"{bench}: transistor lane, {RUN_UI} UI on the {settings['loss_db']:g} dB channel at trim "
+                 f"{settings['trim']}, post {settings['post']} and swing {settings['swing']}, solver setting {attempt + 1}")
         try:
-            run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop, solver))
+            run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop, solver), stop)
             break
         except Stalled:
             if attempt == len(SOLVERS) - 1:
                 raise
+            progress(f"{bench}: the lane transient stalled, run again with the next solver setting")
             (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
     settings["solver_retries"] = attempt
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = measure(folder, bench, settings, vdd)
-    lane_cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    lane_cpu = child_cpu_s() - before
+    progress(f"{bench}: lane transient took {lane_cpu / 60:.1f} CPU minutes; measuring")
+    figures, far = measure(folder, bench, settings, vdd)
     figures.update(lane_cpu_s=lane_cpu, lane_cpu_s_per_ui=lane_cpu / RUN_UI)
 
     # model against transistors on the same window
+    swing = settings["swing"]
     eye, _ = model.time_eye(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, RUN_UI,
-                            figures["bits"])
+                            figures["bits"], swing=swing)
+    model_tj = model.tj_width(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, swing=swing)
     figures.update({
         "trim_code": settings["trim"],
         "post_code": settings["post"],
+        "swing": swing,
         "training_failed": int(trained["failed"]),
         "model_eye_width_ui": eye.width_ui,
         "model_eye_height_mv": eye.height_mv,
+        "model_tj_width_ui": model_tj,
         "model_block_cpu_s": model.figures["block_cpu_s"],
+        "model_shape_trim_code": model.figures["shape_trim_code"],
     })
-    error = model_error_pct(eye.width_ui, figures["eye_width_ui"])
-    if error is None:
-        print("model_error_pct is not printed: the transistor lane's eye is closed, so the agreement has no base")
-    else:
-        figures["model_error_pct"] = error
+    for name, model_value, lane_value in (("model_error_pct", eye.width_ui, figures["eye_width_ui"]),
+                                          ("model_height_error_pct", eye.height_mv, figures["eye_height_mv"])):
+        error = model_error_pct(model_value, lane_value)
+        if error is None:
+            progress(f"{name} is not printed: the transistor lane's figure is zero, so the agreement has no base")
+        else:
+            figures[name] = error
     return figures
 
 
-def model_error_pct(model_width, lane_width):
-    """Model against transistors on eye width, in percent of the transistor figure; None for a closed lane eye."""
-    if not (np.isfinite(model_width) and np.isfinite(lane_width)) or model_width < 0 or lane_width < 0:
-        raise ValueError(f"eye widths {model_width} and {lane_width} must be finite and not negative")
-    if lane_width == 0:
+def model_error_pct(model_value, lane_value):
+    """Model against transistors on an eye figure, in percent of the transistor figure; None for a closed lane eye."""
+    if not (np.isfinite(model_value) and np.isfinite(lane_value)) or model_value < 0 or lane_value < 0:
+        raise ValueError(f"eye figures {model_value} and {lane_value} must be finite and not negative")
+    if lane_value == 0:
         return None
-    return 100 * abs(model_width - lane_width) / lane_width
+    return 100 * abs(model_value - lane_value) / lane_value
 
 
 def delay_count(text):

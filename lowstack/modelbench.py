@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, modelblocks
-from lowstack.benchcommon import train_mode
+from lowstack.benchcommon import progress, train_mode
 from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,42 +17,59 @@ CLOCK_DUTY = 0.45
 
 # bits the lane bench compares at tt, so that the model's eye covers the same window
 LANE_RUN_UI = 236
-LANE_COMPARED = {"14db": 166, "4db": 191}
+LANE_COMPARED = {"14db": 166, "4db": 191, "20db": 147}
+
+
+# the trainings that the model bench runs: (name, mode, channel)
+TRAININGS = (("14db", "long", "14db"), ("4db", "short", "4db"), ("20db", "long", "20db"))
 
 
 def train(model, folder, clock_duty=CLOCK_DUTY):
-    long = train_mode(model, folder, "long", clock_duty)
-    short = train_mode(model, folder, "short", clock_duty)
-    if long["trim"] != short["trim"]:
-        raise RuntimeError(f"the long and short trainings found trim codes {long['trim']} and {short['trim']}")
-    return {"trim": long["trim"], "post_14db": long["post"], "post_4db": short["post"],
-            "failed": long["failed"] or short["failed"]}
+    found = {name: train_mode(model, folder, mode, clock_duty, channel) for name, mode, channel in TRAININGS}
+    trims = {name: result["trim"] for name, result in found.items()}
+    if len(set(trims.values())) != 1:
+        raise RuntimeError(f"the trainings found different trim codes: {trims}")
+    codes = {"trim": trims["14db"]}
+    for name, result in found.items():
+        codes[f"post_{name}"] = result["post"]
+        codes[f"swing_{name}"] = result["swing"]
+        codes[f"failed_{name}"] = bool(result["failed"])
+    return codes
 
 
 def figures(model, codes, clock_duty=CLOCK_DUTY):
+    """The model's figures at the trained codes; a figure whose training failed is left out."""
     trim = codes["trim"]
-    eye14, _ = model.time_eye("14db", codes["post_14db"], trim, clock_duty, LANE_RUN_UI, LANE_COMPARED["14db"])
-    eye4, _ = model.time_eye("4db", codes["post_4db"], trim, clock_duty, LANE_RUN_UI, LANE_COMPARED["4db"])
-    values = {
-        "tj_eye_width_ui": model.tj_width("14db", codes["post_14db"], trim, clock_duty),
-        "dj_4db_ui": model.dj("4db", codes["post_4db"], trim, clock_duty),
-        "eye_width_14db_ui": eye14.width_ui,
-        "eye_height_14db_mv": eye14.height_mv,
-        "eye_width_4db_ui": eye4.width_ui,
-        "eye_height_4db_mv": eye4.height_mv,
-        "trim_code": trim,
-        "trim_failed": int(codes["failed"]),
-        "post_code_14db": codes["post_14db"],
-        "post_code_4db": codes["post_4db"],
-        "even_duty_pct": 100 * model.even_duty(trim, clock_duty),
-    }
+    values = {}
+    for name, _, _ in TRAININGS:
+        post, swing = codes[f"post_{name}"], codes[f"swing_{name}"]
+        if codes[f"failed_{name}"]:
+            progress(f"training on the {name} channel failed: its figures are not printed")
+            continue
+        bits = LANE_COMPARED[name]
+        eye, _ = model.time_eye(name, post, trim, clock_duty, LANE_RUN_UI, bits, swing=swing)
+        values[f"eye_width_{name}_ui"] = eye.width_ui
+        values[f"eye_height_{name}_mv"] = eye.height_mv
+        if name == "14db":
+            values["tj_eye_width_ui"] = model.tj_width(name, post, trim, clock_duty, swing=swing)
+        elif name == "20db":
+            values["tj_eye_width_20db_ui"] = model.tj_width(name, post, trim, clock_duty, swing=swing)
+        else:
+            values["dj_4db_ui"] = model.dj(name, post, trim, clock_duty, swing=swing)
+    values["trim_code"] = trim
+    values["trim_failed"] = int(any(codes[f"failed_{name}"] for name, _, _ in TRAININGS))
+    for name, _, _ in TRAININGS:
+        values[f"post_code_{name}"] = codes[f"post_{name}"]
+        values[f"swing_{name}"] = codes[f"swing_{name}"]
+    values["even_duty_pct"] = 100 * model.even_duty(trim, clock_duty)
     for name in ("coupling_loss_db", "coupling_edge_ps", "mux_current_ma", "mux_edge_ps", "clock_swing_v",
-                 "gate_swing_v", "block_cpu_s"):
+                 "gate_swing_v", "shape_trim_code", "block_cpu_s"):
         values[name] = model.figures[name]
     values["output_capacitance_ff"] = model.output_capacitance_f * 1e15
     values["output_resistance_ohm"] = 1 / model.output_conductance_s
     values["main_tap_ma"] = model.main_unit_a * POST_UNITS * 1e3
     values["post_unit_ua"] = model.post_unit_a * 1e6
+    values["swing_ratio"] = model.swing_ratio
     return values
 
 
@@ -144,11 +161,8 @@ def main(argv):
         width = draw_bathtub(model, codes, path, model.corner)
         print(f"wrote {path} (width {width:.3f} UI at 1e-12)")
         return
+    # the rows are read at the codes that the training finds, and a failed training finds none
     values = figures(model, codes)
-    if codes["failed"]:
-        # the rows are read at the codes that the training finds, and a failed training finds none
-        del values["tj_eye_width_ui"], values["dj_4db_ui"]
-        print(f"training failed (trim {codes['trim']}): tj_eye_width_ui and dj_4db_ui are not printed")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

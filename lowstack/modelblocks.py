@@ -40,13 +40,15 @@ HOLD_DROP = 0.2
 FAR_OHM = 50.0
 
 # transient schedule in clock periods
+# A 10 ps step limit moved the even share at tt by 0.005 % and the main edges' 20-80 % time by 1 ps
+# against 5 ps, for 40 % less CPU time.
 # The duty is read after 32 periods (25.6 ns), four of the coupling's 6.4 ns time constants at
 # ss_cold. After 18 periods the even share at TRIM 31 still lacked 0.5 % of duty there.
 SETTLE_PERIODS = 32
 BARE_CLOCK_PERIODS = 9
 DUTY_PERIODS = 5
 STEP_PERIODS = 4
-MAX_STEP = "5p"
+MAX_STEP = "10p"
 SAMPLE = 1e-12
 SHAPE_BEFORE = -500e-12
 
@@ -551,29 +553,29 @@ def run_decks(folder, decks, workers):
 def simulate(header, netlist, folder, workers=2):
     """Run the block decks at one corner and return the link model's parameters.
 
-    The duty points come first, the trim that the training's rule finds on them next, and the
-    taps' steps last, at that trim. The steps' crossing skew moves the trim that the training
-    finds on the whole model, so the step deck is run again at that trim when it differs.
+    The duty at the ends of the trim range comes first, and the trim that the training's rule
+    finds on it next. The taps' steps are then taken at that trim, whose deck also gives the duty
+    there, and the rule is applied again to the whole model, whose crossing skew and new duty
+    point can move it. The step deck is run once more when it has moved.
     """
     from lowstack.link import LinkModel
 
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     ports = subckt_ports(netlist)
+    corner = header.read_text().splitlines()[0].lstrip("* ").strip() or "unknown"
     before = child_cpu_s()
 
-    # duty against trim, bare clock, output impedance and swing
-    probes = {f"duty_trim{code}": (code, CLOCK_DUTY) for code in (TRIM_CENTRE, *TRIM_PROBES)}
+    # duty at the trim range's ends and at the other clock duty, bare clock, output impedance, swing
+    probes = {f"duty_trim{code}": (code, CLOCK_DUTY) for code in TRIM_PROBES}
     probes[f"duty_trim{TRIM_CENTRE}_clock{round(100 * (1 - CLOCK_DUTY))}"] = (TRIM_CENTRE, 1 - CLOCK_DUTY)
     decks = {name: transmitter_deck(header, netlist, ports, code, duty, False) for name, (code, duty) in probes.items()}
     decks["clock"] = clock_deck(header, netlist, ports, CLOCK_DUTY)
     decks["impedance"] = impedance_deck(header, netlist, ports)
     decks["swing"] = swing_deck(header, netlist, ports)
-    progress(f"block simulations: {len(decks)} decks at {header.read_text().splitlines()[0].lstrip('* ')}, "
-             f"{workers} at a time")
+    progress(f"block simulations: {len(decks)} decks at {corner}, {workers} at a time")
     results = run_decks(folder, decks, workers)
 
-    duty = {name: duty_figures(*results[name]) for name in probes}
-    points = [[code, clock_duty, duty[name]["even_duty"]] for name, (code, clock_duty) in probes.items()]
+    points = [[code, clock_duty, duty_figures(*results[name])["even_duty"]] for name, (code, clock_duty) in probes.items()]
     time, values = results["clock"]
     bare_edge, bare_swing = edge_time(time, values[:, 0], CLOCK_START + BARE_CLOCK_PERIODS * PERIOD, time[-1])
     frequency, values = results["impedance"]
@@ -591,8 +593,10 @@ def simulate(header, netlist, folder, workers=2):
                                  1)[name]
         steps = shape_figures(time, values)
         at_trim = duty_figures(time, values)
+        if not any(code == trim and duty == CLOCK_DUTY for code, duty, _ in points):
+            points.append([trim, CLOCK_DUTY, at_trim["even_duty"]])
         parameters = {
-            "corner": header.read_text().splitlines()[0].lstrip("* ").strip() or "unknown",
+            "corner": corner,
             "source": "block simulations by lowstack/modelblocks.py",
             "shape_start": SHAPE_BEFORE,
             "shape_step": SAMPLE,
@@ -602,7 +606,7 @@ def simulate(header, netlist, folder, workers=2):
             "swing_ratio": ratio,
             "output_conductance_s": conductance,
             "output_capacitance_f": capacitance,
-            "duty_points": points,
+            "duty_points": [list(point) for point in points],
         }
         model = LinkModel(**parameters, figures={})
         found = trim_search(lambda code, pattern: model.detector(code, CLOCK_DUTY, pattern))
@@ -611,18 +615,17 @@ def simulate(header, netlist, folder, workers=2):
             break
         trims.append(found)
 
-    main = at_trim
     parameters["figures"] = {
-        "coupling_loss_db": -20 * float(np.log10(main["gate_swing"] / main["clock_swing"])),
-        "coupling_edge_ps": (main["gate_edge"] - bare_edge) * 1e12,
-        "clock_swing_v": main["clock_swing"],
+        "coupling_loss_db": -20 * float(np.log10(at_trim["gate_swing"] / at_trim["clock_swing"])),
+        "coupling_edge_ps": (at_trim["gate_edge"] - bare_edge) * 1e12,
+        "clock_swing_v": at_trim["clock_swing"],
         "clock_swing_bare_v": bare_swing,
-        "gate_swing_v": main["gate_swing"],
-        "gate_edge_ps": main["gate_edge"] * 1e12,
-        "clock_edge_coupled_ps": main["clock_edge_coupled"] * 1e12,
+        "gate_swing_v": at_trim["gate_swing"],
+        "gate_edge_ps": at_trim["gate_edge"] * 1e12,
+        "clock_edge_coupled_ps": at_trim["clock_edge_coupled"] * 1e12,
         "clock_edge_bare_ps": bare_edge * 1e12,
-        "mux_edge_ps": main["mux_edge"] * 1e12,
-        "mux_current_ma": main["mux_current"] * 1e3,
+        "mux_edge_ps": at_trim["mux_edge"] * 1e12,
+        "mux_current_ma": at_trim["mux_current"] * 1e3,
         "shape_trim_code": trims[-1],
         "shape_trim_found_code": found,
         "shape_decks": len(trims),

@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from lowstack import lanebench
+from lowstack import benchcommon, lanebench, modelblocks
 from lowstack.prbs import prbs7
 
 
@@ -189,3 +191,42 @@ def test_delay_count_reads_signoffs_parameter(text, count):
 def test_delay_count_refuses_anything_but_a_count(text):
     with pytest.raises(SystemExit):
         lanebench.delay_count(text)
+
+
+def test_transient_progress_reads_the_last_reference_value():
+    text = b"Initial Transient Solution\n...\nReference value :  1.25000e-09\rReference value :  3.47500e-09\r"
+    assert lanebench.transient_reached(text) == pytest.approx(3.475e-9)
+    assert lanebench.transient_reached(b"Doing analysis at TEMP = 27\n") is None
+
+
+def test_progress_lines_never_look_like_figures(capsys):
+    benchcommon.progress("lane14 transient: 24 of 236 UI simulated after 0.4 minutes")
+    captured = capsys.readouterr()
+    assert captured.out == "" and "24 of 236 UI" in captured.err
+    for line in ("errors = 3", "bits=166 so far"):
+        with pytest.raises(ValueError):
+            benchcommon.progress(line)
+
+
+def test_lane_instance_ties_every_port_of_the_lane():
+    ports = {"lane": ["D0", "CK312", "RST_N", "TRIM4", "POST4", "SWING", "DCD_EN", "DCD_CLK", "TXP", "VDDMUX", "VSS"]}
+    line = modelblocks.instance("xlane", "lane", ports, lanebench.lane_nets())
+    assert line == "xlane d0 ck312 rst_n trim4 post4 swing dcd_en dcd_clk txp vddmux 0 lane"
+    with pytest.raises(modelblocks.BlockError):
+        modelblocks.instance("xlane", "lane", {"lane": ["D0", "SPARE"]}, lanebench.lane_nets())
+
+
+def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    settings = dict(lanebench.BENCHES["lane4"], trim=25, post=19, swing=1)
+    text = lanebench.deck(settings, "header.spice", "cells.spice", "channel.sp", "channel4", 10e-9)
+    levels = dict(re.findall(r"^v(\w+) \w+ 0 \{vdd \* (\d)\}$", text, re.M))
+    # 19 is 10011 in binary and 25 is 11001
+    assert [levels[f"post{bit}"] for bit in range(5)] == ["1", "1", "0", "0", "1"]
+    assert [levels[f"trim{bit}"] for bit in range(5)] == ["1", "0", "0", "1", "1"]
+    assert levels["swing"] == "1"
+    assert re.search(r"^vdcd_en dcd_en 0 0$", text, re.M)
+    lane = re.search(r"^xlane (.*) lane$", text, re.M).group(1).split()
+    ports = modelblocks.subckt_ports(lanebench.ROOT / "cells" / "lane.sp")["lane"]
+    assert dict(zip(ports, lane))["SWING"] == "swing" and dict(zip(ports, lane))["DCD_EN"] == "dcd_en"
+    assert len(lane) == len(ports)

@@ -157,3 +157,17 @@ def test_shape_figures_refuse_a_step_a_period_early():
     time, values = synthetic_steps(14e-3, 4e-3, delay=80e-12 - PERIOD)
     with pytest.raises(BlockError):
         shape_figures(time, values)
+
+
+def test_model_bench_leaves_out_the_rows_of_a_failed_training():
+    from lowstack import modelbench
+    from lowstack.link import LinkModel
+
+    model = LinkModel.nominal()
+    model.figures.setdefault("shape_trim_code", 25)
+    codes = {"trim": 25, "post_14db": 12, "swing_14db": 0, "failed_14db": False, "post_4db": 3, "swing_4db": 1,
+             "failed_4db": True, "post_20db": 29, "swing_20db": 0, "failed_20db": False}
+    values = modelbench.figures(model, codes)
+    assert "dj_4db_ui" not in values and "eye_width_4db_ui" not in values
+    assert values["tj_eye_width_20db_ui"] > 0 and values["tj_eye_width_ui"] > 0
+    assert values["trim_failed"] == 1 and values["post_code_20db"] == 29 and values["swing_4db"] == 1
