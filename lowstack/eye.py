@@ -82,3 +82,66 @@ def fold(time, voltage, ui, first_sample, count, span=2.0, points=201):
     if instants.min() < time[0] or instants.max() > time[-1]:
         raise ValueError("eye window reaches outside the waveform")
     return x, np.interp(instants, time, voltage)
+
+
+def jitter_rates(time, voltage, ui, first_sample, bits, rj_rms, span=0.75, step=1 / 512):
+    """Error ratio against the sampling offset (UI) of a window of known bits with Gaussian random jitter.
+
+    Each bit is judged by the sign of the waveform at its own instant, and the jitter is a Gaussian
+    shift of that instant, so the ratio at an offset is the mean over the bits of the jitter's
+    probability of landing where the sign is wrong. Offsets past the scan count as wrong.
+    """
+    from scipy.special import ndtr
+
+    if not (np.isfinite(rj_rms) and rj_rms > 0):
+        raise ValueError(f"random jitter {rj_rms} must be positive")
+    offsets = np.arange(-span, span + step / 2, step)
+    lowest_one, highest_zero = extremes(time, voltage, ui, first_sample, bits, offsets[:1])
+    instants = first_sample + (np.arange(len(bits))[None, :] + offsets[:, None]) * ui
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ValueError("eye window reaches outside the waveform")
+    levels = np.interp(instants, time, voltage)
+    wrong = ((levels > 0) != (np.asarray(bits)[None, :] == 1)).astype(float)
+
+    # probability of each offset cell, accurate far into the tails
+    sigma = rj_rms / ui / step
+    reach = int(np.ceil(9 * sigma)) + 1
+    centre = np.arange(0, reach + 1)
+    tail = ndtr(-(centre - 0.5) / sigma) - ndtr(-(centre + 0.5) / sigma)
+    tail[0] = 1 - 2 * ndtr(-0.5 / sigma)
+    kernel = np.concatenate([tail[:0:-1], tail])
+
+    padded = np.pad(wrong, ((reach, reach), (0, 0)), constant_values=1.0)
+    rates = np.zeros(len(offsets))
+    for shift, weight in enumerate(kernel):
+        rates += weight * padded[shift:shift + len(offsets)].mean(axis=1)
+    return offsets, rates
+
+
+def jitter_width(time, voltage, ui, first_sample, bits, rj_rms, ber=1e-12):
+    """Width (UI) of the open span around the best offset where the error ratio stays below `ber`."""
+    if not 0 < ber < 0.5:
+        raise ValueError(f"target error ratio {ber} must lie between 0 and 0.5")
+    offsets, rates = jitter_rates(time, voltage, ui, first_sample, bits, rj_rms)
+    below = rates < ber
+    if not below.any():
+        return 0.0
+    best = int(np.argmin(rates))
+    if not below[best]:
+        return 0.0
+    left = best
+    while left > 0 and below[left - 1]:
+        left -= 1
+    right = best
+    while right < len(rates) - 1 and below[right + 1]:
+        right += 1
+
+    # ends interpolated on the logarithm of the ratio
+    def edge(inside, outside):
+        low, high = np.log(max(rates[inside], 1e-300)), np.log(max(rates[outside], 1e-300))
+        fraction = (np.log(ber) - low) / (high - low)
+        return offsets[inside] + fraction * (offsets[outside] - offsets[inside])
+
+    start = edge(left, left - 1) if left > 0 else offsets[left]
+    stop = edge(right, right + 1) if right < len(rates) - 1 else offsets[right]
+    return float(stop - start)

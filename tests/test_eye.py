@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lowstack import prbs
-from lowstack.eye import eye_opening, fold, opening
+from lowstack.eye import eye_opening, fold, jitter_rates, jitter_width, opening
 
 import waveforms
 
@@ -136,3 +136,57 @@ def test_fold(bits):
     assert np.array_equal(traces[:, centre] > 0, bits[4:54] == 1)
     with pytest.raises(ValueError):
         fold(time, voltage, UI, START + 4.5 * UI, 500)
+
+
+# random-jitter width: Q^-1(1e-12) is 7.034, so a clean eye loses 2 x 7.034 sigma
+
+def jitter_case(bits, rise_delay=0.0, offset=0.0, rj_rms=2e-12, skip=4):
+    time, voltage = nrz(0.2 * (2 * bits - 1.0), edge=0.15 * UI, rise_delay=rise_delay)
+    first_sample = START + (skip + 0.5) * UI
+    return jitter_width(time, voltage + offset, UI, first_sample, bits[skip:-skip], rj_rms)
+
+
+def test_jitter_width_of_clean_eye(bits):
+    assert jitter_case(bits) == pytest.approx(1 - 2 * 7.034 * 2 / 400, abs=0.003)
+    assert jitter_case(bits, rj_rms=4e-12) == pytest.approx(1 - 2 * 7.034 * 4 / 400, abs=0.003)
+
+
+def test_jitter_width_follows_a_late_rising_edge(bits):
+    # the one's start moves 0.1 UI later, so the span loses 0.1 UI on that side alone
+    assert jitter_case(bits, rise_delay=0.1 * UI) == pytest.approx(0.9 - 2 * 7.034 * 2 / 400, abs=0.004)
+
+
+def test_jitter_width_is_symmetric_in_offset(bits):
+    up, down = jitter_case(bits, offset=0.03), jitter_case(bits, offset=-0.03)
+    assert up == pytest.approx(down, abs=0.003)
+    assert up < jitter_case(bits) - 0.01
+
+
+def test_jitter_rates_fall_towards_the_centre(bits):
+    time, voltage = nrz(0.2 * (2 * bits - 1.0), edge=0.15 * UI)
+    offsets, rates = jitter_rates(time, voltage, UI, START + 4.5 * UI, bits[4:-4], 2e-12)
+    assert rates[np.argmin(np.abs(offsets))] < 1e-30
+    # three quarters of a UI out, a bit is judged on its neighbour, which differs about half the time
+    assert 0.3 < rates[0] < 0.8 and 0.3 < rates[-1] < 0.8
+
+
+def test_jitter_width_of_inverted_bits_is_zero(bits):
+    time, voltage = nrz(0.2 * (2 * bits - 1.0), edge=0.15 * UI)
+    assert jitter_width(time, voltage, UI, START + 4.5 * UI, 1 - bits[4:-4], 2e-12) == 0.0
+
+
+def test_jitter_width_refuses_garbled_input(bits):
+    time, voltage = nrz(0.2 * (2 * bits - 1.0), edge=0.15 * UI)
+    window = bits[4:-4]
+    with pytest.raises(ValueError):
+        jitter_width(time, voltage, UI, START + 4.5 * UI, window, 0.0)
+    with pytest.raises(ValueError):
+        jitter_width(time, voltage, UI, START + 4.5 * UI, window, 2e-12, ber=0.7)
+    with pytest.raises(ValueError):
+        jitter_width(time, voltage, UI, START + 4.5 * UI, np.append(window, 2), 2e-12)
+    with pytest.raises(ValueError):
+        jitter_width(time[:100], voltage[:100], UI, START + 4.5 * UI, window, 2e-12)
+    broken = voltage.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        jitter_width(time, broken, UI, START + 4.5 * UI, window, 2e-12)
