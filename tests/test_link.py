@@ -5,9 +5,11 @@ import pytest
 
 from lowstack import link
 from lowstack.link import UI, LinkModel, ModelError
+from lowstack.prbs import prbs7
 
 SAMPLES = 256
 SLOTS = 16
+RJ_UI = link.RJ_RMS / UI
 
 
 def rectangles(even_span, odd_span, level=1.0):
@@ -210,6 +212,55 @@ def test_post_tap_opens_the_14db_eye(nominal):
     assert nominal.far_end_errors("14db", 12, 16, 0.45, 2000, 1) < nominal.far_end_errors("14db", 2, 16, 0.45, 2000, 1)
 
 
+def test_tap_currents_over_the_whole_code_range(nominal):
+    main, post = nominal.currents(0)
+    assert main == pytest.approx(link.POST_UNITS * nominal.main_unit_a) and post == 0.0
+    main, post = nominal.currents(31)
+    assert main == pytest.approx(49 * nominal.main_unit_a)
+    assert post == pytest.approx(31 * nominal.post_unit_a)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.4])
+def test_half_swing_scales_both_taps(nominal, ratio):
+    data = nominal.to_dict()
+    data["swing_ratio"] = ratio
+    model = LinkModel.from_dict(data)
+    full, half = model.currents(20), model.currents(20, swing=1)
+    assert half[0] == pytest.approx(ratio * full[0]) and half[1] == pytest.approx(ratio * full[1])
+    assert model.currents(20, swing=0) == full
+
+    # the far end scales with the taps, and the cached full-swing pulse is not reused
+    pulses = model.pulses("14db", 20, 16, 0.45)
+    assert np.allclose(model.pulses("14db", 20, 16, 0.45, swing=1), ratio * pulses, atol=1e-9)
+
+
+def test_half_swing_halves_the_20db_eye_height(nominal):
+    full, _ = nominal.time_eye("20db", 29, 16, 0.45, 300, 127)
+    half, _ = nominal.time_eye("20db", 29, 16, 0.45, 300, 127, swing=1)
+    assert full.width_ui > 0.3 and half.width_ui == pytest.approx(full.width_ui, abs=0.01)
+    assert half.height_mv == pytest.approx(nominal.swing_ratio * full.height_mv, rel=0.01)
+    assert nominal.far_end_errors("20db", 29, 16, 0.45, 2000, 1, swing=1) > nominal.far_end_errors("20db", 29, 16, 0.45, 2000, 1)
+
+
+def test_pulse_period_holds_the_20db_tail(nominal, monkeypatch):
+    # a tail folded back into every bit closes the eye, so a short period must read narrower
+    width = nominal.tj_width("20db", 29, 16, 0.45)
+    for period, low, high in ((2 * link.PULSE_PERIOD_UI, width - 0.005, width + 0.005), (128, 0.0, width - 0.02)):
+        monkeypatch.setattr(link, "PULSE_PERIOD_UI", period)
+        model = LinkModel.from_dict(nominal.to_dict())
+        assert low < model.tj_width("20db", 29, 16, 0.45) < high, period
+
+
+def test_waveform_tail_is_settled(nominal):
+    bits = prbs7(236)
+    time, voltage = nominal.waveform("14db", bits, 20, 16, 0.45)
+    events, ones = nominal.line_events(bits, 20, link.LEAD_UI)
+    current = nominal.current(events, 8192, 16, 0.45, start=ones)
+    _, settled = nominal.far_end("14db", current)
+    window = (time > link.LEAD_UI * UI) & (time < (link.LEAD_UI + 236) * UI)
+    assert np.abs(voltage[window] - settled[:len(voltage)][window]).max() < 0.5e-3
+
+
 def test_save_and_load_round_trip(nominal, tmp_path):
     path = tmp_path / "model.json"
     nominal.save(path)
@@ -235,6 +286,9 @@ def garbled(nominal, tmp_path, change):
     lambda data: data.update(main_unit_a=-data["main_unit_a"]),
     lambda data: data.update(duty_points=data["duty_points"][:2]),
     lambda data: data.update(output_conductance_s="0.02"),
+    lambda data: data.pop("swing_ratio"),
+    lambda data: data.update(swing_ratio=0.0),
+    lambda data: data.update(swing_ratio=1.5),
 ])
 def test_garbled_model_fails(nominal, tmp_path, change):
     with pytest.raises(ModelError):
@@ -257,7 +311,11 @@ def test_bad_arguments_fail(nominal):
     with pytest.raises(ModelError):
         nominal.far_end_errors("7db", 4, 16, 0.45, 100, 1)
     with pytest.raises(ModelError):
-        nominal.far_end_errors("14db", 16, 16, 0.45, 100, 1)
+        nominal.far_end_errors("14db", 32, 16, 0.45, 100, 1)
+    with pytest.raises(ModelError):
+        nominal.far_end_errors("14db", 4, 16, 0.45, 100, 1, swing=2)
+    with pytest.raises(ModelError):
+        nominal.currents(4, swing=0.5)
     with pytest.raises(ModelError):
         nominal.far_end_errors("14db", 4, 16, 0.45, 0, 1)
 
@@ -267,3 +325,87 @@ def test_transfer_at_dc(nominal):
     series = link.channels.DC_RESISTANCE * length
     expected = 1 / (nominal.output_conductance_s * (1 + series / link.FAR_OHM) + 1 / link.FAR_OHM)
     assert nominal.transfer("14db", np.array([0.0]))[0].real == pytest.approx(expected, rel=1e-6)
+
+
+# statistical eye of a waveform
+
+def known_pulses(odd_delay=0.03, slots=64):
+    """Smooth pulse with a decaying tail; odd bits arrive `odd_delay` UI late."""
+    t = np.arange(slots * SAMPLES) / SAMPLES
+    rows = []
+    for delay in (0.0, odd_delay):
+        x = t - 8 - delay
+        lobe = 0.08 * np.exp(-0.5 * (x / 0.45) ** 2)
+        tail = 0.012 * np.exp(-np.clip(x - 0.5, 0, None) / 4) * (1 - np.exp(-np.clip(x, 0, None) / 0.5))
+        rows.append(lobe + tail)
+    return np.array(rows)
+
+
+def superposed(pulses, bits, lead=200, level=1):
+    """Far-end waveform of `bits` after `lead` bits at `level`, bit 0 in an even slot."""
+    sequence = np.concatenate([np.full(lead, level), bits])
+    symbols = 2.0 * sequence - 1
+    length = (len(sequence) + pulses.shape[1] // SAMPLES) * SAMPLES
+    voltage = np.zeros(length)
+    for index, symbol in enumerate(symbols):
+        voltage[index * SAMPLES:index * SAMPLES + pulses.shape[1]] += symbol * pulses[(index - lead) % 2]
+    centre = link.pulse_centre(pulses.mean(axis=0), 1.0 / SAMPLES)
+    return np.arange(length) * UI / SAMPLES, voltage, (lead + centre) * UI
+
+
+@pytest.fixture(scope="module")
+def known_waveform():
+    pulses = known_pulses()
+    bits = prbs7(236)
+    time, voltage, first_centre = superposed(pulses, bits)
+    return pulses, bits, time, voltage, first_centre
+
+
+@pytest.mark.parametrize("rj_rms", [2e-12, 4e-12])
+def test_waveform_width_matches_the_model_path(known_waveform, rj_rms):
+    pulses, bits, time, voltage, first_centre = known_waveform
+    expected = width(pulses, rj_rms / UI)
+    assert link.waveform_tj_width(time, voltage, bits, first_centre, rj_rms=rj_rms) == pytest.approx(expected, abs=0.005)
+
+
+def test_waveform_width_follows_jitter_and_duty(known_waveform):
+    _, bits, time, voltage, first_centre = known_waveform
+    base = link.waveform_tj_width(time, voltage, bits, first_centre)
+    assert 0.03 < base - link.waveform_tj_width(time, voltage, bits, first_centre, rj_rms=4e-12) < 0.07
+    pulses = known_pulses(odd_delay=0.2)
+    time, voltage, first_centre = superposed(pulses, bits, level=0)
+    distorted = link.waveform_tj_width(time, voltage, bits, first_centre)
+    assert distorted == pytest.approx(width(pulses, RJ_UI), abs=0.005)
+    assert base - distorted > 0.03
+
+
+@pytest.mark.parametrize("garble", ["inverted", "late", "short", "nan", "not bits", "one value"])
+def test_waveform_width_refuses_garbled_input(known_waveform, garble):
+    _, bits, time, voltage, first_centre = known_waveform
+    if garble == "inverted":
+        bits = 1 - bits
+    elif garble == "late":
+        first_centre += 3 * UI
+    elif garble == "short":
+        keep = time < first_centre + 120 * UI
+        time, voltage = time[keep], voltage[keep]
+    elif garble == "nan":
+        voltage = voltage.copy()
+        voltage[5000] = np.nan
+    elif garble == "not bits":
+        bits = bits * 2
+    elif garble == "one value":
+        bits = np.ones_like(bits)
+    with pytest.raises(ModelError):
+        link.waveform_tj_width(time, voltage, bits, first_centre)
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: the model's unequal rise and fall edges are a product of "
+                   "neighbouring bits, which PRBS7 repeats as one of its own shifts, so the least squares puts "
+                   "them on a cursor")
+def test_waveform_width_of_the_model_waveform(nominal):
+    bits = prbs7(300)
+    time, voltage = nominal.waveform("14db", bits, 20, 16, 0.45)
+    first_centre = link.LEAD_UI * UI + nominal.sampling_reference("14db", 20, 16, 0.45)
+    expected = nominal.tj_width("14db", 20, 16, 0.45)
+    assert link.waveform_tj_width(time, voltage, bits, first_centre) == pytest.approx(expected, abs=0.02)
