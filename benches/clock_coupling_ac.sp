@@ -8,7 +8,7 @@ coupling network response into a biased multiplexer
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 100u
-XBIAS IREF VBN VDD 0 bias
+XBIAS IREF VBN vbt VDD 0 bias
 XSERVO G_P G_N VBN VBCK VDD 0 replica_servo
 
 * clock buffer output impedance, 100 ohm a side

@@ -6,7 +6,7 @@ clock coupling loss into the multiplexer clock gate
 * supply and bias
 VDD vdd 0 {vdd}
 IREF vdd iref 100u
-XBIAS iref vbn vdd 0 bias
+XBIAS iref vbn vbt vdd 0 bias
 XSERVO g_p g_n vbn vbck vdd 0 replica_servo
 
 * clock buffer output, 100 ohm a side, at its mid-level

@@ -20,7 +20,7 @@ VDIV vdd vdd_div 0
 VTREE vdd vdd_tree 0
 VRET vdd vdd_ret 0
 IREF vdd iref 100u
-XBIAS iref vbn vdd 0 bias
+XBIAS iref vbn vbt vdd 0 bias
 XSERVO gm_p gm_n vbn vbck vdd 0 replica_servo
 
 * clock at the buffer levels, 60 ps edges through 100 ohm, started at mid-level

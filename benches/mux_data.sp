@@ -35,7 +35,7 @@ VT2 TRIM2 0 {vdd*floor(code/4-2*floor(code/8))}
 VT3 TRIM3 0 {vdd*floor(code/8-2*floor(code/16))}
 VT4 TRIM4 0 {vdd*floor(code/16-2*floor(code/32))}
 
-XBIAS IREF VBN VDD 0 bias
+XBIAS IREF VBN vbt VDD 0 bias
 XSERVO G_P G_N VBN VBCK VDD 0 replica_servo
 XCLOCK CKIN_P CKIN_N VBN CK_P CK_N VDDBUF 0 clock_buffer
 XTRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD 0 gate_trim

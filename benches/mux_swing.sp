@@ -9,7 +9,7 @@ multiplexer output swing and current with clocked data into the driver input
 VDD vdd 0 {vdd}
 VMUX vdd_mux 0 {vdd}
 IREF vdd iref 100u
-XBIAS iref vbn vdd 0 bias
+XBIAS iref vbn vbt vdd 0 bias
 XSERVO g_p g_n vbn vbck vdd 0 replica_servo
 
 * clock, 60 ps edges through the buffer's 100 ohm, started at mid-level

@@ -210,7 +210,7 @@ vddb vddb 0 {{vdd}}
 vdivider vdd_divider 0 {{vdd}}
 vtree vdd_tree 0 {{vdd}}
 iref vdd iref 100u
-xbias iref vbn vdd 0 bias
+xbias iref vbn vbt vdd 0 bias
 
 * clock at the buffer's levels through the buffer's 100 ohm
 vckp ckp_source 0 pwl({clock_p})
