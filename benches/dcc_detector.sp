@@ -1,8 +1,10 @@
-duty detector on a 1010 pad wave: ripple, settling, offset, input capacitance and current
+duty detector on a 1010 pad wave: ripple, settling after enable, offset, input capacitance and current
 
 .include ../cells/duty_detector.sp
 
 .param period=800p edge=40p share=0.5 strobe_period=10n
+.param enabled=1 enable_at=10n
+.csparam enable_at={enable_at}
 .param even={share*period}
 .csparam share={share}
 
@@ -25,17 +27,22 @@ CPADN TXN 0 400f
 VSTROBE STROBE_SRC 0 PULSE(0 {vdd} 100n 100p 100p 2n {strobe_period})
 RSTROBE STROBE_SRC DCD_CLK 100
 
+* enable, high from the start or raised at enable_at
+VENABLE ENABLE_SRC 0 PWL(0 {enabled*vdd} {enable_at} {enabled*vdd} {enable_at+100p} {vdd})
+RENABLE ENABLE_SRC DCD_EN 1k
+
 VPROBE TXP DETP 0
-XDETECTOR DETP TXN DCD_CLK VBN DCD_OUT VDDDET 0 duty_detector
+XDETECTOR DETP TXN DCD_CLK DCD_EN VBN DCD_OUT VDDDET 0 duty_detector
 CWDCDOUT DCD_OUT 0 10f
 
 .options method=gear
 .control
-* ripple at the null, then the settling from the operating point on a 47 % even share, to
-* within 0.25 mV of the settled ripple band
+* ripple at the null, then the settling on a 47 % even share from the detector's enable at
+* 10 ns, to within 0.25 mV of the settled ripple band, with the current before the enable
 foreach run 0 1
   if $run = 1
     alterparam share = 0.47
+    alterparam enabled = 0
     reset
   end
   tran 1p 104n 0 5p
@@ -50,6 +57,16 @@ foreach run 0 1
   meas tran amplitude avg drop from=94.4n to=99.2n
   meas tran detector_current avg i(vdet) from=94.4n to=99.2n
   meas tran out_high find v(dcd_out) at=103n
+  if $run = 1
+    let off_current = -999
+    meas tran off_current avg i(vdet) from=2n to=9.5n
+    if off_current eq -999
+      echo FAIL measurement off_current
+      quit 1
+    end
+    let off_ua = -1e6 * off_current
+    set detector_off_ua = $&off_ua
+  end
   foreach name fil_end fil_max fil_min amplitude detector_current out_high
     if $name eq -999
       echo FAIL measurement $name
@@ -72,7 +89,7 @@ foreach run 0 1
     while index gt 0 and fil[index] lt upper and fil[index] gt lower
       let index = index - 1
     end
-    let settle = 1e9 * time[index]
+    let settle = 1e9 * (time[index] - enable_at)
     let level = 1000 * fil_end
     let expected = 1000 * amplitude * (2 * 0.47 - 1)
     let swing = 1000 * amplitude
@@ -88,6 +105,7 @@ end
 * offset: a successive approximation on a pad offset at the balanced share, 40 ns a step, then
 * the filtered level at the last trial against the level of the balanced input
 alterparam share = 0.5
+alterparam enabled = 1
 alterparam strobe_period = 40n
 reset
 setplot const
@@ -131,6 +149,7 @@ echo step_expected_mv = $step_expected_mv
 echo step_out = $step_out
 echo amplitude_mv = $amplitude_mv
 echo detector_ma = $detector_ma
+echo detector_off_ua = $detector_off_ua
 echo offset_mv = $offset_mv
 
 * pad load at mid-swing, where the limiter pair is balanced

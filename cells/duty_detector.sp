@@ -1,4 +1,7 @@
-.subckt duty_detector PAD_P PAD_N DCD_CLK VBN DCD_OUT VDD VSS
+.subckt duty_detector PAD_P PAD_N DCD_CLK DCD_EN VBN DCD_OUT VDD VSS
+
+* DCD_EN switches each tail at its drain, not at its gate. The tail gates stay on VBN, so turning the
+* detector on or off moves little charge on the line that also biases the clock path.
 
 * limiter, two stages
 * The pairs steer their whole tails, so the filtered level follows the crossing times and not the
@@ -6,12 +9,14 @@
 * swings 10 % apart, the second stage brings it to about 0.009 UI.
 XLIMP LIM1_N PAD_P LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, the pad sees about 10 fF
 XLIMN LIM1_P PAD_N LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLIM1TAIL LIM1SRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 2x unit, 200 uA
+XLIM1EN LIM1SRC DCD_EN LIM1TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ wide, its source sits near 0.35 V
+XLIM1TAIL LIM1TAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 2x unit, 200 uA
 XRLIM1P VDD LIM1_P VSS rppd w=1u l=7.6u b=0 $ 2 kohm, 0.4 V swing, 40 ps edge
 XRLIM1N VDD LIM1_N VSS rppd w=1u l=7.6u b=0
 XLIM2P LIM_N LIM1_P LIMSRC VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XLIM2N LIM_P LIM1_N LIMSRC VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XLIMTAIL LIMSRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=3 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 3x unit, 300 uA
+XLIMEN LIMSRC DCD_EN LIMTAIL VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u $ wide, this tail has the least headroom at ss_hot
+XLIMTAIL LIMTAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=3 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 3x unit, 300 uA
 
 * three-pole filter
 * Three short poles replace two long ones. For the same settling time they leave far less of the
@@ -28,7 +33,8 @@ XRFILN MID_N FIL_N VSS rppd w=0.5u l=5.6u b=0
 * preamplifier
 XPREP PRE_N FIL_P PRESRC VSS sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u $ 160 um2 a side for 0.44 mV sigma, 1.3 pF of gate
 XPREN PRE_P FIL_N PRESRC VSS sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u
-XPRETAIL PRESRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ unit, 100 uA
+XPREEN PRESRC DCD_EN PRETAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ the tail keeps 0.2 V of headroom at ss_cold
+XPRETAIL PRETAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ unit, 100 uA
 XRPREP VDD PRE_P VSS rppd w=2u l=46.4u b=0 $ 6 kohm, 0.3 V drop keeps the pair saturated, wide for matching
 XRPREN VDD PRE_N VSS rppd w=2u l=46.4u b=0
 
@@ -37,7 +43,8 @@ XRPREN VDD PRE_N VSS rppd w=2u l=46.4u b=0
 * spike on each strobe. A second stage divides both by its gain of about four.
 XAMPP AMP_N PRE_P AMPSRC VSS sg13_lv_nmos w=40u l=1u ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u $ 40 um2 a side, its offset divided by the first stage's gain
 XAMPN AMP_P PRE_N AMPSRC VSS sg13_lv_nmos w=40u l=1u ng=4 ad=6.8p as=10.2p pd=41.36u ps=62.04u
-XAMPTAIL AMPSRC VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ unit, 100 uA
+XAMPEN AMPSRC DCD_EN AMPTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ the tail keeps 0.2 V of headroom at ss_cold
+XAMPTAIL AMPTAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ unit, 100 uA
 XRAMPP VDD AMP_P VSS rppd w=2u l=46.4u b=0 $ 6 kohm
 XRAMPN VDD AMP_N VSS rppd w=2u l=46.4u b=0
 

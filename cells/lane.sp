@@ -26,7 +26,7 @@ xpad_p TXP VDD VSS pad
 xpad_n TXN VDD VSS pad
 
 * duty detector on the pads
-xdetector TXP TXN DCD_CLK VBN DCD_OUT VDD VSS duty_detector
+xdetector TXP TXN DCD_CLK DCD_EN VBN DCD_OUT VDD VSS duty_detector
 
 * wire estimates, 0.15 fF/um unless noted
 * these stay on every net between blocks until that net is drawn and extracted
