@@ -1,4 +1,4 @@
-"""Multiplexer and driver bench on the 4 dB channel, FFE off, 50 % clock, run by signoff as muxdrv4."""
+"""Multiplexer and driver bench on the 4 dB channel, FFE off, 50 % clock, full and half swing, run by signoff as muxdrv4."""
 
 import argparse
 import os
@@ -21,6 +21,7 @@ CLOCK_DUTY = 0.5
 LOSS_DB = 4.0
 TRIM_CODE = 16
 POST_CODE = 0
+SWINGS = {0: "", 1: "_half_swing"}
 IREF = 100e-6
 FAR_END_CAP = 200e-15
 
@@ -34,7 +35,7 @@ DATA_DELAY = CLOCK_DUTY * PERIOD + 250e-12
 DATA_SOURCE_OHM = 300
 
 VECTORS = ["v(rxp)", "v(rxn)", "v(dmain_p)", "v(dmain_n)", "i(vmux)", "i(vpost)", "v(xmux_main.src0)",
-           "v(xmux_main.src1)"]
+           "v(xmux_main.src1)", "i(vdd)"]
 
 # An extracted core has its devices renumbered, so its clock devices can be probed only on the schematic.
 CLOCK_PROBES = ["@n.xmux_main.xck0.nsg13_lv_nmos[ids]", "@n.xmux_main.xck1.nsg13_lv_nmos[ids]"]
@@ -53,6 +54,9 @@ class MeasurementError(Exception):
     pass
 
 
+UNITS = {"mv", "ui", "ma", "ps", "mvppd", "v", "ua", "s"}
+
+
 def data_pwl(bits, vdd):
     """P side of one stream, one bit a clock period, from t = 0."""
     half = CLOCK_RAMP / 2
@@ -69,13 +73,13 @@ def code_sources(name, value, width):
 
 
 def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver, trim_code=TRIM_CODE,
-         vectors=VECTORS):
+         vectors=VECTORS, swing=0):
     clock_p, clock_n = clock_pwl(stop, duty=CLOCK_DUTY)
     even, odd = reference[0::2], reference[1::2]
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEVELS)
     trim = " ".join(f"trim{bit}" for bit in range(5))
-    post = " ".join(f"post{bit}" for bit in range(4))
-    return f"""* multiplexer and driver bench, {LOSS_DB} dB channel, trim {trim_code}, post {POST_CODE}
+    post = " ".join(f"post{bit}" for bit in range(5))
+    return f"""* multiplexer and driver bench, {LOSS_DB} dB channel, trim {trim_code}, post {POST_CODE}, swing {swing}
 .include {header}
 .include {netlist}
 {levels}
@@ -96,7 +100,8 @@ rckn ckn_source ckin_n 50
 
 * codes
 {code_sources('trim', trim_code, 5)}
-{code_sources('post', POST_CODE, 4)}
+{code_sources('post', POST_CODE, 5)}
+vswing swing 0 {{vdd * {swing}}}
 
 * prbs7 split into the tree's even and odd streams
 veven even_source 0 pwl({data_pwl(even, vdd)})
@@ -109,7 +114,7 @@ rodd odd_source odd {DATA_SOURCE_OHM}
 rodd_b odd_b_source odd_b {DATA_SOURCE_OHM}
 
 * bias, clock, gate trim and retimer
-xbias iref vbn vdd 0 bias
+xbias iref vbn vbt vdd 0 bias
 xservo gmain_p gmain_n vbn vbck vdd 0 replica_servo
 xclock ckin_p ckin_n vbn ck_p ck_n vdd 0 clock_buffer
 xtrim {trim} vbn vbck vbck_p vbck_n vdd 0 gate_trim
@@ -123,7 +128,7 @@ xmux_main main0_p main0_n main1_p main1_n gmain_p gmain_n dmain_p dmain_n vddmux
 xmux_post post0_p post0_n post1_p post1_n gpost_p gpost_n dpost_p dpost_n vddpost 0 mux_core
 
 * driver and pads
-xdac {post} vbn tail_main tail_post vdd 0 tail_dac
+xdac {post} swing vbt tail_main tail_post vdd 0 tail_dac
 xdriver dmain_p dmain_n dpost_p dpost_n tail_main tail_post txp txn vdd 0 driver
 xpad_p txp vdd 0 pad
 xpad_n txn vdd 0 pad
@@ -252,7 +257,7 @@ def measure(folder, probes=()):
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
     if values.shape[1] != len(VECTORS) + len(probes):
         raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS) + len(probes)} expected")
-    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1 = values.T[:len(VECTORS)]
+    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, supply = values.T[:len(VECTORS)]
     far = rxp - rxn
 
     span = pulse_span(make_channel(LOSS_DB))
@@ -271,6 +276,7 @@ def measure(folder, probes=()):
         "latency_ui": result.latency + result.phase,
         "mux_current_ma": -average(time, mux, start) * 1e3,
         "post_mux_current_ma": -average(time, post, start) * 1e3,
+        "supply_current_ma": -average(time, supply, start) * 1e3,
     }
     figures.update(edge_figures(time, dmain_p - dmain_n, start))
     figures["clock_vds_min_v"] = float(min(source0[settled].min(), source1[settled].min()))
@@ -280,31 +286,52 @@ def measure(folder, probes=()):
     return figures
 
 
-def run(header, netlist, folder, vdd, trim_code=TRIM_CODE):
+def run_swing(header, netlist, folder, vdd, trim_code, swing):
+    """One transient at one swing in its own folder, and its figures."""
     from lowstack.channel import write_spice
     from lowstack.prbs import prbs7
 
-    folder = Path(folder)
-    netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEVELS])
+    folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(LOSS_DB, folder / "channel.sp")
     reference = prbs7(RUN_UI)
     stop = CLOCK_START + RUN_UI * UI
     probes = clock_probes(netlist)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for attempt, solver in enumerate(SOLVERS):
         try:
             run_deck(folder, deck(header, netlist, folder / "channel.sp", channel_name, reference, vdd, stop, solver,
-                                  trim_code, VECTORS + probes))
+                                  trim_code, VECTORS + probes, swing))
             break
         except Stalled:
             if attempt == len(SOLVERS) - 1:
                 raise
             (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = measure(folder, probes)
     figures["solver_retries"] = attempt
+    return figures
+
+
+def run(header, netlist, folder, vdd, trim_code=TRIM_CODE):
+    """Full swing, then half swing, each figure of the half-swing run named with _half_swing."""
+    folder = Path(folder)
+    netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEVELS])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {}
+    for swing, suffix in SWINGS.items():
+        for name, value in run_swing(header, netlist, folder / f"swing{swing}", vdd, trim_code, swing).items():
+            figures[swing_name(name, suffix)] = value
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return figures
+
+
+def swing_name(name, suffix):
+    """eye_height_mv with _half_swing gives eye_height_half_swing_mv: the suffix goes before the unit."""
+    if not suffix:
+        return name
+    stem, _, unit = name.rpartition("_")
+    if unit in UNITS and stem:
+        return f"{stem}{suffix}_{unit}"
+    return f"{name}{suffix}"
 
 
 def leaf_netlist(path):

@@ -144,3 +144,41 @@ def test_clock_probes_only_on_the_schematic_core(tmp_path):
     missing.write_text(".subckt driver A B\n.ends driver\n")
     with pytest.raises(muxdrv4.MeasurementError):
         muxdrv4.clock_probes(missing)
+
+
+def test_deck_sets_the_swing_and_the_new_dac_ports(tmp_path):
+    reference = prbs7(muxdrv4.RUN_UI)
+    stop = CLOCK_START + muxdrv4.RUN_UI * 400e-12
+    decks = {swing: muxdrv4.deck("header.spice", "cells.spice", tmp_path / "channel.sp", "channel4db", reference, 1.2,
+                                 stop, muxdrv4.SOLVERS[0], swing=swing) for swing in (0, 1)}
+    assert "vswing swing 0 {vdd * 0}" in decks[0] and "vswing swing 0 {vdd * 1}" in decks[1]
+    for text in decks.values():
+        assert "xbias iref vbn vbt vdd 0 bias" in text
+        assert "xdac post0 post1 post2 post3 post4 swing vbt tail_main tail_post vdd 0 tail_dac" in text
+        assert "vpost4 post4 0 {vdd * 0}" in text
+
+
+def test_half_swing_figures_come_from_the_half_swing_run(tmp_path, monkeypatch):
+    heights = {0: 480.0, 1: 240.0}
+    folders = []
+
+    def fake_run(header, netlist, folder, vdd, trim_code, swing):
+        folders.append(folder)
+        return {"eye_height_mv": heights[swing], "errors": swing, "mux_current_ma": 3.7, "solver_retries": 0}
+
+    monkeypatch.setattr(muxdrv4, "run_swing", fake_run)
+    monkeypatch.setattr(muxdrv4.netcheck, "check_files", lambda paths: None)
+    figures = muxdrv4.run("header.spice", "cells.spice", tmp_path, 1.2)
+    assert figures["eye_height_mv"] == 480.0 and figures["eye_height_half_swing_mv"] == 240.0
+    assert figures["errors"] == 0 and figures["errors_half_swing"] == 1
+    assert figures["mux_current_half_swing_ma"] == 3.7 and "solver_retries_half_swing" in figures
+    assert folders == [tmp_path / "swing0", tmp_path / "swing1"]
+
+
+@pytest.mark.parametrize("name, expected", [("eye_height_mv", "eye_height_half_swing_mv"),
+                                            ("eye_width_ui", "eye_width_half_swing_ui"),
+                                            ("mux_swing_mvppd", "mux_swing_half_swing_mvppd"),
+                                            ("errors", "errors_half_swing"), ("bits", "bits_half_swing")])
+def test_half_swing_names(name, expected):
+    assert muxdrv4.swing_name(name, "_half_swing") == expected
+    assert muxdrv4.swing_name(name, "") == name
