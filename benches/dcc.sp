@@ -1,4 +1,4 @@
-duty trim loop on the training byte, detector decisions, even and odd UI at the trained code
+duty trim loop on the training byte, detector decisions and checks, even and odd UI at the trained code
 
 .include ../cells/bias.sp
 .include ../cells/replica_servo.sp
@@ -21,12 +21,14 @@ duty trim loop on the training byte, detector decisions, even and odd UI at the 
 * decision timing
 * A trial strobes once the gate bias and the detector filter have followed its code step. The
 * filter leaves a fixed fraction of each step, so the coarse bits wait longest, and the
-* first trial of each byte starts from the operating point or from the byte's change.
+* first trial of each byte starts from the operating point or from the byte's change. Each
+* check steps one or two codes and waits as bit 1 does.
 .param wait4=72n wait3=64n wait2=56n wait1=52n wait0=48n read=1.5n strobe=2n
 .param search={wait4+wait3+wait2+wait1+wait0+5*read}
+.param check={2*(wait1+read)}
 .param settle=20n window=6.4n
-.param flip_aa={search}
-.param trained_at={2*search}
+.param flip_aa={search+check}
+.param trained_at={2*(search+check)}
 .param window_aa={trained_at+settle}
 .param flip_55={window_aa+window}
 .param window_55={flip_55+2n}
@@ -69,17 +71,21 @@ RTRIM4 TSRC4 TRIM4 1k
 
 * detector strobe, CMOS edges, on the search's schedule
 .param s0={wait4} s1={s0+read+wait3} s2={s1+read+wait2} s3={s2+read+wait1} s4={s3+read+wait0}
-.param s5={s4+read+wait4} s6={s5+read+wait3} s7={s6+read+wait2} s8={s7+read+wait1} s9={s8+read+wait0}
+.param s5={s4+read+wait1} s6={s5+read+wait1}
+.param s7={s6+read+wait4} s8={s7+read+wait3} s9={s8+read+wait2} s10={s9+read+wait1} s11={s10+read+wait0}
+.param s12={s11+read+wait1} s13={s12+read+wait1}
 VSTROBE STROBE_SRC 0 PWL(0 0
 + {s0} 0 {s0+100p} {vdd} {s0+strobe} {vdd} {s0+strobe+100p} 0 {s1} 0 {s1+100p} {vdd} {s1+strobe} {vdd} {s1+strobe+100p} 0
 + {s2} 0 {s2+100p} {vdd} {s2+strobe} {vdd} {s2+strobe+100p} 0 {s3} 0 {s3+100p} {vdd} {s3+strobe} {vdd} {s3+strobe+100p} 0
 + {s4} 0 {s4+100p} {vdd} {s4+strobe} {vdd} {s4+strobe+100p} 0 {s5} 0 {s5+100p} {vdd} {s5+strobe} {vdd} {s5+strobe+100p} 0
 + {s6} 0 {s6+100p} {vdd} {s6+strobe} {vdd} {s6+strobe+100p} 0 {s7} 0 {s7+100p} {vdd} {s7+strobe} {vdd} {s7+strobe+100p} 0
-+ {s8} 0 {s8+100p} {vdd} {s8+strobe} {vdd} {s8+strobe+100p} 0 {s9} 0 {s9+100p} {vdd} {s9+strobe} {vdd} {s9+strobe+100p} 0)
++ {s8} 0 {s8+100p} {vdd} {s8+strobe} {vdd} {s8+strobe+100p} 0 {s9} 0 {s9+100p} {vdd} {s9+strobe} {vdd} {s9+strobe+100p} 0
++ {s10} 0 {s10+100p} {vdd} {s10+strobe} {vdd} {s10+strobe+100p} 0 {s11} 0 {s11+100p} {vdd} {s11+strobe} {vdd} {s11+strobe+100p} 0
++ {s12} 0 {s12+100p} {vdd} {s12+strobe} {vdd} {s12+strobe+100p} 0 {s13} 0 {s13+100p} {vdd} {s13+strobe} {vdd} {s13+strobe+100p} 0)
 RSTROBE STROBE_SRC DCD_CLK 100
 
 * clock path
-XBIAS IREF VBN VDD 0 bias
+XBIAS IREF VBN VBT VDD 0 bias
 XSERVO GMAIN_P GMAIN_N VBN VBCK VDD 0 replica_servo
 XCLOCK CKIN_P CKIN_N VBN CK_P CK_N VDD 0 clock_buffer
 XTRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBCK VBCK_P VBCK_N VDD 0 gate_trim
@@ -129,8 +135,8 @@ CWDMN DMAIN_N 0 15f
 CWDPP DPOST_P 0 15f
 CWDPN DPOST_N 0 15f
 
-* driver at post code 0, pads and far end
-XDAC 0 0 0 0 VBN TAIL_MAIN TAIL_POST VDD 0 tail_dac
+* driver at post code 0 and full swing, pads and far end
+XDAC 0 0 0 0 0 0 VBT TAIL_MAIN TAIL_POST VDD 0 tail_dac
 XDRIVER DMAIN_P DMAIN_N DPOST_P DPOST_N TAIL_MAIN TAIL_POST TXP TXN VDD 0 driver
 XPADP TXP VDD 0 pad
 XPADN TXN VDD 0 pad
@@ -141,8 +147,10 @@ CFARN TXN 0 200f
 RFARP TXP VTERM 50
 RFARN TXN VTERM 50
 
-* detector
-XDETECTOR TXP TXN DCD_CLK VBN DCD_OUT VDD 0 duty_detector
+* detector, enabled throughout
+VENABLE ENABLE_SRC 0 {vdd}
+RENABLE ENABLE_SRC DCD_EN 1k
+XDETECTOR TXP TXN DCD_CLK DCD_EN VBN DCD_OUT VDD 0 duty_detector
 CWDCDOUT DCD_OUT 0 10f
 
 .options method=gear rshunt=1e12
@@ -160,14 +168,17 @@ echo code_55 = $&code_55
 echo code_aa = $&code_aa
 echo code = $&code
 echo failed = $&failed
+echo check_failed = $&check_failed
 echo window_aa = $&window_aa
 echo window_55 = $&window_55
 echo window = $&window
-foreach index 0 1 2 3 4 5 6 7 8 9
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let value = trials[$index]
   echo trial$index = $&value
   let value = strobes[$index]
   echo strobe$index = $&value
+  let value = answers[$index]
+  echo answer$index = $&value
 end
 .endc
 .end

@@ -83,7 +83,8 @@ def average_view(time, value, start, stop, pattern, ui=UI, amplitude=None):
 
 
 SETTINGS = ("window_aa", "window_55", "window", "code_55", "code_aa")
-DECISIONS = 10
+DECISIONS = 14
+BYTE_STROBES = DECISIONS // 2
 
 
 def read_settings(log):
@@ -128,8 +129,9 @@ def figures(time, values, settings, ui=UI):
     """The dcc bench's figures: the row's even_odd_ui at the trained code and the three nulls.
 
     Each decision window is the last window before a strobe, where the trial code has settled at
-    the pads. The crossing null and the pad-average null are straight-line fits over the ten trial
-    codes; the detector's null lies half a code above the codes that its two searches ended on.
+    the pads. The crossing null and the pad-average null are straight-line fits over the fourteen
+    trial and check codes; the detector's null lies half a code above the codes that its two
+    searches ended on.
     """
     tx, filtered, drop = values.T
     result = {}
@@ -139,12 +141,12 @@ def figures(time, values, settings, ui=UI):
 
     crossings, averages, gaps = [], [], []
     for index, code in enumerate(settings["trials"]):
-        pattern = 0x55 if index < DECISIONS // 2 else 0xAA
+        pattern = 0x55 if index < BYTE_STROBES else 0xAA
         strobe = settings["strobes"][index]
         start = strobe - settings["window"]
         crossings.append(even_odd(time, tx, start, strobe, pattern, ui))
         averages.append(average_view(time, tx, start, strobe, pattern, ui))
-        if index % (DECISIONS // 2) >= 3:
+        if index % BYTE_STROBES in (3, 4):
             # the last two trials of each search move by one or two codes, so the filter has settled
             inside = (time >= start) & (time <= strobe)
             view = average_view(time, filtered, start, strobe, pattern, ui, drop[inside].mean())

@@ -4,50 +4,60 @@ from pathlib import Path
 import pytest
 
 from lowstack import training
-from lowstack.dccsearch import run_search
+from lowstack.dccsearch import consumed, run_search
 
 LOGIC = Path(__file__).resolve().parent / "logic"
 
+# check answers for each byte: right, wrong below, wrong above, both wrong
+CHECKS = {0x55: ([0, 1], [1, 1], [0, 0], [1, 0]), 0xAA: ([1, 0], [0, 0], [1, 1], [0, 1])}
 
-def sequences():
-    """Every 5-bit answer on each training byte, paired so that the two searches differ."""
+
+def slots():
+    """Every 5-bit answer on each byte with each kind of check answer, one answer a strobe slot of the bench."""
     result = []
     for index in range(32):
         other = (index * 13 + 7) % 32
         bits_55 = [(index >> bit) & 1 for bit in range(5)]
         bits_aa = [(other >> bit) & 1 for bit in range(5)]
-        result.append(bits_55 + bits_aa)
+        result.append(bits_55 + CHECKS[0x55][index % 4] + bits_aa + CHECKS[0xAA][(index // 4) % 4])
     return result
 
 
 @pytest.fixture(scope="module")
-def rtl_codes(tmp_path_factory):
+def bench_codes():
+    return [run_search(decisions) for decisions in slots()]
+
+
+def rtl_inputs(bench_codes):
+    """The answers that the RTL reads: it does not strobe the checks of a result at 0 or 31."""
+    return [consumed(decisions, codes[0], codes[1]) for decisions, codes in zip(slots(), bench_codes)]
+
+
+@pytest.fixture(scope="module")
+def rtl_codes(tmp_path_factory, bench_codes):
     folder = tmp_path_factory.mktemp("replay")
     result_path = folder / "codes.json"
-    environment = {"REPLAY_DECISIONS": json.dumps(sequences()), "REPLAY_RESULT": str(result_path)}
+    environment = {"REPLAY_DECISIONS": json.dumps(rtl_inputs(bench_codes)), "REPLAY_RESULT": str(result_path)}
     results = training.run(folder, "logic_replay", environment, python_paths=[LOGIC])
     verdicts = training.read_results(results)
     assert verdicts and all(passed for _, passed in verdicts), verdicts
     return [tuple(codes) for codes in json.loads(result_path.read_text())]
 
 
-def test_rtl_follows_rule(rtl_codes):
-    for decisions, codes in zip(sequences(), rtl_codes):
-        expected = training.duty_search(lambda code, pattern, answers=iter(decisions): next(answers))
-        assert codes == expected, (decisions, codes, expected)
+def test_cases_cover_every_outcome(bench_codes):
+    outcomes = {(codes[3], codes[4]) for codes in bench_codes}
+    assert outcomes == {(False, False), (False, True), (True, False), (True, True)}
 
 
-def test_rtl_and_bench_search_agree(rtl_codes):
-    for decisions, codes in zip(sequences(), rtl_codes):
-        assert codes == run_search(decisions), decisions
+def test_bench_follows_rule(bench_codes):
+    for decisions, inputs, codes in zip(slots(), rtl_inputs(bench_codes), bench_codes):
+        expected = training.duty_training(lambda code, pattern, answers=iter(inputs): next(answers))
+        cause = training.RANGE_FAILURE if codes[3] else training.CHECK_FAILURE if codes[4] else 0
+        assert (codes[0], codes[1], codes[2], cause) == (expected["code_55"], expected["code_aa"], expected["trim"],
+                                                         expected["cause"]), decisions
+        assert len(expected["strobes"]) == len(inputs), decisions
 
 
-def test_known_answers():
-    # DCD_OUT low throughout: code 31 on 8'h55 and 0 on 8'hAA, so both end at the range's ends
-    assert training.duty_search(lambda code, pattern: 0) == (31, 0, 16, True)
-    # balanced at code 20 on both bytes
-    decide = lambda code, pattern: int(code >= 21) if pattern == 0x55 else int(code < 21)
-    assert training.duty_search(decide) == (20, 20, 20, False)
-    # codes 10 and 13 average up to 12
-    decide = lambda code, pattern: int(code > 10) if pattern == 0x55 else int(code <= 13)
-    assert training.duty_search(decide) == (10, 13, 12, False)
+def test_rtl_and_bench_search_agree(rtl_codes, bench_codes):
+    for decisions, codes, bench in zip(slots(), rtl_codes, bench_codes):
+        assert codes == (bench[0], bench[1], bench[2], bench[3] or bench[4]), decisions
