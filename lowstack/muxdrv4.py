@@ -35,7 +35,7 @@ DATA_DELAY = CLOCK_DUTY * PERIOD + 250e-12
 DATA_SOURCE_OHM = 300
 
 VECTORS = ["v(rxp)", "v(rxn)", "v(dmain_p)", "v(dmain_n)", "i(vmux)", "i(vpost)", "v(xmux_main.src0)",
-           "v(xmux_main.src1)", "i(vdd)"]
+           "v(xmux_main.src1)", "i(vdd)", "v(dpost_p)", "v(dpost_n)"]
 
 # An extracted core has its devices renumbered, so its clock devices can be probed only on the schematic.
 CLOCK_PROBES = ["@n.xmux_main.xck0.nsg13_lv_nmos[ids]", "@n.xmux_main.xck1.nsg13_lv_nmos[ids]"]
@@ -247,6 +247,23 @@ def edge_figures(time, value, start):
     }
 
 
+def post_path(time, main, post, reference):
+    """Bit errors of the post multiplexer's output and its delay behind the main one, in UI.
+
+    The post tap must carry the main stream one bit later, so a latch that loses its data shows
+    as errors and a wrong retiming path as a delay other than 1.
+    """
+    from lowstack.checker import check_bits
+
+    main_check = check_bits(time, main, UI, CLOCK_START, reference, 0, window_start=SETTLE_UI)
+    post_check = check_bits(time, post, UI, CLOCK_START, reference, 0, window_start=SETTLE_UI)
+    return {
+        "post_errors": post_check.errors,
+        "post_bits": post_check.compared,
+        "post_delay_ui": (post_check.latency + post_check.phase) - (main_check.latency + main_check.phase),
+    }
+
+
 def measure(folder, probes=()):
     from lowstack.channel import make_channel, pulse_span
     from lowstack.checker import check_bits
@@ -257,7 +274,7 @@ def measure(folder, probes=()):
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
     if values.shape[1] != len(VECTORS) + len(probes):
         raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS) + len(probes)} expected")
-    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, supply = values.T[:len(VECTORS)]
+    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, supply, dpost_p, dpost_n = values.T[:len(VECTORS)]
     far = rxp - rxn
 
     span = pulse_span(make_channel(LOSS_DB))
@@ -279,6 +296,10 @@ def measure(folder, probes=()):
         "supply_current_ma": -average(time, supply, start) * 1e3,
     }
     figures.update(edge_figures(time, dmain_p - dmain_n, start))
+    figures.update(post_path(time, dmain_p - dmain_n, dpost_p - dpost_n, reference))
+    post_edges = edge_figures(time, dpost_p - dpost_n, start)
+    figures["post_mux_edge_ps"] = post_edges["mux_edge_ps"]
+    figures["post_mux_swing_mvppd"] = post_edges["mux_swing_mvppd"]
     figures["clock_vds_min_v"] = float(min(source0[settled].min(), source1[settled].min()))
     if probes:
         clock0, clock1 = values.T[len(VECTORS):]

@@ -182,3 +182,50 @@ def test_half_swing_figures_come_from_the_half_swing_run(tmp_path, monkeypatch):
 def test_half_swing_names(name, expected):
     assert muxdrv4.swing_name(name, "_half_swing") == expected
     assert muxdrv4.swing_name(name, "") == name
+
+
+def nrz_stream(bits, delay_ui, edge=60e-12, step=2e-12):
+    """+-0.5 V NRZ of `bits` starting at the bench's clock start plus delay_ui."""
+    ui = 400e-12
+    start = CLOCK_START + delay_ui * ui
+    corners_time, corners_level = [0.0, start], [bits[0] - 0.5, bits[0] - 0.5]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            corners_time += [start + n * ui - edge / 2, start + n * ui + edge / 2]
+            corners_level += [bits[n - 1] - 0.5, bits[n] - 0.5]
+    corners_time.append(start + len(bits) * ui)
+    corners_level.append(bits[-1] - 0.5)
+    time = np.arange(0.0, corners_time[-1], step)
+    return time, np.interp(time, corners_time, corners_level)
+
+
+@pytest.mark.parametrize("post_delay", [1, 2])
+def test_post_path_delay_and_errors(post_delay):
+    reference = prbs7(muxdrv4.RUN_UI)
+    time, main = nrz_stream(reference, 8)
+    _, post = nrz_stream(reference, 8 + post_delay)
+    post = np.interp(time, _, post)
+    figures = muxdrv4.post_path(time, main, post, reference)
+    assert figures["post_errors"] == 0 and figures["post_bits"] >= 127
+    assert figures["post_delay_ui"] == pytest.approx(post_delay, abs=0.05)
+
+
+def test_post_path_ahead_of_main_reads_negative():
+    reference = prbs7(muxdrv4.RUN_UI)
+    time, main = nrz_stream(reference, 9)
+    _, post = nrz_stream(reference, 8)
+    figures = muxdrv4.post_path(time, main, np.interp(time, _, post), reference)
+    assert figures["post_delay_ui"] == pytest.approx(-1, abs=0.05)
+
+
+def test_post_path_counts_lost_bits_and_refuses_garbage():
+    reference = prbs7(muxdrv4.RUN_UI)
+    time, main = nrz_stream(reference, 8)
+    stuck = reference.copy()
+    stuck[60:70] = 1
+    _, post = nrz_stream(stuck, 9)
+    post = np.interp(time, _, post)
+    assert muxdrv4.post_path(time, main, post, reference)["post_errors"] == np.count_nonzero(stuck[60:70] != reference[60:70])
+    post[500] = np.nan
+    with pytest.raises(ValueError):
+        muxdrv4.post_path(time, main, post, reference)
