@@ -144,3 +144,88 @@ def test_clock_probes_only_on_the_schematic_core(tmp_path):
     missing.write_text(".subckt driver A B\n.ends driver\n")
     with pytest.raises(muxdrv4.MeasurementError):
         muxdrv4.clock_probes(missing)
+
+
+def test_deck_sets_the_swing_and_the_new_dac_ports(tmp_path):
+    reference = prbs7(muxdrv4.RUN_UI)
+    stop = CLOCK_START + muxdrv4.RUN_UI * 400e-12
+    decks = {swing: muxdrv4.deck("header.spice", "cells.spice", tmp_path / "channel.sp", "channel4db", reference, 1.2,
+                                 stop, muxdrv4.SOLVERS[0], swing=swing) for swing in (0, 1)}
+    assert "vswing swing 0 {vdd * 0}" in decks[0] and "vswing swing 0 {vdd * 1}" in decks[1]
+    for text in decks.values():
+        assert "xbias iref vbn vbt vdd 0 bias" in text
+        assert "xdac post0 post1 post2 post3 post4 swing vbt tail_main tail_post vdd 0 tail_dac" in text
+        assert "vpost4 post4 0 {vdd * 0}" in text
+
+
+def test_half_swing_figures_come_from_the_half_swing_run(tmp_path, monkeypatch):
+    heights = {0: 480.0, 1: 240.0}
+    folders = []
+
+    def fake_run(header, netlist, folder, vdd, trim_code, swing):
+        folders.append(folder)
+        return {"eye_height_mv": heights[swing], "errors": swing, "mux_current_ma": 3.7, "solver_retries": 0}
+
+    monkeypatch.setattr(muxdrv4, "run_swing", fake_run)
+    monkeypatch.setattr(muxdrv4.netcheck, "check_files", lambda paths: None)
+    figures = muxdrv4.run("header.spice", "cells.spice", tmp_path, 1.2)
+    assert figures["eye_height_mv"] == 480.0 and figures["eye_height_half_swing_mv"] == 240.0
+    assert figures["errors"] == 0 and figures["errors_half_swing"] == 1
+    assert figures["mux_current_half_swing_ma"] == 3.7 and "solver_retries_half_swing" in figures
+    assert folders == [tmp_path / "swing0", tmp_path / "swing1"]
+
+
+@pytest.mark.parametrize("name, expected", [("eye_height_mv", "eye_height_half_swing_mv"),
+                                            ("eye_width_ui", "eye_width_half_swing_ui"),
+                                            ("mux_swing_mvppd", "mux_swing_half_swing_mvppd"),
+                                            ("errors", "errors_half_swing"), ("bits", "bits_half_swing")])
+def test_half_swing_names(name, expected):
+    assert muxdrv4.swing_name(name, "_half_swing") == expected
+    assert muxdrv4.swing_name(name, "") == name
+
+
+def nrz_stream(bits, delay_ui, edge=60e-12, step=2e-12):
+    """+-0.5 V NRZ of `bits` starting at the bench's clock start plus delay_ui."""
+    ui = 400e-12
+    start = CLOCK_START + delay_ui * ui
+    corners_time, corners_level = [0.0, start], [bits[0] - 0.5, bits[0] - 0.5]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            corners_time += [start + n * ui - edge / 2, start + n * ui + edge / 2]
+            corners_level += [bits[n - 1] - 0.5, bits[n] - 0.5]
+    corners_time.append(start + len(bits) * ui)
+    corners_level.append(bits[-1] - 0.5)
+    time = np.arange(0.0, corners_time[-1], step)
+    return time, np.interp(time, corners_time, corners_level)
+
+
+@pytest.mark.parametrize("post_delay", [1, 2])
+def test_post_path_delay_and_errors(post_delay):
+    reference = prbs7(muxdrv4.RUN_UI)
+    time, main = nrz_stream(reference, 8)
+    _, post = nrz_stream(reference, 8 + post_delay)
+    post = np.interp(time, _, post)
+    figures = muxdrv4.post_path(time, main, post, reference)
+    assert figures["post_errors"] == 0 and figures["post_bits"] >= 127
+    assert figures["post_delay_ui"] == pytest.approx(post_delay, abs=0.05)
+
+
+def test_post_path_ahead_of_main_reads_negative():
+    reference = prbs7(muxdrv4.RUN_UI)
+    time, main = nrz_stream(reference, 9)
+    _, post = nrz_stream(reference, 8)
+    figures = muxdrv4.post_path(time, main, np.interp(time, _, post), reference)
+    assert figures["post_delay_ui"] == pytest.approx(-1, abs=0.05)
+
+
+def test_post_path_counts_lost_bits_and_refuses_garbage():
+    reference = prbs7(muxdrv4.RUN_UI)
+    time, main = nrz_stream(reference, 8)
+    stuck = reference.copy()
+    stuck[60:70] = 1
+    _, post = nrz_stream(stuck, 9)
+    post = np.interp(time, _, post)
+    assert muxdrv4.post_path(time, main, post, reference)["post_errors"] == np.count_nonzero(stuck[60:70] != reference[60:70])
+    post[500] = np.nan
+    with pytest.raises(ValueError):
+        muxdrv4.post_path(time, main, post, reference)
