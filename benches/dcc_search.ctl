@@ -1,16 +1,17 @@
 * duty loop search: for 8'h55 then 8'hAA, five successive-approximation steps from code 0, most
-* significant bit first, then the result checked one code below and one above. Needs the sources
+* significant bit first, then the result checked twice one code below and once one code above.
+* Two strobes in a row that want the same answer catch a detector that alternates. Needs the sources
 * VTRIM0 to VTRIM4, the node DCD_OUT and the vectors trim_level (the supply), wait4 to wait0, read
 * and stop (.csparam). The trial of bit b is strobed wait<b> after the previous reading, or after
 * time 0 for the first one, each check wait1 after the previous reading, and each is read at read
 * after its strobe.
-* A result of 0 or 31 raises failed and is not checked: its two check strobes still come, on the
+* A result of 0 or 31 raises failed and is not checked: its three check strobes still come, on the
 * fixed strobe schedule, but the trim stays at the result and their answers are not read.
 .control
 let results = vector(2)
-let trials = vector(14)
-let strobes = vector(14)
-let answers = vector(14)
+let trials = vector(16)
+let strobes = vector(16)
+let answers = vector(16)
 let trial = 0
 let reading = wait4 + read
 let code = 16
@@ -24,7 +25,7 @@ tran 2p $&stop 0 10p
 
 foreach pattern 0 1
   let code = 0
-  foreach bit 4 3 2 1 0 9 8
+  foreach bit 4 3 2 1 0 9 9 8
     * bits 9 and 8 stand for the checks below and above the result
     if $bit lt 5
       let weight = 2^$bit

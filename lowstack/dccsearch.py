@@ -7,20 +7,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "benches" / "dcc_search.ctl"
-DECISIONS = 14
+DECISIONS = 16
 
 # timing of the replay deck, in ns: the wait before each bit's strobe, and the read after it
 WAITS, READ = {4: 12, 3: 10, 2: 8, 1: 6, 0: 5}, 2
 
 
 def strobe_times():
-    """The fourteen strobes of the search, 8'h55 first, on the same schedule as benches/dcc_search.ctl.
+    """The sixteen strobes of the search, 8'h55 first, on the same schedule as benches/dcc_search.ctl.
 
-    Each byte has five search strobes and then two checks, each check wait1 after the last reading.
+    Each byte has five search strobes and then three checks, each check wait1 after the last reading.
     """
     times, reading = [], 0.0
     for _ in range(2):
-        for bit in (4, 3, 2, 1, 0, 1, 1):
+        for bit in (4, 3, 2, 1, 0, 1, 1, 1):
             times.append(reading + WAITS[bit])
             reading = times[-1] + READ
     return times
@@ -55,7 +55,7 @@ echo code_aa = $&code_aa
 echo code = $&code
 echo failed = $&failed
 echo check_failed = $&check_failed
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let value = trials[$index]
   echo trial = $&value
 end
@@ -80,7 +80,7 @@ def parse(log):
 
 
 def replay(decisions, folder=None):
-    """Run the search on `decisions` (fourteen DCD_OUT values, one a strobe, 8'h55 first) and return its figures."""
+    """Run the search on `decisions` (sixteen DCD_OUT values, one a strobe, 8'h55 first) and return its figures."""
     decisions = [int(decision) for decision in decisions]
     if len(decisions) != DECISIONS or any(decision not in (0, 1) for decision in decisions):
         raise ValueError(f"{DECISIONS} decisions of 0 or 1 expected, got {decisions}")
@@ -109,12 +109,12 @@ def run_search(decisions):
 def consumed(decisions, code_55, code_aa):
     """The decisions that a search which skips the checks of a result at 0 or 31 reads, in order.
 
-    The bench strobes on a fixed schedule and ignores those two answers, the RTL does not strobe.
+    The bench strobes on a fixed schedule and ignores those three answers, the RTL does not strobe.
     """
     decisions = list(decisions)
     if len(decisions) != DECISIONS:
         raise ValueError(f"{DECISIONS} decisions expected, got {len(decisions)}")
     kept = []
-    for half, code in zip((decisions[:7], decisions[7:]), (code_55, code_aa)):
+    for half, code in zip((decisions[:8], decisions[8:]), (code_55, code_aa)):
         kept += half if 0 < code < 31 else half[:5]
     return kept

@@ -83,7 +83,7 @@ def average_view(time, value, start, stop, pattern, ui=UI, amplitude=None):
 
 
 SETTINGS = ("window_aa", "window_55", "window", "code_55", "code_aa")
-DECISIONS = 14
+DECISIONS = 16
 BYTE_STROBES = DECISIONS // 2
 
 
@@ -129,7 +129,7 @@ def figures(time, values, settings, ui=UI):
     """The dcc bench's figures: the row's even_odd_ui at the trained code and the three nulls.
 
     Each decision window is the last window before a strobe, where the trial code has settled at
-    the pads. The crossing null and the pad-average null are straight-line fits over the fourteen
+    the pads. The crossing null and the pad-average null are straight-line fits over the sixteen
     trial and check codes; the detector's null lies half a code above the codes that its two
     searches ended on.
     """

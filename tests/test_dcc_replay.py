@@ -8,8 +8,8 @@ from lowstack.dccsearch import consumed, run_search
 
 LOGIC = Path(__file__).resolve().parent / "logic"
 
-# check answers for each byte: right, wrong below, wrong above, both wrong
-CHECKS = {0x55: ([0, 1], [1, 1], [0, 0], [1, 0]), 0xAA: ([1, 0], [0, 0], [1, 1], [0, 1])}
+# check answers for each byte: right, wrong first below, wrong second below, wrong above
+CHECKS = {0x55: ([0, 0, 1], [1, 0, 1], [0, 1, 1], [0, 0, 0]), 0xAA: ([1, 1, 0], [0, 1, 0], [1, 0, 0], [1, 1, 1])}
 
 
 def slots():

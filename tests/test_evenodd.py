@@ -80,15 +80,15 @@ def share_of(code):
 
 
 def dcc_run(trials, trained_shares, order=(0xAA, 0x55), step=1e-12):
-    """A dcc bench waveform: fourteen decision windows at the trial and check codes, then the two trained windows."""
+    """A dcc bench waveform: sixteen decision windows at the trial and check codes, then the two trained windows."""
     first, decision, window = 56e-9, 32e-9, 6.4e-9
     settings = dict(window=window, trials=trials, code_55=26, code_aa=25,
-                    strobes=[first + index * decision for index in range(14)])
+                    strobes=[first + index * decision for index in range(16)])
     segments = []
     for index, (code, strobe) in enumerate(zip(trials, settings["strobes"])):
-        pattern = 0x55 if index < 7 else 0xAA
+        pattern = 0x55 if index < 8 else 0xAA
         segments.append((strobe - window - 0.8e-9, strobe + 0.8e-9, share_of(code), pattern))
-    start = first + 13 * decision + 20e-9
+    start = first + 15 * decision + 20e-9
     for pattern in order:
         name = "window_55" if pattern == 0x55 else "window_aa"
         settings[name] = start
@@ -107,7 +107,7 @@ def dcc_run(trials, trained_shares, order=(0xAA, 0x55), step=1e-12):
 
 @pytest.mark.parametrize("order", [(0xAA, 0x55), (0x55, 0xAA)])
 def test_dcc_figures(order):
-    trials = [16, 24, 28, 26, 27, 25, 27, 16, 24, 28, 26, 25, 24, 26]
+    trials = [16, 24, 28, 26, 27, 25, 25, 27, 16, 24, 28, 26, 25, 24, 24, 26]
     # a rise skew makes the two bytes read 0.004 UI apart; their mean is that of code 26
     shares = {0x55: share_of(26) + 0.001, 0xAA: share_of(26) - 0.001}
     result = figures(*dcc_run(trials, shares, order))
@@ -124,7 +124,7 @@ def test_dcc_figures(order):
 
 
 def test_dcc_figures_refuse_a_wrong_sign():
-    trials = [16, 24, 28, 26, 27, 25, 27, 16, 24, 28, 26, 25, 24, 26]
+    trials = [16, 24, 28, 26, 27, 25, 25, 27, 16, 24, 28, 26, 25, 24, 24, 26]
     time, values, settings = dcc_run(trials, {0x55: 0.5, 0xAA: 0.5})
     values[:, 0] = -values[:, 0]
     with pytest.raises(ValueError):
@@ -133,10 +133,10 @@ def test_dcc_figures_refuse_a_wrong_sign():
 
 def test_settings_missing_or_doubled():
     log = "\n".join(f"{name} = 1" for name in ("window_aa", "window_55", "window", "code_55", "code_aa"))
-    log += "\n" + "\n".join(f"trial{index} = {16 + index}\nstrobe{index} = {index}e-8" for index in range(14))
-    assert read_settings(log)["trials"] == list(range(16, 30))
+    log += "\n" + "\n".join(f"trial{index} = {16 + index}\nstrobe{index} = {index}e-8" for index in range(16))
+    assert read_settings(log)["trials"] == list(range(16, 32))
     with pytest.raises(RuntimeError):
-        read_settings(log.replace("trial13 = 29", ""))
+        read_settings(log.replace("trial15 = 31", ""))
     with pytest.raises(RuntimeError):
         read_settings(log + "\nwindow = 2")
 
