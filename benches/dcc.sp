@@ -22,10 +22,10 @@ duty trim loop on the training byte, detector decisions and checks, even and odd
 * A trial strobes once the gate bias and the detector filter have followed its code step. The
 * filter leaves a fixed fraction of each step, so the coarse bits wait longest, and the
 * first trial of each byte starts from the operating point or from the byte's change. Each
-* check steps at most two codes and waits as bit 1 does.
+* check steps at most two codes and waits as bit 1 does, but the last, three codes, waits as bit 2.
 .param wait4=72n wait3=64n wait2=56n wait1=52n wait0=48n read=1.5n strobe=2n
 .param search={wait4+wait3+wait2+wait1+wait0+5*read}
-.param check={3*(wait1+read)}
+.param check={2*wait1+wait2+3*read}
 .param settle=20n window=6.4n
 .param flip_aa={search+check}
 .param trained_at={2*(search+check)}
@@ -71,9 +71,9 @@ RTRIM4 TSRC4 TRIM4 1k
 
 * detector strobe, CMOS edges, on the search's schedule
 .param s0={wait4} s1={s0+read+wait3} s2={s1+read+wait2} s3={s2+read+wait1} s4={s3+read+wait0}
-.param s5={s4+read+wait1} s6={s5+read+wait1} s7={s6+read+wait1}
+.param s5={s4+read+wait1} s6={s5+read+wait1} s7={s6+read+wait2}
 .param s8={s7+read+wait4} s9={s8+read+wait3} s10={s9+read+wait2} s11={s10+read+wait1} s12={s11+read+wait0}
-.param s13={s12+read+wait1} s14={s13+read+wait1} s15={s14+read+wait1}
+.param s13={s12+read+wait1} s14={s13+read+wait1} s15={s14+read+wait2}
 VSTROBE STROBE_SRC 0 PWL(0 0
 + {s0} 0 {s0+100p} {vdd} {s0+strobe} {vdd} {s0+strobe+100p} 0 {s1} 0 {s1+100p} {vdd} {s1+strobe} {vdd} {s1+strobe+100p} 0
 + {s2} 0 {s2+100p} {vdd} {s2+strobe} {vdd} {s2+strobe+100p} 0 {s3} 0 {s3+100p} {vdd} {s3+strobe} {vdd} {s3+strobe+100p} 0

@@ -1,9 +1,11 @@
 * duty loop search: for 8'h55 then 8'hAA, five successive-approximation steps from code 0, most
-* significant bit first, then the result checked twice one code below and once one code above.
-* Two strobes in a row that want the same answer catch a detector that alternates. Needs the sources
+* significant bit first, then the result c checked twice at c - 1 and once at c + 2 (31 for c = 30).
+* The detector's null lies between c and c + 1, so c + 2 keeps a code of margin as c - 1 does, and
+* two strobes in a row that want the same answer catch a detector that alternates. Needs the sources
 * VTRIM0 to VTRIM4, the node DCD_OUT and the vectors trim_level (the supply), wait4 to wait0, read
 * and stop (.csparam). The trial of bit b is strobed wait<b> after the previous reading, or after
-* time 0 for the first one, each check wait1 after the previous reading, and each is read at read
+* time 0 for the first one, the checks at c - 1 wait1 and the check at c + 2 wait2 after the
+* previous reading, and each is read at read
 * after its strobe.
 * A result of 0 or 31 raises failed and is not checked: its three check strobes still come, on the
 * fixed strobe schedule, but the trim stays at the result and their answers are not read.
@@ -34,8 +36,9 @@ foreach pattern 0 1
       let gap = wait$bit
     else
       let inside = (code gt 0) * (code lt 31)
-      let probe = code + inside * (2 * (9 - $bit) - 1)
-      let gap = wait1
+      let probe = code + inside * (3 * (9 - $bit) - 1)
+      let probe = probe - (probe gt 31)
+      let gap = wait1 + ($bit = 8) * (wait2 - wait1)
     end
 
     * apply the trial code

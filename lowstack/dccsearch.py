@@ -16,11 +16,12 @@ WAITS, READ = {4: 12, 3: 10, 2: 8, 1: 6, 0: 5}, 2
 def strobe_times():
     """The sixteen strobes of the search, 8'h55 first, on the same schedule as benches/dcc_search.ctl.
 
-    Each byte has five search strobes and then three checks, each check wait1 after the last reading.
+    Each byte has five search strobes and then three checks, the two below wait1 and the one above wait2
+    after the last reading.
     """
     times, reading = [], 0.0
     for _ in range(2):
-        for bit in (4, 3, 2, 1, 0, 1, 1, 1):
+        for bit in (4, 3, 2, 1, 0, 1, 1, 2):
             times.append(reading + WAITS[bit])
             reading = times[-1] + READ
     return times

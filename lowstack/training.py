@@ -48,9 +48,9 @@ def duty_training(decide):
     """The duty loop rule in Python: decide(code, pattern) gives DCD_OUT, called in strobe order.
 
     Each byte's search result c inside the range is asked again twice at c - 1,
-    where the detector must ask for a higher code, and once at c + 1, where it
-    must ask for a lower one. Returns a dict of code_55, code_aa, trim, cause and
-    strobes.
+    where the detector must ask for a higher code, and once at c + 2 (31 for a
+    result of 30), where it must ask for a lower one. Returns a dict of code_55,
+    code_aa, trim, cause and strobes.
     """
     codes, strobes, checked = [], [], True
     for pattern in (0x55, 0xAA):
@@ -67,7 +67,7 @@ def duty_training(decide):
                 code &= ~(1 << bit)
         codes.append(code)
         if code not in (0, 31):
-            below, again, above = higher(code - 1), higher(code - 1), higher(code + 1)
+            below, again, above = higher(code - 1), higher(code - 1), higher(min(code + 2, 31))
             checked = checked and below and again and not above
 
     if any(code in (0, 31) for code in codes):

@@ -117,10 +117,12 @@ module duty_loop (
                     end
                 end
 
-                // a result inside the range is asked again twice one code below,
-                // where the detector must ask for a higher code, and once one code
-                // above, where it must ask for a lower one. Two strobes in a row
-                // with the same wanted answer catch a detector that alternates.
+                // A result c inside the range is asked again twice at c - 1, where
+                // the detector must ask for a higher code, and once at c + 2, where
+                // it must ask for a lower one. The detector's null lies between c
+                // and c + 1, so c + 1 can sit on it and read either way, and c + 2
+                // keeps a code of margin as c - 1 does. Two strobes in a row with
+                // the same wanted answer catch a detector that alternates.
                 DECIDE: begin
                     timer <= {1'b0, settle};
                     state <= SETTLE;
@@ -150,7 +152,7 @@ module duty_loop (
 
                         AGAIN: begin
                             step <= ABOVE;
-                            trim <= code + 5'd1;
+                            trim <= (code == 5'd30) ? 5'd31 : code + 5'd2;
                             if (!up)
                                 check_failed <= 1'b1;
                         end

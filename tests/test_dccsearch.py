@@ -10,7 +10,7 @@ def test_known_codes():
     # balanced between codes 20 and 21 on both bytes, both checks answered right
     decisions = [0, 1, 0, 1, 0] + GOOD_CHECK[0x55] + [0, 1, 0, 1, 0] + GOOD_CHECK[0xAA]
     figures = replay(decisions)
-    assert figures["trials"] == [16, 24, 20, 22, 21, 20, 20, 22, 16, 8, 12, 10, 11, 9, 9, 11]
+    assert figures["trials"] == [16, 24, 20, 22, 21, 20, 20, 23, 16, 8, 12, 10, 11, 9, 9, 12]
     assert run_search(decisions) == (21, 10, 16, False, False)
 
 
@@ -49,7 +49,7 @@ def test_end_of_range_flag_without_check():
 def test_check_trials_hold_an_end_result():
     figures = replay([0] * 5 + [1, 1, 1] + [0, 1, 0, 1, 0] + GOOD_CHECK[0xAA])
     assert figures["trials"][5:8] == [31, 31, 31]
-    assert figures["trials"][13:] == [9, 9, 11]
+    assert figures["trials"][13:] == [9, 9, 12]
 
 
 def test_consumed_drops_only_unchecked_answers():
@@ -65,3 +65,11 @@ def test_consumed_drops_only_unchecked_answers():
 def test_garbled_decisions_fail(decisions):
     with pytest.raises(ValueError):
         run_search(decisions)
+
+
+def test_check_above_a_result_of_30_stays_in_range():
+    # 8'h55 balanced between codes 30 and 31: the check above goes to 31, not 32
+    decisions = [0, 0, 0, 0, 1] + GOOD_CHECK[0x55] + [0, 1, 0, 1, 0] + GOOD_CHECK[0xAA]
+    figures = replay(decisions)
+    assert figures["trials"][:8] == [16, 24, 28, 30, 31, 29, 29, 31]
+    assert run_search(decisions) == (30, 10, 20, False, False)

@@ -97,8 +97,8 @@ def monotone(threshold_55, threshold_aa):
 def test_duty_check_passes_a_monotone_detector():
     result = training.duty_training(monotone(21, 14))
     assert (result["code_55"], result["code_aa"], result["trim"], result["cause"]) == (20, 13, 17, 0)
-    assert result["strobes"][5:8] == [(19, 0x55), (19, 0x55), (21, 0x55)]
-    assert result["strobes"][13:] == [(12, 0xAA), (12, 0xAA), (14, 0xAA)]
+    assert result["strobes"][5:8] == [(19, 0x55), (19, 0x55), (22, 0x55)]
+    assert result["strobes"][13:] == [(12, 0xAA), (12, 0xAA), (15, 0xAA)]
 
 
 def test_duty_check_fails_each_wrong_answer():
