@@ -816,12 +816,12 @@ The lane's logic (``rtl/``, top level ``lane_logic``) runs on CK312 and contains
    * - ``d[7:0]``
      - out
      - lane D[7:0], launched on the rising edge of CK312, D[0] first on the line
-   * - ``trim[4:0]``, ``post[3:0]``
+   * - ``trim[4:0]``, ``post[4:0]``, ``swing``
      - out
-     - lane TRIM[4:0] and POST[3:0]
-   * - ``dcd_clk``, ``dcd_out``
-     - out, in
-     - lane DCD_CLK and DCD_OUT
+     - lane TRIM[4:0], POST[4:0] and SWING
+   * - ``dcd_clk``, ``dcd_out``, ``dcd_en``
+     - out, in, out
+     - lane DCD_CLK, DCD_OUT and DCD_EN
    * - ``bias_ready``
      - in
      - bias settled, synchronised inside
@@ -852,9 +852,9 @@ The word is taken two CK312 periods after the word clock rises and two before it
    * - 1
      - STATUS
      - r
-     - [2:0] STATE, [4] READY, [5] FAILED, [11:8] CAUSE, [12] LONG
+     - [2:0] STATE, [4] READY, [5] FAILED, [7:6] MODE_IN_FORCE, [11:8] CAUSE, [12] LONG, [13] SWING, [14] DCD_EN
      - 0
-     - STATE 0 idle, 1 bias wait, 2 duty loop, 3 preset search, 4 mission, 5 failure. LONG gives the mode in force.
+     - STATE 0 idle, 1 bias wait, 2 duty loop, 3 preset search, 4 mission, 5 failure. MODE_IN_FORCE is MODE as copied at START. LONG gives the mode being run, and SWING and DCD_EN the lane pins.
    * - 2
      - TRIM
      - r
@@ -866,7 +866,7 @@ The word is taken two CK312 periods after the word clock rises and two before it
      - rw
      - [7:0] SETTLE, [15:8] DETECTOR
      - 64, 64
-     - settling wait before a strobe or a candidate number, and the time-out of a detector decision, in CK312 cycles
+     - settling wait before a strobe or a candidate number, and the time-out of a detector decision, in CK312 cycles. A SETTLE below 48 is stored and read back as 48.
    * - 4
      - TIMEOUT
      - rw
@@ -876,21 +876,21 @@ The word is taken two CK312 periods after the word clock rises and two before it
    * - 5
      - SHORT
      - rw
-     - [3:0] PRESET, [11:8] FIRST, [15:12] LAST
+     - [4:0] PRESET, [9:5] FIRST, [14:10] LAST
      - 0, 0, 7
-     - short mode's preset and candidate range; the search writes PRESET
+     - short mode's preset and candidate range, run at half swing; the search writes PRESET
    * - 6
      - LONG
      - rw
-     - [3:0] PRESET, [11:8] FIRST, [15:12] LAST
-     - 15, 0, 15
-     - long mode's preset and candidate range; the search writes PRESET
+     - [4:0] PRESET, [9:5] FIRST, [14:10] LAST
+     - 0, 0, 31
+     - long mode's preset and candidate range, run at full swing; the search writes PRESET
    * - 7
      - CANDIDATE
      - r
-     - [7:0] NUMBER, [11:8] CODE
-     - 0, 0
-     - candidate number and POST in force
+     - [7:0] NUMBER, [12:8] CODE, [13] SWING
+     - 0, 0, 0
+     - candidate number, and POST and SWING in force
    * - 8
      - ERRORS
      - w
@@ -904,11 +904,13 @@ The word is taken two CK312 periods after the word clock rises and two before it
      - 0, 0
      - fewest errors of the last search, and writes ignored since reset (saturates at 255)
 
-After START the sequencer waits for ``bias_ready``, runs the duty loop, runs the preset search of the selected mode and enters mission mode, where D carries the word and POST holds the preset of the mode in force. D carries 8'h55 and 8'hAA during the duty loop and PRBS7 during the preset search. TRIM is 16 after reset.
+START copies MODE, and every later step of that training reads the copy, so a MODE write during training takes effect at the next START. The sequencer then waits for ``bias_ready``, runs the duty loop, runs the preset search of the mode and enters mission mode, where D carries the word and POST holds the trained preset from the first cycle of READY. A preset write in mission mode does not reach POST. D carries 8'h55 and 8'hAA during the duty loop and PRBS7 during the preset search. TRIM is 16 and POST 0 after reset.
 
-The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0. For bit 4 down to 0 the bit is set, SETTLE + 2 cycles are waited, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser, the first four samples after the strobe are ignored, and the decision is taken once four samples in a row agree, with DCD_CLK held high until then. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31.
+Short mode sets SWING and searches codes 0 to 7. Long mode clears SWING and searches 0 to 31. The duty loop runs at full swing with DCD_EN high, and DCD_EN is low at every other time, which switches the detector's tails off. SWING follows the mode being tried: in auto mode the trial of SHORT.PRESET runs at half swing and the long search at full swing. A swing step is made on the edge that starts a search, so the first candidate after it waits a whole SETTLE.
 
-The preset search tries each code from FIRST to LAST of the mode. For each one POST is set and PRBS7 is sent, SETTLE + 2 cycles (and never fewer than 5) are waited, and only then does NUMBER advance. The far end restarts its count when it reads a new number and writes ERRORS with its count and that number. A write with any other number is ignored and counted in STALE. NUMBER skips 0 when it wraps, so that 0 always means that no candidate has been raised since reset. The code with the fewest errors is kept. Ties go to the middle of the longest run of equal counts, taking the first of equally long runs and the lower middle code of a run of even length. In auto mode the sequencer first tries SHORT.PRESET alone, stays in short mode when it gives no errors and otherwise runs the long mode's search.
+The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0, and checks each result. For bit 4 down to 0 the bit is set, SETTLE + 2 cycles are waited, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser, the first four samples after the strobe are ignored, and the decision is taken once four samples in a row agree, with DCD_CLK held high until then. A result c inside the range is strobed again twice at c - 1, where the detector must ask for a higher code, and once at c + 2 (31 for c = 30), where it must ask for a lower one. The detector's null lies between c and c + 1, so c + 2 keeps a code of margin on that side as c - 1 does on the other. The repeated strobe catches a detector that alternates its answers, which a check of one strobe each side passes in one of its two phases. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31, and with cause 5 when a check gets a wrong answer. Cause 2 takes priority, and a result at 0 or 31 is not checked.
+
+The preset search tries each code from FIRST to LAST of the mode. For each one POST is set and PRBS7 is sent, SETTLE + 2 cycles (and never fewer than 5) are waited, and only then does NUMBER advance. The far end restarts its count when it reads a new number and writes ERRORS with its count and that number. A write with any other number is ignored and counted in STALE. NUMBER skips 0 when it wraps, so that 0 always means that no candidate has been raised since reset. A count is taken only while the search waits for it, so a copy of the last count that arrives after NUMBER has moved on is not matched to the next candidate. A far end that reads NUMBER 0 forgets the last number it counted, so a second training after a lane reset starts fresh counts. The code with the fewest errors is kept. Ties go to the middle of the longest run of equal counts, taking the first of equally long runs and the lower middle code of a run of even length. A search whose best count is the far end's saturated 255 fails with cause 6 rather than enter mission mode. In auto mode the sequencer first tries SHORT.PRESET alone at half swing, stays in short mode when it gives no errors and otherwise runs the long mode's search at full swing. The trial is not held to cause 6, because at half swing the margined far end counts 255 at every short code on the 14 dB and 20 dB channels.
 
 A failure stops the sequencer with FAILED asserted and the cause below. TRIM then holds the last code that the duty loop set, which after cause 2 is the average of the two searches, and POST holds the preset of the mode in force.
 
@@ -925,6 +927,10 @@ A failure stops the sequencer with FAILED asserted and the cause below. TRIM the
      - DCD_OUT does not hold one level for four samples within DETECTOR + 2 cycles of the strobe
    * - 4
      - no far-end count with the current number arrives within FAR_END + 2 ticks
+   * - 5
+     - the detector answers wrongly at c - 1 or c + 2 after a duty search
+   * - 6
+     - a search that would enter mission mode has a best count of 255
 
 The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through cocotb around the nominal link model. The bench plays the duty detector, which answers each strobe from the model at the TRIM code in force and the training byte on D, and the far end, which polls CANDIDATE, checks that D carries PRBS7 and that POST matches, and writes back the model's count at the margined slicer over 1270 bits. A training case passes only when its codes equal those that the duty loop rule and the ranking rule give on the same decisions and counts. The reset test runs each output of ``lane_logic`` in a simulation of its own and fails on any x or z bit, with CK312 stopped and then running, in reset and for 64 cycles after.
 
@@ -937,8 +943,24 @@ The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through coco
      - ``word[7:0]`` first, then the other bytes in order, and a word clock of 4 CK312 periods
    * - ``short_mode_on_4db``, ``long_mode_on_14db``
      - codes against the rules, and on 14 dB no errors at the code kept
-   * - ``auto_mode_stays_short_on_4db``, ``auto_mode_moves_long_on_14db``
-     - one trial at SHORT.PRESET, then short mode on 4 dB and the long search on 14 dB
+   * - ``auto_mode_stays_short_on_4db``
+     - one trial at SHORT.PRESET at half swing, then short mode on 4 dB
+   * - ``auto_mode_moves_long_on_14db``, ``auto_mode_moves_long_on_20db``
+     - the trial at half swing counts errors, the long search runs at full swing, and the first candidate after each swing step waits at least SETTLE
+   * - ``mode_written_long_in_short_duty_loop``, ``mode_written_auto_in_long_search``
+     - a MODE write during training changes neither the range, the swing nor the preset written
+   * - ``duplicate_counts_over_delay_sweep``
+     - each count written twice, the copy 2 cycles before to 10 cycles after SETTLE, never scores the next candidate
+   * - ``alternating_detector_first_answer_low``, ``alternating_detector_first_answer_high``
+     - a detector that answers the opposite of its last decision fails training with cause 5, from either first answer
+   * - ``reset_and_retrain_in_auto_mode``
+     - a lane reset and a second training with the far end left running give the same codes, with candidate number 1 counted again
+   * - ``saturated_far_end_fails_long_mode``, ``saturated_far_end_fails_auto_mode``
+     - a far end that counts 255 at every code gives cause 6 and no READY
+   * - ``post_holds_from_ready_in_short_mode``, ``post_holds_from_ready_in_long_mode``
+     - POST equals the trained code from the first cycle of READY, and DCD_EN is high exactly while the duty loop runs
+   * - ``settle_floor_and_mission_preset_write``
+     - a SETTLE write below 48 reads back 48, and a preset write in mission mode does not reach POST
    * - ``clock_45_55_raises_trim``, ``clock_55_45_lowers_trim``
      - a trim above 16 for a 45/55 clock and below 16 for a 55/45 clock
    * - ``clock_too_skewed_raises_failure``

@@ -188,3 +188,98 @@ Review of the changed plan
      - minor
      - The lane benches print ``solver_retries``.
      - CI wall time in the README.
+
+Review of the signed-off lane
+-----------------------------
+
+The signed-off lane was read netlist by netlist, trained around the link model in Icarus with cases of the reviewers' own, and its channels and model were compared with an outside tool. The reviewers' cases are not part of the project, so each finding below is covered by a case or a bench written here from the failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - POST 7 to 8 under PRBS7 switched tail DAC gates onto VBN, which also biases the clock buffer, latches, servo and trim DAC. VBN fell 38 mV and the clock swing 29 % for about 130 ns at tt, and the far-end margin at ss_cold fell from 69 to 31 mV.
+     - serious
+     - The tail DAC takes its gate line VBT from a reference branch of its own in the bias cell, with its own decoupling. SETTLE has a floor of 48 cycles, and POST changes only in training.
+     - The post step bench at every corner, with the project's rows on the VBN step and the clock swing after it. Logic bench case for the SETTLE floor.
+   * - A2
+     - Supply ripple reaches the pad edges: 40 mVpp on VDD at 312.5 MHz moves them 2.4 ps pp, and at 1.25 GHz splits the even and odd edges by 2.2 to 2.4 ps.
+     - minor
+     - A datasheet figure in ps per mVpp at both frequencies, on the drawn output stage.
+     - Open: a ripple run of the muxdrv4 deck at tt and ss_cold, with the drawn output stage.
+   * - A3
+     - The output common mode depends on the termination (0.94 to 1.05 V with 2 x 50 ohm to VDD, 0.75 V at ss_cold with a floating 100 ohm), and TAIL_MAIN dips below Vdsat at each transition.
+     - minor
+     - Datasheet rows for DC and AC common mode with both terminations, on the drawn output stage.
+     - Open: the driver bench with both terminations at every corner, with the drawn output stage.
+   * - A4
+     - Return loss and pad capacitance were not given (SDD22 -21.7 dB at 1.25 GHz and -15.9 dB at 2.5 GHz at tt).
+     - minor
+     - The return_loss bench gives SDD22 up to 1.25 GHz at every corner (row ``tx_return_loss``). The figures to 2.5 GHz, SCD22 and the pad capacitance follow on the drawn output stage.
+     - Row ``tx_return_loss``. Open for the datasheet figures on the drawn output stage.
+   * - A5
+     - The clock input's common-mode and amplitude range was not given.
+     - minor
+     - The range goes in the pin table, from a clock buffer run over common mode and amplitude.
+     - Open: the clock buffer run, with the drawn clock buffer.
+   * - L1
+     - MODE was read live during training. START in short mode with MODE written long during the duty loop searched 0 to 15 and wrote SHORT.PRESET 12, and MODE written auto during a long search ended READY at the reset preset, never scored.
+     - serious
+     - MODE is copied at START, and the search range, SWING, the auto trial and the preset update read the copy. A MODE write during training takes effect at the next START.
+     - Logic bench cases ``mode_written_long_in_short_duty_loop`` and ``mode_written_auto_in_long_search``.
+   * - L2
+     - A far end that writes each count twice, the copy SETTLE + 4 cycles later, was matched on the edge that raised the next candidate number, so the search scored {9, 9, 30, 30} and kept POST 0 where POST 1 gives no errors.
+     - serious
+     - A count is taken only while the search is waiting for it.
+     - Logic bench case ``duplicate_counts_over_delay_sweep`` (the copy written SETTLE - 2 to SETTLE + 10 cycles after the original).
+   * - L3
+     - A detector that answers the opposite of its last decision on each strobe trained to TRIM 21 or 10 with READY and no flag.
+     - serious
+     - After each byte's search ends inside the range at code c, the detector is strobed twice at c - 1, where it must ask for a higher code, and once at c + 2 (31 for c = 30), where it must ask for a lower one. Any other answer fails training with cause 5. A check with two opposite answers alone is passed by an alternating detector in one of its two phases, so the repeated strobe is needed. The detector's null lies between c and c + 1, so a check at c + 1 can sit on it. The dcc bench's search follows the same rule.
+     - Logic bench cases ``alternating_detector_first_answer_low`` and ``alternating_detector_first_answer_high``. ``tests/test_logic_helpers.py`` and ``tests/test_dcc_replay.py`` for the rule in Python and in the dcc bench's search.
+   * - L4
+     - Retraining after a lane reset in auto mode failed with cause 4, because the new first candidate was number 1 again and a far end that had not been reset skipped it as counted.
+     - serious
+     - A far end that reads NUMBER 0 forgets the last number it counted, in the protocol and in the bench's far end.
+     - Logic bench case ``reset_and_retrain_in_auto_mode``.
+   * - L5
+     - A far end that counts 255 at every code let long and auto mode go READY with no flag.
+     - serious
+     - A search that would enter mission mode with a best count of 255 fails with cause 6. The auto-mode trial is not such a search (finding M2).
+     - Logic bench cases ``saturated_far_end_fails_long_mode`` and ``saturated_far_end_fails_auto_mode``.
+   * - L6
+     - POST moved in the first cycles of READY (7, 0, 3 in short mode on 4 dB).
+     - minor
+     - POST is loaded with the trained code on the edge that enters READY, and a preset write in mission mode does not reach it.
+     - Logic bench cases ``post_holds_from_ready_in_short_mode``, ``post_holds_from_ready_in_long_mode`` and ``settle_floor_and_mission_preset_write``.
+   * - P1
+     - The model's transmitter was faster and stronger than the lane's. Its block deck ran at TRIM 16 with the multiplexer driven from 150 ohm sources, so its main-tap current was 1 to 6 % high and its edge 49 ps against 61 to 73 ps, and its eye height 12 to 26 % above the lane's.
+     - minor
+     - The block deck finds the duty points first, trains the trim on them by the duty loop's rule, and then takes each tap's current steps at that trim with the retimer's CML latches driving both multiplexers. The lane benches print the agreement on eye height and on the 1e-12 width besides the eye width.
+     - ``model_error_pct``, ``model_height_error_pct`` and ``model_tj_error_pct`` of lane14, lane4 and lane20 at every corner, with rows ``model_agreement_14db`` and ``model_agreement_20db``.
+   * - P2
+     - The statistical eye took the pulse over 128 UI, so 3.4 % of the 14 dB pulse fell outside it and was folded into every bit (0.609 UI against 0.622 UI on a 250 UI window).
+     - minor
+     - The pulse is taken over 1024 UI, and the time-domain waveform settles for 1024 UI. The width moves by under 0.002 UI from 1024 to 2048 UI on either long channel.
+     - ``tests/test_link.py`` and the model bench.
+   * - M1
+     - Half swing alone misses the short mode's 30 mW, because the far end returns its termination current to its own supply and only about 52 % of the tail comes from VDD on the 4 dB channel.
+     - serious
+     - The duty detector's tails are off while DCD_EN is low (0.70 mA at tt), and the two post latches of the retimer run at two thirds of the unit current. The new VBT branch costs 0.5 mA of the saving.
+     - Row ``lane_4db_power`` at tt.
+   * - M2
+     - The auto-mode trial of SHORT.PRESET at half swing counts 255 on the 14 dB channel at three corners and at every code on 20 dB, so a saturated-search failure would fail training where auto mode must move to long mode.
+     - serious
+     - SWING follows the mode being tried, and cause 6 applies only to a search that would enter mission mode. The first candidate after a swing step waits a whole SETTLE.
+     - Logic bench cases ``auto_mode_moves_long_on_14db`` and ``auto_mode_moves_long_on_20db``.
+   * - M3
+     - lane20, half-swing muxdrv4, 32 driver codes and the post step bench add about 60 CPU minutes, about 38 minutes of CI on 8 cores.
+     - minor
+     - The CI wall time is recorded with the benches that take it. The lane's CPU time a UI stays the lever.
+     - CI wall time in the README.

@@ -191,3 +191,24 @@ Detector filter slow at ss and rippling at ff_cold
 
 dcc transient stalled again with the three-pole detector
    In the release run of ``signoff/lane.toml`` on commit 93221ef, the dcc bench's 55/45 sample 3 at tt stopped at 65.2 ns with a timestep too small at the branch of the retimer's static input source ODD_B, so the row had no value and the run failed. Adding itl4=100 to the gear setting stalled at the same point. The trapezoidal rule with itl4=100 ran that sample but stalled 45/55 sample 2 at 65.1 ns, at the source of ODD. Each of the retimer's four static inputs now comes through 1 kohm, as the trim inputs do, with the gear setting unchanged. Samples 1 to 3 at both clocks then ran (``signoff sim signoff/lane.toml dcc --corner tt --samples 3 --at clk_duty=C``), and the three 45/55 samples gave the release run's codes and mismatch within 0.0001 UI. The release run on commit edb8bde then ran all twelve samples.
+
+Tail current short with a plain diode on VBT
+   With the tail DAC's gate line VBT taken from a plain diode, the tail sources ran 130 to 270 mV below the diode's drain and the mirror errors added up, so the tail at code 0 was 12.7 mA at ss_cold (about 660 mVppd) against 17 mA at ff_cold (driver bench, schematic). A drain resistor in the reference gained only about 2 %. The reference device's drain now sits under a copy of the driver's on-device scaled to 1/40, so it works at the driver tail's voltage, and the tail is 14.7 to 17.8 mA over the corners.
+
+Pad swing slow to recover after a SWING step
+   With 1 um gate switches throughout the tail DAC, the pad swing was 27 % low 5 ns after SWING 1 to 0 at tt (post step bench, schematic), because the 49-unit half line charges slowly through a small switch. The switches of the 8- and 16-unit cells and of the fixed half line are now 2 to 6 um, which brings it to 16 %. The clock swing, which the project's row holds, moves by under 0.2 %.
+
+Post step bench reading its own start-up
+   With the first step at 20 ns, VBN was still settling from the clock start (a time constant of about 10 ns), and the bench read a step of 1.05 mV at tt. The first step now comes at 40 ns and the reading at tt is 0.19 mV.
+
+Short mode over 30 mW with the latches at full current
+   lane4 in short mode at half swing with the duty detector off drew 30.05 mW at tt (``signoff sim signoff/lane.toml lane4 --corner tt``), because the new VBT branch of the bias cell takes about 0.5 mA of what half swing and the detector saved. The two post latches of the retimer now run at two thirds of the unit current from a tail line of their own inside the retimer, which the smaller post pair allows (post multiplexer swing 791 mVppd at ss_hot, no post-path bit errors at any corner in muxdrv4), and lane4 draws 29.73 mW. A lower gate bias for the post multiplexer's coupling network saved a further 0.97 mA at tt in a trial deck, but a fixed resistor ratio does not follow the corners, and it was not kept.
+
+Duty loop check passed by an alternating detector
+   The first duty loop check strobed the detector once one code below the result and once above. A detector that answers the opposite of its last decision, started high, ends both searches on a "lower" answer, so its next two answers are exactly the two that the check wants, and it trained to TRIM 10 with no flag (logic bench case ``alternating_detector_first_answer_high``). Any check of two strobes wanting opposite answers is passed by an alternating detector in one of its phases. The check now strobes twice below and once above, in the RTL and in the dcc bench's search, and both alternating cases fail training with cause 5.
+
+Model 1e-12 width from the lane's far end by pulse fitting
+   A least-squares fit of even and odd single-bit responses to the lane's far-end waveform gave the model path's width within 0.005 UI on linear waveforms, but 0.36 UI against 0.57 UI on the link model's own time-domain waveform at 14 dB, and 0 against 0.49 UI at 20 dB. The model's rise and fall edges differ, which makes a term in the product of neighbouring bits, and PRBS7 repeats that product as one of its own shifts, so the fit books it on a cursor. The lane benches now compare the 1e-12 width of the lane's far-end waveform and of the model's waveform on the same window, each from its own crossings with the 2 ps rms random jitter (``lowstack.eye.jitter_width``). The fit was removed.
+
+Duty loop check on the detector's null
+   With the check at c - 1 and c + 1, one of two mismatch samples of the dcc bench at tt with a 45/55 clock failed it (``signoff sim signoff/lane.toml dcc --corner tt --samples 2``). The search on 8'hAA ended at 25, having read 26 as lower after a step down from 28, and the check read 26 as higher after a step up from 24, because the detector's null sat at about 26 and each reading kept a little of the code it came from. A sign detector's null lies anywhere between the result c and c + 1, so c + 1 can sit on it while c - 1 keeps at least a code of margin. The check above is now at c + 2 (31 for a result of 30), with the wait of a three-code step.
