@@ -10,13 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import modelblocks, netcheck
-from lowstack.benchcommon import (CLOCK_DUTY, CLOCK_HIGH, CLOCK_LOW, CLOCK_RAMP, CLOCK_START, PERIOD,
-                                  RESET_RELEASE, UI, child_cpu_s, clock_pwl, progress, train_mode)
+from lowstack.benchcommon import (CLOCK_DUTY, CLOCK_HIGH, CLOCK_LOW, CLOCK_RAMP, CLOCK_START, LANE_RUN_UI,
+                                  PERIOD, RESET_RELEASE, UI, child_cpu_s, clock_pwl, progress, train_mode)
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the plan's lane run length
-RUN_UI = 236
 
 IREF = 100e-6
 FAR_END_CAP = 200e-15
@@ -24,9 +22,9 @@ WIRE_CK312 = 50e-15
 
 # TRIM, POST and SWING come from the RTL's training on the link model of the same corner
 BENCHES = {
-    "lane14": dict(loss_db=14.0, channel="14db", mode="long"),
-    "lane4": dict(loss_db=4.0, channel="4db", mode="short"),
-    "lane20": dict(loss_db=20.0, channel="20db", mode="long"),
+    "lane14": dict(loss_db=14.0, channel="14db", mode="long", run_ui=LANE_RUN_UI["14db"]),
+    "lane4": dict(loss_db=4.0, channel="4db", mode="short", run_ui=LANE_RUN_UI["4db"]),
+    "lane20": dict(loss_db=20.0, channel="20db", mode="long", run_ui=LANE_RUN_UI["20db"]),
 }
 
 # a progress line each time the transient passes another tenth of its run
@@ -73,6 +71,15 @@ SOLVERS = [
     dict(solver=".options method=gear rshunt=1e12 gminsteps=0", max_step="20p"),
     dict(solver=".options itl4=100", max_step="10p"),
 ]
+
+
+def lane_tj_width(far, channel):
+    """Width at 1e-12 of the lane's own far-end waveform, through the link model's statistical eye."""
+    from lowstack.link import waveform_tj_width
+
+    result = far["result"]
+    first_centre = CLOCK_START + (result.latency + result.phase) * UI
+    return waveform_tj_width(far["time"], far["voltage"], far["bits"], first_centre)
 
 
 def lane_nets():
@@ -258,7 +265,7 @@ def measure(folder, bench, settings, vdd):
     far = rxp - rxn
 
     span = pulse_span(make_channel(settings["loss_db"]))
-    reference = prbs7(RUN_UI)
+    reference = prbs7(settings["run_ui"])
     result = check_bits(time, far, UI, CLOCK_START, reference, span)
     window = reference[result.first_bit:result.first_bit + result.compared - 1]
     eye = eye_opening(time, far, UI, result.first_sample, window)
@@ -325,10 +332,11 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
 
     # transistor lane
     channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
-    stop = CLOCK_START + RUN_UI * UI
+    run_ui = settings["run_ui"]
+    stop = CLOCK_START + run_ui * UI
     before = child_cpu_s()
     for attempt, solver in enumerate(SOLVERS):
-        progress(f"{bench}: transistor lane, {RUN_UI} UI on the {settings['loss_db']:g} dB channel at trim "
+        progress(f"{bench}: transistor lane, {run_ui} UI on the {settings['loss_db']:g} dB channel at trim "
                  f"{settings['trim']}, post {settings['post']} and swing {settings['swing']}, solver setting {attempt + 1}")
         try:
             run_deck(folder, deck(settings, header, netlist, folder / "channel.sp", channel_name, stop, solver), stop)
@@ -342,11 +350,11 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     lane_cpu = child_cpu_s() - before
     progress(f"{bench}: lane transient took {lane_cpu / 60:.1f} CPU minutes; measuring")
     figures, far = measure(folder, bench, settings, vdd)
-    figures.update(lane_cpu_s=lane_cpu, lane_cpu_s_per_ui=lane_cpu / RUN_UI)
+    figures.update(lane_cpu_s=lane_cpu, lane_cpu_s_per_ui=lane_cpu / run_ui)
 
-    # model against transistors on the same window
+    # model against transistors on the same window, and on the 1e-12 width
     swing = settings["swing"]
-    eye, _ = model.time_eye(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, RUN_UI,
+    eye, _ = model.time_eye(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, run_ui,
                             figures["bits"], swing=swing)
     model_tj = model.tj_width(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, swing=swing)
     figures.update({
@@ -360,8 +368,10 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
         "model_block_cpu_s": model.figures["block_cpu_s"],
         "model_shape_trim_code": model.figures["shape_trim_code"],
     })
+    figures["lane_tj_width_ui"] = lane_tj_width(far, settings["channel"])
     for name, model_value, lane_value in (("model_error_pct", eye.width_ui, figures["eye_width_ui"]),
-                                          ("model_height_error_pct", eye.height_mv, figures["eye_height_mv"])):
+                                          ("model_height_error_pct", eye.height_mv, figures["eye_height_mv"]),
+                                          ("model_tj_error_pct", model_tj, figures["lane_tj_width_ui"])):
         error = model_error_pct(model_value, lane_value)
         if error is None:
             progress(f"{name} is not printed: the transistor lane's figure is zero, so the agreement has no base")

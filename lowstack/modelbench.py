@@ -9,15 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, modelblocks
-from lowstack.benchcommon import progress, train_mode
+from lowstack.benchcommon import LANE_RUN_UI, progress, train_mode
 from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_DUTY = 0.45
 
 # bits the lane bench compares at tt, so that the model's eye covers the same window
-LANE_RUN_UI = 236
-LANE_COMPARED = {"14db": 166, "4db": 191, "20db": 147}
+LANE_COMPARED = {"14db": 190, "4db": 202, "20db": 182}
 
 
 # the trainings that the model bench runs: (name, mode, channel)
@@ -47,7 +46,7 @@ def figures(model, codes, clock_duty=CLOCK_DUTY):
             progress(f"training on the {name} channel failed: its figures are not printed")
             continue
         bits = LANE_COMPARED[name]
-        eye, _ = model.time_eye(name, post, trim, clock_duty, LANE_RUN_UI, bits, swing=swing)
+        eye, _ = model.time_eye(name, post, trim, clock_duty, LANE_RUN_UI[name], bits, swing=swing)
         values[f"eye_width_{name}_ui"] = eye.width_ui
         values[f"eye_height_{name}_mv"] = eye.height_mv
         if name == "14db":

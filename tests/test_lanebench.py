@@ -230,3 +230,30 @@ def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypat
     ports = modelblocks.subckt_ports(lanebench.ROOT / "cells" / "lane.sp")["lane"]
     assert dict(zip(ports, lane))["SWING"] == "swing" and dict(zip(ports, lane))["DCD_EN"] == "dcd_en"
     assert len(lane) == len(ports)
+
+
+def test_lane_tj_width_takes_bit_zero_at_the_latency(monkeypatch):
+    from lowstack import checker, link
+
+    seen = {}
+    monkeypatch.setattr(link, "waveform_tj_width",
+                        lambda time, voltage, bits, first_centre: seen.update(bits=bits, first_centre=first_centre) or 0.6)
+    result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.40625, first_bit=16, first_sample=0.0)
+    far = dict(time=np.arange(3), voltage=np.zeros(3), result=result, bits=prbs7(260))
+    assert lanebench.lane_tj_width(far, "14db") == 0.6
+    assert seen["first_centre"] == pytest.approx(lanebench.CLOCK_START + 54.40625 * lanebench.UI)
+    assert np.array_equal(seen["bits"], prbs7(260))
+
+
+def test_lane_tj_width_fails_on_a_garbled_or_short_waveform():
+    from lowstack import checker, link
+
+    result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.5, first_bit=16, first_sample=0.0)
+    time = np.arange(0, 120e-9, 1e-12)
+    voltage = 0.1 * np.sin(2 * np.pi * time / 800e-12)
+    voltage[500] = np.nan
+    with pytest.raises(link.ModelError):
+        lanebench.lane_tj_width(dict(time=time, voltage=voltage, result=result, bits=prbs7(260)), "14db")
+    voltage[500] = 0.0
+    with pytest.raises(link.ModelError):
+        lanebench.lane_tj_width(dict(time=time[:20000], voltage=voltage[:20000], result=result, bits=prbs7(260)), "14db")
