@@ -165,6 +165,25 @@ def transient_reached(text):
     return float(found[-1]) if found else None
 
 
+REFERENCE_LINE = re.compile(rb"Reference value[ \t]*:[ \t]*[-+0-9.eE]+[ \t]*\r?")
+
+
+def progress_startup(folder):
+    """Environment for an ngspice start-up file that prints the transient's progress.
+
+    signoff's start-up file sets norefvalue, which an unset in the deck does not undo, so the
+    lane's ngspice reads a copy of it without that line; every other line is kept.
+    """
+    source = os.environ.get("SPICE_USERINIT_DIR")
+    if not source or not (Path(source) / ".spiceinit").is_file():
+        return {}
+    lines = (Path(source) / ".spiceinit").read_text().splitlines()
+    target = Path(folder) / "startup"
+    target.mkdir(parents=True, exist_ok=True)
+    (target / ".spiceinit").write_text("\n".join(line for line in lines if line.split() != ["set", "norefvalue"]) + "\n")
+    return {"SPICE_USERINIT_DIR": str(target)}
+
+
 def run_ngspice(folder, name, text, what, stop=None):
     """Run NAME.sp in batch, which must write NAME.dat; a stalled transient raises Stalled.
 
@@ -172,9 +191,12 @@ def run_ngspice(folder, name, text, what, stop=None):
     """
     (folder / f"{name}.sp").write_text(text)
     (folder / f"{name}.dat").unlink(missing_ok=True)
+    environment = dict(os.environ)
+    if stop:
+        environment.update(progress_startup(folder))
     begun = clock.monotonic()
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT)
+                               stderr=subprocess.STDOUT, env=environment)
     chunks, shown, tail = [], 0, b""
     while chunk := process.stdout.read1(65536):
         chunks.append(chunk)
@@ -185,7 +207,7 @@ def run_ngspice(folder, name, text, what, stop=None):
             progress(f"{what} transient: {reached / UI:.0f} of {stop / UI:.0f} UI simulated after "
                      f"{(clock.monotonic() - begun) / 60:.1f} minutes")
     process.wait()
-    log = b"".join(chunks).decode(errors="replace")
+    log = REFERENCE_LINE.sub(b"", b"".join(chunks)).decode(errors="replace")
     (folder / "ngspice.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]

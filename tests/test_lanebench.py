@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -257,3 +258,20 @@ def test_lane_tj_width_fails_on_a_garbled_or_short_waveform():
     voltage[500] = 0.0
     with pytest.raises(link.ModelError):
         lanebench.lane_tj_width(dict(time=time[:20000], voltage=voltage[:20000], result=result, bits=prbs7(260)), "14db")
+
+
+def test_progress_startup_keeps_every_line_but_norefvalue(tmp_path, monkeypatch):
+    source = tmp_path / "spice"
+    source.mkdir()
+    (source / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nosdi /kit/psp103.osdi\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(source))
+    environment = lanebench.progress_startup(tmp_path / "run")
+    assert (Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text() == \
+        "set num_threads=1\nosdi /kit/psp103.osdi\n"
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    assert lanebench.progress_startup(tmp_path / "other") == {}
+
+
+def test_saved_log_drops_the_progress_values():
+    text = b"Initial Transient Solution\nReference value :  1.25000e-09\rReference value :  2.5e-09\r\nNo. of Data Rows : 9\n"
+    assert lanebench.REFERENCE_LINE.sub(b"", text) == b"Initial Transient Solution\n\nNo. of Data Rows : 9\n"
