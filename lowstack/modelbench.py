@@ -132,6 +132,8 @@ def main(argv):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--model", help="saved model to draw the bathtub from, in place of the block simulations")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOWSTACK_BLOCK_WORKERS", "2")),
+                        help="block simulations run at once (default 2, or $LOWSTACK_BLOCK_WORKERS)")
     options = parser.parse_args(argv)
 
     if options.action == "nominal":
@@ -153,7 +155,7 @@ def main(argv):
     if options.model:
         model = LinkModel.load(options.model)
     else:
-        model = LinkModel.from_corner(header, netlist, folder)
+        model = LinkModel.from_corner(header, netlist, folder, workers=options.workers)
     codes = train(model, folder)
     if options.action == "bathtub":
         path = ROOT / "doc" / "figures" / f"bathtub_14db_{model.corner}.png"
