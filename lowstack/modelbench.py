@@ -9,15 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, modelblocks
-from lowstack.benchcommon import progress, train_mode
+from lowstack.benchcommon import LANE_RUN_UI, progress, train_mode
 from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_DUTY = 0.45
 
 # bits the lane bench compares at tt, so that the model's eye covers the same window
-LANE_RUN_UI = 236
-LANE_COMPARED = {"14db": 166, "4db": 191, "20db": 147}
+LANE_COMPARED = {"14db": 190, "4db": 203, "20db": 182}
 
 
 # the trainings that the model bench runs: (name, mode, channel)
@@ -47,7 +46,7 @@ def figures(model, codes, clock_duty=CLOCK_DUTY):
             progress(f"training on the {name} channel failed: its figures are not printed")
             continue
         bits = LANE_COMPARED[name]
-        eye, _ = model.time_eye(name, post, trim, clock_duty, LANE_RUN_UI, bits, swing=swing)
+        eye, _ = model.time_eye(name, post, trim, clock_duty, LANE_RUN_UI[name], bits, swing=swing)
         values[f"eye_width_{name}_ui"] = eye.width_ui
         values[f"eye_height_{name}_mv"] = eye.height_mv
         if name == "14db":
@@ -133,6 +132,8 @@ def main(argv):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--model", help="saved model to draw the bathtub from, in place of the block simulations")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOWSTACK_BLOCK_WORKERS", "2")),
+                        help="block simulations run at once (default 2, or $LOWSTACK_BLOCK_WORKERS)")
     options = parser.parse_args(argv)
 
     if options.action == "nominal":
@@ -154,7 +155,7 @@ def main(argv):
     if options.model:
         model = LinkModel.load(options.model)
     else:
-        model = LinkModel.from_corner(header, netlist, folder)
+        model = LinkModel.from_corner(header, netlist, folder, workers=options.workers)
     codes = train(model, folder)
     if options.action == "bathtub":
         path = ROOT / "doc" / "figures" / f"bathtub_14db_{model.corner}.png"
