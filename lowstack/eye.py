@@ -119,14 +119,15 @@ def jitter_rates(time, voltage, ui, first_sample, bits, rj_rms, span=0.75, step=
 
 
 def jitter_width(time, voltage, ui, first_sample, bits, rj_rms, ber=1e-12):
-    """Width (UI) of the open span around the best offset where the error ratio stays below `ber`."""
+    """Width (UI) of the open span where the error ratio stays below `ber`, around the best offset within half a UI."""
     if not 0 < ber < 0.5:
         raise ValueError(f"target error ratio {ber} must lie between 0 and 0.5")
     offsets, rates = jitter_rates(time, voltage, ui, first_sample, bits, rj_rms)
     below = rates < ber
     if not below.any():
         return 0.0
-    best = int(np.argmin(rates))
+    inner = np.flatnonzero(np.abs(offsets) <= 0.5)
+    best = int(inner[np.argmin(rates[inner])])
     if not below[best]:
         return 0.0
     left = best

@@ -73,13 +73,14 @@ SOLVERS = [
 ]
 
 
-def lane_tj_width(far, channel):
-    """Width at 1e-12 of the lane's own far-end waveform, through the link model's statistical eye."""
-    from lowstack.link import waveform_tj_width
+def lane_tj_width(far):
+    """Width at 1e-12 of the lane's own far-end window, from its crossings with the model's random jitter."""
+    from lowstack.eye import jitter_width
+    from lowstack.link import RJ_RMS
 
     result = far["result"]
-    first_centre = CLOCK_START + (result.latency + result.phase) * UI
-    return waveform_tj_width(far["time"], far["voltage"], far["bits"], first_centre)
+    window = far["bits"][result.first_bit:result.first_bit + result.compared - 1]
+    return jitter_width(far["time"], far["voltage"], UI, result.first_sample, window, RJ_RMS)
 
 
 def lane_nets():
@@ -379,6 +380,8 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     eye, _ = model.time_eye(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, run_ui,
                             figures["bits"], swing=swing)
     model_tj = model.tj_width(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, swing=swing)
+    window_tj = model.window_tj_width(settings["channel"], settings["post"], settings["trim"], CLOCK_DUTY, run_ui,
+                                      figures["bits"], swing=swing)
     figures.update({
         "trim_code": settings["trim"],
         "post_code": settings["post"],
@@ -387,13 +390,14 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
         "model_eye_width_ui": eye.width_ui,
         "model_eye_height_mv": eye.height_mv,
         "model_tj_width_ui": model_tj,
+        "model_window_tj_width_ui": window_tj,
         "model_block_cpu_s": model.figures["block_cpu_s"],
         "model_shape_trim_code": model.figures["shape_trim_code"],
     })
-    figures["lane_tj_width_ui"] = lane_tj_width(far, settings["channel"])
+    figures["lane_tj_width_ui"] = lane_tj_width(far)
     for name, model_value, lane_value in (("model_error_pct", eye.width_ui, figures["eye_width_ui"]),
                                           ("model_height_error_pct", eye.height_mv, figures["eye_height_mv"]),
-                                          ("model_tj_error_pct", model_tj, figures["lane_tj_width_ui"])):
+                                          ("model_tj_error_pct", window_tj, figures["lane_tj_width_ui"])):
         error = model_error_pct(model_value, lane_value)
         if error is None:
             progress(f"{name} is not printed: the transistor lane's figure is zero, so the agreement has no base")

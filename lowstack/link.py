@@ -11,7 +11,7 @@ from scipy.special import erfcinv
 
 from lowstack import channel as channels
 from lowstack.checker import check_bits, check_waveform
-from lowstack.eye import eye_opening
+from lowstack.eye import eye_opening, jitter_width
 from lowstack.prbs import prbs7
 
 FORMAT = "lowstack link model 1"
@@ -375,6 +375,15 @@ class LinkModel:
         window = bits[result.first_bit:result.first_bit + min(count, result.compared) - 1]
         return eye_opening(time, voltage, UI, result.first_sample, window), result
 
+    def window_tj_width(self, channel, post_code, trim_code, clock_duty, run_bits, count, swing=0,
+                        rj_rms=RJ_RMS, ber=TARGET_BER):
+        """Width at `ber` of the time-domain waveform over the lane's window, from its crossings with random jitter."""
+        bits = prbs7(run_bits)
+        time, voltage = self.waveform(channel, bits, post_code, trim_code, clock_duty, swing)
+        _, result = self.time_eye(channel, post_code, trim_code, clock_duty, run_bits, count, swing)
+        window = bits[result.first_bit:result.first_bit + min(count, result.compared) - 1]
+        return jitter_width(time, voltage, UI, result.first_sample, window, rj_rms, ber)
+
     def far_end_errors(self, channel: str, post_code: int, trim_code: int, clock_duty: float, bits: int,
                        seed: int, swing: int = 0) -> int:
         """Bits failing the margined slicer: a one must be above +20 mV and a zero below -20 mV
@@ -533,93 +542,6 @@ def bathtub_width(phases, rates, ber=TARGET_BER):
         return phases[inside] + fraction * (phases[outside] - phases[inside])
 
     return float(cross(right, right + 1) - cross(left, left - 1))
-
-
-def extract_pulses(time, voltage, bits, first_centre, ui=UI, samples_per_ui=STAT_SAMPLES_PER_UI):
-    """Single-bit responses of even and odd bits from a waveform that carries known bits, by least squares.
-
-    Bit n is centred at first_centre + n * ui, and whatever was sent before bit 0 is unknown. The
-    cursors from FIT_PRE_UI before to FIT_POST_UI after a bit are fitted at every phase, for even
-    and odd bits apart, so the waveform's duty distortion stays in the pulses. The tail beyond them
-    out to FIT_TAIL_UI, the transient left by the unknown bits and an offset are fitted on smooth
-    shapes and left out of the pulses. Returns two rows for statistical_eye.
-    """
-    try:
-        time, voltage = check_waveform(time, voltage)
-    except ValueError as error:
-        raise ModelError(str(error)) from None
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)) or bits.all() or not bits.any():
-        raise ModelError("bits must be a 1-D sequence of 0 and 1 holding both values")
-    if not (ui > 0 and math.isfinite(first_centre)):
-        raise ModelError("the UI must be positive and the first centre finite")
-
-    # rows: bits whose window of cursors is known and whose UI lies in the waveform
-    pre, post = FIT_PRE_UI, FIT_POST_UI
-    first = max(post, math.ceil((time[0] - first_centre) / ui + 0.5))
-    last = min(len(bits) - 1 - pre, math.floor((time[-1] - first_centre) / ui + 0.5 - 1 / samples_per_ui))
-    rows = np.arange(first, last + 1)
-    symbols = 2.0 * bits - 1
-
-    # tail shapes, hats in log time with knots an octave apart
-    knots = [post]
-    while knots[-1] < FIT_TAIL_UI:
-        knots.append(2 * knots[-1])
-    cursors = np.arange(post + 1, FIT_TAIL_UI + 1)
-    nuisance = [np.ones(len(rows))]
-    for index, knot in enumerate(np.log(knots)):
-        lower = np.log(knots[index - 1]) if index else knot - 1
-        upper = np.log(knots[index + 1]) if index + 1 < len(knots) else knot + 1
-        position = np.log(cursors)
-        shape = np.clip(np.where(position <= knot, (position - lower) / (knot - lower),
-                                 (upper - position) / (upper - knot)), 0.0, None)
-        known = [np.dot(symbols[row - cursors[cursors <= row]], shape[cursors <= row]) for row in rows]
-        unknown = [shape[cursors > row].sum() for row in rows]
-        nuisance += [np.array(known), np.array(unknown)]
-
-    # fitted cursors, even and odd bits apart
-    window = []
-    for parity in (0, 1):
-        for cursor in range(-pre, post + 1):
-            index = rows - cursor
-            window.append(symbols[index] * (index % 2 == parity))
-    window = np.array(window).T if len(rows) else np.zeros((0, 2 * (pre + post + 1)))
-    unknowns = window.shape[1] + len(nuisance)
-    if len(rows) < FIT_ROWS_PER_UNKNOWN * unknowns:
-        raise ModelError(f"the waveform holds {len(rows)} fitted bits, {math.ceil(FIT_ROWS_PER_UNKNOWN * unknowns)} "
-                         f"needed: it must cover {post} bits, then the fitted ones, then {pre} more")
-    if np.linalg.matrix_rank(window) < window.shape[1]:
-        raise ModelError("the bits do not separate the cursors")
-
-    phases = np.arange(samples_per_ui) / samples_per_ui - 0.5
-    samples = np.interp(first_centre + (rows[:, None] + phases[None, :]) * ui, time, voltage)
-    design = np.hstack([window, np.array(nuisance).T])
-    solution = np.linalg.lstsq(design, samples, rcond=None)[0]
-    residual = math.sqrt(np.mean((design @ solution - samples) ** 2))
-
-    slots = pre + post + 3
-    pulses = np.zeros((2, slots * samples_per_ui))
-    for parity in (0, 1):
-        for offset in range(pre + post + 1):
-            start = (offset + 1) * samples_per_ui
-            pulses[parity, start:start + samples_per_ui] = solution[parity * (pre + post + 1) + offset]
-    mean = pulses.mean(axis=0)
-    peak = int(np.argmax(mean))
-    if mean[peak] <= 0:
-        raise ModelError("the fitted pulse has no positive peak: the bits do not match the waveform")
-    if residual > FIT_RESIDUAL * mean[peak]:
-        raise ModelError(f"the fit leaves {residual * 1e3:.2f} mV rms against a {mean[peak] * 1e3:.2f} mV pulse: "
-                         "the bits do not match the waveform")
-    if abs(peak / samples_per_ui - (pre + 1.5)) > 0.75:
-        raise ModelError("the pulse peaks more than 0.75 UI from the given bit centres")
-    return pulses
-
-
-def waveform_tj_width(time, voltage, bits, first_centre, ui=UI, rj_rms=RJ_RMS, ber=TARGET_BER):
-    """Total eye width (UI) at `ber` of a far-end waveform, through the model's statistical eye."""
-    pulses = extract_pulses(time, voltage, bits, first_centre, ui)
-    phases, rates = statistical_eye(pulses, STAT_SAMPLES_PER_UI, rj_rms / ui)
-    return bathtub_width(phases, rates, ber)
 
 
 def crossing_spread(time, voltage, bits, first_centre, indices):

@@ -233,31 +233,47 @@ def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypat
     assert len(lane) == len(ports)
 
 
-def test_lane_tj_width_takes_bit_zero_at_the_latency(monkeypatch):
-    from lowstack import checker, link
+def test_lane_tj_width_reads_the_compared_window(monkeypatch):
+    from lowstack import checker, eye
 
     seen = {}
-    monkeypatch.setattr(link, "waveform_tj_width",
-                        lambda time, voltage, bits, first_centre: seen.update(bits=bits, first_centre=first_centre) or 0.6)
-    result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.40625, first_bit=16, first_sample=0.0)
+    monkeypatch.setattr(eye, "jitter_width", lambda time, voltage, ui, first_sample, bits, rj_rms:
+                        seen.update(bits=bits, first_sample=first_sample, rj_rms=rj_rms) or 0.6)
+    result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.40625, first_bit=16, first_sample=2e-8)
     far = dict(time=np.arange(3), voltage=np.zeros(3), result=result, bits=prbs7(260))
-    assert lanebench.lane_tj_width(far, "14db") == 0.6
-    assert seen["first_centre"] == pytest.approx(lanebench.CLOCK_START + 54.40625 * lanebench.UI)
-    assert np.array_equal(seen["bits"], prbs7(260))
+    assert lanebench.lane_tj_width(far) == 0.6
+    assert seen["first_sample"] == 2e-8 and seen["rj_rms"] == 2e-12
+    assert np.array_equal(seen["bits"], prbs7(260)[16:16 + 189])
+
+
+def test_lane_tj_width_of_a_clean_window():
+    # alternating bits with crossings on the bit boundaries lose 2 x 7.034 sigma of the UI
+    from lowstack import checker
+
+    bits = np.array([0, 1] * 130)
+    time = np.arange(0, 262 * lanebench.UI, 1e-12)
+    voltage = 0.1 * np.sin(np.pi * time / lanebench.UI)
+    result = checker.CheckResult(errors=0, compared=190, latency=0, phase=0.5, first_bit=16,
+                                 first_sample=16.5 * lanebench.UI)
+    # the sine is high over even slots, so the bits read 1, 0, 1, ...
+    far = dict(time=time, voltage=voltage, result=result, bits=1 - bits)
+    assert lanebench.lane_tj_width(far) == pytest.approx(1 - 2 * 7.034 * 2 / 400, abs=0.01)
+    far["bits"] = bits
+    assert lanebench.lane_tj_width(far) == 0.0
 
 
 def test_lane_tj_width_fails_on_a_garbled_or_short_waveform():
-    from lowstack import checker, link
+    from lowstack import checker
 
-    result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.5, first_bit=16, first_sample=0.0)
+    result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.5, first_bit=16, first_sample=20e-9)
     time = np.arange(0, 120e-9, 1e-12)
     voltage = 0.1 * np.sin(2 * np.pi * time / 800e-12)
     voltage[500] = np.nan
-    with pytest.raises(link.ModelError):
-        lanebench.lane_tj_width(dict(time=time, voltage=voltage, result=result, bits=prbs7(260)), "14db")
+    with pytest.raises(ValueError):
+        lanebench.lane_tj_width(dict(time=time, voltage=voltage, result=result, bits=prbs7(260)))
     voltage[500] = 0.0
-    with pytest.raises(link.ModelError):
-        lanebench.lane_tj_width(dict(time=time[:20000], voltage=voltage[:20000], result=result, bits=prbs7(260)), "14db")
+    with pytest.raises(ValueError):
+        lanebench.lane_tj_width(dict(time=time[:20000], voltage=voltage[:20000], result=result, bits=prbs7(260)))
 
 
 def test_progress_startup_keeps_every_line_but_norefvalue(tmp_path, monkeypatch):
