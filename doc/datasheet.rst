@@ -38,9 +38,15 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
    * - TRIM[4:0]
      - in
      - duty trim at the multiplexer gates, unsigned; 16 gives no offset and a higher code lengthens the even (in0) UI
-   * - POST[3:0]
+   * - POST[4:0]
      - in
-     - post-cursor code k, de-emphasis 20 log10(1 / (1 - 2k/52))
+     - post-cursor code k, 0 to 31, de-emphasis 20 log10(1 / (1 - 2k/80))
+   * - SWING
+     - in
+     - 0 for the full 800 mVppd, 1 for half swing
+   * - DCD_EN
+     - in
+     - duty detector tails on, raised by the logic for the duty loop alone
    * - DCD_CLK
      - in
      - duty detector strobe, a decision on each rising edge
@@ -758,40 +764,64 @@ The rows marked first tree were measured before the tree's clocking was changed 
 Driver
 ------
 
-Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), driver, tail DAC and pads into 2 x 50 ohm to VDD with 200 fF a side.
+The driver steers 16 mA between its main and post pairs in 80 units of 0.2 mA. The main tail holds 49 units, and five binary cells of 16, 8, 4, 2 and 1 units each steer to the main or the post tail, so post code k puts k units on the post tail. Each cell switches the gates of its sources between the DAC's own gate line VBT and VSS, so no switch sits in series with the tail current. Every source is split into two halves, and SWING pulls the second half's gates to VSS, which halves every unit. VBT comes from a 400 uA branch of the bias cell with 4.8 pF of its own, whose reference device sits under a copy of the driver's on-device scaled to 1/40, so that it works at the tail's voltage. No POST or SWING step reaches VBN, which biases the clock buffer, the latches, the servo and the trim DAC. The post pair is 64 um for the 6.2 mA of code 31 at ss_cold, and the main pair 128 um.
+
+Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), driver, tail DAC and pads into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing (``signoff sim signoff/lane.toml driver --corner C`` on the development branch of the DAC).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
      - ss_cold
-   * - Launch swing, code 0
-     - 806 mVppd
-     - 773 mVppd
-   * - Largest de-emphasis (code 15)
-     - 7.38 dB
-     - 7.36 dB
+     - ff_cold
+   * - Launch swing, code 0, full swing
+     - 817 mVppd
+     - 801 mVppd
+     - 774 mVppd
+     - 852 mVppd
+   * - Launch swing, code 0, half swing
+     - 430 mVppd
+     - 436 mVppd
+     - 411 mVppd
+     - 446 mVppd
+   * - Largest de-emphasis (code 31)
+     - 12.68 dB
+     - 12.54 dB
+     - 12.59 dB
+     - 12.71 dB
    * - Largest step
-     - 0.70 dB
-     - 0.69 dB
+     - 0.83 dB
+     - 0.79 dB
+     - 0.82 dB
+     - 0.84 dB
    * - Smallest step
-     - 0.38 dB
-     - 0.38 dB
+     - 0.25 dB
+     - 0.26 dB
+     - 0.25 dB
+     - 0.24 dB
    * - De-emphasis at code 0
-     - 0.013 dB
-     - 0.024 dB
-   * - Tail current, code 0 to 15
-     - 16.0 to 16.4 mA
-     - 14.6 to 15.1 mA
-   * - Main input capacitance a side
-     - 187 fF
-     - 181 fF
-   * - Pad capacitance at 1.0 V (diodes 53 fF, metal 147 fF)
-     - 200 fF
-     -
+     - 0.04 dB
+     - 0.02 dB
+     - 0.02 dB
+     - 0.06 dB
+   * - Tail current, code 0
+     - 16.26 mA
+     - 15.23 mA
+     - 14.68 mA
+     - 17.83 mA
+   * - Static tail margin over Vdsat, main at code 0 and post at code 31
+     - 114 mV, 167 mV
+     - -19 mV, 36 mV
+     - 52 mV, 97 mV
+     - 217 mV, 269 mV
 
-De-emphasis per code at tt, in dB, codes 0 to 15: 0.01, 0.39, 0.77, 1.16, 1.56, 1.97, 2.40, 2.84, 3.31, 3.79, 4.31, 4.84, 5.42, 6.02, 6.68, 7.38.
+Half swing gives 0.527 to 0.544 of the full swing rather than 0.5, because the sources gain current from their output conductance at the higher tail voltage. At ss_hot the main tail sits 19 mV below Vdsat at DC, and the launch swing holds because the reference runs in the same condition. During transitions the main tail dips 50 mV below Vdsat at ss_cold and 90 mV at ss_hot, as in the first driver.
+
+The return_loss bench (``benches/return_loss.sp``, ``lowstack/returnloss.py``) holds the static data either way and takes S-parameters into 2 x 50 ohm with ngspice's ``sp`` analysis. The worst SDD22 from 10 MHz to 1.25 GHz over both data states is -20.98, -20.35, -20.68 and -19.10 dB at tt, ss_hot, ss_cold and ff_cold, against the specification's -15 dB. At 2.5 GHz it is -14.7 to -15.2 dB, and SCD22 is -29.5 to -31.0 dB (schematic).
+
+The post step bench (``lowstack/poststep.py``) runs bias, clock buffer, tail DAC, driver and pads under PRBS7 and steps POST from 7 to 8 and back and SWING each way. VBN moves by at most 0.19, 0.30, 0.25 and 0.13 mV and the clock swing 5 ns after a step by at most 0.06, 0.13, 0.15 and 0.05 % at tt, ss_hot, ss_cold and ff_cold, against the project's rows of 2 mV and 2 %. VBT itself dips 39 to 57 mV and recovers in about 20 ns. The pad swing 5 ns after a POST step is 3 to 12 % short of its settled value, and after SWING 1 to 0 16 % short at tt and 28 % at ss_cold, well inside the 48-cycle SETTLE floor (schematic, extracted coupling networks and CML latches).
 
 Registers
 ---------

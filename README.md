@@ -2,11 +2,14 @@
 
 lowstack-transmitter is a 2.5 Gb/s NRZ current-mode transmitter lane in IHP SG13G2 1.2 V CMOS, from a parallel word to the pads. An RTL gearbox serialises the 32-bit word to 8 bits at 312.5 MHz, a CMOS latch tree reduces them to two 1.25 Gb/s streams, CML latches place the streams one UI apart, and a low-stack 2:1 multiplexer clocked at 1.25 GHz drives the main segment of a 100 ohm differential CML driver. A second multiplexer of the same design, fed one bit later, drives the post-cursor segment. The lane's logic trains the duty-cycle trim and the FFE preset itself.
 
+The lane has two modes. Long mode drives the full 800 mVppd and a post-cursor of up to 31/80 of the tail, which reaches a 20 dB channel. Short mode drives half the swing into the 4 dB channel for less energy a bit, with the duty detector switched off outside training in either mode.
+
 The multiplexer is what sets the design apart. Its clock transistors are driven through cap_cmim coupling capacitors and biased through rppd resistors, so the clock buffer and the multiplexer core each use the whole supply and the core stacks only two devices under its load. The gate bias comes from a replica servo on the multiplexer's own gates, and the duty cycle is trimmed at the gates by offsetting the P and N bias returns.
 
 ```
  word[31:0] ──► RTL: gearbox, PRBS7, registers, sequencer, duty loop, preset search
-                 │ D[7:0] @312.5M    ▲ CK312      │ TRIM[4:0]       │ POST[3:0]    ▲ DCD_OUT
+                 │ D[7:0] @312.5M    ▲ CK312      │ TRIM[4:0]       │ POST[4:0],   ▲ DCD_OUT
+                 │                   │            │                 │ SWING        │ DCD_EN
                  ▼                   │            ▼                 ▼              │
           latch tree 8:2 ◄────── divider     gate trim DAC       tail DAC          │
                  │ EVEN, ODD @1.25G  ▲            │ VBCK_P, VBCK_N  │              │
@@ -57,7 +60,7 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the link model at tt, trains the RTL on it in Icarus, runs the transistor lane with PRBS7 through the 14 dB channel at the codes found, prints errors, bits compared, eye width and height and the model's agreement, and writes the far-end eye to `build/lane/eye_lane14_tt.png`. It fails only on a simulation error or a bit error. |
+| `make lane` | Builds the link model at tt, trains the RTL on it in Icarus, runs the transistor lane with PRBS7 through the 14 dB channel at the codes found, prints errors, bits compared, eye width and height and the model's agreement, and writes the far-end eye to `build/lane/eye_lane14_tt.png`. It reports each block simulation, the training and the transient's progress while it runs (about 10 minutes on one core), and fails only on a simulation error or a bit error. |
 | `make check` | Runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs (`.ci/run`). |
 | `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`. |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
@@ -74,7 +77,7 @@ The project needs the `signoff` command, which judges the benches at every corne
 
 | Block | File | Function |
 |---|---|---|
-| bias | `cells/bias.sp` | IREF unit diode and the tail gate line VBN |
+| bias | `cells/bias.sp` | IREF unit diode and the tail gate line VBN, and the tail DAC's gate line VBT from a 400 uA branch of its own whose reference sits under a scaled copy of the driver's on-device |
 | replica servo | `cells/replica_servo.sp` | VBCK for the multiplexer gates, from replicas on the main multiplexer's gates servoed to four IREF units |
 | clock buffer | `cells/clock_buffer.sp` | 2 x 50 ohm termination, two CML stages |
 | gate trim DAC | `cells/gate_trim.sp` | VBCK_P and VBCK_N about VBCK from TRIM[4:0] |
@@ -82,10 +85,10 @@ The project needs the `signoff` command, which judges the benches at every corne
 | multiplexer | `cells/mux_core.sp`, `layout/mux.py` | low-stack 2:1, data pairs directly on the clock transistors, drawn |
 | divider | `cells/divider.sp` | CML-to-CMOS converter, divide by 2 and by 4, reset by RST_N through a synchroniser |
 | latch tree | `cells/latch_tree.sp`, `cells/cmos_latch.sp` | D[7:0] capture on CK312, 8:4 select, 4:2 capture on CK625 falling, retiming on CK1250 |
-| retimer | `cells/retimer.sp`, `cells/cml_latch.sp`, `layout/mux.py` | seven CML latches, master-slave and master-slave-master, the latch drawn |
-| driver | `cells/driver.sp`, `cells/tail_dac.sp` | main and post pairs on shared 2 x 50 ohm loads, 16 mA steered in units of 16/52 mA |
+| retimer | `cells/retimer.sp`, `cells/cml_latch.sp`, `layout/mux.py` | seven CML latches, master-slave and master-slave-master, the latch drawn; the two post latches run at two thirds of the unit current from a tail line of their own |
+| driver | `cells/driver.sp`, `cells/tail_dac.sp` | main and post pairs on shared 2 x 50 ohm loads, 16 mA in 80 units, 49 fixed on main and binary cells of 16, 8, 4, 2 and 1 units steered to main or post; SWING halves every unit |
 | pad | `cells/pad.sp` | kit ESD diodes and pad metal, 200 fF at the pad's mean level |
-| duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, three-pole RC, two gain stages and a strobed comparator |
+| duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, three-pole RC, two gain stages and a strobed comparator, tails switched by DCD_EN |
 | lane | `cells/lane.sp` | the blocks above with estimated wire capacitance on every net between blocks |
 | logic | `rtl/` | gearbox, PRBS7 source, registers, bring-up sequencer, duty loop and FFE preset search, in SystemVerilog |
 
@@ -101,7 +104,9 @@ The project needs the `signoff` command, which judges the benches at every corne
 | CK312 | out | CMOS clock for the RTL, launching D[7:0] on its rising edge |
 | RST_N | in | lane reset, asynchronous assertion, released through a two-flop synchroniser on the 1.25 GHz clock |
 | TRIM[4:0] | in | duty trim at the multiplexer gates, unsigned; 16 gives no offset and a higher code lengthens the even (in0) UI |
-| POST[3:0] | in | post-cursor code k, de-emphasis 20 log10(1 / (1 - 2k/52)) |
+| POST[4:0] | in | post-cursor code k, 0 to 31, de-emphasis 20 log10(1 / (1 - 2k/80)) |
+| SWING | in | 0 for the full 800 mVppd, 1 for half swing |
+| DCD_EN | in | duty detector tails on; the logic raises it for the duty loop alone |
 | DCD_CLK | in | duty detector strobe, a decision on each rising edge |
 | DCD_OUT | out | high when the limited pad voltage TXP - TXN, averaged by the detector, is above zero at the last DCD_CLK rising edge; with 8'h55 on D it means that the even UI is the longer |
 | TXP, TXN | out | pads |
@@ -110,7 +115,7 @@ The logic's own ports and its register map are in `doc/datasheet.rst`.
 
 ## Training
 
-After START the sequencer waits for the bias, runs the duty loop on the training bytes 8'h55 and 8'hAA, runs the FFE preset search of the selected mode and enters mission mode. The duty loop is a 5-bit successive approximation on DCD_OUT for each byte, and the trained code is the mean of the two, which removes the detector's offset. The preset search sends PRBS7 at each candidate post code and keeps the code with the fewest errors at the far end's margined slicer (0.25 UI and 20 mV either side of the eye centre), which the far end returns through a register together with the candidate number it counted for. Short and long modes hold their own presets, and in auto mode the sequencer moves to long mode when the short preset gives errors. A trim that ends at either end of its range, or a wait that times out, raises the failure flag with a cause code.
+After START the sequencer copies MODE, waits for the bias, runs the duty loop on the training bytes 8'h55 and 8'hAA at full swing with DCD_EN high, runs the FFE preset search of the mode and enters mission mode. The duty loop is a 5-bit successive approximation on DCD_OUT for each byte, and the trained code is the mean of the two, which removes the detector's offset. Each byte's result c is checked by strobing the detector twice at c - 1 and once at c + 2, where it must ask for a higher and then a lower code. The preset search sends PRBS7 at each candidate post code and keeps the code with the fewest errors at the far end's margined slicer (0.25 UI and 20 mV either side of the eye centre), which the far end returns through a register together with the candidate number it counted for. Short mode searches codes 0 to 7 at half swing and long mode 0 to 31 at full swing, each with its own preset. In auto mode the sequencer tries the short preset at half swing and moves to long mode when it gives errors. A trim that ends at either end of its range, a failed duty check, a search whose best count is the far end's saturated 255, or a wait that times out raises the failure flag with a cause code.
 
 In the lane benches the far end and the detector are played by the link model of the corner, built from block simulations at that corner with the drawn blocks extracted. The dcc bench closes the duty loop on the transistor detector instead, with the same search.
 
@@ -119,11 +124,14 @@ In the lane benches the far end and the detector are played by the link model of
 | Bench | Configuration | What it runs |
 |---|---|---|
 | lane14 | `signoff/lane.toml` | the model bench, the RTL's training on that model in Icarus, then the transistor lane with PRBS7 through the 14 dB channel at the codes found, every corner, and the model's agreement with it (`lowstack/lanebench.py`) |
-| lane4 | `signoff/lane.toml` | the same through the 4 dB channel in short mode, tt |
-| model | `signoff/lane.toml` | block simulations at the corner, the link model, the RTL's training on it, and the model's eye width at 1e-12, deterministic jitter and coupling cost (`lowstack/modelbench.py`) |
-| muxdrv4 | `signoff/lane.toml` | clock buffer, coupling networks, multiplexers, servo, retimer, driver and pads into the 4 dB channel, FFE off, 50 % clock, every corner (`lowstack/muxdrv4.py`) |
-| driver | `signoff/lane.toml` | driver, tail DAC and pads into 100 ohm, all 16 post codes, every corner (`benches/driver.sp`, `lowstack/deemphasis.py`) |
-| dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search on the detector, 45/55 and 55/45 clocks, six mismatch samples each (`benches/dcc.sp`, `lowstack/evenodd.py`) |
+| lane4 | `signoff/lane.toml` | the same through the 4 dB channel in short mode at half swing, tt, with the lane power |
+| lane20 | `signoff/lane.toml` | the same through the 20 dB channel in long mode, every corner |
+| model | `signoff/lane.toml` | block simulations at the corner (duty points, then each tap's current steps at the trained TRIM with the retimer driving the multiplexers), the link model, the RTL's training on it, and the model's eye width at 1e-12 on 14 and 20 dB, deterministic jitter and coupling cost (`lowstack/modelbench.py`) |
+| muxdrv4 | `signoff/lane.toml` | clock buffer, coupling networks, multiplexers, servo, retimer, driver and pads into the 4 dB channel, FFE off, 50 % clock, at full and half swing, with the post multiplexer's bits and delay, every corner (`lowstack/muxdrv4.py`) |
+| driver | `signoff/lane.toml` | driver, tail DAC and pads into 2 x 50 ohm, all 32 post codes and the settled launch swing, every corner (`benches/driver.sp`, `lowstack/deemphasis.py`) |
+| return_loss | `signoff/lane.toml` | driver, tail DAC and pads with static data each way, S-parameters into 2 x 50 ohm from 10 MHz to 2.5 GHz, worst SDD22 to 1.25 GHz, every corner (`benches/return_loss.sp`, `lowstack/returnloss.py`) |
+| post_step | `signoff/lane.toml` | bias, clock buffer, tail DAC, driver and pads under PRBS7 with POST stepped 7 to 8 and back and SWING stepped each way, the VBN step and the clock and pad swing 5 ns after each step, every corner (`lowstack/poststep.py`) |
+| dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search and check on the detector, 45/55 and 55/45 clocks, six mismatch samples each (`benches/dcc.sp`, `lowstack/evenodd.py`) |
 | margins | `signoff/lane.toml` | divider and latch tree with the first CML latches, each handoff's setup and hold margin, every corner (`lowstack/margins.py`) |
 | logic | `signoff/lane.toml` | cocotb cases and the Icarus reset test around the nominal link model (`lowstack/logicbench.py`) |
 | flow | `signoff/lane.toml` | the RTL through the stock OpenROAD flow, routing violations and the slack at the slow and fast corners with a 5 % derate, once (`flow/run.py`) |
