@@ -482,13 +482,15 @@ def trace_figure(result, path):
     duty_axes.grid(True, linewidth=0.5)
 
     times = [entry["time_ns"] / 1e3 for entry in candidates]
-    preset_axes.bar(times, [entry["errors"] for entry in candidates], width=0.4, color="tab:red", alpha=0.5)
+    colours = ["tab:purple" if entry.get("swing") else "tab:red" for entry in candidates]
+    preset_axes.bar(times, [entry["errors"] for entry in candidates], width=0.4, color=colours, alpha=0.5)
     for entry in candidates:
         preset_axes.annotate(str(entry["post"]), (entry["time_ns"] / 1e3, entry["errors"]),
                              textcoords="offset points", xytext=(0, 3), ha="center", fontsize=7)
     preset_axes.set_xlabel("time (us)")
     preset_axes.set_ylabel("far-end errors (POST code above each bar)")
-    preset_axes.set_title(f"kept POST {result['post']}, ended in {result['mode']} mode", fontsize=9)
+    preset_axes.set_title(f"kept POST {result['post']} in {result['mode']} mode, purple bars at half swing",
+                          fontsize=9)
     preset_axes.grid(True, linewidth=0.5)
 
     loss = settings["channel"].replace("db", " dB")
