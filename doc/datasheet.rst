@@ -449,6 +449,8 @@ The duty cycle is trimmed at the multiplexer gates, behind the coupling networks
 
 The duty detector takes the pads through two limiter stages, so that its average follows the crossing times rather than the unequal even and odd levels. The second stage's tail current is switched into 1.33 kohm loads with 1 pF across them (first pole), 1.5 kohm resistors with 0.375 pF across lead to the second pole, and 3 kohm resistors lead to the gates of a 160 um2 preamplifier pair (third pole). A second gain stage of 40 um2 pairs follows the preamplifier, and a strobed latch behind it decides on the rising edge of DCD_CLK and resets while DCD_CLK is low. Its outputs pass inverters into a NOR hold latch, which drives DCD_OUT until the next decision.
 
+DCD_EN switches each of the detector's four tails at its drain, with an NMOS switch between the pair's source and the tail device, so the tails draw nothing while it is low and their gates stay on VBN. Switching the gates instead would move about 0.2 pF of gate charge onto VBN at every enable. The detector draws 0.70 mA at tt when enabled and 0.04 uA when not, and it settles in 34 to 41 ns from the enable over the locked corners, with ripple of 0.17 to 0.38 mV pp (``benches/dcc_detector.sp``, schematic, no mismatch). VBN moves by about 30 mV at the enable and disable and is back within 0.3 mV in 10 ns at tt, long before the duty loop's first strobe.
+
 .. list-table::
    :header-rows: 1
 
@@ -1072,7 +1074,7 @@ Routed data arrival
 Link model
 ----------
 
-The link model (``lowstack/link.py``) is built at each corner from block simulations of the schematic (``lowstack/modelblocks.py``). The main deck holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the tail DAC at POST 15, the driver and the pads, with the retimer as clock load and the lane's wire estimates. The multiplexer inputs come from 150 ohm sources swinging 0.55 V below VDD and change only while their half is deselected, so every output edge is set by the clock. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated, so the current into them is the driver's Norton current. From it the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap. Three shorter runs with the clock pattern on the multiplexer give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock), and the main deck gives it at TRIM 16 (45/55). Each share is read after 32 clock periods (25.6 ns), four of the coupling's time constants at ss_cold, at the crossings of the current at which the main tap is split evenly. That current is the mean of the main deck's levels with the main tap held at one and at zero, so the share follows the pads' zero crossings even where the trim leaves the two halves' swings unequal. An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge.
+The link model (``lowstack/link.py``) is built at each corner from block simulations (``lowstack/modelblocks.py``), with the drawn blocks extracted when signoff runs it. Three duty decks with the clock pattern on the multiplexers give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock). Each share is read after 32 clock periods (25.6 ns), four of the coupling's time constants at ss_cold, at the crossings of the current at which the main tap is split evenly. The duty loop's own rule then finds the trim on these points, and the step deck runs at that trim. It holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the retimer's seven CML latches fed from CMOS data through 300 ohm and driving both multiplexers as in the lane, and for each tap a driver and tail DAC of its own with the other pair held, so that each tap's Norton current is read apart at post code 24. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated. From the step deck the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap, and the step deck's own even share is added to the duty points. Where the rule then finds another trim on the whole model, the step deck runs once more at that trim. A DC sweep of SWING at post code 0 gives ``swing_ratio``, the half-swing unit current over the full-swing one (0.52 to 0.54), which scales both taps at half swing. An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge. Before the modes the step deck ran at TRIM 16 with the multiplexers driven from 150 ohm sources, which made the model's transmitter faster and stronger than the lane's (review finding P1).
 
 The model sums the edges at each slot start, delays every odd slot by the measured duty error (piecewise linear in TRIM through codes 0, 16 and 31, and linear in clock duty), and passes the current through the driver's output admittance, the channel's RLGC line and the far end (200 fF and 50 ohm a side). Its outputs are listed below.
 
@@ -1084,9 +1086,9 @@ The model sums the edges at each slot start, delays every odd slot by the measur
    * - Time-domain eye
      - far-end eye of the lane bench's PRBS7 sequence over the same number of compared bits, measured by the lane bench's checker and eye code
    * - Statistical eye
-     - ISI of random NRZ data summed exactly from the even and odd pulse responses (mean of rising and falling edges), with 2 ps rms random jitter as a Gaussian spread of the sampling phase
-   * - ``tj_eye_width_ui``
-     - width of the bathtub at an estimated BER of 1e-12, threshold at zero, 14 dB channel
+     - ISI of random NRZ data summed exactly from the even and odd pulse responses (mean of rising and falling edges) over a 1024 UI pulse period, with 2 ps rms random jitter as a Gaussian spread of the sampling phase
+   * - ``tj_eye_width_ui``, ``tj_eye_width_20db_ui``
+     - width of the bathtub at an estimated BER of 1e-12, threshold at zero, 14 dB and 20 dB channel in long mode
    * - ``dj_4db_ui``
      - peak-to-peak spread of the zero crossings over two PRBS7 periods, no random jitter, 4 dB channel
    * - Detector
@@ -1199,6 +1201,8 @@ Multiplexer and driver on the 4 dB channel
 ------------------------------------------
 
 The muxdrv4 bench (``lowstack/muxdrv4.py``) holds the bias, the clock buffer, the gate trim DAC at code 16, both coupling networks and multiplexers, the replica servo, the retimer, the tail DAC at post code 0, the driver and the pads, with the lane's wire estimates, into the 4 dB channel and a far end of 200 fF and 50 ohm a side to a termination supply of its own. The clock comes from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 50 % duty) started at its mid-level. PRBS7 is split into the latch tree's even and odd streams, which are driven at CMOS levels through 300 ohm with 60 ps edges, so that the retimer delivers the data to both multiplexers as in the lane. The duty detector is not on the pads in this bench.
+
+The bench runs twice, at full and at half swing, each in a folder of its own, and the half-swing figures carry the suffix ``_half_swing`` (``eye_height_half_swing_mv`` for the row). It also compares the post multiplexer's output with PRBS7 and measures its delay behind the main one, which must be one bit, because the two post latches of the retimer run from a tail line of their own at two thirds of the unit current (a quarter-unit copy of VBN through a PMOS mirror into a diode of 1.5 quarter units, 50 uA). The table below predates the modes. The figures at both swings on the present cells are in the Specification section and the README.
 
 A run covers 176 UI, and the bit compare starts 40 UI after the clock starts, once the servo has settled. The multiplexer current is that of the main core alone, averaged over the compare window. The edge is the 20-80 % time of the main multiplexer's differential output at the driver's main pair, given as the mean of every full rising and falling transition and as the slowest single one. A run costs 24 to 46 CPU s.
 
