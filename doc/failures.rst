@@ -212,3 +212,12 @@ Model 1e-12 width from the lane's far end by pulse fitting
 
 Duty loop check on the detector's null
    With the check at c - 1 and c + 1, one of two mismatch samples of the dcc bench at tt with a 45/55 clock failed it (``signoff sim signoff/lane.toml dcc --corner tt --samples 2``). The search on 8'hAA ended at 25, having read 26 as lower after a step down from 28, and the check read 26 as higher after a step up from 24, because the detector's null sat at about 26 and each reading kept a little of the code it came from. A sign detector's null lies anywhere between the result c and c + 1, so c + 1 can sit on it while c - 1 keeps at least a code of margin. The check above is now at c + 2 (31 for a result of 30), with the wait of a three-code step.
+
+Model step deck a clock period early
+   The first step deck of the link model took the multiplexer data timing of muxdrv4, which presents each even and odd pair one period ahead of the retimer's latency, so the tap steps came a period before their reference instants. The deck's own check stopped it ("current not settled before the step at 37.80 ns"). Pair n is now presented in period n, and a test checks the reference instants against the retimer's latency.
+
+No transient progress from the lane under signoff
+   The lane's transient printed no progress when run by signoff, because signoff's start-up file sets ``norefvalue`` and an ``unset`` in the deck does not undo it. The lane's ngspice now reads a copy of that start-up file without the line, and the progress values are stripped from the saved ngspice.log.
+
+Model too strong at ss_hot on the 20 dB channel (open)
+   At ss_hot the 20 dB lane's eye is 0.70 UI and 61.6 mV against the model's 0.83 UI and 84.2 mV (lane20 in a development run, extracted blocks), an 18.3 % width difference against the specification's 20 %, while tt, ss_cold and ff_cold agree within 4 %. The lane's bit-centre samples follow the model's gain (0.989) but leave 5.4 mV rms of residual against 2.2 to 2.7 mV at the other corners, and the pad crossings spread more (0.085 against 0.068 UI peak-to-peak). The likely cause is data-dependent drive into the driver, which steps held over four periods cannot show. Isolated-bit pulses in the step deck would be the next step.
