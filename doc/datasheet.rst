@@ -60,7 +60,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
 Specification
 -------------
 
-Every row of the specification that signoff holds, with its figure at each corner from the release run on commit edb8bde (``signoff run signoff/lane.toml --release``, SIGNOFF PASS) on an otherwise idle machine. The release run on commit 93221ef gave the same figure for every other row and lost one dcc sample to a stalled transient (see Duty trim and detector). Each row is met. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
+Every row that signoff holds in ``signoff/lane.toml``, the specification's and the project's own, with its figure at each corner from the clean-clone CI run on commit f78c4f3 (``.ci/run``, SIGNOFF PASS on lane and on mux) on an otherwise idle machine. Each row is met. For a row with mismatch samples the worst sample is given. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
 
 .. list-table::
    :header-rows: 1
@@ -75,16 +75,16 @@ Every row of the specification that signoff holds, with its figure at each corne
    * - ``lane_14db_typical_errors``
      - at most 0 errors
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - extracted
    * - ``lane_14db_typical_bits``
      - at least 127 bits
-     - 166
-     - 
-     - 
-     - 
+     - 190
+     -
+     -
+     -
      - extracted
    * - ``lane_14db_errors``
      - at most 0 errors
@@ -95,191 +95,406 @@ Every row of the specification that signoff holds, with its figure at each corne
      - extracted
    * - ``lane_14db_bits``
      - at least 127 bits
-     - 166
-     - 166
-     - 166
-     - 166
+     - 190
+     - 190
+     - 190
+     - 190
      - extracted
    * - ``lane_4db_errors``
      - at most 0 errors
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - extracted
    * - ``lane_4db_bits``
      - at least 127 bits
-     - 191
-     - 
-     - 
-     - 
+     - 203
+     -
+     -
+     -
      - extracted
    * - ``lane_14db_eye_width``
      - at least 0.5 UI
-     - 
-     - 0.748
-     - 0.754
-     - 
+     -
+     - 0.7896
+     - 0.8406
+     -
      - extracted
    * - ``lane_14db_eye_height``
      - at least 40 mV
-     - 
-     - 122
-     - 140
-     - 
+     -
+     - 139.0
+     - 166.2
+     -
      - extracted
    * - ``muxdrv_4db_eye_height``
      - at least 200 mV
-     - 527
-     - 477
-     - 510
-     - 534
+     - 534.2
+     - 489.8
+     - 511.2
+     - 562.8
      - extracted
    * - ``driver_deemphasis_range``
      - at least 7 dB
-     - 7.38
-     - 7.35
-     - 7.36
-     - 7.38
+     - 12.68
+     - 12.54
+     - 12.59
+     - 12.70
      - schematic
    * - ``driver_deemphasis_step``
      - at most 1 dB
-     - 0.7
-     - 0.676
-     - 0.691
-     - 0.705
+     - 0.8292
+     - 0.793
+     - 0.8157
+     - 0.8359
      - schematic
    * - ``driver_deemphasis_off``
      - at most 0.2 dB
-     - 0.0125
-     - 0.0081
-     - 0.0242
-     - 0.0176
+     - 0.041
+     - 0.0203
+     - 0.017
+     - 0.058
      - schematic
    * - ``driver_deemphasis_monotonic``
      - at least 0.1 dB
-     - 0.378
-     - 0.389
-     - 0.384
-     - 0.375
+     - 0.2466
+     - 0.2554
+     - 0.2505
+     - 0.2441
      - schematic
    * - ``dcc_even_odd_mismatch``
      - at most 0.03 UI
-     - 0.0197, worst of 12 samples
-     - 
-     - 
-     - 
+     - 0.01254 (worst of 12)
+     -
+     -
+     -
      - extracted
    * - ``model_14db_tj_width``
      - at least 0.3 UI
-     - 
-     - 0.567
-     - 0.578
-     - 
+     -
+     - 0.6918
+     - 0.7098
+     -
      - model
    * - ``model_agreement_14db``
      - at most 20 %
-     - 0.159
-     - 5.33
-     - 6.63
-     - 0.817
-     - extracted against model
+     - 0.5164
+     - 5.997
+     - 1.077
+     - 0.894
+     - extracted
    * - ``logic_failures``
      - at most 0 cases
      - 0
-     - 
-     - 
-     - 
-     - RTL
+     -
+     -
+     -
+     - RTL on the model
    * - ``logic_cases``
      - at least 8 cases
-     - 14
-     - 
-     - 
-     - 
-     - RTL
+     - 26
+     -
+     -
+     -
+     - RTL on the model
    * - ``logic_reset_unknowns``
      - at most 0 outputs
      - 0
-     - 
-     - 
-     - 
-     - RTL
+     -
+     -
+     -
+     - RTL on the model
    * - ``flow_route_violations``
      - at most 0 violations
      - 0
-     - 
-     - 
-     - 
-     - routed
+     -
+     -
+     -
+     - routed logic
    * - ``flow_slow_setup_slack``
      - at least 0 ns
-     - 0.268
-     - 
-     - 
-     - 
-     - routed
+     - 0.2782
+     -
+     -
+     -
+     - routed logic
    * - ``flow_slow_hold_slack``
      - at least 0 ns
-     - 0.145
-     - 
-     - 
-     - 
-     - routed
+     - 0.2415
+     -
+     -
+     -
+     - routed logic
    * - ``flow_fast_setup_slack``
      - at least 0 ns
-     - 1.61
-     - 
-     - 
-     - 
-     - routed
+     - 1.678
+     -
+     -
+     -
+     - routed logic
    * - ``flow_fast_hold_slack``
      - at least 0 ns
-     - 0.116
-     - 
-     - 
-     - 
-     - routed
+     - 0.115
+     -
+     -
+     -
+     - routed logic
    * - ``flow_derate``
      - at least 5 %
      - 5
-     - 
-     - 
-     - 
-     - routed
-   * - ``lane_power``
-     - at most 100 mW, stretch
-     - 36.1
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     - routed logic
+   * - ``lane_20db_errors``
+     - at most 0 errors
+     - 0
+     - 0
+     - 0
+     - 0
      - extracted
-   * - ``model_4db_dj``
-     - at most 0.08 UI, stretch
-     - 0.0364
-     - 0.0382
-     - 0.0372
-     - 0.0361
+   * - ``lane_20db_bits``
+     - at least 127 bits
+     - 182
+     - 182
+     - 182
+     - 182
+     - extracted
+   * - ``lane_20db_eye_width``
+     - at least 0.5 UI
+     -
+     - 0.67
+     - 0.802
+     -
+     - extracted
+   * - ``lane_20db_eye_height``
+     - at least 40 mV
+     -
+     - 55.73
+     - 76.38
+     -
+     - extracted
+   * - ``model_20db_tj_width``
+     - at least 0.3 UI
+     -
+     - 0.5418
+     - 0.5968
+     -
      - model
-   * - ``coupling_clock_loss``
-     - printed (dB), stretch
-     - 0.978
-     - 0.87
-     - 0.893
-     - 1.11
+   * - ``model_agreement_20db``
+     - at most 20 %
+     - 3.69
+     - 16.51
+     - 0.08762
+     - 4.935
+     - extracted
+   * - ``driver_deemphasis_reach``
+     - at least 12 dB
+     - 12.68
+     - 12.54
+     - 12.59
+     - 12.70
+     - schematic
+   * - ``muxdrv_4db_half_swing_eye_height``
+     - at least 200 mV
+     - 287.8
+     - 283.4
+     - 275.2
+     - 300.9
+     - extracted
+   * - ``lane_4db_power``
+     - at most 30 mW
+     - 29.72
+     -
+     -
+     -
+     - extracted
+   * - ``tx_return_loss``
+     - at most -15 dB
+     - -20.98
+     - -20.35
+     - -20.68
+     - -19.10
+     - schematic
+   * - ``tx_launch_swing``
+     - at least 750 mV
+     - 816.6
+     - 801.1
+     - 774.1
+     - 851.6
+     - schematic
+   * - ``lane_power`` (stretch)
+     - at most 100 mW
+     - 35.46
+     -
+     -
+     -
+     - extracted
+   * - ``model_4db_dj`` (stretch)
+     - at most 0.08 UI
+     - 0.03905
+     - 0.04622
+     - 0.03804
+     - 0.03765
      - model
-   * - ``coupling_edge_cost``
-     - printed (ps), stretch
-     - 6.4
-     - 7.92
-     - 7.13
-     - 4.95
+   * - ``coupling_clock_loss`` (stretch)
+     -  dB
+     - 1.014
+     - 0.8971
+     - 0.9277
+     - 1.146
      - model
+   * - ``coupling_edge_cost`` (stretch)
+     -  ps
+     - 9.199
+     - 9.922
+     - 10.84
+     - 8.038
+     - model
+   * - ``margin_setup``
+     - at least 150 ps
+     - 287.1
+     - 205.9
+     - 190.2
+     - 308.2
+     - extracted
+   * - ``margin_hold``
+     - at least 150 ps
+     - 238.1
+     - 332.2
+     - 323.0
+     - 175.7
+     - extracted
+   * - ``margin_late_hold``
+     - at least 150 ps
+     - 299.9
+     - 427.0
+     - 344.8
+     - 214.8
+     - extracted
+   * - ``dcc_duty_check``
+     - at most 0 flags
+     - 0 (worst of 12)
+     -
+     -
+     -
+     - extracted
+   * - ``dcc_end_of_range``
+     - at most 0 flags
+     - 0 (worst of 12)
+     -
+     -
+     -
+     - extracted
+   * - ``muxdrv_4db_post_errors``
+     - at most 0 errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - ``muxdrv_4db_post_delay``
+     - at least 0.75 and at most 1.25 UI
+     - 0.9688
+     - 0.9375
+     - 0.9688
+     - 0.9375
+     - extracted
+   * - ``post_step_vbn``
+     - at most 2 mV
+     - 0.1474
+     - 0.25
+     - 0.1968
+     - 0.09647
+     - extracted
+   * - ``post_step_clock_swing``
+     - at most 2 %
+     - 0.0495
+     - 0.1165
+     - 0.1299
+     - 0.03381
+     - extracted
+
+Modes
+-----
+
+Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 31, and short mode half the swing (SWING 1, about 430 mVppd) with codes 0 to 7. The figures come from the lane benches in the clean-clone CI run on commit f78c4f3, transistor lane with the drawn blocks extracted, at the codes that the RTL found on the model of the same corner with a 45/55 clock. lane4 runs at tt in CI; the other corners of short mode come from development runs of lane4 before the post latches moved to their own tail line (``signoff sim signoff/lane.toml lane4 --corner C``). ``doc/figures/eye_lane20_ss_hot.png`` shows the 20 dB eye at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, channel
+     - Corner
+     - TRIM, POST
+     - Errors in bits compared
+     - Eye width, height
+     - Power
+   * - short, 4 dB
+     - tt
+     - 25, 3
+     - 0 in 203
+     - 0.947 UI, 284 mV
+     - 29.72 mW (11.9 pJ a bit)
+   * - short, 4 dB
+     - ss_hot, ss_cold, ff_cold (development runs)
+     - 26, 3; 26, 3; 25, 3
+     - 0 in 203 each
+     - 0.923 UI, 272 mV; 0.947 UI, 271 mV; 0.950 UI, 299 mV
+     - 26.5, 25.9, 34.2 mW
+   * - long, 14 dB
+     - tt
+     - 25, 23
+     - 0 in 190
+     - 0.845 UI, 171 mV
+     - 35.46 mW (14.2 pJ a bit)
+   * - long, 14 dB
+     - ss_hot
+     - 26, 23
+     - 0 in 190
+     - 0.790 UI, 139 mV
+     - 31.11 mW
+   * - long, 14 dB
+     - ss_cold
+     - 26, 23
+     - 0 in 190
+     - 0.841 UI, 166 mV
+     - 30.29 mW
+   * - long, 14 dB
+     - ff_cold
+     - 25, 23
+     - 0 in 190
+     - 0.852 UI, 184 mV
+     - 40.73 mW
+   * - long, 20 dB
+     - tt
+     - 25, 29
+     - 0 in 182
+     - 0.820 UI, 80.6 mV
+     - 35.84 mW (14.3 pJ a bit)
+   * - long, 20 dB
+     - ss_hot
+     - 26, 28
+     - 0 in 182
+     - 0.670 UI, 55.7 mV
+     - 31.44 mW
+   * - long, 20 dB
+     - ss_cold
+     - 26, 28
+     - 0 in 182
+     - 0.802 UI, 76.4 mV
+     - 30.62 mW
+   * - long, 20 dB
+     - ff_cold
+     - 25, 28
+     - 0 in 182
+     - 0.826 UI, 85.1 mV
+     - 41.17 mW
 
 Power and energy
 ----------------
 
-At tt the lane draws 30.1 mA from VDD, VDDMUX and IREF, 36.1 mW, which is 14.5 pJ a bit at 2.5 Gb/s (lane14 in the release run on commit edb8bde, extracted). The far end's termination supply is not counted. The driver's 16 mA tail divides between its on-chip loads on VDD and the far-end termination, so only part of it appears in the lane's figure.
+The lane's power counts VDD, VDDMUX and IREF. The far end returns its termination current to a supply of its own, so only the on-chip loads' share of the driver tail (about 52 % on the 4 dB channel) is drawn from VDD. In short mode the lane draws 29.72 mW at tt, 11.9 pJ a bit, and in long mode 35.46 mW on 14 dB, 14.2 pJ a bit (CI run on f78c4f3, extracted). Against the first lane's 35.3 mW on 4 dB, half swing saves about 4.7 mW (muxdrv4 at tt), the detector's tails, off outside the duty loop, 0.8 mW (detector bench), and the two post latches at two thirds of the unit current 0.3 mW (lane4 before and after), while the tail DAC's own bias branch costs about 0.6 mW (from its netlist). The block currents below predate the modes and are kept for the split they show.
 
 .. list-table::
    :header-rows: 1
@@ -323,8 +538,8 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - Run
    * - Bias and gate trim DAC
      - at most 1 mA and 0.5 mA
-     - 1.04 mA together with the replica servo (0.8 mA of it)
-     - ``benches/clock_mux.sp``, schematic
+     - 1.04 mA together with the replica servo (0.8 mA of it) before the modes, and about 0.5 mA more since for the tail DAC's own branch (the branch's 400 uA and its 100 uA mirror, from the netlist)
+     - ``benches/clock_mux.sp``, schematic, and the bias netlist
    * - Clock buffer
      - at most 8 mA
      - 6.89 mA
@@ -355,20 +570,20 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - ``latch_clock_q``, extracted
    * - Multiplexer
      - at most 4 mA each, 20-80 % edge at most 80 ps
-     - 3.69 mA at tt, edge 100.1 ps (rise) and 100.3 ps (fall) at tt, edge missed (out of reach, see ``signoff/pending``)
-     - muxdrv4, extracted
+     - 3.69 mA at tt and 4.07 mA at ff_cold, mean edge 104 ps at tt, current missed at ff_cold and edge missed (out of reach, see ``signoff/pending``)
+     - muxdrv4 in the CI run on f78c4f3, extracted
    * - Driver
-     - 16 mA constant tail, post 0 to 15 units of 16/52 mA
-     - 7.35 to 7.38 dB of de-emphasis at code 15
-     - driver, schematic
+     - 16 mA constant tail, post 0 to 31 units of 16/80 mA, a POST or SWING step moves VBN by at most 2 mV
+     - 12.54 to 12.71 dB of de-emphasis at code 31, VBN step 0.10 to 0.25 mV
+     - driver and post_step, schematic
    * - Duty detector
      - offset sigma at most 0.6 mV, ripple at most 0.5 mV pp, settling in 60 ns
      - ripple 0.17 to 0.38 mV pp and settling 40.8 to 49.7 ns at the four corners; offset -4.6 to +2.3 mV in three mismatch samples at tt, missed (out of reach, see ``signoff/pending``)
      - ``benches/dcc_detector.sp``, schematic
    * - Lane
-     - at most 60 mA (72 mW), stretch 100 mW
-     - 30.1 mA, 36.1 mW
-     - lane14, extracted
+     - at most 60 mA (72 mW), stretch 100 mW, short mode at most 30 mW at tt
+     - 35.46 mW in long mode on 14 dB, 29.72 mW in short mode on 4 dB
+     - lane14 and lane4 in the CI run on f78c4f3, extracted
 
 Figures
 -------
@@ -380,16 +595,19 @@ Figures
      - Content
      - Made by
    * - ``doc/figures/channel_loss.png``
-     - insertion loss of both channels
+     - insertion loss of the three channels
      - ``python3 -m lowstack.figures channel``, from the channel model
    * - ``doc/figures/eye_lane14_tt.png``
      - far-end eye of the transistor lane at tt on the 14 dB channel
-     - lane14 at tt in the release run of ``signoff/lane.toml`` on commit 93221ef, drawn by ``lowstack/lanebench.py``, extracted blocks
+     - lane14 at tt in the clean-clone CI run on commit f78c4f3, drawn by ``lowstack/lanebench.py``, extracted blocks
+   * - ``doc/figures/eye_lane20_ss_hot.png``
+     - far-end eye of the transistor lane at ss_hot on the 20 dB channel, long mode, POST 28
+     - lane20 at ss_hot in the clean-clone CI run on commit f78c4f3, drawn by ``lowstack/lanebench.py``, extracted blocks
    * - ``doc/figures/bathtub_14db_ss_hot.png``
      - bathtub of the 14 dB channel at ss_hot
-     - ``python3 -m lowstack.modelbench bathtub --corner ss_hot --model M``, where M is the link model that the release run on commit 93221ef built at ss_hot from the extracted blocks, model
+     - ``python3 -m lowstack.modelbench bathtub --corner ss_hot --model M``, where M is the link model that the model bench of the CI run on commit f78c4f3 built at ss_hot from the extracted blocks, model
    * - ``doc/figures/training_trace.png``
-     - the RTL's training on the nominal link model
+     - the RTL's training in auto mode on the nominal link model, the half-swing trial marked
      - ``make figure-training``, RTL and model
    * - ``doc/figures/layout.png``
      - the three drawn blocks
@@ -1096,7 +1314,7 @@ The model sums the edges at each slot start, delays every odd slot by the measur
    * - Far-end count
      - bits of PRBS7 failing a slicer at 0.25 UI either side of the noiseless eye centre with its threshold 20 mV either side of zero, each sample moved by 2 ps rms random jitter from the given seed
 
-Every rate from the model is an estimate that assumes no noise and only the 2 ps rms random jitter. The codes are those that the RTL found on the same model in Icarus (long mode on 14 dB, short mode on 4 dB, 45/55 clock). The figures below come from ``signoff sim signoff/lane.toml model --corner C`` (model, schematic blocks), one corner at a time.
+Every rate from the model is an estimate that assumes no noise and only the 2 ps rms random jitter. The codes are those that the RTL found on the same model in Icarus (long mode on 14 and 20 dB, short mode on 4 dB, 45/55 clock). The figures below come from the model bench in the clean-clone CI run on commit f78c4f3 (drawn blocks extracted, the rest schematic), one corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -1107,95 +1325,80 @@ Every rate from the model is an estimate that assumes no noise and only the 2 ps
      - ss_cold
      - ff_cold
    * - TRIM found
-     - 29
-     - 30
-     - 30
-     - 29
-   * - Even share of the period at the TRIM found
-     - 49.9 %
-     - 50.1 %
-     - 49.9 %
-     - 50.0 %
-   * - POST found, 14 dB and 4 dB
-     - 12, 3
-     - 12, 3
-     - 12, 3
-     - 12, 3
-   * - Eye width at 1e-12, 14 dB
-     - 0.582 UI
-     - 0.561 UI
-     - 0.572 UI
-     - 0.592 UI
+     - 25
+     - 26
+     - 26
+     - 25
+   * - POST found, 14 dB, 4 dB and 20 dB
+     - 23, 3, 29
+     - 23, 3, 28
+     - 23, 3, 28
+     - 23, 3, 28
+   * - Eye width at 1e-12, 14 dB and 20 dB
+     - 0.717, 0.623 UI
+     - 0.692, 0.542 UI
+     - 0.710, 0.597 UI
+     - 0.728, 0.618 UI
    * - Deterministic jitter, 4 dB
      - 0.039 UI
      - 0.046 UI
-     - 0.039 UI
-     - 0.035 UI
-   * - Time-domain eye, 14 dB, 166 bits
-     - 0.80 UI, 162 mV
-     - 0.79 UI, 154 mV
-     - 0.80 UI, 159 mV
-     - 0.80 UI, 164 mV
+     - 0.038 UI
+     - 0.038 UI
+   * - Half-swing unit current over full swing (``swing_ratio``)
+     - 0.524
+     - 0.537
+     - 0.528
+     - 0.522
    * - Coupling loss
-     - 0.92 dB
-     - 0.81 dB
-     - 0.86 dB
-     - 1.05 dB
+     - 1.01 dB
+     - 0.90 dB
+     - 0.93 dB
+     - 1.15 dB
    * - Edge added by the coupling (gate 20-80 % against the bare clock)
-     - 4.5 ps
-     - 5.4 ps
-     - 5.1 ps
-     - 3.7 ps
+     - 9.2 ps
+     - 9.9 ps
+     - 10.8 ps
+     - 8.0 ps
    * - Multiplexer current, both cores
-     - 7.17 mA
-     - 5.86 mA
-     - 6.54 mA
-     - 8.21 mA
-   * - Multiplexer output edge, 20-80 %
-     - 86 ps
-     - 89 ps
-     - 85 ps
-     - 86 ps
-   * - CPU time of the bench (block simulations and training)
-     - 118 s
-     - 153 s
-     - 139 s
-     - 110 s
+     - 7.56 mA
+     - 6.88 mA
+     - 6.84 mA
+     - 8.26 mA
+   * - Block simulation CPU time
+     - 255 s
+     - 205 s
+     - 302 s
+     - 253 s
 
-The figures in the table above were taken with VBCK from the static replica in the bias cell and 1.1 kohm gate trim resistors. With the replica servo and 1.33 kohm resistors, the CI run recorded in the README gave TRIM 27, 28, 28 and 26 and an eye width at 1e-12 of 0.587, 0.568, 0.571 and 0.590 UI at tt, ss_hot, ss_cold and ff_cold, with POST 12 on 14 dB and POST 3 on 4 dB at every corner. ``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot (TRIM 30, POST 12, 0.561 UI), drawn by ``python3 -m lowstack.modelbench bathtub --corner ss_hot``.
+``doc/figures/bathtub_14db_ss_hot.png`` shows the bathtub at ss_hot (TRIM 26, POST 23, 0.692 UI at 1e-12) on the model that this run built.
 
-The lane benches build the same model at their corner, train the RTL on it and run the transistor lane at the codes found. The table gives the far-end eye width of both on the lane's own window, from ``signoff sim signoff/lane.toml lane14 --corner C`` (schematic lane against the model, 166 bits each).
+The lane benches build the same model at their corner, train the RTL on it and run the transistor lane at the codes found. The table gives the model's difference from the lane on the lane's own window (eye width, the locked rows ``model_agreement_14db`` and ``model_agreement_20db``), on the eye height, and on the 1e-12 width of the lane's far-end window against that of the model's waveform on the same window, each from its own crossings with the 2 ps rms random jitter (``lowstack.eye.jitter_width``). CI run on commit f78c4f3, extracted blocks.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - TRIM, POST
-     - Transistor lane
-     - Model
-     - Difference
-   * - tt
-     - 29, 12
-     - 0.764 UI, 137 mV
-     - 0.796 UI, 162 mV
-     - 4.2 %
-   * - ss_hot
-     - 30, 12
-     - 0.711 UI, 110 mV
-     - 0.791 UI, 154 mV
-     - 11.3 %
-   * - ss_cold
-     - 30, 12
-     - 0.734 UI, 137 mV
-     - 0.801 UI, 159 mV
-     - 9.2 %
-   * - ff_cold
-     - 29, 12
-     - 0.776 UI, 143 mV
-     - 0.797 UI, 164 mV
-     - 2.8 %
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - lane14, width, height, 1e-12 width
+     - 0.5, 5.5, 0.5 %
+     - 6.0, 17.2, 6.5 %
+     - 1.1, 6.4, 1.2 %
+     - 0.9, 3.6, 0.8 %
+   * - lane20, width, height, 1e-12 width
+     - 3.7, 10.7, 3.8 %
+     - 16.5, 37.7, 18.3 %
+     - 0.1, 10.9, 0.0 %
+     - 4.9, 6.7, 5.4 %
+   * - lane4, width, height, 1e-12 width
+     - 1.3, 1.2, 1.4 %
+     -
+     -
+     -
 
-These runs had the static replica and the 1.1 kohm gate trim resistors. With the replica servo and 1.33 kohm, the CI run recorded in the README gave 0 errors in 166 bits at every corner and model differences of 4.6, 14.3, 10.5 and 2.0 % at tt, ss_hot, ss_cold and ff_cold. The tt row of the table comes from ``make lane`` in a clean clone. Every lane run compared its bits with no error. On the 4 dB channel (``signoff sim signoff/lane.toml lane4 --corner tt``, short mode, TRIM 29, POST 3, 191 bits) the lane gave 0.925 UI and 507 mV and the model 0.966 UI and 572 mV, 4.4 % apart. The model's eye is wider and taller than the lane's at every corner. The height differs by 15 to 40 %, which the width row does not cover. At tt the 1st and 99th percentiles of the far-end voltage agree within 2 %, while an isolated one or zero is about 17 mV larger in the model, so the difference lies in the edges rather than in the swing. A model run at tt with the multiplexer data changing 150 ps after the deselecting clock edge, as the retimer's last latches change it, gave the same eye (0.80 UI, 162 mV), so the data timing is not the cause. The retimer's own output swing and edges, which the model's sources replace, were not tried.
+The model is stronger than the lane at ss_hot on the 20 dB channel (0.781 UI and 76.7 mV against 0.670 UI and 55.7 mV). There the lane's bit-centre samples follow the model's gain but leave about twice the residual of the other corners, and the pad crossings spread more, which points to data-dependent drive into the driver that the model's held steps cannot show (see the design failures note).
 
 Multiplexer and driver on the 4 dB channel
 ------------------------------------------

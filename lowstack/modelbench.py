@@ -115,7 +115,7 @@ def draw_bathtub(model, codes, path, corner, clock_duty=CLOCK_DUTY):
     axes.set_ylim(1e-14, 1)
     axes.set_xlabel("sampling phase from the eye centre (UI)")
     axes.set_ylabel("estimated bit error ratio")
-    axes.set_title(f"Bathtub, 14 dB channel, {corner}, link model from schematic block simulations\n"
+    axes.set_title(f"Bathtub, 14 dB channel, {corner}, link model from the model bench's block simulations\n"
                    f"2 ps rms random jitter assumed, {clock_duty * 100:.0f}/{100 - clock_duty * 100:.0f} clock, "
                    f"TRIM {codes['trim']} and POST {codes['post_14db']} from the RTL's training\n"
                    f"width {width:.3f} UI at 1e-12, drawn by python3 -m lowstack.modelbench bathtub", fontsize=8)

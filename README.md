@@ -21,38 +21,51 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the release run on commit edb8bde (`signoff run signoff/lane.toml --release`, on an otherwise idle machine), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes that the RTL found in Icarus on the link model of the same corner (long mode on 14 dB, short mode on 4 dB, 45/55 clock). Each lane run covers 236 UI, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI run on commit f78c4f3 (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 260 UI on 14 dB, 248 UI on 4 dB and 270 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+
+### Modes
+
+| Mode and channel | SWING, post range | TRIM, POST at tt / ss_hot / ss_cold / ff_cold | Far-end eye at tt / ss_hot / ss_cold / ff_cold | Power and energy at tt |
+|---|---|---|---|---|
+| short, 4 dB | 1 (about 430 mVppd), 0 to 7 | 25, 3 at tt | 0.947 UI, 284 mV at tt | 29.72 mW, 11.9 pJ a bit |
+| long, 14 dB | 0 (800 mVppd), 0 to 31 | 25, 23 / 26, 23 / 26, 23 / 25, 23 | 0.845, 171 / 0.790, 139 / 0.841, 166 / 0.852, 184 (UI, mV) | 35.46 mW, 14.2 pJ a bit |
+| long, 20 dB | 0 (800 mVppd), 0 to 31 | 25, 29 / 26, 28 / 26, 28 / 25, 28 | 0.820, 80.6 / 0.670, 55.7 / 0.802, 76.4 / 0.826, 85.1 (UI, mV) | 35.84 mW, 14.3 pJ a bit |
+
+lane4 runs at tt only in CI. In development runs of lane4 at the other corners (before the post latches moved to their own tail line, which changes the eye by under 1 mV at tt), the short mode gave 0.923 UI and 272 mV at ss_hot, 0.947 UI and 271 mV at ss_cold and 0.950 UI and 299 mV at ff_cold, without error in 203 bits. Short mode draws 5.6 mW less than the first lane on 4 dB (35.3 mW). By block runs, half swing saves 4.7 mW (muxdrv4 at tt), the detector's tails off 0.8 mW (detector bench) and the post latches at two thirds current 0.3 mW (two lane4 runs), and the tail DAC's bias branch costs about 0.6 mW (from its netlist).
+
+### Lane, model and blocks
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, 14 dB channel, bits compared | 0 in 166 | 0 in 166 | 0 in 166 | 0 in 166 | lane14, transistor lane, extracted blocks |
-| TRIM and POST from the RTL on the model | 25, 12 | 25, 12 | 26, 12 | 25, 12 | lane14 |
-| Far-end eye, 14 dB channel | 0.79 UI, 145 mV | 0.75 UI, 122 mV | 0.75 UI, 140 mV | 0.80 UI, 150 mV | lane14, transistor lane, extracted blocks |
-| Model eye width and its difference from the lane | 0.80 UI, 0.2 % | 0.79 UI, 5.3 % | 0.80 UI, 6.6 % | 0.80 UI, 0.8 % | lane14, model against transistor lane |
-| Latency, clock start to first far-end bit | 54.4 UI | 54.4 UI | 54.4 UI | 54.4 UI | lane14 |
-| Lane supply power (VDD, VDDMUX, IREF) | 36.1 mW | 31.7 mW | 30.7 mW | 40.9 mW | lane14 |
-| Multiplexer current, both cores | 7.44 mA | 6.69 mA | 6.65 mA | 8.19 mA | lane14 |
-| Eye width at an estimated 1e-12, 14 dB | 0.583 UI | 0.567 UI | 0.578 UI | 0.591 UI | model |
-| Deterministic jitter, 4 dB | 0.036 UI | 0.038 UI | 0.037 UI | 0.036 UI | model |
-| Coupling loss and added edge | 0.98 dB, 6.4 ps | 0.87 dB, 7.9 ps | 0.89 dB, 7.1 ps | 1.11 dB, 4.9 ps | model |
-| Far-end eye height, 4 dB, FFE off | 527 mV (0 errors in 136) | 477 mV (0 errors in 136) | 510 mV (0 errors in 136) | 534 mV (0 errors in 136) | muxdrv4 |
-| Multiplexer current, main core | 3.69 mA | 3.28 mA | 3.30 mA | 4.06 mA | muxdrv4 |
-| Multiplexer output edge 20-80 %, mean | 100 ps | 104 ps | 101 ps | 100 ps | muxdrv4 |
-| Lane CPU time a simulated UI, eight runs sharing the machine | 1.85 CPU s | 1.74 CPU s | 1.91 CPU s | 2.18 CPU s | lane14 |
+| PRBS7 errors, 14 dB channel, bits compared | 0 in 190 | 0 in 190 | 0 in 190 | 0 in 190 | lane14, transistor lane, extracted blocks |
+| PRBS7 errors, 20 dB channel, bits compared | 0 in 182 | 0 in 182 | 0 in 182 | 0 in 182 | lane20, transistor lane, extracted blocks |
+| PRBS7 errors, 4 dB channel, short mode, bits compared | 0 in 203 | | | | lane4, transistor lane, extracted blocks |
+| Model against lane on 14 dB: eye width, height, 1e-12 width | 0.5, 5.5, 0.5 % | 6.0, 17.2, 6.5 % | 1.1, 6.4, 1.2 % | 0.9, 3.6, 0.8 % | lane14 |
+| Model against lane on 20 dB: eye width, height, 1e-12 width | 3.7, 10.7, 3.8 % | 16.5, 37.7, 18.3 % | 0.1, 10.9, 0.0 % | 4.9, 6.7, 5.4 % | lane20 |
+| Latency, clock start to first far-end bit, 14 dB | 54.4 UI | 54.4 UI | 54.4 UI | 54.4 UI | lane14 |
+| Lane supply power, long mode on 14 dB (VDD, VDDMUX, IREF) | 35.5 mW | 31.1 mW | 30.3 mW | 40.7 mW | lane14 |
+| Multiplexer current, both cores | 7.52 mA | 6.81 mA | 6.82 mA | 8.22 mA | lane14 |
+| Eye width at an estimated 1e-12, 14 dB and 20 dB | 0.717, 0.623 UI | 0.692, 0.542 UI | 0.710, 0.597 UI | 0.728, 0.618 UI | model |
+| Deterministic jitter, 4 dB | 0.039 UI | 0.046 UI | 0.038 UI | 0.038 UI | model |
+| Coupling loss and added edge | 1.01 dB, 9.2 ps | 0.90 dB, 9.9 ps | 0.93 dB, 10.8 ps | 1.15 dB, 8.0 ps | model |
+| Far-end eye height, 4 dB, FFE off, full and half swing | 534, 288 mV | 490, 283 mV | 511, 275 mV | 563, 301 mV | muxdrv4, 0 errors in 136 bits at each swing |
+| Multiplexer current, main core, and output edge 20-80 % | 3.69 mA, 104 ps | 3.30 mA, 110 ps | 3.31 mA, 105 ps | 4.07 mA, 103 ps | muxdrv4 |
+| Post multiplexer's delay behind the main one, errors | 0.97 UI, 0 | 0.94 UI, 0 | 0.97 UI, 0 | 0.94 UI, 0 | muxdrv4 |
+| De-emphasis at code 31, largest and smallest step | 12.68, 0.83, 0.25 dB | 12.54, 0.79, 0.26 dB | 12.59, 0.82, 0.25 dB | 12.71, 0.84, 0.24 dB | driver, schematic |
+| Launch swing, FFE off, full swing | 817 mVppd | 801 mVppd | 774 mVppd | 852 mVppd | driver, schematic |
+| Worst SDD22, 10 MHz to 1.25 GHz | -20.98 dB | -20.35 dB | -20.68 dB | -19.10 dB | return_loss, schematic |
+| VBN step and clock swing 5 ns after a POST or SWING step | 0.15 mV, 0.05 % | 0.25 mV, 0.12 % | 0.20 mV, 0.13 % | 0.10 mV, 0.03 % | post_step |
 | Worst handoff setup and hold | 287 ps, 238 ps | 206 ps, 332 ps | 190 ps, 323 ps | 308 ps, 176 ps | margins |
-| PRBS7 errors, 4 dB channel, short mode | 0 in 191 bits, eye 0.94 UI and 521 mV, TRIM 25 and POST 3, model 3.0 % wider | | | | lane4, transistor lane, extracted blocks |
-| De-emphasis at code 15, largest and smallest step | 7.38 dB, 0.70 dB, 0.38 dB | 7.35 dB, 0.68 dB, 0.39 dB | 7.36 dB, 0.69 dB, 0.38 dB | 7.38 dB, 0.71 dB, 0.37 dB | driver |
-| De-emphasis at code 0 | 0.01 dB | 0.01 dB | 0.02 dB | 0.02 dB | driver |
-| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0197 UI (45/55, searches ending at 23 and 25, code 24), 0.0118 UI (55/45, searches ending at 9 and 6, code 8), no failure flag | | | | dcc |
+| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0125 UI, no duty check failure and no end-of-range flag in 12 runs | | | | dcc |
+| Lane CPU time a simulated UI, eight runs sharing the machine | 2.03 CPU s | 1.90 CPU s | 2.12 CPU s | 2.50 CPU s | lane14 |
+| Logic bench | 26 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
+| Logic through the stock OpenROAD flow | 2119 cells, 0 routing violations, setup and hold slack 0.278 and 0.242 ns at the slow corner and 1.678 and 0.115 ns at the fast one with a 5 % derate | | | | flow |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
-| Logic bench | 14 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
-| Logic through the stock OpenROAD flow | 1830 cells, 33655 um2, 0 routing violations, setup and hold slack 0.268 and 0.145 ns at the slow corner and 1.609 and 0.116 ns at the fast one with a 5 % derate | | | | flow |
-| Lane with D at the routed logic's arrival | 0 errors in 166 bits at tt and ss_hot with D arriving 0.17 to 0.26 ns and 1.55 to 2.28 ns after CK312, either side of the routed 0.44 to 1.19 ns | | | | `make data-arrival` |
-| CI wall time | 1854 s from a clean clone on 8 cores with nothing else running (commit a181283), `SIGNOFF PASS` on lane and mux, pytest 248 passed | | | | `.ci/run` |
+| CI wall time | 4146 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (45 of 45 rows, 3 of 3 faults) and mux, pytest 358 passed | | | | `.ci/run` on f78c4f3 |
 
-`signoff run signoff/lane.toml --release` on commit edb8bde printed `SIGNOFF PASS lane` (28 of 28 specification rows, 3 of 3 faults, 29 minutes on 8 cores), and the clean-clone CI run on commit a181283 gave the same figure for every row, and `signoff run signoff/mux.toml --release` printed `SIGNOFF PASS mux` on the same drawn blocks. The release run on commit 93221ef had failed on the dcc row, whose 55/45 sample 3 stalled at 65 ns. The retimer's static inputs in the dcc bench now come through 1 kohm, which fixed it. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge (100 ps against 80 ps), the gate trim's step (0.352 % against 0.3 %), the detector's offset (about 3.6 mV sigma against 0.6 mV), and the CPU cost of a lane run (1.53 CPU s a UI against 1) and of a dcc sample (7.8 CPU minutes against 5). No row of the specification rests on them.
+CI ran for 69 minutes against the specification's aim of 30 and the plan's estimate of 38. The spec checks took 3686 s and the faults 342 s. The dcc bench is most of it: each of its twelve transients now runs about 930 ns, with three check strobes a byte after the searches, at about 19 CPU minutes, so the bench takes about 230 of the run's CPU minutes, and its last samples ended only after 53 minutes. The nine lane runs took 124 CPU minutes with their block simulations (2.0 to 2.5 CPU s a simulated UI). `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them.
 
-The lane power at tt is 36.1 mW, 14.5 pJ a bit at 2.5 Gb/s. No lane run raised the RTL's failure flag. The locked eye rows hold the extracted lane at the slow corners: 0.75 UI and 122 mV at ss_hot and 0.75 UI and 140 mV at ss_cold. Before the link model read its even shares after the coupling had settled, the lanes trained about two codes above the crossing null that the dcc bench finds at tt and ss_cold and gave 0.69 UI and 107 mV and 0.73 UI and 134 mV there (CI run on commit 83ab62c). Block figures, the drawn blocks and the crossed corners are in `doc/datasheet.rst`.
+The model agrees with the lane within 6.5 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 16.5 % wider than the lane (0.781 against 0.670 UI), inside the specification's 20 %, and 37.7 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
 
 ## Commands
 
