@@ -1224,7 +1224,7 @@ The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through coco
    * - ``prbs7_follows_line_order``
      - the PRBS7 bytes equal the lane bench's words, D[0] first
 
-In the run ``signoff sim signoff/lane.toml logic --corner tt`` (model, nominal tt parameters) all 14 cases passed and no output was unknown after reset. A 45/55 clock trained to TRIM 30 (29 on 8'h55, 30 on 8'hAA) and a 55/45 clock to TRIM 2. On the 14 dB channel the far end counted from 177 errors at POST 0 down to 3 at POST 9 and none from 10 to 15, so long mode kept POST 12. On the 4 dB channel every short-mode code gave no errors and short mode kept POST 3. ``doc/figures/training_trace.png`` shows the auto-mode training on the 14 dB channel. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte) and requires equal codes and flags.
+In the logic bench of the clean-clone CI run on commit f78c4f3 (model, nominal tt parameters regenerated from the present cells) all 26 cases passed and no output was unknown after reset. On the nominal model a 45/55 clock trains to TRIM 25, auto mode on the 14 dB channel tries SHORT.PRESET at half swing, counts 255 errors, and keeps POST 23 in long mode, where the far end counts from 170 errors at POST 0 to none from POST 15 up (``doc/figures/training_trace.png``). Short mode on 4 dB keeps POST 3, and long mode on 20 dB POST 29. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte, with right and wrong check answers) and requires equal codes and flags.
 
 Logic implementation
 --------------------

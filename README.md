@@ -63,7 +63,7 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners (
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | CI wall time | 4146 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (45 of 45 rows, 3 of 3 faults) and mux, pytest 358 passed | | | | `.ci/run` on f78c4f3 |
 
-CI ran for 69 minutes against the specification's aim of 30 and the plan's estimate of 38. The spec checks took 3686 s and the faults 342 s. The dcc bench is most of it: each of its twelve transients now runs about 930 ns, with three check strobes a byte after the searches, at about 19 CPU minutes, so the bench takes about 230 of the run's CPU minutes, and its last samples ended only after 53 minutes. The nine lane runs took 124 CPU minutes with their block simulations (2.0 to 2.5 CPU s a simulated UI). `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them.
+CI ran for 69 minutes against the specification's aim of 30 and the plan's estimate of 38. The spec checks took 3686 s and the faults 342 s. The dcc bench is most of it: each of its twelve transients now runs about 930 ns, with three check strobes a byte after the searches, at about 19 CPU minutes, so the bench takes about 230 of the run's CPU minutes, and its last samples ended only after 53 minutes. The nine lane runs took 124 CPU minutes with their block simulations (2.0 to 2.5 CPU s a simulated UI). `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. It also lists one budget as open and not yet worked on, the main multiplexer's current at ff_cold (4.07 mA against 4 mA). No row of the specification rests on them.
 
 The model agrees with the lane within 6.5 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 16.5 % wider than the lane (0.781 against 0.670 UI), inside the specification's 20 %, and 37.7 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
 
