@@ -1224,7 +1224,7 @@ The logic bench (``lowstack/logicbench.py``) runs the RTL in Icarus through coco
    * - ``prbs7_follows_line_order``
      - the PRBS7 bytes equal the lane bench's words, D[0] first
 
-In the logic bench of the clean-clone CI run on commit f78c4f3 (model, nominal tt parameters regenerated from the present cells) all 26 cases passed and no output was unknown after reset. On the nominal model a 45/55 clock trains to TRIM 25, auto mode on the 14 dB channel tries SHORT.PRESET at half swing, counts 255 errors, and keeps POST 23 in long mode, where the far end counts from 170 errors at POST 0 to none from POST 15 up (``doc/figures/training_trace.png``). Short mode on 4 dB keeps POST 3, and long mode on 20 dB POST 29. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte, with right and wrong check answers) and requires equal codes and flags.
+In the logic bench of the clean-clone CI run on commit f78c4f3 (model, nominal tt parameters regenerated from the present cells) all 26 cases passed and no output was unknown after reset. On the nominal model a 45/55 clock trains to TRIM 25, auto mode on the 14 dB channel tries SHORT.PRESET at half swing, counts 255 errors, and keeps POST 23 in long mode, where the far end counts from 170 errors at POST 0 to none from POST 15 up (``doc/figures/training_trace.png``). The model bench of the same run, on the tt model with the drawn blocks extracted, keeps POST 3 in short mode on 4 dB and POST 29 in long mode on 20 dB. The test ``tests/test_dcc_replay.py`` gives the RTL's duty loop and the dcc bench's search the same decisions (every 5-bit answer on each training byte, with right and wrong check answers) and requires equal codes and flags.
 
 Logic implementation
 --------------------
