@@ -11,8 +11,9 @@ PERIOD = 2 * UI
 CLOCK_START = 0.2e-9
 RESET_RELEASE = 3.0e-9
 
-# Each lane run carries the bits that the 1e-12 width's pulse fit needs after the latency (48 bits
-# of lead-in, 149 fitted and 4 after, about 202), so its length in UI grows with the channel's delay.
+# Each lane run compares 182 to 203 bits after its latency and the channel's pulse span, so its
+# length in UI grows with the channel's delay. The lengths were set for a pulse fit that has since
+# been dropped, and the compare windows are kept as the signed-off runs used them.
 LANE_RUN_UI = {"4db": 248, "14db": 260, "20db": 270}
 
 # clock source: 50 ohm per side, open-circuit 0.6 V to 1.2 V, 10-90 % edge 60 ps
