@@ -5,8 +5,7 @@
 * VTRIM0 to VTRIM4, the node DCD_OUT and the vectors trim_level (the supply), wait4 to wait0, read
 * and stop (.csparam). The trial of bit b is strobed wait<b> after the previous reading, or after
 * time 0 for the first one, the checks at c - 1 wait1 and the check at c + 2 wait2 after the
-* previous reading, and each is read at read
-* after its strobe.
+* previous reading, and each is read at read after its strobe.
 * A result of 0 or 31 raises failed and is not checked: its three check strobes still come, on the
 * fixed strobe schedule, but the trim stays at the result and their answers are not read.
 .control
