@@ -570,7 +570,7 @@ The plan's budgets, set at tt unless stated, against the measured figures. Rows 
      - ``latch_clock_q``, extracted
    * - Multiplexer
      - at most 4 mA each, 20-80 % edge at most 80 ps
-     - 3.69 mA at tt and 4.07 mA at ff_cold, mean edge 104 ps at tt, current missed at ff_cold and edge missed (out of reach, see ``signoff/pending``)
+     - 3.69 mA at tt and 4.07 mA at ff_cold, mean rise and fall 100.7 ps at tt, current missed at ff_cold and edge missed (out of reach, see ``signoff/pending``)
      - muxdrv4 in the CI run on f78c4f3, extracted
    * - Driver
      - 16 mA constant tail, post 0 to 31 units of 16/80 mA, a POST or SWING step moves VBN by at most 2 mV

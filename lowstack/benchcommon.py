@@ -1,5 +1,6 @@
 """Timing, clock source, training call and progress lines shared by the model and lane benches."""
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -69,3 +70,12 @@ def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY, channel=None):
     progress(f"training: {mode} mode found trim {result['trim']} and post {result['post']}"
              + (f", failed with cause {result['cause']}" if result["failed"] else ""))
     return result
+
+
+def signoff_environment(hint="run this bench through signoff"):
+    """Corner header, leaf netlist, run folder and supply that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: {hint}")

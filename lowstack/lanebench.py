@@ -11,7 +11,8 @@ import numpy as np
 
 from lowstack import modelblocks, netcheck
 from lowstack.benchcommon import (CLOCK_DUTY, CLOCK_HIGH, CLOCK_LOW, CLOCK_RAMP, CLOCK_START, LANE_RUN_UI,
-                                  PERIOD, RESET_RELEASE, UI, child_cpu_s, clock_pwl, progress, train_mode)
+                                  PERIOD, RESET_RELEASE, UI, child_cpu_s, clock_pwl, progress, signoff_environment,
+                                  train_mode)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -429,13 +430,7 @@ def delay_count(text):
 def main(bench):
     if bench not in BENCHES:
         raise SystemExit(f"unknown bench {bench}; one of {', '.join(BENCHES)}")
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set: run this bench through signoff")
+    header, netlist, folder, vdd = signoff_environment("run this bench through signoff")
     figures = run(bench, header, netlist, folder, vdd, delay_cells=delay_count(os.environ.get("SIGNOFF_DELAY_CELLS", "0")))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

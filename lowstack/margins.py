@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, netcheck
+from lowstack.benchcommon import signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
@@ -337,13 +338,7 @@ def main():
         netlist = leaf_netlist(folder / "cells.spice")
         vdd = corners.corner(options.corner)["vdd"]
     else:
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"{missing} is not set: run this bench through signoff or give --corner")
+        header, netlist, folder, vdd = signoff_environment("run this bench through signoff or give --corner")
 
     figures = run(header, netlist, folder, vdd)
     for name, value in figures.items():

@@ -1,7 +1,6 @@
 """Multiplexer and driver bench on the 4 dB channel, FFE off, 50 % clock, full and half swing, run by signoff as muxdrv4."""
 
 import argparse
-import os
 import re
 import resource
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import netcheck
+from lowstack.benchcommon import signoff_environment
 from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -390,13 +390,7 @@ def main(argv):
         vdd = header_vdd(header)
         netlist = leaf_netlist(folder / "cells.spice")
     else:
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"{missing} is not set: run this bench through signoff, or give --corner")
+        header, netlist, folder, vdd = signoff_environment("run this bench through signoff, or give --corner")
 
     figures = run(header, netlist, folder, vdd, options.trim)
     for name, value in figures.items():

@@ -1,7 +1,6 @@
 """POST and SWING steps under PRBS7: bias, clock buffer, tail DAC, driver and pads, run by signoff as post_step."""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import netcheck
+from lowstack.benchcommon import signoff_environment
 from lowstack.lanebench import PERIOD, SOLVERS, UI, Stalled, clock_pwl, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -326,13 +326,7 @@ def main(argv):
         vdd = header_vdd(header)
         netlist = leaf_netlist(folder / "cells.spice")
     else:
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"{missing} is not set: run this bench through signoff, or give --corner")
+        header, netlist, folder, vdd = signoff_environment("run this bench through signoff, or give --corner")
 
     try:
         figures = run(header, netlist, folder, vdd)

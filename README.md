@@ -49,7 +49,7 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners (
 | Deterministic jitter, 4 dB | 0.039 UI | 0.046 UI | 0.038 UI | 0.038 UI | model |
 | Coupling loss and added edge | 1.01 dB, 9.2 ps | 0.90 dB, 9.9 ps | 0.93 dB, 10.8 ps | 1.15 dB, 8.0 ps | model |
 | Far-end eye height, 4 dB, FFE off, full and half swing | 534, 288 mV | 490, 283 mV | 511, 275 mV | 563, 301 mV | muxdrv4, 0 errors in 136 bits at each swing |
-| Multiplexer current, main core, and output edge 20-80 % | 3.69 mA, 104 ps | 3.30 mA, 110 ps | 3.31 mA, 105 ps | 4.07 mA, 103 ps | muxdrv4 |
+| Multiplexer current, main core, and output edge 20-80 %, mean rise | 3.69 mA, 100.7 ps | 3.30 mA, 104.5 ps | 3.31 mA, 101.9 ps | 4.07 mA, 100.3 ps | muxdrv4 |
 | Post multiplexer's delay behind the main one, errors | 0.97 UI, 0 | 0.94 UI, 0 | 0.97 UI, 0 | 0.94 UI, 0 | muxdrv4 |
 | De-emphasis at code 31, largest and smallest step | 12.68, 0.83, 0.25 dB | 12.54, 0.79, 0.26 dB | 12.59, 0.82, 0.25 dB | 12.71, 0.84, 0.24 dB | driver, schematic |
 | Launch swing, FFE off, full swing | 817 mVppd | 801 mVppd | 774 mVppd | 852 mVppd | driver, schematic |
