@@ -986,7 +986,7 @@ Driver
 
 The driver steers 16 mA between its main and post pairs in 80 units of 0.2 mA. The main tail holds 49 units, and five binary cells of 16, 8, 4, 2 and 1 units each steer to the main or the post tail, so post code k puts k units on the post tail. Each cell switches the gates of its sources between the DAC's own gate line VBT and VSS, so no switch sits in series with the tail current. Every source is split into two halves, and SWING pulls the second half's gates to VSS, which halves every unit. VBT comes from a 400 uA branch of the bias cell with 4.8 pF of its own, whose reference device sits under a copy of the driver's on-device scaled to 1/40, so that it works at the tail's voltage. No POST or SWING step reaches VBN, which biases the clock buffer, the latches, the servo and the trim DAC. The post pair is 64 um for the 6.2 mA of code 31 at ss_cold, and the main pair 128 um.
 
-Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), driver, tail DAC and pads into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing (``signoff sim signoff/lane.toml driver --corner C`` on the development branch of the DAC).
+Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), driver, tail DAC and pads into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing (``signoff sim signoff/lane.toml driver --corner C`` during design; the clean-clone CI run on commit f78c4f3 gave the same launch swings and de-emphasis to the digits shown).
 
 .. list-table::
    :header-rows: 1
