@@ -14,8 +14,12 @@ $(SETUP): requirements.txt
 
 # drawn blocks into build/gds
 KLAYOUT ?= klayout
+LAYOUT_SCRIPTS := $(filter-out layout/kit.py,$(wildcard layout/*.py))
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/mux.py
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "layout: $$script"; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script || exit 1; \
+	done
 
 # extracted netlists of the drawn blocks, fingers merged, into build/merged
 DRAWN := mux_core clock_coupling cml_latch
