@@ -73,8 +73,24 @@ def code_sources(name, value, width):
 
 
 def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver, trim_code=TRIM_CODE,
-         vectors=VECTORS, swing=0):
+         vectors=VECTORS, swing=0, ripple=None, analysis=None):
+    """The bench's deck. ripple adds a transient waveform to the named supply sources (vdd, vmux), and
+    analysis replaces the transient and its output block."""
     clock_p, clock_n = clock_pwl(stop, duty=CLOCK_DUTY)
+    ripple = ripple or {}
+    unknown = set(ripple) - {"vdd", "vmux"}
+    if unknown:
+        raise ValueError(f"no supply source {sorted(unknown)} to ripple")
+    supply = lambda name: f" {ripple[name]}" if name in ripple else ""
+    if analysis is None:
+        analysis = f""".save {' '.join(vectors)}
+.tran 10p {stop:.4e} 0 {solver['max_step']}
+.control
+set wr_singlescale
+option numdgt=12
+run
+wrdata muxdrv4.dat {' '.join(vectors)}
+.endc"""
     even, odd = reference[0::2], reference[1::2]
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEVELS)
     trim = " ".join(f"trim{bit}" for bit in range(5))
@@ -86,8 +102,8 @@ def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solv
 .include {channel_file}
 
 * supplies
-vdd vdd 0 {{vdd}}
-vmux vddmux 0 {{vdd}}
+vdd vdd 0 {{vdd}}{supply('vdd')}
+vmux vddmux 0 {{vdd}}{supply('vmux')}
 vpost vddpost 0 {{vdd}}
 vterm vterm 0 {{vdd}}
 iref vdd iref {IREF}
@@ -170,14 +186,7 @@ rfarp rxp vterm 50
 rfarn rxn vterm 50
 
 {solver['solver']}
-.save {' '.join(vectors)}
-.tran 10p {stop:.4e} 0 {solver['max_step']}
-.control
-set wr_singlescale
-option numdgt=12
-run
-wrdata muxdrv4.dat {' '.join(vectors)}
-.endc
+{analysis}
 .end
 """
 

@@ -229,3 +229,29 @@ def test_post_path_counts_lost_bits_and_refuses_garbage():
     post[500] = np.nan
     with pytest.raises(ValueError):
         muxdrv4.post_path(time, main, post, reference)
+
+
+def bench_deck(**options):
+    from lowstack.lanebench import SOLVERS
+
+    return muxdrv4.deck("header.spice", "cells.spice", "channel.sp", "channel", prbs7(16), 1.2, 6e-9, SOLVERS[0],
+                        **options)
+
+
+def test_ripple_reaches_only_the_named_supply():
+    lines = bench_deck(ripple={"vmux": "sin(1.2000 0.02 3.125e+08 0 0 0)"}).splitlines()
+    assert "vmux vddmux 0 {vdd} sin(1.2000 0.02 3.125e+08 0 0 0)" in lines
+    assert "vdd vdd 0 {vdd}" in lines
+    assert "vmux vddmux 0 {vdd}" in bench_deck().splitlines()
+
+
+def test_ripple_on_an_unknown_source_fails():
+    with pytest.raises(ValueError):
+        bench_deck(ripple={"vterm": "sin(1.2 0.02 1e9 0 0 0)"})
+
+
+def test_analysis_replaces_the_transient():
+    text = bench_deck(analysis=".control\nop\n.endc")
+    assert ".tran" not in text and "wrdata muxdrv4.dat" not in text
+    assert text.rstrip().endswith(".control\nop\n.endc\n.end")
+    assert ".tran 10p" in bench_deck()
