@@ -74,11 +74,11 @@ def code_sources(name, value, width):
 
 def deck(header, netlist, channel_file, channel_name, reference, vdd, stop, solver, trim_code=TRIM_CODE,
          vectors=VECTORS, swing=0, ripple=None, analysis=None):
-    """The bench's deck. ripple adds a transient waveform to the named supply sources (vdd, vmux), and
+    """The bench's deck. ripple adds a transient waveform to the named supply sources (vdd, vmux, vpost), and
     analysis replaces the transient and its output block."""
     clock_p, clock_n = clock_pwl(stop, duty=CLOCK_DUTY)
     ripple = ripple or {}
-    unknown = set(ripple) - {"vdd", "vmux"}
+    unknown = set(ripple) - {"vdd", "vmux", "vpost"}
     if unknown:
         raise ValueError(f"no supply source {sorted(unknown)} to ripple")
     supply = lambda name: f" {ripple[name]}" if name in ripple else ""
@@ -104,7 +104,7 @@ wrdata muxdrv4.dat {' '.join(vectors)}
 * supplies
 vdd vdd 0 {{vdd}}{supply('vdd')}
 vmux vddmux 0 {{vdd}}{supply('vmux')}
-vpost vddpost 0 {{vdd}}
+vpost vddpost 0 {{vdd}}{supply('vpost')}
 vterm vterm 0 {{vdd}}
 iref vdd iref {IREF}
 

@@ -14,7 +14,9 @@ from lowstack.lanebench import CLOCK_START, SOLVERS, UI, Stalled, average, run_n
 
 # Even held high and odd held low, so the pads toggle every UI once the clock runs. With the
 # clock sources at their mid-level, both multiplexer halves conduct equally and the pads sit at
-# the crossing, which is the operating point that .noise linearises about.
+# the crossing, which is the operating point that .noise linearises about. The servo, unclocked,
+# holds VBCK 30 to 60 mV above its running level, so this point carries more multiplexer current
+# at the crossing than the running bench; both levels are printed.
 SLEW_RUN_UI = 56
 SETTLE_UI = muxdrv4.SETTLE_UI
 SLEW_FRACTION = 0.1

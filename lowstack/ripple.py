@@ -11,14 +11,17 @@ from lowstack import muxdrv4, netcheck
 from lowstack.benchcommon import signoff_environment
 from lowstack.lanebench import CLOCK_START, SOLVERS, UI, Stalled, run_ngspice
 
-# 40 UI for the servo to settle, then 54 UI of PRBS7 at the pads
+# 40 UI for the servo to settle, then 54 UI of PRBS7 at the pads. The runs keep muxdrv4's 20 ps
+# step limit. With 4 ps, VDD's figures at tt fell from 2.64 to 2.41 ps pp (312.5 MHz) and from
+# 2.41 to 2.34 ps of split (1.25 GHz, 0 degrees), so these read high by up to a tenth.
 RUN_UI = 96
 SETTLE_UI = muxdrv4.SETTLE_UI
 END_MARGIN_UI = 2
 
 AMPLITUDE = 0.02
 RIPPLE_MVPP = 2 * AMPLITUDE * 1e3
-SUPPLIES = {"vdd": "vdd", "vddmux": "vmux"}
+# the bench feeds each multiplexer core from a source of its own; the lane's VDDMUX pin feeds both
+SUPPLIES = {"vdd": ("vdd",), "vddmux": ("vmux", "vpost")}
 LOW_HZ = 312.5e6
 HIGH_HZ = 1.25e9
 
@@ -163,9 +166,9 @@ def run(header, netlist, folder, vdd):
     reference = pad_crossings(*run_case(header, netlist, folder / "reference", vdd, None), *measured_window())
     figures = {"crossings": len(reference[0]), "bits": RUN_UI - SETTLE_UI - END_MARGIN_UI}
 
-    for supply, source in SUPPLIES.items():
+    for supply, sources in SUPPLIES.items():
         low = rippled_crossings(run_case(header, netlist, folder / f"{supply}_312m", vdd,
-                                         {source: ripple_wave(vdd, LOW_HZ, 0)}))
+                                         dict.fromkeys(sources, ripple_wave(vdd, LOW_HZ, 0))))
         swing = peak_to_peak(paired_shifts(reference, low)) * 1e12
         figures[f"{supply}_312m_pp_ps"] = swing
         figures[f"{supply}_312m_ps_per_mvpp"] = swing / RIPPLE_MVPP
@@ -173,7 +176,7 @@ def run(header, netlist, folder, vdd):
         splits = []
         for phase in HIGH_PHASES:
             high = rippled_crossings(run_case(header, netlist, folder / f"{supply}_1g25_{phase}", vdd,
-                                              {source: ripple_wave(vdd, HIGH_HZ, phase)}))
+                                              dict.fromkeys(sources, ripple_wave(vdd, HIGH_HZ, phase))))
             splits.append(even_odd_split(reference[0], paired_shifts(reference, high)) * 1e12)
             figures[f"{supply}_1g25_split_{phase}_ps"] = splits[-1]
         split = quadrature_amplitude(*splits)

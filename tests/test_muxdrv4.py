@@ -243,6 +243,9 @@ def test_ripple_reaches_only_the_named_supply():
     assert "vmux vddmux 0 {vdd} sin(1.2000 0.02 3.125e+08 0 0 0)" in lines
     assert "vdd vdd 0 {vdd}" in lines
     assert "vmux vddmux 0 {vdd}" in bench_deck().splitlines()
+    both = bench_deck(ripple=dict.fromkeys(("vmux", "vpost"), "sin(1.2000 0.02 1.25e+09 0 0 90)")).splitlines()
+    assert "vpost vddpost 0 {vdd} sin(1.2000 0.02 1.25e+09 0 0 90)" in both
+    assert "vdd vdd 0 {vdd}" in both
 
 
 def test_ripple_on_an_unknown_source_fails():
