@@ -4,7 +4,4 @@
 XDVDD VDD PAD VSS diodevdd_2kv  $ 28 fF at 1.0 V
 XDVSS VDD PAD VSS diodevss_2kv  $ 25 fF at 1.0 V
 
-* pad metal
-CPAD PAD VSS 147f  $ brings the pad to 200 fF at 1.0 V
-
 .ends pad
