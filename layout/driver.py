@@ -30,7 +30,7 @@ def driver():
 
     # gate columns beside the taps, outputs risers outside them
     gate_x = {"POSTIN_P": -edge - 1.3, "MAIN_P": -edge - 2.3, "POSTIN_N": edge + 1.3, "MAIN_N": edge + 2.3}
-    inner, outer = edge + 3.2, edge + 9.6
+    inner, outer = edge + 3.2, edge + 11.2
     riser = {"OUT_P": ((-inner - 6.0, -inner), (outer, outer + 6.0)),
              "OUT_N": ((-outer - 6.0, -outer), (inner, inner + 6.0))}
 
@@ -53,14 +53,14 @@ def driver():
         # drain bars at both ends of the fingers and the tail bar between them, so that no
         # 0.29 um Metal1 stripe carries more than the kit's 0.36 mA for stripes that narrow
         for side, net in ((-1, drains[units[1]]), (1, drains[units[-2]])):
-            for bottom, top in ((y, y + 1.3), (y + 2.7, y + 4.0)):
+            for bottom, top in ((y, y + 1.2), (y + 2.8, y + 4.0)):
                 block.box("Metal2", side * 0.25, bottom, -side * left, top, net)
                 block.box("Metal3", side * 0.25, bottom, -side * left, top, net)
 
             # Metal4 out to the riser, 4.8 um in all for the 8 mA of a main half
             reach = riser[net][0][0] if side < 0 else riser[net][1][1]
-            block.box("Metal4", side * 0.25, y - 1.0, reach, y + 1.3, net)
-            block.box("Metal4", side * 0.25, y + 2.7, reach, y + 5.2, net)
+            block.box("Metal4", side * 0.25, y - 1.1, reach, y + 1.2, net)
+            block.box("Metal4", side * 0.25, y + 2.8, reach, y + 5.3, net)
 
         # tail bar, 2.4 um over three metals for the 4 mA of a main half
         for metal in ("Metal2", "Metal3", "Metal4"):
