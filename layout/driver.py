@@ -7,10 +7,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from kit import Block, row, taps, unit_width, UNIT_GAP  # noqa: E402
 
-# Widths that carry the output current follow the maximum DC current densities at 105 C of
-# the SG13G2 Process Specification, section 2.15 (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
-# TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1, 0.3 mA a contact) and
-# section 2.8 for rppd (1.2 mA/um of width). A side carries 16 mA and a load 8 mA.
+# Widths that carry the output current follow the SG13G2 Process Specification, section 2.15
+# (Maximum Current Densities, 11 years at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
+# TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1, 0.3 mA a contact), and
+# section 2.8 (Rppd: 1.2 mA/um of width). A side carries 16 mA and a load 8 mA.
 
 LENGTH = 0.13
 FINGER = 4.0
@@ -28,7 +28,7 @@ def driver():
     main_half = half_width(18)
     edge = main_half + 1.11
 
-    # gate columns beside the taps, outputs risers outside them
+    # gate columns beside the taps, output risers outside them
     gate_x = {"POSTIN_P": -edge - 1.3, "MAIN_P": -edge - 2.3, "POSTIN_N": edge + 1.3, "MAIN_N": edge + 2.3}
     inner, outer = edge + 3.2, edge + 11.2
     riser = {"OUT_P": ((-inner - 6.0, -inner), (outer, outer + 6.0)),
@@ -131,9 +131,10 @@ def pad():
 
     # pad metal
     # An 80 um octagon down to Metal2 gives about 150 fF of wiring, which with the diodes'
-    # 53 fF at 1.0 V lands on the 200 fF that the channel model assumes. Metal1 would give
-    # about 250 fF and Metal3 about 110 fF. The pad stays 12 um above the diodes, as the
-    # kit's recommended pad-to-active space (Pad.d1R, 11.2 um) asks.
+    # 53 fF at 1.0 V lands on the 200 fF that the channel model assumes. By the area
+    # capacitances of Magic's rules, Metal1 would add about 90 fF and Metal3 take off about
+    # 30 fF. The pad stays 12 um above the diodes for the kit's recommended pad-to-active
+    # space (Pad.d1R, 11.2 um).
     centre = ESD_HEIGHT + 12.0 + 40.0
     block.pcell("bondpad", {"shape": "octagon", "diameter": "80u", "stack": "t", "bottomMetal": "2"}, 0.0, centre)
 
