@@ -55,6 +55,9 @@ set wr_vecnames
 foreach state 0 1
   alterparam data = $state
   reset
+  * the pad voltages tell the post script which side conducts
+  op
+  wrdata return_loss_op{$state}.txt v(txp) v(txn)
   sp dec 40 10meg 2.6g
   wrdata return_loss_data{$state}.txt s_1_1 s_1_2 s_2_1 s_2_2
 end

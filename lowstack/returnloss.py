@@ -1,4 +1,4 @@
-"""Output return loss of the driver, tail DAC and pads, read from the return_loss bench's S-parameters."""
+"""Output return loss and pad capacitance of the driver, tail DAC and pads, read from the return_loss bench's S-parameters."""
 
 import math
 import os
@@ -9,7 +9,12 @@ import numpy as np
 
 STATES = (0, 1)
 BAND = (10e6, 1.25e9)
+HIGH_BAND = (1.25e9, 2.5e9)
 PROBE = 2.5e9
+PAD_PROBE = 1.25e9
+Z0 = 50.0
+# a pad closer than this to the other one means that neither side is clearly cut off
+SIDE_SPLIT_V = 0.05
 COLUMNS = ["frequency", "s_1_1", "s_1_1", "s_1_2", "s_1_2", "s_2_1", "s_2_1", "s_2_2", "s_2_2"]
 
 
@@ -19,6 +24,38 @@ class MeasurementError(Exception):
 
 def data_path(folder, state):
     return Path(folder) / f"return_loss_data{state}.txt"
+
+
+def operating_point_path(folder, state):
+    return Path(folder) / f"return_loss_op{state}.txt"
+
+
+def read_pads(path):
+    """DC voltages of TXP and TXN from the operating point written before the sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasurementError(f"{path}: expected a header and one row")
+    header, row = lines
+    try:
+        values = dict(zip(header, (float(word) for word in row)))
+    except ValueError:
+        raise MeasurementError(f"{path}: unreadable row") from None
+    if "v(txp)" not in values or "v(txn)" not in values:
+        raise MeasurementError(f"{path}: no v(txp) and v(txn)")
+    pads = (values["v(txp)"], values["v(txn)"])
+    if not all(math.isfinite(value) for value in pads):
+        raise MeasurementError(f"{path}: non-finite pad voltage")
+    return pads
+
+
+def conducting_port(pads):
+    """Index of the pad that the conducting half pulls down, 0 for TXP and 1 for TXN."""
+    if abs(pads[0] - pads[1]) < SIDE_SPLIT_V:
+        raise MeasurementError(f"pads at {pads[0]:.3f} V and {pads[1]:.3f} V: no side is cut off")
+    return 0 if pads[0] < pads[1] else 1
 
 
 def read_sparams(path):
@@ -59,6 +96,18 @@ def db(values):
     return 20 * np.log10(np.maximum(np.abs(values), 1e-12))
 
 
+def pad_capacitance(frequency, matrix, port, target=PAD_PROBE):
+    """Capacitance at one pad, the other pad terminated in 50 ohm as in use.
+
+    The on-chip 50 ohm load and the pair's output conductance give the real part of the
+    port admittance, so taking the susceptance alone leaves them out.
+    """
+    gamma = matrix[:, port, port]
+    admittance = (1 - gamma) / (1 + gamma) / Z0
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    return at_frequency(frequency, capacitance, target)
+
+
 def in_band(frequency, low=BAND[0], high=BAND[1]):
     """Mask of the band, which the sweep must cover from end to end."""
     tolerance = 1e-6
@@ -77,27 +126,38 @@ def at_frequency(frequency, values, target):
     return float(np.interp(np.log(target), np.log(frequency), values))
 
 
-def state_figures(frequency, matrix):
+def band_worst(frequency, values, band):
+    inside = in_band(frequency, *band)
+    # the sweep's points need not fall on the band's ends, so the ends are interpolated too
+    return max(float(np.max(values[inside])), *(at_frequency(frequency, values, edge) for edge in band))
+
+
+def state_figures(frequency, matrix, on_port=None):
     sdd, scd = mixed_mode(matrix)
     sdd_db, scd_db = db(sdd), db(scd)
-    inside = in_band(frequency)
-    # the sweep's points need not fall on the band's ends, so the ends are interpolated too
-    worst = lambda values: max(float(np.max(values[inside])), *(at_frequency(frequency, values, edge) for edge in BAND))
-    return {
-        "sdd22_db": worst(sdd_db),
-        "scd22_db": worst(scd_db),
+    found = {
+        "sdd22_db": band_worst(frequency, sdd_db, BAND),
+        "scd22_db": band_worst(frequency, scd_db, BAND),
+        "sdd22_high_db": band_worst(frequency, sdd_db, HIGH_BAND),
+        "scd22_high_db": band_worst(frequency, scd_db, HIGH_BAND),
         "sdd22_2g5_db": at_frequency(frequency, sdd_db, PROBE),
     }
+    if on_port is not None:
+        found["pad_on_ff"] = 1e15 * pad_capacitance(frequency, matrix, on_port)
+        found["pad_off_ff"] = 1e15 * pad_capacitance(frequency, matrix, 1 - on_port)
+    return found
 
 
 def measure(folder):
     figures = {}
     per_state = []
     for state in STATES:
-        found = state_figures(*read_sparams(data_path(folder, state)))
+        on_port = conducting_port(read_pads(operating_point_path(folder, state)))
+        found = state_figures(*read_sparams(data_path(folder, state)), on_port=on_port)
         per_state.append(found)
         figures[f"sdd22_data{state}_db"] = found["sdd22_db"]
-    for name in ("sdd22_db", "scd22_db", "sdd22_2g5_db"):
+        figures[f"sdd22_high_data{state}_db"] = found["sdd22_high_db"]
+    for name in ("sdd22_db", "scd22_db", "sdd22_high_db", "scd22_high_db", "sdd22_2g5_db", "pad_on_ff", "pad_off_ff"):
         figures[name] = max(found[name] for found in per_state)
     return figures
 
