@@ -92,6 +92,57 @@ def deemphasis_db(time, value, ui=UI):
     return 20 * math.log10(np.mean(transition) / np.mean(settled)), float(np.mean(settled))
 
 
+def level_crossings(time, value, level, start, stop):
+    inside = (time >= start) & (time <= stop)
+    index = np.nonzero(inside)[0]
+    if len(index) < 2:
+        raise MeasurementError(f"too few samples between {start:.4g} s and {stop:.4g} s")
+    window = slice(index[0], index[-1] + 1)
+    return crossings(time[window], value[window] - level)
+
+
+def edge_times(time, value, ui=UI):
+    """Mean 20-80 % rise and fall time of the edges that leave a settled long run.
+
+    The 20 and 80 % levels lie between the settled levels of the long runs of either
+    polarity, so an offset of the differential output moves both levels with it.
+    """
+    edges = crossings(time, value)
+    if len(edges) < 3:
+        raise MeasurementError("fewer than three zero crossings")
+
+    half = WINDOW_UI * ui / 2
+    settled = {1.0: [], -1.0: []}
+    leaving_long_run = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        length = (stop - start) / ui
+        if abs(length - round(length)) > 0.25 or round(length) < 1:
+            raise MeasurementError(f"run of {length:.2f} UI at {start:.4g} s")
+        if round(length) < LONG_RUN_UI:
+            continue
+        polarity = 1.0 if window_mean(time, value, start, stop) > 0 else -1.0
+        settled[polarity].append(window_mean(time, value, stop - ui / 2 - half, stop - ui / 2 + half))
+        if stop != edges[-1]:
+            leaving_long_run.append((stop, polarity))
+    if not settled[1.0] or not settled[-1.0]:
+        raise MeasurementError("no long run of each polarity")
+
+    high, low = float(np.mean(settled[1.0])), float(np.mean(settled[-1.0]))
+    if high <= low:
+        raise MeasurementError("settled levels out of order")
+    low_level, high_level = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    times = {"rise": [], "fall": []}
+    for edge, polarity in leaving_long_run:
+        before = level_crossings(time, value, high_level if polarity > 0 else low_level, edge - ui / 2, edge)
+        after = level_crossings(time, value, low_level if polarity > 0 else high_level, edge, edge + ui / 2)
+        if len(before) == 0 or len(after) == 0:
+            raise MeasurementError(f"edge at {edge:.4g} s does not pass 20 and 80 % within half a UI")
+        times["fall" if polarity > 0 else "rise"].append(after[0] - before[-1])
+    if not times["rise"] or not times["fall"]:
+        raise MeasurementError("no rising and falling edge after a long run")
+    return float(np.mean(times["rise"])), float(np.mean(times["fall"]))
+
+
 def summarize(values):
     """Figures over the codes, in code order."""
     values = list(values)
@@ -116,9 +167,16 @@ def measure(folder):
         settled.append(level)
     figures = summarize(values)
     figures["launch_swing_mvppd"] = 2e3 * settled[0]
+    rise, fall = edge_times(*read_waveform(waveform_path(folder, 0)))
+    figures["launch_rise_ps"] = 1e12 * rise
+    figures["launch_fall_ps"] = 1e12 * fall
 
-    off_db, half = deemphasis_db(*read_waveform(half_swing_path(folder)))
+    half_waveform = read_waveform(half_swing_path(folder))
+    off_db, half = deemphasis_db(*half_waveform)
+    rise, fall = edge_times(*half_waveform)
     figures["launch_swing_half_mvppd"] = 2e3 * half
+    figures["launch_rise_half_ps"] = 1e12 * rise
+    figures["launch_fall_half_ps"] = 1e12 * fall
     figures["half_swing_ratio"] = half / settled[0]
     figures["deemph_off_half_swing_db"] = abs(off_db)
     for code, db in zip(CODES, values):

@@ -145,6 +145,68 @@ def test_half_swing_larger_than_full_reads_above_one(tmp_path, capsys):
     assert printed["half_swing_ratio"] == pytest.approx(1.25, abs=1e-4)
 
 
+# launch edges
+
+def edges(bits=PATTERN, rise=100e-12, fall=50e-12, high=0.4, low=-0.4, ui=deemphasis.UI):
+    """Linear edges centred on the bit boundaries, 0-100 % in the given times."""
+    levels = [high if bit == "1" else low for bit in bits]
+    corners_time, corners_level = [0.0], [levels[0]]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            span = rise if levels[n] > levels[n - 1] else fall
+            corners_time += [n * ui - span / 2, n * ui + span / 2]
+            corners_level += [levels[n - 1], levels[n]]
+    corners_time.append(len(levels) * ui)
+    corners_level.append(levels[-1])
+    time = np.arange(0.0, corners_time[-1], STEP)
+    return time, np.interp(time, corners_time, corners_level)
+
+
+def test_edge_times_known_answer():
+    rise, fall = deemphasis.edge_times(*edges())
+    assert rise == pytest.approx(60e-12, abs=0.5e-12)
+    assert fall == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_edge_times_keep_rise_and_fall_apart():
+    rise, fall = deemphasis.edge_times(*edges(rise=40e-12, fall=120e-12))
+    assert rise == pytest.approx(24e-12, abs=0.5e-12)
+    assert fall == pytest.approx(72e-12, abs=0.5e-12)
+
+
+def test_edge_times_follow_an_offset():
+    rise, fall = deemphasis.edge_times(*edges(high=0.5, low=-0.3))
+    assert rise == pytest.approx(60e-12, abs=0.5e-12)
+    assert fall == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_edge_times_of_an_inverted_output_swap():
+    time, value = edges()
+    rise, fall = deemphasis.edge_times(time, -value)
+    assert rise == pytest.approx(30e-12, abs=0.5e-12)
+    assert fall == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_edge_times_read_at_each_swing(tmp_path, capsys):
+    write_codes(tmp_path, transform=lambda code: edges() if code == 0 else waveform(code))
+    write(deemphasis.half_swing_path(tmp_path), *edges(rise=80e-12, fall=90e-12, high=0.2, low=-0.2))
+    printed = printed_figures(tmp_path, capsys)
+    assert printed["launch_rise_ps"] == pytest.approx(60, abs=0.5)
+    assert printed["launch_fall_ps"] == pytest.approx(30, abs=0.5)
+    assert printed["launch_rise_half_ps"] == pytest.approx(48, abs=0.5)
+    assert printed["launch_fall_half_ps"] == pytest.approx(54, abs=0.5)
+
+
+def test_edge_without_a_long_run_fails():
+    with pytest.raises(MeasurementError):
+        deemphasis.edge_times(*edges(bits="0101010101"))
+
+
+def test_edge_slower_than_half_a_ui_fails():
+    with pytest.raises(MeasurementError):
+        deemphasis.edge_times(*edges(rise=700e-12))
+
+
 def test_missing_half_swing_fails(tmp_path):
     write_codes(tmp_path)
     deemphasis.half_swing_path(tmp_path).unlink()
