@@ -64,6 +64,8 @@ check: $(SETUP) extract
 figures: $(SETUP) layout
 	$(PYTHON) -m lowstack.figures channel
 	$(PYTHON) -m lowstack.figures layout
+	$(SIGNOFF) sim signoff/lane.toml return_loss --corner tt
+	$(PYTHON) -m lowstack.figures return_loss
 
 clean:
 	rm -rf build
