@@ -35,7 +35,7 @@ DATA_DELAY = CLOCK_DUTY * PERIOD + 250e-12
 DATA_SOURCE_OHM = 300
 
 VECTORS = ["v(rxp)", "v(rxn)", "v(dmain_p)", "v(dmain_n)", "i(vmux)", "i(vpost)", "v(xmux_main.src0)",
-           "v(xmux_main.src1)", "i(vdd)", "v(dpost_p)", "v(dpost_n)"]
+           "v(xmux_main.src1)", "i(vdd)", "v(dpost_p)", "v(dpost_n)", "v(txp)", "v(txn)"]
 
 # An extracted core has its devices renumbered, so its clock devices can be probed only on the schematic.
 CLOCK_PROBES = ["@n.xmux_main.xck0.nsg13_lv_nmos[ids]", "@n.xmux_main.xck1.nsg13_lv_nmos[ids]"]
@@ -274,7 +274,7 @@ def measure(folder, probes=()):
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
     if values.shape[1] != len(VECTORS) + len(probes):
         raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS) + len(probes)} expected")
-    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, supply, dpost_p, dpost_n = values.T[:len(VECTORS)]
+    rxp, rxn, dmain_p, dmain_n, mux, post, source0, source1, supply, dpost_p, dpost_n, txp, txn = values.T[:len(VECTORS)]
     far = rxp - rxn
 
     span = pulse_span(make_channel(LOSS_DB))
@@ -300,6 +300,10 @@ def measure(folder, probes=()):
     post_edges = edge_figures(time, dpost_p - dpost_n, start)
     figures["post_mux_edge_ps"] = post_edges["mux_edge_ps"]
     figures["post_mux_swing_mvppd"] = post_edges["mux_swing_mvppd"]
+    pad_rises, pad_falls, _ = edge_times(time, txp - txn, start)
+    figures["pad_rise_ps"] = float(np.mean(pad_rises)) * 1e12
+    figures["pad_fall_ps"] = float(np.mean(pad_falls)) * 1e12
+    figures["pad_edge_ps"] = float(max(pad_rises.max(), pad_falls.max())) * 1e12
     figures["clock_vds_min_v"] = float(min(source0[settled].min(), source1[settled].min()))
     if probes:
         clock0, clock1 = values.T[len(VECTORS):]
