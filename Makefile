@@ -22,7 +22,7 @@ layout:
 	done
 
 # extracted netlists of the drawn blocks, fingers merged, into build/merged
-DRAWN := mux_core clock_coupling cml_latch
+DRAWN := mux_core clock_coupling cml_latch tail_dac
 extract: $(SETUP) layout
 	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
 	$(PYTHON) -m lowstack.fingers build/extracted build/merged $(DRAWN)
