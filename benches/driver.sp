@@ -79,17 +79,19 @@ set wr_singlescale
 set wr_vecnames
 
 * static headroom of the tails at codes 0 and 31, one input pair fully on
-* Both tails use the same half unit on VBT, so one saturation voltage serves both.
+* Both tails use the same half unit on VBT, so one saturation voltage serves both. It is read
+* from the bias cell's reference, four such half units at the same gate voltage, because the
+* drawn DAC's devices lose their schematic names in extraction.
 op
-let tail_main_static_margin_mv = 1e3 * (v(tail_main) - @n.xdac.xfixa.nsg13_lv_nmos[vdss])
+let tail_main_static_margin_mv = 1e3 * (v(tail_main) - @n.xbias.xtref.nsg13_lv_nmos[vdss])
 echo tail_main_static_margin_mv = $&tail_main_static_margin_mv
 alterparam code = 31
 reset
 op
-let tail_post_static_margin_mv = 1e3 * (v(tail_post) - @n.xdac.xfixa.nsg13_lv_nmos[vdss])
+let tail_post_static_margin_mv = 1e3 * (v(tail_post) - @n.xbias.xtref.nsg13_lv_nmos[vdss])
 echo tail_post_static_margin_mv = $&tail_post_static_margin_mv
 setplot const
-let source_vdsat = @n.xdac.xfixa.nsg13_lv_nmos[vdss]
+let source_vdsat = @n.xbias.xtref.nsg13_lv_nmos[vdss]
 echo source_vdsat_v = $&source_vdsat
 
 let tail_main_min = 10
