@@ -29,7 +29,7 @@ ROW_PAIRS = [
      "FIXA": 11, "FIXB": 11, "FIX": 1},
 ]
 
-# gate nets and drains of each unit kind, in slot pairs (row r, row 5 - r)
+# gate line and drain of each unit kind
 def unit_nets(kind):
     if kind in ("FIXA", "FIXB"):
         return ("VBT" if kind == "FIXA" else "GATE_FIXB"), "TAIL_MAIN"
@@ -248,7 +248,6 @@ def tail_dac():
     tap_x = pmos_x - 2.0
     well_left = tap_x - 0.5
     control_x = {net: tap_x - 1.5 - (len(CONTROL) - 1 - index) * 0.9 for index, net in enumerate(CONTROL)}
-    control_span = {net: [] for net in CONTROL}
 
     bands = [bit_band(bit) for bit in range(5)] + [[("VBT", "GATE_FIXB", "SWING_B", "SWING", 6.0)]]
     y = bottom + 2.0
