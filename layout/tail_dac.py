@@ -203,8 +203,8 @@ def tail_dac():
 
     # tail and ground columns over the array
     # Per half unit 0.1 mA, so TAIL_MAIN carries 16 mA and TAIL_POST up to 6.2 mA. Metal2 to Metal5
-    # carry 2 mA/um and each via 0.4 mA (process specification, section 2.15, maximum current
-    # densities), so eight columns of each share the current: 1.2 um and at least 5 vias for 2 mA.
+    # carry 2 mA/um and each via 0.4 mA (SG13G2 Process Specification, section 2.15, Maximum Current
+    # Densities, at 105 C), so eight columns of each share the current: 1.2 um and at least 5 vias for 2 mA.
     groups = 8
     span = array_right - array_left
     main_bus = (top + 5.0, top + 13.5)
