@@ -207,16 +207,17 @@ def tail_dac():
     # Densities, at 105 C), so eight columns of each share the current: 1.2 um and at least 5 vias for 2 mA.
     groups = 8
     span = array_right - array_left
-    main_bus = (top + 5.0, top + 13.5)
+    main_bus = (top + 5.0, top + 15.0)
     post_bus = (top + 0.5, top + 4.0)
-    ground_bus = (bottom - 9.3, bottom - 0.8)
+    ground_bus = (bottom - 10.8, bottom - 0.8)
     for index in range(groups):
         centre = round(array_left + (index + 0.5) * span / groups, 2)
         block.box("Metal3", centre - 2.1, ground_bus[0], centre - 0.9, top, "VSS")
         block.box("Metal3", centre - 0.6, bars[0] + 1.65, centre + 0.6, main_bus[1], "TAIL_MAIN")
         block.box("Metal3", centre + 0.9, bars[0] + 3.2, centre + 1.7, post_bus[1], "TAIL_POST")
 
-    # TAIL_MAIN leaves on 8.5 um of Metal4 (17 mA), TAIL_POST on 3.5 um (7 mA)
+    # TAIL_MAIN leaves on 10 um of Metal4 (20 mA, above the 17.9 mA of code 0 at ff_cold), TAIL_POST on
+    # 3.5 um (7 mA), and the ground bus below is 10 um of Metal3
     block.box("Metal4", array_left, main_bus[0], array_right, main_bus[1], "TAIL_MAIN")
     block.box("Metal4", array_left, post_bus[0], array_right, post_bus[1], "TAIL_POST")
 
