@@ -221,3 +221,27 @@ No transient progress from the lane under signoff
 
 Model too strong at ss_hot on the 20 dB channel (open)
    At ss_hot the 20 dB lane's eye is 0.70 UI and 61.6 mV against the model's 0.83 UI and 84.2 mV (lane20 in a development run, extracted blocks), an 18.3 % width difference against the specification's 20 %, while tt, ss_cold and ff_cold agree within 4 %. The lane's bit-centre samples follow the model's gain (0.989) but leave 5.4 mV rms of residual against 2.2 to 2.7 mV at the other corners, and the pad crossings spread more (0.085 against 0.068 UI peak-to-peak). The likely cause is data-dependent drive into the driver, which steps held over four periods cannot show. Isolated-bit pulses in the step deck would be the next step.
+
+Pad too close to its diodes
+   The first pad cell failed the kit's recommended pad-to-active space (Pad.d1R, 11.2 um) in four places, because the pad metal sat 5 um above the ESD diodes. The pad now sits 12 um above them.
+
+Clock buffer dummy stubs notched Metal1
+   The first clock buffer layout had 28 Metal1 notches under 0.18 um (M1.b) at the tail rows' dummies, where each dummy's gate stub ran 0.6 um into the row beside Via1 pads 5 nm wider than the stub. The stubs now end at the row's edge, since each dummy's middle stripe already ties it to ground.
+
+Tail DAC far from its substrate ties
+   The first tail DAC array, 96 um wide with ties only at its sides, gave 115 latch-up spacing errors (LU.b). Two mirrored ptap columns now run inside the array, so that no source is 20 um from a tie. Its TAIL_MAIN exit was at first 8.5 um of Metal4, rated 17 mA, against the 17.9 mA that code 0 draws at ff_cold, and it is now 10 um, as is the ground bus.
+
+Driver bench voided by the drawn DAC
+   The driver bench read the tail's saturation voltage from a device inside the tail DAC, which the extracted DAC renames, so ngspice voided the run. It now reads the bias cell's reference device, four half units of the same shape at the same gate voltage (0.2007 V for both at tt, schematic).
+
+Swapped-bits fault missed once the DAC was drawn
+   The fault ``tail_dac_swapped_bits`` patched only the DAC's schematic, while the driver bench simulates the extracted DAC, so the patch would have left the bench unchanged. The patch now swaps the same two gate lines in ``layout/tail_dac.py`` as well, and the fault rebuilds with ``make extract``. On a patched copy the driver bench at tt gave ``driver_deemphasis_monotonic`` -1.95 dB.
+
+Pad edges from the driver bench too fast
+   The driver bench's 60 ps ramps through 170 ohm give a 62 ps 20-80 % edge at the driver's input, where the multiplexer gives about 104 ps, so the pad edges read 45 ps against 67 to 86 ps with the real multiplexer. The launch edges are taken from muxdrv4, which drives the driver from the multiplexers.
+
+Noise analysis without an ac source
+   The first device-noise run stopped with "ac input not found" (at first reported as a convergence failure), because no source in the deck had an ac value. The noise deck now gives the clock source an ac magnitude of 1, and only the output noise is read.
+
+Ripple on VDDMUX reached one multiplexer
+   The first ripple run put the VDDMUX sine on the main multiplexer's supply alone, while the post multiplexer has a supply source of its own in muxdrv4. In the lane one VDDMUX pin feeds both, so the ripple now goes on both sources.
