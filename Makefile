@@ -61,7 +61,7 @@ check: $(SETUP) extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-figures: $(SETUP) layout
+figures: $(SETUP) extract
 	$(PYTHON) -m lowstack.figures channel
 	$(PYTHON) -m lowstack.figures layout
 	$(SIGNOFF) sim signoff/lane.toml return_loss --corner tt

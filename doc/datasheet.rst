@@ -25,7 +25,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
      - 100 uA reference current
    * - CKIN_P, CKIN_N
      - in
-     - 1.25 GHz half-rate clock through 50 ohm, 45/55 to 55/45 duty
+     - 1.25 GHz half-rate clock, 45/55 to 55/45 duty, DC-coupled from a 2 x 50 ohm source into 50 ohm a side to a centre tap that has only a capacitor to ground. Common mode 0.7 to 1.2 V and open-circuit amplitude 0.5 to 0.6 Vpp a side (see Clock input range)
    * - D[7:0]
      - in
      - CMOS data, captured on the rising edge of CK312, D[0] first on the line
@@ -55,12 +55,12 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
      - high when the limited pad voltage TXP - TXN, averaged by the detector, is above zero at the last DCD_CLK rising edge; with 8'h55 on D it means that the even UI is the longer
    * - TXP, TXN
      - out
-     - pads
+     - pads, about 203 fF each at 1.0 V (ESD diodes and pad metal, extracted), for a DC-coupled 100 ohm far end (see Transmitter output)
 
 Specification
 -------------
 
-Every row that signoff holds in ``signoff/lane.toml``, the specification's and the project's own, with its figure at each corner from the clean-clone CI run on commit f78c4f3 (``.ci/run``, SIGNOFF PASS on lane and on mux) on an otherwise idle machine. Each row is met. For a row with mismatch samples the worst sample is given. Extracted means that the multiplexer cores, coupling networks and CML latches were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
+Every row that signoff holds in ``signoff/lane.toml``, the specification's and the project's own, with its figure at each corner from the clean-clone CI run on commit CIRUN (``.ci/run``, SIGNOFF PASS on lane, mux and output) on an otherwise idle machine. Each row is met. For a row with mismatch samples the worst sample is given. Extracted means that the seven drawn blocks (multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads) were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
 
 .. list-table::
    :header-rows: 1
@@ -117,55 +117,55 @@ Every row that signoff holds in ``signoff/lane.toml``, the specification's and t
    * - ``lane_14db_eye_width``
      - at least 0.5 UI
      -
-     - 0.7896
-     - 0.8406
+     - 0.7914
+     - 0.8404
      -
      - extracted
    * - ``lane_14db_eye_height``
      - at least 40 mV
      -
-     - 139.0
-     - 166.2
+     - 139.6
+     - 167.6
      -
      - extracted
    * - ``muxdrv_4db_eye_height``
      - at least 200 mV
-     - 534.2
-     - 489.8
-     - 511.2
-     - 562.8
+     - 534.4
+     - 489.9
+     - 510.5
+     - 562.4
      - extracted
    * - ``driver_deemphasis_range``
      - at least 7 dB
-     - 12.68
-     - 12.54
-     - 12.59
-     - 12.70
-     - schematic
+     - 12.69
+     - 12.56
+     - 12.62
+     - 12.71
+     - extracted
    * - ``driver_deemphasis_step``
      - at most 1 dB
-     - 0.8292
-     - 0.793
-     - 0.8157
-     - 0.8359
-     - schematic
+     - 0.8328
+     - 0.7927
+     - 0.8202
+     - 0.8389
+     - extracted
    * - ``driver_deemphasis_off``
      - at most 0.2 dB
-     - 0.041
-     - 0.0203
-     - 0.017
-     - 0.058
-     - schematic
+     - 0.0296
+     - 0.0212
+     - 0.0156
+     - 0.0393
+     - extracted
    * - ``driver_deemphasis_monotonic``
      - at least 0.1 dB
-     - 0.2466
-     - 0.2554
-     - 0.2505
-     - 0.2441
-     - schematic
+     - 0.2433
+     - 0.2522
+     - 0.2499
+     - 0.2449
+     - extracted
    * - ``dcc_even_odd_mismatch``
      - at most 0.03 UI
-     - 0.01254 (worst of 12)
+     - 0.01096 (worst of 12)
      -
      -
      -
@@ -173,16 +173,16 @@ Every row that signoff holds in ``signoff/lane.toml``, the specification's and t
    * - ``model_14db_tj_width``
      - at least 0.3 UI
      -
-     - 0.6918
-     - 0.7098
+     - 0.6878
+     - 0.714
      -
      - model
    * - ``model_agreement_14db``
      - at most 20 %
-     - 0.5164
-     - 5.997
-     - 1.077
-     - 0.894
+     - 0.06783
+     - 5.271
+     - 0.4227
+     - 2.186
      - extracted
    * - ``logic_failures``
      - at most 0 cases
@@ -264,66 +264,66 @@ Every row that signoff holds in ``signoff/lane.toml``, the specification's and t
    * - ``lane_20db_eye_width``
      - at least 0.5 UI
      -
-     - 0.67
-     - 0.802
+     - 0.6697
+     - 0.8015
      -
      - extracted
    * - ``lane_20db_eye_height``
      - at least 40 mV
      -
-     - 55.73
-     - 76.38
+     - 55.85
+     - 77.04
      -
      - extracted
    * - ``model_20db_tj_width``
      - at least 0.3 UI
      -
-     - 0.5418
-     - 0.5968
+     - 0.5488
+     - 0.6021
      -
      - model
    * - ``model_agreement_20db``
      - at most 20 %
-     - 3.69
-     - 16.51
-     - 0.08762
-     - 4.935
+     - 2.9
+     - 15.83
+     - 0.8948
+     - 6.805
      - extracted
    * - ``driver_deemphasis_reach``
      - at least 12 dB
-     - 12.68
-     - 12.54
-     - 12.59
-     - 12.70
-     - schematic
+     - 12.69
+     - 12.56
+     - 12.62
+     - 12.71
+     - extracted
    * - ``muxdrv_4db_half_swing_eye_height``
      - at least 200 mV
-     - 287.8
-     - 283.4
+     - 287.5
+     - 283.3
      - 275.2
-     - 300.9
+     - 300.6
      - extracted
    * - ``lane_4db_power``
      - at most 30 mW
-     - 29.72
+     - 29.71
      -
      -
      -
      - extracted
    * - ``tx_return_loss``
      - at most -15 dB
-     - -20.98
-     - -20.35
-     - -20.68
-     - -19.10
-     - schematic
+     - -18.89
+     - -18.26
+     - -18.51
+     - -17.95
+     - extracted
    * - ``tx_launch_swing``
      - at least 750 mV
-     - 816.6
-     - 801.1
-     - 774.1
-     - 851.6
-     - schematic
+     - 815.8
+     - 800.6
+     - 773.2
+     - 850.6
+     - extracted
    * - ``lane_power`` (stretch)
      - at most 100 mW
      - 35.46
@@ -333,24 +333,24 @@ Every row that signoff holds in ``signoff/lane.toml``, the specification's and t
      - extracted
    * - ``model_4db_dj`` (stretch)
      - at most 0.08 UI
-     - 0.03905
-     - 0.04622
-     - 0.03804
-     - 0.03765
+     - 0.04042
+     - 0.0456
+     - 0.03696
+     - 0.03856
      - model
    * - ``coupling_clock_loss`` (stretch)
      -  dB
-     - 1.014
-     - 0.8971
-     - 0.9277
-     - 1.146
+     - 1.017
+     - 0.8987
+     - 0.928
+     - 1.138
      - model
    * - ``coupling_edge_cost`` (stretch)
      -  ps
-     - 9.199
-     - 9.922
-     - 10.84
-     - 8.038
+     - 9.885
+     - 10.52
+     - 11.75
+     - 8.849
      - model
    * - ``margin_setup``
      - at least 150 ps
@@ -397,29 +397,120 @@ Every row that signoff holds in ``signoff/lane.toml``, the specification's and t
    * - ``muxdrv_4db_post_delay``
      - at least 0.75 and at most 1.25 UI
      - 0.9688
-     - 0.9375
      - 0.9688
-     - 0.9375
+     - 0.9688
+     - 0.9688
      - extracted
    * - ``post_step_vbn``
      - at most 2 mV
-     - 0.1474
-     - 0.25
-     - 0.1968
-     - 0.09647
+     - 0.09234
+     - 0.1749
+     - 0.1223
+     - 0.05729
      - extracted
    * - ``post_step_clock_swing``
      - at most 2 %
-     - 0.0495
-     - 0.1165
-     - 0.1299
-     - 0.03381
+     - 0.04844
+     - 0.06695
+     - 0.07401
+     - 0.0383
+     - extracted
+   * - ``ripple_vdd_312m``
+     - at most 0.1 ps/mVpp
+     - 0.07089
+     -
+     - 0.07587
+     -
+     - extracted
+   * - ``ripple_vddmux_312m``
+     - at most 0.05 ps/mVpp
+     - 0.01718
+     -
+     - 0.01217
+     -
+     - extracted
+   * - ``ripple_vdd_1g25``
+     - at most 0.1 ps/mVpp
+     - 0.06505
+     -
+     - 0.07111
+     -
+     - extracted
+   * - ``ripple_vddmux_1g25``
+     - at most 0.05 ps/mVpp
+     - 0.006981
+     -
+     - 0.008209
+     -
+     - extracted
+   * - ``noise_jitter``
+     - at most 0.3 ps
+     - 0.1193
+     - 0.1182
+     - 0.1199
+     - 0.1083
+     - extracted
+   * - ``tx_return_loss_high``
+     - at most -10 dB
+     - -12.94
+     - -12.52
+     - -12.71
+     - -12.94
+     - extracted
+   * - ``tx_mode_conversion``
+     - at most -24 dB
+     - -33.05
+     - -31.00
+     - -33.44
+     - -32.54
+     - extracted
+   * - ``tx_mode_conversion_high``
+     - at most -20 dB
+     - -27.87
+     - -26.70
+     - -27.87
+     - -27.60
+     - extracted
+   * - ``tx_common_mode_tied``
+     - at least 0.88 and at most 1.1 V
+     - 0.9967
+     - 0.94
+     - 0.9485
+     - 1.048
+     - extracted
+   * - ``tx_common_mode_floating``
+     - at least 0.67 and at most 0.92 V
+     - 0.7982
+     - 0.7288
+     - 0.7453
+     - 0.8616
+     - extracted
+   * - ``tx_ac_common_mode_tied``
+     - at most 80 mV
+     - 55.73
+     - 51.50
+     - 67.60
+     - 57.10
+     - extracted
+   * - ``tx_ac_common_mode_floating``
+     - at most 120 mV
+     - 73.68
+     - 70.94
+     - 94.68
+     - 73.40
+     - extracted
+   * - ``tx_main_pair_saturation``
+     - at least 50 mV
+     - 136.7
+     - 170.1
+     - 230.1
+     - 98.41
      - extracted
 
 Modes
 -----
 
-Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 31, and short mode half the swing (SWING 1, about 430 mVppd) with codes 0 to 7. The figures come from the lane benches in the clean-clone CI run on commit f78c4f3, transistor lane with the drawn blocks extracted, at the codes that the RTL found on the model of the same corner with a 45/55 clock. lane4 runs at tt in CI; the other corners of short mode come from development runs of lane4 before the post latches moved to their own tail line (``signoff sim signoff/lane.toml lane4 --corner C``). ``doc/figures/eye_lane20_ss_hot.png`` shows the 20 dB eye at ss_hot.
+Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 31, and short mode half the swing (SWING 1, about 430 mVppd) with codes 0 to 7. The figures come from the lane benches in the clean-clone CI run on commit CIRUN, transistor lane with the seven drawn blocks extracted, at the codes that the RTL found on the model of the same corner with a 45/55 clock. lane4 runs at tt in CI; the other corners of short mode come from development runs of lane4 with the output stage and clock buffer schematic and before the post latches moved to their own tail line (``signoff sim signoff/lane.toml lane4 --corner C``). ``doc/figures/eye_lane20_ss_hot.png`` shows the 20 dB eye at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +525,8 @@ Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 
      - tt
      - 25, 3
      - 0 in 203
-     - 0.947 UI, 284 mV
-     - 29.72 mW (11.9 pJ a bit)
+     - 0.951 UI, 284 mV
+     - 29.71 mW (11.9 pJ a bit)
    * - short, 4 dB
      - ss_hot, ss_cold, ff_cold (development runs)
      - 26, 3; 26, 3; 25, 3
@@ -446,55 +537,55 @@ Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 
      - tt
      - 25, 23
      - 0 in 190
-     - 0.845 UI, 171 mV
+     - 0.842 UI, 172 mV
      - 35.46 mW (14.2 pJ a bit)
    * - long, 14 dB
      - ss_hot
      - 26, 23
      - 0 in 190
-     - 0.790 UI, 139 mV
-     - 31.11 mW
+     - 0.791 UI, 140 mV
+     - 31.10 mW
    * - long, 14 dB
      - ss_cold
      - 26, 23
      - 0 in 190
-     - 0.841 UI, 166 mV
+     - 0.840 UI, 168 mV
      - 30.29 mW
    * - long, 14 dB
      - ff_cold
      - 25, 23
      - 0 in 190
-     - 0.852 UI, 184 mV
+     - 0.854 UI, 185 mV
      - 40.73 mW
    * - long, 20 dB
      - tt
-     - 25, 29
+     - 25, 28
      - 0 in 182
-     - 0.820 UI, 80.6 mV
+     - 0.809 UI, 78.6 mV
      - 35.84 mW (14.3 pJ a bit)
    * - long, 20 dB
      - ss_hot
      - 26, 28
      - 0 in 182
-     - 0.670 UI, 55.7 mV
-     - 31.44 mW
+     - 0.670 UI, 55.9 mV
+     - 31.43 mW
    * - long, 20 dB
      - ss_cold
      - 26, 28
      - 0 in 182
-     - 0.802 UI, 76.4 mV
-     - 30.62 mW
+     - 0.802 UI, 77.0 mV
+     - 30.61 mW
    * - long, 20 dB
      - ff_cold
      - 25, 28
      - 0 in 182
-     - 0.826 UI, 85.1 mV
+     - 0.829 UI, 85.9 mV
      - 41.17 mW
 
 Power and energy
 ----------------
 
-The lane's power counts VDD, VDDMUX and IREF. The far end returns its termination current to a supply of its own, so only the on-chip loads' share of the driver tail (about 52 % on the 4 dB channel) is drawn from VDD. In short mode the lane draws 29.72 mW at tt, 11.9 pJ a bit, and in long mode 35.46 mW on 14 dB, 14.2 pJ a bit (CI run on f78c4f3, extracted). Against the first lane's 35.3 mW on 4 dB, half swing saves about 4.7 mW (muxdrv4 at tt), the detector's tails, off outside the duty loop, 0.8 mW (detector bench), and the two post latches at two thirds of the unit current 0.3 mW (lane4 before and after), while the tail DAC's own bias branch costs about 0.6 mW (from its netlist). The block currents below predate the modes and are kept for the split they show.
+The lane's power counts VDD, VDDMUX and IREF. The far end returns its termination current to a supply of its own, so only the on-chip loads' share of the driver tail (about 52 % on the 4 dB channel) is drawn from VDD. In short mode the lane draws 29.71 mW at tt, 11.9 pJ a bit, and in long mode 35.46 mW on 14 dB, 14.2 pJ a bit (CI run on CIRUN, seven blocks extracted). Against the first lane's 35.3 mW on 4 dB, half swing saves about 4.7 mW (muxdrv4 at tt), the detector's tails, off outside the duty loop, 0.8 mW (detector bench), and the two post latches at two thirds of the unit current 0.3 mW (lane4 before and after), while the tail DAC's own bias branch costs about 0.6 mW (from its netlist). The block currents below predate the modes and are kept for the split they show.
 
 .. list-table::
    :header-rows: 1
@@ -659,6 +750,85 @@ Schematic, tt, 45/55 input clock, TRIM code 16, from one run of ``benches/clock_
      - ``benches/clock_mux.sp``
 
 The coupling network's cost in clock amplitude and edge at every corner is printed by the model bench (``coupling_loss_db`` and ``coupling_edge_ps``, in the link model section below). The multiplexer current over the corners, with VBCK from the replica servo, is given with the muxdrv4 bench in the README.
+
+Clock buffer and clock input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock buffer is drawn (``layout/clock_buffer.py``). Its row in ``signoff/output.toml`` (``benches/clock_buffer.sp``) drives the buffer's real load: both coupling networks into multiplexer cores, the seven retimer latches, the divider and the lane's 75 fF wire estimate on each of CK_P and CK_N. The source is DC-coupled, 2 x 50 ohm, at 1.25 GHz with 60 ps 10-90 % edges, 0.9 V common mode and 0.6 Vpp open-circuit amplitude a side. The buffer, coupling networks, latches and multiplexer cores are extracted, and the bias, divider and retimer's other parts are schematic (``signoff run signoff/output.toml``, SIGNOFF PASS, on the commit of the clean-clone CI run below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - CK swing, smaller side (row ``clock_buffer_swing``, at least 500 mV)
+     - 522 mV
+     - 542 mV
+     - 530 mV
+     - 501 mV
+   * - CK swing, differential
+     - 1042 mVppd
+     - 1082 mVppd
+     - 1056 mVppd
+     - 1000 mVppd
+   * - Slowest 20-80 % edge at CK_P or CK_N
+     - 91.6 ps
+     - 96.3 ps
+     - 93.1 ps
+     - 88.2 ps
+   * - Buffer current
+     - 6.79 mA
+     - 6.50 mA
+     - 6.25 mA
+     - 7.09 mA
+
+The 500 mV limit is the clock swing on which the CML latch's clock-to-Q and the multiplexer's swing rows of ``signoff/mux.toml`` are met. At ff_cold the buffer clears it by 0.6 mV. The schematic buffer at tt gave 524.6 mV and 91.8 ps, so the drawn block costs about 2.6 mV of swing.
+
+The input range was found with the same bench by changing one parameter at a time from the nominal input (``signoff sim signoff/output.toml clock_buffer --corner C --at cm=...`` or ``--at amp=...``, extracted buffer). The termination's centre tap has only a capacitor to ground, so the input common mode is the source's own, and an AC-coupled source would leave the inputs without a DC level. The range below keeps the CK swing within 5 % of its nominal value at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Common mode 0.6 V (swing, share of nominal)
+     - 501 mV, 96 %
+     - 500 mV, 92 %
+     - 504 mV, 95 %
+     - 486 mV, 97 %
+   * - Common mode 0.7 V
+     - 
+     - 533 mV, 98 %
+     - 
+     - 
+   * - Common mode 1.2 V
+     - 521 mV, 100 %
+     - 533 mV, 98 %
+     - 528 mV, 100 %
+     - 502 mV, 100 %
+   * - Amplitude 0.3 Vpp a side
+     - 441 mV, 85 %
+     - 443 mV, 82 %
+     - 497 mV, 94 %
+     - 428 mV, 85 %
+   * - Amplitude 0.4 Vpp a side
+     - 494 mV, 94.6 %
+     - 504 mV, 93.1 %
+     - 519 mV, 97.9 %
+     - 475 mV, 94.9 %
+   * - Amplitude 0.5 Vpp a side
+     - 515 mV, 99 %
+     - 531 mV, 98 %
+     - 
+     - 494 mV, 99 %
+
+The supported range is therefore 0.7 to 1.2 V of common mode and 0.5 to 0.6 Vpp of open-circuit amplitude a side. At ff_cold the swing stays above the 500 mV row only from 0.9 V of common mode and 0.6 Vpp up. Amplitudes above 0.6 Vpp and the combination of a low amplitude with an extreme common mode were not run. The design review had seen 0.49 to 0.55 V of swing from 0.3 Vpp at ss_cold, and the drawn buffer gives 428 to 443 mV at 0.3 Vpp at the other three corners.
 
 Duty trim and detector
 ----------------------
@@ -986,7 +1156,7 @@ Driver
 
 The driver steers 16 mA between its main and post pairs in 80 units of 0.2 mA. The main tail holds 49 units, and five binary cells of 16, 8, 4, 2 and 1 units each steer to the main or the post tail, so post code k puts k units on the post tail. Each cell switches the gates of its sources between the DAC's own gate line VBT and VSS, so no switch sits in series with the tail current. Every source is split into two halves, and SWING pulls the second half's gates to VSS, which halves every unit. VBT comes from a 400 uA branch of the bias cell with 4.8 pF of its own, whose reference device sits under a copy of the driver's on-device scaled to 1/40, so that it works at the tail's voltage. No POST or SWING step reaches VBN, which biases the clock buffer, the latches, the servo and the trim DAC. The post pair is 64 um for the 6.2 mA of code 31 at ss_cold, and the main pair 128 um.
 
-Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), driver, tail DAC and pads into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing (``signoff sim signoff/lane.toml driver --corner C`` during design; the clean-clone CI run on commit f78c4f3 gave the same launch swings and de-emphasis to the digits shown).
+Driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), drawn driver, tail DAC and pads extracted with the bias schematic, into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing, from the clean-clone CI run on commit CIRUN.
 
 .. list-table::
    :header-rows: 1
@@ -997,19 +1167,19 @@ Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasi
      - ss_cold
      - ff_cold
    * - Launch swing, code 0, full swing
-     - 817 mVppd
+     - 816 mVppd
      - 801 mVppd
-     - 774 mVppd
-     - 852 mVppd
+     - 773 mVppd
+     - 851 mVppd
    * - Launch swing, code 0, half swing
      - 430 mVppd
-     - 436 mVppd
-     - 411 mVppd
+     - 435 mVppd
+     - 410 mVppd
      - 446 mVppd
    * - Largest de-emphasis (code 31)
-     - 12.68 dB
-     - 12.54 dB
-     - 12.59 dB
+     - 12.69 dB
+     - 12.56 dB
+     - 12.62 dB
      - 12.71 dB
    * - Largest step
      - 0.83 dB
@@ -1017,31 +1187,213 @@ Schematic, driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasi
      - 0.82 dB
      - 0.84 dB
    * - Smallest step
-     - 0.25 dB
-     - 0.26 dB
-     - 0.25 dB
      - 0.24 dB
+     - 0.25 dB
+     - 0.25 dB
+     - 0.25 dB
    * - De-emphasis at code 0
+     - 0.03 dB
+     - 0.02 dB
+     - 0.02 dB
      - 0.04 dB
-     - 0.02 dB
-     - 0.02 dB
-     - 0.06 dB
    * - Tail current, code 0
      - 16.26 mA
-     - 15.23 mA
-     - 14.68 mA
-     - 17.83 mA
+     - 15.25 mA
+     - 14.70 mA
+     - 17.84 mA
    * - Static tail margin over Vdsat, main at code 0 and post at code 31
      - 114 mV, 167 mV
      - -19 mV, 36 mV
      - 52 mV, 97 mV
      - 217 mV, 269 mV
 
-Half swing gives 0.527 to 0.544 of the full swing rather than 0.5, because the sources gain current from their output conductance at the higher tail voltage. At ss_hot the main tail sits 19 mV below Vdsat at DC, and the launch swing holds because the reference runs in the same condition. During transitions the main tail dips 50 mV below Vdsat at ss_cold and 90 mV at ss_hot, as in the first driver.
+The schematic output stage gave the same figures within 1 mVppd and 0.03 dB (CI run on commit f78c4f3). Half swing gives 0.527 to 0.544 of the full swing rather than 0.5, because the sources gain current from their output conductance at the higher tail voltage. At ss_hot the main tail sits 19 mV below Vdsat at DC, and the launch swing holds because the reference runs in the same condition. During transitions the main tail dips 47 mV below Vdsat at ss_cold and 88 mV at ss_hot (common_mode bench), as in the first driver.
 
-The return_loss bench (``benches/return_loss.sp``, ``lowstack/returnloss.py``) holds the static data either way and takes S-parameters into 2 x 50 ohm with ngspice's ``sp`` analysis. The worst SDD22 from 10 MHz to 1.25 GHz over both data states is -20.98, -20.35, -20.68 and -19.10 dB at tt, ss_hot, ss_cold and ff_cold, against the specification's -15 dB. At 2.5 GHz it is -14.7 to -15.2 dB, and SCD22 is -29.5 to -31.0 dB (schematic).
+The post step bench (``lowstack/poststep.py``) runs bias, clock buffer, tail DAC, driver and pads under PRBS7 and steps POST from 7 to 8 and back and SWING each way. VBN moves by at most 0.09, 0.17, 0.12 and 0.06 mV and the clock swing 5 ns after a step by at most 0.05, 0.07, 0.07 and 0.04 % at tt, ss_hot, ss_cold and ff_cold, against the project's rows of 2 mV and 2 %. VBT itself dips 38 to 56 mV and recovers in about 20 ns. The pad swing 5 ns after a step is short of its settled value by at most 17, 22, 31 and 12 % (after SWING 1 to 0), well inside the 48-cycle SETTLE floor (drawn clock buffer, tail DAC, driver and pads extracted, CI run on commit CIRUN).
 
-The post step bench (``lowstack/poststep.py``) runs bias, clock buffer, tail DAC, driver and pads under PRBS7 and steps POST from 7 to 8 and back and SWING each way. VBN moves by at most 0.19, 0.30, 0.25 and 0.13 mV and the clock swing 5 ns after a step by at most 0.06, 0.13, 0.15 and 0.05 % at tt, ss_hot, ss_cold and ff_cold, against the project's rows of 2 mV and 2 %. VBT itself dips 39 to 57 mV and recovers in about 20 ns. The pad swing 5 ns after a POST step is 3 to 12 % short of its settled value, and after SWING 1 to 0 16 % short at tt and 28 % at ss_cold, well inside the 48-cycle SETTLE floor (schematic, extracted coupling networks and CML latches).
+Transmitter output
+------------------
+
+The figures below are the ones a user of the transmitter checks first. They come from the clean-clone CI run on commit CIRUN with the drawn clock buffer, coupling networks, multiplexers, CML latches, tail DAC, driver and pads extracted and the other blocks schematic. Each row named here is one of the project's own in ``signoff/lane.toml``, with its reason in its ``about`` text.
+
+Return loss
+~~~~~~~~~~~
+
+The return_loss bench (``benches/return_loss.sp``, ``lowstack/returnloss.py``) holds the data static either way, code 0 at full swing, and takes the single-ended S-parameters of the two pads into 50 ohm ports that also terminate them to VDD (ngspice ``sp``, 10 MHz to 2.6 GHz). SDD22 and SCD22 follow from the single-ended matrix, and each figure is the worse of the two data states. The output capacitance is the imaginary part of one port's admittance over omega with the other pad in 50 ohm, and so holds the pad, its ESD diodes, the driver's drains and the load's own capacitance. The pad alone is 200 to 207 fF (row ``pad_capacitance``, Drawn blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SDD22, worst from 10 MHz to 1.25 GHz (dB)
+     - -18.89
+     - -18.26
+     - -18.51
+     - -17.95
+   * - SDD22, worst from 1.25 to 2.5 GHz (dB)
+     - -12.94
+     - -12.52
+     - -12.71
+     - -12.94
+   * - SCD22, worst from 10 MHz to 1.25 GHz (dB)
+     - -33.05
+     - -31.00
+     - -33.44
+     - -32.54
+   * - SCD22, worst from 1.25 to 2.5 GHz (dB)
+     - -27.87
+     - -26.70
+     - -27.87
+     - -27.60
+   * - Output capacitance at 1.25 GHz, conducting and cut-off side (fF)
+     - 620, 450
+     - 641, 459
+     - 600, 446
+     - 647, 445
+
+The specification's ``tx_return_loss`` holds SDD22 to -15 dB up to 1.25 GHz. The project's rows hold SDD22 from 1.25 to 2.5 GHz to -10 dB (``tx_return_loss_high``), and SCD22 to -24 dB up to 1.25 GHz and -20 dB above (``tx_mode_conversion``, ``tx_mode_conversion_high``). No published mask for this band was found, and the -10 dB limit leaves 2.5 dB of margin at the worst corner. The drawn stage is 2.1 to 2.7 dB worse in SDD22 than the schematic with its ideal pad capacitor (-20.98 to -19.10 dB to 1.25 GHz in the CI run on commit f78c4f3), because the drawn driver adds its wiring to the outputs (33.8 fF between them and about 90 fF from each to the tails and ground, Magic at tt) and the pad holds about 3 fF more than the diodes and capacitor it replaced. ``doc/figures/return_loss.png`` shows both quantities against frequency, drawn by ``lowstack/figures.py`` from the return_loss run at tt of that CI run.
+
+Launch swing and edges
+~~~~~~~~~~~~~~~~~~~~~~
+
+The settled swing comes from the driver bench at code 0 into 2 x 50 ohm to VDD. The pad edges (20-80 % of the differential pad voltage, FFE off) come from muxdrv4, where the real multiplexers drive the driver into the 4 dB channel. The driver bench's own sources (60 ps ramps through 170 ohm) drive the driver faster than the multiplexer does, so its edges are given only for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Launch swing, full and half swing (mVppd)
+     - 816, 430
+     - 801, 435
+     - 773, 410
+     - 851, 446
+   * - Pad edge 20-80 %, full swing, mean rise and fall, slowest (ps), muxdrv4
+     - 66.4, 66.4, 70.2
+     - 81.4, 81.4, 87.1
+     - 64.3, 64.4, 67.3
+     - 62.9, 62.9, 65.8
+   * - Pad edge 20-80 %, half swing, mean rise and fall, slowest (ps), muxdrv4
+     - 57.0, 56.9, 59.4
+     - 66.8, 67.0, 70.4
+     - 55.4, 55.5, 57.8
+     - 53.2, 53.0, 55.4
+   * - Pad edge 20-80 %, full and half swing, rise (ps), driver bench
+     - 43.6, 38.4
+     - 47.2, 39.7
+     - 43.1, 38.9
+     - 42.9, 37.8
+
+Common mode
+~~~~~~~~~~~
+
+The common_mode bench (``benches/common_mode.sp``, ``lowstack/commonmode.py``) runs the driver bench's pattern at code 0 and full swing with the far end as 2 x 50 ohm to VDD and as a floating 100 ohm, and takes the pads' common mode, its peak-to-peak during data (unfiltered, 5 ps step) and the least margin of the conducting main transistor and of TAIL_MAIN above the model's Vdsat, read from probe devices that copy the real devices' terminal voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - DC common mode, 2 x 50 ohm to VDD (V)
+     - 0.997
+     - 0.940
+     - 0.949
+     - 1.048
+   * - DC common mode, floating 100 ohm (V)
+     - 0.798
+     - 0.729
+     - 0.745
+     - 0.862
+   * - AC common mode, 2 x 50 ohm to VDD (mVpp)
+     - 55.7
+     - 51.5
+     - 67.6
+     - 57.1
+   * - AC common mode, floating 100 ohm (mVpp)
+     - 73.7
+     - 70.9
+     - 94.7
+     - 73.4
+   * - Main pair above Vdsat, least during data, 2 x 50 ohm and floating (mV)
+     - 137, -46
+     - 170, -26
+     - 230, 37
+     - 98, -74
+   * - TAIL_MAIN above Vdsat, least during data, 2 x 50 ohm and floating (mV)
+     - 14, 10
+     - -88, -92
+     - -47, -48
+     - 108, 106
+
+The rows hold the DC level to 0.88 to 1.10 V with 2 x 50 ohm to VDD and 0.67 to 0.92 V with a floating 100 ohm, the AC common mode to 80 and 120 mVpp, and the main transistor's margin with 2 x 50 ohm to VDD to at least 50 mV. With a floating 100 ohm the pads sit about 200 mV lower, and the conducting main transistor falls below Vdsat during data by up to 46, 26 and 74 mV at tt, ss_hot and ff_cold. A receiver that terminates to its own common mode near VDD avoids this, and the floating case has no row. TAIL_MAIN dips below Vdsat at every transition at ss_hot and ss_cold in either termination.
+
+Jitter
+~~~~~~
+
+Device-noise jitter is the rms differential output noise of the muxdrv4 deck held at a data crossing (``.noise``, 1 MHz to 10 GHz, 4 dB far end) over the slew of the same deck's crossings in a 56 UI transient (``lowstack/noisejitter.py``). At the crossing both multiplexer halves conduct equally, with the even data high, the odd data low and the clock static at its mid-level. The replica servo, unclocked, holds VBCK 30 to 63 mV above its running value there, so the operating point carries somewhat more multiplexer current than the running circuit. Below 1 MHz the far end's clock recovery follows, and 10 to 20 GHz adds about 1 % at tt.
+
+Supply-ripple sensitivity comes from the ripple bench (``lowstack/ripple.py``): seven 96 UI runs of the muxdrv4 deck at full swing on one PRBS7 pattern, one without ripple and then 40 mVpp on VDD or on VDDMUX (both multiplexer cores) at 312.5 MHz and at 1.25 GHz, the latter at two phases. At 312.5 MHz the figure is the peak-to-peak movement of 29 pad crossings against the run without ripple, and at 1.25 GHz the split between the mean movement of the even and the odd crossings at the worse phase. The runs keep muxdrv4's 20 ps step limit, with which the figures read up to about 10 % high at tt against a 4 ps limit (development run, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Device-noise jitter, 1 MHz to 10 GHz (ps rms)
+     - 0.119
+     - 0.118
+     - 0.120
+     - 0.108
+   * - Device-noise jitter, 1 MHz to 2.5 GHz (ps rms)
+     - 0.107
+     - 0.105
+     - 0.110
+     - 0.097
+   * - Output noise, 1 MHz to 10 GHz (uV rms)
+     - 975
+     - 788
+     - 1003
+     - 981
+   * - Slew at the crossing, rise and fall (V/ns)
+     - 8.21, 8.17
+     - 6.71, 6.67
+     - 8.41, 8.36
+     - 9.06, 9.05
+   * - VDD ripple at 312.5 MHz, crossing movement pp (ps, ps/mVpp)
+     - 2.84, 0.0709
+     - 
+     - 3.03, 0.0759
+     - 
+   * - VDD ripple at 1.25 GHz, even-to-odd split (ps, ps/mVpp)
+     - 2.6, 0.0651
+     - 
+     - 2.84, 0.0711
+     - 
+   * - VDDMUX ripple at 312.5 MHz, crossing movement pp (ps, ps/mVpp)
+     - 0.687, 0.0172
+     - 
+     - 0.487, 0.0122
+     - 
+   * - VDDMUX ripple at 1.25 GHz, even-to-odd split (ps, ps/mVpp)
+     - 0.279, 0.00698
+     - 
+     - 0.328, 0.00821
+     - 
+
+The rows hold the noise jitter to 0.3 ps rms (15 % of the 2 ps rms random jitter that the link model assumes) and the ripple figures to 0.1 ps/mVpp on VDD and 0.05 ps/mVpp on VDDMUX at each frequency, at tt and ss_cold. At 312.5 MHz, 40 mVpp on each supply may then take 4 and 2 ps, 6 ps together, under a fifth of the specification's 0.08 UI deterministic jitter on 4 dB, and at 1.25 GHz both together may take half of the 0.03 UI even-to-odd row. Most of the sensitivity comes from the blocks on VDD (clock buffer, retimer, driver and bias), and ripple on VDDMUX alone moves the crossings by under 0.02 ps/mVpp. At 1.25 GHz, 40 mVpp on VDD splits the even and odd edges by 2.6 to 2.8 ps, 0.0065 to 0.0071 UI, which the duty trim cannot follow.
 
 Registers
 ---------
@@ -1523,7 +1875,7 @@ The bench also prints the lowest current of either clock device of the main core
 Drawn blocks
 ------------
 
-The multiplexer core, its clock coupling network and the CML latch (every retiming latch, and so the final one) are drawn by ``layout/mux.py``, one klayout.db script run by ``make layout``, which places the kit's sg13_lv_nmos, rppd, cap_cmim and ptap1 PCells and wires them. It writes ``build/gds/{cell}.gds``. The script refuses to write a cell in which two nets touch on one metal or a port label falls on no wire of its net. ``signoff/mux.toml`` holds the three cells to zero DRC errors in the kit's KLayout deck and to an LVS match, and simulates their extracted netlists (Magic, capacitance only) in one bench of each block's own. In ``signoff/lane.toml`` the same three cells carry their layout, so every lane bench (lane14, lane4, model, muxdrv4, margins, dcc) simulates them extracted. No wire estimate lay inside these cells, so none was removed. Every net between blocks keeps its estimate in ``cells/lane.sp`` and ``cells/retimer.sp``.
+Seven blocks are drawn, each by a short klayout.db script that places the kit's PCells and wires them, with the drawing helpers in ``layout/kit.py``: the multiplexer core, its clock coupling network and the CML latch (every retiming latch, and so the final one) by ``layout/mux.py``, the driver and the pad by ``layout/driver.py``, the tail DAC by ``layout/tail_dac.py`` and the clock buffer by ``layout/clock_buffer.py``. ``make layout`` runs every script and writes ``build/gds/{cell}.gds``. A script refuses to write a cell in which two nets touch on one metal or a port label falls on no wire of its net. ``signoff/mux.toml`` holds the first three cells and ``signoff/output.toml`` the other four, each to zero DRC errors in the kit's KLayout deck and to an LVS match, and each simulates its cells' extracted netlists (Magic, capacitance only) in a bench of each block's own. In ``signoff/lane.toml`` the same seven cells carry their layout, so every lane bench simulates them extracted. No wire estimate lay inside these cells, so none was removed. Every net between blocks keeps its estimate in ``cells/lane.sp`` and ``cells/retimer.sp``, among them TAIL_MAIN and TAIL_POST between the tail DAC and the driver and TXP and TXN between the driver and the pads. The bias, replica servo, gate trim DAC, duty detector, divider and CMOS latch are still simulated from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1544,10 +1896,77 @@ The multiplexer core, its clock coupling network and the CML latch (every retimi
      - 22.1 x 32.6
      - 720
      - 53.3
+   * - clock_buffer
+     - 58.8 x 91.8
+     - 5398
+     - 417
+   * - tail_dac
+     - 165.6 x 114.8
+     - 19005
+     - 2185
+   * - driver
+     - 67.5 x 54.3
+     - 3667
+     - 332
+   * - pad
+     - 80.0 x 135.1
+     - 10804
+     - 185
 
-The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire capacitances of the cell, and the areas are signoff's ``CELL.area_um2``, both from ``signoff run signoff/mux.toml`` on the present script. ``doc/figures/layout.png`` is drawn from the GDS by ``python3 -m lowstack.figures layout``.
+The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire capacitances of the cell, and the areas are signoff's ``CELL.area_um2``, both from ``signoff run signoff/mux.toml`` and ``signoff run signoff/output.toml`` on the present scripts. ``doc/figures/layout.png`` is drawn from the GDS by ``python3 -m lowstack.figures layout``.
 
 Each transistor is split into units of two fingers as in the schematic's finger width, and every row ends in a dummy unit whose gate, source and drain are tied to VSS. In the multiplexer the clock row is common-centroid (dummy, CK0, CK1, CK1, CK0, dummy) with its gates strapped below to the G_P and G_N buses, and the data row interleaves both halves about the centre line (dummy, IN0P, IN1P, IN0N, IN1N, IN1N, IN0N, IN1P, IN0P, dummy). The two loads are mirrored about the same line. In the latch the clock pair is common-centroid, the track pair and the hold pair are each in the order A, B, B, A, and the six tail units sit in one row between dummies. In the coupling network the N capacitor and resistor mirror the P ones, and each cap_cmim's top plate (TopMetal1) goes to the gate and its Metal5 bottom plate to the clock input. Source and drain bars run on Metal2 across each row, with Metal3 columns between rows. The multiplexer's ground runs on three 1 um Metal3 columns and a 2.1 um Metal2 bus, its supply on a 2.5 um Metal2 bar, and each output on two 1 um Metal3 columns and a 1.2 um Metal2 bar.
+
+The output stage's wiring is sized on the maximum current densities of the SG13G2 process specification (section 2.15, and section 2.8 for rppd): 1 mA/um on Metal1 (0.36 mA under 0.36 um of width), 2 mA/um on Metal2 to Metal5, 0.4 mA a via and 1.2 mA/um of rppd width, at 105 C. The kit's layout rules give no current densities. In the driver each pair is four common-centroid quadrants of two-finger units with dummies at the row ends. Each half-row has two drain bars, so no 0.29 um Metal1 stripe carries more than about 0.2 mA (a geometry estimate), and each half's drain leaves on 4.8 um of Metal4. TAIL_MAIN is a 9 um Metal5 column for 16 mA and TAIL_POST a 4 um one for 6.2 mA. Each output rises on 6 um Metal5 risers, mirrored left and right, to 3 um TopMetal1 buses, and the 20 um rppd loads carry up to 24 mA. In Magic's extraction at tt the outputs are symmetric: 33.8 fF from OUT_P to OUT_N, 41.4 fF from each to TAIL_MAIN, 22.0 fF to TAIL_POST and 26.9 and 27.4 fF to VSS.
+
+The pad is the kit's 80 um octagonal bondpad with its metal stack down to Metal2, 12 um above the kit's diodevdd_2kv and diodevss_2kv cells. Its metal gives about 150 fF and the diodes about 53 fF, so the pad holds the 200 fF a side that the channels and the link model assume (row ``pad_capacitance``, 200.2 to 206.8 fF at 1.0 V and 1.25 GHz over the corners). The pad's schematic holds the two diodes alone. Magic does not extract the kit's ESD diodes, so signoff matches the pad with the kit's KLayout deck, and the netlist that the benches simulate (``layout/pad.spice``) is the two diodes with Magic's wiring capacitance (137.5 fF from PAD to VSS, 12.9 fF to VDD and 34.7 fF between VDD and VSS), copied by hand from Magic's extraction of the drawn pad. It must be copied again whenever the pad is redrawn, and signoff's pex check refuses it when it holds less than half of Magic's capacitance.
+
+The tail DAC's 222 half-unit sources (8.5 um by 0.5 um, two fingers) sit in one array of 6 rows of 37 with a ring of dummies, and each unit is paired with one mirrored through the array's centre, so that every binary weight and the fixed group share the array's centroid. At half swing only one half of each pair conducts, which leaves the single unit of bit 0 and one of the fixed group's 49 halves off the centroid. Two ptap columns run inside the array for the latch-up spacing. The code inverters and gate-line switches sit in six bands to its left, with the PMOS devices in one NWell. TAIL_MAIN and TAIL_POST leave on Metal4 buses above the array (10 um for the 17.9 mA that code 0 draws at ff_cold, and 3.5 um), and the ground on a 10 um Metal3 bus below it. Extracted at tt, TAIL_MAIN carries 529 fF of wiring (290 fF to VSS and 173 fF to TAIL_POST), TAIL_POST 351 fF and VBT 309 fF. The DAC's row ``tail_dac_dnl`` (``benches/tail_dac_dnl.sp``, ``lowstack/dacstep.py``) takes bias, DAC and driver at the static operating point over all 32 codes and holds the worst step of the post current to 0.5 of the end-point step (16/80 mA), under which every code adds between 0.5 and 1.5 steps. It is 0.119, 0.140, 0.141 and 0.115 LSB at tt, ss_hot, ss_cold and ff_cold, worst at code 1, where the first post units run at a higher drain voltage. The schematic gives the same figures at tt. Thirty mismatch samples at tt, in a development run before the ground bus was widened (which changes no DC figure), gave 0.107 to 0.145 LSB. Mismatch is not part of the row.
+
+The clock buffer's output pair (16 units) and first pair (8 units) are common-centroid with dummies, the tail units sit in rows ended by dummies (five rows of 11 and two of 8), and the loads and the termination are mirrored about the block's axis, with the centre-tap capacitor on top. A Metal2 strip lies over every pair stripe, since a shared drain stripe carries 0.69 mA against the 0.36 mA of narrow Metal1, and the supply and ground run on Metal2 and Metal3 in parallel. CK_P carries 46.2 fF of wiring and CK_N 43.4 fF, the difference from the CK_P bar lying beside the output tail's bar.
+
+The output configuration's figures, ``signoff run signoff/output.toml`` (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, four of four rows at every corner, the layout fault caught), with the clock buffer's rows given in Clock buffer and clock input range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+   * - Launch swing at the pads, code 0, full swing (mVppd)
+     - at least 750
+     - 814.7
+     - 799.5
+     - 771.4
+     - 849.4
+     - ``benches/driver_swing.sp``
+   * - Pad capacitance at 1.0 V and 1.25 GHz (fF)
+     - at most 220
+     - 203.4
+     - 206.8
+     - 201.2
+     - 200.2
+     - ``benches/driver_swing.sp``
+   * - Tail DAC worst post-current step error (LSB)
+     - at most 0.5
+     - 0.119
+     - 0.140
+     - 0.141
+     - 0.115
+     - ``benches/tail_dac_dnl.sp``
+   * - Clock buffer swing, smaller side (mV)
+     - at least 500
+     - 522
+     - 542
+     - 530
+     - 501
+     - ``benches/clock_buffer.sp``
+
+The output configuration's layout fault ``layout_dac_gate_open`` (``tests/faults/layout_dac_gate_open.patch``) stops one weight-8 source's gate stub at its strap, so the source's gate floats. LVS refuses the tail DAC (71 nets in the layout against 70). The lane's fault ``tail_dac_swapped_bits`` swaps the gate lines of the 2 and 4 weights in the DAC's schematic and in ``layout/tail_dac.py`` alike, and rebuilds the extracted netlist, so the driver bench sees it on the drawn DAC.
 
 Magic extracts every finger as a device of its own and keeps the dummies. Simulated that way, the blocks cost about three times the schematic's CPU time (the model bench's transmitter deck at ss_hot took 155 CPU s, against 47 s with the fingers merged), and the kit's model gives separate fingers more gate capacitance than one device of the same fingers (7.6 fF against 5.6 fF of gate-drain capacitance for 4 fingers of 3 um at tt, 0.9 V on the gate and 0.8 V on the drain, by hand in ngspice). The schematic draws each transistor as one multi-finger device. ``make extract`` therefore runs ``signoff extract`` on ``layout/extract.toml`` and then ``lowstack/fingers.py``, which merges the fingers of each transistor into one device with the summed width, finger count, junction areas and perimeters, drops the dummies and copies every other line, each extracted capacitance included, into ``build/merged``. Both configurations simulate these netlists (``extracted`` in ``signoff/mux.toml`` and ``signoff/lane.toml``), and signoff checks that they match the schematic and hold Magic's capacitance. On Magic's netlist as extracted, the latch's clock-to-Q at ss_hot was 98.7 ps (at most 100 ps), against 84.7 ps on the merged one.
 
@@ -1627,6 +2046,38 @@ The lane's far-end eye on the 14 dB channel at the slow corners, schematic lane 
      - about +0.01 UI, +1 mV
 
 The eye grows slightly because the merged devices' shared drains carry less junction capacitance than the schematic's estimates, which outweighs the added wiring. Every bench of ``signoff/lane.toml`` simulates the drawn blocks extracted from commit ebf34e4 on. A table elsewhere in this datasheet that names an earlier run is a schematic figure.
+
+With the output stage and the clock buffer drawn as well, each lane's far-end eye changes as below, from the clean-clone CI run on commit f78c4f3 (multiplexer cores, coupling networks and CML latches extracted, clock buffer, tail DAC, driver and pads schematic with the 147 fF pad capacitor) to the one on commit CIRUN (all seven drawn blocks extracted). No run had an error, with the bits compared given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane, corner
+     - Three blocks drawn
+     - Seven blocks drawn
+     - Change
+   * - lane14, ss_hot (190 bits)
+     - 0.790 UI, 139 mV
+     - 0.791 UI, 139.6 mV
+     - +0.001 UI, about +1 mV
+   * - lane14, ss_cold (190 bits)
+     - 0.841 UI, 166 mV
+     - 0.840 UI, 167.6 mV
+     - -0.001 UI, about +2 mV
+   * - lane20, ss_hot (182 bits)
+     - 0.670 UI, 55.7 mV
+     - 0.670 UI, 55.9 mV
+     - 0.000 UI, +0.2 mV
+   * - lane20, ss_cold (182 bits)
+     - 0.802 UI, 76.4 mV
+     - 0.802 UI, 77.0 mV
+     - 0.000 UI, +0.6 mV
+   * - lane4, tt, short mode (203 bits)
+     - 0.947 UI, 284 mV
+     - 0.951 UI, 283.8 mV
+     - +0.004 UI, about 0 mV
+
+The drawn output stage adds wiring at the pads, but the drawn driver's inputs carry 165 fF against the schematic's 188 fF at tt (driver bench), and the multiplexer's mean 20-80 % rise into the driver fell from 100.7 to 96.0 ps at tt (muxdrv4). At the slow corners the eyes move by under 0.005 UI and 2 mV. The largest move is at tt on 20 dB, from 0.820 UI and 80.6 mV to 0.809 UI and 78.6 mV.
 
 The layout fault ``layout_clock_source_open`` (``tests/faults/layout_clock_source_open.patch``, applied by signoff to a copy) stops the Metal3 ground columns of the multiplexer's clock row above the ground bus, so the clock transistors' sources and the row's dummies float. LVS refuses the multiplexer core (7 devices against 6 and 13 nets against 12).
 

@@ -245,3 +245,6 @@ Noise analysis without an ac source
 
 Ripple on VDDMUX reached one multiplexer
    The first ripple run put the VDDMUX sine on the main multiplexer's supply alone, while the post multiplexer has a supply source of its own in muxdrv4. In the lane one VDDMUX pin feeds both, so the ripple now goes on both sources.
+
+Post-adds fault refused once the driver was drawn
+   The first clean-clone CI run with the output stage drawn (commit 87af680, 5098 s) passed every row but failed on the fault ``model_post_adds``: the patch rewired the post pair in the driver's schematic only, so signoff refused the extracted driver as no extraction of the patched cell, and the model bench gave no value instead of a failing one. The patch now makes the same slip in ``layout/driver.py`` (the post rows' drains swapped between OUT_P and OUT_N), and the fault rebuilds with ``make extract``. On a patched copy the extraction matched the patched schematic.

@@ -21,17 +21,17 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks and CML latches are drawn (`layout/mux.py`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. Every other block is simulated from its schematic. The figures below come from the clean-clone CI run on commit f78c4f3 (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because the lane's other blocks have no layout; the netlist of every run holds the three drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 260 UI on 14 dB, 248 UI on 4 dB and 270 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads are drawn (`layout/`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. The bias, replica servo, gate trim DAC, duty detector, divider and CMOS latches are simulated from their schematics. The figures below come from the clean-clone CI run on commit CIRUN (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because some of the lane's blocks have no layout; the netlist of every run holds the seven drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 260 UI on 14 dB, 248 UI on 4 dB and 270 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 ### Modes
 
 | Mode and channel | SWING, post range | TRIM, POST at tt / ss_hot / ss_cold / ff_cold | Far-end eye at tt / ss_hot / ss_cold / ff_cold | Power and energy at tt |
 |---|---|---|---|---|
-| short, 4 dB | 1 (about 430 mVppd), 0 to 7 | 25, 3 at tt | 0.947 UI, 284 mV at tt | 29.72 mW, 11.9 pJ a bit |
-| long, 14 dB | 0 (800 mVppd), 0 to 31 | 25, 23 / 26, 23 / 26, 23 / 25, 23 | 0.845, 171 / 0.790, 139 / 0.841, 166 / 0.852, 184 (UI, mV) | 35.46 mW, 14.2 pJ a bit |
-| long, 20 dB | 0 (800 mVppd), 0 to 31 | 25, 29 / 26, 28 / 26, 28 / 25, 28 | 0.820, 80.6 / 0.670, 55.7 / 0.802, 76.4 / 0.826, 85.1 (UI, mV) | 35.84 mW, 14.3 pJ a bit |
+| short, 4 dB | 1 (about 430 mVppd), 0 to 7 | 25, 3 at tt | 0.951 UI, 284 mV at tt | 29.71 mW, 11.9 pJ a bit |
+| long, 14 dB | 0 (800 mVppd), 0 to 31 | 25, 23 / 26, 23 / 26, 23 / 25, 23 | 0.842, 172 / 0.791, 140 / 0.840, 168 / 0.854, 185 (UI, mV) | 35.46 mW, 14.2 pJ a bit |
+| long, 20 dB | 0 (800 mVppd), 0 to 31 | 25, 28 / 26, 28 / 26, 28 / 25, 28 | 0.809, 78.6 / 0.670, 55.9 / 0.802, 77.0 / 0.829, 85.9 (UI, mV) | 35.84 mW, 14.3 pJ a bit |
 
-lane4 runs at tt only in CI. In development runs of lane4 at the other corners (before the post latches moved to their own tail line, which changes the eye by under 1 mV at tt), the short mode gave 0.923 UI and 272 mV at ss_hot, 0.947 UI and 271 mV at ss_cold and 0.950 UI and 299 mV at ff_cold, without error in 203 bits. Short mode draws 5.6 mW less than the first lane on 4 dB (35.3 mW). By block runs, half swing saves 4.7 mW (muxdrv4 at tt), the detector's tails off 0.8 mW (detector bench) and the post latches at two thirds current 0.3 mW (two lane4 runs), and the tail DAC's bias branch costs about 0.6 mW (from its netlist).
+lane4 runs at tt only in CI. In development runs of lane4 at the other corners, with the output stage and clock buffer still schematic and before the post latches moved to their own tail line (which changes the eye by under 1 mV at tt), the short mode gave 0.923 UI and 272 mV at ss_hot, 0.947 UI and 271 mV at ss_cold and 0.950 UI and 299 mV at ff_cold, without error in 203 bits. Short mode draws 5.6 mW less than the first lane on 4 dB (35.3 mW). By block runs, half swing saves 4.7 mW (muxdrv4 at tt), the detector's tails off 0.8 mW (detector bench) and the post latches at two thirds current 0.3 mW (two lane4 runs), and the tail DAC's bias branch costs about 0.6 mW (from its netlist).
 
 ### Lane, model and blocks
 
@@ -40,32 +40,42 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners (
 | PRBS7 errors, 14 dB channel, bits compared | 0 in 190 | 0 in 190 | 0 in 190 | 0 in 190 | lane14, transistor lane, extracted blocks |
 | PRBS7 errors, 20 dB channel, bits compared | 0 in 182 | 0 in 182 | 0 in 182 | 0 in 182 | lane20, transistor lane, extracted blocks |
 | PRBS7 errors, 4 dB channel, short mode, bits compared | 0 in 203 | | | | lane4, transistor lane, extracted blocks |
-| Model against lane on 14 dB: eye width, height, 1e-12 width | 0.5, 5.5, 0.5 % | 6.0, 17.2, 6.5 % | 1.1, 6.4, 1.2 % | 0.9, 3.6, 0.8 % | lane14 |
-| Model against lane on 20 dB: eye width, height, 1e-12 width | 3.7, 10.7, 3.8 % | 16.5, 37.7, 18.3 % | 0.1, 10.9, 0.0 % | 4.9, 6.7, 5.4 % | lane20 |
+| Model against lane on 14 dB: eye width, height, 1e-12 width | 0.1, 5.3, 0.0 % | 5.3, 17.1, 5.9 % | 0.4, 5.9, 0.5 % | 2.2, 3.4, 2.2 % | lane14 |
+| Model against lane on 20 dB: eye width, height, 1e-12 width | 2.9, 10.8, 3.1 % | 15.8, 38.2, 17.4 % | 0.9, 11.5, 0.9 % | 6.8, 7.1, 7.5 % | lane20 |
 | Latency, clock start to first far-end bit, 14 dB | 54.4 UI | 54.4 UI | 54.4 UI | 54.4 UI | lane14 |
 | Lane supply power, long mode on 14 dB (VDD, VDDMUX, IREF) | 35.5 mW | 31.1 mW | 30.3 mW | 40.7 mW | lane14 |
-| Multiplexer current, both cores | 7.52 mA | 6.81 mA | 6.82 mA | 8.22 mA | lane14 |
-| Eye width at an estimated 1e-12, 14 dB and 20 dB | 0.717, 0.623 UI | 0.692, 0.542 UI | 0.710, 0.597 UI | 0.728, 0.618 UI | model |
-| Deterministic jitter, 4 dB | 0.039 UI | 0.046 UI | 0.038 UI | 0.038 UI | model |
-| Coupling loss and added edge | 1.01 dB, 9.2 ps | 0.90 dB, 9.9 ps | 0.93 dB, 10.8 ps | 1.15 dB, 8.0 ps | model |
-| Far-end eye height, 4 dB, FFE off, full and half swing | 534, 288 mV | 490, 283 mV | 511, 275 mV | 563, 301 mV | muxdrv4, 0 errors in 136 bits at each swing |
-| Multiplexer current, main core, and output edge 20-80 %, mean rise | 3.69 mA, 100.7 ps | 3.30 mA, 104.5 ps | 3.31 mA, 101.9 ps | 4.07 mA, 100.3 ps | muxdrv4 |
-| Post multiplexer's delay behind the main one, errors | 0.97 UI, 0 | 0.94 UI, 0 | 0.97 UI, 0 | 0.94 UI, 0 | muxdrv4 |
-| De-emphasis at code 31, largest and smallest step | 12.68, 0.83, 0.25 dB | 12.54, 0.79, 0.26 dB | 12.59, 0.82, 0.25 dB | 12.71, 0.84, 0.24 dB | driver, schematic |
-| Launch swing, FFE off, full swing | 817 mVppd | 801 mVppd | 774 mVppd | 852 mVppd | driver, schematic |
-| Worst SDD22, 10 MHz to 1.25 GHz | -20.98 dB | -20.35 dB | -20.68 dB | -19.10 dB | return_loss, schematic |
-| VBN step and clock swing 5 ns after a POST or SWING step | 0.15 mV, 0.05 % | 0.25 mV, 0.12 % | 0.20 mV, 0.13 % | 0.10 mV, 0.03 % | post_step |
+| Multiplexer current, both cores | 7.52 mA | 6.81 mA | 6.81 mA | 8.22 mA | lane14 |
+| Eye width at an estimated 1e-12, 14 dB and 20 dB | 0.717, 0.602 UI | 0.688, 0.549 UI | 0.714, 0.602 UI | 0.725, 0.616 UI | model |
+| Deterministic jitter, 4 dB | 0.040 UI | 0.046 UI | 0.037 UI | 0.039 UI | model |
+| Coupling loss and added edge | 1.02 dB, 9.9 ps | 0.90 dB, 10.5 ps | 0.93 dB, 11.8 ps | 1.14 dB, 8.8 ps | model |
+| Far-end eye height, 4 dB, FFE off, full and half swing | 534, 287 mV | 490, 283 mV | 510, 275 mV | 562, 301 mV | muxdrv4, 0 errors in 136 bits at each swing |
+| Multiplexer current, main core, and output edge 20-80 %, mean rise | 3.69 mA, 96.0 ps | 3.30 mA, 100.2 ps | 3.31 mA, 96.7 ps | 4.06 mA, 94.6 ps | muxdrv4 |
+| Post multiplexer's delay behind the main one, errors | 0.97 UI, 0 | 0.97 UI, 0 | 0.97 UI, 0 | 0.97 UI, 0 | muxdrv4 |
+| Pad edge 20-80 %, FFE off, full and half swing, mean rise | 66.4, 57.0 ps | 81.4, 66.8 ps | 64.3, 55.4 ps | 62.9, 53.2 ps | muxdrv4 |
+| De-emphasis at code 31, largest and smallest step | 12.69, 0.83, 0.24 dB | 12.56, 0.79, 0.25 dB | 12.62, 0.82, 0.25 dB | 12.71, 0.84, 0.25 dB | driver |
+| Launch swing, FFE off, full and half swing | 816, 430 mVppd | 801, 435 mVppd | 773, 410 mVppd | 851, 446 mVppd | driver |
+| Worst SDD22, 10 MHz to 1.25 GHz and 1.25 to 2.5 GHz | -18.89, -12.94 dB | -18.26, -12.52 dB | -18.51, -12.71 dB | -17.95, -12.94 dB | return_loss |
+| Worst SCD22, 10 MHz to 1.25 GHz and 1.25 to 2.5 GHz | -33.05, -27.87 dB | -31.00, -26.70 dB | -33.44, -27.87 dB | -32.54, -27.60 dB | return_loss |
+| Pad common mode DC, 2 x 50 ohm to VDD and floating 100 ohm | 0.997, 0.798 V | 0.940, 0.729 V | 0.949, 0.745 V | 1.048, 0.862 V | common_mode |
+| Pad common mode AC, 2 x 50 ohm to VDD and floating 100 ohm | 55.7, 73.7 mVpp | 51.5, 70.9 mVpp | 67.6, 94.7 mVpp | 57.1, 73.4 mVpp | common_mode |
+| Device-noise jitter at the pads, 1 MHz to 10 GHz | 0.119 ps rms | 0.118 ps rms | 0.120 ps rms | 0.108 ps rms | noise_jitter |
+| Ripple on VDD, 312.5 MHz crossing movement and 1.25 GHz even-to-odd split | 0.071, 0.065 ps/mVpp | | 0.076, 0.071 ps/mVpp | | ripple |
+| Ripple on VDDMUX, the same | 0.017, 0.007 ps/mVpp | | 0.012, 0.008 ps/mVpp | | ripple |
+| VBN step and clock swing 5 ns after a POST or SWING step | 0.09 mV, 0.05 % | 0.17 mV, 0.07 % | 0.12 mV, 0.07 % | 0.06 mV, 0.04 % | post_step |
 | Worst handoff setup and hold | 287 ps, 238 ps | 206 ps, 332 ps | 190 ps, 323 ps | 308 ps, 176 ps | margins |
-| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0125 UI, no duty check failure and no end-of-range flag in 12 runs | | | | dcc |
-| Lane CPU time a simulated UI, eight runs sharing the machine | 2.03 CPU s | 1.90 CPU s | 2.12 CPU s | 2.50 CPU s | lane14 |
+| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0110 UI, no duty check failure and no end-of-range flag in 12 runs | | | | dcc |
+| Lane CPU time a simulated UI, eight runs sharing the machine | 1.97 CPU s | 1.79 CPU s | 2.06 CPU s | 2.38 CPU s | lane14 |
 | Logic bench | 26 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
 | Logic through the stock OpenROAD flow | 2119 cells, 0 routing violations, setup and hold slack 0.278 and 0.242 ns at the slow corner and 1.678 and 0.115 ns at the fast one with a 5 % derate | | | | flow |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
-| CI wall time | 4146 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (45 of 45 rows, 3 of 3 faults) and mux, pytest 358 passed | | | | `.ci/run` on f78c4f3 |
+| Drawn output stage and clock buffer, DRC, LVS and own rows | zero DRC errors, LVS match, 4 of 4 rows, layout fault caught | | | | `signoff run signoff/output.toml`, SIGNOFF PASS |
+| CI wall time | CIWALL | | | | `.ci/run` on CIRUN |
 
-CI ran for 69 minutes against the specification's aim of 30 and the plan's estimate of 38. The spec checks took 3686 s and the faults 342 s. The dcc bench is most of it: each of its twelve transients now runs about 930 ns, with three check strobes a byte after the searches, at about 19 CPU minutes, so the bench takes about 230 of the run's CPU minutes, and its last samples ended only after 53 minutes. The nine lane runs took 124 CPU minutes with their block simulations (2.0 to 2.5 CPU s a simulated UI). `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. It also lists one budget as open and not yet worked on, the main multiplexer's current at ff_cold (4.07 mA against 4 mA). No row of the specification rests on them.
+CITEXT
 
-The model agrees with the lane within 6.5 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 16.5 % wider than the lane (0.781 against 0.670 UI), inside the specification's 20 %, and 37.7 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
+The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
+
+The transmitter's output figures (return loss, launch swing and edges, common mode, jitter and supply-ripple sensitivity) and the clock input range are given with their benches in `doc/datasheet.rst` (Transmitter output, and Clock buffer and clock input range).
 
 ## Commands
 
@@ -78,13 +88,13 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`. |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
 | `make sweep-post` | Runs the lane at tt for several fixed post codes in parallel and writes `build/sweep/*/sweep.csv`. |
-| `make layout` | Draws the multiplexer core, the coupling network and the CML latch with `layout/mux.py` into `build/gds/`. |
+| `make layout` | Draws the multiplexer core, coupling network, CML latch, clock buffer, tail DAC, driver and pad with the scripts in `layout/` into `build/gds/`. |
 | `make extract` | Extracts the drawn blocks with `signoff extract` and merges each transistor's fingers into `build/merged/`, the netlists that every bench simulates. |
 | `make flow` | Takes the RTL through the stock OpenROAD flow on the ihp-sg13g2 platform and times the routed design at the slow and fast corners with a 5 % derate (`flow/run.py`, work in `build/flow`). |
 | `make data-arrival` | Runs lane14 at tt and ss_hot with D[7:0] behind 0 and 4 kit delay gates, which brackets the routed logic's earliest and latest D arrival (results in `build/arrival`). |
-| `make figures` | Redraws the channel-loss figure and the layout figure. |
+| `make figures` | Redraws the channel-loss figure, the layout figure and the return-loss figure (the last from a return_loss run at tt on the extracted output stage). |
 
-The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`, and holds the drawn blocks to DRC, LVS and their own rows in `signoff/mux.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
+The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`, and holds the drawn blocks to DRC, LVS and their own rows in `signoff/mux.toml` and `signoff/output.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
 
 ## Blocks
 
@@ -92,15 +102,15 @@ The project needs the `signoff` command, which judges the benches at every corne
 |---|---|---|
 | bias | `cells/bias.sp` | IREF unit diode and the tail gate line VBN, and the tail DAC's gate line VBT from a 400 uA branch of its own whose reference sits under a scaled copy of the driver's on-device |
 | replica servo | `cells/replica_servo.sp` | VBCK for the multiplexer gates, from replicas on the main multiplexer's gates servoed to four IREF units |
-| clock buffer | `cells/clock_buffer.sp` | 2 x 50 ohm termination, two CML stages |
+| clock buffer | `cells/clock_buffer.sp`, `layout/clock_buffer.py` | 2 x 50 ohm termination, two CML stages, drawn |
 | gate trim DAC | `cells/gate_trim.sp` | VBCK_P and VBCK_N about VBCK from TRIM[4:0] |
 | coupling network | `cells/clock_coupling.sp`, `layout/mux.py` | cap_cmim coupling and rppd bias for one multiplexer, P gate to VBCK_P and N gate to VBCK_N, drawn |
 | multiplexer | `cells/mux_core.sp`, `layout/mux.py` | low-stack 2:1, data pairs directly on the clock transistors, drawn |
 | divider | `cells/divider.sp` | CML-to-CMOS converter, divide by 2 and by 4, reset by RST_N through a synchroniser |
 | latch tree | `cells/latch_tree.sp`, `cells/cmos_latch.sp` | D[7:0] capture on CK312, 8:4 select, 4:2 capture on CK625 falling, retiming on CK1250 |
 | retimer | `cells/retimer.sp`, `cells/cml_latch.sp`, `layout/mux.py` | seven CML latches, master-slave and master-slave-master, the latch drawn; the two post latches run at two thirds of the unit current from a tail line of their own |
-| driver | `cells/driver.sp`, `cells/tail_dac.sp` | main and post pairs on shared 2 x 50 ohm loads, 16 mA in 80 units, 49 fixed on main and binary cells of 16, 8, 4, 2 and 1 units steered to main or post; SWING halves every unit |
-| pad | `cells/pad.sp` | kit ESD diodes and pad metal, 200 fF at the pad's mean level |
+| driver | `cells/driver.sp`, `cells/tail_dac.sp`, `layout/driver.py`, `layout/tail_dac.py` | main and post pairs on shared 2 x 50 ohm loads, 16 mA in 80 units, 49 fixed on main and binary cells of 16, 8, 4, 2 and 1 units steered to main or post; SWING halves every unit; driver and tail DAC drawn |
+| pad | `cells/pad.sp`, `layout/driver.py`, `layout/pad.spice` | kit ESD diodes and an 80 um bondpad, 203 fF at 1.0 V, drawn; its simulated netlist is the diodes with Magic's wiring capacitance |
 | duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, three-pole RC, two gain stages and a strobed comparator, tails switched by DCD_EN |
 | lane | `cells/lane.sp` | the blocks above with estimated wire capacitance on every net between blocks |
 | logic | `rtl/` | gearbox, PRBS7 source, registers, bring-up sequencer, duty loop and FFE preset search, in SystemVerilog |
@@ -140,9 +150,12 @@ In the lane benches the far end and the detector are played by the link model of
 | lane4 | `signoff/lane.toml` | the same through the 4 dB channel in short mode at half swing, tt, with the lane power |
 | lane20 | `signoff/lane.toml` | the same through the 20 dB channel in long mode, every corner |
 | model | `signoff/lane.toml` | block simulations at the corner (duty points, then each tap's current steps at the trained TRIM with the retimer driving the multiplexers), the link model, the RTL's training on it, and the model's eye width at 1e-12 on 14 and 20 dB, deterministic jitter and coupling cost (`lowstack/modelbench.py`) |
-| muxdrv4 | `signoff/lane.toml` | clock buffer, coupling networks, multiplexers, servo, retimer, driver and pads into the 4 dB channel, FFE off, 50 % clock, at full and half swing, with the post multiplexer's bits and delay, every corner (`lowstack/muxdrv4.py`) |
-| driver | `signoff/lane.toml` | driver, tail DAC and pads into 2 x 50 ohm, all 32 post codes and the settled launch swing, every corner (`benches/driver.sp`, `lowstack/deemphasis.py`) |
-| return_loss | `signoff/lane.toml` | driver, tail DAC and pads with static data each way, S-parameters into 2 x 50 ohm from 10 MHz to 2.5 GHz, worst SDD22 to 1.25 GHz, every corner (`benches/return_loss.sp`, `lowstack/returnloss.py`) |
+| muxdrv4 | `signoff/lane.toml` | clock buffer, coupling networks, multiplexers, servo, retimer, driver and pads into the 4 dB channel, FFE off, 50 % clock, at full and half swing, with the post multiplexer's bits and delay and the pads' 20-80 % edges, every corner (`lowstack/muxdrv4.py`) |
+| driver | `signoff/lane.toml` | driver, tail DAC and pads into 2 x 50 ohm, all 32 post codes, the settled launch swing at both swings and its 20-80 % edges from the bench's own 170 ohm sources, every corner (`benches/driver.sp`, `lowstack/deemphasis.py`) |
+| return_loss | `signoff/lane.toml` | driver, tail DAC and pads with static data each way, S-parameters into 2 x 50 ohm from 10 MHz to 2.5 GHz, worst SDD22 and SCD22 to 1.25 GHz and from 1.25 to 2.5 GHz, and the pad capacitance on the conducting and the cut-off side, every corner (`benches/return_loss.sp`, `lowstack/returnloss.py`) |
+| common_mode | `signoff/lane.toml` | driver, tail DAC and pads under the driver pattern with 2 x 50 ohm to VDD and with a floating 100 ohm, DC and AC common mode and the main pair's and tail's margin above Vdsat, every corner (`benches/common_mode.sp`, `lowstack/commonmode.py`) |
+| ripple | `signoff/lane.toml` | the muxdrv4 deck with 40 mVpp on VDD or VDDMUX at 312.5 MHz and 1.25 GHz, pad crossing movement and even-to-odd split per mVpp, tt and ss_cold (`lowstack/ripple.py`) |
+| noise_jitter | `signoff/lane.toml` | the muxdrv4 deck held at a data crossing, .noise at the pads from 1 MHz to 10 GHz over the crossing's slew, every corner (`lowstack/noisejitter.py`) |
 | post_step | `signoff/lane.toml` | bias, clock buffer, tail DAC, driver and pads under PRBS7 with POST stepped 7 to 8 and back and SWING stepped each way, the VBN step and the clock and pad swing 5 ns after each step, every corner (`lowstack/poststep.py`) |
 | dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search and check on the detector, 45/55 and 55/45 clocks, six mismatch samples each (`benches/dcc.sp`, `lowstack/evenodd.py`) |
 | margins | `signoff/lane.toml` | divider and latch tree with the first CML latches, each handoff's setup and hold margin, every corner (`lowstack/margins.py`) |
@@ -151,14 +164,17 @@ In the lane benches the far end and the detector are played by the link model of
 | coupling_loss | `signoff/mux.toml` | coupling network into a multiplexer's clock gate, small-signal loss at 1.25 GHz and high-pass corner, every corner (`benches/coupling_loss.sp`) |
 | latch_clock_q | `signoff/mux.toml` | CML latch with CML data and the buffer's clock, loaded by the next latch and a multiplexer input, clock-to-Q and current, every corner (`benches/latch_clock_q.sp`) |
 | mux_swing | `signoff/mux.toml` | coupling network and multiplexer core with clocked data into the driver's input, swing at the UI centre and current, every corner (`benches/mux_swing.sp`) |
+| driver_swing | `signoff/output.toml` | bias, tail DAC, driver and pads at code 0 into 2 x 50 ohm to VDD, settled launch swing and the pad's capacitance, every corner (`benches/driver_swing.sp`) |
+| tail_dac_dnl | `signoff/output.toml` | bias, tail DAC and driver at the static operating point, the post current over all 32 codes and its worst step error, every corner (`benches/tail_dac_dnl.sp`, `lowstack/dacstep.py`) |
+| clock_buffer | `signoff/output.toml` | clock buffer into both coupling networks and multiplexer cores, the retimer and the divider, CK swing, edge and current, every corner (`benches/clock_buffer.sp`) |
 
 The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm on each side to a termination supply at VDD of its own, so that the lane power counts only the lane's VDD and VDDMUX pins and IREF. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span, and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
 
-Four faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`) and the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`).
+Five faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped in its schematic and its layout (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`), the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`) and one tail DAC source's gate stub left off its gate line (`layout_dac_gate_open`, caught by LVS in `signoff/output.toml`).
 
 ## Documents
 
 - `doc/datasheet.rst` is the reference manual: blocks, registers, training, model and crossed corners.
 - `doc/design_review.rst` holds the review findings and the test or run that covers each.
 - `doc/failures.rst` records the design failures met so far, with cause and fix.
-- `doc/figures/` holds the channel loss, the far-end eye of the transistor lane, the bathtub from the model, the training trace and the drawn blocks.
+- `doc/figures/` holds the channel loss, the far-end eye of the transistor lane, the bathtub from the model, the training trace, the drawn blocks and the output return loss.
