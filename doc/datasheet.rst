@@ -60,7 +60,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
 Specification
 -------------
 
-Every row that signoff holds in ``signoff/lane.toml``, the specification's and the project's own, with its figure at each corner from the clean-clone CI run on commit CIRUN (``.ci/run``, SIGNOFF PASS on lane, mux and output) on an otherwise idle machine. Each row is met. For a row with mismatch samples the worst sample is given. Extracted means that the seven drawn blocks (multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads) were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
+Every row that signoff holds in ``signoff/lane.toml``, the specification's and the project's own, with its figure at each corner from the clean-clone CI run on commit 083f056 (``.ci/run``, SIGNOFF PASS on lane, mux and output) on an otherwise idle machine. Each row is met. For a row with mismatch samples the worst sample is given. Extracted means that the seven drawn blocks (multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads) were simulated from their layout with the other blocks schematic. Stretch rows gate nothing. The flow rows come from the flow bench at its own two corners, given in the tt column (see Logic implementation).
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +510,7 @@ Every row that signoff holds in ``signoff/lane.toml``, the specification's and t
 Modes
 -----
 
-Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 31, and short mode half the swing (SWING 1, about 430 mVppd) with codes 0 to 7. The figures come from the lane benches in the clean-clone CI run on commit CIRUN, transistor lane with the seven drawn blocks extracted, at the codes that the RTL found on the model of the same corner with a 45/55 clock. lane4 runs at tt in CI; the other corners of short mode come from development runs of lane4 with the output stage and clock buffer schematic and before the post latches moved to their own tail line (``signoff sim signoff/lane.toml lane4 --corner C``). ``doc/figures/eye_lane20_ss_hot.png`` shows the 20 dB eye at ss_hot.
+Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 31, and short mode half the swing (SWING 1, about 430 mVppd) with codes 0 to 7. The figures come from the lane benches in the clean-clone CI run on commit 083f056, transistor lane with the seven drawn blocks extracted, at the codes that the RTL found on the model of the same corner with a 45/55 clock. lane4 runs at tt in CI; the other corners of short mode come from development runs of lane4 with the output stage and clock buffer schematic and before the post latches moved to their own tail line (``signoff sim signoff/lane.toml lane4 --corner C``). ``doc/figures/eye_lane20_ss_hot.png`` shows the 20 dB eye at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -585,7 +585,7 @@ Long mode drives the full swing (SWING 0, about 800 mVppd) with post codes 0 to 
 Power and energy
 ----------------
 
-The lane's power counts VDD, VDDMUX and IREF. The far end returns its termination current to a supply of its own, so only the on-chip loads' share of the driver tail (about 52 % on the 4 dB channel) is drawn from VDD. In short mode the lane draws 29.71 mW at tt, 11.9 pJ a bit, and in long mode 35.46 mW on 14 dB, 14.2 pJ a bit (CI run on CIRUN, seven blocks extracted). Against the first lane's 35.3 mW on 4 dB, half swing saves about 4.7 mW (muxdrv4 at tt), the detector's tails, off outside the duty loop, 0.8 mW (detector bench), and the two post latches at two thirds of the unit current 0.3 mW (lane4 before and after), while the tail DAC's own bias branch costs about 0.6 mW (from its netlist). The block currents below predate the modes and are kept for the split they show.
+The lane's power counts VDD, VDDMUX and IREF. The far end returns its termination current to a supply of its own, so only the on-chip loads' share of the driver tail (about 52 % on the 4 dB channel) is drawn from VDD. In short mode the lane draws 29.71 mW at tt, 11.9 pJ a bit, and in long mode 35.46 mW on 14 dB, 14.2 pJ a bit (CI run on 083f056, seven blocks extracted). Against the first lane's 35.3 mW on 4 dB, half swing saves about 4.7 mW (muxdrv4 at tt), the detector's tails, off outside the duty loop, 0.8 mW (detector bench), and the two post latches at two thirds of the unit current 0.3 mW (lane4 before and after), while the tail DAC's own bias branch costs about 0.6 mW (from its netlist). The block currents below predate the modes and are kept for the split they show.
 
 .. list-table::
    :header-rows: 1
@@ -754,7 +754,7 @@ The coupling network's cost in clock amplitude and edge at every corner is print
 Clock buffer and clock input range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clock buffer is drawn (``layout/clock_buffer.py``). Its row in ``signoff/output.toml`` (``benches/clock_buffer.sp``) drives the buffer's real load: both coupling networks into multiplexer cores, the seven retimer latches, the divider and the lane's 75 fF wire estimate on each of CK_P and CK_N. The source is DC-coupled, 2 x 50 ohm, at 1.25 GHz with 60 ps 10-90 % edges, 0.9 V common mode and 0.6 Vpp open-circuit amplitude a side. The buffer, coupling networks, latches and multiplexer cores are extracted, and the bias, divider and retimer's other parts are schematic (``signoff run signoff/output.toml``, SIGNOFF PASS, on the commit of the clean-clone CI run below).
+The clock buffer is drawn (``layout/clock_buffer.py``). Its row in ``signoff/output.toml`` (``benches/clock_buffer.sp``) drives the buffer's real load: both coupling networks into multiplexer cores, the seven retimer latches, the divider and the lane's 75 fF wire estimate on each of CK_P and CK_N. The source is DC-coupled, 2 x 50 ohm, at 1.25 GHz with 60 ps 10-90 % edges, 0.9 V common mode and 0.6 Vpp open-circuit amplitude a side. The buffer, coupling networks, latches and multiplexer cores are extracted, and the bias, divider and the retimer's other parts are schematic (``signoff run signoff/output.toml`` in the clean-clone CI run on commit 083f056, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -1156,7 +1156,7 @@ Driver
 
 The driver steers 16 mA between its main and post pairs in 80 units of 0.2 mA. The main tail holds 49 units, and five binary cells of 16, 8, 4, 2 and 1 units each steer to the main or the post tail, so post code k puts k units on the post tail. Each cell switches the gates of its sources between the DAC's own gate line VBT and VSS, so no switch sits in series with the tail current. Every source is split into two halves, and SWING pulls the second half's gates to VSS, which halves every unit. VBT comes from a 400 uA branch of the bias cell with 4.8 pF of its own, whose reference device sits under a copy of the driver's on-device scaled to 1/40, so that it works at the tail's voltage. No POST or SWING step reaches VBN, which biases the clock buffer, the latches, the servo and the trim DAC. The post pair is 64 um for the 6.2 mA of code 31 at ss_cold, and the main pair 128 um.
 
-Driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), drawn driver, tail DAC and pads extracted with the bias schematic, into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing, from the clean-clone CI run on commit CIRUN.
+Driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), drawn driver, tail DAC and pads extracted with the bias schematic, into 2 x 50 ohm to VDD with 200 fF a side, all 32 codes at full swing and code 0 at half swing, from the clean-clone CI run on commit 083f056.
 
 .. list-table::
    :header-rows: 1
@@ -1209,12 +1209,12 @@ Driver bench (``benches/driver.sp``, measured by ``lowstack/deemphasis.py``), dr
 
 The schematic output stage gave the same figures within 1 mVppd and 0.03 dB (CI run on commit f78c4f3). Half swing gives 0.527 to 0.544 of the full swing rather than 0.5, because the sources gain current from their output conductance at the higher tail voltage. At ss_hot the main tail sits 19 mV below Vdsat at DC, and the launch swing holds because the reference runs in the same condition. During transitions the main tail dips 47 mV below Vdsat at ss_cold and 88 mV at ss_hot (common_mode bench), as in the first driver.
 
-The post step bench (``lowstack/poststep.py``) runs bias, clock buffer, tail DAC, driver and pads under PRBS7 and steps POST from 7 to 8 and back and SWING each way. VBN moves by at most 0.09, 0.17, 0.12 and 0.06 mV and the clock swing 5 ns after a step by at most 0.05, 0.07, 0.07 and 0.04 % at tt, ss_hot, ss_cold and ff_cold, against the project's rows of 2 mV and 2 %. VBT itself dips 38 to 56 mV and recovers in about 20 ns. The pad swing 5 ns after a step is short of its settled value by at most 17, 22, 31 and 12 % (after SWING 1 to 0), well inside the 48-cycle SETTLE floor (drawn clock buffer, tail DAC, driver and pads extracted, CI run on commit CIRUN).
+The post step bench (``lowstack/poststep.py``) runs bias, clock buffer, tail DAC, driver and pads under PRBS7 and steps POST from 7 to 8 and back and SWING each way. VBN moves by at most 0.09, 0.17, 0.12 and 0.06 mV and the clock swing 5 ns after a step by at most 0.05, 0.07, 0.07 and 0.04 % at tt, ss_hot, ss_cold and ff_cold, against the project's rows of 2 mV and 2 %. VBT itself dips 38 to 56 mV and recovers in about 20 ns. The pad swing 5 ns after a step is short of its settled value by at most 17, 22, 31 and 12 % (after SWING 1 to 0), well inside the 48-cycle SETTLE floor (drawn clock buffer, tail DAC, driver and pads extracted, CI run on commit 083f056).
 
 Transmitter output
 ------------------
 
-The figures below are the ones a user of the transmitter checks first. They come from the clean-clone CI run on commit CIRUN with the drawn clock buffer, coupling networks, multiplexers, CML latches, tail DAC, driver and pads extracted and the other blocks schematic. Each row named here is one of the project's own in ``signoff/lane.toml``, with its reason in its ``about`` text.
+The figures below are the ones a user of the transmitter checks first. They come from the clean-clone CI run on commit 083f056 with the drawn clock buffer, coupling networks, multiplexers, CML latches, tail DAC, driver and pads extracted and the other blocks schematic. Each row named here is one of the project's own in ``signoff/lane.toml``, with its reason in its ``about`` text.
 
 Return loss
 ~~~~~~~~~~~
@@ -2047,7 +2047,7 @@ The lane's far-end eye on the 14 dB channel at the slow corners, schematic lane 
 
 The eye grows slightly because the merged devices' shared drains carry less junction capacitance than the schematic's estimates, which outweighs the added wiring. Every bench of ``signoff/lane.toml`` simulates the drawn blocks extracted from commit ebf34e4 on. A table elsewhere in this datasheet that names an earlier run is a schematic figure.
 
-With the output stage and the clock buffer drawn as well, each lane's far-end eye changes as below, from the clean-clone CI run on commit f78c4f3 (multiplexer cores, coupling networks and CML latches extracted, clock buffer, tail DAC, driver and pads schematic with the 147 fF pad capacitor) to the one on commit CIRUN (all seven drawn blocks extracted). No run had an error, with the bits compared given.
+With the output stage and the clock buffer drawn as well, each lane's far-end eye changes as below, from the clean-clone CI run on commit f78c4f3 (multiplexer cores, coupling networks and CML latches extracted, clock buffer, tail DAC, driver and pads schematic with the 147 fF pad capacitor) to the one on commit 083f056 (all seven drawn blocks extracted). No run had an error, with the bits compared given.
 
 .. list-table::
    :header-rows: 1

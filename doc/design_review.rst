@@ -212,17 +212,17 @@ The signed-off lane was read netlist by netlist, trained around the link model i
      - Supply ripple reaches the pad edges: 40 mVpp on VDD at 312.5 MHz moves them 2.4 ps pp, and at 1.25 GHz splits the even and odd edges by 2.2 to 2.4 ps.
      - minor
      - The ripple bench gives the pad crossings' movement at 312.5 MHz and the even-to-odd split at 1.25 GHz, in ps per mVpp, for ripple on VDD and on VDDMUX, on the drawn output stage and clock buffer. The datasheet gives them with the share of the jitter budgets that each row allows. Ripple on VDDMUX alone gives 0.01 to 0.02 ps/mVpp, so most of the sensitivity comes from the blocks on VDD and not from the multiplexer core.
-     - Bench ``ripple`` at tt and ss_cold, rows ``ripple_vdd_312m``, ``ripple_vddmux_312m``, ``ripple_vdd_1g25`` and ``ripple_vddmux_1g25``, in the clean-clone CI run on commit CIRUN. Device-noise jitter: bench ``noise_jitter`` at every corner, row ``noise_jitter``.
+     - Bench ``ripple`` at tt and ss_cold, rows ``ripple_vdd_312m``, ``ripple_vddmux_312m``, ``ripple_vdd_1g25`` and ``ripple_vddmux_1g25``, in the clean-clone CI run on commit 083f056. Device-noise jitter: bench ``noise_jitter`` at every corner, row ``noise_jitter``.
    * - A3
      - The output common mode depends on the termination (0.94 to 1.05 V with 2 x 50 ohm to VDD, 0.75 V at ss_cold with a floating 100 ohm), and TAIL_MAIN dips below Vdsat at each transition.
      - minor
      - The common-mode bench gives DC and AC common mode and the main pair's and tail's margin above Vdsat with both terminations, on the drawn output stage. With a floating 100 ohm the conducting main transistor leaves saturation by up to tens of mV at three corners, which the datasheet states. The tail's dip below Vdsat at each transition is unchanged.
-     - Bench ``common_mode`` at every corner, rows ``tx_common_mode_tied``, ``tx_common_mode_floating``, ``tx_ac_common_mode_tied``, ``tx_ac_common_mode_floating`` and ``tx_main_pair_saturation``, in the clean-clone CI run on commit CIRUN.
+     - Bench ``common_mode`` at every corner, rows ``tx_common_mode_tied``, ``tx_common_mode_floating``, ``tx_ac_common_mode_tied``, ``tx_ac_common_mode_floating`` and ``tx_main_pair_saturation``, in the clean-clone CI run on commit 083f056.
    * - A4
      - Return loss and pad capacitance were not given (SDD22 -21.7 dB at 1.25 GHz and -15.9 dB at 2.5 GHz at tt).
      - minor
      - The return_loss bench gives SDD22 and SCD22 to 1.25 GHz and from 1.25 to 2.5 GHz, and the pad capacitance on the conducting and the cut-off side at 1.25 GHz, on the drawn driver, tail DAC and pads. The drawn pad holds 203 fF at 1.0 V, of which the bondpad's metal is about 150 fF.
-     - Rows ``tx_return_loss``, ``tx_return_loss_high``, ``tx_mode_conversion`` and ``tx_mode_conversion_high`` at every corner, in the clean-clone CI run on commit CIRUN, and row ``pad_capacitance`` in ``signoff/output.toml``.
+     - Rows ``tx_return_loss``, ``tx_return_loss_high``, ``tx_mode_conversion`` and ``tx_mode_conversion_high`` at every corner, in the clean-clone CI run on commit 083f056, and row ``pad_capacitance`` in ``signoff/output.toml``.
    * - A5
      - The clock input's common-mode and amplitude range was not given.
      - minor

@@ -21,7 +21,7 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads are drawn (`layout/`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. The bias, replica servo, gate trim DAC, duty detector, divider and CMOS latches are simulated from their schematics. The figures below come from the clean-clone CI run on commit CIRUN (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because some of the lane's blocks have no layout; the netlist of every run holds the seven drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 260 UI on 14 dB, 248 UI on 4 dB and 270 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads are drawn (`layout/`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. The bias, replica servo, gate trim DAC, duty detector, divider and CMOS latches are simulated from their schematics. The figures below come from the clean-clone CI run on commit 083f056 (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because some of the lane's blocks have no layout; the netlist of every run holds the seven drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 260 UI on 14 dB, 248 UI on 4 dB and 270 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 ### Modes
 
@@ -69,9 +69,9 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 | Logic through the stock OpenROAD flow | 2119 cells, 0 routing violations, setup and hold slack 0.278 and 0.242 ns at the slow corner and 1.678 and 0.115 ns at the fast one with a 5 % derate | | | | flow |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | Drawn output stage and clock buffer, DRC, LVS and own rows | zero DRC errors, LVS match, 4 of 4 rows, layout fault caught | | | | `signoff run signoff/output.toml`, SIGNOFF PASS |
-| CI wall time | CIWALL | | | | `.ci/run` on CIRUN |
+| CI wall time | 4980 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults), mux and output, pytest 445 passed | | | | `.ci/run` on 083f056 |
 
-CITEXT
+CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. It also lists one budget as open and not yet worked on, the main multiplexer's current at ff_cold (4.06 mA against 4 mA). No row of the specification rests on them.
 
 The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
 
