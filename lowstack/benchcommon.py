@@ -1,5 +1,6 @@
 """Timing, clock source, training call and progress lines shared by the model and lane benches."""
 
+import argparse
 import os
 import resource
 import sys
@@ -79,3 +80,37 @@ def signoff_environment(hint="run this bench through signoff"):
                 float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: {hint}")
+
+
+def header_vdd(header):
+    """Supply of a corner header, from its .param vdd line."""
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("vdd="):
+            return float(words[1].split("=", 1)[1])
+    raise SystemExit(f"{header}: no .param vdd line")
+
+
+def corner_parser(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
+    parser.add_argument("--folder", help="run folder for a run outside signoff")
+    return parser
+
+
+def bench_environment(options, leaf_netlist):
+    """Header, netlist, folder and supply from signoff, or from lowstack/corners.py with --corner."""
+    if not options.corner:
+        return signoff_environment("run this bench through signoff, or give --corner")
+    from lowstack import corners
+
+    if not options.folder:
+        raise SystemExit("--corner needs --folder")
+    folder = Path(options.folder).resolve()
+    header = corners.write_setup(options.corner, folder)
+    return header, leaf_netlist(folder / "cells.spice"), folder, header_vdd(header)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,15 +1,13 @@
 """Multiplexer and driver bench on the 4 dB channel, FFE off, 50 % clock, full and half swing, run by signoff as muxdrv4."""
 
-import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lowstack import netcheck
-from lowstack.benchcommon import signoff_environment
+from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, header_vdd, print_figures  # noqa: F401
 from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -348,13 +346,12 @@ def run(header, netlist, folder, vdd, trim_code=TRIM_CODE):
     """Full swing, then half swing, each figure of the half-swing run named with _half_swing."""
     folder = Path(folder)
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEVELS])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_before = child_cpu_s()
     figures = {}
     for swing, suffix in SWINGS.items():
         for name, value in run_swing(header, netlist, folder / f"swing{swing}", vdd, trim_code, swing).items():
             figures[swing_name(name, suffix)] = value
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = child_cpu_s() - cpu_before
     return figures
 
 
@@ -373,19 +370,8 @@ def leaf_netlist(path):
     return path
 
 
-def header_vdd(header):
-    """Supply of a corner header, from its .param vdd line."""
-    for line in Path(header).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("vdd="):
-            return float(words[1].split("=", 1)[1])
-    raise SystemExit(f"{header}: no .param vdd line")
-
-
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
-    parser.add_argument("--folder", help="run folder for a run outside signoff")
+    parser = corner_parser(__doc__)
     parser.add_argument("--trim", type=int, default=TRIM_CODE, help="gate trim code for a run outside signoff")
     options = parser.parse_args(argv)
     if not 0 <= options.trim <= 31:
@@ -393,21 +379,10 @@ def main(argv):
     if options.trim != TRIM_CODE and not options.corner:
         raise SystemExit("--trim is for runs outside signoff, with --corner")
 
-    if options.corner:
-        from lowstack import corners
-
-        if not options.folder:
-            raise SystemExit("--corner needs --folder")
-        folder = Path(options.folder).resolve()
-        header = corners.write_setup(options.corner, folder)
-        vdd = header_vdd(header)
-        netlist = leaf_netlist(folder / "cells.spice")
-    else:
-        header, netlist, folder, vdd = signoff_environment("run this bench through signoff, or give --corner")
+    header, netlist, folder, vdd = bench_environment(options, leaf_netlist)
 
     figures = run(header, netlist, folder, vdd, options.trim)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

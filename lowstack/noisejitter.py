@@ -1,15 +1,13 @@
 """Device-noise jitter at the pads: .noise of the muxdrv4 deck at a data crossing over the crossing's slew, run by signoff as noise_jitter."""
 
-import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lowstack import muxdrv4, netcheck
-from lowstack.benchcommon import signoff_environment
+from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, print_figures
 from lowstack.lanebench import CLOCK_START, SOLVERS, UI, Stalled, average, run_ngspice
 
 # Even held high and odd held low, so the pads toggle every UI once the clock runs. With the
@@ -196,10 +194,10 @@ def run_slew(header, netlist, folder, vdd):
 def run(header, netlist, folder, vdd):
     folder = Path(folder)
     netcheck.check_files([netlist] + [muxdrv4.ROOT / "cells" / name for name in muxdrv4.LEVELS])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_before = child_cpu_s()
     (frequency, density), point = run_noise(header, netlist, folder / "noise", vdd)
     rises, falls, running_vbck = run_slew(header, netlist, folder / "slew", vdd)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = child_cpu_s() - cpu_before
 
     total = integrated_rms(frequency, density, LOW_HZ, HIGH_HZ)
     receiver = integrated_rms(frequency, density, LOW_HZ, RECEIVER_HZ)
@@ -214,30 +212,17 @@ def run(header, netlist, folder, vdd):
     }
     figures.update(point)
     figures["running_vbck_v"] = running_vbck
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = cpu_s
     return figures
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
-    parser.add_argument("--folder", help="run folder for a run outside signoff")
+    parser = corner_parser(__doc__)
     options = parser.parse_args(argv)
 
-    if options.corner:
-        from lowstack import corners
+    header, netlist, folder, vdd = bench_environment(options, muxdrv4.leaf_netlist)
 
-        if not options.folder:
-            raise SystemExit("--corner needs --folder")
-        folder = Path(options.folder).resolve()
-        header = corners.write_setup(options.corner, folder)
-        vdd = muxdrv4.header_vdd(header)
-        netlist = muxdrv4.leaf_netlist(folder / "cells.spice")
-    else:
-        header, netlist, folder, vdd = signoff_environment("run this bench through signoff, or give --corner")
-
-    for name, value in run(header, netlist, folder, vdd).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(run(header, netlist, folder, vdd))
 
 
 if __name__ == "__main__":

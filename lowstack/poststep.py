@@ -1,14 +1,12 @@
 """POST and SWING steps under PRBS7: bias, clock buffer, tail DAC, driver and pads, run by signoff as post_step."""
 
-import argparse
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lowstack import netcheck
-from lowstack.benchcommon import signoff_environment
+from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, print_figures
 from lowstack.lanebench import PERIOD, SOLVERS, UI, Stalled, clock_pwl, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -287,7 +285,7 @@ def measure(time, vectors, steps=STEPS, window=STEP_WINDOW):
 def run(header, netlist, folder, vdd):
     folder = Path(folder)
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEVELS])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_before = child_cpu_s()
     for attempt, solver in enumerate(SOLVERS):
         try:
             run_ngspice(folder, "poststep", deck(header, netlist, vdd, STOP, solver), "post step")
@@ -296,11 +294,11 @@ def run(header, netlist, folder, vdd):
             if attempt == len(SOLVERS) - 1:
                 raise
             (folder / "ngspice.log").rename(folder / f"ngspice_stalled_{attempt}.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = child_cpu_s() - cpu_before
     figures = measure(*read_data(folder / "poststep.dat"))
     figures["bits"] = int(STOP / UI)
     figures["solver_retries"] = attempt
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = cpu_s
     return figures
 
 
@@ -310,30 +308,16 @@ def leaf_netlist(path):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
-    parser.add_argument("--folder", help="run folder for a run outside signoff")
+    parser = corner_parser(__doc__)
     options = parser.parse_args(argv)
 
-    if options.corner:
-        from lowstack import corners
-        from lowstack.muxdrv4 import header_vdd
-
-        if not options.folder:
-            raise SystemExit("--corner needs --folder")
-        folder = Path(options.folder).resolve()
-        header = corners.write_setup(options.corner, folder)
-        vdd = header_vdd(header)
-        netlist = leaf_netlist(folder / "cells.spice")
-    else:
-        header, netlist, folder, vdd = signoff_environment("run this bench through signoff, or give --corner")
+    header, netlist, folder, vdd = bench_environment(options, leaf_netlist)
 
     try:
         figures = run(header, netlist, folder, vdd)
     except MeasurementError as error:
         raise SystemExit(f"poststep: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """Supply-ripple sensitivity of the pad crossings on the muxdrv4 deck, run by signoff as ripple."""
 
-import argparse
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lowstack import muxdrv4, netcheck
-from lowstack.benchcommon import signoff_environment
+from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, print_figures
 from lowstack.lanebench import CLOCK_START, SOLVERS, UI, Stalled, run_ngspice
 
 # 40 UI for the servo to settle, then 54 UI of PRBS7 at the pads. The runs keep muxdrv4's 20 ps
@@ -162,7 +160,7 @@ def rippled_crossings(waveform):
 def run(header, netlist, folder, vdd):
     folder = Path(folder)
     netcheck.check_files([netlist] + [muxdrv4.ROOT / "cells" / name for name in muxdrv4.LEVELS])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_before = child_cpu_s()
     reference = pad_crossings(*run_case(header, netlist, folder / "reference", vdd, None), *measured_window())
     figures = {"crossings": len(reference[0]), "bits": RUN_UI - SETTLE_UI - END_MARGIN_UI}
 
@@ -183,31 +181,17 @@ def run(header, netlist, folder, vdd):
         figures[f"{supply}_1g25_split_ps"] = split
         figures[f"{supply}_1g25_ps_per_mvpp"] = split / RIPPLE_MVPP
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = child_cpu_s() - cpu_before
     return figures
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
-    parser.add_argument("--folder", help="run folder for a run outside signoff")
+    parser = corner_parser(__doc__)
     options = parser.parse_args(argv)
 
-    if options.corner:
-        from lowstack import corners
+    header, netlist, folder, vdd = bench_environment(options, muxdrv4.leaf_netlist)
 
-        if not options.folder:
-            raise SystemExit("--corner needs --folder")
-        folder = Path(options.folder).resolve()
-        header = corners.write_setup(options.corner, folder)
-        vdd = muxdrv4.header_vdd(header)
-        netlist = muxdrv4.leaf_netlist(folder / "cells.spice")
-    else:
-        header, netlist, folder, vdd = signoff_environment("run this bench through signoff, or give --corner")
-
-    for name, value in run(header, netlist, folder, vdd).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(run(header, netlist, folder, vdd))
 
 
 if __name__ == "__main__":
