@@ -55,7 +55,7 @@ The lane takes D[7:0] on the rising edge of its own CK312, serialises it to 2.5 
      - high when the limited pad voltage TXP - TXN, averaged by the detector, is above zero at the last DCD_CLK rising edge; with 8'h55 on D it means that the even UI is the longer
    * - TXP, TXN
      - out
-     - pads, about 203 fF each at 1.0 V (ESD diodes and pad metal, extracted), for a DC-coupled 100 ohm far end (see Transmitter output)
+     - pads, about 203 fF each at 1.0 V (ESD diodes and pad metal, extracted, driver_swing at tt in the CI run on commit 083f056), for a DC-coupled 100 ohm far end (see Transmitter output)
 
 Specification
 -------------
@@ -785,9 +785,9 @@ The clock buffer is drawn (``layout/clock_buffer.py``). Its row in ``signoff/out
      - 6.25 mA
      - 7.09 mA
 
-The 500 mV limit is the clock swing on which the CML latch's clock-to-Q and the multiplexer's swing rows of ``signoff/mux.toml`` are met. At ff_cold the buffer clears it by 0.6 mV. The schematic buffer at tt gave 524.6 mV and 91.8 ps, so the drawn block costs about 2.6 mV of swing.
+The 500 mV limit is the clock swing on which the CML latch's clock-to-Q and the multiplexer's swing rows of ``signoff/mux.toml`` are met. At ff_cold the buffer clears it by 0.6 mV. The schematic buffer at tt gave 524.6 mV and 91.8 ps (``--schematic``, development run on commit 929cdc6), so the drawn block costs about 2.6 mV of swing.
 
-The input range was found with the same bench by changing one parameter at a time from the nominal input (``signoff sim signoff/output.toml clock_buffer --corner C --at cm=...`` or ``--at amp=...``, extracted buffer). The termination's centre tap has only a capacitor to ground, so the input common mode is the source's own, and an AC-coupled source would leave the inputs without a DC level. The range below keeps the CK swing within 5 % of its nominal value at every corner.
+The input range was found with the same bench by changing one parameter at a time from the nominal input (``signoff sim signoff/output.toml clock_buffer --corner C --at cm=...`` or ``--at amp=...``, extracted buffer, development runs on commits 929cdc6 and 9081f97, whose clock buffer layout is the present one). The termination's centre tap has only a capacitor to ground, so the input common mode is the source's own, and an AC-coupled source would leave the inputs without a DC level. The range below keeps the CK swing within 5 % of its nominal value at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1340,7 +1340,7 @@ The rows hold the DC level to 0.88 to 1.10 V with 2 x 50 ohm to VDD and 0.67 to 
 Jitter
 ~~~~~~
 
-Device-noise jitter is the rms differential output noise of the muxdrv4 deck held at a data crossing (``.noise``, 1 MHz to 10 GHz, 4 dB far end) over the slew of the same deck's crossings in a 56 UI transient (``lowstack/noisejitter.py``). At the crossing both multiplexer halves conduct equally, with the even data high, the odd data low and the clock static at its mid-level. The replica servo, unclocked, holds VBCK 30 to 63 mV above its running value there, so the operating point carries somewhat more multiplexer current than the running circuit. Below 1 MHz the far end's clock recovery follows, and 10 to 20 GHz adds about 1 % at tt.
+Device-noise jitter is the rms differential output noise of the muxdrv4 deck held at a data crossing (``.noise``, 1 MHz to 10 GHz, 4 dB far end) over the slew of the same deck's crossings in a 56 UI transient (``lowstack/noisejitter.py``). At the crossing both multiplexer halves conduct equally, with the even data high, the odd data low and the clock static at its mid-level. The replica servo, unclocked, holds VBCK 30 to 63 mV above its running value there (development runs, schematic), so the operating point carries somewhat more multiplexer current than the running circuit. Below 1 MHz the far end's clock recovery follows, and 10 to 20 GHz adds about 1 % at tt (development run, schematic).
 
 Supply-ripple sensitivity comes from the ripple bench (``lowstack/ripple.py``): seven 96 UI runs of the muxdrv4 deck at full swing on one PRBS7 pattern, one without ripple and then 40 mVpp on VDD or on VDDMUX (both multiplexer cores) at 312.5 MHz and at 1.25 GHz, the latter at two phases. At 312.5 MHz the figure is the peak-to-peak movement of 29 pad crossings against the run without ripple, and at 1.25 GHz the split between the mean movement of the even and the odd crossings at the worse phase. The runs keep muxdrv4's 20 ps step limit, with which the figures read up to about 10 % high at tt against a 4 ps limit (development run, schematic).
 
@@ -1917,13 +1917,13 @@ The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire cap
 
 Each transistor is split into units of two fingers as in the schematic's finger width, and every row ends in a dummy unit whose gate, source and drain are tied to VSS. In the multiplexer the clock row is common-centroid (dummy, CK0, CK1, CK1, CK0, dummy) with its gates strapped below to the G_P and G_N buses, and the data row interleaves both halves about the centre line (dummy, IN0P, IN1P, IN0N, IN1N, IN1N, IN0N, IN1P, IN0P, dummy). The two loads are mirrored about the same line. In the latch the clock pair is common-centroid, the track pair and the hold pair are each in the order A, B, B, A, and the six tail units sit in one row between dummies. In the coupling network the N capacitor and resistor mirror the P ones, and each cap_cmim's top plate (TopMetal1) goes to the gate and its Metal5 bottom plate to the clock input. Source and drain bars run on Metal2 across each row, with Metal3 columns between rows. The multiplexer's ground runs on three 1 um Metal3 columns and a 2.1 um Metal2 bus, its supply on a 2.5 um Metal2 bar, and each output on two 1 um Metal3 columns and a 1.2 um Metal2 bar.
 
-The output stage's wiring is sized on the maximum current densities of the SG13G2 process specification (section 2.15, and section 2.8 for rppd): 1 mA/um on Metal1 (0.36 mA under 0.36 um of width), 2 mA/um on Metal2 to Metal5, 0.4 mA a via and 1.2 mA/um of rppd width, at 105 C. The kit's layout rules give no current densities. In the driver each pair is four common-centroid quadrants of two-finger units with dummies at the row ends. Each half-row has two drain bars, so no 0.29 um Metal1 stripe carries more than about 0.2 mA (a geometry estimate), and each half's drain leaves on 4.8 um of Metal4. TAIL_MAIN is a 9 um Metal5 column for 16 mA and TAIL_POST a 4 um one for 6.2 mA. Each output rises on 6 um Metal5 risers, mirrored left and right, to 3 um TopMetal1 buses, and the 20 um rppd loads carry up to 24 mA. In Magic's extraction at tt the outputs are symmetric: 33.8 fF from OUT_P to OUT_N, 41.4 fF from each to TAIL_MAIN, 22.0 fF to TAIL_POST and 26.9 and 27.4 fF to VSS.
+The output stage's wiring is sized on the maximum current densities of the SG13G2 process specification (section 2.15, and section 2.8 for rppd): 1 mA/um on Metal1 (0.36 mA under 0.36 um of width), 2 mA/um on Metal2 to Metal5, 0.4 mA a via and 1.2 mA/um of rppd width, at 105 C. The kit's layout rules give no current densities. In the driver each pair is four common-centroid quadrants of two-finger units with dummies at the row ends. Each half-row has two drain bars, so no 0.29 um Metal1 stripe carries more than about 0.2 mA (a geometry estimate), and each half's drain leaves on 4.8 um of Metal4. TAIL_MAIN is a 9 um Metal5 column for 16 mA and TAIL_POST a 4 um one for 6.2 mA. Each output rises on 6 um Metal5 risers, mirrored left and right, to 3 um TopMetal1 buses, and the 20 um rppd loads carry up to 24 mA. In Magic's extraction of the present ``layout/driver.py`` at tt (``signoff extract``) the outputs are symmetric: 33.8 fF from OUT_P to OUT_N, 41.4 fF from each to TAIL_MAIN, 22.0 fF to TAIL_POST and 26.9 and 27.4 fF to VSS.
 
-The pad is the kit's 80 um octagonal bondpad with its metal stack down to Metal2, 12 um above the kit's diodevdd_2kv and diodevss_2kv cells. Its metal gives about 150 fF and the diodes about 53 fF, so the pad holds the 200 fF a side that the channels and the link model assume (row ``pad_capacitance``, 200.2 to 206.8 fF at 1.0 V and 1.25 GHz over the corners). The pad's schematic holds the two diodes alone. Magic does not extract the kit's ESD diodes, so signoff matches the pad with the kit's KLayout deck, and the netlist that the benches simulate (``layout/pad.spice``) is the two diodes with Magic's wiring capacitance (137.5 fF from PAD to VSS, 12.9 fF to VDD and 34.7 fF between VDD and VSS), copied by hand from Magic's extraction of the drawn pad. It must be copied again whenever the pad is redrawn, and signoff's pex check refuses it when it holds less than half of Magic's capacitance.
+The pad is the kit's 80 um octagonal bondpad with its metal stack down to Metal2, 12 um above the kit's diodevdd_2kv and diodevss_2kv cells. Its metal gives about 150 fF and the diodes about 53 fF, so the pad holds the 200 fF a side that the channels and the link model assume (row ``pad_capacitance``, 200.2 to 206.8 fF at 1.0 V and 1.25 GHz over the corners, extracted, CI run on commit 083f056). The pad's schematic holds the two diodes alone. Magic does not extract the kit's ESD diodes, so signoff matches the pad with the kit's KLayout deck, and the netlist that the benches simulate (``layout/pad.spice``) is the two diodes with Magic's wiring capacitance (137.5 fF from PAD to VSS, 12.9 fF to VDD and 34.7 fF between VDD and VSS), copied by hand from Magic's extraction of the drawn pad. It must be copied again whenever the pad is redrawn, and signoff's pex check refuses it when it holds less than half of Magic's capacitance.
 
-The tail DAC's 222 half-unit sources (8.5 um by 0.5 um, two fingers) sit in one array of 6 rows of 37 with a ring of dummies, and each unit is paired with one mirrored through the array's centre, so that every binary weight and the fixed group share the array's centroid. At half swing only one half of each pair conducts, which leaves the single unit of bit 0 and one of the fixed group's 49 halves off the centroid. Two ptap columns run inside the array for the latch-up spacing. The code inverters and gate-line switches sit in six bands to its left, with the PMOS devices in one NWell. TAIL_MAIN and TAIL_POST leave on Metal4 buses above the array (10 um for the 17.9 mA that code 0 draws at ff_cold, and 3.5 um), and the ground on a 10 um Metal3 bus below it. Extracted at tt, TAIL_MAIN carries 529 fF of wiring (290 fF to VSS and 173 fF to TAIL_POST), TAIL_POST 351 fF and VBT 309 fF. The DAC's row ``tail_dac_dnl`` (``benches/tail_dac_dnl.sp``, ``lowstack/dacstep.py``) takes bias, DAC and driver at the static operating point over all 32 codes and holds the worst step of the post current to 0.5 of the end-point step (16/80 mA), under which every code adds between 0.5 and 1.5 steps. It is 0.119, 0.140, 0.141 and 0.115 LSB at tt, ss_hot, ss_cold and ff_cold, worst at code 1, where the first post units run at a higher drain voltage. The schematic gives the same figures at tt. Thirty mismatch samples at tt, in a development run before the ground bus was widened (which changes no DC figure), gave 0.107 to 0.145 LSB. Mismatch is not part of the row.
+The tail DAC's 222 half-unit sources (8.5 um by 0.5 um, two fingers) sit in one array of 6 rows of 37 with a ring of dummies, and each unit is paired with one mirrored through the array's centre, so that every binary weight and the fixed group share the array's centroid. At half swing only one half of each pair conducts, which leaves the single unit of bit 0 and one of the fixed group's 49 halves off the centroid. Two ptap columns run inside the array for the latch-up spacing. The code inverters and gate-line switches sit in six bands to its left, with the PMOS devices in one NWell. TAIL_MAIN and TAIL_POST leave on Metal4 buses above the array (10 um for the 17.9 mA that code 0 draws at ff_cold, and 3.5 um), and the ground on a 10 um Metal3 bus below it. In Magic's extraction of the present script at tt, TAIL_MAIN carries 529 fF of wiring (290 fF to VSS and 173 fF to TAIL_POST), TAIL_POST 351 fF and VBT 309 fF. The DAC's row ``tail_dac_dnl`` (``benches/tail_dac_dnl.sp``, ``lowstack/dacstep.py``) takes bias, DAC and driver at the static operating point over all 32 codes and holds the worst step of the post current to 0.5 of the end-point step (16/80 mA), under which every code adds between 0.5 and 1.5 steps. It is 0.119, 0.140, 0.141 and 0.115 LSB at tt, ss_hot, ss_cold and ff_cold (extracted, CI run on commit 083f056), worst at code 1, where the first post units run at a higher drain voltage. The schematic gives the same figures at tt (development run). Thirty mismatch samples at tt, in a development run on commit 17eb0bc before the ground bus was widened (which changes no DC figure), gave 0.107 to 0.145 LSB. Mismatch is not part of the row.
 
-The clock buffer's output pair (16 units) and first pair (8 units) are common-centroid with dummies, the tail units sit in rows ended by dummies (five rows of 11 and two of 8), and the loads and the termination are mirrored about the block's axis, with the centre-tap capacitor on top. A Metal2 strip lies over every pair stripe, since a shared drain stripe carries 0.69 mA against the 0.36 mA of narrow Metal1, and the supply and ground run on Metal2 and Metal3 in parallel. CK_P carries 46.2 fF of wiring and CK_N 43.4 fF, the difference from the CK_P bar lying beside the output tail's bar.
+The clock buffer's output pair (16 units) and first pair (8 units) are common-centroid with dummies, the tail units sit in rows ended by dummies (five rows of 11 and two of 8), and the loads and the termination are mirrored about the block's axis, with the centre-tap capacitor on top. A Metal2 strip lies over every pair stripe, since a shared drain stripe carries 0.69 mA against the 0.36 mA of narrow Metal1, and the supply and ground run on Metal2 and Metal3 in parallel. In Magic's extraction of the present script, CK_P carries 46.2 fF of wiring and CK_N 43.4 fF, the difference from the CK_P bar lying beside the output tail's bar.
 
 The output configuration's figures, ``signoff run signoff/output.toml`` (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, four of four rows at every corner, the layout fault caught), with the clock buffer's rows given in Clock buffer and clock input range:
 
@@ -2077,7 +2077,7 @@ With the output stage and the clock buffer drawn as well, each lane's far-end ey
      - 0.951 UI, 283.8 mV
      - +0.004 UI, about 0 mV
 
-The drawn output stage adds wiring at the pads, but the drawn driver's inputs carry 165 fF against the schematic's 188 fF at tt (driver bench), and the multiplexer's mean 20-80 % rise into the driver fell from 100.7 to 96.0 ps at tt (muxdrv4). At the slow corners the eyes move by under 0.005 UI and 2 mV. The largest move is at tt on 20 dB, from 0.820 UI and 80.6 mV to 0.809 UI and 78.6 mV.
+The drawn output stage adds wiring at the pads, but the drawn driver's inputs carry 165 fF at tt (driver bench, CI run on commit 083f056) against 188 fF on the schematic (development run), and the multiplexer's mean 20-80 % rise into the driver fell from 100.7 to 96.0 ps at tt (muxdrv4). At the slow corners the eyes move by under 0.005 UI and 2 mV. The largest move is at tt on 20 dB, from 0.820 UI and 80.6 mV to 0.809 UI and 78.6 mV.
 
 The layout fault ``layout_clock_source_open`` (``tests/faults/layout_clock_source_open.patch``, applied by signoff to a copy) stops the Metal3 ground columns of the multiplexer's clock row above the ground bus, so the clock transistors' sources and the row's dummies float. LVS refuses the multiplexer core (7 devices against 6 and 13 nets against 12).
 

@@ -221,7 +221,7 @@ The signed-off lane was read netlist by netlist, trained around the link model i
    * - A4
      - Return loss and pad capacitance were not given (SDD22 -21.7 dB at 1.25 GHz and -15.9 dB at 2.5 GHz at tt).
      - minor
-     - The return_loss bench gives SDD22 and SCD22 to 1.25 GHz and from 1.25 to 2.5 GHz, and the pad capacitance on the conducting and the cut-off side at 1.25 GHz, on the drawn driver, tail DAC and pads. The drawn pad holds 203 fF at 1.0 V, of which the bondpad's metal is about 150 fF.
+     - The return_loss bench gives SDD22 and SCD22 to 1.25 GHz and from 1.25 to 2.5 GHz, and the pad capacitance on the conducting and the cut-off side at 1.25 GHz, on the drawn driver, tail DAC and pads. The drawn pad holds 203 fF at 1.0 V (driver_swing at tt in the CI run on commit 083f056, extracted), of which the bondpad's metal is about 150 fF.
      - Rows ``tx_return_loss``, ``tx_return_loss_high``, ``tx_mode_conversion`` and ``tx_mode_conversion_high`` at every corner, in the clean-clone CI run on commit 083f056, and row ``pad_capacitance`` in ``signoff/output.toml``.
    * - A5
      - The clock input's common-mode and amplitude range was not given.

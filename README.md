@@ -110,7 +110,7 @@ The project needs the `signoff` command, which judges the benches at every corne
 | latch tree | `cells/latch_tree.sp`, `cells/cmos_latch.sp` | D[7:0] capture on CK312, 8:4 select, 4:2 capture on CK625 falling, retiming on CK1250 |
 | retimer | `cells/retimer.sp`, `cells/cml_latch.sp`, `layout/mux.py` | seven CML latches, master-slave and master-slave-master, the latch drawn; the two post latches run at two thirds of the unit current from a tail line of their own |
 | driver | `cells/driver.sp`, `cells/tail_dac.sp`, `layout/driver.py`, `layout/tail_dac.py` | main and post pairs on shared 2 x 50 ohm loads, 16 mA in 80 units, 49 fixed on main and binary cells of 16, 8, 4, 2 and 1 units steered to main or post; SWING halves every unit; driver and tail DAC drawn |
-| pad | `cells/pad.sp`, `layout/driver.py`, `layout/pad.spice` | kit ESD diodes and an 80 um bondpad, 203 fF at 1.0 V, drawn; its simulated netlist is the diodes with Magic's wiring capacitance |
+| pad | `cells/pad.sp`, `layout/driver.py`, `layout/pad.spice` | kit ESD diodes and an 80 um bondpad, 203 fF at 1.0 V (driver_swing at tt, CI run on 083f056, extracted), drawn; its simulated netlist is the diodes with Magic's wiring capacitance |
 | duty detector | `cells/duty_detector.sp` | two limiter stages on the pads, three-pole RC, two gain stages and a strobed comparator, tails switched by DCD_EN |
 | lane | `cells/lane.sp` | the blocks above with estimated wire capacitance on every net between blocks |
 | logic | `rtl/` | gearbox, PRBS7 source, registers, bring-up sequencer, duty loop and FFE preset search, in SystemVerilog |
