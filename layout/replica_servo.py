@@ -11,8 +11,8 @@ NWELL = (31, 0)
 PSD = (14, 0)
 
 # replicas, one finger each at the multiplexer core's length and orientation
-CLOCK_FINGER = 2.88     # 1/9 of the core's 26 um clock device
-INPUT_FINGER = 2.66     # 1/9 of the core's 24 um input device
+CLOCK_FINGER = 2.88     # 1/9 of the core's 26 um clock device, narrower than its 6.5 um finger
+INPUT_FINGER = 2.66     # 1/9 of the core's 24 um input device, narrower than its 6.0 um finger
 CLOCK_Y = 0.0
 INPUT_Y = 3.68
 
@@ -63,6 +63,7 @@ def replicas(block):
         if gate == "VDD":
             block.box("Metal1", centre - 0.15, top + 0.21, centre + 0.15, 7.7, "VDD")
         else:
+            # dummy stripes and strap shorted on Metal1
             block.box("Metal1", x + 0.005, top - 0.4, x + 0.805, top + 0.47, "VSS")
             block.box("Metal2", x, INPUT_Y + 0.12, x + 0.81, INPUT_Y + 0.72, "VSS")
 
