@@ -47,6 +47,23 @@ def mirrored(half, rows):
     return grid
 
 
+def centred(grid, fixed=()):
+    """Raise unless every kind but the dummies and the fixed ones has the array's centre as centroid."""
+    rows, columns = len(grid), len(grid[0])
+    places = {}
+    for row, kinds in enumerate(grid):
+        for column, kind in enumerate(kinds):
+            places.setdefault(kind, []).append((row, column))
+    for kind, spots in places.items():
+        if kind == "dummy" or kind in fixed:
+            continue
+        row = sum(spot[0] for spot in spots) / len(spots)
+        column = sum(spot[1] for spot in spots) / len(spots)
+        if abs(row - (rows - 1) / 2) > 1e-9 or abs(column - (columns - 1) / 2) > 1e-9:
+            raise LayoutError(f"{kind} has its centroid at row {row}, column {column}")
+    return grid
+
+
 def stripes_of(fingers, outer, inner):
     return [outer if index % 2 == 0 else inner for index in range(fingers + 1)]
 
@@ -69,8 +86,11 @@ def band(block, y, devices, reach_to):
     """
     lower, upper = [], []
     for _, _, _, _, gate, stripes, _ in devices:
-        lower += [net for net in stripes if net not in lower]
-        upper += [gate] if gate not in upper else []
+        for net in stripes:
+            if net not in lower:
+                lower.append(net)
+        if gate not in upper:
+            upper.append(gate)
     active = y + len(lower) * LINE + 0.6
     top = active + max(finger for _, finger, _, _, _, _, _ in devices) + 0.9
     lines = {("lower", net): y + index * LINE for index, net in enumerate(lower)}
@@ -128,7 +148,7 @@ def gate_trim():
         return draw
 
     # sink array with its dummy ring
-    sinks = mirrored(SINK_ROWS, 5)
+    sinks = centred(mirrored(SINK_ROWS, 5), fixed=["N5"])
     y = 0.0
     for row in [["dummy"] * 9] + sinks + [["dummy"] * 9]:
         devices = []
@@ -144,7 +164,7 @@ def gate_trim():
         ptap(block, x, -0.4, 0.8, sink_top + 0.4)
 
     # source array with its dummy ring, in one well
-    sources = mirrored(SOURCE_ROWS, 6)
+    sources = centred(mirrored(SOURCE_ROWS, 6))
     source_bottom = sink_top + 3.0
     source_right = 9 * source_pitch + unit_width(1, 1.0)
     y = source_bottom
@@ -212,20 +232,21 @@ def gate_trim():
         block.box("Metal4", trunk_x[net] - 0.25, run, x + 0.8, run + 0.4, net)
         trunk_span[net] += [run, run + 0.4]
 
-    # offset capacitors, bottom plates on a shared ground strip, top plates down through tabs
+    # offset capacitors stacked, each top plate out through a tab on the trunk side
     cap_x = switch_x
-    cap_y = resistor_y + 18.0
     for index, net in enumerate(["VBCK_P", "VBCK_N"]):
-        x = cap_x + index * 24.0
-        block.pcell("cmim", {"w": "20u", "l": "20u"}, x, cap_y)
-        block.box("Metal5", x - 0.6, cap_y - 0.6, x + 20.6, cap_y + 20.6, "VSS")
-        block.box("TopMetal1", x + 8.0, cap_y - 7.5, x + 12.0, cap_y + 1.5, net)
-        island = (cap_y - 4.0, cap_y - 1.6) if index == 0 else (cap_y - 7.5, cap_y - 5.1)
-        block.box("Metal5", x + 8.0, island[0], x + 12.0, island[1], net)
-        block.box("Metal4", trunk_x[net] - 0.25, island[0], x + 12.0, island[1], net)
-        trunk_span[net] += list(island)
-    block.box("Metal4", trunk_x["VSS"] - 0.25, cap_y - 0.55, cap_x + 44.6, cap_y - 0.05, "VSS")
-    trunk_span["VSS"] += [cap_y - 0.55, cap_y - 0.05]
+        y = resistor_y + 12.0 + index * 24.0
+        block.pcell("cmim", {"w": "20u", "l": "20u"}, cap_x, y)
+        block.box("Metal5", cap_x - 0.6, y - 0.6, cap_x + 20.6, y + 20.6, "VSS")
+        block.box("TopMetal1", cap_x - 7.5, y + 8.0, cap_x + 1.5, y + 12.0, net)
+        block.box("Metal5", cap_x - 7.5, y + 8.0, cap_x - 1.6, y + 12.0, net)
+        block.box("Metal4", trunk_x[net] - 0.25, y + 8.0, cap_x - 1.6, y + 12.0, net)
+        trunk_span[net] += [y + 8.0, y + 12.0]
+
+        # bottom plate down its left edge
+        block.box("Metal4", cap_x - 0.55, y - 0.55, cap_x - 0.05, y + 20.55, "VSS")
+        block.box("Metal4", trunk_x["VSS"] - 0.25, y - 0.55, cap_x - 0.05, y - 0.05, "VSS")
+        trunk_span["VSS"] += [y - 0.55, y - 0.05]
 
     # trunks
     for net, spans in trunk_span.items():

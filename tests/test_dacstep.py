@@ -124,3 +124,73 @@ def test_too_few_codes_fail():
     main, post = ideal()
     with pytest.raises(MeasurementError):
         dacstep.summarize(main[:16], post[:16])
+
+
+# gate trim offset
+
+STEP = 8.8
+
+
+def trim_ideal(weights=(1, 2, 4, 8, 16)):
+    return np.array([STEP * (sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) - 16)
+                     for code in dacstep.CODES])
+
+
+def write_trim(folder, offset, supply=None):
+    supply = np.full(len(offset), 145.0) if supply is None else supply
+    for code in dacstep.CODES:
+        dacstep.trim_path(folder, code).write_text(
+            " vdd               offset_mv         vdd               vbck_mv           vdd               supply_ua\n"
+            f" 1.2000000000e+00  {offset[code]:.10e}  1.2000000000e+00  6.0e+02  1.2000000000e+00  {supply[code]:.10e}\n")
+
+
+def test_ideal_trim_known_answer(tmp_path, capsys):
+    write_trim(tmp_path, trim_ideal())
+    assert dacstep.main(["dacstep", "--trim", str(tmp_path)]) == 0
+    result = {name: float(value) for name, value in
+              (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert result["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["lsb_mv"] == pytest.approx(STEP)
+    assert result["offset_code0_mv"] == pytest.approx(-16 * STEP)
+    assert result["offset_code16_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["offset_code31_mv"] == pytest.approx(15 * STEP)
+    assert result["supply_max_ua"] == pytest.approx(145.0)
+
+
+def test_trim_heavy_msb_known_answer():
+    # the 16 weight at 18 units: end-point step 33/31 units, the 15 to 16 step 3 units
+    result = dacstep.summarize_trim(trim_ideal((1, 2, 4, 8, 18)), np.full(32, 145.0))
+    lsb = STEP * 33 / 31
+    assert result["lsb_mv"] == pytest.approx(lsb)
+    assert result["dnl_worst_code"] == 16
+    assert result["dnl_max_lsb"] == pytest.approx(3 * STEP / lsb - 1)
+
+
+def test_trim_swapped_sign_fails():
+    # a trim whose offset falls with the code moves the duty the wrong way
+    with pytest.raises(MeasurementError):
+        dacstep.summarize_trim(-trim_ideal(), np.full(32, 145.0))
+
+
+@pytest.mark.parametrize("low, high", [(100.0, 200.0), (200.0, 100.0)])
+def test_trim_supply_takes_the_largest_code_either_way(low, high):
+    supply = np.full(32, 150.0)
+    supply[3], supply[28] = low, high
+    result = dacstep.summarize_trim(trim_ideal(), supply)
+    assert result["supply_max_ua"] == pytest.approx(200.0)
+    assert result["supply_min_ua"] == pytest.approx(100.0)
+
+
+def test_trim_files_are_not_read_as_tail_files(tmp_path, capsys):
+    write_trim(tmp_path, trim_ideal())
+    assert dacstep.main(["dacstep", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", " vdd offset_mv\n 1.2 3.0\n", " vdd offset_mv vdd supply_ua\n 1.2 inf 1.2 145\n",
+                                  " vdd offset_mv vdd supply_ua\n 1.2 3.0 1.2 x\n"])
+def test_garbled_trim_code_fails(tmp_path, capsys, text):
+    write_trim(tmp_path, trim_ideal())
+    dacstep.trim_path(tmp_path, 30).write_text(text)
+    assert dacstep.main(["dacstep", "--trim", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("dacstep:")
