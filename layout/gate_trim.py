@@ -225,6 +225,7 @@ def gate_trim():
     # each head rises or drops on Metal3 to a Metal4 run of its own
     runs = {"VBCK": resistor_y - 2.4, "VBCK_P": resistor_y + 6.4, "VBCK_N": resistor_y + 7.4}
     for net, (x, bottom, top) in heads.items():
+        # Redraw each head's Metal1 as a wire of its net, because the PCell's own head gets no via.
         block.box("Metal1", x + 0.02, bottom, x + 0.98, top, net)
         block.box("Metal2", x + 0.02, bottom, x + 0.98, top, net)
         run = runs[net]
