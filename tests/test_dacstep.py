@@ -141,7 +141,7 @@ def write_trim(folder, offset, supply=None):
     for code in dacstep.CODES:
         dacstep.trim_path(folder, code).write_text(
             " vdd               offset_mv         vdd               vbck_mv           vdd               supply_ua\n"
-            f" 1.2000000000e+00  {offset[code]:.10e}  1.2000000000e+00  6.0e+02  1.2000000000e+00  {supply[code]:.10e}\n")
+            f" 1.2  {offset[code]:.10e}  1.2  6.0e+02  1.2  {supply[code]:.10e}\n")
 
 
 def test_ideal_trim_known_answer(tmp_path, capsys):
@@ -187,7 +187,8 @@ def test_trim_files_are_not_read_as_tail_files(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("text", ["", " vdd offset_mv\n 1.2 3.0\n", " vdd offset_mv vdd supply_ua\n 1.2 inf 1.2 145\n",
+@pytest.mark.parametrize("text", ["", " vdd offset_mv\n 1.2 3.0\n",
+                                  " vdd offset_mv vdd supply_ua\n 1.2 inf 1.2 145\n",
                                   " vdd offset_mv vdd supply_ua\n 1.2 3.0 1.2 x\n"])
 def test_garbled_trim_code_fails(tmp_path, capsys, text):
     write_trim(tmp_path, trim_ideal())
