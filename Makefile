@@ -32,23 +32,55 @@ extract: $(SETUP) layout
 # but does not fail this target; a simulation error or a bit error does.
 # signoff keeps a command bench's output in its log until the run ends, so the bench's progress
 # lines are followed from that log while it runs.
-LANE_RUN := build/signoff/lane.sim.lane14
+# With CHANNEL=FILE.s4p PORTS=in+,in-,out+,out- (or a differential FILE.s2p) the lane runs on that
+# channel instead, as the bench lane_channel. The file is checked and fitted before anything else,
+# and the fit reaches the bench as --at channel=PATH, which signoff passes on as text.
+CHANNEL ?=
+PORTS ?=
+ifeq ($(strip $(CHANNEL)),)
+LANE_BENCH := lane14
+LANE_AT :=
+LANE_FOLDER := tt
+LANE_ERRORS := lane_14db_typical_errors
+LANE_BITS := lane_14db_typical_bits
+else
+LANE_BENCH := lane_channel
+LANE_FIT := build/lane/channel/channel.json
+LANE_AT := --at channel=$(LANE_FIT)
+LANE_FOLDER := tt_channel_$(subst /,_,$(LANE_FIT))
+endif
+LANE_RUN := build/signoff/lane.sim.$(LANE_BENCH)
 LANE_VALUES := $(LANE_RUN)/spec/values.csv
-LANE_LOG := $(LANE_RUN)/spec/lane14/tt/command.log
-lane: $(SETUP) extract
+LANE_LOG := $(LANE_RUN)/spec/$(LANE_BENCH)/$(LANE_FOLDER)/command.log
+.PHONY: lane-channel
+lane-channel: $(SETUP)
+ifneq ($(strip $(CHANNEL)),)
+	rm -rf build/lane/channel
+	$(PYTHON) -m lowstack.touchstone fit $(CHANNEL) $(if $(strip $(PORTS)),--ports $(PORTS)) --out build/lane/channel
+endif
+
+lane: $(SETUP) lane-channel extract
 	rm -rf $(LANE_RUN)
-	@echo "lane: lane14 at tt, about 10 CPU minutes: block simulations, training in Icarus, then the transistor lane"
-	@$(SIGNOFF) sim signoff/lane.toml lane14 --corner tt & sim=$$!; \
+	@echo "lane: $(LANE_BENCH) at tt, about 10 CPU minutes: block simulations, training in Icarus, then the transistor lane"
+	@$(SIGNOFF) sim signoff/lane.toml $(LANE_BENCH) --corner tt $(LANE_AT) & sim=$$!; \
 	  tail -n +1 -F --pid=$$sim $(LANE_LOG) 2>/dev/null | grep --line-buffered -v ' = '; \
 	  wait $$sim || true
-	@awk -F, '$$2 == "tt" && $$1 == "lane_14db_typical_errors" { errors = $$3 } \
-	  $$2 == "tt" && $$1 == "lane_14db_typical_bits" { bits = $$3 } \
+ifeq ($(strip $(CHANNEL)),)
+	@awk -F, '$$2 == "tt" && $$1 == "$(LANE_ERRORS)" { errors = $$3 } \
+	  $$2 == "tt" && $$1 == "$(LANE_BITS)" { bits = $$3 } \
 	  END { if (errors == "" || bits == "") { print "lane: no error count or bit count in $(LANE_VALUES)"; exit 1 } \
 	        printf "lane: %d errors in %d bits\n", errors, bits; \
 	        if (errors + 0 != 0 || bits + 0 < 127) exit 1 }' $(LANE_VALUES)
+else
+	@awk '$$2 == "=" && $$1 ~ /^(errors|bits|eye_width_ui|eye_height_mv)$$/ { value[$$1] = $$3 } \
+	  END { if (!("errors" in value) || !("bits" in value)) { print "lane: no error count or bit count in $(LANE_LOG)"; exit 1 } \
+	        printf "lane: %d errors in %d bits on $(CHANNEL)\n", value["errors"], value["bits"]; \
+	        printf "lane: far-end eye %s UI, %s mV\n", value["eye_width_ui"], value["eye_height_mv"]; \
+	        if (value["errors"] + 0 != 0 || value["bits"] + 0 < 127) exit 1 }' $(LANE_LOG)
+endif
 	mkdir -p build/lane
-	cp $(LANE_RUN)/spec/lane14/tt/eye.png build/lane/eye_lane14_tt.png
-	@echo "far-end eye: build/lane/eye_lane14_tt.png"
+	cp $(LANE_RUN)/spec/$(LANE_BENCH)/$(LANE_FOLDER)/eye.png build/lane/eye_$(LANE_BENCH)_tt.png
+	@echo "far-end eye: build/lane/eye_$(LANE_BENCH)_tt.png"
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -65,7 +65,7 @@ def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY, channel=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "model.json"
     model.save(path)
-    name = f"train_{mode}" if channel is None else f"train_{mode}_{channel}"
+    name = f"train_{mode}" if channel is None else f"train_{mode}_{Path(channel).stem}"
     progress(f"training: RTL in Icarus, {mode} mode on the {channel or 'default'} channel of the model")
     result = training.train(str(path), mode, clock_duty, str(folder / name), channel=channel)
     progress(f"training: {mode} mode found trim {result['trim']} and post {result['post']}"

@@ -276,8 +276,9 @@ def data_arrival(time, clock, data, level, after):
 
 
 def measure(folder, bench, settings, vdd):
-    from lowstack.channel import make_channel, pulse_span
+    from lowstack.channel import pulse_span
     from lowstack.checker import check_bits
+    from lowstack.link import channel_object
     from lowstack.eye import eye_opening
     from lowstack.prbs import prbs7
     from lowstack.waveform import read_wrdata
@@ -288,7 +289,7 @@ def measure(folder, bench, settings, vdd):
     rxp, rxn, txp, txn, ck312, supply, mux, reset, data = values.T
     far = rxp - rxn
 
-    span = pulse_span(make_channel(settings["loss_db"]))
+    span = pulse_span(channel_object(settings["channel"]))
     reference = prbs7(settings["run_ui"])
     result = check_bits(time, far, UI, CLOCK_START, reference, span)
     window = reference[result.first_bit:result.first_bit + result.compared - 1]
@@ -336,12 +337,36 @@ def plot_eye(path, time, far, result, count, bench, eye):
     plt.close(figure)
 
 
-def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0):
-    """Model, training and lane at one corner; a code given here replaces the trained one."""
-    from lowstack.channel import write_spice
-    from lowstack.link import LinkModel
+def file_settings(path):
+    """Settings of the lane on a fitted Touchstone channel, trained in long mode as lane14 is.
 
-    settings = dict(BENCHES[bench], delay_cells=delay_cells)
+    The run is lengthened from lane14's by the extra delay and pulse span, so that at least as
+    many bits are compared.
+    """
+    from lowstack.channel import make_channel, pulse_span
+    from lowstack.link import ModelError, channel_object
+
+    path = Path(path).resolve()
+    try:
+        line = channel_object(str(path))
+    except ModelError as error:
+        raise SystemExit(f"no fitted channel: {error}")
+    reference = make_channel(14.0)
+    extra = (line.delay - reference.delay) / UI + pulse_span(line) - pulse_span(reference)
+    return dict(loss_db=round(line.loss, 2), channel=str(path), mode="long",
+                run_ui=LANE_RUN_UI["14db"] + max(0, int(np.ceil(extra))))
+
+
+def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0, channel_file=None):
+    """Model, training and lane at one corner; a code given here replaces the trained one.
+
+    The bench "channel" runs on the fitted channel in `channel_file`.
+    """
+    from lowstack.channel import write_channel
+    from lowstack.link import LinkModel, channel_object, fitted_channel
+
+    base = file_settings(channel_file) if bench == "channel" else BENCHES[bench]
+    settings = dict(base, delay_cells=delay_cells)
     folder = Path(folder)
     netcheck.check_files([netlist] + [ROOT / "cells" / name for name in LEAF_LEVELS])
 
@@ -355,7 +380,9 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     settings["swing"] = trained["swing"]
 
     # transistor lane
-    channel_name = write_spice(settings["loss_db"], folder / "channel.sp")
+    line = channel_object(settings["channel"])
+    fitter = fitted_channel(settings["channel"])[1] if line.source else None
+    channel_name = write_channel(line, folder / "channel.sp", fitter=fitter)
     run_ui = settings["run_ui"]
     stop = CLOCK_START + run_ui * UI
     before = child_cpu_s()
@@ -428,10 +455,18 @@ def delay_count(text):
 
 
 def main(bench):
-    if bench not in BENCHES:
-        raise SystemExit(f"unknown bench {bench}; one of {', '.join(BENCHES)}")
+    if bench not in BENCHES and bench != "channel":
+        raise SystemExit(f"unknown bench {bench}; one of {', '.join(BENCHES)}, channel")
+    channel_file = None
+    if bench == "channel":
+        # signoff passes --at channel=PATH through as text, relative to the project's root
+        channel_file = os.environ.get("SIGNOFF_CHANNEL")
+        if not channel_file:
+            raise SystemExit("SIGNOFF_CHANNEL is not set: give the fitted channel with --at channel=PATH")
+        file_settings(channel_file)
     header, netlist, folder, vdd = signoff_environment("run this bench through signoff")
-    figures = run(bench, header, netlist, folder, vdd, delay_cells=delay_count(os.environ.get("SIGNOFF_DELAY_CELLS", "0")))
+    figures = run(bench, header, netlist, folder, vdd, delay_cells=delay_count(os.environ.get("SIGNOFF_DELAY_CELLS", "0")),
+                  channel_file=channel_file)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.special import erfcinv
 
 from lowstack import channel as channels
@@ -59,6 +60,33 @@ def line_length(channel):
     if channel not in CHANNELS:
         raise ModelError(f"unknown channel {channel!r}; one of {', '.join(CHANNELS)}")
     return channels.length_for_loss(CHANNELS[channel])
+
+
+@lru_cache(maxsize=None)
+def fitted_channel(channel):
+    """(Channel, fit) of a channel named by the path of its fitted JSON (lowstack/touchstone.py)."""
+    if not str(channel).endswith(".json"):
+        raise ModelError(f"unknown channel {channel!r}; one of {', '.join(CHANNELS)} or a fitted channel's .json")
+    try:
+        return channels.load_fitted(channel)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+
+
+def channel_object(channel):
+    """The Channel behind a model channel name."""
+    if channel in CHANNELS:
+        return channels.make_channel(CHANNELS[channel])
+    return fitted_channel(channel)[0]
+
+
+def channel_abcd(channel, frequency):
+    """ABCD terms of one side: the RLGC line for the project's channels, the fitted SPICE view for a file's."""
+    if channel in CHANNELS:
+        return line_abcd(frequency, line_length(channel))
+    line, fitter = fitted_channel(channel)
+    a = skrf.network.s2a(channels.fitted_response(fitter, frequency, line.delay), channels.REFERENCE_IMPEDANCE)
+    return a[:, 0, 0], a[:, 0, 1], a[:, 1, 0], a[:, 1, 1]
 
 
 def line_abcd(frequency, length):
@@ -272,7 +300,7 @@ class LinkModel:
 
     def transfer(self, channel, frequency):
         """Far-end voltage of one side for the driver's Norton current (ohm), pads and far end included."""
-        a, b, c, d = line_abcd(frequency, line_length(channel))
+        a, b, c, d = channel_abcd(channel, frequency)
         omega = 2j * np.pi * frequency
         source = self.output_conductance_s + omega * self.output_capacitance_f
         load = 1 / FAR_OHM + omega * FAR_CAP
@@ -370,7 +398,7 @@ class LinkModel:
         bits = prbs7(run_bits)
         time, voltage = self.waveform(channel, bits, post_code, trim_code, clock_duty, swing)
         start = (LEAD_UI - 4) * UI
-        span = channels.pulse_span(channels.make_channel(CHANNELS[channel]))
+        span = channels.pulse_span(channel_object(channel))
         result = check_bits(time, voltage, UI, start, bits, span, min_bits=min(count, 127))
         window = bits[result.first_bit:result.first_bit + min(count, result.compared) - 1]
         return eye_opening(time, voltage, UI, result.first_sample, window), result
