@@ -33,25 +33,23 @@ extract: $(SETUP) layout
 # signoff keeps a command bench's output in its log until the run ends, so the bench's progress
 # lines are followed from that log while it runs.
 # With CHANNEL=FILE.s4p PORTS=in+,in-,out+,out- (or a differential FILE.s2p) the lane runs on that
-# channel instead, as the bench lane_channel. The file is checked and fitted before anything else,
-# and the fit reaches the bench as --at channel=PATH, which signoff passes on as text.
+# channel instead, as the bench lane_channel. The file is checked and fitted before anything else.
+# The fit reaches the bench as LANE_CHANNEL in the environment, which signoff hands on to a command
+# bench, because signoff also writes an --at value into the corner header as a .param, which a path breaks.
 CHANNEL ?=
 PORTS ?=
 ifeq ($(strip $(CHANNEL)),)
 LANE_BENCH := lane14
-LANE_AT :=
-LANE_FOLDER := tt
+LANE_ENV :=
 LANE_ERRORS := lane_14db_typical_errors
 LANE_BITS := lane_14db_typical_bits
 else
 LANE_BENCH := lane_channel
-LANE_FIT := build/lane/channel/channel.json
-LANE_AT := --at channel=$(LANE_FIT)
-LANE_FOLDER := tt_channel_$(subst /,_,$(LANE_FIT))
+LANE_ENV := LANE_CHANNEL=build/lane/channel/channel.json
 endif
 LANE_RUN := build/signoff/lane.sim.$(LANE_BENCH)
 LANE_VALUES := $(LANE_RUN)/spec/values.csv
-LANE_LOG := $(LANE_RUN)/spec/$(LANE_BENCH)/$(LANE_FOLDER)/command.log
+LANE_LOG := $(LANE_RUN)/spec/$(LANE_BENCH)/tt/command.log
 .PHONY: lane-channel
 lane-channel: $(SETUP)
 ifneq ($(strip $(CHANNEL)),)
@@ -62,7 +60,7 @@ endif
 lane: $(SETUP) lane-channel extract
 	rm -rf $(LANE_RUN)
 	@echo "lane: $(LANE_BENCH) at tt, about 10 CPU minutes: block simulations, training in Icarus, then the transistor lane"
-	@$(SIGNOFF) sim signoff/lane.toml $(LANE_BENCH) --corner tt $(LANE_AT) & sim=$$!; \
+	@$(LANE_ENV) $(SIGNOFF) sim signoff/lane.toml $(LANE_BENCH) --corner tt & sim=$$!; \
 	  tail -n +1 -F --pid=$$sim $(LANE_LOG) 2>/dev/null | grep --line-buffered -v ' = '; \
 	  wait $$sim || true
 ifeq ($(strip $(CHANNEL)),)
@@ -79,7 +77,7 @@ else
 	        if (value["errors"] + 0 != 0 || value["bits"] + 0 < 127) exit 1 }' $(LANE_LOG)
 endif
 	mkdir -p build/lane
-	cp $(LANE_RUN)/spec/$(LANE_BENCH)/$(LANE_FOLDER)/eye.png build/lane/eye_$(LANE_BENCH)_tt.png
+	cp $(LANE_RUN)/spec/$(LANE_BENCH)/tt/eye.png build/lane/eye_$(LANE_BENCH)_tt.png
 	@echo "far-end eye: build/lane/eye_$(LANE_BENCH)_tt.png"
 
 test: $(SETUP)

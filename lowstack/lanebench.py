@@ -459,10 +459,10 @@ def main(bench):
         raise SystemExit(f"unknown bench {bench}; one of {', '.join(BENCHES)}, channel")
     channel_file = None
     if bench == "channel":
-        # signoff passes --at channel=PATH through as text, relative to the project's root
-        channel_file = os.environ.get("SIGNOFF_CHANNEL")
+        # not --at, which signoff also writes into the corner header as a .param that a path breaks
+        channel_file = os.environ.get("LANE_CHANNEL")
         if not channel_file:
-            raise SystemExit("SIGNOFF_CHANNEL is not set: give the fitted channel with --at channel=PATH")
+            raise SystemExit("LANE_CHANNEL is not set: give the fitted channel's JSON (make lane CHANNEL=FILE does)")
         file_settings(channel_file)
     header, netlist, folder, vdd = signoff_environment("run this bench through signoff")
     figures = run(bench, header, netlist, folder, vdd, delay_cells=delay_count(os.environ.get("SIGNOFF_DELAY_CELLS", "0")),

@@ -38,8 +38,8 @@ PROJECT_LOW_POINTS = 31
 PROJECT_STEP = 20e6
 PROJECT_STOP = 40e9
 # the files that must be refused are kept small
-BAD_STEP = 100e6
-BAD_STOP = 20e9
+BAD_STEP = 40e6
+BAD_STOP = 10e9
 
 
 class ChannelRefused(ValueError):
@@ -264,7 +264,7 @@ def write_project(folder):
         write_touchstone(path, half.f, four_port(half), comments)
         written.append(path)
 
-    # files that a check must refuse, from a coarse 14 dB channel
+    # files that a check must refuse, from the 14 dB channel every 40 MHz to 10 GHz
     coarse = sampled(channels.make_channel(14.0).network, BAD_STEP, BAD_STOP)
     s = four_port(coarse)
     short = coarse.f <= 5e9
