@@ -2,8 +2,8 @@ import json
 import subprocess
 import sys
 from dataclasses import dataclass
-from types import SimpleNamespace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import skrf
@@ -218,12 +218,14 @@ def fit_target(channel, points=200, lowest=1e4):
     The samples are log-spaced from 10 kHz, evaluated directly from the RLGC
     model. A sample at exactly DC made the pole relocation ill-conditioned,
     and starting at 10 MHz left the DC gain 2.7 % low on the 14 dB channel.
-    A channel read from a file is sampled the same way up to its highest
-    frequency, from its data with the delay already taken out.
+    A channel read from a file is sampled over the file's own span instead,
+    from its data with the delay already taken out.
     """
     if channel.data is not None:
         frequency = measured_grid(channel.data.f, points, lowest)
         s = measured_s(channel.data, frequency)
+
+        # the far-end reflection as for the project's line below
         s[:, 1, 1] = s[:, 0, 0]
         return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=REFERENCE_IMPEDANCE)
 

@@ -13,16 +13,15 @@ from lowstack import channel as channels
 LOWEST_NEEDED = 10e6
 HIGHEST_NEEDED = 10e9
 
-# a calibrated VNA file can exceed unity by a few parts per thousand, and the fit enforces
-# passivity on what is accepted
+# measured files can exceed unity slightly after calibration, and the fit enforces passivity
+# on what is accepted
 PASSIVITY_TOLERANCE = 0.01
 
-# Causality: the through response, with the phase delay at the highest frequency taken out, is
-# tapered by a raised cosine, made an impulse response on a uniform grid, and the share of its
-# energy earlier than -2 / fmax (beyond the taper's own spread) must stay below 1 %. The
-# project's channels, sampled every 10 to 50 MHz and cut anywhere from 10 to 40 GHz, hold at
-# most 0.2 %, and the same channels reversed in time (S conjugated) hold 2.8 % (4 dB cut at
-# 10 GHz) to 100 %.
+# causality is judged on the through impulse response, the phase delay at the highest frequency
+# taken out, tapered by a raised cosine and sampled on a uniform grid. Its energy earlier than
+# -2 / fmax (beyond the taper's own spread) must be at most 1 % of the whole. The project's
+# channels, sampled every 10 to 50 MHz and cut anywhere from 10 to 40 GHz, hold at most 0.2 %,
+# and the same channels reversed in time (S conjugated) hold 2.8 % (4 dB cut at 10 GHz) to 100 %.
 ACAUSAL_LIMIT = 0.01
 ACAUSAL_GUARD = 2.0
 
@@ -124,7 +123,11 @@ def differential(network, order):
 
 
 def phase_delay(half):
-    """Phase delay (s) of the through response at the highest frequency, the phase unwrapped from DC."""
+    """Phase delay (s) of the through response at the highest frequency, the phase unwrapped from DC.
+
+    The file must turn the phase by less than half a cycle between samples (a step below
+    1 / (2 x delay), 66 MHz on the 14 dB channel), or the unwrapped phase and the delay are wrong.
+    """
     through = half.s[:, 1, 0]
     phase = np.unwrap(np.concatenate([[0.0], np.angle(through)]))[1:]
     return float(-phase[-1] / (2 * np.pi * half.f[-1]))
