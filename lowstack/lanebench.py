@@ -352,7 +352,9 @@ def file_settings(path):
     except ModelError as error:
         raise SystemExit(f"no fitted channel: {error}")
     reference = make_channel(14.0)
-    extra = (line.delay - reference.delay) / UI + pulse_span(line) - pulse_span(reference)
+    # rounded to 0.001 UI first, so that the same line read from a file is not given a UI more for
+    # a delay that differs by a femtosecond
+    extra = round((line.delay - reference.delay) / UI + pulse_span(line) - pulse_span(reference), 3)
     return dict(loss_db=round(line.loss, 2), channel=str(path), mode="long",
                 run_ui=LANE_RUN_UI["14db"] + max(0, int(np.ceil(extra))))
 

@@ -113,3 +113,13 @@ def test_project_channels_keep_their_line():
         assert np.allclose(link.channel_abcd(name, frequency), link.line_abcd(frequency, channels.length_for_loss(loss)))
     with pytest.raises(link.ModelError):
         link.channel_abcd("nokit", frequency)
+
+
+def test_lane_on_the_14_db_file_runs_as_long_as_lane14(tmp_path):
+    from lowstack import lanebench
+
+    path = touchstone.prepare(CASES / "channel14db.s4p", PORTS, tmp_path)
+    settings = lanebench.file_settings(path)
+    assert settings["run_ui"] == lanebench.LANE_RUN_UI["14db"]
+    assert settings["mode"] == "long"
+    assert settings["loss_db"] == pytest.approx(14.0, abs=0.01)
