@@ -74,24 +74,30 @@ RFARN txn vterm 50
 CFARP txp 0 200f
 CFARN txn 0 200f
 
+* tail reference probe
+* One half unit copies the bias cell's reference at the reference's own terminal voltages, since
+* an extracted bias cell's devices lose their schematic names.
+ETREFG probe_tref_g 0 vbt 0 1
+ETREFD probe_tref_d 0 xbias.vtail 0 1
+XPROBETREF probe_tref_d probe_tref_g 0 0 sg13_lv_nmos w=8.5u l=0.5u ng=2 ad=1.615p as=2.89p pd=9.26u ps=18.36u
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * static headroom of the tails at codes 0 and 31, one input pair fully on
 * Both tails use the same half unit on VBT, so one saturation voltage serves both. It is read
-* from the bias cell's reference, four such half units at the same gate voltage, because the
-* drawn DAC's devices lose their schematic names in extraction.
+* from the probe of the bias cell's reference, four such half units at the same gate voltage.
 op
-let tail_main_static_margin_mv = 1e3 * (v(tail_main) - @n.xbias.xtref.nsg13_lv_nmos[vdss])
+let tail_main_static_margin_mv = 1e3 * (v(tail_main) - @n.xprobetref.nsg13_lv_nmos[vdss])
 echo tail_main_static_margin_mv = $&tail_main_static_margin_mv
 alterparam code = 31
 reset
 op
-let tail_post_static_margin_mv = 1e3 * (v(tail_post) - @n.xbias.xtref.nsg13_lv_nmos[vdss])
+let tail_post_static_margin_mv = 1e3 * (v(tail_post) - @n.xprobetref.nsg13_lv_nmos[vdss])
 echo tail_post_static_margin_mv = $&tail_post_static_margin_mv
 setplot const
-let source_vdsat = @n.xbias.xtref.nsg13_lv_nmos[vdss]
+let source_vdsat = @n.xprobetref.nsg13_lv_nmos[vdss]
 echo source_vdsat_v = $&source_vdsat
 
 let tail_main_min = 10
