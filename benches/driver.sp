@@ -81,6 +81,12 @@ ETREFG probe_tref_g 0 vbt 0 1
 ETREFD probe_tref_d 0 xbias.vtail 0 1
 XPROBETREF probe_tref_d probe_tref_g 0 0 sg13_lv_nmos w=8.5u l=0.5u ng=2 ad=1.615p as=2.89p pd=9.26u ps=18.36u
 
+* operating point start
+* The bias lines start from 0.5 V. From zero, the rppd on VBN leaves the matrix singular at
+* ss_cold, and with the extracted bias cell the solver then reached a wrong operating point
+* or aborted the transient at its first step.
+.nodeset v(iref)=0.5 v(vbn)=0.5 v(vbt)=0.5
+
 .control
 set wr_singlescale
 set wr_vecnames
