@@ -32,8 +32,8 @@ VBN_CAP = (16.0, 0.0)
 RES = (13.9, 15.0)
 
 
-def bar(block, net, y1, y2, x1, x2, metal="Metal2"):
-    block.box(metal, x1, y1, x2, y2, net)
+def bar(block, net, y1, y2, x1, x2):
+    block.box("Metal2", x1, y1, x2, y2, net)
 
 
 def column(block, net, y1, y2, x=None):
