@@ -2,8 +2,8 @@
 
 * reference, four IREF units into VBCK
 XCOPY PMIR VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 4 units, 400 uA
-XPDIODE PMIR PMIR VDD VDD sg13_lv_pmos w=32u l=2u ng=4 m=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u $ 400 uA, l=2u so that VBCK sitting 0.1 to 0.4 V below PMIR moves the copy less
-XPOUT VBCK PMIR VDD VDD sg13_lv_pmos w=32u l=2u ng=4 m=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u $ 1:1
+XPDIODE PMIR PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 400 uA at about 0.6 V
+XPOUT VBCK PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 1:1, long for a high output impedance at VBCK
 
 * clocked replicas of both multiplexer halves
 * Each replica's clock gate sits on a multiplexer gate, so it sees the same clock amplitude and
