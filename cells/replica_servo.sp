@@ -1,10 +1,9 @@
 .subckt replica_servo G_P G_N VBN VBCK VDD VSS
 
 * reference, four IREF units into VBCK
-XCOPY COPYD VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 4 units, 400 uA
-XCASC PMIR VBCK COPYD VSS sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u $ holds the copy's drain a gate drive below VBCK, which tracks VBN
-XPDIODE PMIR PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=16 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 400 uA, wide to leave the cascode its headroom
-XPOUT VBCK PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=16 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 1:1, long for a high output impedance at VBCK
+XCOPY PMIR VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 4 units, 400 uA
+XPDIODE PMIR PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 400 uA at about 0.6 V
+XPOUT VBCK PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 1:1, long for a high output impedance at VBCK
 
 * clocked replicas of both multiplexer halves
 * Each replica's clock gate sits on a multiplexer gate, so it sees the same clock amplitude and
