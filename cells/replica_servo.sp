@@ -7,12 +7,14 @@ XPOUT VBCK PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8
 
 * clocked replicas of both multiplexer halves
 * Each replica's clock gate sits on a multiplexer gate, so it sees the same clock amplitude and
-* bias as the core, and the two average to 1/9 of the multiplexer current. VBCK settles where
-* that equals the reference.
-XINP VBCK VDD SP VSS sg13_lv_nmos w=2.66u l=0.13u ng=1 ad=0.904p as=0.904p pd=6.0u ps=6.0u $ on input device, 1/9
-XCKP SP G_P VSS VSS sg13_lv_nmos w=2.88u l=0.13u ng=1 ad=0.979p as=0.979p pd=6.44u ps=6.44u $ clock device, 1/9
-XINN VBCK VDD SN VSS sg13_lv_nmos w=2.66u l=0.13u ng=1 ad=0.904p as=0.904p pd=6.0u ps=6.0u
-XCKN SN G_N VSS VSS sg13_lv_nmos w=2.88u l=0.13u ng=1 ad=0.979p as=0.979p pd=6.44u ps=6.44u
+* bias as the core. VBCK settles where the two replicas together carry the reference.
+* The replicas are 1/8.4 of a core half, not 1/9, because the 400 uA copy reads 350 to 420 uA
+* from ss to ff_cold (its drain follows VDD) and the core carries about 10 % more than its width
+* ratio. At 1/9 the core drew 4.23 mA at ff_cold, and at 1/8.4 ss_hot keeps its swing.
+XINP VBCK VDD SP VSS sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u $ on input device, 1/8.4
+XCKP SP G_P VSS VSS sg13_lv_nmos w=3.08u l=0.13u ng=1 ad=1.047p as=1.047p pd=6.84u ps=6.84u $ clock device, 1/8.4
+XINN VBCK VDD SN VSS sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u
+XCKN SN G_N VSS VSS sg13_lv_nmos w=3.08u l=0.13u ng=1 ad=1.047p as=1.047p pd=6.84u ps=6.84u
 
 * loop filter
 * The gate bias returns through the coupling resistors, a pole near 5 ns. The series resistor
