@@ -8,9 +8,9 @@ XPOUT VBCK PMIR VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=4 ad=1.36p as=2.72p pd=8
 * clocked replicas of both multiplexer halves
 * Each replica's clock gate sits on a multiplexer gate, so it sees the same clock amplitude and
 * bias as the core. VBCK settles where the two replicas together carry the reference.
-* The replicas are 1/8.4 of a core half, not 1/9, because the 400 uA copy reads 350 to 420 uA
-* from ss to ff_cold (its drain follows VDD) and the core carries about 10 % more than its width
-* ratio. At 1/9 the core drew 4.23 mA at ff_cold, and at 1/8.4 ss_hot keeps its swing.
+* The replicas are 1/8.4 of a core half rather than 1/9. The reference reaches VBCK as 350 uA
+* at ss and 417 uA at ff_cold, because the copy's drain follows VDD, and the core draws about
+* 10 % more than its width ratio, so at 1/9 the core drew 4.23 mA at ff_cold (mux_swing bench).
 XINP VBCK VDD SP VSS sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u $ on input device, 1/8.4
 XCKP SP G_P VSS VSS sg13_lv_nmos w=3.08u l=0.13u ng=1 ad=1.047p as=1.047p pd=6.84u ps=6.84u $ clock device, 1/8.4
 XINN VBCK VDD SN VSS sg13_lv_nmos w=2.85u l=0.13u ng=1 ad=0.969p as=0.969p pd=6.38u ps=6.38u
