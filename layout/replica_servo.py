@@ -11,8 +11,8 @@ NWELL = (31, 0)
 PSD = (14, 0)
 
 # replicas, one finger each at the multiplexer core's length and orientation
-CLOCK_FINGER = 2.88     # 1/9 of the core's 26 um clock device, narrower than its 6.5 um finger
-INPUT_FINGER = 2.66     # 1/9 of the core's 24 um input device, narrower than its 6.0 um finger
+CLOCK_FINGER = 3.08     # 1/8.4 of the core's 26 um clock device, narrower than its 6.5 um finger
+INPUT_FINGER = 2.85     # 1/8.4 of the core's 24 um input device, narrower than its 6.0 um finger
 CLOCK_Y = 0.0
 INPUT_Y = 3.68
 
