@@ -15,10 +15,12 @@ $(SETUP): requirements.txt
 # drawn blocks into build/gds
 KLAYOUT ?= klayout
 LAYOUT_SCRIPTS := $(filter-out layout/kit.py,$(wildcard layout/*.py))
+# the kit's PCell library writes code files into TMPDIR, so each tree keeps its own
 layout:
+	@mkdir -p build/tmp
 	@for script in $(LAYOUT_SCRIPTS); do \
 	  echo "layout: $$script"; \
-	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script || exit 1; \
+	  TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
 # extracted netlists of the drawn blocks, fingers merged, into build/merged

@@ -248,3 +248,24 @@ Ripple on VDDMUX reached one multiplexer
 
 Post-adds fault refused once the driver was drawn
    The first clean-clone CI run with the output stage drawn (commit 87af680, 5098 s) passed every row but failed on the fault ``model_post_adds``: the patch rewired the post pair in the driver's schematic only, so signoff refused the extracted driver as no extraction of the patched cell, and the model bench gave no value instead of a failing one. The patch now makes the same slip in ``layout/driver.py`` (the post rows' drains swapped between OUT_P and OUT_N), and the fault rebuilds with ``make extract``. On a patched copy the extraction matched the patched schematic.
+
+PMOS rows broke the pSD space rule
+   The first bias and replica servo layouts gave pSD.b errors (0.31 um of pSD space) between PMOS units, because each unit's own implant left 0.06 um slots across the 0.42 um unit gap. One pSD box now covers each PMOS row.
+
+Replica devices drawn with their pins swapped
+   The bias cell's driver-pair replica XREP was first drawn with its gate on VBT, while the schematic has its drain on VBT and its gate on VDD, so LVS failed on both nets. The strap and stripe nets were swapped.
+
+Driver bench aborted on the extracted bias at ss_cold
+   With the bias simulated from its layout, 17 of the driver bench's 33 transients at ss_cold aborted at their first step, and without the rppd body node the operating point settled on a wrong point (main static margin 699.6 mV). Magic extracts each rppd body as a node of its own, which leaves VBN with no path at the start of the operating point. The bench now starts IREF, VBN and VBT from 0.5 V with a nodeset, which moves the tt schematic figures by at most 2e-5 relative.
+
+Gate trim resistor heads left open
+   LVS of the first gate trim layout found the top heads of XRP and XRN unconnected, because the kit's head metal is no wire of the script and so gets no via. Each head's Metal1 is now drawn as a wire of its net, and the layout fault ``layout_trim_head_open`` leaves XRN's head out again.
+
+Servo settling read on the ripple
+   The servo bench first took VBCK's last exit from a 1 % band and gave 39.9 ns at tt, because the replicas' 2.5 GHz ripple on VBCK is larger than 1 %. The bench now averages VBCK over each clock period, which gives 5.6 ns.
+
+Multiplexer current above its budget at ff_cold
+   The main multiplexer core drew 4.06 mA at ff_cold in muxdrv4 (4.23 mA in the mux_swing bench) against the 4 mA budget, and the post core 4.17 mA. The servo's 400 uA copy has its drain at VDD less the PMOS diode's gate drive, 0.35 V at ss_hot and 0.56 V at ff_cold, so the current reaching VBCK runs from 350 to 417 uA, and the core's ratio to its replicas drifts 3.7 % more. A PMOS mirror at l = 2 um narrowed the spread only from 1.218 to 1.197 and raised the current at every corner, and a copy cascoded from VBCK latched with VBCK near 0.3 V. Replicas at 1/8.4 of a core half in place of 1/9 were kept: the main core draws 3.46, 3.11, 3.11 and 3.80 mA at tt, ss_hot, ss_cold and ff_cold and the post core at most 3.90 mA (muxdrv4, development runs, extracted core), and mux_swing is 471.8 mV at ss_hot against 478.3 mV before.
+
+Layout runs collided in the PCell library's temporary files
+   Two layout scripts run at the same time in different work trees failed with "the kit has no PCell nmos", because the kit's PCell library writes its code files into the shared temporary folder. The layout target now sets TMPDIR to the build folder of its own tree.
