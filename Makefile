@@ -22,7 +22,7 @@ layout:
 	done
 
 # extracted netlists of the drawn blocks, fingers merged, into build/merged
-DRAWN := mux_core clock_coupling cml_latch clock_buffer tail_dac driver pad
+DRAWN := mux_core clock_coupling cml_latch clock_buffer tail_dac driver pad duty_detector
 extract: $(SETUP) layout
 	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
 	$(PYTHON) -m lowstack.fingers build/extracted build/merged $(DRAWN)

@@ -1,0 +1,349 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as db  # noqa: E402
+
+from kit import Block, ly, mos, ptap, taps, um, unit_width, UNIT_GAP  # noqa: E402
+
+NWELL = (31, 0)
+PSD = (14, 0)
+EDGE = 18.0             # outer edge of the substrate taps
+TAP = EDGE - 0.4        # where ground lines land on the side taps
+VBN_X, ENABLE_X, SUPPLY_X = -16.3, 16.3, -17.3
+LIMITER_X = 14.5        # LIM_P at -x, LIM_N at +x
+PRE_X, AMP_X, FIRST_X, FILTER_X = 7.5, 4.5, 2.0, 11.0
+
+
+def unit(gate, stripes, finger, length):
+    return {"gate": gate, "stripes": stripes, "finger": finger, "length": length, "dummy": False}
+
+
+def dummy(like):
+    count = len(like["stripes"])
+    return {**like, "gate": "VSS", "stripes": ["VSS"] * count, "dummy": True}
+
+
+def mirrored(device):
+    return {**device, "stripes": device["stripes"][::-1]}
+
+
+def column(block, net, x, y1, y2, width=0.5):
+    block.box("Metal3", x - width / 2, y1, x + width / 2, y2, net)
+
+
+def device_row(block, y, units, levels, buses, reach=None):
+    """Units side by side about x = 0, gates strapped above.
+
+    levels maps a stripe net to its Metal2 bar (offsets from y), buses lists the gate
+    nets of the Metal2 lines above the row, and reach adds x positions that a bar or
+    line must cover to meet its column. Dummies tie their stripes to their strap and
+    take the VSS line, which runs out to both side taps.
+    """
+    reach = reach or {}
+    widths = [unit_width(len(item["stripes"]) - 1, item["length"]) for item in units]
+    x = -(sum(widths) + UNIT_GAP * (len(units) - 1)) / 2
+    finger = max(item["finger"] for item in units)
+    line = {net: y + finger + 0.9 + 0.8 * index for index, net in enumerate(buses)}
+    stripe_x = {}
+    gate_x = {}
+    for item, width in zip(units, widths):
+        fingers = len(item["stripes"]) - 1
+        length = item["length"]
+        strap = mos(block, x, y, item["finger"], fingers, length, item["gate"], item["stripes"])
+        centre = (strap.left + strap.right) / 2000
+        top = y + item["finger"]
+
+        # a lone short gate is too narrow for the strap contact
+        if fingers == 1 and length < 0.2:
+            block.box("GatPoly", centre - 0.15, top + 0.18, centre + 0.15, top + 0.50)
+
+        if item["dummy"]:
+            block.box("Metal1", x, top - 0.3, x + width, strap.top / 1000, "VSS")
+        else:
+            for index, net in enumerate(item["stripes"]):
+                stripe_x.setdefault(net, []).append(x + 0.15 + index * (length + 0.38))
+        block.box("Metal1", centre - 0.15, strap.bottom / 1000, centre + 0.15, line[item["gate"]] + 0.4,
+                  item["gate"])
+        gate_x.setdefault(item["gate"], []).append(centre)
+        x += width + UNIT_GAP
+
+    for net, (low, high) in levels.items():
+        xs = [(position - 0.145, position + 0.145) for position in stripe_x[net]]
+        xs += [(position - 0.4, position + 0.4) for position in reach.get(net, [])]
+        block.box("Metal2", min(a for a, _ in xs), y + low, max(b for _, b in xs), y + high, net)
+    for net, bottom in line.items():
+        xs = [(position - 0.15, position + 0.15) for position in gate_x.get(net, [])]
+        xs += [(position - 0.4, position + 0.4) for position in reach.get(net, [])]
+        if net == "VSS":
+            xs += [(-TAP - 0.4, TAP + 0.4)]
+        block.box("Metal2", min(a for a, _ in xs), bottom, max(b for _, b in xs), bottom + 0.4, net)
+    return line, y + finger + 0.9 + 0.8 * len(buses) - 0.4
+
+
+def bias_row(block, y, tail_units, enable_units, tail, source, reach):
+    """Tail units on VBN and their enable switches, each stage's pair joined on Metal2 bars."""
+    tail_unit = unit("VBN", ["VSS", tail, "VSS"], 4.0, 0.5)
+    enable_unit = unit("DCD_EN", [tail, source, tail], 4.0, 0.13)
+    units = [dummy(tail_unit)] + [tail_unit] * tail_units + [enable_unit] * enable_units + [dummy(enable_unit)]
+    levels = {"VSS": (0.2, 0.8), tail: (1.7, 2.3), source: (3.2, 3.8)}
+    reach = {"VSS": [-TAP, TAP], "VBN": [VBN_X], "DCD_EN": [ENABLE_X], **reach}
+    return device_row(block, y, units, levels, ["VBN", "DCD_EN", "VSS"], reach)
+
+
+def pair_row(block, y, order, devices, levels, buses, reach):
+    """A matched row, the letters of order naming devices, the right half mirrored."""
+    units = []
+    for index, letter in enumerate(order):
+        device = devices[letter]
+        units.append(device if index < len(order) / 2 else mirrored(device))
+    units = [dummy(units[0])] + units + [dummy(units[-1])]
+    return device_row(block, y, units, levels, buses + ["VSS"], reach)
+
+
+def head(block, net, x1, x2, y1, y2):
+    """A resistor head taken up to Metal2."""
+    block.box("Metal1", x1, y1, x2, y2, net)
+    block.box("Metal2", x1, y1, x2, y2, net)
+
+
+def resistor(block, x, y, width, length, low, high, stretch=0.3):
+    """An rppd from (x, y) up by length, its heads grown by stretch outwards for the vias."""
+    block.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+    head(block, low, x + 0.02, x + width - 0.02, y - 0.43 - stretch, y - 0.13)
+    head(block, high, x + 0.02, x + width - 0.02, y + length + 0.13, y + length + 0.43 + stretch)
+
+
+def stack(block, net, x1, y1, x2, y2, lowest="Metal2", highest="Metal5"):
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+    for metal in metals[metals.index(lowest):metals.index(highest) + 1]:
+        block.box(metal, x1, y1, x2, y2, net)
+
+
+def small_band(block, y, devices, extra):
+    """Single-finger devices in a plain row: stripe nets on Metal2 lines below, gates on lines above.
+
+    devices are (x, width, gate, stripes, device); extra adds x positions to a line. Returns
+    the y of each line and the band's top.
+    """
+    lower, upper = [], []
+    for _, _, gate, stripes, _ in devices:
+        lower += [net for net in stripes if net not in lower]
+        if gate not in upper:
+            upper.append(gate)
+    lines = {("lower", net): y + index * 0.8 for index, net in enumerate(lower)}
+    active = y + len(lower) * 0.8 + 0.6
+    top = active + max(width for _, width, _, _, _ in devices) + 0.9
+    lines.update({("upper", net): top + index * 0.8 for index, net in enumerate(upper)})
+
+    reach = {key: [] for key in lines}
+    for x, width, gate, stripes, device in devices:
+        strap = mos(block, x, active, width, 1, 0.13, gate, stripes, device=device)
+        centre = (strap.left + strap.right) / 2000
+        block.box("GatPoly", centre - 0.15, active + width + 0.18, centre + 0.15, active + width + 0.50)
+        block.box("Metal1", centre - 0.15, strap.bottom / 1000, centre + 0.15, lines[("upper", gate)] + 0.4, gate)
+        reach[("upper", gate)] += [centre - 0.15, centre + 0.15]
+        for index, net in enumerate(stripes):
+            stripe = x + 0.15 + index * 0.51
+            block.box("Metal1", stripe - 0.15, lines[("lower", net)], stripe + 0.15, active + 0.3, net)
+            reach[("lower", net)] += [stripe - 0.15, stripe + 0.15]
+
+    for (side, net), line in lines.items():
+        xs = reach[(side, net)] + [position + offset for position in extra.get(net, []) for offset in (-0.4, 0.4)]
+        block.box("Metal2", min(xs), line, max(xs), line + 0.4, net)
+    return {f"{net}@{side}": line for (side, net), line in lines.items()}, top + len(upper) * 0.8 - 0.4, active
+
+
+def duty_detector():
+    block = Block("duty_detector")
+
+    # first limiter, its tail and enable
+    y = 0.0
+    lines, top = bias_row(block, y, 2, 2, "LIM1TAIL", "LIM1SRC", {"LIM1SRC": [0.0]})
+    column(block, "LIM1SRC", 0.0, y + 3.2, top + 1.3)
+    bottom = y
+
+    y = top + 0.8
+    first = {"A": unit("PAD_P", ["LIM1SRC", "LIM1_N"], 2.0, 0.13),
+             "B": unit("PAD_N", ["LIM1SRC", "LIM1_P"], 2.0, 0.13)}
+    levels = {"LIM1SRC": (0.1, 0.5), "LIM1_N": (0.8, 1.2), "LIM1_P": (1.5, 1.9)}
+
+    # the pad inputs both cross the whole block, one from each side, so the pads see equal wiring
+    reach = {"LIM1SRC": [0.0], "LIM1_P": [-FIRST_X], "LIM1_N": [FIRST_X], "PAD_P": [-EDGE + 0.4, EDGE - 0.4],
+             "PAD_N": [-EDGE + 0.4, EDGE - 0.4]}
+    pad_lines, top = pair_row(block, y, "ABBA", first, levels, ["PAD_P", "PAD_N"], reach)
+    first_y = y
+
+    # second limiter
+    y = top + 0.8
+    lines, top = bias_row(block, y, 3, 3, "LIMTAIL", "LIMSRC", {"LIMSRC": [0.0]})
+    column(block, "LIMSRC", 0.0, y + 3.2, top + 1.7)
+
+    y = top + 0.8
+    second = {"A": unit("LIM1_P", ["LIMSRC", "LIM_N"], 4.0, 0.13),
+              "B": unit("LIM1_N", ["LIMSRC", "LIM_P"], 4.0, 0.13)}
+    levels = {"LIMSRC": (0.3, 0.9), "LIM_N": (1.7, 2.3), "LIM_P": (3.1, 3.7)}
+    reach = {"LIMSRC": [0.0], "LIM_P": [-LIMITER_X], "LIM_N": [LIMITER_X], "LIM1_P": [-FIRST_X],
+             "LIM1_N": [FIRST_X]}
+    second_lines, top = pair_row(block, y, "ABBA", second, levels, ["LIM1_P", "LIM1_N"], reach)
+    second_y = y
+
+    # loads, each pair mirrored about the axis, supply heads along one bar at the top
+    band_bottom = top + 1.5
+    band_top = band_bottom + 46.4 + 0.73
+    loads = [("LIM1", 1.0, 7.6, FIRST_X), ("AMP", 2.0, 46.4, AMP_X), ("PRE", 2.0, 46.4, PRE_X),
+             ("LIM", 6.0, 30.4, 12.5)]
+    signal_head = {}
+    for name, width, length, centre in loads:
+        for side, suffix in ((-1, "_P"), (1, "_N")):
+            x = side * centre - width / 2
+            y0 = band_top - 0.43 - length
+            resistor(block, x, y0, width, length, name + suffix, "VDD")
+            signal_head[name + suffix] = y0 - 0.73
+    block.box("Metal2", SUPPLY_X - 0.4, band_top - 0.3, 15.5, band_top + 0.6, "VDD")
+
+    # limiter outputs up to their loads
+    for side, suffix in ((-1, "_P"), (1, "_N")):
+        column(block, "LIM1" + suffix, side * FIRST_X, first_y + 0.8, signal_head["LIM1" + suffix] + 0.6)
+
+    # filter: the 1 pF across the limiter loads, then the middle and gate sections above it
+    cap_bottom = band_top + 2.5
+    block.pcell("cmim", {"w": "25.8u", "l": "25.8u"}, -12.9, cap_bottom)
+    cap_top = cap_bottom + 25.8
+    mid_y = cap_top + 4.5
+    gate_y = mid_y + 8.2
+    mid_bottom = mid_y + 6.5
+    for side, suffix, level in ((-1, "_P", 3.1), (1, "_N", 1.7)):
+        column(block, "LIM" + suffix, side * LIMITER_X, second_y + level, mid_y - 0.13)
+
+    # top plate from above the capacitor, bottom plate from below it
+    stack(block, "LIM_P", -14.75, cap_top + 1.4, -12.0, cap_top + 3.4, "Metal3", "Metal5")
+    block.box("TopMetal1", -14.75, cap_top - 1.5, -10.0, cap_top + 3.4, "LIM_P")
+    stack(block, "LIM_N", 12.5, band_top + 1.0, 14.75, cap_bottom - 0.6, "Metal3", "Metal4")
+    block.box("Metal5", 12.0, band_top + 1.0, 14.75, cap_bottom, "LIM_N")
+
+    # middle and gate resistors, mirrored, the 0.375 pF between them
+    block.pcell("cmim", {"w": "15.8u", "l": "15.8u"}, -7.9, mid_bottom)
+    for side, suffix in ((-1, "_P"), (1, "_N")):
+        x = side * 11.0 - 0.5
+        resistor(block, x, mid_y, 1.0, 5.6, "LIM" + suffix, "MID" + suffix)
+        block.box("Metal2", min(side * (LIMITER_X + 0.4), x), mid_y - 0.73,
+                  max(side * (LIMITER_X + 0.4), x + 1.0), mid_y - 0.13, "LIM" + suffix)
+        resistor(block, side * 11.0 - 0.25, gate_y, 0.5, 5.6, "MID" + suffix, "FIL" + suffix)
+
+        # middle node: both heads and the capacitor plate on one stack
+        node = (side * 11.0 - 0.8, mid_y + 5.73, side * 11.0 + 0.8, gate_y - 0.13)
+        stack(block, "MID" + suffix, *node, "Metal2", "Metal5")
+        if side < 0:
+            block.box("TopMetal1", node[0], node[1], -4.0, mid_bottom + 3.0, "MID_P")
+        else:
+            block.box("Metal5", 4.0, node[1], node[2], node[3], "MID_N")
+    filter_top = max(mid_bottom + 15.8 + 0.6, gate_y + 5.6 + 0.73)
+
+    # preamplifier, cross-quad, on its own tail
+    y = filter_top + 1.5
+    _, top = bias_row(block, y, 1, 1, "PRETAIL", "PRESRC", {"PRESRC": [0.0]})
+    source_y = y + 3.2
+    pre = {"A": unit("FIL_P", ["PRESRC", "PRE_N", "PRESRC"], 10.0, 2.0),
+           "B": unit("FIL_N", ["PRESRC", "PRE_P", "PRESRC"], 10.0, 2.0)}
+    levels = {"PRESRC": (0.5, 1.5), "PRE_N": (4.0, 5.0), "PRE_P": (7.5, 8.5)}
+    reach = {"PRESRC": [0.0], "PRE_P": [-PRE_X], "PRE_N": [PRE_X], "FIL_P": [-FILTER_X], "FIL_N": [FILTER_X]}
+    y = top + 0.8
+    _, top = pair_row(block, y, "ABBA", pre, levels, ["FIL_P", "FIL_N"], reach)
+    y = top + 0.8
+    pre_lines, top = pair_row(block, y, "BAAB", pre, levels, ["FIL_P", "FIL_N"], reach)
+    column(block, "PRESRC", 0.0, source_y, y + 1.5)
+
+    # second gain stage
+    y = top + 0.8
+    _, top = bias_row(block, y, 1, 1, "AMPTAIL", "AMPSRC", {"AMPSRC": [0.0]})
+    source_y = y + 3.2
+    trunk_top = y + 4.0 + 0.9 + 0.8 + 0.4
+    amp = {"A": unit("PRE_P", ["AMPSRC", "AMP_N", "AMPSRC"], 10.0, 1.0),
+           "B": unit("PRE_N", ["AMPSRC", "AMP_P", "AMPSRC"], 10.0, 1.0)}
+    levels = {"AMPSRC": (0.5, 1.5), "AMP_N": (4.0, 5.0), "AMP_P": (7.5, 8.5)}
+    reach = {"AMPSRC": [0.0], "AMP_P": [-AMP_X], "AMP_N": [AMP_X], "PRE_P": [-PRE_X], "PRE_N": [PRE_X]}
+    y = top + 0.8
+    amp_lines, top = pair_row(block, y, "ABBA", amp, levels, ["PRE_P", "PRE_N"], reach)
+    column(block, "AMPSRC", 0.0, source_y, y + 1.5)
+    for side, suffix in ((-1, "_P"), (1, "_N")):
+        column(block, "FIL" + suffix, side * FILTER_X, gate_y + 5.73, pre_lines["FIL" + suffix] + 0.4)
+        column(block, "PRE" + suffix, side * PRE_X, signal_head["PRE" + suffix], amp_lines["PRE" + suffix] + 0.4)
+
+    # strobed latch: tail, then the input pair
+    y = top + 0.8
+    tail = unit("DCD_CLK", ["VSS", "STAIL"], 4.0, 0.13)
+    clock_bottom = y
+    clock_lines, top = device_row(block, y, [dummy(tail), tail, dummy(tail)],
+                                  {"VSS": (0.3, 0.9), "STAIL": (1.7, 2.3)}, ["DCD_CLK", "VSS"],
+                                  {"VSS": [-TAP, TAP], "STAIL": [0.0], "DCD_CLK": [ENABLE_X]})
+    source_y = y + 1.7
+    latch = {"A": unit("AMP_P", ["STAIL", "SX_N", "STAIL"], 4.0, 0.5),
+             "B": unit("AMP_N", ["STAIL", "SX_P", "STAIL"], 4.0, 0.5)}
+    levels = {"STAIL": (0.3, 0.9), "SX_N": (1.7, 2.3), "SX_P": (3.1, 3.7)}
+    reach = {"STAIL": [0.0], "SX_N": [-1.0], "SX_P": [1.0], "AMP_P": [-AMP_X], "AMP_N": [AMP_X]}
+    y = top + 0.8
+    latch_lines, top = pair_row(block, y, "ABBA", latch, levels, ["AMP_P", "AMP_N"], reach)
+    column(block, "STAIL", 0.0, source_y, y + 0.9)
+    latch_y = y
+    for side, suffix in ((-1, "_P"), (1, "_N")):
+        column(block, "AMP" + suffix, side * AMP_X, signal_head["AMP" + suffix], latch_lines["AMP" + suffix] + 0.4)
+
+    # regenerative pair, resets, buffers, hold latch and output buffer in a plain row
+    p_devices = [("DCD_CLK", ["VDD", "SX_N"], 1.0), ("DCD_CLK", ["VDD", "SO_N"], 1.0),
+                 ("SO_P", ["VDD", "SO_N"], 2.0), ("SO_N", ["VDD", "SO_P"], 2.0),
+                 ("DCD_CLK", ["VDD", "SO_P"], 1.0), ("DCD_CLK", ["VDD", "SX_P"], 1.0),
+                 ("SO_P", ["VDD", "SET_P"], 1.0), ("SO_N", ["VDD", "SET_N"], 1.0),
+                 ("SET_P", ["VDD", "HMID"], 2.0), ("HOLD_B", ["HMID", "HOLD"], 2.0),
+                 ("SET_N", ["VDD", "KMID"], 2.0), ("HOLD", ["KMID", "HOLD_B"], 2.0),
+                 ("HOLD_B", ["VDD", "DCD_OUT"], 2.0)]
+    n_devices = [("SO_P", ["SX_N", "SO_N"], 2.0), ("SO_N", ["SX_P", "SO_P"], 2.0),
+                 ("SO_P", ["VSS", "SET_P"], 0.5), ("SO_N", ["VSS", "SET_N"], 0.5),
+                 ("SET_P", ["VSS", "HOLD"], 0.5), ("HOLD_B", ["VSS", "HOLD"], 0.5),
+                 ("SET_N", ["VSS", "HOLD_B"], 0.5), ("HOLD", ["VSS", "HOLD_B"], 0.5),
+                 ("HOLD_B", ["VSS", "DCD_OUT"], 1.0)]
+    devices = [(-14.0 + index * 1.3, width, gate, stripes, "pmos")
+               for index, (gate, stripes, width) in enumerate(p_devices)]
+    devices += [(5.0 + index * 1.3, width, gate, stripes, "nmos")
+                for index, (gate, stripes, width) in enumerate(n_devices)]
+    joined = ["SO_P", "SO_N", "SET_P", "SET_N", "HOLD", "HOLD_B"]
+    joint_x = dict(zip(joined, [-12.5, -11.6, 2.9, 3.8, 11.0, 12.0]))
+    extra = {net: [x] for net, x in joint_x.items()}
+    extra.update({"SX_N": [-1.0], "SX_P": [1.0], "VSS": [TAP], "VDD": [SUPPLY_X, -15.0], "DCD_CLK": [ENABLE_X]})
+    y = top + 1.2
+    band_lines, band_top_y, active = small_band(block, y, devices, extra)
+    for net, x in joint_x.items():
+        column(block, net, x, band_lines[net + "@lower"], band_lines[net + "@upper"] + 0.4)
+    column(block, "SX_N", -1.0, latch_y + 1.7, band_lines["SX_N@lower"] + 0.4)
+    column(block, "SX_P", 1.0, latch_y + 3.1, band_lines["SX_P@lower"] + 0.4)
+    column(block, "DCD_CLK", ENABLE_X, clock_lines["DCD_CLK"], band_lines["DCD_CLK@upper"] + 0.4)
+
+    # n-well of the p devices and its tie
+    block.cell.shapes(ly.layer(*NWELL)).insert(db.Box(um(-16.0), um(active - 0.6), um(3.0),
+                                                       um(active + 2.6)))
+    block.cell.shapes(ly.layer(*PSD)).insert(db.Box(um(-14.18), um(active - 0.3), um(-14.0 + 12 * 1.3 + 0.99),
+                                                     um(active + 2.3)))
+    block.pcell("ntap1", {"w": "1u", "l": "2u"}, -15.5, active)
+    block.box("Metal1", -15.42, band_lines["VDD@lower"], -14.58, active + 1.82, "VDD")
+
+    # bias, enable and supply trunks
+    column(block, "VBN", VBN_X, -0.5, trunk_top)
+    column(block, "DCD_EN", ENABLE_X, -0.5, trunk_top)
+    column(block, "VDD", SUPPLY_X, band_top - 0.3, band_lines["VDD@lower"] + 0.4)
+    taps(block, EDGE, -1.5, band_top_y + 0.5)
+
+    # ports
+    block.label("Metal2", "PAD_P", -EDGE + 0.3, pad_lines["PAD_P"] + 0.2)
+    block.label("Metal2", "PAD_N", EDGE - 0.3, pad_lines["PAD_N"] + 0.2)
+    block.label("Metal3", "VBN", VBN_X, -0.3)
+    block.label("Metal3", "DCD_EN", ENABLE_X, -0.3)
+    block.label("Metal3", "DCD_CLK", ENABLE_X, band_lines["DCD_CLK@upper"] + 0.2)
+    block.label("Metal2", "DCD_OUT", 15.0, band_lines["DCD_OUT@lower"] + 0.2)
+    block.label("Metal3", "VDD", SUPPLY_X, band_top)
+    block.label("Metal2", "VSS", 0.0, 0.5)
+    block.finish()
+
+
+if __name__ == "__main__":
+    duty_detector()
