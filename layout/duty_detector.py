@@ -9,11 +9,16 @@ from kit import Block, ly, mos, ptap, taps, um, unit_width, UNIT_GAP  # noqa: E4
 
 NWELL = (31, 0)
 PSD = (14, 0)
-EDGE = 18.0             # outer edge of the substrate taps
+EDGE = 20.0             # outer edge of the substrate taps
 TAP = EDGE - 0.4        # where ground lines land on the side taps
-VBN_X, ENABLE_X, SUPPLY_X = -16.3, 16.3, -17.3
-LIMITER_X = 14.5        # LIM_P at -x, LIM_N at +x
-PRE_X, AMP_X, FIRST_X, FILTER_X = 7.5, 4.5, 2.0, 11.0
+VBN_X, ENABLE_X, SUPPLY_X = -18.3, 18.3, -19.3
+LIMITER_X = 14.4        # LIM_P at -x, LIM_N at +x
+PRE_X, AMP_X, FIRST_X, FILTER_X = 8.66, 4.83, 1.5, 11.0
+
+# load halves on the right of the axis, N piece and P piece left edges, mirrored on the left,
+# and how far each head is drawn down so that no two jumpers meet
+LOADS = [("LIM1", 1.0, 7.6, 0.5, 2.0, 0.3, 1.2), ("AMP", 2.0, 46.4, 3.35, 5.33, 0.3, 1.2),
+         ("PRE", 2.0, 46.4, 7.18, 9.16, 2.1, 3.0), ("LIM", 6.0, 30.4, 11.01, 14.86, 0.3, 1.2)]
 
 
 def unit(gate, stripes, finger, length):
@@ -109,10 +114,10 @@ def head(block, net, x1, x2, y1, y2):
 
 
 def resistor(block, x, y, width, length, low, high, stretch=0.3):
-    """An rppd from (x, y) up by length, its heads grown by stretch outwards for the vias."""
+    """An rppd from (x, y) up by length, its lower head grown down by stretch and its upper head by 0.3."""
     block.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
     head(block, low, x + 0.02, x + width - 0.02, y - 0.43 - stretch, y - 0.13)
-    head(block, high, x + 0.02, x + width - 0.02, y + length + 0.13, y + length + 0.43 + stretch)
+    head(block, high, x + 0.02, x + width - 0.02, y + length + 0.13, y + length + 0.73)
 
 
 def stack(block, net, x1, y1, x2, y2, lowest="Metal2", highest="Metal5"):
@@ -160,9 +165,8 @@ def duty_detector():
 
     # first limiter, its tail and enable
     y = 0.0
-    lines, top = bias_row(block, y, 2, 2, "LIM1TAIL", "LIM1SRC", {"LIM1SRC": [0.0]})
+    _, top = bias_row(block, y, 2, 2, "LIM1TAIL", "LIM1SRC", {"LIM1SRC": [0.0]})
     column(block, "LIM1SRC", 0.0, y + 3.2, top + 1.3)
-    bottom = y
 
     y = top + 0.8
     first = {"A": unit("PAD_P", ["LIM1SRC", "LIM1_N"], 2.0, 0.13),
@@ -177,7 +181,7 @@ def duty_detector():
 
     # second limiter
     y = top + 0.8
-    lines, top = bias_row(block, y, 3, 3, "LIMTAIL", "LIMSRC", {"LIMSRC": [0.0]})
+    _, top = bias_row(block, y, 3, 3, "LIMTAIL", "LIMSRC", {"LIMSRC": [0.0]})
     column(block, "LIMSRC", 0.0, y + 3.2, top + 1.7)
 
     y = top + 0.8
@@ -189,26 +193,36 @@ def duty_detector():
     second_lines, top = pair_row(block, y, "ABBA", second, levels, ["LIM1_P", "LIM1_N"], reach)
     second_y = y
 
-    # loads, each pair mirrored about the axis, supply heads along one bar at the top
+    # loads, each split into two parallel halves placed P N N P about the axis
     band_bottom = top + 1.5
-    band_top = band_bottom + 46.4 + 0.73
-    loads = [("LIM1", 1.0, 7.6, FIRST_X), ("AMP", 2.0, 46.4, AMP_X), ("PRE", 2.0, 46.4, PRE_X),
-             ("LIM", 6.0, 30.4, 12.5)]
-    signal_head = {}
-    for name, width, length, centre in loads:
-        for side, suffix in ((-1, "_P"), (1, "_N")):
-            x = side * centre - width / 2
-            y0 = band_top - 0.43 - length
-            resistor(block, x, y0, width, length, name + suffix, "VDD")
-            signal_head[name + suffix] = y0 - 0.73
-    block.box("Metal2", SUPPLY_X - 0.4, band_top - 0.3, 15.5, band_top + 0.6, "VDD")
+    band_top = band_bottom + 50.3
+    jumper = {}
+    columns = {"LIM1": FIRST_X, "AMP": AMP_X, "PRE": PRE_X, "LIM": LIMITER_X}
+    for name, width, length, n_edge, p_edge, n_stretch, p_stretch in LOADS:
+        half = width / 2
+        y0 = band_top - 0.43 - length
+        for suffix, edge, stretch in (("_N", n_edge, n_stretch), ("_P", p_edge, p_stretch)):
+            net = name + suffix
+            low = y0 - 0.43 - stretch
+            centre = edge + half / 2
+            pad = min(half - 0.04, 1.0) / 2
+            for side in (-1, 1):
+                x = side * centre - half / 2
+                resistor(block, x, y0, half, length, net, "VDD", stretch)
+                block.box("Metal3", side * centre - pad, low, side * centre + pad, low + 0.5, net)
+            sign = -1 if suffix == "_P" else 1
+            reach = max(centre + pad, columns[name] + 0.4)
+            block.box("Metal4", -centre - pad if sign > 0 else -reach, low,
+                      reach if sign > 0 else centre + pad, low + 0.5, net)
+            jumper[net] = low
+    block.box("Metal2", SUPPLY_X - 0.4, band_top - 0.3, 18.0, band_top + 0.6, "VDD")
 
     # limiter outputs up to their loads
     for side, suffix in ((-1, "_P"), (1, "_N")):
-        column(block, "LIM1" + suffix, side * FIRST_X, first_y + 0.8, signal_head["LIM1" + suffix] + 0.6)
+        column(block, "LIM1" + suffix, side * FIRST_X, first_y + 0.8, jumper["LIM1" + suffix] + 0.5)
 
     # filter: the 1 pF across the limiter loads, then the middle and gate sections above it
-    cap_bottom = band_top + 2.5
+    cap_bottom = band_top + 3.5
     block.pcell("cmim", {"w": "25.8u", "l": "25.8u"}, -12.9, cap_bottom)
     cap_top = cap_bottom + 25.8
     mid_y = cap_top + 4.5
@@ -269,12 +283,11 @@ def duty_detector():
     column(block, "AMPSRC", 0.0, source_y, y + 1.5)
     for side, suffix in ((-1, "_P"), (1, "_N")):
         column(block, "FIL" + suffix, side * FILTER_X, gate_y + 5.73, pre_lines["FIL" + suffix] + 0.4)
-        column(block, "PRE" + suffix, side * PRE_X, signal_head["PRE" + suffix], amp_lines["PRE" + suffix] + 0.4)
+        column(block, "PRE" + suffix, side * PRE_X, jumper["PRE" + suffix], amp_lines["PRE" + suffix] + 0.4)
 
     # strobed latch: tail, then the input pair
     y = top + 0.8
     tail = unit("DCD_CLK", ["VSS", "STAIL"], 4.0, 0.13)
-    clock_bottom = y
     clock_lines, top = device_row(block, y, [dummy(tail), tail, dummy(tail)],
                                   {"VSS": (0.3, 0.9), "STAIL": (1.7, 2.3)}, ["DCD_CLK", "VSS"],
                                   {"VSS": [-TAP, TAP], "STAIL": [0.0], "DCD_CLK": [ENABLE_X]})
@@ -288,7 +301,7 @@ def duty_detector():
     column(block, "STAIL", 0.0, source_y, y + 0.9)
     latch_y = y
     for side, suffix in ((-1, "_P"), (1, "_N")):
-        column(block, "AMP" + suffix, side * AMP_X, signal_head["AMP" + suffix], latch_lines["AMP" + suffix] + 0.4)
+        column(block, "AMP" + suffix, side * AMP_X, jumper["AMP" + suffix], latch_lines["AMP" + suffix] + 0.4)
 
     # regenerative pair, resets, buffers, hold latch and output buffer in a plain row
     p_devices = [("DCD_CLK", ["VDD", "SX_N"], 1.0), ("DCD_CLK", ["VDD", "SO_N"], 1.0),
