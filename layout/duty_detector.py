@@ -5,11 +5,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
 
-from kit import Block, ly, mos, ptap, taps, um, unit_width, UNIT_GAP  # noqa: E402
+from kit import Block, ly, mos, taps, um, unit_width, UNIT_GAP  # noqa: E402
 
 NWELL = (31, 0)
 PSD = (14, 0)
-EDGE = 20.0             # outer edge of the substrate taps
+EDGE = 20.0             # outer edge of the substrate taps, set by the split loads' 0.85 um spacing
 TAP = EDGE - 0.4        # where ground lines land on the side taps
 VBN_X, ENABLE_X, SUPPLY_X = -18.3, 18.3, -19.3
 LIMITER_X = 14.4        # LIM_P at -x, LIM_N at +x
@@ -333,6 +333,7 @@ def duty_detector():
     column(block, "DCD_CLK", ENABLE_X, clock_lines["DCD_CLK"], band_lines["DCD_CLK@upper"] + 0.4)
 
     # n-well of the p devices and its tie
+    # One pSD covers the whole p group, because the PCells' own implants sit closer than pSD.b allows.
     block.cell.shapes(ly.layer(*NWELL)).insert(db.Box(um(-16.0), um(active - 0.6), um(3.0),
                                                        um(active + 2.6)))
     block.cell.shapes(ly.layer(*PSD)).insert(db.Box(um(-14.18), um(active - 0.3), um(-14.0 + 12 * 1.3 + 0.99),
