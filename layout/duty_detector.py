@@ -104,7 +104,7 @@ def pair_row(block, y, order, devices, levels, buses, reach):
         device = devices[letter]
         units.append(device if index < len(order) / 2 else mirrored(device))
     units = [dummy(units[0])] + units + [dummy(units[-1])]
-    return device_row(block, y, units, levels, buses + ["VSS"], reach)
+    return device_row(block, y, units, levels, buses if "VSS" in buses else buses + ["VSS"], reach)
 
 
 def head(block, net, x1, x2, y1, y2):
@@ -173,10 +173,13 @@ def duty_detector():
              "B": unit("PAD_N", ["LIM1SRC", "LIM1_P"], 2.0, 0.13)}
     levels = {"LIM1SRC": (0.1, 0.5), "LIM1_N": (0.8, 1.2), "LIM1_P": (1.5, 1.9)}
 
-    # the pad inputs both cross the whole block, one from each side, so the pads see equal wiring
+    # The pad inputs both cross the whole block, one from each side, between two ground lines,
+    # so that both pads see the same wiring.
     reach = {"LIM1SRC": [0.0], "LIM1_P": [-FIRST_X], "LIM1_N": [FIRST_X], "PAD_P": [-EDGE + 0.4, EDGE - 0.4],
              "PAD_N": [-EDGE + 0.4, EDGE - 0.4]}
-    pad_lines, top = pair_row(block, y, "ABBA", first, levels, ["PAD_P", "PAD_N"], reach)
+    pad_lines, top = pair_row(block, y, "ABBA", first, levels, ["VSS", "PAD_P", "PAD_N"], reach)
+    block.box("Metal2", -TAP - 0.4, top + 0.4, TAP + 0.4, top + 0.8, "VSS")
+    top += 0.8
     first_y = y
 
     # second limiter
@@ -323,7 +326,10 @@ def duty_detector():
     joined = ["SO_P", "SO_N", "SET_P", "SET_N", "HOLD", "HOLD_B"]
     joint_x = dict(zip(joined, [-12.5, -11.6, 2.9, 3.8, 11.0, 12.0]))
     extra = {net: [x] for net, x in joint_x.items()}
-    extra.update({"SX_N": [-1.0], "SX_P": [1.0], "VSS": [TAP], "VDD": [SUPPLY_X, -15.0], "DCD_CLK": [ENABLE_X]})
+    # SX_P's line is drawn as long as SX_N's, since a few fF between the latch's inner nodes is a
+    # millivolt of offset at the filter
+    extra.update({"SX_N": [-1.0], "SX_P": [1.0, -17.5], "VSS": [TAP], "VDD": [SUPPLY_X, -15.0],
+                  "DCD_CLK": [ENABLE_X]})
     y = top + 1.2
     band_lines, band_top_y, active = small_band(block, y, devices, extra)
     for net, x in joint_x.items():
