@@ -173,10 +173,10 @@ def duty_detector():
              "B": unit("PAD_N", ["LIM1SRC", "LIM1_P"], 2.0, 0.13)}
     levels = {"LIM1SRC": (0.1, 0.5), "LIM1_N": (0.8, 1.2), "LIM1_P": (1.5, 1.9)}
 
-    # The pad inputs both cross the whole block, one from each side, between two ground lines,
-    # so that both pads see the same wiring.
-    reach = {"LIM1SRC": [0.0], "LIM1_P": [-FIRST_X], "LIM1_N": [FIRST_X], "PAD_P": [-EDGE + 0.4, EDGE - 0.4],
-             "PAD_N": [-EDGE + 0.4, EDGE - 0.4]}
+    # The pad inputs enter from opposite sides, mirrored between two ground lines, so that both pads
+    # see the same wiring and little of each other.
+    reach = {"LIM1SRC": [0.0], "LIM1_P": [-FIRST_X], "LIM1_N": [FIRST_X], "PAD_P": [-EDGE + 0.4],
+             "PAD_N": [EDGE - 0.4]}
     pad_lines, top = pair_row(block, y, "ABBA", first, levels, ["VSS", "PAD_P", "PAD_N"], reach)
     block.box("Metal2", -TAP - 0.4, top + 0.4, TAP + 0.4, top + 0.8, "VSS")
     top += 0.8
