@@ -126,17 +126,13 @@ def stack(block, net, x1, y1, x2, y2, lowest="Metal2", highest="Metal5"):
         block.box(metal, x1, y1, x2, y2, net)
 
 
-def small_band(block, y, devices, extra):
+def small_band(block, y, devices, extra, lower, upper):
     """Single-finger devices in a plain row: stripe nets on Metal2 lines below, gates on lines above.
 
-    devices are (x, width, gate, stripes, device); extra adds x positions to a line. Returns
-    the y of each line and the band's top.
+    devices are (x, width, gate, stripes, device), extra adds x positions to a line, and lower
+    and upper give the order of the lines from the bottom. Returns the y of each line and the
+    band's top.
     """
-    lower, upper = [], []
-    for _, _, gate, stripes, _ in devices:
-        lower += [net for net in stripes if net not in lower]
-        if gate not in upper:
-            upper.append(gate)
     lines = {("lower", net): y + index * 0.8 for index, net in enumerate(lower)}
     active = y + len(lower) * 0.8 + 0.6
     top = active + max(width for _, width, _, _, _ in devices) + 0.9
@@ -327,11 +323,17 @@ def duty_detector():
     joint_x = dict(zip(joined, [-12.5, -11.6, 2.9, 3.8, 11.0, 12.0]))
     extra = {net: [x] for net, x in joint_x.items()}
     # SX_P's line is drawn as long as SX_N's, since a few fF between the latch's inner nodes is a
-    # millivolt of offset at the filter
-    extra.update({"SX_N": [-1.0], "SX_P": [1.0, -17.5], "VSS": [TAP], "VDD": [SUPPLY_X, -15.0],
+    # millivolt of offset at the filter.
+    extra.update({"SX_N": [-1.0], "SX_P": [1.0, -13.5], "VSS": [TAP], "VDD": [SUPPLY_X, -15.0],
                   "DCD_CLK": [ENABLE_X]})
+
+    # The latch's own lines sit in mirrored order, the strobe between SO_P and SO_N, because an
+    # unequal coupling there gave about 4 mV of offset at the filter.
+    lower = ["SET_N", "SX_N", "SO_N", "SO_P", "SX_P", "SET_P", "VDD", "HMID", "HOLD", "KMID", "HOLD_B",
+             "DCD_OUT", "VSS"]
+    upper = ["SET_P", "SO_P", "DCD_CLK", "SO_N", "SET_N", "HOLD_B", "HOLD"]
     y = top + 1.2
-    band_lines, band_top_y, active = small_band(block, y, devices, extra)
+    band_lines, band_top_y, active = small_band(block, y, devices, extra, lower, upper)
     for net, x in joint_x.items():
         column(block, net, x, band_lines[net + "@lower"], band_lines[net + "@upper"] + 0.4)
     column(block, "SX_N", -1.0, latch_y + 1.7, band_lines["SX_N@lower"] + 0.4)
