@@ -1925,6 +1925,16 @@ The tail DAC's 222 half-unit sources (8.5 um by 0.5 um, two fingers) sit in one 
 
 The clock buffer's output pair (16 units) and first pair (8 units) are common-centroid with dummies, the tail units sit in rows ended by dummies (five rows of 11 and two of 8), and the loads and the termination are mirrored about the block's axis, with the centre-tap capacitor on top. A Metal2 strip lies over every pair stripe, since a shared drain stripe carries 0.69 mA against the 0.36 mA of narrow Metal1, and the supply and ground run on Metal2 and Metal3 in parallel. In Magic's extraction of the present script, CK_P carries 46.2 fF of wiring and CK_N 43.4 fF, the difference from the CK_P bar lying beside the output tail's bar.
 
+The bias cell places the IREF diode beside its copy in one row of 4 um fingers at l = 0.5 um with dummies at both ends. The tail DAC's reference XTREF is drawn as four of the DAC's half units (4.25 um, two fingers) and the driver-pair replica XREP as one 3.2 um finger beside them. The PMOS mirror is common-centroid (dummy, output, output, diode, output, output, dummy) in one NWell, and the two 40 by 40 um VBT capacitors sit side by side with their top plates joined. The cell's own row ``bias_supply`` (``benches/bias.sp``) takes the cell at its operating point with its lane loads, the VBN gates as kit devices of equal gate area and the tail DAC, driver and pads on VBT, and IREF from a kit PMOS mirror. Its supply current is 0.594, 0.558, 0.549 and 0.636 mA at tt, ss_hot, ss_cold and ff_cold against the 1 mA budget, and the VBT branch carries 395, 367, 359 and 429 uA (development runs on commit eea4ac8, schematic and extracted equal to every printed digit, since the bench is an operating point).
+
+The replica servo draws its four replicas as single fingers at the core's length, orientation and strap side, with the P half mirrored onto the N half, and its PMOS mirror interdigitated (diode, output, output, diode, diode, output, output, diode) between dummies. The replicas are 1/8.4 of a core half in width, narrower than one of the core's fingers, so only their length, orientation and strap side match the core. The servo's bench (``benches/servo_current.sp``) clocks both coupling networks and multiplexer cores from buffer-level clocks through 100 ohm and holds two rows: the main core's current within 3.7 mA +-20 %, which is the spread over the corners that the plan allows before a servo, and VBCK within 1 % of its final value (averaged over each clock period) 18 ns after the clock starts, which is 45 UI and so the earliest far-end bit that the link counts.
+
+The gate trim DAC's 2 um by 2 um sinks sit in one array of 9 by 5 cells inside a ring of dummies, point-symmetric about the bit-0 cell, so that every binary weight and the reference share the array's centre. The 2 um by 1 um PMOS sources sit in an array of 8 by 6 cells in one well inside a ring of dummies, with the P and N sources alternating. The script refuses a placement whose weights are off the centre. The steering switches form a column beside the arrays, one band per bit, and the offset resistors and capacitors are drawn as matched pairs. The row ``gate_trim_dnl`` (``benches/gate_trim_dnl.sp``, ``lowstack/dacstep.py`` in its trim mode) sweeps the 32 codes at DC and holds the worst step of VBCK_P - VBCK_N to 0.5 of the end-point step. It is 0.016, 0.015, 0.020 and 0.013 LSB at tt, ss_hot, ss_cold and ff_cold, with a step of 8.9, 9.2, 8.2 and 8.7 mV, and the DAC draws at most 154 uA against its 0.5 mA budget (development runs on commit 20a3681, schematic and extracted equal). Thirty mismatch samples at tt gave a worst step of 0.194 LSB extracted and 0.42 LSB on the schematic. The samples draw per device instance, and the merged extracted devices are fewer than the schematic's multiplied ones, so the two spreads are not the same draw. An earlier extraction of the same devices gave 0.36 LSB. The duty per code at tt with the extracted DAC and the other blocks from their schematics (a development script on ``lowstack.dutytrim``'s functions, not committed) gave an even share of 44.14, 49.98 and 55.43 % at codes 0, 16 and 31, within 0.006 % of the schematic DAC.
+
+The duty detector's limiter pairs, gain-stage pair and latch input pair are each drawn A B B A with dummies at both ends, and the preamplifier pair as a cross-quad of two-finger 10 um by 2 um units. Every load resistor is split into two parallel halves placed P N N P about the block's axis, and the filter's capacitors are centred on that axis with their resistors mirrored. The pad inputs enter from opposite sides between ground lines, so each pad carries about 5 fF of the detector's wiring and the two pads 0.5 fF between them. The latch's strobe line runs between SO_P and SO_N, where it couples 2.71 and 2.73 fF to them.
+
+On the layout the detector's offset at tt is -1.32 mV without mismatch, and -1.82, -6.95 and -1.41 mV in the three mismatch samples (``signoff sim signoff/leaves.toml dcc_detector --corner tt --samples 3``, extracted, commit bcc6bc7), against -4.6, +0.5 and +2.3 mV on the schematic. The samples draw per device instance, and the extracted netlist's devices differ from the schematic's (merged fingers, split loads), so a sample is not the same draw on both. The offset without mismatch comes mostly from the filter. LIM_N carries the bottom plate of the 1 pF capacitor across the first pole, 33 fF of wiring against 24 fF on LIM_P, which leaves a null level near +0.95 mV. Splitting that capacitor into two anti-parallel halves would remove it but changes the schematic, so it was left as drawn. The duty loop averages the codes found on 8'h55 and on 8'hAA, which cancels a static offset.
+
 The output configuration's figures, ``signoff run signoff/output.toml`` (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, four of four rows at every corner, the layout fault caught), with the clock buffer's rows given in Clock buffer and clock input range:
 
 .. list-table::
