@@ -30,7 +30,8 @@ def channel_loss(path=FIGURES / "channel_loss.png"):
     return path
 
 
-LAYOUT_CELLS = ("mux_core", "clock_coupling", "cml_latch", "clock_buffer", "tail_dac", "driver", "pad")
+LAYOUT_CELLS = ("mux_core", "clock_coupling", "cml_latch", "clock_buffer", "tail_dac", "driver", "pad",
+                "bias", "replica_servo", "gate_trim", "duty_detector")
 LAYOUT_COLUMNS = 4
 LAYOUT_LAYERS = (
     ("NWell", (31, 0), "#c7e9c0"),
@@ -52,7 +53,7 @@ def layout(path=FIGURES / "layout.png", gds=Path("build/gds")):
     from matplotlib.patches import Polygon
 
     rows = -(-len(LAYOUT_CELLS) // LAYOUT_COLUMNS)
-    figure = Figure(figsize=(11, 4.2 * rows), dpi=90)
+    figure = Figure(figsize=(11, 4.0 * rows), dpi=80)
     axes_grid = figure.subplots(rows, LAYOUT_COLUMNS, squeeze=False).flatten()
     for axes in axes_grid[len(LAYOUT_CELLS):]:
         axes.set_axis_off()

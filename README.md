@@ -71,7 +71,7 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 | Drawn output stage and clock buffer, DRC, LVS and own rows | zero DRC errors, LVS match, 4 of 4 rows, layout fault caught | | | | `signoff run signoff/output.toml`, SIGNOFF PASS |
 | CI wall time | 4980 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults), mux and output, pytest 445 passed | | | | `.ci/run` on 083f056 |
 
-CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. It also lists one budget as open and not yet worked on, the main multiplexer's current at ff_cold (4.06 mA against 4 mA). No row of the specification rests on them.
+CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them. The main multiplexer's current at ff_cold, listed there before as open, is now within its 4 mA budget at every corner (replicas at 1/8.4 of a core half, doc/failures.rst).
 
 The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
 
@@ -89,13 +89,13 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`. |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
 | `make sweep-post` | Runs the lane at tt for several fixed post codes in parallel and writes `build/sweep/*/sweep.csv`. |
-| `make layout` | Draws the multiplexer core, coupling network, CML latch, clock buffer, tail DAC, driver and pad with the scripts in `layout/` into `build/gds/`. |
+| `make layout` | Draws the multiplexer core, coupling network, CML latch, clock buffer, tail DAC, driver, pad, bias, replica servo, gate trim DAC and duty detector with the scripts in `layout/` into `build/gds/`. |
 | `make extract` | Extracts the drawn blocks with `signoff extract` and merges each transistor's fingers into `build/merged/`, the netlists that every bench simulates. |
 | `make flow` | Takes the RTL through the stock OpenROAD flow on the ihp-sg13g2 platform and times the routed design at the slow and fast corners with a 5 % derate (`flow/run.py`, work in `build/flow`). |
 | `make data-arrival` | Runs lane14 at tt and ss_hot with D[7:0] behind 0 and 4 kit delay gates, which brackets the routed logic's earliest and latest D arrival (results in `build/arrival`). |
 | `make figures` | Redraws the channel-loss figure, the layout figure and the return-loss figure (the last from a return_loss run at tt on the extracted output stage). |
 
-The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`, and holds the drawn blocks to DRC, LVS and their own rows in `signoff/mux.toml` and `signoff/output.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
+The project needs the `signoff` command, which judges the benches at every corner against the locked limits in `signoff/lane.limits.toml`, and holds the drawn blocks to DRC, LVS and their own rows in `signoff/mux.toml`, `signoff/output.toml` and `signoff/leaves.toml`. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items in `signoff/pending`, and no release is cut while that list holds a binding row.
 
 ## Blocks
 
@@ -168,10 +168,14 @@ In the lane benches the far end and the detector are played by the link model of
 | driver_swing | `signoff/output.toml` | bias, tail DAC, driver and pads at code 0 into 2 x 50 ohm to VDD, settled launch swing and the pad's capacitance, every corner (`benches/driver_swing.sp`) |
 | tail_dac_dnl | `signoff/output.toml` | bias, tail DAC and driver at the static operating point, the post current over all 32 codes and its worst step error, every corner (`benches/tail_dac_dnl.sp`, `lowstack/dacstep.py`) |
 | clock_buffer | `signoff/output.toml` | clock buffer into both coupling networks and multiplexer cores, the retimer and the divider, CK swing, edge and current, every corner (`benches/clock_buffer.sp`) |
+| bias | `signoff/leaves.toml` | bias cell at its operating point with its lane loads on VBN and VBT, supply current and VBT branch current, every corner (`benches/bias.sp`) |
+| servo_current | `signoff/leaves.toml` | bias, replica servo, both coupling networks and multiplexer cores from buffer-level clocks, the main core's current and VBCK's settling, every corner (`benches/servo_current.sp`) |
+| gate_trim_dnl | `signoff/leaves.toml` | gate trim DAC at DC over the 32 codes, the worst step of VBCK_P - VBCK_N and the supply current, every corner, and 30 mismatch samples at tt (`benches/gate_trim_dnl.sp`, `lowstack/dacstep.py`) |
+| dcc_detector | `signoff/leaves.toml` | duty detector on a 1010 pad wave, ripple, settling after enable, offset, input capacitance and current, every corner (`benches/dcc_detector.sp`) |
 
 The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm on each side to a termination supply at VDD of its own, so that the lane power counts only the lane's VDD and VDDMUX pins and IREF. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span, and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
 
-Five faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped in its schematic and its layout (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`), the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`) and one tail DAC source's gate stub left off its gate line (`layout_dac_gate_open`, caught by LVS in `signoff/output.toml`).
+Six faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped in its schematic and its layout (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`), the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`), one tail DAC source's gate stub left off its gate line (`layout_dac_gate_open`, caught by LVS in `signoff/output.toml`) and one gate trim offset resistor's head left without its via (`layout_trim_head_open`, caught by LVS in `signoff/leaves.toml`).
 
 ## Documents
 
