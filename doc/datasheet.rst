@@ -1875,7 +1875,7 @@ The bench also prints the lowest current of either clock device of the main core
 Drawn blocks
 ------------
 
-Seven blocks are drawn, each by a short klayout.db script that places the kit's PCells and wires them, with the drawing helpers in ``layout/kit.py``: the multiplexer core, its clock coupling network and the CML latch (every retiming latch, and so the final one) by ``layout/mux.py``, the driver and the pad by ``layout/driver.py``, the tail DAC by ``layout/tail_dac.py`` and the clock buffer by ``layout/clock_buffer.py``. ``make layout`` runs every script and writes ``build/gds/{cell}.gds``. A script refuses to write a cell in which two nets touch on one metal or a port label falls on no wire of its net. ``signoff/mux.toml`` holds the first three cells and ``signoff/output.toml`` the other four, each to zero DRC errors in the kit's KLayout deck and to an LVS match, and each simulates its cells' extracted netlists (Magic, capacitance only) in a bench of each block's own. In ``signoff/lane.toml`` the same seven cells carry their layout, so every lane bench simulates them extracted. No wire estimate lay inside these cells, so none was removed. Every net between blocks keeps its estimate in ``cells/lane.sp`` and ``cells/retimer.sp``, among them TAIL_MAIN and TAIL_POST between the tail DAC and the driver and TXP and TXN between the driver and the pads. The bias, replica servo, gate trim DAC, duty detector, divider and CMOS latch are still simulated from their schematics.
+Eleven blocks are drawn, each by a short klayout.db script that places the kit's PCells and wires them, with the drawing helpers in ``layout/kit.py``: the multiplexer core, its clock coupling network and the CML latch (every retiming latch, and so the final one) by ``layout/mux.py``, the driver and the pad by ``layout/driver.py``, the tail DAC by ``layout/tail_dac.py``, the clock buffer by ``layout/clock_buffer.py``, and the bias, replica servo, gate trim DAC and duty detector by ``layout/bias.py``, ``layout/replica_servo.py``, ``layout/gate_trim.py`` and ``layout/duty_detector.py``. ``make layout`` runs every script and writes ``build/gds/{cell}.gds``. A script refuses to write a cell in which two nets touch on one metal or a port label falls on no wire of its net. ``signoff/mux.toml`` holds the first three cells, ``signoff/output.toml`` the output stage and clock buffer, and ``signoff/leaves.toml`` the bias, servo, trim DAC and detector, each to zero DRC errors in the kit's KLayout deck and to an LVS match, and each simulates its cells' extracted netlists (Magic, capacitance only) in a bench of each block's own. In ``signoff/lane.toml`` the same eleven cells carry their layout, so every lane bench simulates them extracted. No wire estimate lay inside these cells, so none was removed. Every net between blocks keeps its estimate in ``cells/lane.sp`` and ``cells/retimer.sp``, among them TAIL_MAIN and TAIL_POST between the tail DAC and the driver and TXP and TXN between the driver and the pads. The divider and the CMOS latch are still simulated from their schematics. A drawn divider that divides at every corner from its extracted netlist still costs the first CML latch's handoff too much setup margin at the slow corners (``signoff/pending``, divider_layout).
 
 .. list-table::
    :header-rows: 1
@@ -1912,8 +1912,24 @@ Seven blocks are drawn, each by a short klayout.db script that places the kit's 
      - 80.0 x 135.1
      - 10804
      - 185
+   * - bias
+     - 83.6 x 68.1
+     - 5696
+     - 78.4
+   * - replica_servo
+     - 47.3 x 59.6
+     - 2822
+     - 66.1
+   * - gate_trim
+     - 86.0 x 125.4
+     - 10784
+     - 635
+   * - duty_detector
+     - 40.1 x 231.5
+     - 9272
+     - 558
 
-The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire capacitances of the cell, and the areas are signoff's ``CELL.area_um2``, both from ``signoff run signoff/mux.toml`` and ``signoff run signoff/output.toml`` on the present scripts. ``doc/figures/layout.png`` is drawn from the GDS by ``python3 -m lowstack.figures layout``.
+The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire capacitances of the cell, and the areas are signoff's ``CELL.area_um2``, from ``signoff run signoff/mux.toml``, ``signoff run signoff/output.toml`` and ``signoff run signoff/leaves.toml --only drawn`` on the present scripts. ``doc/figures/layout.png`` is drawn from the GDS by ``python3 -m lowstack.figures layout``.
 
 Each transistor is split into units of two fingers as in the schematic's finger width, and every row ends in a dummy unit whose gate, source and drain are tied to VSS. In the multiplexer the clock row is common-centroid (dummy, CK0, CK1, CK1, CK0, dummy) with its gates strapped below to the G_P and G_N buses, and the data row interleaves both halves about the centre line (dummy, IN0P, IN1P, IN0N, IN1N, IN1N, IN0N, IN1P, IN0P, dummy). The two loads are mirrored about the same line. In the latch the clock pair is common-centroid, the track pair and the hold pair are each in the order A, B, B, A, and the six tail units sit in one row between dummies. In the coupling network the N capacitor and resistor mirror the P ones, and each cap_cmim's top plate (TopMetal1) goes to the gate and its Metal5 bottom plate to the clock input. Source and drain bars run on Metal2 across each row, with Metal3 columns between rows. The multiplexer's ground runs on three 1 um Metal3 columns and a 2.1 um Metal2 bus, its supply on a 2.5 um Metal2 bar, and each output on two 1 um Metal3 columns and a 1.2 um Metal2 bar.
 
