@@ -271,10 +271,10 @@ Layout runs collided in the PCell library's temporary files
    Two layout scripts run at the same time in different work trees failed with "the kit has no PCell nmos", because the kit's PCell library writes its code files into the shared temporary folder. The layout target now sets TMPDIR to the build folder of its own tree.
 
 Drawn divider too slow at the slow corners (open)
-   The first drawn divider divided by 4 at tt, because the first stage's d1s_b carried 25 fF of wiring on a node driven by a minimum clocked inverter, and once its slave latches sat under their drivers it still failed to divide at ss_hot and ss_cold from its extracted netlist (d1s toggled every 1.7 to 3 ns). Inside each latch Q_B carried 6.7 fF, Q 4.8 fF and CK 3.3 fF, and CK1250 41 to 44 fF. A doubled input inverter in the divide stages and port columns cut to their own lines (CK1250 30 fF) made it divide at every corner. The margins bench then left margin_setup at the first CML latch at 57.3 ps at ss_hot and 15.5 ps at ss_cold, because CK_P to CK1250 grew from 226 to 246 ps on the schematic to 336 to 369 ps extracted. Doubled CK1250 drivers gave 56.0 ps at ss_cold. Divide-stage latches of their own and the synchroniser clocked from its own inverter pair (CK1250 down to 15 fF) gave 86.5 and 46.3 ps, and cut the schematic's hold margin at ff_cold from 176 to 135 ps, because the retiming hold is set by the divider's CK625 path, which the faster latches shorten. The divider and the CMOS latch are therefore still simulated from their schematics (``signoff/pending``, divider_layout).
+   None of the divider layouts below is kept in this tree yet. The first drawn divider divided by 4 at tt, because the first stage's d1s_b carried 25 fF of wiring on a node driven by a minimum clocked inverter, and once its slave latches sat under their drivers it still failed to divide at ss_hot and ss_cold from its extracted netlist (d1s toggled every 1.7 to 3 ns). Inside each latch Q_B carried 6.7 fF, Q 4.8 fF and CK 3.3 fF, and CK1250 41 to 44 fF. A doubled input inverter in the divide stages and port columns cut to their own lines (CK1250 30 fF) made it divide at every corner. The margins bench then left margin_setup at the first CML latch at 57.3 ps at ss_hot and 15.5 ps at ss_cold, because CK_P to CK1250 grew from 226 to 246 ps on the schematic to 336 to 369 ps extracted. Doubled CK1250 drivers gave 56.0 ps at ss_cold. Divide-stage latches of their own and the synchroniser clocked from its own inverter pair (CK1250 down to 15 fF) gave 86.5 and 46.3 ps, and cut the schematic's hold margin at ff_cold from 176 to 135 ps, because the retiming hold is set by the divider's CK625 path, which the faster latches shorten. The divider and the CMOS latch are therefore still simulated from their schematics (``signoff/pending``, divider_layout).
 
 Extracted divider bench without an operating point at ss_cold
-   The divider bench's operating point at ss_cold failed on the extracted divider with every node undefined, after gmin and source stepping. A bare operating point of the same deck converged with a 1 Tohm shunt on every node and failed without it, so the divider bench sets ngspice's rshunt option, which draws about 1 pA a node.
+   The divider bench's operating point at ss_cold failed on the extracted divider with every node undefined, after gmin and source stepping. A bare operating point of the same deck converged with a 1 Tohm shunt on every node and failed without it, so the development divider bench set ngspice's rshunt option, which draws about 1 pA a node. Neither the drawn divider nor that bench is in this tree yet.
 
 Minimum synchroniser clock delayed the divider's start
    With the synchroniser on a minimum inverter pair of its own, the extracted divider started four CK1250 cycles late at ss_cold (first CK625 rise 7.78 ns against 4.61 ns), and the margins bench found 4 bit errors at its window's start. The pair drives about 22 fF of riser to the far latch row, and at the first stage's size (nmos 1 um, pmos 2 um) the divider starts at 4.57 ns.
