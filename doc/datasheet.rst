@@ -2105,6 +2105,32 @@ With the output stage and the clock buffer drawn as well, each lane's far-end ey
 
 The drawn output stage adds wiring at the pads, but the drawn driver's inputs carry 165 fF at tt (driver bench, CI run on commit 083f056) against 188 fF on the schematic (development run), and the multiplexer's mean 20-80 % rise into the driver fell from 100.7 to 96.0 ps at tt (muxdrv4). At the slow corners the eyes move by under 0.005 UI and 2 mV. The largest move is at tt on 20 dB, from 0.820 UI and 80.6 mV to 0.809 UI and 78.6 mV.
 
+With the bias, replica servo, gate trim DAC and duty detector drawn as well, and the servo's replicas at 1/8.4 of a core half, each lane's far-end eye changes as below, from the clean-clone CI run on commit 083f056 (seven blocks extracted) to the one on commit 1e45b23 (eleven blocks extracted, the divider and CMOS latch still from their schematics). No run had an error, with the bits compared given. The eyes at ss_cold grow because the servo now draws less multiplexer current at every corner, which the multiplexer's swing margin allows (mux_swing 471.8 mV at ss_hot against 465 mV, development run). The fully extracted lane, with the divider and the CMOS latch drawn, is not run yet (``signoff/pending``, divider_layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane, corner
+     - Seven blocks drawn
+     - Eleven blocks drawn
+   * - lane14, ss_hot (190 bits)
+     - 0.791 UI, 139.6 mV
+     - 0.790 UI, 139.9 mV
+   * - lane14, ss_cold (190 bits)
+     - 0.840 UI, 167.6 mV
+     - 0.852 UI, 171.1 mV
+   * - lane20, ss_hot (182 bits)
+     - 0.670 UI, 55.9 mV
+     - 0.673 UI, 55.9 mV
+   * - lane20, ss_cold (182 bits)
+     - 0.802 UI, 77.0 mV
+     - 0.811 UI, 80.0 mV
+   * - lane4, tt, short mode (203 bits)
+     - 0.951 UI, 283.8 mV
+     - 0.951 UI, 284.7 mV
+
+In the same run lane4 draws 29.15 mW at tt against 29.71 mW before (limit 30 mW), and the main multiplexer core draws 3.46, 3.11, 3.11 and 3.80 mA at tt, ss_hot, ss_cold and ff_cold in muxdrv4 (3.69 and 4.06 mA at tt and ff_cold before), within its 4 mA budget at every corner. The worst even-to-odd mismatch of the dcc bench's twelve mismatch runs is 0.0178 UI (0.0110 UI before, limit 0.03 UI), with no duty check failure and no end-of-range flag.
+
 The layout fault ``layout_clock_source_open`` (``tests/faults/layout_clock_source_open.patch``, applied by signoff to a copy) stops the Metal3 ground columns of the multiplexer's clock row above the ground bus, so the clock transistors' sources and the row's dummies float. LVS refuses the multiplexer core (7 devices against 6 and 13 nets against 12).
 
 Crossed corners
