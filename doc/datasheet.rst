@@ -1949,6 +1949,62 @@ The gate trim DAC's 2 um by 2 um sinks sit in one array of 9 by 5 cells inside a
 
 The duty detector's limiter pairs, gain-stage pair and latch input pair are each drawn A B B A with dummies at both ends, and the preamplifier pair as a cross-quad of two-finger 10 um by 2 um units. Every load resistor is split into two parallel halves placed P N N P about the block's axis, and the filter's capacitors are centred on that axis with their resistors mirrored. The pad inputs enter from opposite sides between ground lines, so each pad carries about 5 fF of the detector's wiring and the two pads 0.5 fF between them. The latch's strobe line runs between SO_P and SO_N, where it couples 2.71 and 2.73 fF to them.
 
+The leaves configuration's rows, ``signoff run signoff/leaves.toml`` in the clean-clone CI run on commit 1e45b23 (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, nine of nine rows at every corner, the layout fault caught), extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Bias supply current (mA)
+     - at most 1
+     - 0.594
+     - 0.558
+     - 0.549
+     - 0.636
+   * - Main multiplexer current with the servoed gate bias (mA)
+     - 2.96 to 4.44
+     - 3.64
+     - 3.30
+     - 3.29
+     - 3.98
+   * - VBCK settling after the clock starts (ns)
+     - at most 18
+     - 6.4
+     - 2.4
+     - 5.6
+     - 5.6
+   * - Gate trim worst step error (LSB)
+     - at most 0.5
+     - 0.017
+     - 0.015
+     - 0.020
+     - 0.012
+   * - Gate trim supply current (uA)
+     - at most 500
+     - 145
+     - 139
+     - 128
+     - 154
+   * - Detector ripple at the preamplifier gates (mV pp)
+     - at most 0.5
+     - 0.253
+     - 0.176
+     - 0.175
+     - 0.368
+   * - Detector settling after DCD_EN (ns)
+     - at most 60
+     - 36.5
+     - 40.6
+     - 38.9
+     - 32.5
+
+The gate trim's row under mismatch gave a worst step of 0.195 LSB in 30 samples at tt (limit 0.5 LSB) in the same run.
+
 On the layout the detector's offset at tt is -1.32 mV without mismatch, and -1.82, -6.95 and -1.41 mV in the three mismatch samples (``signoff sim signoff/leaves.toml dcc_detector --corner tt --samples 3``, extracted, commit bcc6bc7), against -4.6, +0.5 and +2.3 mV on the schematic. The samples draw per device instance, and the extracted netlist's devices differ from the schematic's (merged fingers, split loads), so a sample is not the same draw on both. The offset without mismatch comes mostly from the filter. LIM_N carries the bottom plate of the 1 pF capacitor across the first pole, 33 fF of wiring against 24 fF on LIM_P, which leaves a null level near +0.95 mV. Splitting that capacitor into two anti-parallel halves would remove it but changes the schematic, so it was left as drawn. The duty loop averages the codes found on 8'h55 and on 8'hAA, which cancels a static offset.
 
 The output configuration's figures, ``signoff run signoff/output.toml`` (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, four of four rows at every corner, the layout fault caught), with the clock buffer's rows given in Clock buffer and clock input range:
