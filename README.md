@@ -71,7 +71,7 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 | Drawn output stage and clock buffer, DRC, LVS and own rows | zero DRC errors, LVS match, 4 of 4 rows, layout fault caught | | | | `signoff run signoff/output.toml`, SIGNOFF PASS |
 | CI wall time | 4980 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults), mux and output, pytest 445 passed | | | | `.ci/run` on 083f056 |
 
-The run below, on commit 1e45b23, has the bias, replica servo, gate trim DAC and duty detector drawn and extracted as well, with the servo's replicas at 1/8.4 of a core half. Its figures that moved are given in `doc/datasheet.rst` (Drawn blocks): lane14 at ss_cold 0.852 UI and 171.1 mV, lane20 at ss_cold 0.811 UI and 80.0 mV, lane4 29.15 mW, the main multiplexer core 3.11 to 3.80 mA in muxdrv4 and the worst dcc mismatch 0.0178 UI. The table above keeps the run on commit 083f056. The clean-clone CI run on commit 1e45b23 exited 0 in 5690 s on 8 cores, with another engineer's simulations sharing the machine for its first 15 minutes: pytest 472 passed, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults, spec checks 4012 s, faults 671 s), leaves, mux and output.
+The run below, on commit 1e45b23, has the bias, replica servo, gate trim DAC and duty detector drawn and extracted as well, with the servo's replicas at 1/8.4 of a core half. Its figures that moved are given in `doc/datasheet.rst` (Drawn blocks): lane14 at ss_cold 0.852 UI and 171.1 mV, lane20 at ss_cold 0.811 UI and 80.0 mV, lane4 29.15 mW, the main multiplexer core 3.11 to 3.80 mA in muxdrv4 and the worst dcc mismatch 0.0178 UI. The table above keeps the run on commit 083f056. The clean-clone CI run on commit 1e45b23 exited 0 in 5690 s on 8 cores, with other simulations sharing the machine for its first 15 minutes: pytest 472 passed, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults, spec checks 4012 s, faults 671 s), leaves, mux and output.
 
 CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them. The main multiplexer's current at ff_cold, listed there before as open, is now within its 4 mA budget at every corner (replicas at 1/8.4 of a core half, doc/failures.rst).
 
