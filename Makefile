@@ -56,7 +56,7 @@ LANE_LOG := $(LANE_RUN)/spec/$(LANE_BENCH)/tt/command.log
 lane-channel: $(SETUP)
 ifneq ($(strip $(CHANNEL)),)
 	rm -rf build/lane/channel
-	$(PYTHON) -m lowstack.touchstone fit $(CHANNEL) $(if $(strip $(PORTS)),--ports $(PORTS)) --out build/lane/channel
+	$(PYTHON) -m lowstack.model.touchstone fit $(CHANNEL) $(if $(strip $(PORTS)),--ports $(PORTS)) --out build/lane/channel
 endif
 
 lane: $(SETUP) lane-channel extract

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import evenodd
-from lowstack.waveform import read_wrdata
+from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dcc.sp"

@@ -102,7 +102,7 @@ def read_settings(log):
 
 def read_windows(folder):
     """Waveforms and settings that benches/dcc.sp left in its run folder."""
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.waveform import read_wrdata
 
     folder = Path(folder)
     if not (folder / "run.log").is_file():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from matplotlib.figure import Figure
 
-from lowstack import channel
+from lowstack.model import channel
 
 FIGURES = Path(__file__).resolve().parent.parent / "doc" / "figures"
 
@@ -21,7 +21,7 @@ def channel_loss(path=FIGURES / "channel_loss.png"):
     axes.set_ylim(-60, 0)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential insertion loss (dB)")
-    axes.set_title("Channel insertion loss, pads excluded\ngenerated from lowstack/channel.py", fontsize=10)
+    axes.set_title("Channel insertion loss, pads excluded\ngenerated from lowstack/model/channel.py", fontsize=10)
     axes.grid(True, linewidth=0.5)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

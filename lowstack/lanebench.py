@@ -76,8 +76,8 @@ SOLVERS = [
 
 def lane_tj_width(far):
     """Width at 1e-12 of the lane's own far-end window, from its crossings with the model's random jitter."""
-    from lowstack.eye import jitter_width
-    from lowstack.link import RJ_RMS
+    from lowstack.model.eye import jitter_width
+    from lowstack.model.link import RJ_RMS
 
     result = far["result"]
     window = far["bits"][result.first_bit:result.first_bit + result.compared - 1]
@@ -276,12 +276,12 @@ def data_arrival(time, clock, data, level, after):
 
 
 def measure(folder, bench, settings, vdd):
-    from lowstack.channel import pulse_span
-    from lowstack.checker import check_bits
-    from lowstack.link import channel_object
-    from lowstack.eye import eye_opening
-    from lowstack.prbs import prbs7
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.channel import pulse_span
+    from lowstack.model.checker import check_bits
+    from lowstack.model.link import channel_object
+    from lowstack.model.eye import eye_opening
+    from lowstack.model.prbs import prbs7
+    from lowstack.model.waveform import read_wrdata
 
     time, values = read_wrdata(folder / "lane.dat", single_scale=True)
     if values.shape[1] != 9:
@@ -321,7 +321,7 @@ def plot_eye(path, time, far, result, count, bench, eye):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from lowstack.eye import fold
+    from lowstack.model.eye import fold
 
     x, traces = fold(time, far, UI, result.first_sample + eye.offset_ui * UI, count - 2)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
@@ -343,8 +343,8 @@ def file_settings(path):
     The run is lengthened from lane14's by the extra delay and pulse span, so that at least as
     many bits are compared.
     """
-    from lowstack.channel import make_channel, pulse_span
-    from lowstack.link import ModelError, channel_object
+    from lowstack.model.channel import make_channel, pulse_span
+    from lowstack.model.link import ModelError, channel_object
 
     path = Path(path).resolve()
     try:
@@ -364,8 +364,8 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
 
     The bench "channel" runs on the fitted channel in `channel_file`.
     """
-    from lowstack.channel import write_channel
-    from lowstack.link import LinkModel, channel_object, fitted_channel
+    from lowstack.model.channel import write_channel
+    from lowstack.model.link import LinkModel, channel_object, fitted_channel
 
     base = file_settings(channel_file) if bench == "channel" else BENCHES[bench]
     settings = dict(base, delay_cells=delay_cells)

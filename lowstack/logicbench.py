@@ -34,7 +34,7 @@ def tally(cases, misses=MISSES):
 
 
 def main():
-    from lowstack.link import LinkModel
+    from lowstack.model.link import LinkModel
 
     folder = Path(os.environ.get("SIGNOFF_DIR", training.ROOT / "build" / "dev" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -270,7 +270,7 @@ def run_deck(folder, text):
 
 
 def measure(time, signals, vdd, handoffs=TREE):
-    from lowstack.prbs import prbs7
+    from lowstack.model.prbs import prbs7
 
     stop = time[-1] - PERIOD
     figures = {}
@@ -313,7 +313,7 @@ def average(time, value, start):
 
 
 def load(path, names):
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.waveform import read_wrdata
 
     time, values = read_wrdata(path, single_scale=True)
     if values.shape[1] != len(names):

@@ -10,7 +10,7 @@ import numpy as np
 
 from lowstack import corners, modelblocks
 from lowstack.benchcommon import LANE_RUN_UI, progress, train_mode
-from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
+from lowstack.model.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_DUTY = 0.45

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from lowstack.benchcommon import CLOCK_RAMP, CLOCK_START, PERIOD, child_cpu_s, clock_pwl, progress
-from lowstack.link import POST_UNITS
-from lowstack.waveform import read_wrdata
+from lowstack.model.link import POST_UNITS
+from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
@@ -558,7 +558,7 @@ def simulate(header, netlist, folder, workers=2):
     there, and the rule is applied again to the whole model, whose crossing skew and new duty
     point can move it. The step deck is run once more when it has moved.
     """
-    from lowstack.link import LinkModel
+    from lowstack.model.link import LinkModel
 
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     ports = subckt_ports(netlist)

@@ -260,7 +260,7 @@ def post_path(time, main, post, reference):
     The post tap must carry the main stream one bit later, so a latch that loses its data shows
     as errors and a wrong retiming path as a delay other than 1.
     """
-    from lowstack.checker import check_bits
+    from lowstack.model.checker import check_bits
 
     main_check = check_bits(time, main, UI, CLOCK_START, reference, 0, window_start=SETTLE_UI)
     post_check = check_bits(time, post, UI, CLOCK_START, reference, 0, window_start=SETTLE_UI)
@@ -272,11 +272,11 @@ def post_path(time, main, post, reference):
 
 
 def measure(folder, probes=()):
-    from lowstack.channel import make_channel, pulse_span
-    from lowstack.checker import check_bits
-    from lowstack.eye import eye_opening
-    from lowstack.prbs import prbs7
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.channel import make_channel, pulse_span
+    from lowstack.model.checker import check_bits
+    from lowstack.model.eye import eye_opening
+    from lowstack.model.prbs import prbs7
+    from lowstack.model.waveform import read_wrdata
 
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
     if values.shape[1] != len(VECTORS) + len(probes):
@@ -320,8 +320,8 @@ def measure(folder, probes=()):
 
 def run_swing(header, netlist, folder, vdd, trim_code, swing):
     """One transient at one swing in its own folder, and its figures."""
-    from lowstack.channel import write_spice
-    from lowstack.prbs import prbs7
+    from lowstack.model.channel import write_spice
+    from lowstack.model.prbs import prbs7
 
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(LOSS_DB, folder / "channel.sp")

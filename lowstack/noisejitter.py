@@ -110,7 +110,7 @@ def noise_jitter(rms, rises, falls):
 
 
 def read_spectrum(path):
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.waveform import read_wrdata
 
     frequency, values = read_wrdata(path, single_scale=True)
     if values.shape[1] != 1:
@@ -150,7 +150,7 @@ def toggling():
 
 
 def run_noise(header, netlist, folder, vdd):
-    from lowstack.channel import write_spice
+    from lowstack.model.channel import write_spice
 
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(muxdrv4.LOSS_DB, folder / "channel.sp")
@@ -166,8 +166,8 @@ def run_noise(header, netlist, folder, vdd):
 
 
 def run_slew(header, netlist, folder, vdd):
-    from lowstack.channel import write_spice
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.channel import write_spice
+    from lowstack.model.waveform import read_wrdata
 
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(muxdrv4.LOSS_DB, folder / "channel.sp")

@@ -80,7 +80,7 @@ def data_pwl(bits, vdd, invert=False, delay=0.0):
 
 
 def deck(header, netlist, vdd, stop, solver):
-    from lowstack.prbs import prbs7
+    from lowstack.model.prbs import prbs7
 
     bits = prbs7(int(stop / UI) + 2)
     clock_p, clock_n = clock_pwl(stop, duty=0.5)

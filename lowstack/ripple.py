@@ -122,9 +122,9 @@ def ripple_wave(vdd, frequency, phase):
 
 def run_case(header, netlist, folder, vdd, ripple):
     """One muxdrv4 transient at full swing with the given supply ripple, and its pad voltage."""
-    from lowstack.channel import write_spice
-    from lowstack.prbs import prbs7
-    from lowstack.waveform import read_wrdata
+    from lowstack.model.channel import write_spice
+    from lowstack.model.prbs import prbs7
+    from lowstack.model.waveform import read_wrdata
 
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(muxdrv4.LOSS_DB, folder / "channel.sp")

@@ -333,7 +333,7 @@ class Lane:
 
 
 def load_model(path):
-    from lowstack.link import LinkModel
+    from lowstack.model.link import LinkModel
 
     return LinkModel.load(path)
 
@@ -508,7 +508,7 @@ def trace_figure(result, path):
 def main(arguments):
     if arguments != ["figure"]:
         sys.exit("usage: python3 -m lowstack.training figure")
-    from lowstack.link import LinkModel
+    from lowstack.model.link import LinkModel
 
     folder = ROOT / "build" / "training_figure"
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lowstack import channel
+from lowstack.model import channel
 
 LOSSES = [4.0, 14.0, 20.0]
 

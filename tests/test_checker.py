@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from lowstack import prbs
-from lowstack.checker import check_bits
-from lowstack.waveform import read_wrdata
+from lowstack.model import prbs
+from lowstack.model.checker import check_bits
+from lowstack.model.waveform import read_wrdata
 
 import waveforms
 

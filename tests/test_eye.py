@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lowstack import prbs
-from lowstack.eye import eye_opening, fold, jitter_rates, jitter_width, opening
+from lowstack.model import prbs
+from lowstack.model.eye import eye_opening, fold, jitter_rates, jitter_width, opening
 
 import waveforms
 

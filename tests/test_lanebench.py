@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lowstack import benchcommon, lanebench, modelblocks
-from lowstack.prbs import prbs7
+from lowstack.model.prbs import prbs7
 
 
 def test_first_rising_finds_the_crossing_after_reset():
@@ -234,7 +234,7 @@ def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypat
 
 
 def test_lane_tj_width_reads_the_compared_window(monkeypatch):
-    from lowstack import checker, eye
+    from lowstack.model import checker, eye
 
     seen = {}
     monkeypatch.setattr(eye, "jitter_width", lambda time, voltage, ui, first_sample, bits, rj_rms:
@@ -248,7 +248,7 @@ def test_lane_tj_width_reads_the_compared_window(monkeypatch):
 
 def test_lane_tj_width_of_a_clean_window():
     # alternating bits with crossings on the bit boundaries lose 2 x 7.034 sigma of the UI
-    from lowstack import checker
+    from lowstack.model import checker
 
     bits = np.array([0, 1] * 130)
     time = np.arange(0, 262 * lanebench.UI, 1e-12)
@@ -263,7 +263,7 @@ def test_lane_tj_width_of_a_clean_window():
 
 
 def test_lane_tj_width_fails_on_a_garbled_or_short_waveform():
-    from lowstack import checker
+    from lowstack.model import checker
 
     result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.5, first_bit=16, first_sample=20e-9)
     time = np.arange(0, 120e-9, 1e-12)

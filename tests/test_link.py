@@ -3,9 +3,9 @@ import json
 import numpy as np
 import pytest
 
-from lowstack import link
-from lowstack.link import UI, LinkModel, ModelError
-from lowstack.prbs import prbs7
+from lowstack.model import link
+from lowstack.model.link import UI, LinkModel, ModelError
+from lowstack.model.prbs import prbs7
 
 SAMPLES = 256
 SLOTS = 16

@@ -3,7 +3,8 @@ from xml.etree.ElementTree import ParseError
 
 import pytest
 
-from lowstack import logicbench, prbs, training
+from lowstack import logicbench, training
+from lowstack.model import prbs
 
 CASES = Path(__file__).resolve().parent / "cases"
 

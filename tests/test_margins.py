@@ -120,7 +120,7 @@ def test_missing_edges_fail():
 
 
 def test_order_errors_find_the_alignment_and_count_wrong_bits():
-    from lowstack.prbs import prbs7
+    from lowstack.model.prbs import prbs7
 
     reference = prbs7(200)
     bits = reference[37:77].copy()

@@ -161,7 +161,7 @@ def test_shape_figures_refuse_a_step_a_period_early():
 
 def test_model_bench_leaves_out_the_rows_of_a_failed_training():
     from lowstack import modelbench
-    from lowstack.link import LinkModel
+    from lowstack.model.link import LinkModel
 
     model = LinkModel.nominal()
     model.figures.setdefault("shape_trim_code", 25)

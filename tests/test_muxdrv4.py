@@ -3,7 +3,7 @@ import pytest
 
 from lowstack import muxdrv4, netcheck
 from lowstack.lanebench import CLOCK_START, PERIOD
-from lowstack.prbs import prbs7
+from lowstack.model.prbs import prbs7
 
 
 def trapezoids(levels, rise, fall, ui=400e-12, step=0.5e-12):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lowstack import prbs
+from lowstack.model import prbs
 
 
 def test_first_words_by_hand():

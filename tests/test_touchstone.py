@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 import skrf
 
-from lowstack import channel as channels
-from lowstack import link, touchstone
-from lowstack.touchstone import ChannelRefused
+from lowstack.model import channel as channels
+from lowstack.model import link, touchstone
+from lowstack.model.touchstone import ChannelRefused
 
 CASES = touchstone.Path(__file__).resolve().parent / "cases"
 PORTS = "1,3,2,4"

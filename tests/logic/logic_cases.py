@@ -6,7 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from lowstack import prbs
+from lowstack.model import prbs
 from lowstack.training import (
     CONTROL,
     COUNT_LIMIT,

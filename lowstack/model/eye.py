@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lowstack.checker import check_waveform
+from lowstack.model.checker import check_waveform
 
 STEPS = 128
 

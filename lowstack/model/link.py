@@ -10,10 +10,10 @@ import numpy as np
 import skrf
 from scipy.special import erfcinv
 
-from lowstack import channel as channels
-from lowstack.checker import check_bits, check_waveform
-from lowstack.eye import eye_opening, jitter_width
-from lowstack.prbs import prbs7
+from lowstack.model import channel as channels
+from lowstack.model.checker import check_bits, check_waveform
+from lowstack.model.eye import eye_opening, jitter_width
+from lowstack.model.prbs import prbs7
 
 FORMAT = "lowstack link model 1"
 NOMINAL = Path(__file__).with_name("nominal_tt.json")
@@ -64,7 +64,7 @@ def line_length(channel):
 
 @lru_cache(maxsize=None)
 def fitted_channel(channel):
-    """(Channel, fit) of a channel named by the path of its fitted JSON (lowstack/touchstone.py)."""
+    """(Channel, fit) of a channel named by the path of its fitted JSON (lowstack/model/touchstone.py)."""
     if not str(channel).endswith(".json"):
         raise ModelError(f"unknown channel {channel!r}; one of {', '.join(CHANNELS)} or a fitted channel's .json")
     try:

@@ -75,7 +75,7 @@ The run below, on commit 1e45b23, has the bias, replica servo, gate trim DAC and
 
 CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them. The main multiplexer's current at ff_cold, listed there before as open, is now within its 4 mA budget at every corner (replicas at 1/8.4 of a core half, doc/failures.rst).
 
-The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
+The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.model.eye.jitter_width`).
 
 The transmitter's output figures (return loss, launch swing and edges, common mode, jitter and supply-ripple sensitivity) and the clock input range are given with their benches in `doc/datasheet.rst` (Transmitter output, and Clock buffer and clock input range).
 
@@ -86,7 +86,7 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | Command | What it does |
 |---|---|
 | `make lane` | Builds the link model at tt, trains the RTL on it in Icarus, runs the transistor lane with PRBS7 through the 14 dB channel at the codes found, prints errors, bits compared, eye width and height and the model's agreement, and writes the far-end eye to `build/lane/eye_lane14_tt.png`. It reports each block simulation, the training and the transient's progress while it runs (about 10 minutes on one core), and fails only on a simulation error or a bit error. |
-| `make lane CHANNEL=tests/cases/channel14db.s4p PORTS=1,3,2,4` | Runs the lane as `make lane` does on a channel read from a Touchstone file. A `.s4p` needs PORTS, the file's port numbers of in+, in-, out+ and out-, and a `.s2p` is a differential pair already reduced to two ports (in, out). The file is checked before any simulation and refused with the name of the failed check (readable, ports, port order, span, passivity, causality, fit). It is then fitted as the project's own channels are, the RTL is trained in long mode on the link model with that channel, and the transistor lane runs at tt (bench lane_channel). Errors, bits compared and the far-end eye are printed, and the eye is written to `build/lane/eye_lane_channel_tt.png`. `python3 -m lowstack.touchstone write tests/cases` rewrites the project's 4, 14 and 20 dB channels as `.s4p` files there. |
+| `make lane CHANNEL=tests/cases/channel14db.s4p PORTS=1,3,2,4` | Runs the lane as `make lane` does on a channel read from a Touchstone file. A `.s4p` needs PORTS, the file's port numbers of in+, in-, out+ and out-, and a `.s2p` is a differential pair already reduced to two ports (in, out). The file is checked before any simulation and refused with the name of the failed check (readable, ports, port order, span, passivity, causality, fit). It is then fitted as the project's own channels are, the RTL is trained in long mode on the link model with that channel, and the transistor lane runs at tt (bench lane_channel). Errors, bits compared and the far-end eye are printed, and the eye is written to `build/lane/eye_lane_channel_tt.png`. `python3 -m lowstack.model.touchstone write tests/cases` rewrites the project's 4, 14 and 20 dB channels as `.s4p` files there. |
 | `make check` | Runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs (`.ci/run`). |
 | `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`. |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
