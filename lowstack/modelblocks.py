@@ -523,7 +523,7 @@ def swing_ratio(levels_swept, hold_p, hold_n):
 
 def trim_search(decide):
     """The RTL's trim from a DCD_OUT function decide(code, pattern), by the training's own rule."""
-    from lowstack.training import duty_search
+    from lowstack.model.dutyloop import duty_search
 
     return duty_search(decide)[2]
 

@@ -22,7 +22,6 @@ MODES = {"short": 0, "long": 1, "auto": 2}
 STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
 CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
 CAUSES = {0: "none", 1: "bias", 2: "range", 3: "detector", 4: "far end", 5: "check", 6: "saturated"}
-RANGE_FAILURE, CHECK_FAILURE = 2, 5
 
 # bench settings: SETTLE 64, DETECTOR 64, far end 1270 bits (10 PRBS7 periods)
 WAITS_SETTING = (64 << 8) | 64
@@ -42,47 +41,6 @@ def is_prbs7(bits):
     if len(bits) < 14 or not any(bits):
         return False
     return all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))
-
-
-def duty_training(decide):
-    """The duty loop rule in Python: decide(code, pattern) gives DCD_OUT, called in strobe order.
-
-    Each byte's search result c inside the range is asked again twice at c - 1,
-    where the detector must ask for a higher code, and once at c + 2 (31 for a
-    result of 30), where it must ask for a lower one. Returns a dict of code_55,
-    code_aa, trim, cause and strobes.
-    """
-    codes, strobes, checked = [], [], True
-    for pattern in (0x55, 0xAA):
-
-        def higher(code):
-            out = decide(code, pattern)
-            strobes.append((code, pattern))
-            return (not out) if pattern == 0x55 else bool(out)
-
-        code = 0
-        for bit in range(4, -1, -1):
-            code |= 1 << bit
-            if not higher(code):
-                code &= ~(1 << bit)
-        codes.append(code)
-        if code not in (0, 31):
-            below, again, above = higher(code - 1), higher(code - 1), higher(min(code + 2, 31))
-            checked = checked and below and again and not above
-
-    if any(code in (0, 31) for code in codes):
-        cause = RANGE_FAILURE
-    elif not checked:
-        cause = CHECK_FAILURE
-    else:
-        cause = 0
-    return dict(code_55=codes[0], code_aa=codes[1], trim=(codes[0] + codes[1] + 1) >> 1, cause=cause, strobes=strobes)
-
-
-def duty_search(decide):
-    """duty_training() as (code_55, code_aa, trim, failed)."""
-    result = duty_training(decide)
-    return result["code_55"], result["code_aa"], result["trim"], result["cause"] != 0
 
 
 def preset_rank(counts):

@@ -5,6 +5,7 @@ import pytest
 
 from lowstack import training
 from lowstack.dccsearch import consumed, run_search
+from lowstack.model import dutyloop
 
 LOGIC = Path(__file__).resolve().parent / "logic"
 
@@ -51,8 +52,8 @@ def test_cases_cover_every_outcome(bench_codes):
 
 def test_bench_follows_rule(bench_codes):
     for decisions, inputs, codes in zip(slots(), rtl_inputs(bench_codes), bench_codes):
-        expected = training.duty_training(lambda code, pattern, answers=iter(inputs): next(answers))
-        cause = training.RANGE_FAILURE if codes[3] else training.CHECK_FAILURE if codes[4] else 0
+        expected = dutyloop.duty_training(lambda code, pattern, answers=iter(inputs): next(answers))
+        cause = dutyloop.RANGE_FAILURE if codes[3] else dutyloop.CHECK_FAILURE if codes[4] else 0
         assert (codes[0], codes[1], codes[2], cause) == (expected["code_55"], expected["code_aa"], expected["trim"],
                                                          expected["cause"]), decisions
         assert len(expected["strobes"]) == len(inputs), decisions

@@ -4,7 +4,7 @@ from xml.etree.ElementTree import ParseError
 import pytest
 
 from lowstack import logicbench, training
-from lowstack.model import prbs
+from lowstack.model import dutyloop, prbs
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -96,7 +96,7 @@ def monotone(threshold_55, threshold_aa):
 
 
 def test_duty_check_passes_a_monotone_detector():
-    result = training.duty_training(monotone(21, 14))
+    result = dutyloop.duty_training(monotone(21, 14))
     assert (result["code_55"], result["code_aa"], result["trim"], result["cause"]) == (20, 13, 17, 0)
     assert result["strobes"][5:8] == [(19, 0x55), (19, 0x55), (22, 0x55)]
     assert result["strobes"][13:] == [(12, 0xAA), (12, 0xAA), (15, 0xAA)]
@@ -111,7 +111,7 @@ def test_duty_check_fails_each_wrong_answer():
             answers.append(out)
             return 1 - out if len(answers) - 1 == index else out
 
-        assert training.duty_training(decide)["cause"] == training.CHECK_FAILURE, index
+        assert dutyloop.duty_training(decide)["cause"] == dutyloop.CHECK_FAILURE, index
 
 
 def test_duty_check_on_alternating_detector():
@@ -123,13 +123,13 @@ def test_duty_check_on_alternating_detector():
             return state[0]
         return decide
 
-    assert training.duty_training(alternating(0))["cause"] == training.CHECK_FAILURE
-    assert training.duty_training(alternating(1))["cause"] == training.CHECK_FAILURE
+    assert dutyloop.duty_training(alternating(0))["cause"] == dutyloop.CHECK_FAILURE
+    assert dutyloop.duty_training(alternating(1))["cause"] == dutyloop.CHECK_FAILURE
 
 
 def test_duty_check_skipped_at_range_ends():
-    result = training.duty_training(lambda code, pattern: 0)
-    assert (result["code_55"], result["code_aa"], result["cause"]) == (31, 0, training.RANGE_FAILURE)
+    result = dutyloop.duty_training(lambda code, pattern: 0)
+    assert (result["code_55"], result["code_aa"], result["cause"]) == (31, 0, dutyloop.RANGE_FAILURE)
     assert len(result["strobes"]) == 10
-    one_end = training.duty_training(monotone(32, 14))
-    assert (one_end["code_55"], one_end["cause"], len(one_end["strobes"])) == (31, training.RANGE_FAILURE, 13)
+    one_end = dutyloop.duty_training(monotone(32, 14))
+    assert (one_end["code_55"], one_end["cause"], len(one_end["strobes"])) == (31, dutyloop.RANGE_FAILURE, 13)

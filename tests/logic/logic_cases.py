@@ -7,6 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 from lowstack.model import prbs
+from lowstack.model.dutyloop import duty_search
 from lowstack.training import (
     CONTROL,
     COUNT_LIMIT,
@@ -20,7 +21,6 @@ from lowstack.training import (
     WAITS,
     WAITS_SETTING,
     Lane,
-    duty_search,
     load_model,
     preset_rank,
 )
