@@ -1644,7 +1644,7 @@ Routed data arrival
 Link model
 ----------
 
-The link model (``lowstack/model/link.py``) is built at each corner from block simulations (``lowstack/modelblocks.py``), with the drawn blocks extracted when signoff runs it. Three duty decks with the clock pattern on the multiplexers give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock). Each share is read after 32 clock periods (25.6 ns), four of the coupling's time constants at ss_cold, at the crossings of the current at which the main tap is split evenly. The duty loop's own rule then finds the trim on these points, and the step deck runs at that trim. It holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the retimer's seven CML latches fed from CMOS data through 300 ohm and driving both multiplexers as in the lane, and for each tap a driver and tail DAC of its own with the other pair held, so that each tap's Norton current is read apart at post code 24. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated. From the step deck the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap, and the step deck's own even share is added to the duty points. Where the rule then finds another trim on the whole model, the step deck runs once more at that trim. A DC sweep of SWING at post code 0 gives ``swing_ratio``, the half-swing unit current over the full-swing one (0.52 to 0.54), which scales both taps at half swing. An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge. Before the modes the step deck ran at TRIM 16 with the multiplexers driven from 150 ohm sources, which made the model's transmitter faster and stronger than the lane's (review finding P1).
+The link model (``lowstack/model/link.py``) is built at each corner from block simulations (``lowstack/blocks/modelblocks.py``), with the drawn blocks extracted when signoff runs it. Three duty decks with the clock pattern on the multiplexers give the even share of the clock period at TRIM 0 and 31 (45/55 clock) and at TRIM 16 (55/45 clock). Each share is read after 32 clock periods (25.6 ns), four of the coupling's time constants at ss_cold, at the crossings of the current at which the main tap is split evenly. The duty loop's own rule then finds the trim on these points, and the step deck runs at that trim. It holds the bias, clock buffer, gate trim DAC, both coupling networks and multiplexers, the retimer's seven CML latches fed from CMOS data through 300 ohm and driving both multiplexers as in the lane, and for each tap a driver and tail DAC of its own with the other pair held, so that each tap's Norton current is read apart at post code 24. The pads are held at VDD - 0.2 V, the mean pad level with the far end terminated. From the step deck the model takes the main and post tap currents with their signs and the normalised rising and falling edge of each tap, and the step deck's own even share is added to the duty points. Where the rule then finds another trim on the whole model, the step deck runs once more at that trim. A DC sweep of SWING at post code 0 gives ``swing_ratio``, the half-swing unit current over the full-swing one (0.52 to 0.54), which scales both taps at half swing. An .ac run of the driver and pads into 2 x 50 ohm gives the output conductance and capacitance of each side. A run of the clock buffer without coupling networks gives the bare clock edge. Before the modes the step deck ran at TRIM 16 with the multiplexers driven from 150 ohm sources, which made the model's transmitter faster and stronger than the lane's (review finding P1).
 
 The model sums the edges at each slot start, delays every odd slot by the measured duty error (piecewise linear in TRIM through codes 0, 16 and 31, and linear in clock duty), and passes the current through the driver's output admittance, the channel's RLGC line and the far end (200 fF and 50 ohm a side). Its outputs are listed below.
 
@@ -1763,7 +1763,7 @@ A run covers 176 UI, and the bit compare starts 40 UI after the clock starts, on
 
 The multiplexer clock bias VBCK comes from the replica servo (``cells/replica_servo.sp``). Two replicas, each an input device with its gate at VDD over a clock device, sit on the main multiplexer's gates at 1/9 of the core, so they see its clock amplitude and bias, and their average current is held to four IREF units. The servo draws 0.8 mA and settles in about 15 ns after the clock starts at tt.
 
-Schematic. The locked corners come from ``signoff sim signoff/lane.toml muxdrv4 --corner C``, the crossed corners from ``python3 -m lowstack.muxdrv4 --corner C --folder F`` with the corners of ``lowstack/corners.py``. Every run compared 136 bits, so no low error rate is claimed.
+Schematic. The locked corners come from ``signoff sim signoff/lane.toml muxdrv4 --corner C``, the crossed corners from ``python3 -m lowstack.muxdrv4 --corner C --folder F`` with the corners of ``lowstack/blocks/corners.py``. Every run compared 136 bits, so no low error rate is claimed.
 
 .. list-table::
    :header-rows: 1

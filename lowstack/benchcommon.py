@@ -1,60 +1,18 @@
-"""Timing, clock source, training call and progress lines shared by the model and lane benches."""
+"""Lane run lengths, the training call, and the signoff or corner set-up that the benches share."""
 
 import argparse
 import os
-import resource
-import sys
 from pathlib import Path
 
-UI = 400e-12
-PERIOD = 2 * UI
+from lowstack.blocks.timing import CLOCK_DUTY, progress
 
 # lane run start-up
-CLOCK_START = 0.2e-9
 RESET_RELEASE = 3.0e-9
 
 # Each lane run compares 182 to 203 bits after its latency and the channel's pulse span, so its
 # length in UI grows with the channel's delay. The lengths were set for a pulse fit that has since
 # been dropped, and the compare windows are kept as the signed-off runs used them.
 LANE_RUN_UI = {"4db": 248, "14db": 260, "20db": 270}
-
-# clock source: 50 ohm per side, open-circuit 0.6 V to 1.2 V, 10-90 % edge 60 ps
-CLOCK_LOW, CLOCK_HIGH = 0.6, 1.2
-CLOCK_RAMP = 60e-12 / 0.8
-CLOCK_DUTY = 0.45
-
-
-def clock_pwl(stop, duty=CLOCK_DUTY):
-    """Piecewise-linear P and N sides, both starting at the mid-level."""
-    middle = (CLOCK_LOW + CLOCK_HIGH) / 2
-    half = CLOCK_RAMP / 2
-    points_p = [(0.0, middle), (CLOCK_START, middle), (CLOCK_START + half, CLOCK_HIGH)]
-    edge = CLOCK_START
-    high = True
-    while edge < stop:
-        edge += (duty if high else 1 - duty) * PERIOD
-        level = CLOCK_LOW if high else CLOCK_HIGH
-        points_p += [(edge - half, CLOCK_HIGH if high else CLOCK_LOW), (edge + half, level)]
-        high = not high
-    points_n = [(time, 2 * middle - value) for time, value in points_p]
-    text = lambda points: " ".join(f"{time:.7e} {value:.4f}" for time, value in points)
-    return text(points_p), text(points_n)
-
-
-def progress(message):
-    """A line on stderr for whoever watches the run.
-
-    signoff reads every 'name = number' line of a command bench as a figure, so a progress
-    line must never hold ' = '.
-    """
-    if " = " in message or "=" in message.split(" ", 1)[0]:
-        raise ValueError(f"progress line looks like a figure: {message}")
-    print(message, file=sys.stderr, flush=True)
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY, channel=None):
@@ -93,16 +51,16 @@ def header_vdd(header):
 
 def corner_parser(description):
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/corners.py")
+    parser.add_argument("--corner", help="run outside signoff at this corner of lowstack/blocks/corners.py")
     parser.add_argument("--folder", help="run folder for a run outside signoff")
     return parser
 
 
 def bench_environment(options, leaf_netlist):
-    """Header, netlist, folder and supply from signoff, or from lowstack/corners.py with --corner."""
+    """Header, netlist, folder and supply from signoff, or from lowstack/blocks/corners.py with --corner."""
     if not options.corner:
         return signoff_environment("run this bench through signoff, or give --corner")
-    from lowstack import corners
+    from lowstack.blocks import corners
 
     if not options.folder:
         raise SystemExit("--corner needs --folder")

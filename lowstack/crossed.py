@@ -12,7 +12,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lowstack import corners
+from lowstack.blocks import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "build" / "crossed"

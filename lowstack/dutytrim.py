@@ -114,7 +114,8 @@ def range_and_step(shares):
 
 
 def main():
-    from lowstack import corners, sweep
+    from lowstack import sweep
+    from lowstack.blocks import corners
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(list(corners.CORNERS) + list(corners.CROSSED)))

@@ -9,10 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import modelblocks, netcheck
-from lowstack.benchcommon import (CLOCK_DUTY, CLOCK_HIGH, CLOCK_LOW, CLOCK_RAMP, CLOCK_START, LANE_RUN_UI,
-                                  PERIOD, RESET_RELEASE, UI, child_cpu_s, clock_pwl, progress, signoff_environment,
-                                  train_mode)
+from lowstack.benchcommon import LANE_RUN_UI, RESET_RELEASE, signoff_environment, train_mode
+from lowstack.blocks import modelblocks, netcheck
+from lowstack.blocks.timing import CLOCK_DUTY, CLOCK_START, UI, child_cpu_s, clock_pwl, progress
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -365,7 +364,7 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     The bench "channel" runs on the fitted channel in `channel_file`.
     """
     from lowstack.model.channel import write_channel
-    from lowstack.model.link import LinkModel, channel_object, fitted_channel
+    from lowstack.model.link import channel_object, fitted_channel
 
     base = file_settings(channel_file) if bench == "channel" else BENCHES[bench]
     settings = dict(base, delay_cells=delay_cells)
@@ -374,7 +373,7 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
 
     # link model and training, one simulation at a time beside the lane's own
     progress(f"{bench}: block simulations for the link model")
-    model = LinkModel.from_corner(header, netlist, folder / "model", workers=1)
+    model = modelblocks.from_corner(header, netlist, folder / "model", workers=1)
     progress(f"{bench}: block simulations took {model.figures['block_cpu_s']:.0f} CPU s")
     trained = train_mode(model, folder / "model", settings["mode"], CLOCK_DUTY, settings["channel"])
     settings["trim"] = trained["trim"] if trim is None else trim

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import corners, netcheck
 from lowstack.benchcommon import signoff_environment
+from lowstack.blocks import corners, netcheck
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
@@ -328,7 +328,7 @@ def leaf_netlist(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run outside signoff at this corner (lowstack.corners)")
+    parser.add_argument("--corner", help="run outside signoff at this corner (lowstack.blocks.corners)")
     parser.add_argument("--folder", default=None)
     options = parser.parse_args()
 

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import netcheck
-from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, header_vdd, print_figures  # noqa: F401
-from lowstack.lanebench import CLOCK_RAMP, CLOCK_START, PERIOD, SOLVERS, UI, Stalled, average, clock_pwl, run_ngspice
+from lowstack.benchcommon import bench_environment, corner_parser, header_vdd, print_figures  # noqa: F401
+from lowstack.blocks import netcheck
+from lowstack.blocks.timing import CLOCK_RAMP, CLOCK_START, PERIOD, UI, child_cpu_s, clock_pwl
+from lowstack.lanebench import SOLVERS, Stalled, average, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]

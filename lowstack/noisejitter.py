@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import muxdrv4, netcheck
-from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, print_figures
-from lowstack.lanebench import CLOCK_START, SOLVERS, UI, Stalled, average, run_ngspice
+from lowstack import muxdrv4
+from lowstack.benchcommon import bench_environment, corner_parser, print_figures
+from lowstack.blocks import netcheck
+from lowstack.blocks.timing import CLOCK_START, UI, child_cpu_s
+from lowstack.lanebench import SOLVERS, Stalled, average, run_ngspice
 
 # Even held high and odd held low, so the pads toggle every UI once the clock runs. With the
 # clock sources at their mid-level, both multiplexer halves conduct equally and the pads sit at

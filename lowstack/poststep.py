@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import netcheck
-from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, print_figures
-from lowstack.lanebench import PERIOD, SOLVERS, UI, Stalled, clock_pwl, run_ngspice
+from lowstack.benchcommon import bench_environment, corner_parser, print_figures
+from lowstack.blocks import netcheck
+from lowstack.blocks.timing import PERIOD, UI, child_cpu_s, clock_pwl
+from lowstack.lanebench import SOLVERS, Stalled, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "clock_buffer", "clock_coupling", "cml_latch", "tail_dac", "driver", "pad"]

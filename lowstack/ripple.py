@@ -5,9 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import muxdrv4, netcheck
-from lowstack.benchcommon import bench_environment, child_cpu_s, corner_parser, print_figures
-from lowstack.lanebench import CLOCK_START, SOLVERS, UI, Stalled, run_ngspice
+from lowstack import muxdrv4
+from lowstack.benchcommon import bench_environment, corner_parser, print_figures
+from lowstack.blocks import netcheck
+from lowstack.blocks.timing import CLOCK_START, UI, child_cpu_s
+from lowstack.lanebench import SOLVERS, Stalled, run_ngspice
 
 # 40 UI for the servo to settle, then 54 UI of PRBS7 at the pads. The runs keep muxdrv4's 20 ps
 # step limit. With 4 ps, VDD's figures at tt fell from 2.64 to 2.41 ps pp (312.5 MHz) and from

@@ -7,7 +7,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from lowstack import corners, lanebench
+from lowstack import lanebench
+from lowstack.blocks import corners
 
 CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "divider", "cmos_latch", "cml_latch",
          "tail_dac", "driver", "pad", "duty_detector"]

@@ -1,6 +1,7 @@
 import pytest
 
-from lowstack import corners, crossed
+from lowstack import crossed
+from lowstack.blocks import corners
 
 
 def test_figures_are_read_from_name_equals_number_lines():

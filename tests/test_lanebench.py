@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowstack import benchcommon, lanebench, modelblocks
+from lowstack import lanebench
+from lowstack.blocks import modelblocks, timing
 from lowstack.model.prbs import prbs7
 
 
@@ -50,25 +51,25 @@ def parse(text):
 
 
 def test_clock_starts_at_mid_level_with_the_set_duty():
-    positive, negative = lanebench.clock_pwl(20e-9, duty=0.45)
+    positive, negative = timing.clock_pwl(20e-9, duty=0.45)
     points_p, points_n = parse(positive), parse(negative)
-    middle = (lanebench.CLOCK_LOW + lanebench.CLOCK_HIGH) / 2
+    middle = (timing.CLOCK_LOW + timing.CLOCK_HIGH) / 2
     assert points_p[0][1] == pytest.approx(middle) and points_n[0][1] == pytest.approx(middle)
 
     rising, falling, values = crossings(points_p, middle)
     falling = falling[falling > rising[0]]
     count = min(len(rising), len(falling))
     assert count > 10
-    assert np.allclose(falling[:count] - rising[:count], 0.45 * lanebench.PERIOD, atol=0.5e-12)
-    assert np.allclose(np.diff(rising), lanebench.PERIOD, atol=0.5e-12)
-    assert values.max() == pytest.approx(lanebench.CLOCK_HIGH) and values.min() == pytest.approx(lanebench.CLOCK_LOW)
+    assert np.allclose(falling[:count] - rising[:count], 0.45 * timing.PERIOD, atol=0.5e-12)
+    assert np.allclose(np.diff(rising), timing.PERIOD, atol=0.5e-12)
+    assert values.max() == pytest.approx(timing.CLOCK_HIGH) and values.min() == pytest.approx(timing.CLOCK_LOW)
 
     # n side is the mirror image, so a 55/45 clock is the same source with the duty swapped
     assert [v for _, v in points_n] == pytest.approx([2 * middle - v for _, v in points_p])
-    rising, falling, _ = crossings(parse(lanebench.clock_pwl(20e-9, duty=0.55)[0]), middle)
+    rising, falling, _ = crossings(parse(timing.clock_pwl(20e-9, duty=0.55)[0]), middle)
     falling = falling[falling > rising[0]]
     count = min(len(rising), len(falling))
-    assert np.allclose(falling[:count] - rising[:count], 0.55 * lanebench.PERIOD, atol=0.5e-12)
+    assert np.allclose(falling[:count] - rising[:count], 0.55 * timing.PERIOD, atol=0.5e-12)
 
 
 def evaluate_bit_source(words):
@@ -201,12 +202,12 @@ def test_transient_progress_reads_the_last_reference_value():
 
 
 def test_progress_lines_never_look_like_figures(capsys):
-    benchcommon.progress("lane14 transient: 24 of 236 UI simulated after 0.4 minutes")
+    timing.progress("lane14 transient: 24 of 236 UI simulated after 0.4 minutes")
     captured = capsys.readouterr()
     assert captured.out == "" and "24 of 236 UI" in captured.err
     for line in ("errors = 3", "bits=166 so far"):
         with pytest.raises(ValueError):
-            benchcommon.progress(line)
+            timing.progress(line)
 
 
 def test_lane_instance_ties_every_port_of_the_lane():

@@ -3,10 +3,10 @@ import re
 import numpy as np
 import pytest
 
-from lowstack.benchcommon import CLOCK_START
-from lowstack.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
-                                  data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
-                                  stream_pwl, swing_ratio)
+from lowstack.blocks.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
+                                         data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
+                                         stream_pwl, swing_ratio)
+from lowstack.blocks.timing import CLOCK_START
 
 PERIOD = 800e-12
 EDGE = 40e-12

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from lowstack import muxdrv4, netcheck
-from lowstack.lanebench import CLOCK_START, PERIOD
+from lowstack import muxdrv4
+from lowstack.blocks import netcheck
+from lowstack.blocks.timing import CLOCK_START, PERIOD
 from lowstack.model.prbs import prbs7
 
 

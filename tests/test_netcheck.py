@@ -1,6 +1,6 @@
 import pytest
 
-from lowstack.netcheck import BehaviouralElement, check_files, find_behavioural
+from lowstack.blocks.netcheck import BehaviouralElement, check_files, find_behavioural
 
 CLEAN = """.subckt inv Y A VDD VSS
 * e-field comment

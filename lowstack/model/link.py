@@ -182,11 +182,6 @@ class LinkModel:
     def nominal(cls):
         return cls.load(NOMINAL)
 
-    @classmethod
-    def from_corner(cls, header, netlist, folder, workers=2):
-        from lowstack import modelblocks
-        return cls(**modelblocks.simulate(header, netlist, folder, workers))
-
     # transmitter
 
     def currents(self, post_code, swing=0):

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lane.limits.toml"
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "lane.limits.toml"
 PASSIVES = ("res", "cap", "hbt")
 
 

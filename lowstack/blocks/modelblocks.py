@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack.benchcommon import CLOCK_RAMP, CLOCK_START, PERIOD, child_cpu_s, clock_pwl, progress
-from lowstack.model.link import POST_UNITS
+from lowstack.blocks.timing import CLOCK_RAMP, CLOCK_START, PERIOD, child_cpu_s, clock_pwl, progress
+from lowstack.model.link import POST_UNITS, LinkModel
 from lowstack.model.waveform import read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LEAF_CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
 LEVELS = ["retimer.sp"]
 
@@ -558,8 +558,6 @@ def simulate(header, netlist, folder, workers=2):
     there, and the rule is applied again to the whole model, whose crossing skew and new duty
     point can move it. The step deck is run once more when it has moved.
     """
-    from lowstack.model.link import LinkModel
-
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     ports = subckt_ports(netlist)
     corner = header.read_text().splitlines()[0].lstrip("* ").strip() or "unknown"
@@ -597,7 +595,7 @@ def simulate(header, netlist, folder, workers=2):
             points.append([trim, CLOCK_DUTY, at_trim["even_duty"]])
         parameters = {
             "corner": corner,
-            "source": "block simulations by lowstack/modelblocks.py",
+            "source": "block simulations by lowstack/blocks/modelblocks.py",
             "shape_start": SHAPE_BEFORE,
             "shape_step": SAMPLE,
             "shapes": {name: [round(float(value), 6) for value in shape] for name, shape in steps["shapes"].items()},
@@ -634,3 +632,8 @@ def simulate(header, netlist, folder, workers=2):
         "block_cpu_s": child_cpu_s() - before,
     }
     return parameters
+
+
+def from_corner(header, netlist, folder, workers=2):
+    """The link model of one corner, from its block simulations."""
+    return LinkModel(**simulate(header, netlist, folder, workers))
