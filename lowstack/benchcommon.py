@@ -4,6 +4,8 @@ import argparse
 import os
 from pathlib import Path
 
+from lowstack import training
+from lowstack.blocks import corners
 from lowstack.blocks.timing import CLOCK_DUTY, progress
 
 # lane run start-up
@@ -17,8 +19,6 @@ LANE_RUN_UI = {"4db": 248, "14db": 260, "20db": 270}
 
 def train_mode(model, folder, mode, clock_duty=CLOCK_DUTY, channel=None):
     """The RTL's bring-up in Icarus on the saved model, in mode "short", "long" or "auto"."""
-    from lowstack import training
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "model.json"
@@ -60,7 +60,6 @@ def bench_environment(options, leaf_netlist):
     """Header, netlist, folder and supply from signoff, or from lowstack/blocks/corners.py with --corner."""
     if not options.corner:
         return signoff_environment("run this bench through signoff, or give --corner")
-    from lowstack.blocks import corners
 
     if not options.folder:
         raise SystemExit("--corner needs --folder")

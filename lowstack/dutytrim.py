@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import evenodd
+from lowstack import evenodd, sweep
+from lowstack.blocks import corners
 from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,9 +115,6 @@ def range_and_step(shares):
 
 
 def main():
-    from lowstack import sweep
-    from lowstack.blocks import corners
-
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(list(corners.CORNERS) + list(corners.CROSSED)))
     parser.add_argument("--duty", type=float, default=0.5)

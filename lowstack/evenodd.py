@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lowstack.model.waveform import read_wrdata
+
 UI = 400e-12
 PATTERNS = {0x55: 1, 0xAA: -1}
 
@@ -102,8 +104,6 @@ def read_settings(log):
 
 def read_windows(folder):
     """Waveforms and settings that benches/dcc.sp left in its run folder."""
-    from lowstack.model.waveform import read_wrdata
-
     folder = Path(folder)
     if not (folder / "run.log").is_file():
         raise RuntimeError(f"no run.log in {folder}")

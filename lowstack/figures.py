@@ -2,7 +2,9 @@ import sys
 from pathlib import Path
 
 from matplotlib.figure import Figure
+from matplotlib.patches import Polygon
 
+from lowstack import returnloss
 from lowstack.model import channel
 
 FIGURES = Path(__file__).resolve().parent.parent / "doc" / "figures"
@@ -49,8 +51,8 @@ LAYOUT_LAYERS = (
 
 
 def layout(path=FIGURES / "layout.png", gds=Path("build/gds")):
+    # klayout.db comes with KLayout, not with requirements.txt, so only this figure needs it
     import klayout.db as db
-    from matplotlib.patches import Polygon
 
     rows = -(-len(LAYOUT_CELLS) // LAYOUT_COLUMNS)
     figure = Figure(figsize=(11, 4.0 * rows), dpi=80)
@@ -96,8 +98,6 @@ RETURN_LOSS_RUN = Path("build/signoff/lane.sim.return_loss/spec/return_loss/tt")
 
 
 def return_loss(path=FIGURES / "return_loss.png", folder=RETURN_LOSS_RUN):
-    from lowstack import returnloss
-
     figure = Figure(figsize=(6, 4), dpi=100)
     axes = figure.subplots()
     for state, style in zip(returnloss.STATES, ("-", "--")):

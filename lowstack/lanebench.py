@@ -8,10 +8,17 @@ import time as clock
 from pathlib import Path
 
 import numpy as np
+from matplotlib.figure import Figure
 
 from lowstack.benchcommon import LANE_RUN_UI, RESET_RELEASE, signoff_environment, train_mode
 from lowstack.blocks import modelblocks, netcheck
 from lowstack.blocks.timing import CLOCK_DUTY, CLOCK_START, UI, child_cpu_s, clock_pwl, progress
+from lowstack.model.channel import make_channel, pulse_span, write_channel
+from lowstack.model.checker import check_bits
+from lowstack.model.eye import eye_opening, fold, jitter_width
+from lowstack.model.link import RJ_RMS, ModelError, channel_object, fitted_channel
+from lowstack.model.prbs import prbs7
+from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -75,9 +82,6 @@ SOLVERS = [
 
 def lane_tj_width(far):
     """Width at 1e-12 of the lane's own far-end window, from its crossings with the model's random jitter."""
-    from lowstack.model.eye import jitter_width
-    from lowstack.model.link import RJ_RMS
-
     result = far["result"]
     window = far["bits"][result.first_bit:result.first_bit + result.compared - 1]
     return jitter_width(far["time"], far["voltage"], UI, result.first_sample, window, RJ_RMS)
@@ -275,13 +279,6 @@ def data_arrival(time, clock, data, level, after):
 
 
 def measure(folder, bench, settings, vdd):
-    from lowstack.model.channel import pulse_span
-    from lowstack.model.checker import check_bits
-    from lowstack.model.link import channel_object
-    from lowstack.model.eye import eye_opening
-    from lowstack.model.prbs import prbs7
-    from lowstack.model.waveform import read_wrdata
-
     time, values = read_wrdata(folder / "lane.dat", single_scale=True)
     if values.shape[1] != 9:
         raise RuntimeError(f"lane.dat holds {values.shape[1]} vectors, 9 expected")
@@ -317,13 +314,9 @@ def measure(folder, bench, settings, vdd):
 
 
 def plot_eye(path, time, far, result, count, bench, eye):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from lowstack.model.eye import fold
-
     x, traces = fold(time, far, UI, result.first_sample + eye.offset_ui * UI, count - 2)
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure = Figure(figsize=(6, 4), dpi=100)
+    axes = figure.subplots()
     axes.plot(x, traces.T * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential voltage (mV)")
@@ -333,7 +326,6 @@ def plot_eye(path, time, far, result, count, bench, eye):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
-    plt.close(figure)
 
 
 def file_settings(path):
@@ -342,9 +334,6 @@ def file_settings(path):
     The run is lengthened from lane14's by the extra delay and pulse span, so that at least as
     many bits are compared.
     """
-    from lowstack.model.channel import make_channel, pulse_span
-    from lowstack.model.link import ModelError, channel_object
-
     path = Path(path).resolve()
     try:
         line = channel_object(str(path))
@@ -363,9 +352,6 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
 
     The bench "channel" runs on the fitted channel in `channel_file`.
     """
-    from lowstack.model.channel import write_channel
-    from lowstack.model.link import channel_object, fitted_channel
-
     base = file_settings(channel_file) if bench == "channel" else BENCHES[bench]
     settings = dict(base, delay_cells=delay_cells)
     folder = Path(folder)

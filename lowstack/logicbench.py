@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from lowstack import training
+from lowstack.model.link import LinkModel
 
 CASES = training.ROOT / "tests" / "logic"
 
@@ -34,8 +35,6 @@ def tally(cases, misses=MISSES):
 
 
 def main():
-    from lowstack.model.link import LinkModel
-
     folder = Path(os.environ.get("SIGNOFF_DIR", training.ROOT / "build" / "dev" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     model_path = folder / "nominal_model.json"

@@ -10,6 +10,9 @@ import numpy as np
 
 from lowstack.benchcommon import signoff_environment
 from lowstack.blocks import corners, netcheck
+from lowstack.lanebench import bit_source_cells, run_ngspice
+from lowstack.model.prbs import prbs7
+from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 400e-12
@@ -193,8 +196,6 @@ def clock_pwl(stop, duty=CLOCK_DUTY):
 
 
 def deck(header, netlist, handoffs):
-    from lowstack.lanebench import bit_source_cells
-
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     levels = "\n".join(f".include {ROOT / 'cells' / name}" for name in LEVELS)
     clock_p, clock_n = clock_pwl(STOP)
@@ -265,13 +266,10 @@ wrdata margins.dat {saved}
 
 
 def run_deck(folder, text):
-    from lowstack.lanebench import run_ngspice
     run_ngspice(folder, "margins", text, "margin")
 
 
 def measure(time, signals, vdd, handoffs=TREE):
-    from lowstack.model.prbs import prbs7
-
     stop = time[-1] - PERIOD
     figures = {}
     for handoff in handoffs:
@@ -313,8 +311,6 @@ def average(time, value, start):
 
 
 def load(path, names):
-    from lowstack.model.waveform import read_wrdata
-
     time, values = read_wrdata(path, single_scale=True)
     if values.shape[1] != len(names):
         raise RuntimeError(f"{path} holds {values.shape[1]} vectors, {len(names)} expected")

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from matplotlib.figure import Figure
 
 from lowstack.benchcommon import LANE_RUN_UI, train_mode
 from lowstack.blocks import corners, modelblocks
@@ -104,8 +105,6 @@ def write_nominal(folder):
 
 
 def draw_bathtub(model, codes, path, corner, clock_duty=CLOCK_DUTY):
-    from matplotlib.figure import Figure
-
     phases, rates = model.bathtub("14db", codes["post_14db"], codes["trim"], clock_duty)
     width = model.tj_width("14db", codes["post_14db"], codes["trim"], clock_duty)
     figure = Figure(figsize=(6, 4), dpi=100)

@@ -10,6 +10,11 @@ from lowstack.benchcommon import bench_environment, corner_parser, header_vdd, p
 from lowstack.blocks import netcheck
 from lowstack.blocks.timing import CLOCK_RAMP, CLOCK_START, PERIOD, UI, child_cpu_s, clock_pwl
 from lowstack.lanebench import SOLVERS, Stalled, average, run_ngspice
+from lowstack.model.channel import make_channel, pulse_span, write_spice
+from lowstack.model.checker import check_bits
+from lowstack.model.eye import eye_opening
+from lowstack.model.prbs import prbs7
+from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "replica_servo", "clock_buffer", "gate_trim", "clock_coupling", "mux_core", "cml_latch", "tail_dac", "driver", "pad"]
@@ -261,8 +266,6 @@ def post_path(time, main, post, reference):
     The post tap must carry the main stream one bit later, so a latch that loses its data shows
     as errors and a wrong retiming path as a delay other than 1.
     """
-    from lowstack.model.checker import check_bits
-
     main_check = check_bits(time, main, UI, CLOCK_START, reference, 0, window_start=SETTLE_UI)
     post_check = check_bits(time, post, UI, CLOCK_START, reference, 0, window_start=SETTLE_UI)
     return {
@@ -273,12 +276,6 @@ def post_path(time, main, post, reference):
 
 
 def measure(folder, probes=()):
-    from lowstack.model.channel import make_channel, pulse_span
-    from lowstack.model.checker import check_bits
-    from lowstack.model.eye import eye_opening
-    from lowstack.model.prbs import prbs7
-    from lowstack.model.waveform import read_wrdata
-
     time, values = read_wrdata(folder / "muxdrv4.dat", single_scale=True)
     if values.shape[1] != len(VECTORS) + len(probes):
         raise RuntimeError(f"muxdrv4.dat holds {values.shape[1]} vectors, {len(VECTORS) + len(probes)} expected")
@@ -321,9 +318,6 @@ def measure(folder, probes=()):
 
 def run_swing(header, netlist, folder, vdd, trim_code, swing):
     """One transient at one swing in its own folder, and its figures."""
-    from lowstack.model.channel import write_spice
-    from lowstack.model.prbs import prbs7
-
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(LOSS_DB, folder / "channel.sp")
     reference = prbs7(RUN_UI)

@@ -11,6 +11,8 @@ from lowstack.benchcommon import bench_environment, corner_parser, print_figures
 from lowstack.blocks import netcheck
 from lowstack.blocks.timing import CLOCK_START, UI, child_cpu_s
 from lowstack.lanebench import SOLVERS, Stalled, average, run_ngspice
+from lowstack.model.channel import write_spice
+from lowstack.model.waveform import read_wrdata
 
 # Even held high and odd held low, so the pads toggle every UI once the clock runs. With the
 # clock sources at their mid-level, both multiplexer halves conduct equally and the pads sit at
@@ -112,8 +114,6 @@ def noise_jitter(rms, rises, falls):
 
 
 def read_spectrum(path):
-    from lowstack.model.waveform import read_wrdata
-
     frequency, values = read_wrdata(path, single_scale=True)
     if values.shape[1] != 1:
         raise MeasurementError(f"{path} holds {values.shape[1]} vectors, the output noise expected")
@@ -152,8 +152,6 @@ def toggling():
 
 
 def run_noise(header, netlist, folder, vdd):
-    from lowstack.model.channel import write_spice
-
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(muxdrv4.LOSS_DB, folder / "channel.sp")
     # KLU breaks .noise, so this deck names the sparse solver
@@ -168,9 +166,6 @@ def run_noise(header, netlist, folder, vdd):
 
 
 def run_slew(header, netlist, folder, vdd):
-    from lowstack.model.channel import write_spice
-    from lowstack.model.waveform import read_wrdata
-
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(muxdrv4.LOSS_DB, folder / "channel.sp")
     stop = CLOCK_START + SLEW_RUN_UI * UI

@@ -9,6 +9,7 @@ from lowstack.benchcommon import bench_environment, corner_parser, print_figures
 from lowstack.blocks import netcheck
 from lowstack.blocks.timing import PERIOD, UI, child_cpu_s, clock_pwl
 from lowstack.lanebench import SOLVERS, Stalled, run_ngspice
+from lowstack.model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["bias", "clock_buffer", "clock_coupling", "cml_latch", "tail_dac", "driver", "pad"]
@@ -81,8 +82,6 @@ def data_pwl(bits, vdd, invert=False, delay=0.0):
 
 
 def deck(header, netlist, vdd, stop, solver):
-    from lowstack.model.prbs import prbs7
-
     bits = prbs7(int(stop / UI) + 2)
     clock_p, clock_n = clock_pwl(stop, duty=0.5)
     levels = code_levels()

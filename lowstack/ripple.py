@@ -10,6 +10,9 @@ from lowstack.benchcommon import bench_environment, corner_parser, print_figures
 from lowstack.blocks import netcheck
 from lowstack.blocks.timing import CLOCK_START, UI, child_cpu_s
 from lowstack.lanebench import SOLVERS, Stalled, run_ngspice
+from lowstack.model.channel import write_spice
+from lowstack.model.prbs import prbs7
+from lowstack.model.waveform import read_wrdata
 
 # 40 UI for the servo to settle, then 54 UI of PRBS7 at the pads. The runs keep muxdrv4's 20 ps
 # step limit. With 4 ps, VDD's figures at tt fell from 2.64 to 2.41 ps pp (312.5 MHz) and from
@@ -124,10 +127,6 @@ def ripple_wave(vdd, frequency, phase):
 
 def run_case(header, netlist, folder, vdd, ripple):
     """One muxdrv4 transient at full swing with the given supply ripple, and its pad voltage."""
-    from lowstack.model.channel import write_spice
-    from lowstack.model.prbs import prbs7
-    from lowstack.model.waveform import read_wrdata
-
     folder.mkdir(parents=True, exist_ok=True)
     channel_name = write_spice(muxdrv4.LOSS_DB, folder / "channel.sp")
     reference = prbs7(RUN_UI)

@@ -10,6 +10,9 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Lock, RisingEdge, Timer
 from cocotb_tools.runner import get_runner
+from matplotlib.figure import Figure
+
+from lowstack.model.link import LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -291,8 +294,6 @@ class Lane:
 
 
 def load_model(path):
-    from lowstack.model.link import LinkModel
-
     return LinkModel.load(path)
 
 
@@ -416,8 +417,6 @@ def train(model_path, mode, clock_duty, folder, channel=None):
 
 
 def trace_figure(result, path):
-    from matplotlib.figure import Figure
-
     settings = result["settings"]
     strobes = [entry for entry in result["trace"] if entry["kind"] == "strobe"]
     candidates = [entry for entry in result["trace"] if entry["kind"] == "candidate"]
@@ -466,7 +465,6 @@ def trace_figure(result, path):
 def main(arguments):
     if arguments != ["figure"]:
         sys.exit("usage: python3 -m lowstack.training figure")
-    from lowstack.model.link import LinkModel
 
     folder = ROOT / "build" / "training_figure"
     folder.mkdir(parents=True, exist_ok=True)

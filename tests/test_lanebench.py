@@ -6,6 +6,7 @@ import pytest
 
 from lowstack import lanebench
 from lowstack.blocks import modelblocks, timing
+from lowstack.model import checker
 from lowstack.model.prbs import prbs7
 
 
@@ -235,10 +236,8 @@ def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypat
 
 
 def test_lane_tj_width_reads_the_compared_window(monkeypatch):
-    from lowstack.model import checker, eye
-
     seen = {}
-    monkeypatch.setattr(eye, "jitter_width", lambda time, voltage, ui, first_sample, bits, rj_rms:
+    monkeypatch.setattr(lanebench, "jitter_width", lambda time, voltage, ui, first_sample, bits, rj_rms:
                         seen.update(bits=bits, first_sample=first_sample, rj_rms=rj_rms) or 0.6)
     result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.40625, first_bit=16, first_sample=2e-8)
     far = dict(time=np.arange(3), voltage=np.zeros(3), result=result, bits=prbs7(260))
@@ -249,8 +248,6 @@ def test_lane_tj_width_reads_the_compared_window(monkeypatch):
 
 def test_lane_tj_width_of_a_clean_window():
     # alternating bits with crossings on the bit boundaries lose 2 x 7.034 sigma of the UI
-    from lowstack.model import checker
-
     bits = np.array([0, 1] * 130)
     time = np.arange(0, 262 * lanebench.UI, 1e-12)
     voltage = 0.1 * np.sin(np.pi * time / lanebench.UI)
@@ -264,8 +261,6 @@ def test_lane_tj_width_of_a_clean_window():
 
 
 def test_lane_tj_width_fails_on_a_garbled_or_short_waveform():
-    from lowstack.model import checker
-
     result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.5, first_bit=16, first_sample=20e-9)
     time = np.arange(0, 120e-9, 1e-12)
     voltage = 0.1 * np.sin(2 * np.pi * time / 800e-12)

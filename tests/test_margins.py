@@ -3,6 +3,7 @@ import pytest
 
 from lowstack import margins
 from lowstack.margins import Handoff
+from lowstack.model.prbs import prbs7
 
 STEP = 1e-12
 PS = 1e-12
@@ -120,8 +121,6 @@ def test_missing_edges_fail():
 
 
 def test_order_errors_find_the_alignment_and_count_wrong_bits():
-    from lowstack.model.prbs import prbs7
-
     reference = prbs7(200)
     bits = reference[37:77].copy()
     assert margins.order_errors(bits, reference)[:2] == (0, 37)

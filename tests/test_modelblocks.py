@@ -3,10 +3,12 @@ import re
 import numpy as np
 import pytest
 
+from lowstack import modelbench
 from lowstack.blocks.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
                                          data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
                                          stream_pwl, swing_ratio)
 from lowstack.blocks.timing import CLOCK_START
+from lowstack.model.link import LinkModel
 
 PERIOD = 800e-12
 EDGE = 40e-12
@@ -160,9 +162,6 @@ def test_shape_figures_refuse_a_step_a_period_early():
 
 
 def test_model_bench_leaves_out_the_rows_of_a_failed_training():
-    from lowstack import modelbench
-    from lowstack.model.link import LinkModel
-
     model = LinkModel.nominal()
     model.figures.setdefault("shape_trim_code", 25)
     codes = {"trim": 25, "post_14db": 12, "swing_14db": 0, "failed_14db": False, "post_4db": 3, "swing_4db": 1,

@@ -4,6 +4,7 @@ import pytest
 from lowstack import muxdrv4
 from lowstack.blocks import netcheck
 from lowstack.blocks.timing import CLOCK_START, PERIOD
+from lowstack.lanebench import SOLVERS
 from lowstack.model.prbs import prbs7
 
 
@@ -233,8 +234,6 @@ def test_post_path_counts_lost_bits_and_refuses_garbage():
 
 
 def bench_deck(**options):
-    from lowstack.lanebench import SOLVERS
-
     return muxdrv4.deck("header.spice", "cells.spice", "channel.sp", "channel", prbs7(16), 1.2, 6e-9, SOLVERS[0],
                         **options)
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 import skrf
 
+from lowstack import lanebench
 from lowstack.model import channel as channels
 from lowstack.model import link, touchstone
 from lowstack.model.touchstone import ChannelRefused
@@ -116,8 +117,6 @@ def test_project_channels_keep_their_line():
 
 
 def test_lane_on_the_14_db_file_runs_as_long_as_lane14(tmp_path):
-    from lowstack import lanebench
-
     path = touchstone.prepare(CASES / "channel14db.s4p", PORTS, tmp_path)
     settings = lanebench.file_settings(path)
     assert settings["run_ui"] == lanebench.LANE_RUN_UI["14db"]

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack.blocks.timing import CLOCK_RAMP, CLOCK_START, PERIOD, child_cpu_s, clock_pwl, progress
+from lowstack.model.dutyloop import duty_search
 from lowstack.model.link import POST_UNITS, LinkModel
 from lowstack.model.waveform import read_wrdata
 
@@ -523,8 +524,6 @@ def swing_ratio(levels_swept, hold_p, hold_n):
 
 def trim_search(decide):
     """The RTL's trim from a DCD_OUT function decide(code, pattern), by the training's own rule."""
-    from lowstack.model.dutyloop import duty_search
-
     return duty_search(decide)[2]
 
 

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import ndtr
 
 from lowstack.model.checker import check_waveform
 
@@ -91,8 +92,6 @@ def jitter_rates(time, voltage, ui, first_sample, bits, rj_rms, span=0.75, step=
     shift of that instant, so the ratio at an offset is the mean over the bits of the jitter's
     probability of landing where the sign is wrong. Offsets past the scan count as wrong.
     """
-    from scipy.special import ndtr
-
     if not (np.isfinite(rj_rms) and rj_rms > 0):
         raise ValueError(f"random jitter {rj_rms} must be positive")
     offsets = np.arange(-span, span + step / 2, step)
