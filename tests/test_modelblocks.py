@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from lowstack import modelbench
+from lowstack.blocks import modelblocks
 from lowstack.blocks.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
                                          data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
                                          stream_pwl, swing_ratio)
 from lowstack.blocks.timing import CLOCK_START
-from lowstack.model.link import LinkModel
+from lowstack.model.link import LinkModel, ModelError
 
 PERIOD = 800e-12
 EDGE = 40e-12
@@ -170,3 +171,15 @@ def test_model_bench_leaves_out_the_rows_of_a_failed_training():
     assert "dj_4db_ui" not in values and "eye_width_4db_ui" not in values
     assert values["tj_eye_width_20db_ui"] > 0 and values["tj_eye_width_ui"] > 0
     assert values["trim_failed"] == 1 and values["post_code_20db"] == 29 and values["swing_4db"] == 1
+
+
+def test_from_corner_builds_the_link_model_that_the_block_simulations_give(monkeypatch, tmp_path):
+    parameters = {name: value for name, value in LinkModel.nominal().to_dict().items() if name != "format"}
+    calls = []
+    monkeypatch.setattr(modelblocks, "simulate", lambda *arguments: calls.append(arguments) or dict(parameters))
+    model = modelblocks.from_corner("header.spice", "cells.spice", tmp_path, workers=1)
+    assert calls == [("header.spice", "cells.spice", tmp_path, 1)]
+    assert isinstance(model, LinkModel) and model.to_dict() == LinkModel.nominal().to_dict()
+    parameters["main_unit_a"] = -1.0
+    with pytest.raises(ModelError):
+        modelblocks.from_corner("header.spice", "cells.spice", tmp_path)

@@ -179,6 +179,10 @@ The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V ope
 
 Six faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped in its schematic and its layout (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`), the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`), one tail DAC source's gate stub left off its gate line (`layout_dac_gate_open`, caught by LVS in `signoff/output.toml`) and one gate trim offset resistor's head left without its via (`layout_trim_head_open`, caught by LVS in `signoff/leaves.toml`).
 
+## Code
+
+The Python in `lowstack/` is built in layers, and no module imports one above its own. `lowstack/model/` holds the channels, the Touchstone reader, PRBS, the waveform reader, the eye, the bit checker, the duty loop's rule and the link model, and needs neither ngspice nor Icarus. `lowstack/blocks/` holds the block simulations that build the link model of a corner from its netlists, with the corners, the netlist check and the lane timing that the benches share. `lowstack/training.py` runs the RTL's training in Icarus on a saved link model. The block simulations and the training both stand on the model alone. The bench drivers and their measurement scripts sit at the top of `lowstack/`. Every project import is at the top of its module, and `tests/test_layers.py` checks both rules on every module.
+
 ## Documents
 
 - `doc/datasheet.rst` is the reference manual: blocks, registers, training, model and crossed corners.
