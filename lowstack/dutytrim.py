@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lowstack import evenodd
-from lowstack.waveform import read_wrdata
+from lowstack import evenodd, sweep
+from lowstack.blocks import corners
+from lowstack.model.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dcc.sp"
@@ -114,8 +115,6 @@ def range_and_step(shares):
 
 
 def main():
-    from lowstack import corners, sweep
-
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", choices=sorted(list(corners.CORNERS) + list(corners.CROSSED)))
     parser.add_argument("--duty", type=float, default=0.5)

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowstack import benchcommon, lanebench, modelblocks
-from lowstack.prbs import prbs7
+from lowstack import lanebench
+from lowstack.blocks import modelblocks, timing
+from lowstack.model import checker
+from lowstack.model.prbs import prbs7
 
 
 def test_first_rising_finds_the_crossing_after_reset():
@@ -50,25 +52,25 @@ def parse(text):
 
 
 def test_clock_starts_at_mid_level_with_the_set_duty():
-    positive, negative = lanebench.clock_pwl(20e-9, duty=0.45)
+    positive, negative = timing.clock_pwl(20e-9, duty=0.45)
     points_p, points_n = parse(positive), parse(negative)
-    middle = (lanebench.CLOCK_LOW + lanebench.CLOCK_HIGH) / 2
+    middle = (timing.CLOCK_LOW + timing.CLOCK_HIGH) / 2
     assert points_p[0][1] == pytest.approx(middle) and points_n[0][1] == pytest.approx(middle)
 
     rising, falling, values = crossings(points_p, middle)
     falling = falling[falling > rising[0]]
     count = min(len(rising), len(falling))
     assert count > 10
-    assert np.allclose(falling[:count] - rising[:count], 0.45 * lanebench.PERIOD, atol=0.5e-12)
-    assert np.allclose(np.diff(rising), lanebench.PERIOD, atol=0.5e-12)
-    assert values.max() == pytest.approx(lanebench.CLOCK_HIGH) and values.min() == pytest.approx(lanebench.CLOCK_LOW)
+    assert np.allclose(falling[:count] - rising[:count], 0.45 * timing.PERIOD, atol=0.5e-12)
+    assert np.allclose(np.diff(rising), timing.PERIOD, atol=0.5e-12)
+    assert values.max() == pytest.approx(timing.CLOCK_HIGH) and values.min() == pytest.approx(timing.CLOCK_LOW)
 
     # n side is the mirror image, so a 55/45 clock is the same source with the duty swapped
     assert [v for _, v in points_n] == pytest.approx([2 * middle - v for _, v in points_p])
-    rising, falling, _ = crossings(parse(lanebench.clock_pwl(20e-9, duty=0.55)[0]), middle)
+    rising, falling, _ = crossings(parse(timing.clock_pwl(20e-9, duty=0.55)[0]), middle)
     falling = falling[falling > rising[0]]
     count = min(len(rising), len(falling))
-    assert np.allclose(falling[:count] - rising[:count], 0.55 * lanebench.PERIOD, atol=0.5e-12)
+    assert np.allclose(falling[:count] - rising[:count], 0.55 * timing.PERIOD, atol=0.5e-12)
 
 
 def evaluate_bit_source(words):
@@ -201,12 +203,12 @@ def test_transient_progress_reads_the_last_reference_value():
 
 
 def test_progress_lines_never_look_like_figures(capsys):
-    benchcommon.progress("lane14 transient: 24 of 236 UI simulated after 0.4 minutes")
+    timing.progress("lane14 transient: 24 of 236 UI simulated after 0.4 minutes")
     captured = capsys.readouterr()
     assert captured.out == "" and "24 of 236 UI" in captured.err
     for line in ("errors = 3", "bits=166 so far"):
         with pytest.raises(ValueError):
-            benchcommon.progress(line)
+            timing.progress(line)
 
 
 def test_lane_instance_ties_every_port_of_the_lane():
@@ -234,10 +236,8 @@ def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypat
 
 
 def test_lane_tj_width_reads_the_compared_window(monkeypatch):
-    from lowstack import checker, eye
-
     seen = {}
-    monkeypatch.setattr(eye, "jitter_width", lambda time, voltage, ui, first_sample, bits, rj_rms:
+    monkeypatch.setattr(lanebench, "jitter_width", lambda time, voltage, ui, first_sample, bits, rj_rms:
                         seen.update(bits=bits, first_sample=first_sample, rj_rms=rj_rms) or 0.6)
     result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.40625, first_bit=16, first_sample=2e-8)
     far = dict(time=np.arange(3), voltage=np.zeros(3), result=result, bits=prbs7(260))
@@ -248,8 +248,6 @@ def test_lane_tj_width_reads_the_compared_window(monkeypatch):
 
 def test_lane_tj_width_of_a_clean_window():
     # alternating bits with crossings on the bit boundaries lose 2 x 7.034 sigma of the UI
-    from lowstack import checker
-
     bits = np.array([0, 1] * 130)
     time = np.arange(0, 262 * lanebench.UI, 1e-12)
     voltage = 0.1 * np.sin(np.pi * time / lanebench.UI)
@@ -263,8 +261,6 @@ def test_lane_tj_width_of_a_clean_window():
 
 
 def test_lane_tj_width_fails_on_a_garbled_or_short_waveform():
-    from lowstack import checker
-
     result = checker.CheckResult(errors=0, compared=190, latency=54, phase=0.5, first_bit=16, first_sample=20e-9)
     time = np.arange(0, 120e-9, 1e-12)
     voltage = 0.1 * np.sin(2 * np.pi * time / 800e-12)

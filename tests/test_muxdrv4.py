@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
-from lowstack import muxdrv4, netcheck
-from lowstack.lanebench import CLOCK_START, PERIOD
-from lowstack.prbs import prbs7
+from lowstack import muxdrv4
+from lowstack.blocks import netcheck
+from lowstack.blocks.timing import CLOCK_START, PERIOD
+from lowstack.lanebench import SOLVERS
+from lowstack.model.prbs import prbs7
 
 
 def trapezoids(levels, rise, fall, ui=400e-12, step=0.5e-12):
@@ -232,8 +234,6 @@ def test_post_path_counts_lost_bits_and_refuses_garbage():
 
 
 def bench_deck(**options):
-    from lowstack.lanebench import SOLVERS
-
     return muxdrv4.deck("header.spice", "cells.spice", "channel.sp", "channel", prbs7(16), 1.2, 6e-9, SOLVERS[0],
                         **options)
 

@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 import skrf
 
-from lowstack import channel as channels
-from lowstack import link, touchstone
-from lowstack.touchstone import ChannelRefused
+from lowstack import lanebench
+from lowstack.model import channel as channels
+from lowstack.model import link, touchstone
+from lowstack.model.touchstone import ChannelRefused
 
 CASES = touchstone.Path(__file__).resolve().parent / "cases"
 PORTS = "1,3,2,4"
@@ -116,8 +117,6 @@ def test_project_channels_keep_their_line():
 
 
 def test_lane_on_the_14_db_file_runs_as_long_as_lane14(tmp_path):
-    from lowstack import lanebench
-
     path = touchstone.prepare(CASES / "channel14db.s4p", PORTS, tmp_path)
     settings = lanebench.file_settings(path)
     assert settings["run_ui"] == lanebench.LANE_RUN_UI["14db"]

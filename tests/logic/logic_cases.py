@@ -6,7 +6,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from lowstack import prbs
+from lowstack.model import prbs
+from lowstack.model.dutyloop import duty_search
 from lowstack.training import (
     CONTROL,
     COUNT_LIMIT,
@@ -20,7 +21,6 @@ from lowstack.training import (
     WAITS,
     WAITS_SETTING,
     Lane,
-    duty_search,
     load_model,
     preset_rank,
 )

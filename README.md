@@ -75,7 +75,7 @@ The run below, on commit 1e45b23, has the bias, replica servo, gate trim DAC and
 
 CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them. The main multiplexer's current at ff_cold, listed there before as open, is now within its 4 mA budget at every corner (replicas at 1/8.4 of a core half, doc/failures.rst).
 
-The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.eye.jitter_width`).
+The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.model.eye.jitter_width`).
 
 The transmitter's output figures (return loss, launch swing and edges, common mode, jitter and supply-ripple sensitivity) and the clock input range are given with their benches in `doc/datasheet.rst` (Transmitter output, and Clock buffer and clock input range).
 
@@ -86,7 +86,7 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | Command | What it does |
 |---|---|
 | `make lane` | Builds the link model at tt, trains the RTL on it in Icarus, runs the transistor lane with PRBS7 through the 14 dB channel at the codes found, prints errors, bits compared, eye width and height and the model's agreement, and writes the far-end eye to `build/lane/eye_lane14_tt.png`. It reports each block simulation, the training and the transient's progress while it runs (about 10 minutes on one core), and fails only on a simulation error or a bit error. |
-| `make lane CHANNEL=tests/cases/channel14db.s4p PORTS=1,3,2,4` | Runs the lane as `make lane` does on a channel read from a Touchstone file. A `.s4p` needs PORTS, the file's port numbers of in+, in-, out+ and out-, and a `.s2p` is a differential pair already reduced to two ports (in, out). The file is checked before any simulation and refused with the name of the failed check (readable, ports, port order, span, passivity, causality, fit). It is then fitted as the project's own channels are, the RTL is trained in long mode on the link model with that channel, and the transistor lane runs at tt (bench lane_channel). Errors, bits compared and the far-end eye are printed, and the eye is written to `build/lane/eye_lane_channel_tt.png`. `python3 -m lowstack.touchstone write tests/cases` rewrites the project's 4, 14 and 20 dB channels as `.s4p` files there. |
+| `make lane CHANNEL=tests/cases/channel14db.s4p PORTS=1,3,2,4` | Runs the lane as `make lane` does on a channel read from a Touchstone file. A `.s4p` needs PORTS, the file's port numbers of in+, in-, out+ and out-, and a `.s2p` is a differential pair already reduced to two ports (in, out). The file is checked before any simulation and refused with the name of the failed check (readable, ports, port order, span, passivity, causality, fit). It is then fitted as the project's own channels are, the RTL is trained in long mode on the link model with that channel, and the transistor lane runs at tt (bench lane_channel). Errors, bits compared and the far-end eye are printed, and the eye is written to `build/lane/eye_lane_channel_tt.png`. `python3 -m lowstack.model.touchstone write tests/cases` rewrites the project's 4, 14 and 20 dB channels as `.s4p` files there. |
 | `make check` | Runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs (`.ci/run`). |
 | `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`. |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
@@ -178,6 +178,10 @@ In the lane benches the far end and the detector are played by the link model of
 The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm on each side to a termination supply at VDD of its own, so that the lane power counts only the lane's VDD and VDDMUX pins and IREF. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span, and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
 
 Six faults are planted by signoff in copies of the project, each a patch in `tests/faults/` that its first lines call a deliberate test bug: the driver's post pair wired to add (`model_post_adds`, caught by `model_14db_tj_width`), two tail DAC bits swapped in its schematic and its layout (`tail_dac_swapped_bits`, caught by `driver_deemphasis_monotonic`), the duty loop's sign inverted (`logic_duty_sign`, caught by `logic_failures`), the multiplexer's clock-row ground columns stopped above the ground bus (`layout_clock_source_open`, caught by LVS in `signoff/mux.toml`), one tail DAC source's gate stub left off its gate line (`layout_dac_gate_open`, caught by LVS in `signoff/output.toml`) and one gate trim offset resistor's head left without its via (`layout_trim_head_open`, caught by LVS in `signoff/leaves.toml`).
+
+## Code
+
+The Python in `lowstack/` is built in layers, and no module imports one above its own. `lowstack/model/` holds the channels, the Touchstone reader, PRBS, the waveform reader, the eye, the bit checker, the duty loop's rule and the link model, and needs neither ngspice nor Icarus. `lowstack/blocks/` holds the block simulations that build the link model of a corner from its netlists, with the corners, the netlist check and the lane timing that the benches share. `lowstack/training.py` runs the RTL's training in Icarus on a saved link model. The block simulations and the training both stand on the model alone. The bench drivers and their measurement scripts sit at the top of `lowstack/`. Every project import is at the top of its module, and `tests/test_layers.py` checks both rules on every module.
 
 ## Documents
 
