@@ -108,6 +108,9 @@ def bench_environment(options, leaf_netlist):
         raise SystemExit("--corner needs --folder")
     folder = Path(options.folder).resolve()
     header = corners.write_setup(options.corner, folder)
+
+    # the bench may run ngspice in a subfolder, where the folder's own .spiceinit is not read
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
     return header, leaf_netlist(folder / "cells.spice"), folder, header_vdd(header)
 
 

@@ -68,15 +68,27 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+# the kit's MOS models are PSP, compiled by OpenVAF, so ngspice needs these loaded before any deck
+NEEDED_OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
 def spiceinit():
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    found = sorted(osdi.glob("*.osdi"))
+    lacking = [name for name in NEEDED_OSDI if name not in {path.name for path in found}]
+    if lacking:
+        raise FileNotFoundError(f"{osdi} lacks {', '.join(lacking)}")
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    lines += [f"osdi {path}" for path in found]
     return "\n".join(lines) + "\n"
 
 
 def write_setup(name, folder):
-    """Write header.spice and .spiceinit for one corner into a run folder."""
+    """Write header.spice and .spiceinit for one corner into a run folder.
+
+    ngspice reads .spiceinit only from its working folder, so a bench that runs ngspice elsewhere names
+    this folder in SPICE_USERINIT_DIR, as signoff does with its own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(name))

@@ -5,9 +5,11 @@ import csv
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,7 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "build" / "crossed"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # ngspice's own error lines, not a figure such as "errors = 0"
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|unknown model type|unable to find definition of model|"
+                   r"could not find include file|simulation interrupted|timestep too small", re.I)
+INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+(\S+)", re.I | re.M)
 
 
 @dataclass
@@ -35,38 +39,104 @@ class Bench:
     limits: dict = field(default_factory=dict)
 
 
+def rows(config, *names):
+    """Bounds of named [[spec]] rows of a signoff configuration and its includes, by the figure's own name.
+
+    Two rows on one figure give the tighter bound of each side.
+    """
+    specs = {}
+    pending = [ROOT / "signoff" / f"{config}.toml"]
+    while pending:
+        with open(pending.pop(), "rb") as handle:
+            table = tomllib.load(handle)
+        included = table.get("include", [])
+        pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+        for spec in table.get("spec", []):
+            specs[spec["name"]] = spec
+    limits = {}
+    for name in names:
+        if name not in specs:
+            raise KeyError(f"signoff/{config}.toml holds no row {name}")
+        spec = specs[name]
+        if "min" not in spec and "max" not in spec:
+            raise ValueError(f"row {name} has no bound")
+        figure = spec["figure"].split(".", 1)[1]
+        low, high = limits.get(figure, (None, None))
+        if "min" in spec:
+            low = spec["min"] if low is None else max(low, spec["min"])
+        if "max" in spec:
+            high = spec["max"] if high is None else min(high, spec["max"])
+        limits[figure] = (low, high)
+    return limits
+
+
+def module(name, *words):
+    return [sys.executable, "-m", name, "--corner", "{corner}", "--folder", "{folder}", *words]
+
+
 # add new blocks here
 BENCHES = [
     Bench("divider", deck="benches/divider_load.sp", limits={"divider_current": (None, 2e-3)}),
     Bench("retimer latch", deck="benches/retimer_latch.sp",
           limits={"cml_ck_to_q_rise": (None, 100e-12), "cml_ck_to_q_fall": (None, 100e-12),
                   "latch_current": (None, 1.5e-3)}),
-    Bench("latch tree", command=[sys.executable, "-m", "lowstack.margins", "--corner", "{corner}", "--folder", "{folder}"],
-          limits={"setup_min_ps": (150, None), "hold_min_ps": (150, None), "order_errors": (None, 0)}),
-    Bench("clock buffer and multiplexer", deck="benches/clock_mux.sp"),
+    Bench("latch tree", command=module("lowstack.margins"),
+          limits={**rows("lane", "margin_setup", "margin_hold", "margin_late_hold"), "order_errors": (None, 0)}),
+
+    # no limit of its own: its figures must be printed, and are reported
+    Bench("clock buffer and multiplexer", deck="benches/clock_mux.sp",
+          limits={name: (None, None) for name in ("ck_amp", "g_amp", "out_rise", "mux_ma", "buffer_ma")}),
     Bench("multiplexer data", deck="benches/mux_data.sp", limits={"errors": (None, 0)}),
     Bench("driver", deck="benches/driver.sp", post=[sys.executable, "-m", "lowstack.deemphasis", "{folder}"],
-          limits={"deemph_max_db": (7, None), "deemph_step_max_db": (None, 1), "deemph_off_db": (None, 0.2),
-                  "deemph_step_min_db": (0.1, None)}),
-    Bench("multiplexer and driver, 4 dB", command=[sys.executable, "-m", "lowstack.muxdrv4", "--corner", "{corner}",
-                                                   "--folder", "{folder}"],
-          limits={"eye_height_mv": (200, None), "errors": (None, 0)}),
-    Bench("gate trim", command=[sys.executable, "-m", "lowstack.dutytrim", "--corner", "{corner}", "--codes", "0", "16",
-                                "31", "--folder", "{folder}"],
+          limits=rows("lane", "driver_deemphasis_range", "driver_deemphasis_reach", "driver_deemphasis_step",
+                      "driver_deemphasis_off", "driver_deemphasis_monotonic", "tx_launch_swing")),
+    Bench("multiplexer and driver, 4 dB", command=module("lowstack.muxdrv4"),
+          limits={**rows("lane", "muxdrv_4db_eye_height", "muxdrv_4db_half_swing_eye_height",
+                         "muxdrv_4db_post_errors", "muxdrv_4db_post_delay"),
+                  "errors": (None, 0), "errors_half_swing": (None, 0)}),
+    Bench("gate trim", command=module("lowstack.dutytrim", "--codes", "0", "16", "31"),
           limits={"range_low_pct": (4.5, None), "range_high_pct": (4.5, None)}),
-    Bench("duty detector", deck="benches/dcc_detector.sp", limits={"ripple_mv": (None, 0.5), "settle_ns": (None, 60)}),
+    Bench("duty detector", deck="benches/dcc_detector.sp", limits=rows("leaves", "detector_ripple", "detector_settling")),
+    Bench("post step", command=module("lowstack.poststep"), limits=rows("lane", "post_step_vbn", "post_step_clock_swing")),
+    Bench("replica servo", deck="benches/servo_current.sp", limits=rows("leaves", "servo_mux_current", "servo_settling")),
+    Bench("tail DAC", deck="benches/tail_dac_dnl.sp", post=[sys.executable, "-m", "lowstack.dacstep", "{folder}"],
+          limits=rows("output", "tail_dac_dnl")),
 ]
 
 
 def localise(text):
     """Point a development deck's relative includes at the project and the kit, and give it the corner header."""
     stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = text.replace("../cells/", f"{ROOT / 'cells'}/")
+    text = re.sub(r"^(\.include\s+)\.\./", lambda match: f"{match.group(1)}{ROOT}/", text, flags=re.M | re.I)
     text = re.sub(r"^\.include\s+sg13g2_stdcell\.spice\s*$", f".include {stdcell}", text, flags=re.M)
     if not re.search(r"^\.include\s+header\.spice", text, flags=re.M):
         title, _, rest = text.partition("\n")
         text = f"{title}\n.include header.spice\n{rest}"
     return text
+
+
+def missing_includes(text, folder):
+    """Files that a deck includes and that do not exist, relative paths taken from its run folder."""
+    return [name for name in INCLUDE.findall(text) if not (Path(folder) / name.strip("\"'")).is_file()]
+
+
+def init_problem(folder):
+    """Why the run folder's ngspice init cannot load the kit's models, or None when it can."""
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        return f"no {path}"
+    loaded = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "osdi":
+            model = Path(words[1].strip("'\""))
+            if not model.is_file():
+                return f"{path} loads {model}, which does not exist"
+            loaded.append(model.name)
+    lacking = [name for name in corners.NEEDED_OSDI if name not in loaded]
+    if lacking:
+        return f"{path} does not load {', '.join(lacking)}"
+    return None
 
 
 def figures_from(text):
@@ -99,45 +169,61 @@ def one(job):
     index, corner = job
     bench = BENCHES[index]
     folder = TOP / corner / re.sub(r"\W+", "_", bench.block)
-    folder.mkdir(parents=True, exist_ok=True)
+    row = dict(block=bench.block, corner=corner, status="ok", figures={}, cpu_s=0.0,
+               folder=str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder))
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        log, row["status"] = run(bench, corner, folder)
+    except Exception as error:
+        log, row["status"] = f"{type(error).__name__}: {error}", f"could not run: {type(error).__name__}"
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    row["cpu_s"] = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+    if folder.is_dir():
+        (folder / "run.log").write_text(log)
+    row["figures"] = figures_from(log)
+    misses = judge(bench, row["figures"])
+    if row["status"] == "ok" and not row["figures"]:
+        row["status"] = "no figures"
+    elif row["status"] == "ok" and misses:
+        row["status"] = "misses: " + "; ".join(misses)
+    return row
+
+
+def run(bench, corner, folder):
+    """One bench at one corner in its folder: the log and "ok", or why it failed.
+
+    The folder's .spiceinit is named by SPICE_USERINIT_DIR as well, because ngspice reads it only from
+    its working folder otherwise, and a command bench may run ngspice in a folder of its own.
+    """
+    # a file left by an earlier run must not stand in for one that this run failed to write
+    shutil.rmtree(folder, ignore_errors=True)
     corners.write_setup(corner, folder)
-    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(folder))
+    problem = init_problem(folder)
+    if problem:
+        return problem, "no ngspice init"
+    environment = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
     fill = lambda words: [word.format(corner=corner, folder=folder) for word in words]
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log, status = "", "ok"
-    try:
-        if bench.deck:
-            deck = folder / Path(bench.deck).name
-            deck.write_text(localise((ROOT / bench.deck).read_text()))
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                    env=environment)
-            log = result.stdout + result.stderr
-            bad = [line for line in log.splitlines() if ERROR.match(line)]
-            if result.returncode != 0 or bad:
-                status = "simulation failed"
-            if bench.post and status == "ok":
-                result = subprocess.run(fill(bench.post), cwd=ROOT, capture_output=True, text=True, env=environment)
-                log += result.stdout + result.stderr
-                if result.returncode != 0:
-                    status = "measurement failed"
-        else:
-            result = subprocess.run(fill(bench.command), cwd=ROOT, capture_output=True, text=True, env=environment)
-            log = result.stdout + result.stderr
-            if result.returncode != 0:
-                status = "bench failed"
-    except OSError as error:
-        log, status = str(error), "could not start"
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "run.log").write_text(log)
-    figures = figures_from(log)
-    misses = judge(bench, figures)
-    if not figures and status == "ok":
-        status = "no figures"
-    if misses and status == "ok":
-        status = "misses: " + "; ".join(misses)
-    return dict(block=bench.block, corner=corner, status=status, figures=figures,
-                cpu_s=used.ru_utime - started.ru_utime, folder=str(folder.relative_to(ROOT)))
+
+    if not bench.deck:
+        result = subprocess.run(fill(bench.command), cwd=ROOT, capture_output=True, text=True, env=environment)
+        return result.stdout + result.stderr, "ok" if result.returncode == 0 else "bench failed"
+
+    deck = folder / Path(bench.deck).name
+    deck.write_text(localise((ROOT / bench.deck).read_text()))
+    lacking = missing_includes(deck.read_text(), folder)
+    if lacking:
+        return "missing: " + " ".join(lacking), "missing include"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or any(ERROR.search(line) for line in log.splitlines()):
+        return log, "simulation failed"
+    if bench.post:
+        result = subprocess.run(fill(bench.post), cwd=ROOT, capture_output=True, text=True, env=environment)
+        log += result.stdout + result.stderr
+        if result.returncode != 0:
+            return log, "measurement failed"
+    return log, "ok"
 
 
 def main():
@@ -166,8 +252,18 @@ def main():
     for row in rows:
         kept[(row["block"], row["corner"])] = row
     write_results(TOP, [kept[key] for key in sorted(kept, key=order)])
-    print(f"wall time {time.time() - started:.0f} s; results in {TOP / 'results.csv'}")
-    return 0 if all(row["status"] == "ok" for row in rows) else 1
+    failed = [row for row in rows if row["status"] != "ok"]
+    print(f"commit {revision()}, {len(rows)} runs, {len(failed)} failed, "
+          f"{sum(row['cpu_s'] for row in rows) / 60:.1f} CPU minutes, wall time {time.time() - started:.0f} s; "
+          f"results in {TOP / 'results.csv'}")
+    return 1 if failed else 0
+
+
+def revision():
+    """The tree's commit, marked when it has changes that are not committed."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT, capture_output=True,
+                            text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
 def order(key):
@@ -206,6 +302,8 @@ def write_results(top, rows):
         limited = ", ".join(f"{name} {row['figures'][name]:.4g}" for name in limits.get(row["block"], {})
                             if name in row["figures"])
         table.append(f"| {row['block']} | {row['corner']} | {row['status']} | {row['cpu_s']:.0f} | {limited} |")
+    table.append("")
+    table.append(f"Commit {revision()}, {sum(row['cpu_s'] for row in rows) / 60:.1f} CPU minutes over {len(rows)} runs.")
     (top / "table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 
