@@ -19,9 +19,12 @@ from lowstack import corners
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "build" / "crossed"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-# ngspice's own error lines, not a figure such as "errors = 0"
+# ngspice's own error lines, not a figure such as "errors = 0"; a stop and resume in .control
+# interrupts a transient on purpose, so only an interruption due to an error counts
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|unknown model type|unable to find definition of model|"
-                   r"could not find include file|simulation interrupted|timestep too small", re.I)
+                   r"could not find include file|interrupted due to error|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
+                   r"too (few|many) parameters for subcircuit", re.I)
 INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+(\S+)", re.I | re.M)
 
 

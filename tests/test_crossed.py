@@ -131,6 +131,13 @@ def test_error_lines_include_an_unknown_model():
     assert not crossed.ERROR.search("error = 0")
 
 
+def test_a_stop_and_resume_is_not_an_error_but_an_interruption_by_one_is():
+    assert not crossed.ERROR.search("tran simulation interrupted")
+    assert not crossed.ERROR.search("doAnalyses: pause requested")
+    assert crossed.ERROR.search("    Simulation interrupted due to error!")
+    assert crossed.ERROR.search("tran simulation(s) aborted")
+
+
 def test_localise_reaches_the_extracted_netlists_and_a_missing_include_is_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     text = crossed.localise("title\n.include ../build/merged/mux_core.spice\n.include ../cells/bias.sp\n")
