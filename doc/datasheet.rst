@@ -2192,7 +2192,7 @@ The layout fault ``layout_clock_source_open`` (``tests/faults/layout_clock_sourc
 Crossed corners
 ---------------
 
-``make crossed`` (``lowstack/crossed.py``) runs each block's shortest bench once at every crossing that the supply and temperature ranges allow, outside signoff, with one run folder and one ngspice thread a worker. It writes ``build/crossed/results.csv`` and ``build/crossed/table.md``, and it fails when a run fails or misses one of its limits (handoff margins at least 150 ps and no bit-order error, no bit error in the multiplexer data bench, the de-emphasis rows, CML clock-to-Q at most 100 ps, and the divider and CML latch current budgets). The latch tree's entry is the margin bench, which runs the divider, the tree and the retimer together. The corners are the ones below, and the kit has no sf or fs diode section, so those two use the typical diodes.
+``make crossed`` (``lowstack/crossed.py``) runs each block's shortest bench once at every crossing that the supply and temperature ranges allow, outside signoff, with one run folder and one ngspice thread a worker. Each run folder is emptied first and gets the corner's model header and an ngspice start-up file that loads the kit's compiled PSP models. The folder is also named in ``SPICE_USERINIT_DIR``, as signoff does with its own start-up file, so that a bench which runs ngspice in a subfolder (muxdrv4 runs each swing in one) loads the models too. A run whose start-up file does not load them, a deck that includes a missing file, an ngspice error line, a script that exits non-zero, and a limited figure that is not printed each fail the run. The target writes ``build/crossed/results.csv`` and ``build/crossed/table.md`` and fails when any run fails or misses a limit. The corners are the ones below, and the kit has no sf or fs diode section, so those two use the typical diodes.
 
 .. list-table::
    :header-rows: 1
@@ -2233,7 +2233,65 @@ Crossed corners
      - 105 C
      - typical
 
-Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` run with at most two workers at a time, in parts joined with ``--keep``, at the corner named. The clock buffer and multiplexer bench sweeps the trim code, and the figures given are those at TRIM code 16.
+Where a signoff row exists on a bench's figure, the runner reads its bounds from the configuration, so the crossed corners are held to the same limits as the locked ones. The other limits are the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Limits
+     - Rows
+   * - divider
+     - ``benches/divider_load.sp``
+     - current at most 2 mA
+     - the plan's budget
+   * - retimer latch
+     - ``benches/retimer_latch.sp``
+     - clock-to-Q at most 100 ps on either edge, current at most 1.5 mA
+     - the plan's budget
+   * - latch tree
+     - ``lowstack/margins.py``
+     - setup, hold and 4:2 late-latch hold at least 150 ps, no bit-order error
+     - ``margin_setup``, ``margin_hold``, ``margin_late_hold``
+   * - clock buffer and multiplexer
+     - ``benches/clock_mux.sp``
+     - clock and gate swing, output edge, multiplexer and buffer current must be printed
+     - none
+   * - multiplexer data
+     - ``benches/mux_data.sp``
+     - no bit error
+     - none
+   * - driver
+     - ``benches/driver.sp``, ``lowstack/deemphasis.py``
+     - de-emphasis at least 12 dB at code 31 and at most 0.2 dB at code 0, steps from 0.1 to 1 dB, launch swing at least 750 mVppd
+     - ``driver_deemphasis_range``, ``driver_deemphasis_reach``, ``driver_deemphasis_step``, ``driver_deemphasis_off``, ``driver_deemphasis_monotonic``, ``tx_launch_swing``
+   * - multiplexer and driver, 4 dB
+     - ``lowstack/muxdrv4.py``
+     - eye height at least 200 mV at full and half swing, no bit error at either swing, no post error, post delay 0.75 to 1.25 UI
+     - ``muxdrv_4db_eye_height``, ``muxdrv_4db_half_swing_eye_height``, ``muxdrv_4db_post_errors``, ``muxdrv_4db_post_delay``
+   * - gate trim
+     - ``lowstack/dutytrim.py`` (codes 0, 16 and 31)
+     - range at least 4.5 % of duty either side of code 16
+     - the plan's range
+   * - duty detector
+     - ``benches/dcc_detector.sp``
+     - ripple at most 0.5 mV pp, settling at most 60 ns
+     - ``detector_ripple``, ``detector_settling``
+   * - post step
+     - ``lowstack/poststep.py``
+     - VBN step at most 2 mV, clock swing step at most 2 %
+     - ``post_step_vbn``, ``post_step_clock_swing``
+   * - replica servo
+     - ``benches/servo_current.sp``
+     - multiplexer current 2.96 to 4.44 mA, VBCK settled within 18 ns
+     - ``servo_mux_current``, ``servo_settling``
+   * - tail DAC
+     - ``benches/tail_dac_dnl.sp``, ``lowstack/dacstep.py``
+     - step error at most 0.5 LSB over the 32 codes
+     - ``tail_dac_dnl``
+
+The table below is one run of ``make crossed CROSSED_WORKERS=2`` on commit 513d103, 72 runs in 90.7 CPU minutes (45 minutes with two workers). Every block is simulated from its schematic in ``cells/``, except that the servo bench includes the extracted multiplexer core and coupling network from ``make extract``, as it does under signoff. These are therefore schematic figures, while signoff simulates the drawn blocks from their extracted netlists. The clock buffer and multiplexer bench sweeps the trim code, and its figures are those at code 16.
 
 .. list-table::
    :header-rows: 1
@@ -2257,7 +2315,7 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
    * - Worst handoff hold (ps)
      - ``lowstack/margins.py``
      - 322
-     - 176
+     - 175
      - 225
      - 240
      - 238
@@ -2270,7 +2328,7 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 295
      - 306
      - 368
-   * - Bit-order errors in 40 bits
+   * - Bit-order errors
      - ``lowstack/margins.py``
      - 0
      - 0
@@ -2278,22 +2336,6 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 0
      - 0
      - 0
-   * - Divider current (mA)
-     - ``lowstack/margins.py``
-     - 0.47
-     - 0.56
-     - 0.53
-     - 0.51
-     - 0.51
-     - 0.49
-   * - Latch tree current (mA)
-     - ``lowstack/margins.py``
-     - 0.29
-     - 0.34
-     - 0.32
-     - 0.32
-     - 0.32
-     - 0.31
    * - CK falling to CK1250 rising (ps)
      - ``benches/divider_load.sp``
      - 239
@@ -2302,14 +2344,6 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 155
      - 160
      - 168
-   * - CK falling to the next CK625 edge (ps)
-     - ``benches/divider_load.sp``
-     - 652
-     - 335
-     - 405
-     - 447
-     - 471
-     - 505
    * - Divider current (mA)
      - ``benches/divider_load.sp``
      - 0.46
@@ -2342,14 +2376,6 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 0.57
      - 0.59
      - 0.57
-   * - CML latch swing a side (V)
-     - ``benches/retimer_latch.sp``
-     - 0.503
-     - 0.635
-     - 0.568
-     - 0.574
-     - 0.582
-     - 0.560
    * - Bit errors
      - ``benches/mux_data.sp``
      - 0
@@ -2358,119 +2384,127 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 0
      - 0
      - 0
-   * - Bits checked
-     - ``benches/mux_data.sp``
-     - 36
-     - 36
-     - 36
-     - 36
-     - 36
-     - 36
-   * - Centre margin (mV)
-     - ``benches/mux_data.sp``
-     - 345
-     - 538
-     - 398
-     - 429
-     - 443
-     - 374
-   * - Output edge 20-80 %, rising (ps)
-     - ``benches/mux_data.sp``
-     - 181
-     - 153
-     - 179
-     - 177
-     - 174
-     - 193
    * - Multiplexer current (mA)
      - ``benches/mux_data.sp``
-     - 3.55
-     - 4.13
-     - 3.87
-     - 3.85
+     - 3.32
      - 3.86
-     - 3.70
-   * - De-emphasis at code 15 (dB)
+     - 3.65
+     - 3.59
+     - 3.61
+     - 3.47
+   * - De-emphasis at code 31 (dB)
      - ``benches/driver.sp``
-     - 7.37
-     - 7.37
-     - 7.33
-     - 7.38
-     - 7.37
-     - 7.35
+     - 12.59
+     - 12.69
+     - 12.58
+     - 12.66
+     - 12.68
+     - 12.59
    * - Largest step (dB)
      - ``benches/driver.sp``
-     - 0.69
-     - 0.70
-     - 0.69
-     - 0.70
-     - 0.70
-     - 0.69
+     - 0.82
+     - 0.84
+     - 0.82
+     - 0.83
+     - 0.83
+     - 0.81
    * - Smallest step (dB)
      - ``benches/driver.sp``
-     - 0.38
-     - 0.37
-     - 0.38
-     - 0.38
-     - 0.38
-     - 0.38
+     - 0.25
+     - 0.24
+     - 0.25
+     - 0.25
+     - 0.25
+     - 0.25
    * - De-emphasis at code 0 (dB)
      - ``benches/driver.sp``
-     - 0.024
-     - 0.014
-     - 0.004
-     - 0.014
-     - 0.010
-     - 0.006
+     - 0.015
+     - 0.052
+     - 0.023
+     - 0.035
+     - 0.041
+     - 0.025
    * - Launch swing, code 0 (mVppd)
      - ``benches/driver.sp``
-     - 705
-     - 886
-     - 820
-     - 791
-     - 822
-     - 789
+     - 706
+     - 933
+     - 857
+     - 812
+     - 823
+     - 808
+   * - Tail current, code 0 (mA)
+     - ``benches/driver.sp``
+     - 14.70
+     - 17.80
+     - 17.24
+     - 16.16
+     - 16.40
+     - 16.15
    * - CK_P swing a side (V)
      - ``benches/clock_mux.sp`` (TRIM 16)
      - 0.455
-     - 0.617
+     - 0.616
      - 0.531
-     - 0.528
-     - 0.545
-     - 0.518
+     - 0.527
+     - 0.544
+     - 0.517
    * - Gate swing a side (V)
      - ``benches/clock_mux.sp`` (TRIM 16)
-     - 0.401
-     - 0.557
-     - 0.477
-     - 0.473
-     - 0.488
-     - 0.465
+     - 0.396
+     - 0.551
+     - 0.471
+     - 0.467
+     - 0.483
+     - 0.459
    * - Output edge 20-80 %, rising (ps)
      - ``benches/clock_mux.sp`` (TRIM 16)
-     - 91
-     - 94
+     - 90
+     - 104
+     - 95
+     - 97
+     - 99
      - 96
-     - 97
-     - 97
-     - 98
    * - Multiplexer current (mA)
      - ``benches/clock_mux.sp`` (TRIM 16)
-     - 3.09
-     - 4.44
-     - 3.42
-     - 3.51
-     - 3.72
-     - 3.15
+     - 3.29
+     - 3.84
+     - 3.63
+     - 3.56
+     - 3.57
+     - 3.45
+   * - Clock buffer current (mA)
+     - ``benches/clock_mux.sp`` (TRIM 16)
+     - 6.37
+     - 7.16
+     - 7.08
+     - 6.75
+     - 7.01
+     - 6.84
    * - Eye height, 4 dB channel (mV)
      - ``lowstack/muxdrv4.py``
-     - 440
-     - 593
-     - 502
-     - 513
-     - 539
-     - 464
-   * - Bit errors in 136 bits
+     - 445
+     - 625
+     - 527
+     - 528
+     - 542
+     - 480
+   * - Eye height, half swing (mV)
+     - ``lowstack/muxdrv4.py``
+     - 247
+     - 334
+     - 302
+     - 287
+     - 292
+     - 281
+   * - Bit errors, full and half swing
+     - ``lowstack/muxdrv4.py``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Post output errors
      - ``lowstack/muxdrv4.py``
      - 0
      - 0
@@ -2478,63 +2512,141 @@ Every figure below is from the schematic, from ``python3 -m lowstack.crossed`` r
      - 0
      - 0
      - 0
+   * - Post output delay (UI)
+     - ``lowstack/muxdrv4.py``
+     - 0.97
+     - 0.94
+     - 0.97
+     - 0.97
+     - 0.97
+     - 0.97
    * - Multiplexer current, VBCK from the servo (mA)
      - ``lowstack/muxdrv4.py``
-     - 3.37
-     - 3.95
-     - 3.70
-     - 3.65
-     - 3.68
-     - 3.51
+     - 3.17
+     - 3.72
+     - 3.49
+     - 3.43
+     - 3.46
+     - 3.31
    * - Multiplexer output edge 20-80 %, mean (ps)
      - ``lowstack/muxdrv4.py``
-     - 105
+     - 99
      - 109
-     - 111
-     - 107
-     - 106
-     - 114
+     - 102
+     - 103
+     - 103
+     - 104
    * - Trim range below code 16 (% of duty)
      - ``lowstack/dutytrim.py``
-     - 4.84
-     - 6.02
-     - 6.15
-     - 5.62
-     - 5.66
-     - 5.97
+     - 5.03
+     - 6.33
+     - 6.34
+     - 5.86
+     - 5.87
+     - 6.17
    * - Trim range above code 16 (% of duty)
      - ``lowstack/dutytrim.py``
-     - 4.52
-     - 5.62
-     - 5.72
-     - 5.24
-     - 5.28
-     - 5.58
+     - 4.70
+     - 5.91
+     - 5.91
+     - 5.47
+     - 5.48
+     - 5.76
    * - Detector ripple (mV pp)
      - ``benches/dcc_detector.sp``
-     - 0.36
+     - 0.37
      - 0.18
-     - 0.25
+     - 0.26
      - 0.26
      - 0.26
      - 0.25
    * - Detector settling (ns)
      - ``benches/dcc_detector.sp``
-     - 37.6
-     - 52.9
-     - 51.3
-     - 44.1
-     - 45.7
-     - 46.5
-   * - Detector offset, nominal (mV)
-     - ``benches/dcc_detector.sp``
+     - 32.4
+     - 43.7
+     - 43.7
+     - 36.5
+     - 36.5
+     - 38.1
+   * - VBN step after POST or SWING (mV)
+     - ``lowstack/poststep.py``
+     - 0.10
+     - 0.23
+     - 0.17
+     - 0.16
+     - 0.17
+     - 0.19
+   * - Clock swing 5 ns after a step (%)
+     - ``lowstack/poststep.py``
      - 0.03
-     - 0.01
-     - 0.03
-     - 0.03
-     - 0.03
-     - 0.03
+     - 0.13
+     - 0.06
+     - 0.04
+     - 0.09
+     - 0.06
+   * - Pad swing 5 ns after a step (%)
+     - ``lowstack/poststep.py``
+     - 27.88
+     - 12.00
+     - 14.93
+     - 17.31
+     - 14.52
+     - 17.29
+   * - Multiplexer current, servo bench (mA)
+     - ``benches/servo_current.sp``
+     - 3.32
+     - 3.94
+     - 3.71
+     - 3.62
+     - 3.66
+     - 3.52
+   * - VBCK settling (ns)
+     - ``benches/servo_current.sp``
+     - 2.4
+     - 8.0
+     - 4.8
+     - 5.6
+     - 6.4
+     - 4.0
+   * - Tail DAC largest step error (LSB)
+     - ``benches/tail_dac_dnl.sp``
+     - 0.141
+     - 0.114
+     - 0.110
+     - 0.123
+     - 0.115
+     - 0.123
 
-The rows above the muxdrv4 rows come from runs made before the gate trim resistors changed, and the clock buffer and multiplexer bench then took VBCK from the static replica in the bias cell, which the replica servo has since replaced. Every one of those runs met its limits. The clock buffer and multiplexer bench has no limit in the runner, and its figures are given as printed.
+Of the 72 runs, 71 hold every limit. The one miss is the driver's launch swing at ss_cold_bcs, 706 mVppd against the specification's 750 mVppd (``tx_launch_swing``), with its de-emphasis rows met. The same deck at ss_cold, where the passives are worst-case, gives 774 mVppd with the same tail current (14.68 mA at code 0 against 14.70 mA), so the miss comes from the best-case rppd loads, which take more of the tail and leave less for the line. The driver is unchanged, and the case is open in the design failures note. Every other block passes at every crossed corner, the post step, replica servo and tail DAC benches included. The handoffs keep at least 187 ps of setup (ss_cold_bcs) and 175 ps of hold (ff_cold_wcs), the gate trim at least 4.70 % of duty above code 16 (ss_cold_bcs), and muxdrv4 at least 445 mV of eye at full swing and 247 mV at half swing (ss_cold_bcs) with no bit error. A POST or SWING step moves VBN by at most 0.23 mV (ff_cold_wcs), the servo holds the multiplexer at 3.32 to 3.94 mA and settles within 8.0 ns, and the tail DAC's worst step error is 0.141 LSB. The detector rows are those of the present three-pole detector with its second gain stage. The clock buffer and multiplexer bench has no limit of its own, and at code 16 it gives 3.29 to 3.84 mA in the multiplexer and 6.37 to 7.16 mA in the clock buffer, within the plan's 4 mA and 8 mA.
 
-The muxdrv4, gate trim and detector rows come from later runs of the same runner on the present cells, except that the muxdrv4 runs had the 1.1 kohm trim resistors at code 16, where they carry no offset. At the crossed corners the multiplexer current with the servo stays within -8 % and +8 % of its 3.67 mA at tt. The gate trim holds at least 4.5 % either side of code 16 at every crossed corner, with 4.52 % above code 16 at ss_cold_bcs the least. The detector rows come from ``python3 -m lowstack.crossed --block "duty detector"`` on the three-pole detector with its second gain stage (schematic), which meets the plan's ripple and settling at every crossed corner. The earlier two-pole detector missed the ripple at ss_cold_bcs (0.55 mV pp) and ff_hot_low (0.52 mV pp) and the settling at ff_cold_wcs (67 ns) and ff_hot_low (63 ns).
+The runs took the CPU minutes below over the six corners. The clock buffer and multiplexer bench, which sweeps eleven trim codes, is the largest part. The divider bench takes about five times as long at ss_cold_bcs as elsewhere, where its operating point converges only by source stepping after both gmin methods fail. An earlier whole run on commit fabebed, with the same figures and more of the machine busy, took 144.8 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - CPU minutes
+   * - divider
+     - 9.4
+   * - retimer latch
+     - 0.4
+   * - latch tree
+     - 13.4
+   * - clock buffer and multiplexer
+     - 35.6
+   * - multiplexer data
+     - 3.0
+   * - driver
+     - 8.6
+   * - multiplexer and driver, 4 dB
+     - 4.0
+   * - gate trim
+     - 3.5
+   * - duty detector
+     - 7.8
+   * - post step
+     - 3.6
+   * - replica servo
+     - 0.7
+   * - tail DAC
+     - 0.8

@@ -278,3 +278,12 @@ Extracted divider bench without an operating point at ss_cold
 
 Minimum synchroniser clock delayed the divider's start
    With the synchroniser on a minimum inverter pair of its own, the extracted divider started four CK1250 cycles late at ss_cold (first CK625 rise 7.78 ns against 4.61 ns), and the margins bench found 4 bit errors at its window's start. The pair drives about 22 fF of riser to the far latch row, and at the first stage's size (nmos 1 um, pmos 2 um) the divider starts at 4.57 ns.
+
+Crossed runner without the kit's models in a bench's subfolders
+   ``make crossed`` on commit efba4c5 failed the multiplexer-and-driver bench at all six crossed corners in under 15 s with "unknown model type psp103va", while its other 48 runs passed. The runner wrote the ngspice start-up file, which loads the kit's compiled PSP models, into each run folder, but ngspice reads that file only from its working folder, and muxdrv4 runs each swing in a subfolder of its own. The runner now also names the run folder in ``SPICE_USERINIT_DIR``, as signoff does, a bench run outside signoff with ``--corner`` does the same, and a run whose start-up file does not load the PSP models fails before it starts. muxdrv4 then gave 445 to 625 mV of eye with no bit error at the crossed corners.
+
+Crossed runner taking a stop for an error
+   The first whole crossed run with the runner's wider list of ngspice error lines (commit fabebed) marked the duty detector bench failed at all six crossed corners, although it had printed every figure. Each stop and resume in the bench's ``.control`` prints "simulation interrupted", and the list held that phrase. Only an interruption due to an error counts now, as in signoff's own list, and the whole target was run again.
+
+Launch swing at ss_cold_bcs (open)
+   The driver bench gave 706 mVppd of launch swing at ss_cold_bcs (ss, 1.14 V, -40 C, best-case passives) against the specification's 750 mVppd, in ``make crossed`` on commit fabebed and again on 513d103. The same deck at ss_cold with worst-case passives, run once through the runner's own set-up, gave 774 mVppd with the same tail current at code 0 (14.68 mA against 14.70 mA), so the tail's 8 % shortfall at 1.14 V and -40 C is common to both and the difference lies in the rppd loads. With best-case resistors the on-chip loads take 7.72 mA of the tail against 7.03 mA and leave less for the line. Holding 750 mVppd there needs about 6 % more swing. The driver is not changed yet.
