@@ -1608,7 +1608,7 @@ Routed result of the flow bench in the clean-clone CI run on commit c2b76a4 (two
      - 533 s summed over the stage logs (491 s in the earlier ``make flow``, 9 min 5 s wall time, with a CI run sharing the machine)
 
 Routed data arrival
-^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~
 
 ``make data-arrival`` runs lane14 at tt and at ss_hot with each D line behind 0 and 4 kit delay gates (sg13g2_dlygate4sd3_1) after the bench's flip-flops, which brackets the routed logic's D arrival of 0.442 to 1.187 ns from both sides. Each run prints the earliest and latest D0 transition after the lane's CK312 rising edge at its pins. Results of ``signoff sim signoff/lane.toml lane14 --corner tt,ss_hot --at delay_cells=0,4 -j 4 --out build/arrival``, the command that the target runs, on the tree of commit 724f3bc before the target's own check was added, extracted, 166 bits compared in each run:
 
