@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -148,6 +149,7 @@ rfarn rxn vterm 50
 set wr_singlescale
 option numdgt=12
 run
+rusage tranpoints traniter
 wrdata lane.dat v(rxp) v(rxn) v(txp) v(txn) v(ck312) i(vdd) i(vmux) v(rst_n) v(d0)
 .endc
 .end
@@ -217,6 +219,22 @@ def run_ngspice(folder, name, text, what, stop=None):
         raise Stalled(f"{what} transient stalled:\n" + "\n".join(failed[:5]))
     if process.returncode != 0 or failed or not (folder / f"{name}.dat").is_file():
         raise RuntimeError(f"{what} simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
+
+
+COUNT = re.compile(r"^Transient (timepoints|iterations)\s*=\s*(\d+)", re.MULTILINE)
+
+
+def transient_counts(log):
+    """Time points and Newton iterations of the lane transient, from the rusage lines of its log."""
+    found = {name: int(value) for name, value in COUNT.findall(log)}
+    if set(found) != {"timepoints", "iterations"}:
+        raise RuntimeError("the lane's ngspice log gives no count of time points and iterations")
+    return {"lane_time_points": found["timepoints"], "lane_iterations": found["iterations"]}
+
+
+def own_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_deck(folder, text, stop=None):
@@ -376,7 +394,9 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     progress(f"{bench}: block simulations for the link model")
     model = LinkModel.from_corner(header, netlist, folder / "model", workers=1)
     progress(f"{bench}: block simulations took {model.figures['block_cpu_s']:.0f} CPU s")
+    before = child_cpu_s()
     trained = train_mode(model, folder / "model", settings["mode"], CLOCK_DUTY, settings["channel"])
+    training_cpu = child_cpu_s() - before
     settings["trim"] = trained["trim"] if trim is None else trim
     settings["post"] = trained["post"] if post is None else post
     settings["swing"] = trained["swing"]
@@ -402,8 +422,11 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
     settings["solver_retries"] = attempt
     lane_cpu = child_cpu_s() - before
     progress(f"{bench}: lane transient took {lane_cpu / 60:.1f} CPU minutes; measuring")
+    begun = own_cpu_s()
     figures, far = measure(folder, bench, settings, vdd)
-    figures.update(lane_cpu_s=lane_cpu, lane_cpu_s_per_ui=lane_cpu / run_ui)
+    figures.update(lane_cpu_s=lane_cpu, lane_cpu_s_per_ui=lane_cpu / run_ui, measure_cpu_s=own_cpu_s() - begun)
+    figures.update(transient_counts((folder / "ngspice.log").read_text()))
+    begun = own_cpu_s()
 
     # model against transistors on the same window, and on the 1e-12 width
     swing = settings["swing"]
@@ -425,6 +448,9 @@ def run(bench, header, netlist, folder, vdd, trim=None, post=None, delay_cells=0
         "model_shape_trim_code": model.figures["shape_trim_code"],
     })
     figures["lane_tj_width_ui"] = lane_tj_width(far)
+    figures["comparison_cpu_s"] = own_cpu_s() - begun
+    figures["training_cpu_s"] = training_cpu
+    figures.update({name: value for name, value in model.figures.items() if name.startswith("deck_")})
     for name, model_value, lane_value in (("model_error_pct", eye.width_ui, figures["eye_width_ui"]),
                                           ("model_height_error_pct", eye.height_mv, figures["eye_height_mv"]),
                                           ("model_tj_error_pct", window_tj, figures["lane_tj_width_ui"])):
@@ -469,6 +495,7 @@ def main(bench):
     header, netlist, folder, vdd = signoff_environment("run this bench through signoff")
     figures = run(bench, header, netlist, folder, vdd, delay_cells=delay_count(os.environ.get("SIGNOFF_DELAY_CELLS", "0")),
                   channel_file=channel_file)
+    figures["bench_cpu_s"] = own_cpu_s() + child_cpu_s()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lowstack import corners, modelblocks
-from lowstack.benchcommon import LANE_RUN_UI, progress, train_mode
+from lowstack.benchcommon import LANE_RUN_UI, child_cpu_s, progress, train_mode
 from lowstack.link import NOMINAL, POST_UNITS, TARGET_BER, LinkModel
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,6 +65,7 @@ def figures(model, codes, clock_duty=CLOCK_DUTY):
     for name in ("coupling_loss_db", "coupling_edge_ps", "mux_current_ma", "mux_edge_ps", "clock_swing_v",
                  "gate_swing_v", "shape_trim_code", "block_cpu_s"):
         values[name] = model.figures[name]
+    values.update({name: value for name, value in model.figures.items() if name.startswith("deck_")})
     values["output_capacitance_ff"] = model.output_capacitance_f * 1e15
     values["output_resistance_ohm"] = 1 / model.output_conductance_s
     values["main_tap_ma"] = model.main_unit_a * POST_UNITS * 1e3
@@ -156,7 +158,9 @@ def main(argv):
         model = LinkModel.load(options.model)
     else:
         model = LinkModel.from_corner(header, netlist, folder, workers=options.workers)
+    before = child_cpu_s()
     codes = train(model, folder)
+    training_cpu = child_cpu_s() - before
     if options.action == "bathtub":
         path = ROOT / "doc" / "figures" / f"bathtub_14db_{model.corner}.png"
         width = draw_bathtub(model, codes, path, model.corner)
@@ -164,6 +168,9 @@ def main(argv):
         return
     # the rows are read at the codes that the training finds, and a failed training finds none
     values = figures(model, codes)
+    values["training_cpu_s"] = training_cpu
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    values["bench_cpu_s"] = usage.ru_utime + usage.ru_stime + child_cpu_s()
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

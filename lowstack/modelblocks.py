@@ -1,5 +1,7 @@
 """Block simulations that feed the link model: duty against trim, tap current steps, output impedance and clock coupling."""
 
+import os
+import re
 import subprocess
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -266,6 +268,7 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps, post_code=SHAPE_
         "set wr_singlescale",
         "option numdgt=12",
         "run",
+        "rusage tranpoints traniter",
         "linearize",
         "wrdata blocks.dat i(vholdp_main) i(vholdn_main) i(vholdp_post) i(vholdn_post) v(ck_p) v(ck_n) "
         "v(gmain_p) v(gmain_n) i(vmux) v(dmain_p) v(dmain_n)",
@@ -285,7 +288,7 @@ def clock_deck(header, netlist, ports, duty):
     lines += ["", *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("ck_p", "ck_n")], "",
               ".options method=gear",
               f".tran {SAMPLE:g} {stop:.5e} 0 {MAX_STEP}",
-              ".control", "set wr_singlescale", "option numdgt=12", "run", "linearize",
+              ".control", "set wr_singlescale", "option numdgt=12", "run", "rusage tranpoints traniter", "linearize",
               "wrdata blocks.dat v(ck_p) v(ck_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -348,19 +351,32 @@ def swing_deck(header, netlist, ports):
     return "\n".join(lines) + "\n"
 
 
+COUNTS = re.compile(r"^Transient (timepoints|iterations)\s*=\s*(\d+)", re.MULTILINE)
+
+
 def run_deck(folder, text):
+    """Run one deck; returns its wrdata and its cost: the ngspice process's own CPU seconds, and the
+    transient's time points and iterations where the deck prints them."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / "blocks.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+
+    # reaped with wait4, so that each deck's CPU time is its own when decks run side by side
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    log = process.stdout.read().decode(errors="replace")
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "ngspice.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
               or "Timestep too small" in line]
-    if result.returncode != 0 or failed or not (folder / "blocks.dat").is_file():
+    if process.returncode != 0 or failed or not (folder / "blocks.dat").is_file():
         raise BlockError(f"{folder.name} simulation failed:\n" + "\n".join(failed[:20] or log.splitlines()[-20:]))
-    return read_wrdata(folder / "blocks.dat", single_scale=True)
+    cost = {"cpu_s": usage.ru_utime + usage.ru_stime}
+    cost.update({name: int(value) for name, value in COUNTS.findall(log)})
+    return read_wrdata(folder / "blocks.dat", single_scale=True), cost
 
 
 def levels(time, value, start, stop):
@@ -536,18 +552,21 @@ def provisional_trim(points, clock_duty):
     return trim_search(lambda code, pattern: int(share(code) > 0.5) if pattern == 0x55 else int(share(code) < 0.5))
 
 
-def run_decks(folder, decks, workers):
-    """Run decks in parallel, with a line on stderr as each finishes."""
+def run_decks(folder, decks, workers, costs=None):
+    """Run decks in parallel, with a line on stderr as each finishes; each deck's cost goes into costs."""
     begun = clock.monotonic()
 
     def one(name, text):
-        result = run_deck(folder / name, text)
-        progress(f"block simulation {name} finished after {clock.monotonic() - begun:.0f} s")
-        return result
+        result, cost = run_deck(folder / name, text)
+        progress(f"block simulation {name} finished after {clock.monotonic() - begun:.0f} s, {cost['cpu_s']:.1f} CPU s")
+        return result, cost
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {name: pool.submit(one, name, text) for name, text in decks.items()}
-        return {name: job.result() for name, job in jobs.items()}
+        done = {name: job.result() for name, job in jobs.items()}
+    if costs is not None:
+        costs.update({name: cost for name, (_, cost) in done.items()})
+    return {name: result for name, (result, _) in done.items()}
 
 
 def simulate(header, netlist, folder, workers=2):
@@ -564,6 +583,7 @@ def simulate(header, netlist, folder, workers=2):
     ports = subckt_ports(netlist)
     corner = header.read_text().splitlines()[0].lstrip("* ").strip() or "unknown"
     before = child_cpu_s()
+    costs = {}
 
     # duty at the trim range's ends and at the other clock duty, bare clock, output impedance, swing
     probes = {f"duty_trim{code}": (code, CLOCK_DUTY) for code in TRIM_PROBES}
@@ -573,7 +593,8 @@ def simulate(header, netlist, folder, workers=2):
     decks["impedance"] = impedance_deck(header, netlist, ports)
     decks["swing"] = swing_deck(header, netlist, ports)
     progress(f"block simulations: {len(decks)} decks at {corner}, {workers} at a time")
-    results = run_decks(folder, decks, workers)
+    results = run_decks(folder, decks, workers, costs)
+    lengths = {name: float(results[name][0][-1]) for name in (*probes, "clock")}
 
     points = [[code, clock_duty, duty_figures(*results[name])["even_duty"]] for name, (code, clock_duty) in probes.items()]
     time, values = results["clock"]
@@ -590,7 +611,8 @@ def simulate(header, netlist, folder, workers=2):
         progress(f"block simulation: tap steps at trim {trim}")
         name = f"steps_trim{trim}"
         time, values = run_decks(folder, {name: transmitter_deck(header, netlist, ports, trim, CLOCK_DUTY, True)},
-                                 1)[name]
+                                 1, costs)[name]
+        lengths[name] = float(time[-1])
         steps = shape_figures(time, values)
         at_trim = duty_figures(time, values)
         if not any(code == trim and duty == CLOCK_DUTY for code, duty, _ in points):
@@ -633,4 +655,15 @@ def simulate(header, netlist, folder, workers=2):
         "swing_ratio": ratio,
         "block_cpu_s": child_cpu_s() - before,
     }
+
+    # each deck's cost, named by its role so that corners line up
+    steps_decks = [name for name in costs if name.startswith("steps")]
+    roles = {name: f"steps_{steps_decks.index(name) + 1}" if name in steps_decks else name for name in costs}
+    for name, cost in costs.items():
+        parameters["figures"][f"deck_{roles[name]}_cpu_s"] = cost["cpu_s"]
+        for count in ("timepoints", "iterations"):
+            if count in cost:
+                parameters["figures"][f"deck_{roles[name]}_{count}"] = cost[count]
+        if name in lengths:
+            parameters["figures"][f"deck_{roles[name]}_ns"] = lengths[name] * 1e9
     return parameters
