@@ -52,6 +52,13 @@ DUTY_PERIODS = 5
 STEP_PERIODS = 4
 MAX_STEP = "10p"
 SAMPLE = 1e-12
+
+# The settling runs at the step that the truncation error allows, with no step limit, and the
+# 10 ps limit comes back TIGHT_PERIODS before the duty window. ngspice takes the limit from .tran's
+# step, or from a fiftieth of the run while nostepsizelimit is set, and reads that setting again
+# when a stopped run resumes. At tt this took a third of the time points out of a duty deck and
+# moved the even share by 0.003 % of duty and an edge by 0.005 ps.
+TIGHT_PERIODS = 2
 SHAPE_BEFORE = -500e-12
 
 WIRES = {"ck_p": 75, "ck_n": 75, "vbck": 10, "vbck_p": 20, "vbck_n": 20, "gmain_p": 10, "gmain_n": 10,
@@ -263,19 +270,30 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps, post_code=SHAPE_
         "vholdn_post hold txn_post 0",
         "",
         ".options method=gear",
-        f".tran {SAMPLE:g} {stop:.5e} 0 {MAX_STEP}",
+        f".tran {MAX_STEP} {stop:.5e}",
         ".control",
         "set wr_singlescale",
         "option numdgt=12",
+        "set nostepsizelimit",
+        f"stop when time > {CLOCK_START + (SETTLE_PERIODS - TIGHT_PERIODS) * PERIOD:.5e}",
         "run",
+        "unset nostepsizelimit",
+        "delete all",
+        "resume",
         "rusage tranpoints traniter",
-        "linearize",
         "wrdata blocks.dat i(vholdp_main) i(vholdn_main) i(vholdp_post) i(vholdn_post) v(ck_p) v(ck_n) "
         "v(gmain_p) v(gmain_n) i(vmux) v(dmain_p) v(dmain_n)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def on_grid(time, values):
+    """A transmitter deck's time points taken onto the SAMPLE grid, linearly as ngspice's linearize does."""
+    grid = np.arange(0, time[-1] + SAMPLE / 2, SAMPLE)
+    grid = grid[grid <= time[-1]]
+    return grid, np.column_stack([np.interp(grid, time, column) for column in values.T])
 
 
 def clock_deck(header, netlist, ports, duty):
@@ -594,6 +612,7 @@ def simulate(header, netlist, folder, workers=2):
     decks["swing"] = swing_deck(header, netlist, ports)
     progress(f"block simulations: {len(decks)} decks at {corner}, {workers} at a time")
     results = run_decks(folder, decks, workers, costs)
+    results.update({name: on_grid(*results[name]) for name in probes})
     lengths = {name: float(results[name][0][-1]) for name in (*probes, "clock")}
 
     points = [[code, clock_duty, duty_figures(*results[name])["even_duty"]] for name, (code, clock_duty) in probes.items()]
@@ -610,8 +629,8 @@ def simulate(header, netlist, folder, workers=2):
         trim = trims[-1]
         progress(f"block simulation: tap steps at trim {trim}")
         name = f"steps_trim{trim}"
-        time, values = run_decks(folder, {name: transmitter_deck(header, netlist, ports, trim, CLOCK_DUTY, True)},
-                                 1, costs)[name]
+        time, values = on_grid(*run_decks(folder, {name: transmitter_deck(header, netlist, ports, trim, CLOCK_DUTY, True)},
+                                          1, costs)[name])
         lengths[name] = float(time[-1])
         steps = shape_figures(time, values)
         at_trim = duty_figures(time, values)

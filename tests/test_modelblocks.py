@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from lowstack.benchcommon import CLOCK_START
-from lowstack.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
-                                  data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
-                                  stream_pwl, swing_ratio)
+from lowstack.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SETTLE_PERIODS, SHAPE_BEFORE, STEP_PERIODS,
+                                  BlockError, data_pairs, even_duty, on_grid, plateau_middle, provisional_trim,
+                                  shape_figures, stream_pwl, swing_ratio, transmitter_deck)
 
 PERIOD = 800e-12
 EDGE = 40e-12
@@ -171,3 +171,27 @@ def test_model_bench_leaves_out_the_rows_of_a_failed_training():
     assert "dj_4db_ui" not in values and "eye_width_4db_ui" not in values
     assert values["tj_eye_width_20db_ui"] > 0 and values["tj_eye_width_ui"] > 0
     assert values["trim_failed"] == 1 and values["post_code_20db"] == 29 and values["swing_4db"] == 1
+
+
+def test_on_grid_interpolates_between_time_points():
+    time = np.array([0.0, 3e-12, 10e-12, 10.5e-12])
+    values = np.column_stack([[0.0, 3.0, 10.0, 2.0], [1.0, 1.0, 1.0, 1.0]])
+    grid, resampled = on_grid(time, values)
+    assert np.allclose(grid, np.arange(11) * SAMPLE)
+    assert np.allclose(resampled[:, 0], np.arange(11.0)) and np.allclose(resampled[:, 1], 1.0)
+
+
+def test_transmitter_deck_limits_the_step_before_the_duty_window():
+    ports = {"bias": ["IREF", "VBN", "VDD", "VSS"], "clock_buffer": ["CKIN_P", "CKIN_N", "CK_P", "CK_N", "VDD", "VSS"],
+             "gate_trim": ["VBCK", "VBCK_P", "VBCK_N"], "clock_coupling": ["CK_P", "CK_N", "VBCK_P", "VBCK_N", "G_P", "G_N"],
+             "replica_servo": ["G_P", "G_N", "VBN", "VBCK"], "mux_core": ["IN0_P", "IN1_P", "OUT_P", "OUT_N", "G_P"],
+             "tail_dac": ["POST0", "SWING", "TAIL_MAIN", "TAIL_POST"], "driver": ["MAIN_P", "POSTIN_P", "OUT_P", "OUT_N"],
+             "pad": ["PAD"]}
+    text = transmitter_deck("header.spice", "cells.spice", ports, 16, 0.45, False)
+    window = CLOCK_START + SETTLE_PERIODS * PERIOD
+    stop = float(re.search(r"^stop when time > (\S+)$", text, re.M).group(1))
+    assert window - 3 * PERIOD < stop < window
+    control = text[text.index(".control"):].splitlines()
+    assert control.index("set nostepsizelimit") < control.index("run") < control.index("unset nostepsizelimit") \
+        < control.index("resume")
+    assert re.search(r"^\.tran 10p \S+$", text, re.M)
