@@ -13,10 +13,11 @@ PERIOD = 2 * UI
 CLOCK_START = 0.2e-9
 RESET_RELEASE = 3.0e-9
 
-# Each lane run compares 182 to 203 bits after its latency and the channel's pulse span, so its
-# length in UI grows with the channel's delay. The lengths were set for a pulse fit that has since
-# been dropped, and the compare windows are kept as the signed-off runs used them.
-LANE_RUN_UI = {"4db": 248, "14db": 260, "20db": 270}
+# Bits are compared from the measured latency plus the channel's pulse span to the run's end, so a
+# run's length in UI grows with the channel's delay. Each length gives 136 bits at the latency that
+# the lanes show at every corner: the 127 of a PRBS7 period, 8 for a handoff that takes one CK312
+# word later, and 1 for the sampling phase.
+LANE_RUN_UI = {"4db": 181, "14db": 206, "20db": 224}
 
 # clock source: 50 ohm per side, open-circuit 0.6 V to 1.2 V, 10-90 % edge 60 ps
 CLOCK_LOW, CLOCK_HIGH = 0.6, 1.2

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_DUTY = 0.45
 
 # bits the lane bench compares at tt, so that the model's eye covers the same window
-LANE_COMPARED = {"14db": 190, "4db": 203, "20db": 182}
+LANE_COMPARED = {"14db": 136, "4db": 136, "20db": 136}
 
 
 # the trainings that the model bench runs: (name, mode, channel)
