@@ -78,6 +78,22 @@ Lane run costing over the plan's figure (open)
 
    The lane bench's first solver setting now adds gminsteps=0 and KLU, and the trapezoidal retry is unchanged. The full lane14 run at tt gave the same 164 bits without error, the same eye (0.8003 UI and 157.7 mV, equal to within 1e-6), the same time points and iterations, and no retry, in 367 CPU s (1.56 CPU s a simulated UI). Of the 91 s saved, 68 s come from the operating point and from factor and solve, and the rest is the machine's scatter in load time. Also without a retry, lane14 with post code 4 at tt, the deck that first stalled, took 363 CPU s, lane14 at ss_hot 309 CPU s with the 26 errors in 164 bits already recorded, and lane4 at tt 301 CPU s with no error in 189 bits. The muxdrv4 bench, which takes the same settings, gave every figure within 1e-6 of the old setting at all four corners, also without a retry. The rest of the cost is transistor evaluation, so the plan's figure needs fewer transistors in the deck (the latch tree and the bit source hold 76 % of them) or a shorter run, not a solver setting.
 
+   The lane benches now print the cost of each part. With the machine shared by five to eight other simulations, one deck's CPU time moved by up to a factor of two between runs an hour apart (the lane transient of lane14 at ss_cold took 448.9 and 231.9 CPU s for the same 28,932 iterations), so parts are compared by iterations and by two runs side by side. lane14 at ss_cold on the extracted blocks, the code before and after the two changes below run side by side (signoff sim on commits 79ee5c0 and 9a5b036):
+
+   ======================================  ===================  ===================
+   Part                                    Before               After
+   ======================================  ===================  ===================
+   Three duty decks, 29.8 ns each          32,057 it., 80.9 s   21,151 it., 51.7 s
+   Steps deck, 48.2 ns                     17,330 it., 40.7 s   13,704 it., 27.0 s
+   Clock, impedance and swing decks        5.3 s                4.1 s
+   Training in Icarus                      8.4 s                7.9 s
+   Lane transient                          28,932 it., 231.9 s  22,849 it., 197.6 s
+   Measurement and comparison              1.3 s                1.4 s
+   Whole bench                             370.2 s, 383 s wall  291.0 s, 305 s wall
+   ======================================  ===================  ===================
+
+   The transmitter decks spent 32 of their 37 or 60 clock periods settling the coupling networks under the 10 ps step limit, although no edge is measured there. They now settle with no step limit and take it two periods before the duty window, which moved the duty points by at most 0.006 % of duty, the tap units by at most 0.01 % where the steps deck ran at the same code, and the model bench's 1e-12 widths by at most 0.002 UI at tt, ss_hot and ss_cold. At ss_hot the even share at TRIM 26 is 50.00 % (0.49996 before, 0.50001 after), so the training's rule now finds 25 there, and the block simulation reruns its steps deck at that code. The lane runs were 260, 248 and 270 UI long, sized for a pulse fit since dropped, and compared 182 to 203 bits. They are now 206, 181 and 224 UI, which compare 136 bits: 127 for a PRBS7 period, 8 for a handoff that would take one CK312 word later and 1 for the sampling phase. Runs at the new lengths (lane14 at the four corners, lane20 at ss_hot and ff_cold, lane4 at tt) compared 136 bits without error and met every lane row, and an old run cut at the new length gives the new run's eye, power and 1e-12 width exactly (lane20 at ff_cold), which is how the ss_cold figures of lane20 were checked. The cost a UI is unchanged, about 110 iterations a UI at tt, ss_hot and ss_cold and 136 at ff_cold, where the lane transient is slowest on 14 and 20 dB.
+
 Far end counting for a candidate that was never raised
    In the logic bench case that stops CK312 during reset (a development run against a stand-in model), the far end counted and wrote back for candidate number 0, because the number restarts at 0 after reset and the far end took any change of number as a new candidate. Zero now means that no candidate has been raised since reset. The RTL skips 0 when the number wraps, and the far end ignores it.
 

@@ -50,7 +50,7 @@ SETTLE_PERIODS = 32
 BARE_CLOCK_PERIODS = 9
 DUTY_PERIODS = 5
 STEP_PERIODS = 4
-MAX_STEP = "10p"
+MAX_STEP = 10e-12
 SAMPLE = 1e-12
 
 # The settling runs at the step that the truncation error allows, with no step limit, and the
@@ -270,7 +270,7 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps, post_code=SHAPE_
         "vholdn_post hold txn_post 0",
         "",
         ".options method=gear",
-        f".tran {MAX_STEP} {stop:.5e}",
+        f".tran {MAX_STEP:g} {stop:.5e}",
         ".control",
         "set wr_singlescale",
         "option numdgt=12",
@@ -290,7 +290,14 @@ def transmitter_deck(header, netlist, ports, trim, duty, steps, post_code=SHAPE_
 
 
 def on_grid(time, values):
-    """A transmitter deck's time points taken onto the SAMPLE grid, linearly as ngspice's linearize does."""
+    """A transmitter deck's time points taken onto the SAMPLE grid, linearly as ngspice's linearize does.
+
+    A step longer than MAX_STEP after the limit should have come back fails, so that an ngspice
+    that no longer reads nostepsizelimit on resume cannot leave the measured periods unlimited.
+    """
+    tight = time >= CLOCK_START + (SETTLE_PERIODS - TIGHT_PERIODS) * PERIOD + MAX_STEP
+    if np.any(np.diff(time)[tight[1:]] > MAX_STEP * 1.001):
+        raise BlockError(f"a step of {np.diff(time)[tight[1:]].max() * 1e12:.1f} ps after the step limit came back")
     grid = np.arange(0, time[-1] + SAMPLE / 2, SAMPLE)
     grid = grid[grid <= time[-1]]
     return grid, np.column_stack([np.interp(grid, time, column) for column in values.T])
@@ -305,7 +312,7 @@ def clock_deck(header, netlist, ports, duty):
     lines += clock_front(ports, TRIM_CENTRE, duty, stop, pairs, coupling=False)
     lines += ["", *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("ck_p", "ck_n")], "",
               ".options method=gear",
-              f".tran {SAMPLE:g} {stop:.5e} 0 {MAX_STEP}",
+              f".tran {SAMPLE:g} {stop:.5e} 0 {MAX_STEP:g}",
               ".control", "set wr_singlescale", "option numdgt=12", "run", "rusage tranpoints traniter", "linearize",
               "wrdata blocks.dat v(ck_p) v(ck_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -629,8 +636,8 @@ def simulate(header, netlist, folder, workers=2):
         trim = trims[-1]
         progress(f"block simulation: tap steps at trim {trim}")
         name = f"steps_trim{trim}"
-        time, values = on_grid(*run_decks(folder, {name: transmitter_deck(header, netlist, ports, trim, CLOCK_DUTY, True)},
-                                          1, costs)[name])
+        deck = transmitter_deck(header, netlist, ports, trim, CLOCK_DUTY, True)
+        time, values = on_grid(*run_decks(folder, {name: deck}, 1, costs)[name])
         lengths[name] = float(time[-1])
         steps = shape_figures(time, values)
         at_trim = duty_figures(time, values)

@@ -5,8 +5,8 @@ import pytest
 
 from lowstack.benchcommon import CLOCK_START
 from lowstack.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SETTLE_PERIODS, SHAPE_BEFORE, STEP_PERIODS,
-                                  BlockError, data_pairs, even_duty, on_grid, plateau_middle, provisional_trim,
-                                  shape_figures, stream_pwl, swing_ratio, transmitter_deck)
+                                  TIGHT_PERIODS, BlockError, data_pairs, even_duty, on_grid, plateau_middle,
+                                  provisional_trim, shape_figures, stream_pwl, swing_ratio, transmitter_deck)
 
 PERIOD = 800e-12
 EDGE = 40e-12
@@ -181,12 +181,22 @@ def test_on_grid_interpolates_between_time_points():
     assert np.allclose(resampled[:, 0], np.arange(11.0)) and np.allclose(resampled[:, 1], 1.0)
 
 
+def test_on_grid_refuses_a_long_step_once_the_limit_is_back():
+    tight = CLOCK_START + (SETTLE_PERIODS - TIGHT_PERIODS) * PERIOD
+    settle = np.arange(0, tight, 100e-12)
+    limited = np.arange(settle[-1] + 10e-12, tight + 2e-9, 10e-12)
+    values = np.zeros((len(settle) + len(limited), 1))
+    assert len(on_grid(np.concatenate([settle, limited]), values)[0]) > 0
+    late = np.concatenate([settle, limited[:50], limited[51:]])
+    with pytest.raises(BlockError, match="after the step limit came back"):
+        on_grid(late, values[:-1])
+
+
 def test_transmitter_deck_limits_the_step_before_the_duty_window():
-    ports = {"bias": ["IREF", "VBN", "VDD", "VSS"], "clock_buffer": ["CKIN_P", "CKIN_N", "CK_P", "CK_N", "VDD", "VSS"],
-             "gate_trim": ["VBCK", "VBCK_P", "VBCK_N"], "clock_coupling": ["CK_P", "CK_N", "VBCK_P", "VBCK_N", "G_P", "G_N"],
-             "replica_servo": ["G_P", "G_N", "VBN", "VBCK"], "mux_core": ["IN0_P", "IN1_P", "OUT_P", "OUT_N", "G_P"],
-             "tail_dac": ["POST0", "SWING", "TAIL_MAIN", "TAIL_POST"], "driver": ["MAIN_P", "POSTIN_P", "OUT_P", "OUT_N"],
-             "pad": ["PAD"]}
+    ports = {"bias": ["IREF", "VBN", "VDD", "VSS"], "clock_buffer": ["CKIN_P", "CKIN_N", "CK_P", "CK_N"],
+             "gate_trim": ["VBCK", "VBCK_P", "VBCK_N"], "clock_coupling": ["CK_P", "VBCK_P", "G_P", "G_N"],
+             "replica_servo": ["G_P", "G_N", "VBN", "VBCK"], "mux_core": ["IN0_P", "IN1_P", "OUT_P", "G_P"],
+             "tail_dac": ["POST0", "SWING", "TAIL_MAIN"], "driver": ["MAIN_P", "POSTIN_P", "OUT_P"], "pad": ["PAD"]}
     text = transmitter_deck("header.spice", "cells.spice", ports, 16, 0.45, False)
     window = CLOCK_START + SETTLE_PERIODS * PERIOD
     stop = float(re.search(r"^stop when time > (\S+)$", text, re.M).group(1))
@@ -194,4 +204,4 @@ def test_transmitter_deck_limits_the_step_before_the_duty_window():
     control = text[text.index(".control"):].splitlines()
     assert control.index("set nostepsizelimit") < control.index("run") < control.index("unset nostepsizelimit") \
         < control.index("resume")
-    assert re.search(r"^\.tran 10p \S+$", text, re.M)
+    assert re.search(r"^\.tran 1e-11 \S+$", text, re.M)
