@@ -5,9 +5,9 @@ import pytest
 
 from lowstack import modelbench
 from lowstack.blocks import modelblocks
-from lowstack.blocks.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SHAPE_BEFORE, STEP_PERIODS, BlockError,
-                                         data_pairs, even_duty, plateau_middle, provisional_trim, shape_figures,
-                                         stream_pwl, swing_ratio)
+from lowstack.blocks.modelblocks import (DATA_DELAY, RETIMER_LATENCY, SAMPLE, SETTLE_PERIODS, SHAPE_BEFORE, STEP_PERIODS,
+                                         TIGHT_PERIODS, BlockError, data_pairs, even_duty, on_grid, plateau_middle,
+                                         provisional_trim, shape_figures, stream_pwl, swing_ratio, transmitter_deck)
 from lowstack.blocks.timing import CLOCK_START
 from lowstack.model.link import LinkModel, ModelError
 
@@ -183,3 +183,37 @@ def test_from_corner_builds_the_link_model_that_the_block_simulations_give(monke
     parameters["main_unit_a"] = -1.0
     with pytest.raises(ModelError):
         modelblocks.from_corner("header.spice", "cells.spice", tmp_path)
+
+
+def test_on_grid_interpolates_between_time_points():
+    time = np.array([0.0, 3e-12, 10e-12, 10.5e-12])
+    values = np.column_stack([[0.0, 3.0, 10.0, 2.0], [1.0, 1.0, 1.0, 1.0]])
+    grid, resampled = on_grid(time, values)
+    assert np.allclose(grid, np.arange(11) * SAMPLE)
+    assert np.allclose(resampled[:, 0], np.arange(11.0)) and np.allclose(resampled[:, 1], 1.0)
+
+
+def test_on_grid_refuses_a_long_step_once_the_limit_is_back():
+    tight = CLOCK_START + (SETTLE_PERIODS - TIGHT_PERIODS) * PERIOD
+    settle = np.arange(0, tight, 100e-12)
+    limited = np.arange(settle[-1] + 10e-12, tight + 2e-9, 10e-12)
+    values = np.zeros((len(settle) + len(limited), 1))
+    assert len(on_grid(np.concatenate([settle, limited]), values)[0]) > 0
+    late = np.concatenate([settle, limited[:50], limited[51:]])
+    with pytest.raises(BlockError, match="after the step limit came back"):
+        on_grid(late, values[:-1])
+
+
+def test_transmitter_deck_limits_the_step_before_the_duty_window():
+    ports = {"bias": ["IREF", "VBN", "VDD", "VSS"], "clock_buffer": ["CKIN_P", "CKIN_N", "CK_P", "CK_N"],
+             "gate_trim": ["VBCK", "VBCK_P", "VBCK_N"], "clock_coupling": ["CK_P", "VBCK_P", "G_P", "G_N"],
+             "replica_servo": ["G_P", "G_N", "VBN", "VBCK"], "mux_core": ["IN0_P", "IN1_P", "OUT_P", "G_P"],
+             "tail_dac": ["POST0", "SWING", "TAIL_MAIN"], "driver": ["MAIN_P", "POSTIN_P", "OUT_P"], "pad": ["PAD"]}
+    text = transmitter_deck("header.spice", "cells.spice", ports, 16, 0.45, False)
+    window = CLOCK_START + SETTLE_PERIODS * PERIOD
+    stop = float(re.search(r"^stop when time > (\S+)$", text, re.M).group(1))
+    assert window - 3 * PERIOD < stop < window
+    control = text[text.index(".control"):].splitlines()
+    assert control.index("set nostepsizelimit") < control.index("run") < control.index("unset nostepsizelimit") \
+        < control.index("resume")
+    assert re.search(r"^\.tran 1e-11 \S+$", text, re.M)
