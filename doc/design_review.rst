@@ -39,7 +39,7 @@ First review
      - Bits compared before the coupling network has recovered its bias are compared on an unsettled lane, and a short run leaves fewer than 127 settled bits.
      - serious
      - High-pass corner of 20 to 50 MHz, clock started at its mid-level, compare window from the measured latency plus the pulse span, about 230 UI a run.
-     - The lane benches print latency and bits. ``lowstack.checker`` refuses a window that starts early, with its own test.
+     - The lane benches print latency and bits. ``lowstack.model.checker`` refuses a window that starts early, with its own test.
    * - R6
      - The clock amplitude at the multiplexer gates, not IREF, sets the multiplexer current, and the stack may leave saturation at ss_cold.
      - minor
@@ -138,7 +138,7 @@ The first-cut lane was read as a whole, with its netlists, benches, pending list
    * - D7
      - Design runs held their own copy of the locked corners.
      - minor
-     - ``lowstack/corners.py`` reads the corners from ``signoff/lane.limits.toml`` and holds the crossed corners in one table.
+     - ``lowstack/blocks/corners.py`` reads the corners from ``signoff/lane.limits.toml`` and holds the crossed corners in one table.
      - ``tests/test_crossed.py`` and the crossed-corner runner.
    * - D8
      - ``make lane`` exited with an error on a clean clone, because ``signoff sim`` failed on a row with no figure.

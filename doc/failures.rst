@@ -224,7 +224,7 @@ Duty loop check passed by an alternating detector
    The first duty loop check strobed the detector once one code below the result and once above. A detector that answers the opposite of its last decision, started high, ends both searches on a "lower" answer, so its next two answers are exactly the two that the check wants, and it trained to TRIM 10 with no flag (logic bench case ``alternating_detector_first_answer_high``). Any check of two strobes wanting opposite answers is passed by an alternating detector in one of its phases. The check now strobes twice below and once above, in the RTL and in the dcc bench's search, and both alternating cases fail training with cause 5.
 
 Model 1e-12 width from the lane's far end by pulse fitting
-   A least-squares fit of even and odd single-bit responses to the lane's far-end waveform gave the model path's width within 0.005 UI on linear waveforms, but 0.36 UI against 0.57 UI on the link model's own time-domain waveform at 14 dB, and 0 against 0.49 UI at 20 dB. The model's rise and fall edges differ, which makes a term in the product of neighbouring bits, and PRBS7 repeats that product as one of its own shifts, so the fit books it on a cursor. The lane benches now compare the 1e-12 width of the lane's far-end waveform and of the model's waveform on the same window, each from its own crossings with the 2 ps rms random jitter (``lowstack.eye.jitter_width``). The fit was removed.
+   A least-squares fit of even and odd single-bit responses to the lane's far-end waveform gave the model path's width within 0.005 UI on linear waveforms, but 0.36 UI against 0.57 UI on the link model's own time-domain waveform at 14 dB, and 0 against 0.49 UI at 20 dB. The model's rise and fall edges differ, which makes a term in the product of neighbouring bits, and PRBS7 repeats that product as one of its own shifts, so the fit books it on a cursor. The lane benches now compare the 1e-12 width of the lane's far-end waveform and of the model's waveform on the same window, each from its own crossings with the 2 ps rms random jitter (``lowstack.model.eye.jitter_width``). The fit was removed.
 
 Duty loop check on the detector's null
    With the check at c - 1 and c + 1, one of two mismatch samples of the dcc bench at tt with a 45/55 clock failed it (``signoff sim signoff/lane.toml dcc --corner tt --samples 2``). The search on 8'hAA ended at 25, having read 26 as lower after a step down from 28, and the check read 26 as higher after a step up from 24, because the detector's null sat at about 26 and each reading kept a little of the code it came from. A sign detector's null lies anywhere between the result c and c + 1, so c + 1 can sit on it while c - 1 keeps at least a code of margin. The check above is now at c + 2 (31 for a result of 30), with the wait of a three-code step.
