@@ -18,32 +18,24 @@ duty trim loop on the training byte, detector decisions and checks, even and odd
 .param high={clk_duty*period}
 .param swing=0.55
 
-* decision timing
-* A trial strobes once the gate bias and the detector filter have followed its code step. The
-* filter leaves a fixed fraction of each step, so the coarse bits wait longest, and the
-* first trial of each byte starts from the operating point or from the byte's change. Each
-* check steps at most two codes and waits as bit 1 does, but the last, three codes, waits as bit 2.
-.param wait4=72n wait3=64n wait2=56n wait1=52n wait0=48n read=1.5n strobe=2n
-.param search={wait4+wait3+wait2+wait1+wait0+5*read}
-.param check={2*wait1+wait2+3*read}
+* duty loop timing in CK312 cycles, the RTL's reset values
+* TRIM steps, DCD_EQ rises with the step for equalise cycles, DCD_CLK rises duty_wait + 2 cycles after
+* the step and stays high for the synchroniser's guard and two agreeing samples, and TRIM moves one
+* cycle after it falls. The logic's first trial waits SETTLE because DCD_EN rises with it; here the
+* detector starts enabled at its operating point and the first trial waits as the others do.
+.param cycle=3.2n duty_wait=14 equalise=7 strobe_cycles=5 pattern_delay=3 check_wait=0
 .param settle=20n window=6.4n
-.param flip_aa={search+check}
-.param trained_at={2*(search+check)}
-.param window_aa={trained_at+settle}
-.param flip_55={window_aa+window}
-.param window_55={flip_55+2n}
-.param stop={window_55+window}
 .csparam trim_level={vdd}
-.csparam wait4={wait4}
-.csparam wait3={wait3}
-.csparam wait2={wait2}
-.csparam wait1={wait1}
-.csparam wait0={wait0}
-.csparam read={read}
-.csparam stop={stop}
-.csparam window_aa={window_aa}
-.csparam window_55={window_55}
+.csparam cycle={cycle}
+.csparam wait_cycles={duty_wait+2}
+.csparam equalise={equalise}
+.csparam strobe_cycles={strobe_cycles}
+.csparam pattern_delay={pattern_delay}
+.csparam check_wait={check_wait}
+.csparam settle={settle}
 .csparam window={window}
+.csparam swing={swing}
+.csparam edge={edge}
 
 * supplies, the far end on its own
 VDD VDD 0 {vdd}
@@ -69,21 +61,11 @@ RTRIM2 TSRC2 TRIM2 1k
 RTRIM3 TSRC3 TRIM3 1k
 RTRIM4 TSRC4 TRIM4 1k
 
-* detector strobe, CMOS edges, on the search's schedule
-.param s0={wait4} s1={s0+read+wait3} s2={s1+read+wait2} s3={s2+read+wait1} s4={s3+read+wait0}
-.param s5={s4+read+wait1} s6={s5+read+wait1} s7={s6+read+wait2}
-.param s8={s7+read+wait4} s9={s8+read+wait3} s10={s9+read+wait2} s11={s10+read+wait1} s12={s11+read+wait0}
-.param s13={s12+read+wait1} s14={s13+read+wait1} s15={s14+read+wait2}
-VSTROBE STROBE_SRC 0 PWL(0 0
-+ {s0} 0 {s0+100p} {vdd} {s0+strobe} {vdd} {s0+strobe+100p} 0 {s1} 0 {s1+100p} {vdd} {s1+strobe} {vdd} {s1+strobe+100p} 0
-+ {s2} 0 {s2+100p} {vdd} {s2+strobe} {vdd} {s2+strobe+100p} 0 {s3} 0 {s3+100p} {vdd} {s3+strobe} {vdd} {s3+strobe+100p} 0
-+ {s4} 0 {s4+100p} {vdd} {s4+strobe} {vdd} {s4+strobe+100p} 0 {s5} 0 {s5+100p} {vdd} {s5+strobe} {vdd} {s5+strobe+100p} 0
-+ {s6} 0 {s6+100p} {vdd} {s6+strobe} {vdd} {s6+strobe+100p} 0 {s7} 0 {s7+100p} {vdd} {s7+strobe} {vdd} {s7+strobe+100p} 0
-+ {s8} 0 {s8+100p} {vdd} {s8+strobe} {vdd} {s8+strobe+100p} 0 {s9} 0 {s9+100p} {vdd} {s9+strobe} {vdd} {s9+strobe+100p} 0
-+ {s10} 0 {s10+100p} {vdd} {s10+strobe} {vdd} {s10+strobe+100p} 0 {s11} 0 {s11+100p} {vdd} {s11+strobe} {vdd} {s11+strobe+100p} 0
-+ {s12} 0 {s12+100p} {vdd} {s12+strobe} {vdd} {s12+strobe+100p} 0 {s13} 0 {s13+100p} {vdd} {s13+strobe} {vdd} {s13+strobe+100p} 0
-+ {s14} 0 {s14+100p} {vdd} {s14+strobe} {vdd} {s14+strobe+100p} 0 {s15} 0 {s15+100p} {vdd} {s15+strobe} {vdd} {s15+strobe+100p} 0)
+* detector strobe and equaliser, CMOS edges, on the schedule that the search sets
+VSTROBE STROBE_SRC 0 PWL(0 0 1n 0)
 RSTROBE STROBE_SRC DCD_CLK 100
+VEQUALISE EQUALISE_SRC 0 PWL(0 0 1n 0)
+REQUALISE EQUALISE_SRC DCD_EQ 100
 
 * clock path
 XBIAS IREF VBN VBT VDD 0 bias
@@ -110,9 +92,9 @@ XRETIMER EVEN EVEN_B ODD ODD_B CK_P CK_N VBN RM0_P RM0_N RM1_P RM1_N RP0_P RP0_N
 CDIVP CK_P 0 10f
 CDIVN CK_N 0 10f
 
-* training byte as the retimer sends it, 8'h55 (even bits 1), then 8'hAA, then 8'h55
-VEVENP EVSRC_P 0 PWL(0 {vdd} {flip_aa} {vdd} {flip_aa+edge} {vdd-swing} {flip_55} {vdd-swing} {flip_55+edge} {vdd})
-VEVENN EVSRC_N 0 PWL(0 {vdd-swing} {flip_aa} {vdd-swing} {flip_aa+edge} {vdd} {flip_55} {vdd} {flip_55+edge} {vdd-swing})
+* training byte as the retimer sends it, on the schedule that the search sets
+VEVENP EVSRC_P 0 PWL(0 {vdd} 1n {vdd})
+VEVENN EVSRC_N 0 PWL(0 {vdd-swing} 1n {vdd-swing})
 REV0P EVSRC_P MAIN0_P 150
 REV0N EVSRC_N MAIN0_N 150
 REV1P EVSRC_P POST1_P 150
@@ -151,7 +133,7 @@ RFARN TXN VTERM 50
 * detector, enabled throughout
 VENABLE ENABLE_SRC 0 {vdd}
 RENABLE ENABLE_SRC DCD_EN 1k
-XDETECTOR TXP TXN DCD_CLK DCD_EN VBN DCD_OUT VDD 0 duty_detector
+XDETECTOR TXP TXN DCD_CLK DCD_EN DCD_EQ VBN DCD_OUT VDD 0 duty_detector
 CWDCDOUT DCD_OUT 0 10f
 
 .options method=gear rshunt=1e12
@@ -165,6 +147,10 @@ let drop = 2 * v(vdd) - v(xdetector.lim_p) - v(xdetector.lim_n)
 set wr_singlescale
 option numdgt=12
 wrdata dcc_windows.dat tx fil drop
+if check_wait gt 0
+  let amp = v(xdetector.amp_p) - v(xdetector.amp_n)
+  wrdata dcc_check.dat amp
+end
 echo code_55 = $&code_55
 echo code_aa = $&code_aa
 echo code = $&code
@@ -176,10 +162,18 @@ echo window = $&window
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let value = trials[$index]
   echo trial$index = $&value
-  let value = strobes[$index]
-  echo strobe$index = $&value
+  let value = readings[$index]
+  echo reading$index = $&value
   let value = answers[$index]
   echo answer$index = $&value
+  if check_wait gt 0
+    let value = settled[$index]
+    echo settled$index = $&value
+  end
 end
+
+* CPU seconds of this run, from the kernel's count for the shell's parent
+* The control language drops the blanks around an equals sign, so the figure's is chr(61).
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = int(stat(os.getppid()).rsplit(')', 1)[1].split()[1]); fields = stat(parent).rsplit(')', 1)[1].split(); ticks = int(fields[11]) + int(fields[12]); stat(parent).startswith('%d (ngspice)' % parent) and print('\\ncpu_s', chr(61), '%.1f' % (ticks / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -2,7 +2,7 @@ duty detector on a 1010 pad wave: ripple, settling after enable, offset, input c
 
 .include ../cells/duty_detector.sp
 
-.param period=800p edge=40p share=0.5 strobe_period=10n
+.param period=800p edge=40p share=0.5 strobe_period=10n pad_cm=1.0
 .param enabled=1 enable_at=10n
 .csparam enable_at={enable_at}
 .param even={share*period}
@@ -14,9 +14,11 @@ VDET VDDDET 0 {vdd}
 IREF VDD VBN 100u
 XREF VBN VBN 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
-* pads as the driver and far end leave them, 25 ohm a side, 8'h55 with the given even share
-VPADP PADSRC_P 0 dc 1.0 ac 0.5 PWL(0 1.0 {edge/2} 1.2 {even-edge/2} 1.2 {even+edge/2} 0.8 {period-edge/2} 0.8 {period+edge/2} 1.2) r={edge/2}
-VPADN PADSRC_N 0 dc 1.0 ac -0.5 PWL(0 1.0 {edge/2} 0.8 {even-edge/2} 0.8 {even+edge/2} 1.2 {period-edge/2} 1.2 {period+edge/2} 0.8) r={edge/2}
+* pads as the driver and far end leave them, 25 ohm a side, 8'h55 with the given even share, 0.4 V
+* either side of the pad common mode
+.param pad_high={pad_cm+0.2} pad_low={pad_cm-0.2}
+VPADP PADSRC_P 0 dc {pad_cm} ac 0.5 PWL(0 {pad_cm} {edge/2} {pad_high} {even-edge/2} {pad_high} {even+edge/2} {pad_low} {period-edge/2} {pad_low} {period+edge/2} {pad_high}) r={edge/2}
+VPADN PADSRC_N 0 dc {pad_cm} ac -0.5 PWL(0 {pad_cm} {edge/2} {pad_low} {even-edge/2} {pad_low} {even+edge/2} {pad_high} {period-edge/2} {pad_high} {period+edge/2} {pad_low}) r={edge/2}
 VOFFSET PADOFF_P PADSRC_P dc 0
 RPADP PADOFF_P TXP 25
 RPADN PADSRC_N TXN 25
@@ -31,8 +33,12 @@ RSTROBE STROBE_SRC DCD_CLK 100
 VENABLE ENABLE_SRC 0 PWL(0 {enabled*vdd} {enable_at} {enabled*vdd} {enable_at+100p} {vdd})
 RENABLE ENABLE_SRC DCD_EN 1k
 
+* equaliser off
+VEQUALISE EQUALISE_SRC 0 0
+REQUALISE EQUALISE_SRC DCD_EQ 1k
+
 VPROBE TXP DETP 0
-XDETECTOR DETP TXN DCD_CLK DCD_EN VBN DCD_OUT VDDDET 0 duty_detector
+XDETECTOR DETP TXN DCD_CLK DCD_EN DCD_EQ VBN DCD_OUT VDDDET 0 duty_detector
 CWDCDOUT DCD_OUT 0 10f
 
 .options method=gear

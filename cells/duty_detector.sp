@@ -1,4 +1,4 @@
-.subckt duty_detector PAD_P PAD_N DCD_CLK DCD_EN VBN DCD_OUT VDD VSS
+.subckt duty_detector PAD_P PAD_N DCD_CLK DCD_EN DCD_EQ VBN DCD_OUT VDD VSS
 
 * DCD_EN switches each tail at its drain, not at its gate. The tail gates stay on VBN, so turning the
 * detector on or off moves little charge on the line that also biases the clock path.
@@ -7,8 +7,8 @@
 * The pairs steer their whole tails, so the filtered level follows the crossing times and not the
 * unequal even and odd swings that the trim leaves at the pads. One stage let 0.04 UI through for
 * swings 10 % apart, the second stage brings it to about 0.009 UI.
-XLIMP LIM1_N PAD_P LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, the pad sees about 10 fF
-XLIMN LIM1_P PAD_N LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XLIMP LIM1_N IN_P LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, the pad sees about 10 fF
+XLIMN LIM1_P IN_N LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XLIM1EN LIM1SRC DCD_EN LIM1TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ wide, its source sits near 0.35 V
 XLIM1TAIL LIM1TAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 2x unit, 200 uA
 XRLIM1P VDD LIM1_P VSS rppd w=1u l=7.6u b=0 $ 2 kohm, 0.4 V swing, 40 ps edge
@@ -80,4 +80,20 @@ XKN2 HOLD_B HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 * output buffer
 XOP DCD_OUT HOLD_B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XON DCD_OUT HOLD_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* secondary protection of the limiter gates, the kit's input pad network on each pad
+XRPROTP PAD_P IN_P VSS rppd w=1u l=2u b=0 $ the kit's 2 um by 1 um, 0.58 kohm, 5.5 ps to the gate
+XRPROTN PAD_N IN_N VSS rppd w=1u l=2u b=0
+XDPROTNP VSS IN_P dantenna l=3.1u w=0.64u $ the kit's diodes, 2.7 fF a pad with the resistor
+XDPROTNN VSS IN_N dantenna l=3.1u w=0.64u
+XDPROTPP IN_P VDD dpantenna l=0.64u w=4.98u
+XDPROTPN IN_N VDD dpantenna l=0.64u w=4.98u
+
+* filter equaliser, on while DCD_EQ is high
+* One switch across the preamplifier gates clears the old code's level there. The limiter loads and
+* the middle node carry the pad ripple, which a switch released at a random phase of the pattern
+* leaves behind as a kick, so they are not switched.
+XEQP EQ_B DCD_EQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives one switch gate, under 100 ps
+XEQN EQ_B DCD_EQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XEQFIL FIL_P EQ_B FIL_N VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ pmos, the gates sit near 1 V
 .ends duty_detector

@@ -1,5 +1,5 @@
 .subckt lane D0 D1 D2 D3 D4 D5 D6 D7 CK312 RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 POST0 POST1 POST2 POST3 POST4
-+ SWING DCD_EN DCD_CLK CKIN_P CKIN_N IREF TXP TXN DCD_OUT VDD VDDMUX VSS
++ SWING DCD_EN DCD_CLK DCD_EQ CKIN_P CKIN_N IREF TXP TXN DCD_OUT VDD VDDMUX VSS
 
 * bias and clock
 xbias IREF VBN VBT VDD VSS bias
@@ -26,7 +26,7 @@ xpad_p TXP VDD VSS pad
 xpad_n TXN VDD VSS pad
 
 * duty detector on the pads
-xdetector TXP TXN DCD_CLK DCD_EN VBN DCD_OUT VDD VSS duty_detector
+xdetector TXP TXN DCD_CLK DCD_EN DCD_EQ VBN DCD_OUT VDD VSS duty_detector
 
 * wire estimates, 0.15 fF/um unless noted
 * these stay on every net between blocks until that net is drawn and extracted
@@ -67,5 +67,6 @@ cw_vbt VBT VSS 15f
 cw_txp TXP VSS 15f
 cw_txn TXN VSS 15f
 cw_dcd_clk DCD_CLK VSS 10f
+cw_dcd_eq DCD_EQ VSS 10f
 cw_dcd_out DCD_OUT VSS 10f
 .ends lane

@@ -42,4 +42,4 @@ set_output_delay -max 0.25 -clock ck312 [get_ports {d[*]}]
 set_output_delay -min 0.1 -clock ck312 [get_ports {d[*]}]
 
 # lane controls and status
-set_output_delay $io_delay -clock ck312 [get_ports {trim[*] post[*] swing dcd_en dcd_clk ready failed}]
+set_output_delay $io_delay -clock ck312 [get_ports {trim[*] post[*] swing dcd_en dcd_clk dcd_eq ready failed}]

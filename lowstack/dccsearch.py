@@ -9,44 +9,53 @@ ROOT = Path(__file__).resolve().parent.parent
 SEARCH = ROOT / "benches" / "dcc_search.ctl"
 DECISIONS = 16
 
-# timing of the replay deck, in ns: the wait before each bit's strobe, and the read after it
-WAITS, READ = {4: 12, 3: 10, 2: 8, 1: 6, 0: 5}, 2
+# timing of the replay deck: a 1 ns cycle, the strobe 4 cycles after each TRIM step for 2 cycles,
+# DCD_EQ for 2 cycles, the 8'hAA byte 3 cycles after its first step
+CYCLE, WAIT, STROBE, EQUALISE, PATTERN_DELAY = 1, 4, 2, 2, 3
 
 
 def strobe_times():
-    """The sixteen strobes of the search, 8'h55 first, on the same schedule as benches/dcc_search.ctl.
+    """The sixteen strobes of the search in ns, 8'h55 first, on the schedule of benches/dcc_search.ctl.
 
-    Each byte has five search strobes and then three checks, the two below wait1 and the one above wait2
-    after the last reading.
+    Each trial starts on a TRIM step, strobes WAIT cycles later, and ends one cycle after its strobe.
     """
-    times, reading = [], 0.0
-    for _ in range(2):
-        for bit in (4, 3, 2, 1, 0, 1, 1, 2):
-            times.append(reading + WAITS[bit])
-            reading = times[-1] + READ
-    return times
+    span = (WAIT + STROBE + 1) * CYCLE
+    return [index * span + WAIT * CYCLE for index in range(DECISIONS)]
 
 
 def replay_deck(decisions, vdd=1.2):
     levels = [vdd if decision else 0.0 for decision in decisions]
     points = [(0.0, levels[0])]
     for strobe, level in zip(strobe_times(), levels):
-        change = strobe + READ / 2
+        change = strobe + CYCLE / 2
         points += [(change - 0.1, points[-1][1]), (change, level)]
     pwl = " ".join(f"{time:.3f}n {level:.3f}" for time, level in points)
-    stop = strobe_times()[-1] + 2 * READ
     trims = "\n".join(f"vtrim{bit} tsrc{bit} 0 dc 0\nrtrim{bit} tsrc{bit} trim{bit} 1k\nctrim{bit} trim{bit} 0 10f"
                       for bit in range(5))
-    waits = "\n".join(f".csparam wait{bit}={wait}n" for bit, wait in WAITS.items())
     return f"""duty loop search on replayed decisions
 .param vdd={vdd}
 .csparam trim_level={{vdd}}
-{waits}
-.csparam read={READ}n
-.csparam stop={stop}n
+.csparam cycle={CYCLE}n
+.csparam wait_cycles={WAIT}
+.csparam equalise={EQUALISE}
+.csparam strobe_cycles={STROBE}
+.csparam pattern_delay={PATTERN_DELAY}
+.csparam check_wait=0
+.csparam settle={2 * CYCLE}n
+.csparam window={CYCLE}n
+.csparam swing=0.55
+.csparam edge=60p
 vsupply vdd 0 {{vdd}}
 rsupply vdd 0 1k
 {trims}
+vstrobe strobe 0 pwl(0 0 1n 0)
+rstrobe strobe 0 1k
+vequalise equalise 0 pwl(0 0 1n 0)
+requalise equalise 0 1k
+vevenp even_p 0 pwl(0 0 1n 0)
+revenp even_p 0 1k
+vevenn even_n 0 pwl(0 0 1n 0)
+revenn even_n 0 1k
 vdcd dcd_out 0 pwl({pwl})
 rdcd dcd_out 0 1meg
 .include {SEARCH}

@@ -82,21 +82,21 @@ def average_view(time, value, start, stop, pattern, ui=UI, amplitude=None):
     return sign * 2 * mean / amplitude
 
 
-SETTINGS = ("window_aa", "window_55", "window", "code_55", "code_aa")
+SETTINGS = ("window_aa", "window_55", "window", "code_55", "code_aa", "cpu_s")
 DECISIONS = 16
 BYTE_STROBES = DECISIONS // 2
 
 
 def read_settings(log):
-    """Window times, trial codes, strobe times and search results that benches/dcc.sp printed."""
+    """Window times, trial codes, reading times, search results and CPU seconds that benches/dcc.sp printed."""
     settings = {}
-    for name in SETTINGS + tuple(f"{kind}{index}" for kind in ("trial", "strobe") for index in range(DECISIONS)):
+    for name in SETTINGS + tuple(f"{kind}{index}" for kind in ("trial", "reading") for index in range(DECISIONS)):
         found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
         if len(found) != 1:
             raise RuntimeError(f"run.log holds {len(found)} values of {name}, one expected")
         settings[name] = float(found[0])
     settings["trials"] = [int(round(settings.pop(f"trial{index}"))) for index in range(DECISIONS)]
-    settings["strobes"] = [settings.pop(f"strobe{index}") for index in range(DECISIONS)]
+    settings["readings"] = [settings.pop(f"reading{index}") for index in range(DECISIONS)]
     return settings
 
 
@@ -128,8 +128,8 @@ def null_code(codes, readings):
 def figures(time, values, settings, ui=UI):
     """The dcc bench's figures: the row's even_odd_ui at the trained code and the three nulls.
 
-    Each decision window is the last window before a strobe, where the trial code has settled at
-    the pads. The crossing null and the pad-average null are straight-line fits over the sixteen
+    Each decision window is the last window on its trial code, ending where the decision is read and
+    TRIM moves. The crossing null and the pad-average null are straight-line fits over the sixteen
     trial and check codes; the detector's null lies half a code above the codes that its two
     searches ended on.
     """
@@ -142,14 +142,14 @@ def figures(time, values, settings, ui=UI):
     crossings, averages, gaps = [], [], []
     for index, code in enumerate(settings["trials"]):
         pattern = 0x55 if index < BYTE_STROBES else 0xAA
-        strobe = settings["strobes"][index]
-        start = strobe - settings["window"]
-        crossings.append(even_odd(time, tx, start, strobe, pattern, ui))
-        averages.append(average_view(time, tx, start, strobe, pattern, ui))
+        reading = settings["readings"][index]
+        start = reading - settings["window"]
+        crossings.append(even_odd(time, tx, start, reading, pattern, ui))
+        averages.append(average_view(time, tx, start, reading, pattern, ui))
         if index % BYTE_STROBES in (3, 4):
             # the last two trials of each search move by one or two codes, so the filter has settled
-            inside = (time >= start) & (time <= strobe)
-            view = average_view(time, filtered, start, strobe, pattern, ui, drop[inside].mean())
+            inside = (time >= start) & (time <= reading)
+            view = average_view(time, filtered, start, reading, pattern, ui, drop[inside].mean())
             gaps.append(view - crossings[-1])
     crossing_null, slope = null_code(settings["trials"], crossings)
     average_null, _ = null_code(settings["trials"], averages)

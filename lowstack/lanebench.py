@@ -86,7 +86,7 @@ def lane_tj_width(far):
 
 def lane_nets():
     nets = {"CK312": "ck312", "RST_N": "rst_n", "SWING": "swing", "DCD_EN": "dcd_en", "DCD_CLK": "dcd_clk",
-            "CKIN_P": "ckin_p", "CKIN_N": "ckin_n", "IREF": "iref", "TXP": "txp", "TXN": "txn",
+            "DCD_EQ": "0", "CKIN_P": "ckin_p", "CKIN_N": "ckin_n", "IREF": "iref", "TXP": "txp", "TXN": "txn",
             "DCD_OUT": "dcd_out", "VDD": "vdd", "VDDMUX": "vddmux", "VSS": "0"}
     nets.update({f"D{bit}": f"d{bit}" for bit in range(8)})
     nets.update({f"TRIM{bit}": f"trim{bit}" for bit in range(5)})

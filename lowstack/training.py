@@ -17,7 +17,7 @@ TOPLEVEL = "lane_logic"
 PERIOD_NS = 3.2
 
 # register map
-CONTROL, STATUS, TRIM, WAITS, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS = range(9)
+CONTROL, STATUS, TRIM, WAITS, TIMEOUT, SHORT, LONG, CANDIDATE, ERRORS, DUTY = range(10)
 MODES = {"short": 0, "long": 1, "auto": 2}
 STATES = {0: "idle", 1: "bias", 2: "duty", 3: "preset", 4: "mission", 5: "fail"}
 CHANNELS = {"short": "4db", "long": "14db", "auto": "14db"}
@@ -26,6 +26,10 @@ RANGE_FAILURE, CHECK_FAILURE = 2, 5
 
 # bench settings: SETTLE 64, DETECTOR 64, far end 1270 bits (10 PRBS7 periods)
 WAITS_SETTING = (64 << 8) | 64
+# reset values of the DUTY register's WAIT and EQUALISE fields
+DUTY_WAIT, EQUALISE = 14, 7
+# DCD_CLK high for the synchroniser's guard and two agreeing samples
+STROBE_CYCLES = 5
 FAR_END_BITS = 1270
 FAR_END_POLL_NS = 100.0
 FAR_END_SEED = 7

@@ -3,10 +3,13 @@ module duty_loop (
     input  logic       reset_n,
     input  logic       start,
     input  logic [7:0] settle,
+    input  logic [7:0] duty_wait,
+    input  logic [7:0] equalise,
     input  logic [7:0] detector_limit,
     input  logic       decision,
     output logic [4:0] trim,
     output logic       dcd_clk,
+    output logic       dcd_eq,
     output logic       pattern_aa,
     output logic       done,
     output logic       end_of_range,
@@ -17,6 +20,10 @@ module duty_loop (
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, STROBE, DECIDE} state_t;
+
+    // DCD_OUT reaches `decision` through two flops, so the first three samples
+    // after DCD_CLK rises are ignored, and two that agree then decide
+    localparam logic [2:0] GUARD = 3'd3;
     typedef enum logic [1:0] {SEARCH, BELOW, AGAIN, ABOVE} step_t;
 
     state_t      state;
@@ -27,7 +34,8 @@ module duty_loop (
     logic [2:0]  guard;
     logic        previous;
     logic        agreed;
-    logic [1:0]  stable;
+    logic        stable;
+    logic [7:0]  eq_count;
 
     logic        up;
     logic [4:0]  kept;
@@ -53,9 +61,11 @@ module duty_loop (
             guard <= 3'd0;
             previous <= 1'b0;
             agreed <= 1'b0;
-            stable <= 2'd0;
+            stable <= 1'b0;
+            eq_count <= 8'd0;
             trim <= 5'd16;
             dcd_clk <= 1'b0;
+            dcd_eq <= 1'b0;
             pattern_aa <= 1'b0;
             done <= 1'b0;
             end_of_range <= 1'b0;
@@ -66,6 +76,12 @@ module duty_loop (
         end else begin
             done <= 1'b0;
 
+            // DCD_EQ rises with each TRIM step of the loop and holds EQUALISE cycles
+            if (eq_count != 8'd0)
+                eq_count <= eq_count - 8'd1;
+            else
+                dcd_eq <= 1'b0;
+
             case (state)
                 IDLE:
                     if (start) begin
@@ -75,6 +91,8 @@ module duty_loop (
                         trim <= 5'd16;
                         bit_index <= 3'd4;
                         timer <= {1'b0, settle};
+                        dcd_eq <= (equalise != 8'd0);
+                        eq_count <= (equalise == 8'd0) ? 8'd0 : equalise - 8'd1;
                         pattern_aa <= 1'b0;
                         end_of_range <= 1'b0;
                         check_failed <= 1'b0;
@@ -87,25 +105,24 @@ module duty_loop (
                     if (timer[8]) begin
                         state <= STROBE;
                         timer <= {1'b0, detector_limit};
-                        guard <= 3'd4;
-                        stable <= 2'd0;
+                        guard <= GUARD;
+                        stable <= 1'b0;
                         dcd_clk <= 1'b1;
+                        dcd_eq <= 1'b0;
+                        eq_count <= 8'd0;
                     end else
                         timer <= timer - 9'd1;
 
-                // four samples ignored for the synchroniser, then four that agree
                 STROBE: begin
                     timer <= timer - 9'd1;
                     previous <= decision;
                     if (guard != 3'd0) begin
                         guard <= guard - 3'd1;
-                        stable <= 2'd0;
-                    end else if (decision == previous)
-                        stable <= stable + 2'd1;
-                    else
-                        stable <= 2'd0;
+                        stable <= 1'b0;
+                    end else
+                        stable <= (decision == previous);
 
-                    if (guard == 3'd0 && stable == 2'd3) begin
+                    if (guard == 3'd0 && stable) begin
                         state <= DECIDE;
                         agreed <= previous;
                         dcd_clk <= 1'b0;
@@ -124,8 +141,10 @@ module duty_loop (
                 // keeps a code of margin as c - 1 does. Two strobes in a row with
                 // the same wanted answer catch a detector that alternates.
                 DECIDE: begin
-                    timer <= {1'b0, settle};
+                    timer <= {1'b0, duty_wait};
                     state <= SETTLE;
+                    dcd_eq <= (equalise != 8'd0);
+                    eq_count <= (equalise == 8'd0) ? 8'd0 : equalise - 8'd1;
                     case (step)
                         SEARCH:
                             if (bit_index != 3'd0) begin
@@ -171,6 +190,8 @@ module duty_loop (
                     end else if (byte_done) begin
                         state <= IDLE;
                         trim <= sum[5:1];
+                        dcd_eq <= 1'b0;
+                        eq_count <= 8'd0;
                         done <= 1'b1;
                     end
                 end

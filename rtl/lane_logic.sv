@@ -11,6 +11,7 @@ module lane_logic (
     output logic        swing,
     output logic        dcd_en,
     output logic        dcd_clk,
+    output logic        dcd_eq,
     input  logic        dcd_out,
     input  logic        bias_ready,
 
@@ -34,6 +35,8 @@ module lane_logic (
     logic [1:0]  mode;
     logic [7:0]  settle;
     logic [7:0]  detector_limit;
+    logic [7:0]  duty_wait;
+    logic [7:0]  equalise;
     logic [7:0]  far_end_limit;
     logic [7:0]  bias_limit;
     logic [4:0]  short_preset, short_first, short_last;
@@ -90,7 +93,7 @@ module lane_logic (
         .short_update(short_update), .long_update(long_update),
         .found_preset(search_result),
         .start(start), .mode(mode), .settle(settle),
-        .detector_limit(detector_limit),
+        .detector_limit(detector_limit), .duty_wait(duty_wait), .equalise(equalise),
         .far_end_limit(far_end_limit), .bias_limit(bias_limit),
         .short_preset(short_preset), .short_first(short_first), .short_last(short_last),
         .long_first(long_first), .long_last(long_last),
@@ -99,8 +102,9 @@ module lane_logic (
 
     duty_loop duty_loop (
         .clock(ck312), .reset_n(reset_n), .start(duty_start),
-        .settle(settle), .detector_limit(detector_limit), .decision(decision),
-        .trim(trim), .dcd_clk(dcd_clk), .pattern_aa(pattern_aa),
+        .settle(settle), .duty_wait(duty_wait), .equalise(equalise),
+        .detector_limit(detector_limit), .decision(decision),
+        .trim(trim), .dcd_clk(dcd_clk), .dcd_eq(dcd_eq), .pattern_aa(pattern_aa),
         .done(duty_done), .end_of_range(end_of_range),
         .check_failed(check_failed), .detector_timed_out(detector_timed_out),
         .code_55(code_55), .code_aa(code_aa)

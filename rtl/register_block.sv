@@ -19,6 +19,8 @@ module register_block (
     output logic [1:0]  mode,
     output logic [7:0]  settle,
     output logic [7:0]  detector_limit,
+    output logic [7:0]  duty_wait,
+    output logic [7:0]  equalise,
     output logic [7:0]  far_end_limit,
     output logic [7:0]  bias_limit,
     output logic [4:0]  short_preset,
@@ -40,10 +42,15 @@ module register_block (
     localparam logic [3:0] LONG      = 4'd6;
     localparam logic [3:0] CANDIDATE = 4'd7;
     localparam logic [3:0] ERRORS    = 4'd8;
+    localparam logic [3:0] DUTY      = 4'd9;
 
     // a POST or SWING step takes about 130 ns to settle at the pads, so
     // SETTLE never holds less than 48 cycles
     localparam logic [7:0] SETTLE_FLOOR = 8'd48;
+
+    // duty loop timing from the TRIM step, set by the transistor detector's runs
+    localparam logic [7:0] DUTY_WAIT_RESET = 8'd14;
+    localparam logic [7:0] EQUALISE_RESET  = 8'd7;
 
     logic [4:0] long_preset;
     logic [7:0] written_settle;
@@ -57,6 +64,8 @@ module register_block (
             mode <= 2'd0;
             settle <= 8'd64;
             detector_limit <= 8'd64;
+            duty_wait <= DUTY_WAIT_RESET;
+            equalise <= EQUALISE_RESET;
             far_end_limit <= 8'd255;
             bias_limit <= 8'd16;
             short_preset <= 5'd0;
@@ -83,6 +92,7 @@ module register_block (
                     SHORT:   {short_last, short_first, short_preset} <= bus_write_data[14:0];
                     LONG:    {long_last, long_first, long_preset} <= bus_write_data[14:0];
                     ERRORS:  {report_number, report_count} <= bus_write_data;
+                    DUTY:    {equalise, duty_wait} <= bus_write_data;
                     default: ;
                 endcase
 
@@ -107,6 +117,7 @@ module register_block (
                 LONG:      bus_read_data <= {1'b0, long_last, long_first, long_preset};
                 CANDIDATE: bus_read_data <= candidate_status;
                 ERRORS:    bus_read_data <= errors_status;
+                DUTY:      bus_read_data <= {equalise, duty_wait};
                 default:   bus_read_data <= 16'd0;
             endcase
 

@@ -83,11 +83,11 @@ def dcc_run(trials, trained_shares, order=(0xAA, 0x55), step=1e-12):
     """A dcc bench waveform: sixteen decision windows at the trial and check codes, then the two trained windows."""
     first, decision, window = 56e-9, 32e-9, 6.4e-9
     settings = dict(window=window, trials=trials, code_55=26, code_aa=25,
-                    strobes=[first + index * decision for index in range(16)])
+                    readings=[first + index * decision for index in range(16)])
     segments = []
-    for index, (code, strobe) in enumerate(zip(trials, settings["strobes"])):
+    for index, (code, reading) in enumerate(zip(trials, settings["readings"])):
         pattern = 0x55 if index < 8 else 0xAA
-        segments.append((strobe - window - 0.8e-9, strobe + 0.8e-9, share_of(code), pattern))
+        segments.append((reading - window - 0.8e-9, reading + 0.8e-9, share_of(code), pattern))
     start = first + 15 * decision + 20e-9
     for pattern in order:
         name = "window_55" if pattern == 0x55 else "window_aa"
@@ -132,13 +132,18 @@ def test_dcc_figures_refuse_a_wrong_sign():
 
 
 def test_settings_missing_or_doubled():
-    log = "\n".join(f"{name} = 1" for name in ("window_aa", "window_55", "window", "code_55", "code_aa"))
-    log += "\n" + "\n".join(f"trial{index} = {16 + index}\nstrobe{index} = {index}e-8" for index in range(16))
-    assert read_settings(log)["trials"] == list(range(16, 32))
+    log = "\n".join(f"{name} = 1" for name in ("window_aa", "window_55", "window", "code_55", "code_aa", "cpu_s"))
+    log += "\n" + "\n".join(f"trial{index} = {16 + index}\nreading{index} = {index}e-8" for index in range(16))
+    settings = read_settings(log)
+    assert settings["trials"] == list(range(16, 32))
+    assert settings["readings"] == pytest.approx([index * 1e-8 for index in range(16)])
     with pytest.raises(RuntimeError):
         read_settings(log.replace("trial15 = 31", ""))
     with pytest.raises(RuntimeError):
         read_settings(log + "\nwindow = 2")
+    # the CPU seconds that the deck prints are required, and the control language's unspaced form is refused
+    with pytest.raises(RuntimeError):
+        read_settings(log.replace("cpu_s = 1", "cpu_s=1"))
 
 
 def test_case_file():

@@ -230,6 +230,7 @@ def test_lane_deck_drives_the_trained_codes_and_holds_the_detector_off(monkeypat
     lane = re.search(r"^xlane (.*) lane$", text, re.M).group(1).split()
     ports = modelblocks.subckt_ports(lanebench.ROOT / "cells" / "lane.sp")["lane"]
     assert dict(zip(ports, lane))["SWING"] == "swing" and dict(zip(ports, lane))["DCD_EN"] == "dcd_en"
+    assert dict(zip(ports, lane))["DCD_EQ"] == "0"
     assert len(lane) == len(ports)
 
 

@@ -74,7 +74,7 @@ def test_bad_results_fail(name, error):
 
 
 def test_reset_test_covers_every_output():
-    assert logicbench.outputs() == ["word_clock", "d", "trim", "post", "swing", "dcd_en", "dcd_clk", "bus_read_data",
+    assert logicbench.outputs() == ["word_clock", "d", "trim", "post", "swing", "dcd_en", "dcd_clk", "dcd_eq", "bus_read_data",
                                     "ready", "failed"]
 
 

@@ -10,12 +10,16 @@ from lowstack import prbs
 from lowstack.training import (
     CONTROL,
     COUNT_LIMIT,
+    DUTY,
+    DUTY_WAIT,
+    EQUALISE,
     ERRORS,
     LONG,
     MODES,
     PERIOD_NS,
     SHORT,
     STATUS,
+    STROBE_CYCLES,
     TIMEOUTS,
     WAITS,
     WAITS_SETTING,
@@ -38,7 +42,7 @@ _models = {}
 class Watch:
     """Samples the lane's controls on every CK312 edge and keeps each change with its cycle."""
 
-    NAMES = ("ready", "failed", "post", "swing", "dcd_en")
+    NAMES = ("ready", "failed", "post", "swing", "dcd_en", "trim", "dcd_eq", "dcd_clk")
 
     def __init__(self, dut):
         self.dut = dut
@@ -461,6 +465,70 @@ async def settle_floor_and_mission_preset_write(dut):
     assert dut.post.value.to_unsigned() == result["post"]
     assert int(dut.swing.value) == 1
     assert (await lane.read(STATUS)) & 0x10
+
+
+# the duty loop's own wait and equaliser: DCD_EQ rises with each trial's TRIM step and holds
+# EQUALISE cycles, DCD_CLK rises WAIT + 2 cycles after the step (SETTLE + 2 for the first trial, which
+# starts with DCD_EN), stays high for the guard and two agreeing samples, and TRIM moves one cycle
+# after it falls
+def rises(samples, name):
+    return [cycle for cycle in range(1, len(samples)) if samples[cycle][name] and not samples[cycle - 1][name]]
+
+
+def check_duty_schedule(watch, wait, equalise):
+    samples = watch.samples
+    loop = [cycle for cycle, sample in enumerate(samples) if sample["state"] == 2]
+    assert loop, "no duty loop seen"
+    strobes = [cycle for cycle in rises(samples, "dcd_clk") if cycle in loop]
+    assert len(strobes) == 16, strobes
+    first = loop[0] + 1
+    starts = [first] + [strobe + STROBE_CYCLES + 1 for strobe in strobes[:-1]]
+    for index, (start, strobe) in enumerate(zip(starts, strobes)):
+        expected = (SETTLE if index == 0 else wait) + 2
+        assert strobe - start == expected, (index, start, strobe, expected)
+        assert all(samples[cycle]["dcd_clk"] for cycle in range(strobe, strobe + STROBE_CYCLES)), (index, strobe)
+        assert not samples[strobe + STROBE_CYCLES]["dcd_clk"], (index, strobe)
+        high = [cycle for cycle in range(start - 1, strobe + 1) if samples[cycle]["dcd_eq"]]
+        assert high == list(range(start, start + min(equalise, strobe - start))), (index, start, high)
+        end = strobe + STROBE_CYCLES + 1
+        assert len({samples[cycle]["trim"] for cycle in range(start, end)}) == 1, (index, start, end)
+    # every TRIM step of the loop starts a trial, and the step to the trained code raises no DCD_EQ
+    steps = [cycle for cycle in loop[1:] + [loop[-1] + 1] if samples[cycle]["trim"] != samples[cycle - 1]["trim"]]
+    trained = strobes[-1] + STROBE_CYCLES + 1
+    assert set(steps) <= set(starts) | {trained}, (steps, starts)
+    assert not any(samples[cycle]["dcd_eq"] for cycle in range(trained, trained + 8)), trained
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def duty_register_reset_and_write(dut):
+    lane = await ready_lane(dut, "14db")
+    assert (await lane.read(DUTY)) == (EQUALISE << 8) | DUTY_WAIT
+    await lane.write(DUTY, (3 << 8) | 7)
+    assert (await lane.read(DUTY)) == (3 << 8) | 7
+    assert (await lane.read(WAITS)) == WAITS_SETTING
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def duty_equaliser_follows_trim_at_reset_values(dut):
+    lane = await ready_lane(dut, "14db")
+    watch = Watch(dut)
+    result = await lane.bring_up("long")
+    watch.stop()
+    check_trained(lane, result, "long", LONG_RANGE)
+    check_duty_schedule(watch, DUTY_WAIT, EQUALISE)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def duty_equaliser_follows_written_fields(dut):
+    lane = await ready_lane(dut, "14db")
+    for wait, equalise in ((3, 2), (4, 9), (12, 0)):
+        await lane.write(DUTY, (equalise << 8) | wait)
+        lane.counts = {}
+        watch = Watch(dut)
+        result = await lane.bring_up("long")
+        watch.stop()
+        check_trained(lane, result, "long", LONG_RANGE)
+        check_duty_schedule(watch, wait, equalise)
 
 
 # divider held by RST_N (review finding R1)

@@ -6,7 +6,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from lowstack.training import PERIOD_NS
 
-OUTPUTS = ["word_clock", "d", "trim", "post", "swing", "dcd_en", "dcd_clk", "bus_read_data", "ready", "failed"]
+OUTPUTS = ["word_clock", "d", "trim", "post", "swing", "dcd_en", "dcd_clk", "dcd_eq", "bus_read_data", "ready", "failed"]
 
 
 def unknown_bits(signal):

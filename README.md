@@ -134,6 +134,7 @@ The project needs the `signoff` command, which judges the benches at every corne
 | SWING | in | 0 for the full 800 mVppd, 1 for half swing |
 | DCD_EN | in | duty detector tails on; the logic raises it for the duty loop alone |
 | DCD_CLK | in | duty detector strobe, a decision on each rising edge |
+| DCD_EQ | in | duty detector equaliser, CMOS, high shorts the filter's last node; the logic raises it with each TRIM step of the duty loop |
 | DCD_OUT | out | high when the limited pad voltage TXP - TXN, averaged by the detector, is above zero at the last DCD_CLK rising edge; with 8'h55 on D it means that the even UI is the longer |
 | TXP, TXN | out | pads |
 
@@ -160,7 +161,7 @@ In the lane benches the far end and the detector are played by the link model of
 | ripple | `signoff/lane.toml` | the muxdrv4 deck with 40 mVpp on VDD or VDDMUX at 312.5 MHz and 1.25 GHz, pad crossing movement and even-to-odd split per mVpp, tt and ss_cold (`lowstack/ripple.py`) |
 | noise_jitter | `signoff/lane.toml` | the muxdrv4 deck held at a data crossing, .noise at the pads from 1 MHz to 10 GHz over the crossing's slew, every corner (`lowstack/noisejitter.py`) |
 | post_step | `signoff/lane.toml` | bias, clock buffer, tail DAC, driver and pads under PRBS7 with POST stepped 7 to 8 and back and SWING stepped each way, the VBN step and the clock and pad swing 5 ns after each step, every corner (`lowstack/poststep.py`) |
-| dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search and check on the detector, 45/55 and 55/45 clocks, six mismatch samples each (`benches/dcc.sp`, `lowstack/evenodd.py`) |
+| dcc | `signoff/lane.toml` | clock buffer, gate trim DAC, coupling networks, multiplexers, driver, pads and detector with the training bytes, the duty loop's search and check on the detector with the RTL's DCD_EQ, DCD_CLK and TRIM timing, 45/55 and 55/45 clocks, six mismatch samples each, and the run's CPU seconds (`benches/dcc.sp`, `lowstack/evenodd.py`) |
 | margins | `signoff/lane.toml` | divider and latch tree with the first CML latches, each handoff's setup and hold margin, every corner (`lowstack/margins.py`) |
 | logic | `signoff/lane.toml` | cocotb cases and the Icarus reset test around the nominal link model (`lowstack/logicbench.py`) |
 | flow | `signoff/lane.toml` | the RTL through the stock OpenROAD flow, routing violations and the slack at the slow and fast corners with a 5 % derate, once (`flow/run.py`) |
@@ -173,7 +174,7 @@ In the lane benches the far end and the detector are played by the link model of
 | bias | `signoff/leaves.toml` | bias cell at its operating point with its lane loads on VBN and VBT, supply current and VBT branch current, every corner (`benches/bias.sp`) |
 | servo_current | `signoff/leaves.toml` | bias, replica servo, both coupling networks and multiplexer cores from buffer-level clocks, the main core's current and VBCK's settling, every corner (`benches/servo_current.sp`) |
 | gate_trim_dnl | `signoff/leaves.toml` | gate trim DAC at DC over the 32 codes, the worst step of VBCK_P - VBCK_N and the supply current, every corner, and 30 mismatch samples at tt (`benches/gate_trim_dnl.sp`, `lowstack/dacstep.py`) |
-| dcc_detector | `signoff/leaves.toml` | duty detector on a 1010 pad wave, ripple, settling after enable, offset, input capacitance and current, every corner (`benches/dcc_detector.sp`) |
+| dcc_detector | `signoff/leaves.toml` | duty detector on a 1010 pad wave about 0.94, 1.0 and 1.05 V of common mode, ripple, settling after enable, offset, input capacitance and current, every corner (`benches/dcc_detector.sp`) |
 
 The lane bench drives CKIN from a 50 ohm differential source (0.6 V to 1.2 V open circuit a side, 60 ps 10-90 % edges, 45/55 duty, started at its mid-level), IREF from a 100 uA current source and D[7:0] from eight kit sg13g2_dfrbp_1 flip-flops with kit XOR gates, clocked by the lane's own CK312, that load PRBS7 (x^7 + x^6 + 1) words with D[0] first. The far end is 200 fF and 50 ohm on each side to a termination supply at VDD of its own, so that the lane power counts only the lane's VDD and VDDMUX pins and IREF. The bit checker finds the latency itself and compares from the latency plus the channel's pulse span, and it refuses a window that starts earlier. The bench refuses to run if any netlist of the lane holds a behavioural element (B, E, F, G, H or an XSPICE model), because signoff does not check that the blocks are transistors.
 
