@@ -171,9 +171,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo settled$index = $&value
   end
 end
-
-* CPU seconds of this run, from the kernel's count for the shell's parent
-* The control language drops the blanks around an equals sign, so the figure's is chr(61).
-shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read(); parent = int(stat(os.getppid()).rsplit(')', 1)[1].split()[1]); fields = stat(parent).rsplit(')', 1)[1].split(); ticks = int(fields[11]) + int(fields[12]); stat(parent).startswith('%d (ngspice)' % parent) and print('\\ncpu_s', chr(61), '%.1f' % (ticks / os.sysconf('SC_CLK_TCK')))"
 .endc
+
+.include cpu_seconds.ctl
 .end

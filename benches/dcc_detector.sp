@@ -166,4 +166,5 @@ ac lin 1 1.25g 1.25g
 let input_ff = 1e15 * mag(i(vprobe)) / (2 * pi * frequency * mag(v(detp)))
 print input_ff
 .endc
+.include cpu_seconds.ctl
 .end

@@ -835,9 +835,11 @@ Duty trim and detector
 
 The duty cycle is trimmed at the multiplexer gates, behind the coupling networks. The gate trim DAC holds VBCK_P and VBCK_N on two 1.1 kohm rppd resistors from VBCK. Sixteen PMOS cells of 3.1 uA feed each side, and 32 NMOS sink cells (binary weights 1 to 16 and one fixed cell on the P side) are steered by TRIM[4:0], a set bit to VBCK_N and a clear bit to VBCK_P. The sources and sinks cancel at VBCK, so the replica's operating point does not move with the code. Code 16 leaves VBCK_P = VBCK_N = VBCK, and each code above 16 raises VBCK_P - VBCK_N by one step, which lengthens the time that the P gates are above the N gates and so the even (in0) UI. The bias resistors of the P gates of both coupling networks return to VBCK_P and those of the N gates to VBCK_N. The clock buffer carries no trim.
 
-The duty detector takes the pads through two limiter stages, so that its average follows the crossing times rather than the unequal even and odd levels. The second stage's tail current is switched into 1.33 kohm loads with 1 pF across them (first pole), 1.5 kohm resistors with 0.375 pF across lead to the second pole, and 3 kohm resistors lead to the gates of a 160 um2 preamplifier pair (third pole). A second gain stage of 40 um2 pairs follows the preamplifier, and a strobed latch behind it decides on the rising edge of DCD_CLK and resets while DCD_CLK is low. Its outputs pass inverters into a NOR hold latch, which drives DCD_OUT until the next decision.
+The duty detector takes the pads through two limiter stages, so that its average follows the crossing times rather than the unequal even and odd levels. The first stage's thin-oxide gates sit behind the kit's secondary protection on each pad, as in the kit's own input pad cell: a 2 um by 1 um rppd resistor in series (0.58 kohm at tt) and a dantenna and a dpantenna diode to VSS and VDD behind it, which add 2.7 fF to each pad and delay the gate by 5.5 ps at 1.25 GHz (tt). The second stage's tail current is switched into 1.33 kohm loads with 1 pF across them (first pole), 1.5 kohm resistors with 0.375 pF across lead to the second pole, and 3 kohm resistors lead to the gates of a 160 um2 preamplifier pair (third pole). A second gain stage of 40 um2 pairs follows the preamplifier, and a strobed latch behind it decides on the rising edge of DCD_CLK and resets while DCD_CLK is low. Its outputs pass inverters into a NOR hold latch, which drives DCD_OUT until the next decision.
 
-DCD_EN switches each of the detector's four tails at its drain, with an NMOS switch between the pair's source and the tail device, so the tails draw nothing while it is low and their gates stay on VBN. Switching the gates instead would move about 0.2 pF of gate charge onto VBN at every enable. The detector draws 0.70 mA at tt when enabled and 0.04 uA when not, and it settles in 34 to 41 ns from the enable over the locked corners, with ripple of 0.17 to 0.38 mV pp (``benches/dcc_detector.sp``, schematic, no mismatch). VBN moves by about 30 mV at the enable and disable and is back within 0.3 mV in 10 ns at tt, long before the duty loop's first strobe.
+DCD_EQ equalises the filter. While it is high, a 4 um PMOS switch, driven through an inverter, shorts the preamplifier gates FIL_P and FIL_N, so a trial does not start from the level that the last code left there. Only the last node is switched. The limiter loads and the middle node carry the pattern's ripple, and a switch across them released at an arbitrary phase of the pattern left a kick of up to 0.78 mV (all three nodes) or 0.17 mV (middle node and gates) at the filter, against 0.03 mV with the gates alone (detector alone, tt, released at four phases). The two earlier poles go on following the pads while DCD_EQ is high.
+
+DCD_EN switches each of the detector's four tails at its drain, with an NMOS switch between the pair's source and the tail device, so the tails draw nothing while it is low and their gates stay on VBN. Switching the gates instead would move about 0.2 pF of gate charge onto VBN at every enable. The detector draws 0.70 mA at tt when enabled and 0.04 uA when not, and it settles in 34 to 42 ns from the enable over the locked corners, with ripple of 0.17 to 0.38 mV pp (``benches/dcc_detector.sp``, schematic, no mismatch). VBN moves by about 30 mV at the enable and disable and is back within 0.3 mV in 10 ns at tt, long before the duty loop's first strobe.
 
 .. list-table::
    :header-rows: 1
@@ -852,7 +854,7 @@ DCD_EN switches each of the detector's four tails at its drain, with an NMOS swi
      - odd UI longer than even
      - rise
 
-The detector figures below come from ``benches/dcc_detector.sp``, run once at each corner without mismatch, which drives the detector alone from a 1010 pad wave (0.8 Vppd about 1.0 V through 25 ohm and 400 fF a side, 40 ps edges). The ripple is the peak-to-peak filter output at an even share of 50 %, the settling time runs from the operating point on a 47 % share to within 0.25 mV of the settled ripple band, and the offset is the filter level at which DCD_OUT changes, found by a successive approximation on a pad offset, less the level for the balanced wave. The input capacitance is that of one pad input at mid-swing, at 1.25 GHz.
+The detector figures below come from ``benches/dcc_detector.sp``, run at each corner without mismatch with DCD_EQ low, which drives the detector alone from a 1010 pad wave (0.8 Vppd through 25 ohm and 400 fF a side, 40 ps edges) about a pad common mode of 0.94, 1.0 and 1.05 V, the range of the lane's own common mode over the corners (0.940 V at ss_hot to 1.048 V at ff_cold). The ripple is the peak-to-peak filter output at an even share of 50 %, the settling time runs from the operating point on a 47 % share to within 0.25 mV of the settled ripple band, and the offset is the filter level at which DCD_OUT changes, found by a successive approximation on a pad offset, less the level for the balanced wave. The input capacitance is that of one pad input at mid-swing, at 1.25 GHz. The table gives the figures at 1.0 V. Over the three common modes the ripple and the settling time move by less than 0.001 mV and 0.01 ns, the offset stays within 0.04 mV and the input capacitance within 0.2 fF (``signoff sim signoff/leaves.toml dcc_detector --corner C --schematic``, the schematic with the secondary protection and the equaliser).
 
 .. list-table::
    :header-rows: 1
@@ -864,38 +866,38 @@ The detector figures below come from ``benches/dcc_detector.sp``, run once at ea
      - ff_cold
    * - Ripple at the filter output
      - 0.26 mV pp
-     - 0.17 mV pp
+     - 0.18 mV pp
      - 0.17 mV pp
      - 0.38 mV pp
    * - Settling time
-     - 45.6 ns
-     - 49.7 ns
-     - 48.1 ns
-     - 40.8 ns
+     - 36.5 ns
+     - 42.1 ns
+     - 40.4 ns
+     - 34.0 ns
    * - Limiter amplitude (differential, either sign)
-     - 400 mV
-     - 427 mV
-     - 402 mV
-     - 374 mV
+     - 395 mV
+     - 422 mV
+     - 396 mV
+     - 370 mV
    * - Offset at the filter output, nominal
-     - 0.03 mV
-     - 0.04 mV
      - 0.01 mV
-     - 0.03 mV
+     - 0.02 mV
+     - 0.02 mV
+     - 0.01 mV
    * - Input capacitance a pad
-     - 10.3 fF
-     - 9.9 fF
-     - 10.9 fF
-     - 10.7 fF
+     - 13.0 fF
+     - 12.7 fF
+     - 13.5 fF
+     - 13.4 fF
    * - Supply current
-     - 0.71 mA
-     - 0.68 mA
-     - 0.66 mA
-     - 0.74 mA
+     - 0.70 mA
+     - 0.67 mA
+     - 0.65 mA
+     - 0.73 mA
 
 The filter has three poles (1.33 kohm loads with 1 pF across, then 1.5 kohm with 0.375 pF across, then 3 kohm into the preamplifier's gates), and a second gain stage sits between the preamplifier and the strobed latch. The earlier filter had two poles, at 9.4 and 3.5 ns rather than the two 7.5 ns poles intended, because its second resistor loaded the first node. It settled in 65 ns at ss_hot and left 0.58 mV pp at ff_cold. Two poles cannot hold both, because the ripple falls with the square of the time constant while the settling time grows with it. The latch's kickback reached the filter as a 2 mV spike after each strobe. Behind the second stage it is 0.32 mV pp, and it decays before the next strobe. On the dcc bench at tt with the 45/55 clock (``signoff sim signoff/lane.toml dcc --corner tt --samples 0 --at clk_duty=0.45``, extracted) the new detector made the same ten decisions as the earlier one and gave 0.0119 UI of even-to-odd mismatch in both cases.
 
-With the kit's mismatch (detector bench at tt, samples 1 to 3 of a configuration outside the repository with the kit's mismatch libraries) the offset is -4.6, +0.5 and +2.3 mV, against -5.9, +0.3 and +1.6 mV for the earlier cell. The second gain stage cut the comparator's share of it (the latch's 2 um cross-coupled pairs) from -2.3, -0.2 and -0.8 mV to -1.1, 0.0 and 0.0 mV, and the rest is the limiter's level for the balanced wave (+3.6, -0.5 and -2.4 mV). Runs that gave mismatch to one group of devices at a time put about 1.4 mV rms on each limiter pair at the filter. The first pair (4 um by 0.13 um, about 5.4 mV sigma a device) would need about five times its area to bring the detector to 0.6 mV sigma, and every micron of its width adds 2.8 fF to the pad's 10.3 fF. A longer second pair and a first stage at twice the current were tried and moved the offset by less than 0.1 mV. A static offset moves the searches on 8'h55 and 8'hAA in opposite directions and leaves their average, so the loop's two-byte average is the chopping that removes it. Two dcc mismatch samples at tt with the earlier, narrower detector loads showed this: codes 22 and 30 gave 26 and 0.0099 UI on a 45/55 clock, and codes 9 and 2 gave 6 and 0.0061 UI on a 55/45 clock. The offset does bring one search closer to an end of the range, where the loop raises its failure flag.
+With the kit's mismatch (detector bench at tt, samples 1 to 3 of a configuration outside the repository with the kit's mismatch libraries) the offset is -4.6, +0.5 and +2.3 mV, against -5.9, +0.3 and +1.6 mV for the earlier cell. The second gain stage cut the comparator's share of it (the latch's 2 um cross-coupled pairs) from -2.3, -0.2 and -0.8 mV to -1.1, 0.0 and 0.0 mV, and the rest is the limiter's level for the balanced wave (+3.6, -0.5 and -2.4 mV). Runs that gave mismatch to one group of devices at a time put about 1.4 mV rms on each limiter pair at the filter. The first pair (4 um by 0.13 um, about 5.4 mV sigma a device) would need about five times its area to bring the detector to 0.6 mV sigma, and every micron of its width adds 2.8 fF to the pad's 10.3 fF. A longer second pair and a first stage at twice the current were tried and moved the offset by less than 0.1 mV. A static offset moves the searches on 8'h55 and 8'hAA in opposite directions and leaves their average, so the loop's two-byte average is the chopping that removes it. Two dcc mismatch samples at tt with the earlier, narrower detector loads showed this: codes 22 and 30 gave 26 and 0.0099 UI on a 45/55 clock, and codes 9 and 2 gave 6 and 0.0061 UI on a 55/45 clock. The offset does bring one search closer to an end of the range, where the loop raises its failure flag. The secondary protection and the equaliser come last in the cell, so a sample draws the same mismatch for every other device. In three samples of a development configuration with an offset row (``signoff sim ... dcc_detector --corner tt --schematic --samples 3``, seeds 1 to 3) the offset is +0.94, -5.72 and -2.21 mV with them and +0.95, -5.56 and -2.19 mV without, and the 0.16 mV in the second sample is about what the protection resistors' mismatch makes of their 5.5 ps.
 
 The trim figures below come from ``lowstack/dutytrim.py`` (schematic, nominal), which runs the dcc bench's circuit on 8'h55 with a 50 % clock, one transient per code from its own operating point, and reads the even UI share at the driver output over six periods after 20 ns. The step of VBCK_P - VBCK_N is the DAC's DC output with the bias cell alone (development deck, operating point).
 
@@ -984,7 +986,9 @@ The table above was taken with 1.1 kohm offset resistors. The plan asks for at l
      - 5.2, 6.2 uA
      - 15.4, 17.7 uA
 
-The dcc bench (``benches/dcc.sp``, bench ``dcc`` in ``signoff/lane.toml``) runs the clock buffer, bias, gate trim, both coupling networks and multiplexers with the retimer as clock load, the tail DAC at post code 0, the driver, the pads, the detector and a 2 x 50 ohm far end with 200 fF a side. The clock comes through 50 ohm with 60 ps edges and starts at its mid-level, and the multiplexer inputs carry 8'h55 and then 8'hAA as CML levels through 150 ohm. The search in ``benches/dcc_search.ctl`` follows the duty loop rule, strobing DCD_CLK 72, 64, 56, 52 and 48 ns after the previous reading for bits 4 to 0, and ``lowstack/evenodd.py`` reads the result from the waveforms. The row's figure ``even_odd_ui`` is the even-to-odd UI mismatch at the driver output at the trained code, from the crossings of TXP - TXN, averaged over 8'h55 and 8'hAA. The crossing null and the pad-average null are straight-line fits of the crossing mismatch and of the plain average of TXP - TXN over the ten trial codes, and the detector's null lies half a code above the code that both searches end on. One run simulates 634 ns and took 442 to 507 s on one thread, and the deck of sample 1 at 45/55 from the clean-clone CI run on commit 7671e55 took 519 CPU s when run again by hand with three other single-thread runs on the machine.
+The dcc bench (``benches/dcc.sp``, bench ``dcc`` in ``signoff/lane.toml``) runs the clock buffer, bias, gate trim, both coupling networks and multiplexers with the retimer as clock load, the tail DAC at post code 0, the driver, the pads, the detector and a 2 x 50 ohm far end with 200 fF a side. The clock comes through 50 ohm with 60 ps edges and starts at its mid-level, and the multiplexer inputs carry 8'h55 and then 8'hAA as CML levels through 150 ohm. The search in ``benches/dcc_search.ctl`` follows the duty loop rule on the RTL's schedule at its reset values: each trial's code is set on a TRIM step with DCD_EQ high for 7 cycles of CK312 (22.4 ns), DCD_CLK rises 16 cycles (51.2 ns) after the step and stays high 5 cycles, and the next code is set one cycle after it falls, so a trial takes 70.4 ns. The 8'hAA byte reaches the multiplexers 3 cycles after its first step, as the logic's D passes the word capture and the serialiser. The detector starts enabled at its operating point, so the first trial waits as the others do, where the logic waits SETTLE after raising DCD_EN. ``lowstack/evenodd.py`` reads the result from the waveforms, and the deck prints its own CPU seconds (``cpu_s``). The row's figure ``even_odd_ui`` is the even-to-odd UI mismatch at the driver output at the trained code, from the crossings of TXP - TXN, averaged over 8'h55 and 8'hAA. The crossing null and the pad-average null are straight-line fits of the crossing mismatch and of the plain average of TXP - TXN over the sixteen trial and check codes, each in the last 6.4 ns on its code, and the detector's null lies half a code above the code that both searches end on. One run simulates 1161 ns. In a development run of the row's twelve mismatch samples at tt on the schematic (``signoff sim signoff/lane.toml dcc --corner tt --schematic``, commit b8c05bc, other runs on the machine), the nine samples that finished took 474 to 508 CPU s each, about 8.3 CPU minutes, and trained with 0.0016 to 0.0153 UI of even-to-odd mismatch, no failure flag and no check failed; the last three samples at 55/45 were stopped unfinished. The CI run's figures, with the drawn blocks extracted, are in the README.
+
+With ``check_wait`` set, each trial strobes again that many cycles after its step on the same code and the run prints the settled answer beside the one that the search used. With ``check_wait`` at 28 cycles, all 192 decisions of the twelve samples at tt on the schematic, six at each duty, equal those taken at the row's wait (development runs of the deck at commit b8c05bc).
 
 Runs ``signoff sim signoff/lane.toml dcc --samples 0`` (schematic, nominal, no mismatch), with the static replica and the 1.1 kohm offset resistors. The row's mismatch samples on the present cells are in the README's results. The runs at tt with both clocks and at ss_cold and ss_hot with the 45/55 clock were repeated after the detector's loads were widened and its latch pair doubled, and gave the same codes and the same mismatch to 0.0001 UI. The other runs used the earlier, narrower detector loads. On the present cells (replica servo, 1.33 kohm), ``signoff sim signoff/lane.toml dcc --corner ss_cold --samples 0 --at clk_duty=0.45`` trained TRIM 25 on both bytes with 0.0070 UI of even-to-odd mismatch. With the drawn blocks extracted and the earlier two-pole detector, the same command trains TRIM 25 with 0.0104 UI and its crossing null at code 25.7, and the link model trains the same clock to TRIM 26 (``signoff sim signoff/lane.toml model --corner ss_cold``). Before its even shares were read after the coupling had settled, the model trained it to TRIM 28. The retimer's static inputs come through 1 kohm each, because fed straight from their sources they stalled one mismatch sample at 65 ns (timestep too small).
 
@@ -1421,9 +1425,9 @@ The lane's logic (``rtl/``, top level ``lane_logic``) runs on CK312 and contains
    * - ``trim[4:0]``, ``post[4:0]``, ``swing``
      - out
      - lane TRIM[4:0], POST[4:0] and SWING
-   * - ``dcd_clk``, ``dcd_out``, ``dcd_en``
-     - out, in, out
-     - lane DCD_CLK, DCD_OUT and DCD_EN
+   * - ``dcd_clk``, ``dcd_out``, ``dcd_en``, ``dcd_eq``
+     - out, in, out, out
+     - lane DCD_CLK, DCD_OUT, DCD_EN and DCD_EQ
    * - ``bias_ready``
      - in
      - bias settled, synchronised inside
@@ -1468,7 +1472,7 @@ The word is taken two CK312 periods after the word clock rises and two before it
      - rw
      - [7:0] SETTLE, [15:8] DETECTOR
      - 64, 64
-     - settling wait before a strobe or a candidate number, and the time-out of a detector decision, in CK312 cycles. A SETTLE below 48 is stored and read back as 48.
+     - settling wait before the duty loop's first strobe or a candidate number, and the time-out of a detector decision, in CK312 cycles. A SETTLE below 48 is stored and read back as 48.
    * - 4
      - TIMEOUT
      - rw
@@ -1505,12 +1509,20 @@ The word is taken two CK312 periods after the word clock rises and two before it
      - [7:0] BEST, [15:8] STALE
      - 0, 0
      - fewest errors of the last search, and writes ignored since reset (saturates at 255)
+   * - 9
+     - DUTY
+     - rw
+     - [7:0] WAIT, [15:8] EQUALISE
+     - 14, 7
+     - the duty loop's wait from a TRIM step to the next strobe (WAIT + 2 cycles) and the cycles for which DCD_EQ is high from the step, in CK312 cycles
 
 START copies MODE, and every later step of that training reads the copy, so a MODE write during training takes effect at the next START. The sequencer then waits for ``bias_ready``, runs the duty loop, runs the preset search of the mode and enters mission mode, where D carries the word and POST holds the trained preset from the first cycle of READY. A preset write in mission mode does not reach POST. D carries 8'h55 and 8'hAA during the duty loop and PRBS7 during the preset search. TRIM is 16 and POST 0 after reset.
 
 Short mode sets SWING and searches codes 0 to 7. Long mode clears SWING and searches 0 to 31. The duty loop runs at full swing with DCD_EN high, and DCD_EN is low at every other time, which switches the detector's tails off. SWING follows the mode being tried: in auto mode the trial of SHORT.PRESET runs at half swing and the long search at full swing. A swing step is made on the edge that starts a search, so the first candidate after it waits a whole SETTLE.
 
-The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0, and checks each result. For bit 4 down to 0 the bit is set, SETTLE + 2 cycles are waited, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser, the first four samples after the strobe are ignored, and the decision is taken once four samples in a row agree, with DCD_CLK held high until then. A result c inside the range is strobed again twice at c - 1, where the detector must ask for a higher code, and once at c + 2 (31 for c = 30), where it must ask for a lower one. The detector's null lies between c and c + 1, so c + 2 keeps a code of margin on that side as c - 1 does on the other. The repeated strobe catches a detector that alternates its answers, which a check of one strobe each side passes in one of its two phases. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31, and with cause 5 when a check gets a wrong answer. Cause 2 takes priority, and a result at 0 or 31 is not checked.
+The duty loop runs a 5-bit successive approximation for 8'h55 and then for 8'hAA, each from code 0, and checks each result. For bit 4 down to 0 the bit is set, the wait below passes, DCD_CLK is raised and DCD_OUT is read. The bit is kept when the code must rise, which is when DCD_OUT is low on 8'h55 and high on 8'hAA. DCD_OUT passes a two-flop synchroniser. The first three samples after the strobe are ignored, and the decision is taken once two samples in a row agree, with DCD_CLK held high until then, so DCD_CLK is high for 5 cycles and the next trial's code is set one cycle after it falls. The decision is DCD_OUT as sampled two edges after DCD_CLK rises, and the sample one edge earlier must agree with it. A result c inside the range is strobed again twice at c - 1, where the detector must ask for a higher code, and once at c + 2 (31 for c = 30), where it must ask for a lower one. The detector's null lies between c and c + 1, so c + 2 keeps a code of margin on that side as c - 1 does on the other. The repeated strobe catches a detector that alternates its answers, which a check of one strobe each side passes in one of its two phases. The trained code is (CODE_55 + CODE_AA + 1) / 2, rounded down. The loop fails with cause 2 when either search ends at code 0 or 31, and with cause 5 when a check gets a wrong answer. Cause 2 takes priority, and a result at 0 or 31 is not checked.
+
+Each trial starts on the edge that sets its code, the repeated check at c - 1 included. DCD_EQ rises on that edge and stays high for EQUALISE cycles, or until DCD_CLK rises if that comes first, and DCD_CLK rises WAIT + 2 cycles after the edge. The loop's first trial starts with DCD_EN and waits SETTLE + 2 cycles instead, which covers the detector's settling from the enable. The step to the trained code at the end of the loop raises no DCD_EQ. At the reset values a trial after the first takes 22 cycles (70.4 ns), and the duty loop about 1.3 us.
 
 The preset search tries each code from FIRST to LAST of the mode. For each one POST is set and PRBS7 is sent, SETTLE + 2 cycles (and never fewer than 5) are waited, and only then does NUMBER advance. The far end restarts its count when it reads a new number and writes ERRORS with its count and that number. A write with any other number is ignored and counted in STALE. NUMBER skips 0 when it wraps, so that 0 always means that no candidate has been raised since reset. A count is taken only while the search waits for it, so a copy of the last count that arrives after NUMBER has moved on is not matched to the next candidate. A far end that reads NUMBER 0 forgets the last number it counted, so a second training after a lane reset starts fresh counts. The code with the fewest errors is kept. Ties go to the middle of the longest run of equal counts, taking the first of equally long runs and the lower middle code of a run of even length. A search whose best count is the far end's saturated 255 fails with cause 6 rather than enter mission mode. In auto mode the sequencer first tries SHORT.PRESET alone at half swing, stays in short mode when it gives no errors and otherwise runs the long mode's search at full swing. The trial is not held to cause 6, because at half swing the margined far end counts 255 at every short code on the 14 dB and 20 dB channels.
 
@@ -1526,7 +1538,7 @@ A failure stops the sequencer with FAILED asserted and the cause below. TRIM the
    * - 2
      - a duty search ends at code 0 or 31
    * - 3
-     - DCD_OUT does not hold one level for four samples within DETECTOR + 2 cycles of the strobe
+     - DCD_OUT does not hold one level for two samples, after the three ignored, within DETECTOR + 2 cycles of the strobe
    * - 4
      - no far-end count with the current number arrives within FAR_END + 2 ticks
    * - 5

@@ -278,3 +278,15 @@ Extracted divider bench without an operating point at ss_cold
 
 Minimum synchroniser clock delayed the divider's start
    With the synchroniser on a minimum inverter pair of its own, the extracted divider started four CK1250 cycles late at ss_cold (first CK625 rise 7.78 ns against 4.61 ns), and the margins bench found 4 bit errors at its window's start. The pair drives about 22 fF of riser to the far latch row, and at the first stage's size (nmos 1 um, pmos 2 um) the divider starts at 4.57 ns.
+
+Equaliser across the limiter loads kicked the filter
+   The first equaliser shorted all three filter nodes (the limiter loads, the middle node and the preamplifier gates) with PMOS switches. Released 22.4 ns after a step of a stepped 1010 pad wave at four phases of the pattern (detector alone, tt, development bench), it left 0.5 to 0.78 mV at the gates, of a sign set by the release phase and decaying over about 15 ns, where one trim code moves the filter by about 3 mV. The limiter loads carry about 60 mV pp of the pattern's ripple, and the switch freezes whatever part of it the phase gives. With the middle node and the gates switched the kick was up to 0.17 mV, with the gates alone 0.03 mV, so only the gates are switched.
+
+Faster first detector pole without ripple margin
+   With the first pole's capacitor cut from 1 pF to 0.8 pF, the detector bench at ff_cold gave 0.472 mV pp of ripple against the row's 0.5 mV (0.38 mV before) and settled from the enable in 33.2 ns against 40.8 ns (schematic). A model of the three-pole ladder, within 15 % of a development bench on the residue after a step, gave under 10 % less residue at a strobe 40 ns after a step for any choice of the later poles at 1.25 times the present ripple, because the limiter loads charge every filter capacitor, the preamplifier's 1.3 pF gates included. The change was not kept.
+
+CPU seconds printed without blanks
+   The dcc deck's first CPU figure reached the log as ``cpu_s=843.1``, which the post script does not read, so the run had no figures (``signoff sim signoff/lane.toml dcc --corner tt --schematic --samples 0 --at clk_duty=0.45``). ngspice's control language drops the blanks around an equals sign, also inside a shell command. The helper that prints the figure now writes the sign as chr(61).
+
+Duty decisions at a short wait differing from settled ones
+   With the equaliser on for 5 cycles of CK312 (16 ns) from each TRIM step and DCD_CLK raised 12 cycles (38.4 ns) after it, 5 of the 192 decisions of the dcc bench's twelve mismatch samples at tt differed from the decision taken 24 cycles after the same step on the same code (the bench's check mode, ``check_wait`` 24, schematic). Three were bit-3 trials of a search after an eight-code step across the null, which still read 14 to 16 mV at the second stage's output toward the old code, about 4 % of the step. The pads follow a code more slowly than the coupling network's 25 to 37 MHz corner suggests: after an eight-code step their even share still holds 12 % of it at 20 ns and 1 % at 40 ns at ss_hot, and 8 % and 0.4 % at tt, because VBCK_P - VBCK_N from the gate trim DAC keeps 13 % of the step at 8 ns and 5 % at 16 ns (development deck of the dcc bench's circuit, schematic). The filter's slowest mode, the limiter loads charging every filter capacitor (about 13 ns), then holds what the pads had before the equaliser opened, and the preamplifier gates alone are cleared. With the equaliser on for 7 cycles (22.4 ns), one decision of three samples still differed at 12 cycles. With the equaliser at 5 cycles and the strobe at 20, one decision of four samples differed, its settled level within 0.5 mV of its trip point at the second stage's output, about 0.03 mV at the filter. The wait is now 16 cycles and the equaliser 7, where all 192 decisions of the twelve samples equal those taken 28 cycles after the step. A trial is 22 cycles and the dcc run 1161 ns, against 963 ns with the earlier schedule of waits.
