@@ -1925,9 +1925,9 @@ Eleven blocks are drawn, each by a short klayout.db script that places the kit's
      - 10784
      - 635
    * - duty_detector
-     - 40.1 x 231.5
-     - 9272
-     - 558
+     - 40.1 x 242.1
+     - 9699
+     - 608
 
 The wiring capacitance (``CELL.wiring_fF``) is the sum of the extracted wire capacitances of the cell, and the areas are signoff's ``CELL.area_um2``, from ``signoff run signoff/mux.toml``, ``signoff run signoff/output.toml`` and ``signoff run signoff/leaves.toml --only drawn`` on the present scripts. ``doc/figures/layout.png`` is drawn from the GDS by ``python3 -m lowstack.figures layout``.
 
@@ -1947,7 +1947,9 @@ The replica servo draws its four replicas as single fingers at the core's length
 
 The gate trim DAC's 2 um by 2 um sinks sit in one array of 9 by 5 cells inside a ring of dummies, point-symmetric about the bit-0 cell, so that every binary weight and the reference share the array's centre. The 2 um by 1 um PMOS sources sit in an array of 8 by 6 cells in one well inside a ring of dummies, with the P and N sources alternating. The script refuses a placement whose weights are off the centre. The steering switches form a column beside the arrays, one band per bit, and the offset resistors and capacitors are drawn as matched pairs. The row ``gate_trim_dnl`` (``benches/gate_trim_dnl.sp``, ``lowstack/dacstep.py`` in its trim mode) sweeps the 32 codes at DC and holds the worst step of VBCK_P - VBCK_N to 0.5 of the end-point step. It is 0.016, 0.015, 0.020 and 0.013 LSB at tt, ss_hot, ss_cold and ff_cold, with a step of 8.9, 9.2, 8.2 and 8.7 mV, and the DAC draws at most 154 uA against its 0.5 mA budget (development runs on commit 20a3681, schematic and extracted equal). Thirty mismatch samples at tt gave a worst step of 0.194 LSB extracted and 0.42 LSB on the schematic. The samples draw per device instance, and the merged extracted devices are fewer than the schematic's multiplied ones, so the two spreads are not the same draw. An earlier extraction of the same devices gave 0.36 LSB. The duty per code at tt with the extracted DAC and the other blocks from their schematics (a development script on ``lowstack.dutytrim``'s functions, not committed) gave an even share of 44.14, 49.98 and 55.43 % at codes 0, 16 and 31, within 0.006 % of the schematic DAC.
 
-The duty detector's limiter pairs, gain-stage pair and latch input pair are each drawn A B B A with dummies at both ends, and the preamplifier pair as a cross-quad of two-finger 10 um by 2 um units. Every load resistor is split into two parallel halves placed P N N P about the block's axis, and the filter's capacitors are centred on that axis with their resistors mirrored. The pad inputs enter from opposite sides between ground lines, so each pad carries about 5 fF of the detector's wiring and the two pads 0.5 fF between them. The latch's strobe line runs between SO_P and SO_N, where it couples 2.71 and 2.73 fF to them.
+The duty detector's limiter pairs, gain-stage pair and latch input pair are each drawn A B B A with dummies at both ends, and the preamplifier pair as a cross-quad of two-finger 10 um by 2 um units. Every load resistor is split into two parallel halves placed P N N P about the block's axis, and the filter's capacitors are centred on that axis with their resistors mirrored. The latch's strobe line runs between SO_P and SO_N, where it couples 2.71 and 2.73 fF to them.
+
+Each pad enters at its own side of the block through the kit's secondary protection, drawn as mirror images at the two entries: the 1 um by 2 um rppd from the pad, then on the inner node a dantenna beside a substrate tie and a dpantenna in a well with its own tie. The inner nodes IN_P and IN_N reach the first limiter's gates from opposite sides between ground lines. In Magic's extraction each pad carries 1.8 fF of the detector's wiring, IN_P 6.3 fF and IN_N 6.1 fF, with 0.5 fF between the two inner nodes and none to DCD_CLK. VBN and DCD_EN pass the two entries on Metal4 over a VDD plate, which leaves 0.012 fF between each pad and the line beside it. The extracted input capacitance of a pad at mid-swing and 1.25 GHz (``benches/dcc_detector.sp``, and a copy of its small-signal part with a probe on each pad) is 17.4 and 17.1 fF on PAD_P and PAD_N at tt and at most 17.6 and 17.4 fF over the corners, against 11.8 and 11.5 fF before the protection was drawn. The equaliser's switch sits on the axis between FIL_P and FIL_N, whose lines reach it as mirror images from the two filter columns. Its gate line EQ_B crosses both columns alike and couples 0.192 fF to FIL_P and 0.198 fF to FIL_N. The inverter that drives it sits beside FIL_N, where DCD_EQ couples 0.006 fF to FIL_N.
 
 The leaves configuration's rows, ``signoff run signoff/leaves.toml`` in the clean-clone CI run on commit 1e45b23 (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, nine of nine rows at every corner, the layout fault caught), extracted:
 
@@ -2005,7 +2007,50 @@ The leaves configuration's rows, ``signoff run signoff/leaves.toml`` in the clea
 
 The gate trim's row under mismatch gave a worst step of 0.195 LSB in 30 samples at tt (limit 0.5 LSB) in the same run.
 
-On the layout the detector's offset at tt is -1.32 mV without mismatch, and -1.82, -6.95 and -1.41 mV in the three mismatch samples (``signoff sim signoff/leaves.toml dcc_detector --corner tt --samples 3``, extracted, commit bcc6bc7), against -4.6, +0.5 and +2.3 mV on the schematic. The samples draw per device instance, and the extracted netlist's devices differ from the schematic's (merged fingers, split loads), so a sample is not the same draw on both. The offset without mismatch comes mostly from the filter. LIM_N carries the bottom plate of the 1 pF capacitor across the first pole, 33 fF of wiring against 24 fF on LIM_P, which leaves a null level near +0.95 mV. Splitting that capacitor into two anti-parallel halves would remove it but changes the schematic, so it was left as drawn. The duty loop averages the codes found on 8'h55 and on 8'hAA, which cancels a static offset.
+Before the protection and the equaliser were drawn, the detector's offset on the layout at tt was -1.32 mV without mismatch, and -1.82, -6.95 and -1.41 mV in the three mismatch samples (``signoff sim signoff/leaves.toml dcc_detector --corner tt --samples 3``, extracted, commit bcc6bc7), against -4.6, +0.5 and +2.3 mV on the schematic. The samples draw per device instance, and the extracted netlist's devices differ from the schematic's (merged fingers, split loads), so a sample is not the same draw on both. The mismatch samples have not been run on the present drawing.
+
+On the present drawing the detector bench gives the figures below without mismatch (``signoff sim signoff/leaves.toml dcc_detector --corner C``, one corner at a time, extracted, development runs), against the earlier drawing on the same bench (at ss_hot, ss_cold and ff_cold the same decks with the earlier netlist, run by hand). The settling at ss_hot, ss_cold and ff_cold is one ripple period (0.8 ns) longer, because the filter's last exit from the 0.25 mV band comes one period later. With a band of 0.3 or 0.4 mV the two drawings settle within 0.03 ns of each other at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector, extracted
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Ripple (mV pp), earlier drawing
+     - 0.253
+     - 0.176
+     - 0.175
+     - 0.368
+   * - Ripple (mV pp)
+     - 0.251
+     - 0.175
+     - 0.174
+     - 0.365
+   * - Settling (ns), earlier drawing
+     - 36.5
+     - 40.6
+     - 38.9
+     - 32.5
+   * - Settling (ns)
+     - 36.5
+     - 41.3
+     - 39.7
+     - 33.2
+   * - Offset without mismatch (mV), earlier drawing
+     - -1.32
+     - -1.51
+     - -1.29
+     - -1.20
+   * - Offset without mismatch (mV)
+     - -1.26
+     - -1.42
+     - -1.17
+     - -1.10
+
+The offset without mismatch comes mostly from the filter. LIM_N carries the bottom plate of the 1 pF capacitor across the first pole, 33 fF of wiring against 24 fF on LIM_P, which leaves a null level of +0.88 mV at tt. Splitting that capacitor into two anti-parallel halves would remove it but changes the schematic, so it was left as drawn. A further 0.1 mV of the earlier drawing's null level came from each pad's wave reaching VBN or DCD_EN where it crossed them, which the tails rectified, and the plates under those lines now keep it out. The duty loop averages the codes found on 8'h55 and on 8'hAA, which cancels a static offset.
 
 The output configuration's figures, ``signoff run signoff/output.toml`` (SIGNOFF PASS: zero DRC errors, LVS match and pex on all four cells, four of four rows at every corner, the layout fault caught), with the clock buffer's rows given in Clock buffer and clock input range:
 

@@ -303,3 +303,9 @@ Crossed runner taking a stop for an error
 
 Launch swing at ss_cold_bcs (open)
    The driver bench gave 706 mVppd of launch swing at ss_cold_bcs (ss, 1.14 V, -40 C, best-case passives) against the specification's 750 mVppd, in ``make crossed`` on commit fabebed and again on 513d103. The same deck at ss_cold with worst-case passives, run once through the runner's own set-up, gave 774 mVppd with the same tail current at code 0 (14.68 mA against 14.70 mA), so the tail's 8 % shortfall at 1.14 V and -40 C is common to both and the difference lies in the rppd loads. With best-case resistors the on-chip loads take 7.72 mA of the tail against 7.03 mA and leave less for the line. Holding 750 mVppd there needs about 6 % more swing. The driver is not changed yet.
+
+Pad wave rectified through the detector's bias lines
+   The first drawing of the detector with its secondary protection and equaliser gave -1.38 mV of offset without mismatch at tt and -1.60 mV at ss_hot, against -1.32 and -1.51 mV for the earlier drawing (``signoff sim signoff/leaves.toml dcc_detector``, extracted), with the balanced wave's filter level at +1.01 mV against +0.95 mV. PAD_P crossed the VBN column and PAD_N the DCD_EN column on Metal2 under Metal3 (0.074 fF each), and each inner node ended 0.7 um from the same column (0.036 and 0.031 fF), so each line carried one pad's wave, which the tails rectified into the filter level. With those couplings moved to ground in copies of the two netlists, both drawings gave +0.84 mV. The earlier drawing had 0.070 and 0.065 fF at the same crossings. VBN and DCD_EN now pass the pad entries on Metal4 over a VDD plate on Metal3, and the protection sits 1 um further in, which leaves 0.012 fF from each pad and -1.26 mV of offset at tt (+0.88 mV of filter level).
+
+Detector protection and equaliser outside the layout rules
+   The first drawing of the detector's protection and equaliser gave four NBL.a errors and one V1.a error with eight off-grid Via1 cuts (``signoff run signoff/leaves.toml --only drc,lvs,pex``). The kit's deck generates a buried layer 1 um inside any well wider than 3 um, and the 1 um square tie in the protection's well added its own buried layer beside it, leaving a notch under 1 um. The filter lines ended 0.125 um from the switch's axis, which centred the cut off the 5 nm grid. The tie now spans the dpantenna, and the lines end 0.12 um from the axis.

@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
 
-from kit import Block, ly, mos, taps, um, unit_width, UNIT_GAP  # noqa: E402
+from kit import Block, ly, mos, ptap, taps, um, unit_width, UNIT_GAP  # noqa: E402
 
 NWELL = (31, 0)
 PSD = (14, 0)
@@ -14,6 +14,13 @@ TAP = EDGE - 0.4        # where ground lines land on the side taps
 VBN_X, ENABLE_X, SUPPLY_X = -18.3, 18.3, -19.3
 LIMITER_X = 14.4        # LIM_P at -x, LIM_N at +x
 PRE_X, AMP_X, FIRST_X, FILTER_X = 8.66, 4.83, 1.5, 11.0
+
+# secondary protection on the left pad, left edges of its parts, mirrored on the right
+GUARD = {"resistor": -16.4, "antenna": -14.7, "tap": -13.76, "well": -12.46, "diode": -12.15, "well_end": -6.86}
+GUARD_COLUMN = -6.4     # inner node up to the limiter's gate line
+ANTENNA = (0.64, 3.1)   # dantenna w, l
+DIODE = (4.98, 0.64)    # dpantenna w, l
+INVERTER_X = 14.0       # equaliser inverter, right of FIL_N
 
 # load halves on the right of the axis, N piece and P piece left edges, mirrored on the left,
 # and how far each head is drawn down so that no two jumpers meet
@@ -36,6 +43,14 @@ def mirrored(device):
 
 def column(block, net, x, y1, y2, width=0.5):
     block.box("Metal3", x - width / 2, y1, x + width / 2, y2, net)
+
+
+def bridged(block, net, x, y1, y2, gap):
+    """A column that leaves Metal3 for Metal4 across gap, where a supply plate lies under it."""
+    low, high = gap
+    column(block, net, x, y1, low - 0.21)
+    column(block, net, x, high + 0.21, y2)
+    block.box("Metal4", x - 0.25, low - 0.81, x + 0.25, high + 0.81, net)
 
 
 def device_row(block, y, units, levels, buses, reach=None):
@@ -156,27 +171,135 @@ def small_band(block, y, devices, extra, lower, upper):
     return {f"{net}@{side}": line for (side, net), line in lines.items()}, top + len(upper) * 0.8 - 0.4, active
 
 
+def mirror(side, x1, x2):
+    """x1..x2 given on the left, on the side asked for."""
+    return (x1, x2) if side < 0 else (-x2, -x1)
+
+
+def guard(block, side, y, pad, inner):
+    """The kit's secondary protection at one pad's entry: the rppd from the pad, then a dantenna,
+    a substrate tie and a dpantenna in its own well on the inner node, which leaves on a Metal2 bar
+    at the top. Returns the bar's bottom, the rppd's y and the span of the supply plate."""
+    body = y + 1.34
+    bar = body + 2.13
+
+    # The bias and enable columns pass the pad and the inner node on Metal4 over a supply plate,
+    # because the pad's wave coupled through them into the tails gave 0.1 mV of offset at the filter.
+    left, right = mirror(side, SUPPLY_X - 0.25, VBN_X + 0.9)
+    block.box("Metal3", left, y - 1.0, right, bar + 1.6, "VDD")
+
+    # The well's tie, on the supply line at y, spans the diode, since a shorter one left the well's
+    # buried layer a notch under 1 um (NBL.a).
+    left, right = mirror(side, GUARD["diode"], GUARD["diode"] + DIODE[0])
+    block.pcell("ntap1", {"w": f"{DIODE[0]}u", "l": "1u"}, left, y - 0.3)
+    block.box("Metal1", left + 0.08, y - 0.22, right - 0.08, y + 0.62, "VDD")
+
+    # pad into the rppd, its far head the inner node
+    left, _ = mirror(side, GUARD["resistor"], GUARD["resistor"] + 1.0)
+    resistor(block, left, body, 1.0, 2.0, pad, inner)
+    left, right = mirror(side, -EDGE, GUARD["resistor"] + 0.98)
+    block.box("Metal2", left, body - 0.73, right, body - 0.13, pad)
+    left, right = mirror(side, GUARD["resistor"] + 0.02, GUARD_COLUMN + 0.4)
+    block.box("Metal2", left, bar, right, bar + 0.6, inner)
+
+    # diode to the substrate and its tie, the tie's Metal1 left open at the top for the ground line
+    left, right = mirror(side, GUARD["antenna"], GUARD["antenna"] + ANTENNA[0])
+    block.pcell("dantenna", {"w": f"{ANTENNA[0]}u", "l": f"{ANTENNA[1]}u"}, left, bar + 0.6 - ANTENNA[1])
+    block.box("Metal1", left, bar + 0.6 - ANTENNA[1], right, bar + 0.6, inner)
+    left, _ = mirror(side, GUARD["tap"], GUARD["tap"] + 0.8)
+    ptap(block, left, bar + 0.6 - ANTENNA[1], 0.8, ANTENNA[1])
+
+    # diode to the supply, in one well with its tie
+    left, right = mirror(side, GUARD["diode"], GUARD["diode"] + DIODE[0])
+    block.pcell("dpantenna", {"w": f"{DIODE[0]}u", "l": f"{DIODE[1]}u"}, left, bar)
+    block.box("Metal1", left, bar, right, bar + DIODE[1], inner)
+    left, right = mirror(side, GUARD["well"], GUARD["well_end"])
+    block.cell.shapes(ly.layer(*NWELL)).insert(db.Box(um(left), um(y - 0.54), um(right), um(bar + DIODE[1] + 0.31)))
+    return bar, body, (y - 1.0, bar + 1.6)
+
+
+def equaliser(block, y):
+    """The switch across FIL_P and FIL_N on the axis, its gate line crossing both columns alike,
+    and the inverter that drives it beside FIL_N. Returns the band's top."""
+    block.box("Metal2", -TAP - 0.4, y, TAP + 0.4, y + 0.4, "VSS")
+    block.box("Metal2", SUPPLY_X - 0.4, y + 0.8, -SUPPLY_X + 0.4, y + 1.2, "VDD")
+    gate_line = y + 1.6
+    active = y + 2.6
+    fil_line = active + 4.6
+    control = active + 2.9
+
+    # switch, gate strap below, drain and source up to the filter lines
+    strap = mos(block, -0.405, active, 4.0, 1, 0.13, "EQ_B", ["FIL_P", "FIL_N"], below=True, device="pmos")
+    block.box("GatPoly", -0.15, active - 0.50, 0.15, active - 0.18)
+    block.box("Metal1", -0.15, gate_line, 0.15, strap.top / 1000, "EQ_B")
+    for side, net in ((-1, "FIL_P"), (1, "FIL_N")):
+        left, right = mirror(side, -0.405, -0.105)
+        block.box("Metal1", left, active + 3.7, right, fil_line + 0.4, net)
+        left, right = mirror(side, -0.5, -0.105)
+        block.box("Metal1", left, fil_line, right, fil_line + 0.4, net)
+        left, right = mirror(side, -FILTER_X - 0.25, -0.12)
+        block.box("Metal2", left, fil_line, right, fil_line + 0.4, net)
+    block.pcell("ntap1", {"w": "1u", "l": "1u"}, -0.5, y + 0.4)
+    block.box("Metal1", -0.42, y + 0.48, 0.42, y + 1.32, "VDD")
+    block.cell.shapes(ly.layer(*NWELL)).insert(db.Box(um(-0.8), um(y + 0.16), um(0.8), um(active + 4.31)))
+
+    # The gate line runs on past FIL_P as far as it does past FIL_N, so that its edges couple
+    # to both filter nodes alike.
+    block.box("Metal2", -FILTER_X - 2.0, gate_line, INVERTER_X + 1.9, gate_line + 0.4, "EQ_B")
+
+    # inverter, pmos in a well of its own, gates up to DCD_EQ
+    stripes = [("pmos", INVERTER_X, 2.0, ["VDD", "EQ_B"]), ("nmos", INVERTER_X + 1.6, 1.0, ["EQ_B", "VSS"])]
+    lines = {"VSS": y, "VDD": y + 0.8, "EQ_B": gate_line}
+    for device, x, width, nets in stripes:
+        strap = mos(block, x, active, width, 1, 0.13, "DCD_EQ", nets, device=device)
+        centre = (strap.left + strap.right) / 2000
+        block.box("GatPoly", centre - 0.15, active + width + 0.18, centre + 0.15, active + width + 0.50)
+        block.box("Metal1", centre - 0.15, strap.bottom / 1000, centre + 0.15, control + 0.4, "DCD_EQ")
+        for index, net in enumerate(nets):
+            stripe = x + 0.15 + index * 0.51
+            block.box("Metal1", stripe - 0.15, lines[net], stripe + 0.15, active + 0.3, net)
+    block.box("Metal2", INVERTER_X + 0.25, control, EDGE, control + 0.4, "DCD_EQ")
+    block.pcell("ntap1", {"w": "1u", "l": "1u"}, INVERTER_X - 1.2, y + 0.4)
+    block.box("Metal1", INVERTER_X - 1.12, y + 0.48, INVERTER_X - 0.28, y + 1.32, "VDD")
+    block.cell.shapes(ly.layer(*NWELL)).insert(db.Box(um(INVERTER_X - 1.5), um(y + 0.16), um(INVERTER_X + 1.12),
+                                                       um(active + 2.31)))
+
+    block.box("Metal2", -TAP - 0.4, fil_line + 0.8, TAP + 0.4, fil_line + 1.2, "VSS")
+    return fil_line + 1.2, control
+
+
 def duty_detector():
     block = Block("duty_detector")
 
     # first limiter, its tail and enable
     y = 0.0
     _, top = bias_row(block, y, 2, 2, "LIM1TAIL", "LIM1SRC", {"LIM1SRC": [0.0]})
-    column(block, "LIM1SRC", 0.0, y + 3.2, top + 1.3)
+    source_y = y + 3.2
 
-    y = top + 0.8
-    first = {"A": unit("PAD_P", ["LIM1SRC", "LIM1_N"], 2.0, 0.13),
-             "B": unit("PAD_N", ["LIM1SRC", "LIM1_P"], 2.0, 0.13)}
+    # secondary protection where each pad enters, mirrored, its wells on one supply line
+    guard_y = top + 0.8
+    block.box("Metal2", SUPPLY_X - 0.4, guard_y, -SUPPLY_X + 0.4, guard_y + 0.4, "VDD")
+    for side, pad, inner in ((-1, "PAD_P", "IN_P"), (1, "PAD_N", "IN_N")):
+        guard_bar, guard_body, plate = guard(block, side, guard_y, pad, inner)
+
+    y = max(top + 0.8, guard_body + 0.1)
+    column(block, "LIM1SRC", 0.0, source_y, y + 0.5)
+    first = {"A": unit("IN_P", ["LIM1SRC", "LIM1_N"], 2.0, 0.13),
+             "B": unit("IN_N", ["LIM1SRC", "LIM1_P"], 2.0, 0.13)}
     levels = {"LIM1SRC": (0.1, 0.5), "LIM1_N": (0.8, 1.2), "LIM1_P": (1.5, 1.9)}
 
-    # The pad inputs enter from opposite sides, mirrored between two ground lines, so that both pads
+    # The inputs enter from opposite sides, mirrored between two ground lines, so that both pads
     # see the same wiring and little of each other.
-    reach = {"LIM1SRC": [0.0], "LIM1_P": [-FIRST_X], "LIM1_N": [FIRST_X], "PAD_P": [-EDGE + 0.4],
-             "PAD_N": [EDGE - 0.4]}
-    pad_lines, top = pair_row(block, y, "ABBA", first, levels, ["VSS", "PAD_P", "PAD_N"], reach)
+    reach = {"LIM1SRC": [0.0], "LIM1_P": [-FIRST_X], "LIM1_N": [FIRST_X], "IN_P": [GUARD_COLUMN],
+             "IN_N": [-GUARD_COLUMN]}
+    input_lines, top = pair_row(block, y, "ABBA", first, levels, ["VSS", "IN_P", "IN_N"], reach)
     block.box("Metal2", -TAP - 0.4, top + 0.4, TAP + 0.4, top + 0.8, "VSS")
     top += 0.8
     first_y = y
+    for side, inner in ((-1, "IN_P"), (1, "IN_N")):
+        column(block, inner, side * -GUARD_COLUMN, guard_bar, input_lines[inner] + 0.4)
+        left, right = mirror(side, GUARD["tap"] + 0.15, GUARD["tap"] + 0.65)
+        block.box("Metal1", left, guard_bar - 1.0, right, input_lines["VSS"] + 0.4, "VSS")
 
     # second limiter
     y = top + 0.8
@@ -214,7 +337,7 @@ def duty_detector():
             block.box("Metal4", -centre - pad if sign > 0 else -reach, low,
                       reach if sign > 0 else centre + pad, low + 0.5, net)
             jumper[net] = low
-    block.box("Metal2", SUPPLY_X - 0.4, band_top - 0.3, 18.0, band_top + 0.6, "VDD")
+    block.box("Metal2", SUPPLY_X - 0.4, band_top - 0.3, -SUPPLY_X + 0.4, band_top + 0.6, "VDD")
 
     # limiter outputs up to their loads
     for side, suffix in ((-1, "_P"), (1, "_N")):
@@ -254,8 +377,12 @@ def duty_detector():
             block.box("Metal5", 4.0, node[1], node[2], node[3], "MID_N")
     filter_top = max(mid_bottom + 15.8 + 0.6, gate_y + 5.6 + 0.73)
 
+    # equaliser between the filter and the preamplifier
+    equaliser_y = filter_top + 1.5
+    equaliser_top, equaliser_control = equaliser(block, equaliser_y)
+
     # preamplifier, cross-quad, on its own tail
-    y = filter_top + 1.5
+    y = equaliser_top + 0.8
     _, top = bias_row(block, y, 1, 1, "PRETAIL", "PRESRC", {"PRESRC": [0.0]})
     source_y = y + 3.2
     pre = {"A": unit("FIL_P", ["PRESRC", "PRE_N", "PRESRC"], 10.0, 2.0),
@@ -350,14 +477,18 @@ def duty_detector():
     block.box("Metal1", -15.42, band_lines["VDD@lower"], -14.58, active + 1.82, "VDD")
 
     # bias, enable and supply trunks
-    column(block, "VBN", VBN_X, -0.5, trunk_top)
-    column(block, "DCD_EN", ENABLE_X, -0.5, trunk_top)
+    bridged(block, "VBN", VBN_X, -0.5, trunk_top, plate)
+    bridged(block, "DCD_EN", ENABLE_X, -0.5, trunk_top, plate)
+    # The supply comes down to the protection on the right edge only, to keep supply noise off VBN,
+    # which every tail follows.
     column(block, "VDD", SUPPLY_X, band_top - 0.3, band_lines["VDD@lower"] + 0.4)
+    column(block, "VDD", -SUPPLY_X, guard_y, equaliser_y + 1.2)
     taps(block, EDGE, -1.5, band_top_y + 0.5)
 
     # ports
-    block.label("Metal2", "PAD_P", -EDGE + 0.3, pad_lines["PAD_P"] + 0.2)
-    block.label("Metal2", "PAD_N", EDGE - 0.3, pad_lines["PAD_N"] + 0.2)
+    block.label("Metal2", "PAD_P", -EDGE + 0.3, guard_body - 0.43)
+    block.label("Metal2", "PAD_N", EDGE - 0.3, guard_body - 0.43)
+    block.label("Metal2", "DCD_EQ", EDGE - 0.3, equaliser_control + 0.2)
     block.label("Metal3", "VBN", VBN_X, -0.3)
     block.label("Metal3", "DCD_EN", ENABLE_X, -0.3)
     block.label("Metal3", "DCD_CLK", ENABLE_X, band_lines["DCD_CLK@upper"] + 0.2)
