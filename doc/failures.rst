@@ -315,3 +315,9 @@ CPU seconds printed without blanks
 
 Duty decisions at a short wait differing from settled ones
    With the equaliser on for 5 cycles of CK312 (16 ns) from each TRIM step and DCD_CLK raised 12 cycles (38.4 ns) after it, 5 of the 192 decisions of the dcc bench's twelve mismatch samples at tt differed from the decision taken 24 cycles after the same step on the same code (the bench's check mode, ``check_wait`` 24, schematic). Three were bit-3 trials of a search after an eight-code step across the null, which still read 14 to 16 mV at the second stage's output toward the old code, about 4 % of the step. The pads follow a code more slowly than the coupling network's 25 to 37 MHz corner suggests: after an eight-code step their even share still holds 12 % of it at 20 ns and 1 % at 40 ns at ss_hot, and 8 % and 0.4 % at tt, because VBCK_P - VBCK_N from the gate trim DAC keeps 13 % of the step at 8 ns and 5 % at 16 ns (development deck of the dcc bench's circuit, schematic). The filter's slowest mode, the limiter loads charging every filter capacitor (about 13 ns), then holds what the pads had before the equaliser opened, and the preamplifier gates alone are cleared. With the equaliser on for 7 cycles (22.4 ns), one decision of three samples still differed at 12 cycles. With the equaliser at 5 cycles and the strobe at 20, one decision of four samples differed, its settled level within 0.5 mV of its trip point at the second stage's output, about 0.03 mV at the filter. The wait is now 16 cycles and the equaliser 7, where all 192 decisions of the twelve samples equal those taken 28 cycles after the step. A trial is 22 cycles and the dcc run 1161 ns, against 963 ns with the earlier schedule of waits.
+
+Pad wave rectified through the detector's bias lines
+   The first drawing of the detector with its secondary protection and equaliser gave -1.38 mV of offset without mismatch at tt and -1.60 mV at ss_hot, against -1.32 and -1.51 mV for the earlier drawing (``signoff sim signoff/leaves.toml dcc_detector``, extracted), with the balanced wave's filter level at +1.01 mV against +0.95 mV. PAD_P crossed the VBN column and PAD_N the DCD_EN column on Metal2 under Metal3 (0.074 fF each), and each inner node ended 0.7 um from the same column (0.036 and 0.031 fF), so each line carried one pad's wave, which the tails rectified into the filter level. With those couplings moved to ground in copies of the two netlists, both drawings gave +0.84 mV. The earlier drawing had 0.070 and 0.065 fF at the same crossings. VBN and DCD_EN now pass the pad entries on Metal4 over a VDD plate on Metal3, and the protection sits 1 um further in, which leaves 0.012 fF from each pad and -1.26 mV of offset at tt (+0.88 mV of filter level).
+
+Detector protection and equaliser outside the layout rules
+   The first drawing of the detector's protection and equaliser gave four NBL.a errors and one V1.a error with eight off-grid Via1 cuts (``signoff run signoff/leaves.toml --only drc,lvs,pex``). The kit's deck generates a buried layer 1 um inside any well wider than 3 um, and the 1 um square tie in the protection's well added its own buried layer beside it, leaving a notch under 1 um. The filter lines ended 0.125 um from the switch's axis, which centred the cut off the 5 nm grid. The tie now spans the dpantenna, and the lines end 0.12 um from the axis.
