@@ -283,3 +283,43 @@ The signed-off lane was read netlist by netlist, trained around the link model i
      - minor
      - The CI wall time is recorded with the benches that take it. The lane's CPU time a UI stays the lever.
      - CI wall time in the README.
+
+Review of the drawn blocks
+--------------------------
+
+The lane with eleven of its thirteen leaves drawn was run from a clean clone on a machine that other runs also loaded, ``make crossed`` was run, and the four blocks drawn last and the code beneath the benches were read. The findings below are those of that review which concern the CI budget, the duty detector and the code's layering. Its other findings (the handoff rank, the acceptance bound, the measured channel files, the drawn blocks' bias devices and the model's even and odd responses) are not acted on yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - CI took 4980 s on an idle machine and 5690 s on a shared one against the specification's aim of 30 minutes. On a machine loaded about 1.4 times over, eleven of the twelve dcc samples and all four lane14 runs passed signoff's 30-minute bench time-out and gave no value. A dcc sample cost about 22 CPU minutes, because each of its sixteen decisions waited 48 to 72 ns for the detector's filter to follow a code step.
+     - serious
+     - The detector's filter is equalised from each TRIM step, and the duty loop has a wait of its own (finding N3), so a trial takes 70.4 ns: a dcc sample took 474 to 508 CPU s on the schematic at tt in a development run of nine of the row's twelve samples. The block decks that characterise the model settle without a step limit until two periods before their measuring window, and the lane runs are sized for 136 compared bits (206, 181 and 224 UI for lane14, lane4 and lane20) with the latency the bench needs. Each bench prints where its CPU time goes.
+     - The CI wall time and each bench's CPU minutes and wall time in the README, from the clean-clone CI run, with the figure left open in ``signoff/pending`` while it misses the aim. The dcc bench prints its CPU seconds (``cpu_s``). ``tests/test_benchtime.py`` for the tabulation of the run folders.
+   * - W2
+     - ``make crossed`` failed the 4 dB multiplexer-and-driver bench at all six crossed corners in under 15 s with "unknown model type psp103va", because ngspice reads its start-up file, which loads the kit's PSP models, only from its working folder, and muxdrv4 runs each swing in a subfolder. The other 48 runs passed.
+     - minor
+     - The runner names the run folder in ``SPICE_USERINIT_DIR``, as signoff does, and a run whose start-up file does not load the PSP models fails before it starts. The post step, replica servo and tail DAC benches are in the target, with their limits read from the signoff configurations.
+     - ``make crossed``, whose table in the datasheet (Crossed corners) comes from its last whole run.
+   * - K1
+     - The link model sat in an import circle hidden by imports inside functions: ``LinkModel.from_corner`` imported the block simulations, which took the training's rule from the RTL runner, which imported the link model, and the bench helpers imported the runner.
+     - minor
+     - ``lowstack/model/`` holds the channel, Touchstone reader, PRBS, waveform, eye, checker, duty-loop rule and link model and imports nothing above it. ``lowstack/blocks/`` holds the block simulations, ``from_corner`` among them, with the corners and the net checks. The RTL's training runner stands beside the block simulations, and neither imports the other. The bench drivers stand on top.
+     - ``tests/test_layers.py``: every module imports only its own layer or below and only at the top, no circle, planted higher imports and function imports named with their lines, and the link model evaluating an eye with ngspice and Icarus off the PATH.
+   * - B4
+     - The detector's first limiter gates, thin oxide, connected to PAD_P and PAD_N behind only the pads' primary diodes, where the kit's own input pad cell puts a secondary protection network ahead of its gates.
+     - serious
+     - Each detector input passes a 2 um by 1 um rppd resistor with a dantenna and a dpantenna diode behind it, as in the kit's input pad cell, mirrored on both inputs: 5.5 ps at 1.25 GHz and 2.7 fF more a pad on the schematic at tt. The detector is drawn again with the network.
+     - LVS of the drawn detector in ``signoff/leaves.toml``, and the detector's ripple, settling and offset rows, now also at the lane's own pad common mode of 0.94, 1.0 and 1.05 V.
+   * - N3
+     - An equaliser timed from the strobe refills with the old code, because the logic holds DCD_CLK high on the old code and moves TRIM one cycle after it falls. The gate-bias network leaves a residue of a sixteen-code step above one code for 12 to 18 ns whatever the detector does.
+     - serious
+     - DCD_EQ rises with each trial's TRIM step and shorts the preamplifier gates for EQUALISE cycles (reset 7, 22.4 ns), and DCD_CLK rises WAIT + 2 cycles after the step (reset 14, 51.2 ns), from the register DUTY. Only the last filter node is switched, because a switch across the limiter loads froze up to 0.78 mV of the pattern's ripple. The dcc bench follows the RTL's schedule at the reset values.
+     - Logic bench cases ``duty_register_reset_and_write``, ``duty_equaliser_follows_trim_at_reset_values`` and ``duty_equaliser_follows_written_fields``. The dcc bench's check mode (``check_wait``), in which all 192 decisions of the twelve samples at tt equal those taken 28 cycles after the step (schematic, development runs). ``tests/test_dcc_replay.py`` for the search's rule in the bench and the RTL.

@@ -107,10 +107,17 @@ BENCHES = [
 ]
 
 
-def localise(text):
-    """Point a development deck's relative includes at the project and the kit, and give it the corner header."""
+def localise(text, home=ROOT / "benches"):
+    """Point a development deck's relative includes at the project and the kit, and give it the corner header.
+
+    home is the deck's own folder: a file beside the deck that it includes by its bare name (a control
+    file such as cpu_seconds.ctl) is named by its full path, since the deck runs in a folder of its own.
+    """
     stdcell = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = re.sub(r"^(\.include\s+)\.\./", lambda match: f"{match.group(1)}{ROOT}/", text, flags=re.M | re.I)
+    beside = lambda match: (f"{match.group(1)}{Path(home) / match.group(2)}" if (Path(home) / match.group(2)).is_file()
+                            else match.group(0))
+    text = re.sub(r"^(\.include\s+)([^\s/\\\"']+)\s*$", beside, text, flags=re.M | re.I)
     text = re.sub(r"^\.include\s+sg13g2_stdcell\.spice\s*$", f".include {stdcell}", text, flags=re.M)
     if not re.search(r"^\.include\s+header\.spice", text, flags=re.M):
         title, _, rest = text.partition("\n")
@@ -213,7 +220,7 @@ def run(bench, corner, folder):
         return result.stdout + result.stderr, "ok" if result.returncode == 0 else "bench failed"
 
     deck = folder / Path(bench.deck).name
-    deck.write_text(localise((ROOT / bench.deck).read_text()))
+    deck.write_text(localise((ROOT / bench.deck).read_text(), (ROOT / bench.deck).parent))
     lacking = missing_includes(deck.read_text(), folder)
     if lacking:
         return "missing: " + " ".join(lacking), "missing include"

@@ -29,6 +29,20 @@ def test_localise_adds_the_header_and_absolute_includes(monkeypatch):
     assert kept.count("header.spice") == 1
 
 
+def test_localise_names_a_file_beside_the_deck_by_its_path_and_leaves_the_rest(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    (tmp_path / "cpu_seconds.ctl").write_text("")
+    text = crossed.localise("title\n.include cpu_seconds.ctl\n.include absent.ctl\n.include header.spice\n", tmp_path)
+    assert f".include {tmp_path / 'cpu_seconds.ctl'}\n" in text
+    assert ".include absent.ctl\n" in text and ".include header.spice\n" in text
+    assert text.count("header.spice") == 1
+    # the detector deck as the runner writes it, with its own folder, leaves no include missing
+    deck = (crossed.ROOT / "benches" / "dcc_detector.sp").read_text()
+    (tmp_path / "header.spice").write_text("")
+    local = crossed.localise(deck, crossed.ROOT / "benches")
+    assert "cpu_seconds.ctl" in deck and crossed.missing_includes(local, tmp_path) == []
+
+
 def test_corner_table_reads_the_locked_corners_and_knows_the_crossed_ones():
     assert list(corners.CORNERS) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
     assert corners.CORNERS["ss_cold"]["res"] == "wcs" and corners.CORNERS["tt"]["res"] == "typ"
