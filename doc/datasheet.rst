@@ -2348,7 +2348,7 @@ Where a signoff row exists on a bench's figure, the runner reads its bounds from
      - step error at most 0.5 LSB over the 32 codes
      - ``tail_dac_dnl``
 
-The table below is one run of ``make crossed CROSSED_WORKERS=2`` on commit 513d103, 72 runs in 90.7 CPU minutes (45 minutes with two workers). Every block is simulated from its schematic in ``cells/``, except that the servo bench includes the extracted multiplexer core and coupling network from ``make extract``, as it does under signoff. These are therefore schematic figures, while signoff simulates the drawn blocks from their extracted netlists. The clock buffer and multiplexer bench sweeps the trim code, and its figures are those at code 16.
+The table below is one run of ``make crossed CROSSED_WORKERS=3`` on commit 44e8bf8, with the detector's secondary protection and equaliser, 72 runs in 84.9 CPU minutes (27 minutes with three workers). In that run the duty detector bench failed at all six corners with a missing include, because the runner did not yet name a control file beside the deck by its path (design failures note), and its six runs are those of ``python3 -m lowstack.crossed --workers 6 --block "duty detector" --keep`` on commit 1002cfc, which changes only the runner, after the fix. Every block is simulated from its schematic in ``cells/``, except that the servo bench includes the extracted multiplexer core and coupling network from ``make extract``, as it does under signoff. These are therefore schematic figures, while signoff simulates the drawn blocks from their extracted netlists. The clock buffer and multiplexer bench sweeps the trim code, and its figures are those at code 16.
 
 .. list-table::
    :header-rows: 1
@@ -2595,9 +2595,9 @@ The table below is one run of ``make crossed CROSSED_WORKERS=2`` on commit 513d1
      - 104
    * - Trim range below code 16 (% of duty)
      - ``lowstack/dutytrim.py``
-     - 5.03
+     - 5.04
      - 6.33
-     - 6.34
+     - 6.35
      - 5.86
      - 5.87
      - 6.17
@@ -2611,9 +2611,9 @@ The table below is one run of ``make crossed CROSSED_WORKERS=2`` on commit 513d1
      - 5.76
    * - Detector ripple (mV pp)
      - ``benches/dcc_detector.sp``
-     - 0.37
+     - 0.36
      - 0.18
-     - 0.26
+     - 0.25
      - 0.26
      - 0.26
      - 0.25
@@ -2674,9 +2674,9 @@ The table below is one run of ``make crossed CROSSED_WORKERS=2`` on commit 513d1
      - 0.115
      - 0.123
 
-Of the 72 runs, 71 hold every limit. The one miss is the driver's launch swing at ss_cold_bcs, 706 mVppd against the specification's 750 mVppd (``tx_launch_swing``), with its de-emphasis rows met. The same deck at ss_cold, where the passives are worst-case, gives 774 mVppd with the same tail current (14.68 mA at code 0 against 14.70 mA), so the miss comes from the best-case rppd loads, which take more of the tail and leave less for the line. The driver is unchanged, and the case is open in the design failures note. Every other block passes at every crossed corner, the post step, replica servo and tail DAC benches included. The handoffs keep at least 187 ps of setup (ss_cold_bcs) and 175 ps of hold (ff_cold_wcs), the gate trim at least 4.70 % of duty above code 16 (ss_cold_bcs), and muxdrv4 at least 445 mV of eye at full swing and 247 mV at half swing (ss_cold_bcs) with no bit error. A POST or SWING step moves VBN by at most 0.23 mV (ff_cold_wcs), the servo holds the multiplexer at 3.32 to 3.94 mA and settles within 8.0 ns, and the tail DAC's worst step error is 0.141 LSB. The detector rows are those of the present three-pole detector with its second gain stage. The clock buffer and multiplexer bench has no limit of its own, and at code 16 it gives 3.29 to 3.84 mA in the multiplexer and 6.37 to 7.16 mA in the clock buffer, within the plan's 4 mA and 8 mA.
+Of the 72 runs, 71 hold every limit, as in the earlier whole run on commit 513d103, before the detector's protection and equaliser, whose figures agree with these within 0.5 % apart from the detector's offset and off current. The one miss is the driver's launch swing at ss_cold_bcs, 706 mVppd against the specification's 750 mVppd (``tx_launch_swing``), with its de-emphasis rows met. The same deck at ss_cold, where the passives are worst-case, gives 774 mVppd with the same tail current (14.68 mA at code 0 against 14.70 mA), so the miss comes from the best-case rppd loads, which take more of the tail and leave less for the line. The driver is unchanged, and the case is open in the design failures note. Every other block passes at every crossed corner, the post step, replica servo and tail DAC benches included. The handoffs keep at least 187 ps of setup (ss_cold_bcs) and 175 ps of hold (ff_cold_wcs), the gate trim at least 4.70 % of duty above code 16 (ss_cold_bcs), and muxdrv4 at least 445 mV of eye at full swing and 247 mV at half swing (ss_cold_bcs) with no bit error. A POST or SWING step moves VBN by at most 0.23 mV (ff_cold_wcs), the servo holds the multiplexer at 3.32 to 3.94 mA and settles within 8.0 ns, and the tail DAC's worst step error is 0.141 LSB. The detector rows are those of the present three-pole detector with its second gain stage, its secondary protection and its equaliser, held off. The clock buffer and multiplexer bench has no limit of its own, and at code 16 it gives 3.29 to 3.84 mA in the multiplexer and 6.37 to 7.16 mA in the clock buffer, within the plan's 4 mA and 8 mA.
 
-The runs took the CPU minutes below over the six corners. The clock buffer and multiplexer bench, which sweeps eleven trim codes, is the largest part. The divider bench takes about five times as long at ss_cold_bcs as elsewhere, where its operating point converges only by source stepping after both gmin methods fail. An earlier whole run on commit fabebed, with the same figures and more of the machine busy, took 144.8 CPU minutes.
+The runs took the CPU minutes below over the six corners. The clock buffer and multiplexer bench, which sweeps eleven trim codes, is the largest part. The divider bench takes about five times as long at ss_cold_bcs as elsewhere, where its operating point converges only by source stepping after both gmin methods fail. The run on commit 513d103 took 90.7 CPU minutes with two workers, and one on commit fabebed, with the same figures and more of the machine busy, 144.8 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -2684,26 +2684,26 @@ The runs took the CPU minutes below over the six corners. The clock buffer and m
    * - Block
      - CPU minutes
    * - divider
-     - 9.4
+     - 8.2
    * - retimer latch
-     - 0.4
+     - 0.3
    * - latch tree
-     - 13.4
+     - 12.5
    * - clock buffer and multiplexer
-     - 35.6
+     - 33.7
    * - multiplexer data
-     - 3.0
+     - 2.8
    * - driver
-     - 8.6
+     - 7.7
    * - multiplexer and driver, 4 dB
-     - 4.0
+     - 3.9
    * - gate trim
      - 3.5
    * - duty detector
-     - 7.8
+     - 7.5
    * - post step
-     - 3.6
+     - 3.5
    * - replica servo
-     - 0.7
+     - 0.6
    * - tail DAC
-     - 0.8
+     - 0.7

@@ -321,3 +321,6 @@ Pad wave rectified through the detector's bias lines
 
 Detector protection and equaliser outside the layout rules
    The first drawing of the detector's protection and equaliser gave four NBL.a errors and one V1.a error with eight off-grid Via1 cuts (``signoff run signoff/leaves.toml --only drc,lvs,pex``). The kit's deck generates a buried layer 1 um inside any well wider than 3 um, and the 1 um square tie in the protection's well added its own buried layer beside it, leaving a notch under 1 um. The filter lines ended 0.125 um from the switch's axis, which centred the cut off the 5 nm grid. The tie now spans the dpantenna, and the lines end 0.12 um from the axis.
+
+Crossed runner without the detector deck's control file
+   The first whole ``make crossed`` after the detector decks began to print their CPU seconds from a shared control file (commit 44e8bf8) failed the duty detector bench at all six crossed corners with a missing include, while its other 66 runs held as before. The runner pointed a deck's ``../`` includes at the project but left ``.include cpu_seconds.ctl``, a file beside the deck, to be found in the run folder. It now names a file beside the deck by its full path, and the detector bench was run again at the six corners.

@@ -88,7 +88,7 @@ Each command does its own set-up (Python packages from `requirements.txt`) on a 
 | `make lane` | Builds the link model at tt, trains the RTL on it in Icarus, runs the transistor lane with PRBS7 through the 14 dB channel at the codes found, prints errors, bits compared, eye width and height and the model's agreement, and writes the far-end eye to `build/lane/eye_lane14_tt.png`. It reports each block simulation, the training and the transient's progress while it runs (about 10 minutes on one core), and fails only on a simulation error or a bit error. |
 | `make lane CHANNEL=tests/cases/channel14db.s4p PORTS=1,3,2,4` | Runs the lane as `make lane` does on a channel read from a Touchstone file. A `.s4p` needs PORTS, the file's port numbers of in+, in-, out+ and out-, and a `.s2p` is a differential pair already reduced to two ports (in, out). The file is checked before any simulation and refused with the name of the failed check (readable, ports, port order, span, passivity, causality, fit). It is then fitted as the project's own channels are, the RTL is trained in long mode on the link model with that channel, and the transistor lane runs at tt (bench lane_channel). Errors, bits compared and the far-end eye are printed, and the eye is written to `build/lane/eye_lane_channel_tt.png`. `python3 -m lowstack.model.touchstone write tests/cases` rewrites the project's 4, 14 and 20 dB channels as `.s4p` files there. |
 | `make check` | Runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs (`.ci/run`). |
-| `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`, about 90 CPU minutes (45 minutes with `CROSSED_WORKERS=2`). |
+| `make crossed` | Runs each block's shortest bench at the six crossed corners and writes `build/crossed/results.csv` and `build/crossed/table.md`, about 85 CPU minutes (27 minutes with `CROSSED_WORKERS=3` on commit 44e8bf8). |
 | `make figure-training` | Redraws the RTL's training trace on the nominal link model. |
 | `make sweep-post` | Runs the lane at tt for several fixed post codes in parallel and writes `build/sweep/*/sweep.csv`. |
 | `make layout` | Draws the multiplexer core, coupling network, CML latch, clock buffer, tail DAC, driver, pad, bias, replica servo, gate trim DAC and duty detector with the scripts in `layout/` into `build/gds/`. |
