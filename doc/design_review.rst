@@ -133,7 +133,7 @@ The first-cut lane was read as a whole, with its netlists, benches, pending list
    * - D6
      - A lane run costs 2.1 CPU s a simulated UI, twice the plan's figure.
      - minor
-     - Measured first: the transistor count sets the cost (latch tree 45 %, bit source 31 %). Skipping gmin stepping and using KLU bring it to 1.56 CPU s a simulated UI at tt. The plan's figure is still missed.
+     - Measured first: the transistor count sets the cost (latch tree 45 %, bit source 31 %). Skipping gmin stepping and using KLU brought it to 1.56 CPU s a simulated UI at tt. With the block decks settled without a step limit and the runs sized for 136 compared bits, the lane runs took 0.89 to 0.92 CPU s a simulated UI at tt and up to 1.18 at ff_cold in the clean-clone CI run on commit 7b4980a, which meets the plan's figure at tt.
      - The lane-cost entry in ``doc/failures.rst``. CI wall time in the README.
    * - D7
      - Design runs held their own copy of the locked corners.

@@ -324,3 +324,6 @@ Detector protection and equaliser outside the layout rules
 
 Crossed runner without the detector deck's control file
    The first whole ``make crossed`` after the detector decks began to print their CPU seconds from a shared control file (commit 44e8bf8) failed the duty detector bench at all six crossed corners with a missing include, while its other 66 runs held as before. The runner pointed a deck's ``../`` includes at the project but left ``.include cpu_seconds.ctl``, a file beside the deck, to be found in the run folder. It now names a file beside the deck by its full path, and the detector bench was run again at the six corners.
+
+dcc trials without a step limit while they wait
+   With the 10 ps step limit lifted from each TRIM step until 2 ns before DCD_CLK rises, and back for the strobe, the decision and every window that the measurement reads, eight of the twelve dcc samples of the CI run on commit 7b4980a, run again at tt with extracted blocks and eight runs at a time (``signoff sim signoff/lane.toml dcc --corner tt -j8``), made the same 128 decisions on the same codes and gave even_odd_ui within 0.00001 UI, but took 625 to 659 CPU s against 551 to 580 s, 11.6 to 19.1 % more. The block decks of the link model gained a third of their time points from the same change, while here the cost rose. The reason was not traced, because the runs printed no count of time points or iterations. The limit stays on for the whole dcc transient. The other four samples were stopped unfinished.

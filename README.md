@@ -21,15 +21,15 @@ The multiplexer is what sets the design apart. Its clock transistors are driven 
 
 ## Results
 
-The multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver and pads are drawn (`layout/`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. The bias, replica servo, gate trim DAC, duty detector, divider and CMOS latches are simulated from their schematics. The figures below come from the clean-clone CI run on commit 083f056 (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark these rows "schematic" because some of the lane's blocks have no layout; the netlist of every run holds the seven drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 260 UI on 14 dB, 248 UI on 4 dB and 270 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
+The multiplexer cores, coupling networks, CML latches, clock buffer, tail DAC, driver, pads, bias, replica servo, gate trim DAC and duty detector are drawn (`layout/`), and every lane bench simulates their extracted netlists with each transistor's fingers merged. The divider and the CMOS latches are simulated from their schematics. The figures below come from the clean-clone CI run on commit 7b4980a (`.ci/run`, 8 cores, nothing else running), one row of the sign-off configuration at each corner. signoff's own tables mark the lane rows "schematic" because two of the lane's blocks have no layout, while the netlist of every run holds the eleven drawn blocks extracted. The lane runs use the codes and swing that the RTL found in Icarus on the link model of the same corner with a 45/55 clock. The lane runs cover 206 UI on 14 dB, 181 UI on 4 dB and 224 UI on 20 dB, and the bits compared are given, so no low error rate is claimed: ngspice's devices are silent in transient. Rates from the model are estimates that assume 2 ps rms random jitter and no other noise.
 
 ### Modes
 
 | Mode and channel | SWING, post range | TRIM, POST at tt / ss_hot / ss_cold / ff_cold | Far-end eye at tt / ss_hot / ss_cold / ff_cold | Power and energy at tt |
 |---|---|---|---|---|
-| short, 4 dB | 1 (about 430 mVppd), 0 to 7 | 25, 3 at tt | 0.951 UI, 284 mV at tt | 29.71 mW, 11.9 pJ a bit |
-| long, 14 dB | 0 (800 mVppd), 0 to 31 | 25, 23 / 26, 23 / 26, 23 / 25, 23 | 0.842, 172 / 0.791, 140 / 0.840, 168 / 0.854, 185 (UI, mV) | 35.46 mW, 14.2 pJ a bit |
-| long, 20 dB | 0 (800 mVppd), 0 to 31 | 25, 28 / 26, 28 / 26, 28 / 25, 28 | 0.809, 78.6 / 0.670, 55.9 / 0.802, 77.0 / 0.829, 85.9 (UI, mV) | 35.84 mW, 14.3 pJ a bit |
+| short, 4 dB | 1 (about 430 mVppd), 0 to 7 | 25, 3 at tt | 0.951 UI, 286 mV at tt | 29.16 mW, 11.7 pJ a bit |
+| long, 14 dB | 0 (800 mVppd), 0 to 31 | 25, 23 / 25, 23 / 25, 23 / 25, 23 | 0.842, 169 / 0.810, 145 / 0.852, 171 / 0.850, 182 (UI, mV) | 34.92 mW, 14.0 pJ a bit |
+| long, 20 dB | 0 (800 mVppd), 0 to 31 | 25, 28 / 25, 28 / 25, 28 / 25, 28 | 0.798, 76.7 / 0.711, 60.0 / 0.811, 80.0 / 0.821, 83.9 (UI, mV) | 35.31 mW, 14.1 pJ a bit |
 
 lane4 runs at tt only in CI. In development runs of lane4 at the other corners, with the output stage and clock buffer still schematic and before the post latches moved to their own tail line (which changes the eye by under 1 mV at tt), the short mode gave 0.923 UI and 272 mV at ss_hot, 0.947 UI and 271 mV at ss_cold and 0.950 UI and 299 mV at ff_cold, without error in 203 bits. Short mode draws 5.6 mW less than the first lane on 4 dB (35.3 mW). By block runs, half swing saves 4.7 mW (muxdrv4 at tt), the detector's tails off 0.8 mW (detector bench) and the post latches at two thirds current 0.3 mW (two lane4 runs), and the tail DAC's bias branch costs about 0.6 mW (from its netlist).
 
@@ -37,21 +37,21 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| PRBS7 errors, 14 dB channel, bits compared | 0 in 190 | 0 in 190 | 0 in 190 | 0 in 190 | lane14, transistor lane, extracted blocks |
-| PRBS7 errors, 20 dB channel, bits compared | 0 in 182 | 0 in 182 | 0 in 182 | 0 in 182 | lane20, transistor lane, extracted blocks |
-| PRBS7 errors, 4 dB channel, short mode, bits compared | 0 in 203 | | | | lane4, transistor lane, extracted blocks |
-| Model against lane on 14 dB: eye width, height, 1e-12 width | 0.1, 5.3, 0.0 % | 5.3, 17.1, 5.9 % | 0.4, 5.9, 0.5 % | 2.2, 3.4, 2.2 % | lane14 |
-| Model against lane on 20 dB: eye width, height, 1e-12 width | 2.9, 10.8, 3.1 % | 15.8, 38.2, 17.4 % | 0.9, 11.5, 0.9 % | 6.8, 7.1, 7.5 % | lane20 |
+| PRBS7 errors, 14 dB channel, bits compared | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | lane14, transistor lane, extracted blocks |
+| PRBS7 errors, 20 dB channel, bits compared | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | lane20, transistor lane, extracted blocks |
+| PRBS7 errors, 4 dB channel, short mode, bits compared | 0 in 136 | | | | lane4, transistor lane, extracted blocks |
+| Model against lane on 14 dB: eye width, height, 1e-12 width | 0.1, 6.7, 0.0 % | 3.7, 14.1, 3.9 % | 1.4, 4.6, 1.4 % | 1.7, 4.7, 1.5 % | lane14 |
+| Model against lane on 20 dB: eye width, height, 1e-12 width | 1.6, 13.4, 1.9 % | 9.5, 31.7, 10.6 % | 3.0, 9.1, 3.1 % | 5.7, 9.5, 6.3 % | lane20 |
 | Latency, clock start to first far-end bit, 14 dB | 54.4 UI | 54.4 UI | 54.4 UI | 54.4 UI | lane14 |
-| Lane supply power, long mode on 14 dB (VDD, VDDMUX, IREF) | 35.5 mW | 31.1 mW | 30.3 mW | 40.7 mW | lane14 |
-| Multiplexer current, both cores | 7.52 mA | 6.81 mA | 6.81 mA | 8.22 mA | lane14 |
-| Eye width at an estimated 1e-12, 14 dB and 20 dB | 0.717, 0.602 UI | 0.688, 0.549 UI | 0.714, 0.602 UI | 0.725, 0.616 UI | model |
-| Deterministic jitter, 4 dB | 0.040 UI | 0.046 UI | 0.037 UI | 0.039 UI | model |
-| Coupling loss and added edge | 1.02 dB, 9.9 ps | 0.90 dB, 10.5 ps | 0.93 dB, 11.8 ps | 1.14 dB, 8.8 ps | model |
-| Far-end eye height, 4 dB, FFE off, full and half swing | 534, 287 mV | 490, 283 mV | 510, 275 mV | 562, 301 mV | muxdrv4, 0 errors in 136 bits at each swing |
-| Multiplexer current, main core, and output edge 20-80 %, mean rise | 3.69 mA, 96.0 ps | 3.30 mA, 100.2 ps | 3.31 mA, 96.7 ps | 4.06 mA, 94.6 ps | muxdrv4 |
+| Lane supply power, long mode on 14 dB (VDD, VDDMUX, IREF) | 34.9 mW | 30.7 mW | 29.8 mW | 40.1 mW | lane14 |
+| Multiplexer current, both cores | 7.04 mA | 6.40 mA | 6.39 mA | 7.69 mA | lane14 |
+| Eye width at an estimated 1e-12, 14 dB and 20 dB | 0.718, 0.605 UI | 0.688, 0.552 UI | 0.714, 0.601 UI | 0.728, 0.617 UI | model |
+| Deterministic jitter, 4 dB | 0.043 UI | 0.053 UI | 0.043 UI | 0.042 UI | model |
+| Coupling loss and added edge | 1.02 dB, 9.9 ps | 0.90 dB, 10.6 ps | 0.93 dB, 11.9 ps | 1.14 dB, 8.8 ps | model |
+| Far-end eye height, 4 dB, FFE off, full and half swing | 534, 288 mV | 492, 285 mV | 511, 276 mV | 563, 301 mV | muxdrv4, 0 errors in 136 bits at each swing |
+| Multiplexer current, main core, and output edge 20-80 %, mean rise | 3.46 mA, 96.4 ps | 3.11 mA, 98.9 ps | 3.11 mA, 97.1 ps | 3.80 mA, 94.9 ps | muxdrv4 |
 | Post multiplexer's delay behind the main one, errors | 0.97 UI, 0 | 0.97 UI, 0 | 0.97 UI, 0 | 0.97 UI, 0 | muxdrv4 |
-| Pad edge 20-80 %, FFE off, full and half swing, mean rise | 66.4, 57.0 ps | 81.4, 66.8 ps | 64.3, 55.4 ps | 62.9, 53.2 ps | muxdrv4 |
+| Pad edge 20-80 %, FFE off, full and half swing, mean rise | 68.2, 57.8 ps | 80.9, 66.3 ps | 65.2, 54.8 ps | 64.8, 54.6 ps | muxdrv4 |
 | De-emphasis at code 31, largest and smallest step | 12.69, 0.83, 0.24 dB | 12.56, 0.79, 0.25 dB | 12.62, 0.82, 0.25 dB | 12.71, 0.84, 0.25 dB | driver |
 | Launch swing, FFE off, full and half swing | 816, 430 mVppd | 801, 435 mVppd | 773, 410 mVppd | 851, 446 mVppd | driver |
 | Worst SDD22, 10 MHz to 1.25 GHz and 1.25 to 2.5 GHz | -18.89, -12.94 dB | -18.26, -12.52 dB | -18.51, -12.71 dB | -17.95, -12.94 dB | return_loss |
@@ -59,23 +59,51 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 | Pad common mode DC, 2 x 50 ohm to VDD and floating 100 ohm | 0.997, 0.798 V | 0.940, 0.729 V | 0.949, 0.745 V | 1.048, 0.862 V | common_mode |
 | Pad common mode AC, 2 x 50 ohm to VDD and floating 100 ohm | 55.7, 73.7 mVpp | 51.5, 70.9 mVpp | 67.6, 94.7 mVpp | 57.1, 73.4 mVpp | common_mode |
 | Device-noise jitter at the pads, 1 MHz to 10 GHz | 0.119 ps rms | 0.118 ps rms | 0.120 ps rms | 0.108 ps rms | noise_jitter |
-| Ripple on VDD, 312.5 MHz crossing movement and 1.25 GHz even-to-odd split | 0.071, 0.065 ps/mVpp | | 0.076, 0.071 ps/mVpp | | ripple |
-| Ripple on VDDMUX, the same | 0.017, 0.007 ps/mVpp | | 0.012, 0.008 ps/mVpp | | ripple |
-| VBN step and clock swing 5 ns after a POST or SWING step | 0.09 mV, 0.05 % | 0.17 mV, 0.07 % | 0.12 mV, 0.07 % | 0.06 mV, 0.04 % | post_step |
+| Ripple on VDD, 312.5 MHz crossing movement and 1.25 GHz even-to-odd split | 0.076, 0.069 ps/mVpp | | 0.092, 0.077 ps/mVpp | | ripple |
+| Ripple on VDDMUX, the same | 0.020, 0.007 ps/mVpp | | 0.010, 0.009 ps/mVpp | | ripple |
+| VBN step and clock swing 5 ns after a POST or SWING step | 0.09 mV, 0.05 % | 0.18 mV, 0.07 % | 0.12 mV, 0.07 % | 0.06 mV, 0.04 % | post_step |
 | Worst handoff setup and hold | 287 ps, 238 ps | 206 ps, 332 ps | 190 ps, 323 ps | 308 ps, 176 ps | margins |
-| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0110 UI, no duty check failure and no end-of-range flag in 12 runs | | | | dcc |
-| Lane CPU time a simulated UI, eight runs sharing the machine | 1.97 CPU s | 1.79 CPU s | 2.06 CPU s | 2.38 CPU s | lane14 |
-| Logic bench | 26 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
-| Logic through the stock OpenROAD flow | 2119 cells, 0 routing violations, setup and hold slack 0.278 and 0.242 ns at the slow corner and 1.678 and 0.115 ns at the fast one with a 5 % derate | | | | flow |
+| Even-to-odd mismatch after training, 6 mismatch samples each at 45/55 and 55/45 | worst 0.0127 UI, no duty check failure and no end-of-range flag in 12 runs | | | | dcc |
+| Lane CPU time a simulated UI, 14 dB and 20 dB | 0.89, 0.91 CPU s | 0.83, 0.90 CPU s | 0.90, 0.90 CPU s | 1.08, 1.18 CPU s | lane14, lane20 (lane4 0.92 at tt) |
+| Logic bench | 29 cases, 0 failures, 0 unknown outputs after reset | | | | logic (nominal model) |
+| Logic through the stock OpenROAD flow | 2221 cells, 0 routing violations, setup and hold slack 0.285 and 0.239 ns at the slow corner and 1.727 and 0.112 ns at the fast one with a 5 % derate | | | | flow |
 | Drawn blocks, DRC, LVS and own rows | zero DRC errors, LVS match, 7 of 7 rows, layout fault caught | | | | `signoff run signoff/mux.toml`, SIGNOFF PASS |
 | Drawn output stage and clock buffer, DRC, LVS and own rows | zero DRC errors, LVS match, 4 of 4 rows, layout fault caught | | | | `signoff run signoff/output.toml`, SIGNOFF PASS |
-| CI wall time | 4980 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults), mux and output, pytest 445 passed | | | | `.ci/run` on 083f056 |
+| CI wall time | 2276 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults), leaves, mux and output, pytest 504 passed | | | | `.ci/run` on 7b4980a |
 
-The run below, on commit 1e45b23, has the bias, replica servo, gate trim DAC and duty detector drawn and extracted as well, with the servo's replicas at 1/8.4 of a core half. Its figures that moved are given in `doc/datasheet.rst` (Drawn blocks): lane14 at ss_cold 0.852 UI and 171.1 mV, lane20 at ss_cold 0.811 UI and 80.0 mV, lane4 29.15 mW, the main multiplexer core 3.11 to 3.80 mA in muxdrv4 and the worst dcc mismatch 0.0178 UI. The table above keeps the run on commit 083f056. The clean-clone CI run on commit 1e45b23 exited 0 in 5690 s on 8 cores, with other simulations sharing the machine for its first 15 minutes: pytest 472 passed, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults, spec checks 4012 s, faults 671 s), leaves, mux and output.
+CI ran for 2276 s (37.9 minutes) against the specification's aim of 30, down from 4980 s on commit 083f056. Its processes used 238 CPU minutes, so even packed without a gap on 8 cores it would take about 30 minutes. The lane's spec checks took 1528 s and its faults 222 s, the leaves configuration about 290 s, output about 135 s and mux about 55 s, and the set-up with the extraction and pytest about a minute and a half. The dcc bench is 117.5 of the lane's 196.5 run minutes: each of its twelve transients simulates 1161 ns in 9.2 to 10.1 CPU minutes (its own cpu_s, 551 to 604 s), against about 19 to 22 CPU minutes before the detector's equaliser and the duty loop's own wait. The lane runs take 0.83 to 1.18 CPU s a simulated UI, 0.89 to 0.92 at tt, and their block simulations 1.0 to 1.8 CPU minutes a run. Every bench ran in at most half its time-out. `signoff/pending` holds the CI wall time with the attempts made on it, and six more items: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a dcc sample, four budgets of the plan that analysis and at least three recorded attempts show out of reach, and two open items, the divider's layout and the launch swing at the crossed corner ss_cold_bcs. No row of the specification rests on them.
 
-CI ran for 83 minutes against the specification's aim of 30. The spec checks of the lane took 3904 s and its faults 576 s, and the mux and output configurations about ten minutes together. The dcc bench is still most of it: each of its twelve transients runs about 930 ns at about 19 CPU minutes. Of the new benches the ripple bench is the largest, at about 3 to 4 CPU minutes a corner at tt and ss_cold (development runs), and the two faults that now rebuild the extracted netlists add about a minute each. `signoff/pending` holds five budgets of the plan that analysis and at least three recorded attempts show out of reach, each with its best figure: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a lane run and of a dcc sample. No row of the specification rests on them. The main multiplexer's current at ff_cold, listed there before as open, is now within its 4 mA budget at every corner (replicas at 1/8.4 of a core half, doc/failures.rst).
+The table gives each bench's minutes from the run folders of this run (`python3 -m lowstack.benchtime signoff/CONFIG.toml build/signoff/CONFIG`). Each run is one single-threaded ngspice or Python process, with Icarus or the OpenROAD flow under it for logic, model and flow, and eight ran at a time, so its minutes are close to its CPU minutes.
 
-The model agrees with the lane within 6.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 15.8 % wider than the lane (0.776 against 0.670 UI), inside the specification's 20 %, and 38.2 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.model.eye.jitter_width`).
+| Configuration | Bench | Runs | Minutes, all runs | Longest run (minutes) | Time-out (minutes) | Within half |
+|---|---|---|---|---|---|---|
+| lane | common_mode | 4 | 0.9 | 0.3 (tt) | 30 | yes |
+| lane | dcc | 12 | 117.5 | 10.6 (tt_clk_duty_0.55_sample_5) | 30 | yes |
+| lane | driver | 4 | 5.5 | 1.4 (ff_cold) | 30 | yes |
+| lane | flow | 1 | 5.0 | 5.0 (tt) | 30 | yes |
+| lane | lane14 | 4 | 17.7 | 4.9 (ff_cold) | 30 | yes |
+| lane | lane20 | 4 | 21.8 | 5.7 (ff_cold) | 30 | yes |
+| lane | lane4 | 1 | 3.9 | 3.9 (tt) | 30 | yes |
+| lane | logic | 1 | 1.0 | 1.0 (tt) | 10 | yes |
+| lane | margins | 4 | 9.0 | 2.5 (ff_cold) | 15 | yes |
+| lane | model | 4 | 5.3 | 1.8 (ss_hot) | 15 | yes |
+| lane | muxdrv4 | 4 | 2.6 | 0.7 (ff_cold) | 15 | yes |
+| lane | noise_jitter | 4 | 0.7 | 0.2 (ss_cold) | 10 | yes |
+| lane | post_step | 4 | 2.6 | 0.7 (ff_cold) | 15 | yes |
+| lane | return_loss | 4 | 0.1 | 0.0 (ff_cold) | 30 | yes |
+| lane | ripple | 2 | 3.0 | 1.6 (tt) | 15 | yes |
+| leaves | bias | 4 | 0.0 | 0.0 (ss_hot) | 30 | yes |
+| leaves | dcc_detector | 12 | 20.8 | 1.8 (ff_cold_pad_cm_1.05) | 30 | yes |
+| leaves | gate_trim_dnl | 34 | 2.9 | 0.2 (ff_cold) | 30 | yes |
+| leaves | servo_current | 4 | 0.4 | 0.1 (ss_cold) | 30 | yes |
+| mux | coupling_loss | 4 | 0.0 | 0.0 (ss_cold) | 30 | yes |
+| mux | latch_clock_q | 4 | 0.1 | 0.0 (ff_cold) | 30 | yes |
+| mux | mux_swing | 4 | 0.2 | 0.1 (ss_hot) | 30 | yes |
+| output | clock_buffer | 4 | 2.4 | 0.7 (ss_cold) | 30 | yes |
+| output | driver_swing | 4 | 1.0 | 0.3 (tt) | 30 | yes |
+| output | tail_dac_dnl | 4 | 0.7 | 0.2 (ss_hot) | 30 | yes |
+
+The model agrees with the lane within 5.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 9.5 % wider than the lane (0.779 against 0.711 UI), inside the specification's 20 %, and 31.7 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.model.eye.jitter_width`).
 
 The transmitter's output figures (return loss, launch swing and edges, common mode, jitter and supply-ripple sensitivity) and the clock input range are given with their benches in `doc/datasheet.rst` (Transmitter output, and Clock buffer and clock input range).
 
