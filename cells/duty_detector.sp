@@ -7,7 +7,7 @@
 * The pairs steer their whole tails, so the filtered level follows the crossing times and not the
 * unequal even and odd swings that the trim leaves at the pads. One stage let 0.04 UI through for
 * swings 10 % apart, the second stage brings it to about 0.009 UI.
-XLIMP LIM1_N IN_P LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, the pad sees about 10 fF
+XLIMP LIM1_N IN_P LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ small, the pad sees about 13 fF with the protection
 XLIMN LIM1_P IN_N LIM1SRC VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XLIM1EN LIM1SRC DCD_EN LIM1TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ wide, its source sits near 0.35 V
 XLIM1TAIL LIM1TAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ 2x unit, 200 uA

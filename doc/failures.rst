@@ -57,8 +57,8 @@ Lane bench reading a header line as data
 Lane power counting the far-end termination
    The far-end resistors first returned to the bench's VDD source, so the printed lane power (43.5 mW at tt) included the share of the driver current that the far end supplies. The far end now has a termination source of its own.
 
-Lane run costing over the plan's figure (open)
-   A 236 UI lane14 run at tt (schematic, run outside signoff on the netlist of commit fa3605c) took 458 CPU s, 1.94 CPU s a simulated UI, against the plan's one second a bit. The operating point took 39 s of it, because dynamic and true gmin stepping both fail at every locked corner before source stepping converges, and the transient 415 s for 6,420 time points and 25,642 Newton iterations. Matrix load took 86 % of the analysis time. Every transistor is evaluated on every iteration whether it switches or not, at about 11 µs each, so the load divides among the blocks by transistor count.
+Lane run costing over the plan's figure
+   A 236 UI lane14 run at tt (schematic, run outside signoff on the netlist of commit fa3605c) took 458 CPU s, 1.94 CPU s a simulated UI, against the plan's one second a bit. The operating point took 39 s of it, because dynamic and true gmin stepping both fail at every locked corner before source stepping converges, and the transient 415 s for 6,420 time points and 25,642 Newton iterations. Matrix load took 86 % of the analysis time. Every transistor is evaluated on every iteration whether it switches or not, at about 11 µs each, so the load divides among the blocks by transistor count. The block decks now settle without a step limit and the runs are sized for 136 compared bits, and in the clean-clone CI run on commit 7b4980a (extracted blocks) the lane runs took 0.89 to 0.92 CPU s a simulated UI at tt and up to 1.18 at ff_cold.
 
    ======================================  ===========  =================
    Block                                   Transistors  Share of the load
@@ -163,8 +163,8 @@ dcc decisions taken before the detector had settled
 Detector offset of several millivolts under mismatch (open)
    In the first mismatch samples of the dcc bench at tt (signoff sim, sample 1 at 45/55 and sample 2 at 55/45), the searches on 8'h55 and 8'hAA ended 8 and 7 codes apart (22 and 30, 9 and 2), which is a detector offset near 9 mV at the filter. The averaged codes still gave 0.0099 and 0.0061 UI. The narrow rppd loads of the second limiter stage (1.5 um) and of the preamplifier (0.5 um) were taken as the main cause, from the kit's mismatch parameters for rppd (1.5 % of sheet resistance and 0.01 um of width); no run separated the contributions. These loads are now 6 um and 2 um wide, and the latch pair is twice as wide. In the detector bench at tt with the kit's mismatch (three seeds of a development header), the offset is still -5.9, +0.3 and +1.6 mV, about half of it in the limiter's level for a balanced wave, so the plan's 0.6 mV sigma is not met. The contributions of the limiter pairs, which turn a threshold offset into a crossing shift, have not been separated.
 
-Detector settling and ripple outside the plan at the corners (open)
-   The detector bench gives 54 ns of settling and 0.48 mV pp of ripple at tt, but 65 ns at ss_hot, 62 ns at ss_cold and 0.58 mV pp at ff_cold. Settling runs from the operating point to within 0.25 mV of the settled ripple band on a 47 % share. Both filter poles follow the rppd and cap_cmim corners, so a single RC choice cannot hold 60 ns at the slow corners and 0.5 mV pp at the fast one. With its waits of 72 to 48 ns the dcc bench still ended within 0.7 code of the crossing null at every corner without mismatch.
+Detector settling and ripple outside the plan at the corners
+   The detector bench gives 54 ns of settling and 0.48 mV pp of ripple at tt, but 65 ns at ss_hot, 62 ns at ss_cold and 0.58 mV pp at ff_cold. Settling runs from the operating point to within 0.25 mV of the settled ripple band on a 47 % share. Both filter poles follow the rppd and cap_cmim corners, so a single RC choice cannot hold 60 ns at the slow corners and 0.5 mV pp at the fast one. With its waits of 72 to 48 ns the dcc bench still ended within 0.7 code of the crossing null at every corner without mismatch. The three-pole filter with its second gain stage holds both. In the clean-clone CI run on commit 7b4980a (drawn detector with its secondary protection, extracted, pad common modes 0.94, 1.0 and 1.05 V) it settled in 33.2 to 41.3 ns with 0.173 to 0.366 mV pp of ripple.
 
 Duty loop at its end at ss_cold once the servo set VBCK
    With VBCK from the replica servo in place of the bias cell's static replica, the model bench at ss_cold (``signoff run signoff/lane.toml``, model, schematic blocks) left an even share of only 49.9 % at TRIM 31 for a 45/55 clock, so the RTL ran the 8'h55 search to code 31 and raised cause 2, and lane14 at ss_cold ran at TRIM 31 and POST 15 with the failure flag raised (it still compared 166 bits without error). The gate trim's range above code 16 was already short at ss_cold (3.92 % with 1.1 kohm offset resistors). The resistors are now 1.33 kohm, 8.8 mV a code, which gives 5.14 % below and 4.81 % above code 16 at ss_cold (``lowstack.dutytrim``, codes 0, 16 and 31), and the model bench at ss_cold then trains to TRIM 28 with no flag and 0.571 UI at 1e-12. The largest step grows to 0.35 % at ss_hot (codes 15 to 17), above the plan's 0.3 %.

@@ -62,3 +62,14 @@ def test_bench_follows_rule(bench_codes):
 def test_rtl_and_bench_search_agree(rtl_codes, bench_codes):
     for decisions, codes, bench in zip(slots(), rtl_codes, bench_codes):
         assert codes == (bench[0], bench[1], bench[2], bench[3] or bench[4]), decisions
+
+
+def test_dcc_bench_runs_on_the_rtl_reset_schedule():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "dcc.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith(".param cycle="))
+    values = dict(word.split("=") for word in line.split()[1:])
+    assert float(values["cycle"].rstrip("n")) == pytest.approx(training.PERIOD_NS)
+    assert int(values["duty_wait"]) == training.DUTY_WAIT
+    assert int(values["equalise"]) == training.EQUALISE
+    assert int(values["strobe_cycles"]) == training.STROBE_CYCLES
+    assert int(values["check_wait"]) == 0

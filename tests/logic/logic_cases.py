@@ -508,14 +508,18 @@ async def duty_register_reset_and_write(dut):
     assert (await lane.read(WAITS)) == WAITS_SETTING
 
 
-@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
-async def duty_equaliser_follows_trim_at_reset_values(dut):
-    lane = await ready_lane(dut, "14db")
+async def train_and_check_duty_schedule(dut, lane, wait, equalise):
     watch = Watch(dut)
     result = await lane.bring_up("long")
     watch.stop()
     check_trained(lane, result, "long", LONG_RANGE)
-    check_duty_schedule(watch, DUTY_WAIT, EQUALISE)
+    check_duty_schedule(watch, wait, equalise)
+
+
+@cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
+async def duty_equaliser_follows_trim_at_reset_values(dut):
+    lane = await ready_lane(dut, "14db")
+    await train_and_check_duty_schedule(dut, lane, DUTY_WAIT, EQUALISE)
 
 
 @cocotb.test(timeout_time=CASE_TIMEOUT_US, timeout_unit="us")
@@ -524,11 +528,7 @@ async def duty_equaliser_follows_written_fields(dut):
     for wait, equalise in ((3, 2), (4, 9), (12, 0)):
         await lane.write(DUTY, (equalise << 8) | wait)
         lane.counts = {}
-        watch = Watch(dut)
-        result = await lane.bring_up("long")
-        watch.stop()
-        check_trained(lane, result, "long", LONG_RANGE)
-        check_duty_schedule(watch, wait, equalise)
+        await train_and_check_duty_schedule(dut, lane, wait, equalise)
 
 
 # divider held by RST_N (review finding R1)
