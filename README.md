@@ -71,7 +71,7 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 | Drawn output stage and clock buffer, DRC, LVS and own rows | zero DRC errors, LVS match, 4 of 4 rows, layout fault caught | | | | `signoff run signoff/output.toml`, SIGNOFF PASS |
 | CI wall time | 2276 s from a clean clone on 8 cores with nothing else running, `SIGNOFF PASS` on lane (58 of 58 rows, 3 of 3 faults), leaves, mux and output, pytest 504 passed | | | | `.ci/run` on 7b4980a |
 
-CI ran for 2276 s (37.9 minutes) against the specification's aim of 30, down from 4980 s on commit 083f056. Its processes used 238 CPU minutes, so even packed without a gap on 8 cores it would take about 30 minutes. The lane's spec checks took 1528 s and its faults 222 s, the leaves configuration about 290 s, output about 135 s and mux about 55 s, and the set-up with the extraction and pytest about a minute and a half. The dcc bench is 117.5 of the lane's 196.5 run minutes: each of its twelve transients simulates 1161 ns in 9.2 to 10.1 CPU minutes (its own cpu_s, 551 to 604 s), against about 19 to 22 CPU minutes before the detector's equaliser and the duty loop's own wait. The lane runs take 0.83 to 1.18 CPU s a simulated UI, 0.89 to 0.92 at tt, and their block simulations 1.0 to 1.8 CPU minutes a run. Every bench ran in at most half its time-out. `signoff/pending` holds the CI wall time with the attempts made on it, and six more items: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a dcc sample, four budgets of the plan that analysis and at least three recorded attempts show out of reach, and two open items, the divider's layout and the launch swing at the crossed corner ss_cold_bcs. No row of the specification rests on them.
+CI ran for 2276 s (37.9 minutes) against the specification's aim of 30, down from 4980 s on commit 083f056. Its processes used 238 CPU minutes, so even packed without a gap on 8 cores it would take about 30 minutes. The lane's spec checks took 1528 s and its faults 222 s, the leaves configuration about 290 s, output about 135 s and mux about 55 s, and the set-up with the extraction and pytest about a minute and a half. The dcc bench is 117.5 of the lane's 196.5 run minutes: each of its twelve transients simulates 1161 ns in 9.2 to 10.1 CPU minutes (its own cpu_s, 551 to 604 s), against about 19 to 22 CPU minutes before the detector's equaliser and the duty loop's own wait. The lane runs take 0.83 to 1.18 CPU s a simulated UI, 0.89 to 0.92 at tt, and their block simulations 1.0 to 1.8 CPU minutes a run. Every bench ran in at most half its time-out. A second clean-clone run, on commit f9f673d, which changes only tests, documents and a comment after 7b4980a, also printed SIGNOFF PASS on all four configurations, in 2456 s with 262 CPU minutes and every bench again within half its time-out. Its dcc samples took 601 to 666 CPU s, so the CPU figures of one run move by about 10 % from run to run on this machine. `signoff/pending` holds the CI wall time with the attempts made on it, and six more items: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a dcc sample, four budgets of the plan that analysis and at least three recorded attempts show out of reach, and two open items, the divider's layout and the launch swing at the crossed corner ss_cold_bcs. No row of the specification rests on them.
 
 The table gives each bench's minutes from the run folders of this run (`python3 -m lowstack.benchtime signoff/CONFIG.toml build/signoff/CONFIG`). Each run is one single-threaded ngspice or Python process, with Icarus or the OpenROAD flow under it for logic, model and flow, and eight ran at a time, so its minutes are close to its CPU minutes.
 
