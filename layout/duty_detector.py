@@ -195,12 +195,13 @@ def guard(block, side, y, pad, inner):
     block.box("Metal1", left + 0.08, y - 0.22, right - 0.08, y + 0.62, "VDD")
 
     # pad into the rppd, its far head the inner node; the pad's bar and the head under it start
-    # 0.24 um above the supply line at y, the kit's Metal2 space beside a line over 0.39 um wide
-    # on a run over 1 um (M2.e)
+    # 0.24 um above the 0.4 um supply line at y, the kit's Metal2 space beside a line over 0.39 um
+    # wide on a run over 1 um (M2.e)
+    foot = y + 0.4 + 0.24
     left, _ = mirror(side, GUARD["resistor"], GUARD["resistor"] + 1.0)
-    resistor(block, left, body, 1.0, 2.0, pad, inner, stretch=0.27)
+    resistor(block, left, body, 1.0, 2.0, pad, inner, stretch=body - 0.43 - foot)
     left, right = mirror(side, -EDGE, GUARD["resistor"] + 0.98)
-    block.box("Metal2", left, body - 0.70, right, body - 0.13, pad)
+    block.box("Metal2", left, foot, right, body - 0.13, pad)
     left, right = mirror(side, GUARD["resistor"] + 0.02, GUARD_COLUMN + 0.4)
     block.box("Metal2", left, bar, right, bar + 0.6, inner)
 
