@@ -73,35 +73,37 @@ lane4 runs at tt only in CI. In development runs of lane4 at the other corners, 
 
 CI ran for 2276 s (37.9 minutes) against the specification's aim of 30, down from 4980 s on commit 083f056. Its processes used 238 CPU minutes, so even packed without a gap on 8 cores it would take about 30 minutes. The lane's spec checks took 1528 s and its faults 222 s, the leaves configuration about 290 s, output about 135 s and mux about 55 s, and the set-up with the extraction and pytest about a minute and a half. The dcc bench is 117.5 of the lane's 196.5 run minutes: each of its twelve transients simulates 1161 ns in 9.2 to 10.1 CPU minutes (its own cpu_s, 551 to 604 s), against about 19 to 22 CPU minutes before the detector's equaliser and the duty loop's own wait. The lane runs take 0.83 to 1.18 CPU s a simulated UI, 0.89 to 0.92 at tt, and their block simulations 1.0 to 1.8 CPU minutes a run. Every bench ran in at most half its time-out. A second clean-clone run, on commit f9f673d, which changes only tests, documents and a comment after 7b4980a, also printed SIGNOFF PASS on all four configurations, in 2456 s with 262 CPU minutes and every bench again within half its time-out. Its dcc samples took 601 to 666 CPU s, so the CPU figures of one run move by about 10 % from run to run on this machine. `signoff/pending` holds the CI wall time with the attempts made on it, and six more items: the multiplexer's output edge, the gate trim's step, the detector's offset and the CPU cost of a dcc sample, four budgets of the plan that analysis and at least three recorded attempts show out of reach, and two open items, the divider's layout and the launch swing at the crossed corner ss_cold_bcs. No row of the specification rests on them.
 
-The table gives each bench's minutes from the run folders of this run (`python3 -m lowstack.benchtime signoff/CONFIG.toml build/signoff/CONFIG`). Each run is one single-threaded ngspice or Python process, with Icarus or the OpenROAD flow under it for logic, model and flow, and eight ran at a time, so its minutes are close to its CPU minutes.
+A third clean-clone run, on commit b03b12a, whose only change after cf6adec is in the duty detector's layout, printed SIGNOFF PASS on all four configurations (lane 58 of 58 rows and 3 of 3 faults, pytest 505 passed) in 5281 s with 582 CPU minutes. Its benches took 555.8 minutes in all against 225.1 on 7b4980a, each of those of at least half a minute 1.7 to 2.9 times as long, those that the change does not touch as well: the flow bench 11.7 minutes against 5.0, the logic bench 2.2 against 1.0 and muxdrv4 7.6 against 2.6, and the detector bench itself 37.3 against 20.8, so the machine ran slower that day. Its dcc samples took 1454 to 1675 CPU s, and the longest ran 29.3 minutes against its time-out of 30, so that run did not hold every bench within half its time-out (the ci_wall_time line of `signoff/pending`).
+
+The table gives each bench's minutes from the run folders of the run on b03b12a (`python3 -m lowstack.benchtime signoff/CONFIG.toml build/signoff/CONFIG`); those of the run on 7b4980a were 1.7 to 2.9 times smaller, with dcc at 117.5 minutes in all and 10.6 for its longest run. Each run is one single-threaded ngspice or Python process, with Icarus or the OpenROAD flow under it for logic, model and flow, and eight ran at a time, so its minutes are close to its CPU minutes.
 
 | Configuration | Bench | Runs | Minutes, all runs | Longest run (minutes) | Time-out (minutes) | Within half |
 |---|---|---|---|---|---|---|
-| lane | common_mode | 4 | 0.9 | 0.3 (tt) | 30 | yes |
-| lane | dcc | 12 | 117.5 | 10.6 (tt_clk_duty_0.55_sample_5) | 30 | yes |
-| lane | driver | 4 | 5.5 | 1.4 (ff_cold) | 30 | yes |
-| lane | flow | 1 | 5.0 | 5.0 (tt) | 30 | yes |
-| lane | lane14 | 4 | 17.7 | 4.9 (ff_cold) | 30 | yes |
-| lane | lane20 | 4 | 21.8 | 5.7 (ff_cold) | 30 | yes |
-| lane | lane4 | 1 | 3.9 | 3.9 (tt) | 30 | yes |
-| lane | logic | 1 | 1.0 | 1.0 (tt) | 10 | yes |
-| lane | margins | 4 | 9.0 | 2.5 (ff_cold) | 15 | yes |
-| lane | model | 4 | 5.3 | 1.8 (ss_hot) | 15 | yes |
-| lane | muxdrv4 | 4 | 2.6 | 0.7 (ff_cold) | 15 | yes |
-| lane | noise_jitter | 4 | 0.7 | 0.2 (ss_cold) | 10 | yes |
-| lane | post_step | 4 | 2.6 | 0.7 (ff_cold) | 15 | yes |
-| lane | return_loss | 4 | 0.1 | 0.0 (ff_cold) | 30 | yes |
-| lane | ripple | 2 | 3.0 | 1.6 (tt) | 15 | yes |
-| leaves | bias | 4 | 0.0 | 0.0 (ss_hot) | 30 | yes |
-| leaves | dcc_detector | 12 | 20.8 | 1.8 (ff_cold_pad_cm_1.05) | 30 | yes |
-| leaves | gate_trim_dnl | 34 | 2.9 | 0.2 (ff_cold) | 30 | yes |
-| leaves | servo_current | 4 | 0.4 | 0.1 (ss_cold) | 30 | yes |
-| mux | coupling_loss | 4 | 0.0 | 0.0 (ss_cold) | 30 | yes |
-| mux | latch_clock_q | 4 | 0.1 | 0.0 (ff_cold) | 30 | yes |
-| mux | mux_swing | 4 | 0.2 | 0.1 (ss_hot) | 30 | yes |
-| output | clock_buffer | 4 | 2.4 | 0.7 (ss_cold) | 30 | yes |
-| output | driver_swing | 4 | 1.0 | 0.3 (tt) | 30 | yes |
-| output | tail_dac_dnl | 4 | 0.7 | 0.2 (ss_hot) | 30 | yes |
+| lane | common_mode | 4 | 1.6 | 0.5 (ss_hot) | 30 | yes |
+| lane | dcc | 12 | 319.5 | 29.3 (tt_clk_duty_0.55_sample_6) | 30 | no |
+| lane | driver | 4 | 14.7 | 4.0 (ss_cold) | 30 | yes |
+| lane | flow | 1 | 11.7 | 11.7 (tt) | 30 | yes |
+| lane | lane14 | 4 | 43.2 | 11.9 (ff_cold) | 30 | yes |
+| lane | lane20 | 4 | 46.7 | 12.2 (ff_cold) | 30 | yes |
+| lane | lane4 | 1 | 9.1 | 9.1 (tt) | 30 | yes |
+| lane | logic | 1 | 2.2 | 2.2 (tt) | 10 | yes |
+| lane | margins | 4 | 19.2 | 5.0 (ss_hot) | 15 | yes |
+| lane | model | 4 | 13.2 | 4.3 (ss_hot) | 15 | yes |
+| lane | muxdrv4 | 4 | 7.6 | 2.1 (ff_cold) | 15 | yes |
+| lane | noise_jitter | 4 | 1.2 | 0.3 (ff_cold) | 10 | yes |
+| lane | post_step | 4 | 6.3 | 1.9 (ss_cold) | 15 | yes |
+| lane | return_loss | 4 | 0.2 | 0.1 (ss_cold) | 30 | yes |
+| lane | ripple | 2 | 6.2 | 3.2 (tt) | 15 | yes |
+| leaves | bias | 4 | 0.1 | 0.0 (ss_cold) | 30 | yes |
+| leaves | dcc_detector | 12 | 37.3 | 4.0 (tt_pad_cm_1.05) | 30 | yes |
+| leaves | gate_trim_dnl | 34 | 5.3 | 0.3 (ss_cold) | 30 | yes |
+| leaves | servo_current | 4 | 0.9 | 0.2 (ff_cold) | 30 | yes |
+| mux | coupling_loss | 4 | 0.1 | 0.0 (tt) | 30 | yes |
+| mux | latch_clock_q | 4 | 0.1 | 0.0 (ss_hot) | 30 | yes |
+| mux | mux_swing | 4 | 0.4 | 0.1 (ss_hot) | 30 | yes |
+| output | clock_buffer | 4 | 5.2 | 1.4 (ss_cold) | 30 | yes |
+| output | driver_swing | 4 | 2.0 | 0.6 (ff_cold) | 30 | yes |
+| output | tail_dac_dnl | 4 | 1.8 | 0.6 (ss_hot) | 30 | yes |
 
 The model agrees with the lane within 5.8 % on the eye width at every corner on 14 dB and on 20 dB except 20 dB at ss_hot, where it is 9.5 % wider than the lane (0.779 against 0.711 UI), inside the specification's 20 %, and 31.7 % higher. The 1e-12 widths of the lane's own far-end window and of the model's waveform on the same window are compared with the 2 ps rms random jitter applied to each one's crossings (`lowstack.model.eye.jitter_width`).
 
